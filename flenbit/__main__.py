@@ -1,0 +1,75 @@
+"""flenbit command line: generate | check | faults."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cell import VARIANTS, load_design, make_cell
+from .ngspice import BUILD, CORNERS, SimError, pdk_dir
+
+
+def _cells(args):
+    if getattr(args, "design", None):
+        return [load_design(d) for d in args.design]
+    return [make_cell(v) for v in args.variants]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="flenbit")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("generate", help="write SPICE, CDL, xschem .sch/.sym per variant")
+    c = sub.add_parser("check", help="characterise over corners and check the specification")
+    f = sub.add_parser("faults", help="run the planted faults; exit 1 unless every one is caught")
+    for p in (g, c):
+        p.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+        p.add_argument("--design", nargs="+", help="design YAML file(s) instead of the defaults")
+    g.add_argument("--out", type=Path, help="output folder (default cells/<variant>)")
+    c.add_argument("--corners", nargs="+", default=list(CORNERS))
+    c.add_argument("--long", action="store_true", help="long form: 800-point sweeps, DRV to 1 mV")
+    c.add_argument("--temp", type=float, default=27.0)
+    c.add_argument("--json", type=Path, default=BUILD / "figures.json")
+    c.add_argument("--report", type=Path, help="also write the tables to this file")
+    c.add_argument("--jobs", type=int, default=None)
+    f.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "generate":
+            from .generate import write_views
+            for cell in _cells(args):
+                out = args.out / cell.variant if args.out else None
+                for p in write_views(cell, out):
+                    print(f"wrote {p}")
+            return 0
+        pdk_dir()
+        if args.cmd == "check":
+            from .check import Plan, characterise, evaluate, load_spec, report, write_json
+            for corner in args.corners:
+                if corner not in CORNERS:
+                    raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
+            plan = Plan(points=800 if args.long else 200, drv_res=0.001 if args.long else 0.005,
+                        temp=args.temp, swing_plot=str(BUILD / "plots" / "{cell}_swing_{corner}.png"))
+            (BUILD / "plots").mkdir(parents=True, exist_ok=True)
+            res = characterise(_cells(args), args.corners, plan, workers=args.jobs)
+            write_json(res, args.json)
+            rows = evaluate(load_spec(), res)
+            ok = report(rows)
+            if args.report:
+                with open(args.report, "w") as fh:
+                    report(rows, out=fh)
+            print(f"\nfigures written to {args.json}")
+            print("SPEC CHECK: " + ("PASS" if ok else "FAIL"))
+            return 0 if ok else 1
+        if args.cmd == "faults":
+            from .faults import run_faults
+            ok = run_faults(tuple(args.corners))
+            print("PLANTED FAULTS: " + ("all caught" if ok else "NOT ALL CAUGHT"))
+            return 0 if ok else 1
+    except (ValueError, SimError) as e:
+        print(f"flenbit: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

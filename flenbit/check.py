@@ -1,0 +1,195 @@
+"""Characterise cells over corners and hold the figures against spec/spec.yaml."""
+from __future__ import annotations
+
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import yaml
+
+from . import benches as b
+from .cell import Cell
+from .ngspice import CORNERS, SimError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "spec.yaml"
+
+
+@dataclass(frozen=True)
+class Plan:
+    points: int = 200          # DC sweep points (short form); 800 for the long form
+    drv_res: float = 0.005
+    temp: float = 27.0
+    swing_plot: str | None = None
+
+
+def bench_jobs(cell: Cell, corner: str, plan: Plan) -> dict:
+    """name -> callable returning {figure: value}. Figures in SI units."""
+    c = b.Cond(corner, 1.2, plan.temp)
+    n = plan.points
+
+    def hold():
+        r = b.butterfly(cell, c, points=n)
+        return {"hold_snm": r.snm, "hold_snm_high": r.snm_high, "hold_snm_low": r.snm_low}
+
+    def hold06():
+        r = b.butterfly(cell, replace(c, vdd=0.6), points=n)
+        return {"hold_snm_0v6": r.snm, "hold_snm_0v6_high": r.snm_high, "hold_snm_0v6_low": r.snm_low}
+
+    def read():
+        r = b.butterfly(cell, c, wl_on=b.read_wordlines(cell, True), points=n)
+        out = {"read_snm": r.snm, "read_snm_high": r.snm_high, "read_snm_low": r.snm_low}
+        if cell.variant == "8t_2rw":
+            r1 = b.butterfly(cell, c, wl_on=b.read_wordlines(cell, False), points=n)
+            out["read_snm_1wl"] = r1.snm
+        return out
+
+    def nc():
+        return b.ncurve(cell, c, points=n)
+
+    def wtrip():
+        r = b.write_trip(cell, c, points=n)
+        return {"write_trip": r["trip"], "write_margin": r["margin"]}
+
+    def swing():
+        plot = None
+        if plan.swing_plot:
+            plot = plan.swing_plot.format(cell=cell.name, corner=corner)
+        r = b.read_swing(cell, replace(c, vdd=0.8), plot=plot)
+        return {"read_swing_time": r["time"], "read1_droop": r["droop_read1"]}
+
+    def leak():
+        r = b.leakage(cell, c)
+        return {"leakage": r["leak"], "leakage_q0": r["leak_q0"], "leakage_q1": r["leak_q1"]}
+
+    def drv():
+        return {"drv": b.drv(cell, c, res=plan.drv_res)["drv"]}
+
+    return {"hold": hold, "hold06": hold06, "read": read, "ncurve": nc, "write_trip": wtrip,
+            "read_swing": swing, "leakage": leak, "drv": drv}
+
+
+# which figures each bench produces (for reporting a failed bench against its rows)
+BENCH_OF = {"hold_snm": "hold", "read_snm": "read", "wtv": "ncurve", "leakage": "leakage",
+            "drv": "drv", "read_swing_time": "read_swing"}
+
+
+def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=None,
+                 log=print) -> dict:
+    """variant -> corner -> {figure: value, '_errors': {bench: reason}}; runs in parallel."""
+    jobs = []
+    for cell in cells:
+        for corner in corners:
+            for name, fn in bench_jobs(cell, corner, plan).items():
+                if benches is None or name in benches:
+                    jobs.append((cell.variant, corner, name, fn))
+    res = {cell.variant: {c: {"_errors": {}} for c in corners} for cell in cells}
+    workers = workers or os.cpu_count() or 2
+    t0, done = time.time(), 0
+
+    def run(job):
+        v, c, name, fn = job
+        try:
+            return job, fn(), None
+        except (SimError, ValueError) as e:
+            return job, None, str(e)
+
+    with ThreadPoolExecutor(workers) as ex:
+        for (v, c, name, _), figs, err in ex.map(run, jobs):
+            done += 1
+            if err:
+                res[v][c]["_errors"][name] = err
+            else:
+                res[v][c].update(figs)
+            log(f"[{done}/{len(jobs)} {time.time() - t0:5.1f}s] {v} {c} {name}"
+                + (f": FAILED {err}" if err else ""))
+    return res
+
+
+def load_spec(path=SPEC) -> dict:
+    return yaml.safe_load(Path(path).read_text())
+
+
+def _pick(val, variant, corner):
+    if isinstance(val, dict):
+        if corner in val:
+            return val[corner]
+        if variant in val:
+            return val[variant]
+        raise KeyError(f"no limit for {variant}/{corner}")
+    return val
+
+
+def evaluate(spec: dict, res: dict) -> list[dict]:
+    """One row per (variant, spec row, corner): measured, limit, brief, status."""
+    rows = []
+    must = spec["must_pass"]
+    for variant, by_corner in res.items():
+        for r in spec["rows"]:
+            if "variants" in r and variant not in r["variants"]:
+                continue
+            corners = [c for c in by_corner if c in r.get("corners", CORNERS)]
+            for corner in corners:
+                figs = by_corner[corner]
+                limit = _pick(r["limit"], variant, corner)
+                brief = _pick(r["brief"], variant, corner)
+                row = {"variant": variant, "id": r["id"], "label": r["label"], "corner": corner,
+                       "limit": limit, "brief": brief, "op": r["op"], "unit": r["unit"],
+                       "counts": corner in must, "reason": r.get("reason", "")}
+                val = figs.get(r["figure"])
+                if "pending" in r and val is None:
+                    row.update(measured=None, status="NOT YET MEASURED", why=r["pending"])
+                elif val is None:
+                    bench = BENCH_OF.get(r["figure"], "?")
+                    why = figs["_errors"].get(bench, "no figure was produced")
+                    row.update(measured=None, status="FAIL", why=f"not measured: {why}")
+                else:
+                    ok = {">=": val >= limit, "<=": val <= limit, ">": val > limit,
+                          "<": val < limit}[r["op"]]
+                    row.update(measured=val, status="PASS" if ok else "FAIL", why="")
+                if not row["counts"] and row["status"] == "FAIL":
+                    row["status"] = "fail (reported only)"
+                rows.append(row)
+    return rows
+
+
+def _fmt(v, unit):
+    if v is None:
+        return "-"
+    scale = {"V": (1e3, "mV"), "A": (1e12, "pA"), "s": (1e9, "ns"), "m2": (1e12, "um2")}[unit]
+    return f"{v * scale[0]:.4g} {scale[1]}"
+
+
+def report(rows: list[dict], out=sys.stdout) -> bool:
+    """Print one table per variant; True when every counted row passes."""
+    ok = True
+    for variant in dict.fromkeys(r["variant"] for r in rows):
+        print(f"\n== {variant} ==", file=out)
+        print(f"{'figure':40s} {'corner':6s} {'measured':>12s} {'limit':>14s} {'brief':>12s}  status",
+              file=out)
+        for r in (x for x in rows if x["variant"] == variant):
+            lim = f"{r['op']} {_fmt(r['limit'], r['unit'])}"
+            brief = _fmt(r["brief"], r["unit"])
+            line = (f"{r['label'][:40]:40s} {r['corner']:6s} {_fmt(r['measured'], r['unit']):>12s} "
+                    f"{lim:>14s} {brief:>12s}  {r['status']}")
+            if r["why"]:
+                line += f"  ({r['why'][:300]})"
+            print(line, file=out)
+            if r["status"] == "FAIL":
+                ok = False
+    reasons = {r["id"]: r["reason"] for r in rows if r["reason"]}
+    if reasons:
+        print("\nLimits revised from the brief (hand analysis in docs/hand_analysis.md):", file=out)
+        for k, v in reasons.items():
+            print(f"  {k}: {' '.join(v.split())}", file=out)
+    return ok
+
+
+def write_json(res: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    clean = {v: {c: {k: x for k, x in f.items()} for c, f in bc.items()} for v, bc in res.items()}
+    path.write_text(json.dumps(clean, indent=1, sort_keys=True))

@@ -1,0 +1,39 @@
+"""Planted spec-level faults: each must make its row FAIL, or the checker is broken."""
+from __future__ import annotations
+
+from .cell import W_MIN, make_cell
+from .check import Plan, characterise, evaluate, load_spec
+
+# (description, variant, {device: new size}, bench, spec row id)
+FAULTS = [
+    ("8t_2rw pull-downs narrowed to the minimum width", "8t_2rw",
+     {"PD1": {"w": W_MIN}, "PD2": {"w": W_MIN}}, "read", "read_snm_2rw"),
+    ("8t_1w1r read access device RA lengthened to 10 um", "8t_1w1r",
+     {"RA": {"l": 10.0}}, "read_swing", "read_swing"),
+    ("10t_1w2r read driver RD1 lengthened to 10 um", "10t_1w2r",
+     {"RD1": {"l": 10.0}}, "read_swing", "read_swing"),
+]
+
+
+def faulty_cell(variant, changes):
+    cell = make_cell(variant)
+    for dev, kw in changes.items():
+        cell = cell.with_size(dev, **kw)
+    return cell
+
+
+def run_faults(corners=("tt", "ff", "ss"), plan=Plan(), log=print) -> bool:
+    spec = load_spec()
+    all_caught = True
+    for desc, variant, changes, bench, row_id in FAULTS:
+        cell = faulty_cell(variant, changes)
+        res = characterise([cell], corners, plan, benches={bench}, log=lambda *_: None)
+        rows = [r for r in evaluate(spec, res) if r["id"] == row_id and r["counts"]]
+        fails = [r for r in rows if r["status"] == "FAIL"]
+        caught = bool(fails)
+        all_caught &= caught
+        detail = ", ".join(f"{r['corner']}: {r['measured']!r}" for r in rows)
+        log(f"planted fault: {desc} -> row {row_id} "
+            f"{'FAILS at ' + ','.join(r['corner'] for r in fails) + ' (caught)' if caught else 'PASSES (NOT caught)'}"
+            f" [{detail}]")
+    return all_caught

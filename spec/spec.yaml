@@ -1,0 +1,72 @@
+# Flenbit specification table: the single copy of every limit.
+# limit: the limit in force (per corner where a map); brief: the user's starting figure.
+# A limit differs from the brief only with a reason pointing at written hand analysis (docs/).
+# must_pass: corners that count; other simulated corners (sf, fs) are reported only.
+must_pass: [tt, ff, ss]
+rows:
+  - id: hold_snm
+    label: hold SNM @1.2 V
+    figure: hold_snm
+    op: ">="
+    limit: 0.300
+    brief: 0.300
+    unit: V
+  - id: read_snm_2rw
+    label: read SNM 2RW, both WLs high
+    figure: read_snm
+    variants: [8t_2rw]
+    op: ">="
+    limit: 0.120
+    brief: 0.120
+    unit: V
+  - id: wtv
+    label: write trip voltage WTV (N-curve)
+    figure: wtv
+    op: ">="
+    limit: 0.250
+    brief: 0.250
+    unit: V
+  - id: leakage
+    label: cell leakage @27 C, 1.2 V
+    figure: leakage
+    op: "<="
+    limit: {tt: 100.0e-12, ss: 100.0e-12, ff: 300.0e-12, sf: 300.0e-12, fs: 300.0e-12}
+    brief: 100.0e-12
+    unit: A
+    reason: "revised at ff (docs/hand_analysis.md, section Leakage): the sg13_lv floor of the
+      smallest 8T exceeds 100 pA at ff, and the 2RW read-SNM row needs a pull-down that puts it near 250 pA"
+  - id: drv
+    label: data retention voltage (nominal)
+    figure: drv
+    op: "<="
+    limit: 0.5
+    brief: 0.5
+    unit: V
+    corners: [tt]
+  - id: snm5_0v6
+    label: predicted 5-sigma hold SNM @0.6 V
+    figure: hold_snm_0v6_5sigma
+    op: ">"
+    limit: 0.0
+    brief: 0.0
+    unit: V
+    corners: [tt]
+    pending: "not yet measured (mismatch Monte Carlo issue)"
+  - id: read_swing
+    label: 100 mV read swing, 16 rows @0.8 V
+    figure: read_swing_time
+    op: "<="
+    limit: 1.0e-9
+    brief: 20.0e-9
+    unit: s
+    reason: "tightened (docs/hand_analysis.md, section Read swing): on 16 real cells the healthy
+      stack needs about 0.1 ns; 20 ns would pass a read stack with one device 77x too long"
+  - id: area
+    label: cell area
+    figure: area
+    op: "<="
+    limit: {8t_1w1r: 12.0e-12, 8t_2rw: 12.0e-12, 10t_1w2r: 16.0e-12}
+    brief: {8t_1w1r: 12.0e-12, 8t_2rw: 12.0e-12, 10t_1w2r: 16.0e-12}
+    unit: m2
+    corners: [tt]
+    pending: "not yet measured (layout issue)"
