@@ -10,8 +10,10 @@ FAULTS = [
      {"PD1": {"w": W_MIN}, "PD2": {"w": W_MIN}}, "read", "read_snm_2rw"),
     ("8t_1w1r read access device RA lengthened to 10 um", "8t_1w1r",
      {"RA": {"l": 10.0}}, "read_swing", "read_swing"),
-    ("10t_1w2r read driver RD1 lengthened to 10 um", "10t_1w2r",
-     {"RD1": {"l": 10.0}}, "read_swing", "read_swing"),
+    # port 1 (stack on Q): proves the slowest-port logic of the bench. A driver (RD)
+    # lengthened instead is masked at 100 mV: its channel charge shares with the bitline.
+    ("10t_1w2r read access device RA1 lengthened to 10 um", "10t_1w2r",
+     {"RA1": {"l": 10.0}}, "read_swing", "read_swing"),
 ]
 
 

@@ -1,0 +1,42 @@
+"""CI: the short form of every bench at tt, ff, ss, sf, fs for every variant, the spec check,
+and the planted faults (each must be caught)."""
+import json
+import subprocess
+import sys
+
+from conftest import ROOT
+
+
+def test_spec_check_all_variants_all_corners(tmp_path):
+    js = tmp_path / "figures.json"
+    p = subprocess.run([sys.executable, "-m", "flenbit", "check", "--json", str(js),
+                        "--report", str(ROOT / "reports" / "check_corners.txt")],
+                       cwd=ROOT, capture_output=True, text=True)
+    print(p.stdout[-20000:], p.stderr[-5000:])
+    assert p.returncode == 0, "spec check failed"
+    assert "SPEC CHECK: PASS" in p.stdout
+    figs = json.loads(js.read_text())
+    assert set(figs) == {"8t_1w1r", "10t_1w2r", "8t_2rw"}
+    for variant, by_corner in figs.items():
+        assert set(by_corner) == {"tt", "ff", "ss", "sf", "fs"}
+        for corner, f in by_corner.items():
+            assert f["_errors"] == {}, (variant, corner, f["_errors"])
+            for k in ("hold_snm", "hold_snm_high", "hold_snm_low", "hold_snm_0v6", "read_snm",
+                      "svnm", "sinm", "wtv", "wti", "write_trip", "write_margin",
+                      "read_swing_time", "leakage", "drv"):
+                assert k in f, (variant, corner, k)
+            # physical sanity: both lobes measured, leakage positive, DRV below VDD
+            assert 0 < f["hold_snm"] <= min(f["hold_snm_high"], f["hold_snm_low"]) + 1e-12
+            assert 0 < f["leakage"] < 1e-9
+            assert 0 < f["drv"] < 0.6
+            assert f["wti"] < 0 < f["sinm"]
+    assert (ROOT / "build/plots/flenbit_8t_1w1r_swing_tt_RBL.png").is_file()
+
+
+def test_planted_faults_are_caught():
+    p = subprocess.run([sys.executable, "-m", "flenbit", "faults"], cwd=ROOT,
+                       capture_output=True, text=True)
+    print(p.stdout, p.stderr)
+    assert p.returncode == 0
+    assert p.stdout.count("(caught)") == 3
+    assert "NOT caught" not in p.stdout

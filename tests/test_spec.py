@@ -1,0 +1,55 @@
+"""The spec evaluation can fail: wrong values, missing figures and bench errors are FAIL."""
+import io
+
+from flenbit.check import evaluate, load_spec, report
+
+
+def figs(**kw):
+    base = {"hold_snm": 0.45, "read_snm": 0.15, "wtv": 0.6, "leakage": 30e-12, "drv": 0.07,
+            "read_swing_time": 0.1e-9, "_errors": {}}
+    base.update(kw)
+    return base
+
+
+def run(res):
+    rows = evaluate(load_spec(), res)
+    buf = io.StringIO()
+    return rows, report(rows, out=buf), buf.getvalue()
+
+
+def test_all_good_passes():
+    rows, ok, text = run({"8t_2rw": {"tt": figs(), "ff": figs(leakage=250e-12)}})
+    assert ok
+    assert any(r["status"] == "NOT YET MEASURED" for r in rows)
+    assert "20 ns" in text        # the brief's figure is printed beside the limit in force
+
+
+def test_value_out_of_limit_fails():
+    _, ok, text = run({"8t_2rw": {"tt": figs(read_snm=0.119)}})
+    assert not ok and "FAIL" in text
+    _, ok, _ = run({"8t_1w1r": {"tt": figs(leakage=101e-12)}})
+    assert not ok
+    _, ok, _ = run({"8t_1w1r": {"ff": figs(leakage=301e-12)}})
+    assert not ok
+    _, ok, _ = run({"8t_1w1r": {"tt": figs(drv=0.51)}})
+    assert not ok
+
+
+def test_missing_figure_fails_with_reason():
+    f = figs()
+    del f["wtv"]
+    f["_errors"]["ncurve"] = "ngspice failed: no convergence"
+    rows, ok, text = run({"10t_1w2r": {"ss": f}})
+    assert not ok
+    assert "no convergence" in text
+
+
+def test_reported_only_corner_does_not_gate():
+    rows, ok, _ = run({"8t_1w1r": {"tt": figs(), "sf": figs(hold_snm=0.1)}})
+    assert ok
+    assert any(r["status"] == "fail (reported only)" for r in rows)
+
+
+def test_read_snm_row_only_for_2rw():
+    rows, _, _ = run({"8t_1w1r": {"tt": figs(read_snm=0.0)}})
+    assert not [r for r in rows if r["id"] == "read_snm_2rw"]

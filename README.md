@@ -1,0 +1,65 @@
+# Flenbit
+
+A Python generator of multi-port SRAM bitcells on IHP SG13G2 (`sg13_lv_nmos` / `sg13_lv_pmos`,
+1.2 V), with ngspice characterisation over corners held against one specification table.
+
+| variant | ports | devices |
+|---|---|---|
+| `8t_1w1r` | write WWL/WBL/WBLB, read RWL/RBL | 6T core + read stack RD (gate QB), RA |
+| `10t_1w2r` | write WWL/WBL/WBLB, read RWL0/RBL0, RWL1/RBL1 | 6T core + stack 0 (RD0 gate QB) + stack 1 (RD1 gate Q) |
+| `8t_2rw` | A: WLA/BLA/BLBA, B: WLB/BLB/BLBB (both read and write) | 6T core + two access pairs |
+
+RBL and RBL0 discharge when Q = 0; RBL1 discharges when Q = 1 (the two stacks of the 10T hang
+on opposite nodes, so only one driver is on in either state and both nodes see the same load).
+
+## The two commands (fresh machine)
+
+    make            # generate every view and characterise the three variants at tt
+    make test       # the tests: unit tests, views, spec check at all corners, planted faults
+
+Both create `.venv` from `requirements.txt` on first use (Python 3.12 from pyenv where present,
+else `python3`) and install ngspice from Debian if it is missing. The kit is taken from
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `PDK=ihp-sg13g2` is set by the flow.
+`.ci/run` calls `make test`.
+
+## What it writes
+
+- `designs/<variant>.yaml`: the sizes (um) of every device, validated against the device limits
+  (L >= 0.13 um, W >= 0.15 um, W/ng >= 0.15 um, 5 nm grid). Pass another file with
+  `python -m flenbit check --design my.yaml`.
+- `cells/<variant>/`: `.spice` (X cards, simulation), `.cdl` (M cards, LVS), xschem `.sch` and
+  `.sym` on the kit's `sg13g2_pr` symbols. All from one description (`flenbit/cell.py`); a test
+  netlists the `.sch` with xschem and proves it is the same circuit, and another that the
+  committed views are current (`make generate`).
+- `build/`: bench run folders, `figures.json` (variant -> corner -> figure, SI units), swing plots.
+- `reports/`: short text reports of the spec check.
+
+## Benches (`flenbit/benches.py`, any corner tt/ff/ss/sf/fs, VDD, temperature)
+
+1. butterfly SNM, hold and read (decoupled cells: read ports on; 2RW: one and both wordlines),
+   both lobes, lobes split at the metastable crossing (loop gain > 1), 0 for a monostable cell;
+2. N-curve with the write and read wordlines on, bitlines at VDD: SVNM, SINM, WTV, WTI;
+3. write trip by a wordline DC sweep, both polarities, every write port: margin VDD - V_trip;
+4. read bitline swing at 0.8 V on 16 real cells (accessed row discharging, 15 rows holding the
+   non-discharging value), bench precharge device, time to 100 mV from the wordline edge, and the
+   read-1 droop with the 15 other rows leaking; PNG waveform in `build/plots/`;
+5. leakage in hold, both stored values, every source at VDD (supply and precharged bitlines);
+6. DRV: bisection to 5 mV of the lowest VDD with hold SNM > 0 in both lobes, confirmed by a
+   transient that lowers VDD to it for 1 us and raises it back.
+
+`python -m flenbit check [--corners ...] [--long]` runs them in parallel (one ngspice thread per
+process), prints one table per variant, writes the JSON and exits 1 on any FAIL; a figure that
+could not be measured is a FAIL with its reason. tt, ff and ss count; sf and fs are reported.
+`python -m flenbit faults` runs the planted faults (2RW pull-downs at minimum width; a read
+access device lengthened to 10 um) and exits 1 unless each makes its row fail.
+
+## Specification
+
+`spec/spec.yaml` is the only copy of the limits. Two limits differ from the brief, each from the
+hand analysis in `docs/hand_analysis.md`: leakage at ff (300 pA instead of 100 pA: the sg13_lv
+floor) and read swing (tightened from 20 ns to 1 ns). The brief's figure is printed beside each.
+The 5-sigma row and the area row print "not yet measured" until the Monte Carlo and layout land.
+
+## Notes
+
+- ngspice, xschem and the kit are used where they lie; nothing of the kit is copied here.
