@@ -55,6 +55,7 @@ def main(argv=None) -> int:
             rows = evaluate(load_spec(), res)
             ok = report(rows)
             if args.report:
+                args.report.parent.mkdir(parents=True, exist_ok=True)
                 with open(args.report, "w") as fh:
                     report(rows, out=fh)
             print(f"\nfigures written to {args.json}")
