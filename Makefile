@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv generate characterise check check-long faults test clean
+.PHONY: all venv generate characterise check check-long faults mc-long drv-mc test clean
 
 all: characterise
 
@@ -32,6 +32,14 @@ check: generate
 # long form: 800-point sweeps, DRV to 1 mV, every corner
 check-long: generate
 	$(PY) -m flenbit check --long --json build/figures_long.json --report build/check_long.txt
+
+# >= 1000-sample mismatch Monte Carlo per variant against the tail model (reports/mc_long.md)
+mc-long: venv
+	$(PY) -m flenbit mc-long -n 3000
+
+# DRV under mismatch per variant, corner and temperature (reports/drv_5sigma.md)
+drv-mc: venv
+	$(PY) -m flenbit drv-mc
 
 faults: venv
 	$(PY) -m flenbit faults

@@ -32,6 +32,16 @@ def main(argv=None) -> int:
     c.add_argument("--report", type=Path, help="also write the tables to this file")
     c.add_argument("--jobs", type=int, default=None)
     f.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
+    ml = sub.add_parser("mc-long", help="long mismatch Monte Carlo against the tail model")
+    ml.add_argument("-n", type=int, default=3000)
+    ml.add_argument("--seed", type=int, default=1)
+    ml.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    dm = sub.add_parser("drv-mc", help="predicted 4/5-sigma hold SNM against VDD, DRV_5sigma")
+    dm.add_argument("-n", type=int, default=200)
+    dm.add_argument("--seed", type=int, default=1)
+    dm.add_argument("--corners", nargs="+", default=list(CORNERS))
+    dm.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 125.0])
+    dm.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
     args = ap.parse_args(argv)
     try:
         if args.cmd == "generate":
@@ -61,6 +71,17 @@ def main(argv=None) -> int:
             print(f"\nfigures written to {args.json}")
             print("SPEC CHECK: " + ("PASS" if ok else "FAIL"))
             return 0 if ok else 1
+        if args.cmd == "mc-long":
+            from .mc_reports import mc_long
+            print(mc_long(args.n, args.seed, variants=args.variants))
+            return 0
+        if args.cmd == "drv-mc":
+            from .mc_reports import drv_mc
+            for corner in args.corners:
+                if corner not in CORNERS:
+                    raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
+            print(drv_mc(args.n, args.seed, tuple(args.corners), tuple(args.temps), args.variants))
+            return 0
         if args.cmd == "faults":
             from .faults import run_faults
             ok = run_faults(tuple(args.corners))

@@ -73,14 +73,14 @@ def butterfly_deck(cell: Cell, c: Cond, wl_on=(), points: int = 400, mc: int = 0
                "echo FIG done = 1\n.endc\n")
     else:
         vdds = list(mc_vdds or [c.vdd])
-        lines = [".control", f"setseed {seed}", "let k = 0", f"repeat {mc}"]
+        lines = [".control", "set appendwrite", f"setseed {seed}", f"repeat {mc}"]
         lines.append("mc_source")
         for j, vd in enumerate(vdds):
             lines += [f"alter VDD dc = {vd:g}",
                       f"dc VIN 0 {vd:g} {vd / points:.6g}",
-                      f"wrdata bf_{j}_$&k.dat v(oa) v(ob)",
+                      f"wrdata bf_{j}.dat v(oa) v(ob)",
                       "destroy all"]
-        lines += ["let k = k + 1", "remcirc", "end", "echo FIG done = 1", ".endc"]
+        lines += ["remcirc", "end", "echo FIG done = 1", ".endc"]
         ctl = "\n".join(lines) + "\n"
         # mc_source re-parses the circuit: keep the source netlist in the deck
     return body + ctl + ".end\n"

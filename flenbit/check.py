@@ -25,6 +25,8 @@ class Plan:
     drv_res: float = 0.005
     temp: float = 27.0
     swing_plot: str | None = None
+    mc_samples: int = 100      # short fixed-seed mismatch Monte Carlo at tt (0: none)
+    mc_seed: int = 1
 
 
 def bench_jobs(cell: Cell, corner: str, plan: Plan) -> dict:
@@ -69,13 +71,20 @@ def bench_jobs(cell: Cell, corner: str, plan: Plan) -> dict:
     def drv():
         return {"drv": b.drv(cell, c, res=plan.drv_res)["drv"]}
 
-    return {"hold": hold, "hold06": hold06, "read": read, "ncurve": nc, "write_trip": wtrip,
+    def mc():
+        from .mc import short_mc
+        return short_mc(cell, corner, plan.mc_samples, plan.mc_seed, plan.temp, n)
+
+    jobs = {"hold": hold, "hold06": hold06, "read": read, "ncurve": nc, "write_trip": wtrip,
             "read_swing": swing, "leakage": leak, "drv": drv}
+    if corner == "tt" and plan.mc_samples > 0:
+        jobs["mc"] = mc
+    return jobs
 
 
 # which figures each bench produces (for reporting a failed bench against its rows)
 BENCH_OF = {"hold_snm": "hold", "read_snm": "read", "wtv": "ncurve", "leakage": "leakage",
-            "drv": "drv", "read_swing_time": "read_swing"}
+            "drv": "drv", "read_swing_time": "read_swing", "hold_snm_0v6_5sigma": "mc"}
 
 
 def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=None,
@@ -151,6 +160,8 @@ def evaluate(spec: dict, res: dict) -> list[dict]:
                     ok = {">=": val >= limit, "<=": val <= limit, ">": val > limit,
                           "<": val < limit}[r["op"]]
                     row.update(measured=val, status="PASS" if ok else "FAIL", why="")
+                    if "beside" in r:
+                        row["why"] = r["beside"].format(**figs)
                 if not row["counts"] and row["status"] == "FAIL":
                     row["status"] = "fail (reported only)"
                 rows.append(row)

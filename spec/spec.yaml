@@ -51,7 +51,9 @@ rows:
     brief: 0.0
     unit: V
     corners: [tt]
-    pending: "not yet measured (mismatch Monte Carlo issue)"
+    beside: "model, never a pass mark alone: empirical min {mc_hold_0v6_empirical_min:.4f} V over
+      {mc_hold_0v6_n:.0f} samples, seed {mc_hold_0v6_seed:.0f}; fit mu {mc_hold_0v6_mu_pooled:.4f} V
+      sigma {mc_hold_0v6_sigma_pooled:.4f} V; 4-sigma {mc_hold_0v6_snm_4sigma:.4f} V"
   - id: read_swing
     label: 100 mV read swing, 16 rows @0.8 V
     figure: read_swing_time
