@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv generate characterise check check-long faults mc-long drv-mc test clean
+.PHONY: all venv generate characterise check check-long faults mc-long drv-mc test clean cace cace-datasheets bench-mc
 
 all: characterise
 
@@ -43,6 +43,21 @@ drv-mc: venv
 
 faults: venv
 	$(PY) -m flenbit faults
+
+# CACE datasheets (cace/<variant>/, limits from spec/spec.yaml) and their runs (build/cace/)
+cace-datasheets: venv
+	$(PY) -m flenbit cace
+
+cace: cace-datasheets generate
+	@for v in 8t_1w1r 10t_1w2r 8t_2rw; do \
+	  s=$$(date +%s); (cd cace/$$v && ../../$(VENV)/bin/cace $$v.yaml --no-plot --no-progress-bar > ../../build/cace_$$v.log 2>&1); \
+	  rc=$$?; echo "$$v: cace exit $$rc ($$(( $$(date +%s) - s )) s)"; \
+	  $(PY) -c "import sys; from flenbit.cace import summary_md; open('reports/cace_'+sys.argv[1]+'.md','w').write(summary_md(sys.argv[1], 'build/cace/'+sys.argv[1], int(sys.argv[2]), float(sys.argv[3])))" $$v $$rc $$(( $$(date +%s) - s )); \
+	done
+
+# 200-sample hold-SNM Monte Carlo: Flenbit's runner vs CACE iterations (reports/bench_mc.md)
+bench-mc: venv
+	$(PY) -m flenbit.bench_mc
 
 test: venv
 	$(PY) -m pytest -q tests

@@ -32,6 +32,10 @@ def main(argv=None) -> int:
     c.add_argument("--report", type=Path, help="also write the tables to this file")
     c.add_argument("--jobs", type=int, default=None)
     f.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
+    ca = sub.add_parser("cace", help="write the CACE datasheets (cace/<variant>/)")
+    ca.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    ca.add_argument("--design", nargs="+", help="design YAML file(s) instead of the defaults")
+    ca.add_argument("--out", type=Path, help="output folder (default cace/<variant>)")
     ml = sub.add_parser("mc-long", help="long mismatch Monte Carlo against the tail model")
     ml.add_argument("-n", type=int, default=3000)
     ml.add_argument("--seed", type=int, default=1)
@@ -49,6 +53,13 @@ def main(argv=None) -> int:
             for cell in _cells(args):
                 out = args.out / cell.variant if args.out else None
                 for p in write_views(cell, out):
+                    print(f"wrote {p}")
+            return 0
+        if args.cmd == "cace":
+            from .cace import write_datasheet
+            for cell in _cells(args):
+                out = args.out / cell.variant if args.out else None
+                for p in write_datasheet(cell, out):
                     print(f"wrote {p}")
             return 0
         pdk_dir()

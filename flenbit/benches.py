@@ -16,6 +16,42 @@ from .netlist import flat_instance
 from .snm import Butterfly, butterfly_snm, ncurve_metrics
 
 
+class Sym:
+    """A symbolic bench value for templates (CACE): `Sym("CACE{vdd}")` formats as the
+    placeholder itself; arithmetic on it gives an expression that formats as `CACE[expr]`,
+    which CACE evaluates after substituting the condition. Decks built with Sym values are
+    the same decks as the numeric ones, with the condition left open."""
+    placeholder = True
+
+    def __init__(self, expr: str, plain: bool = True):
+        self.expr, self.plain = expr, plain
+
+    def _op(self, other, fmt):
+        o = other.expr if isinstance(other, Sym) else repr(float(other))
+        return Sym(fmt.format(a=self.expr, b=o), plain=False)
+
+    def __add__(self, o): return self._op(o, "({a})+({b})")
+    def __radd__(self, o): return self._op(o, "({b})+({a})")
+    def __sub__(self, o): return self._op(o, "({a})-({b})")
+    def __rsub__(self, o): return self._op(o, "({b})-({a})")
+    def __mul__(self, o): return self._op(o, "({a})*({b})")
+    def __rmul__(self, o): return self._op(o, "({b})*({a})")
+    def __truediv__(self, o): return self._op(o, "({a})/({b})")
+    def __neg__(self): return Sym(f"-({self.expr})", plain=False)
+
+    def __format__(self, spec):
+        return str(self)
+
+    def __str__(self):
+        return self.expr if self.plain else f"CACE[{self.expr}]"
+
+    __repr__ = __str__
+
+
+def _is_sym(x) -> bool:
+    return isinstance(x, Sym)
+
+
 @dataclass(frozen=True)
 class Cond:
     corner: str = "tt"
@@ -24,9 +60,9 @@ class Cond:
 
     def __post_init__(self):
         ng.check_corner(self.corner)
-        if not (0.0 < self.vdd <= 1.6):
+        if not _is_sym(self.vdd) and not (0.0 < self.vdd <= 1.6):
             raise ValueError(f"vdd={self.vdd} V is outside (0, 1.6] V")
-        if not (-55.0 <= self.temp <= 175.0):
+        if not _is_sym(self.temp) and not (-55.0 <= self.temp <= 175.0):
             raise ValueError(f"temp={self.temp} C is outside [-55, 175] C")
 
     @property
@@ -110,6 +146,105 @@ def read_snm(cell: Cell, c: Cond, both: bool = True) -> dict:
     return {"snm": bf.snm, "snm_high": bf.snm_high, "snm_low": bf.snm_low}
 
 
+# ------------------------------------------------- rotated butterfly (SNM in .control)
+
+S2 = 1.41421356
+
+
+def snm_control() -> list[str]:
+    """ngspice .control lines computing the butterfly SNM of the current DC plot of a
+    rotated bench (scale u, node dv = v1 - v2 on the rotated axes), as in snm.butterfly_snm:
+    the lobes are split at the falling crossing of dv (loop gain > 1, the metastable point)
+    nearest the centre; no such crossing -> monostable -> 0. Leaves vectors sh, sl, snm."""
+    return [
+        # only where both forced nodes lie within [0, VDD] (both curves exist, as the
+        # common u range of snm.butterfly_snm); outside, |dv| grows and is no lobe
+        "let bf_ok = (v(qa) ge -1e-6) * (v(qa) le v(vdd) + 1e-6) * (v(qbb) ge -1e-6)"
+        " * (v(qbb) le v(vdd) + 1e-6)",
+        "let bf_d = v(dv) * bf_ok",
+        "let bf_n = length(bf_d)",
+        "let bf_k = vector(bf_n)",
+        "let bf_pos = bf_d gt 0",
+        "let bf_fall = bf_pos[0,bf_n-2] * (1 - bf_pos[1,bf_n-1])",
+        "let bf_kk = vector(bf_n-1)",
+        "let bf_score = bf_fall * (bf_n - abs(bf_kk - (bf_n-1)/2))",
+        "let bf_best = vecmax(bf_score)",
+        "let bf_hasx = bf_best gt 0",
+        "let bf_kc = vecmax((bf_score eq bf_best) * bf_fall * bf_kk)",
+        "let sl = bf_hasx * vecmax(abs(bf_d) * (bf_k le bf_kc)) / sqrt(2)",
+        "let sh = bf_hasx * vecmax(abs(bf_d) * (bf_k gt bf_kc)) / sqrt(2)",
+        "let snm = min(sl, sh)",
+    ]
+
+
+def _rot_body(cell: Cell, wl_on=()) -> str:
+    """Seevinck's rotated bench: the swept source is u = (Q - QB)/sqrt2 itself; behavioural
+    sources close each half-cell so that both curves come out on the same u grid
+    (curve 1: QB = f1(Q), Q = QB + sqrt2 u; curve 2: Q = f2(QB), QB = Q - sqrt2 u)."""
+    m = _bias(cell, wl_on)
+    a = flat_instance(cell, "A", {**m, "Q": "qa", "QB": "oa"})
+    b = flat_instance(cell, "B", {**m, "QB": "qbb", "Q": "ob"})
+    return ("VU u 0 0\n"
+            f"BQA qa 0 V = v(oa) + {S2}*v(u)\n"
+            f"BQB qbb 0 V = v(ob) - {S2}*v(u)\n"
+            f"BDV dv 0 V = (v(qa) + v(oa) - v(ob) - v(qbb))/{S2}\n"
+            + "\n".join(a + b) + "\n")
+
+
+def _rot_sweep(vdd, points: int) -> str:
+    a = vdd / S2
+    return f"dc VU {-a:.6g} {a:.6g} {2 * a / points:.6g}"
+
+
+def butterfly_rot_deck(cell: Cell, c: Cond, wl_on=(), points: int = 400, mc: int = 0,
+                       seed: int = 1, out: str | None = None) -> str:
+    """Butterfly SNM computed inside ngspice. `out`: file to which one row
+    `snm snm_high snm_low` is appended per sweep (the CACE result file).
+    mc > 0: that many local-mismatch samples in one process (setseed + mc_source loop)."""
+    body = _head("rotated butterfly", c, mismatch=mc > 0) + _rot_body(cell, wl_on)
+    res = ["echo FIG snm = $&snm", "echo FIG snm_high = $&sh", "echo FIG snm_low = $&sl"]
+    if out:
+        res.append(f"echo $&snm $&sh $&sl >> {out}")
+    if mc <= 0:
+        ctl = [".control", _rot_sweep(c.vdd, points)] + snm_control() + res + [".endc"]
+    else:
+        ctl = ([".control", f"setseed {seed}", f"repeat {mc}", "mc_source",
+                _rot_sweep(c.vdd, points)] + snm_control() + res[3:]
+               + ["destroy all", "remcirc", "end", "echo FIG done = 1", ".endc"])
+    return body + "\n".join(ctl) + "\n.end\n"
+
+
+def butterfly_rot(cell: Cell, c: Cond, wl_on=(), points: int = 400) -> Butterfly:
+    """Plain-runner twin of the CACE butterfly bench (cross-check of snm.butterfly_snm)."""
+    tag = f"{cell.name}_bflyrot_{c.tag}"
+    out, rd = ng.run(butterfly_rot_deck(cell, c, wl_on, points), tag)
+    f = ng.figures(out, ["snm_high", "snm_low"], tag)
+    ng.cleanup(rd)
+    return Butterfly(f["snm_high"], f["snm_low"], f["snm_high"] > 0 and f["snm_low"] > 0, None)
+
+
+def drv_deck(cell: Cell, c: Cond, lo: float = 0.02, res: float = 0.005, points: int = 200,
+             out: str | None = None) -> str:
+    """DRV by bisection inside ngspice on the rotated bench (as `drv`, without the
+    retention transient): lowest VDD with hold SNM > 0, to `res`. Row: `drv`."""
+    import math
+    steps = max(1, math.ceil(math.log2(max(c.vdd - lo, res) / res))) if not _is_sym(c.vdd) \
+        else max(1, math.ceil(math.log2(1.6 / res)))
+    ctl = [".control", f"let top = {c.vdd:g}", "set lo = " + f"{lo:g}", "set hi = $&top",
+           f"repeat {steps}",
+           "let mid = ($lo + $hi)/2", "let am = -mid/sqrt(2)", "let ap = mid/sqrt(2)",
+           f"let st = 2*ap/{points}",
+           "set midv = $&mid", "set amv = $&am", "set apv = $&ap", "set stv = $&st",
+           "alter VDD dc = $midv", "dc VU $amv $apv $stv"] + snm_control() + [
+           "if snm gt 0", "set hi = $midv", "else", "set lo = $midv", "end",
+           "destroy all", "end",
+           "echo FIG drv = $hi"]
+    if out:
+        ctl.append(f"echo $hi >> {out}")
+    ctl.append(".endc")
+    return (_head("DRV bisection", c) + _rot_body(cell) + "\n".join(ctl) + "\n.end\n")
+
+
 # ------------------------------------------------------------------- N-curve
 
 def ncurve_wordlines(cell: Cell) -> tuple:
@@ -119,14 +254,26 @@ def ncurve_wordlines(cell: Cell) -> tuple:
     return tuple(p.wl for p in cell.access)
 
 
-def ncurve(cell: Cell, c: Cond, points: int = 400) -> dict:
-    tag = f"{cell.name}_ncurve_{c.tag}"
+def ncurve_deck(cell: Cell, c: Cond, points: int = 400, out: str | None = None) -> str:
+    """N-curve deck. With `out` the points A, B, C are also found in .control (as
+    snm.ncurve_metrics: C defaults to the sweep end) and `wtv svnm` appended to `out`."""
     m = _bias(cell, ncurve_wordlines(cell))
     inst = flat_instance(cell, "N", {**m, "Q": "nq"})
-    deck = (_head("N-curve", c) + "VN nq 0 0\n" + "\n".join(inst) + "\n"
-            f".control\ndc VN 0 {c.vdd:g} {c.vdd / points:.6g}\nlet iin = -i(VN)\n"
-            "wrdata nc.dat iin\necho FIG done = 1\n.endc\n.end\n")
-    out, rd = ng.run(deck, tag)
+    ctl = (f".control\ndc VN 0 {c.vdd:g} {c.vdd / points:.6g}\nlet iin = -i(VN)\n"
+           "wrdata nc.dat iin\necho FIG done = 1\n")
+    if out:
+        ctl += ("let va = 0\nlet vb = 0\n"
+                f"let vc = {c.vdd:g}\n"
+                "meas dc va when iin=0 rise=1\nmeas dc vb when iin=0 fall=1\n"
+                "meas dc vc when iin=0 rise=1 from=$&vb\n"
+                "let wtv = vc - vb\nlet svnm = vb - va\n"
+                f"echo $&wtv $&svnm >> {out}\n")
+    return _head("N-curve", c) + "VN nq 0 0\n" + "\n".join(inst) + "\n" + ctl + ".endc\n.end\n"
+
+
+def ncurve(cell: Cell, c: Cond, points: int = 400) -> dict:
+    tag = f"{cell.name}_ncurve_{c.tag}"
+    out, rd = ng.run(ncurve_deck(cell, c, points), tag)
     ng.figures(out, ["done"], tag)
     d = ng.read_table(rd / "nc.dat", 2, tag)
     ng.cleanup(rd)
@@ -194,7 +341,7 @@ def discharging_q(cell: Cell, p) -> int:
 
 
 def read_swing_deck(cell: Cell, c: Cond, p, rows: int = ROWS, t_end: float = 60e-9,
-                    pch_w: float = 1.0) -> str:
+                    pch_w: float = 1.0, out: str | None = None) -> str:
     """Column of `rows` real cells on the read bitline. Column 'r0': the accessed cell holds
     the value that discharges the bitline, the other rows hold the value that does not
     (they add junction load and no help). Column 'r1': the accessed cell holds the
@@ -221,13 +368,16 @@ def read_swing_deck(cell: Cell, c: Cond, p, rows: int = ROWS, t_end: float = 60e
             lines.append(f"XPCHB_{col} {col}_blb pchb vdd vdd sg13_lv_pmos w={pch_w:g}u l=0.13u ng=1")
     lines.append(f"VPCH pchb 0 PWL(0 0 {t_pch:g} 0 {t_pch + tr:g} {vdd:g})")
     return (_head("read swing", c) + "\n".join(lines) + "\n.ic " + " ".join(ics) + "\n"
-            f".control\ntran 10p {t_end:g}\n"
+            f".control\ntran 10p {t_end:g}\n" + ("let tsw = 1\n" if out else "") +
             f"meas tran v0 FIND v(c0_bl) AT={t_wl:g}\nmeas tran v1 FIND v(c1_bl) AT={t_wl:g}\n"
             "let target = v0 - 0.1\n"
             f"meas tran tsw TRIG v(c0_wl) VAL={vdd / 2:g} RISE=1 TARG v(c0_bl) VAL=$&target FALL=1\n"
             f"meas tran v1end FIND v(c1_bl) AT={t_wl + 20e-9:g}\n"
             "echo FIG tsw = $&tsw\nlet dr = v1 - v1end\necho FIG droop = $&dr\n"
-            "wrdata swing.dat v(c0_bl) v(c1_bl) v(c0_wl)\n.endc\n.end\n")
+            "wrdata swing.dat v(c0_bl) v(c1_bl) v(c0_wl)\n"
+            # a port that never swings 100 mV reports 1 s (fails any limit, never passes)
+            + (f"echo $&tsw $&dr >> {out}\n" if out else "")
+            + ".endc\n.end\n")
 
 
 def read_swing(cell: Cell, c: Cond, rows: int = ROWS, plot: str | None = None) -> dict:
@@ -269,10 +419,8 @@ def _plot_swing(d, cell, c, p, f, path):
 
 # ------------------------------------------------------------------ leakage
 
-def leakage(cell: Cell, c: Cond) -> dict:
-    """Hold (all wordlines at 0, every bitline precharged to VDD), both stored values.
-    Leakage = current delivered by every source at VDD (supply and bitlines)."""
-    tag = f"{cell.name}_leak_{c.tag}"
+def leakage_deck(cell: Cell, c: Cond, out: str | None = None) -> str:
+    """With `out`: row `leak leak_q0 leak_q1 held` (held = 1 when both states were kept)."""
     lines, ns, srcs = [], [], {0: [], 1: []}
     for val in (0, 1):
         pre = f"L{val}"
@@ -295,10 +443,20 @@ def leakage(cell: Cell, c: Cond) -> dict:
         ctl.append(f"let i{val} = " + " + ".join(f"-i({s})" for s in srcs[val]))
         ctl.append(f"echo FIG i{val} = $&i{val}")
         ctl.append(f"echo FIG q{val} = $&v(L{val}_q)")
+    if out:
+        ctl += ["let ileak = max(i0, i1)",
+                f"let held = (v(L0_q) lt {c.vdd / 2:g}) * (v(L1_q) gt {c.vdd / 2:g})",
+                f"echo $&ileak $&i0 $&i1 $&held >> {out}"]
     ctl += [".endc", ".end"]
-    deck = (_head("leakage", c) + "\n".join(lines) + "\n.nodeset " + " ".join(ns) + "\n"
+    return (_head("leakage", c) + "\n".join(lines) + "\n.nodeset " + " ".join(ns) + "\n"
             + "\n".join(ctl) + "\n")
-    out, rd = ng.run(deck, tag)
+
+
+def leakage(cell: Cell, c: Cond) -> dict:
+    """Hold (all wordlines at 0, every bitline precharged to VDD), both stored values.
+    Leakage = current delivered by every source at VDD (supply and bitlines)."""
+    tag = f"{cell.name}_leak_{c.tag}"
+    out, rd = ng.run(leakage_deck(cell, c), tag)
     f = ng.figures(out, ["i0", "i1", "q0", "q1"], tag)
     ng.cleanup(rd)
     if f["q0"] > c.vdd / 2 or f["q1"] < c.vdd / 2:

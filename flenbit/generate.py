@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .cell import Cell
 from .netlist import cdl_subckt, spice_subckt
+from .verilog import array_verilog
 from .xschem import schematic, symbol
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,9 @@ def views(cell: Cell) -> dict:
     return {f"{cell.name}.spice": spice_subckt(cell),
             f"{cell.name}.cdl": cdl_subckt(cell),
             f"{cell.name}.sch": schematic(cell),
-            f"{cell.name}.sym": symbol(cell)}
+            f"{cell.name}.sym": symbol(cell),
+            f"{cell.name}.v": array_verilog(cell, 1, 1, name=cell.name),
+            f"{cell.name}_array8x8.v": array_verilog(cell)}
 
 
 def write_views(cell: Cell, outdir: Path | None = None) -> list[Path]:

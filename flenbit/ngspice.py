@@ -28,6 +28,8 @@ def pdk_dir() -> Path:
 
 
 def check_corner(corner: str) -> str:
+    if getattr(corner, "placeholder", False):   # a template placeholder (flenbit.benches.Sym)
+        return corner
     if corner not in CORNERS:
         raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
     return corner

@@ -30,7 +30,13 @@ def test_spec_check_all_variants_all_corners(tmp_path):
             assert 0 < f["leakage"] < 1e-9
             assert 0 < f["drv"] < 0.6
             assert f["wti"] < 0 < f["sinm"]
+        # the short fixed-seed Monte Carlo feeds the 5-sigma row at tt
+        t = by_corner["tt"]
+        assert t["mc_hold_0v6_n"] == 100 and t["mc_hold_0v6_seed"] == 1
+        assert t["hold_snm_0v6_5sigma"] < t["mc_hold_0v6_snm_4sigma"] < t["mc_hold_0v6_mu_pooled"]
+        assert t["mc_hold_0v6_empirical_min"] <= t["hold_snm_0v6"] + 0.01
     assert (ROOT / "build/plots/flenbit_8t_1w1r_swing_tt_RBL.png").is_file()
+    assert "empirical min" in p.stdout
 
 
 def test_planted_faults_are_caught():

@@ -1,0 +1,199 @@
+"""8x8 array of real cells and a transistor-level write-and-read pattern test.
+
+The array is ROWS x COLS instances of the cell (device cards of the one description), a
+wordline per row and port, bitlines per column and port. The bench (sources, switches and
+precharge devices live only here) runs a list of cycles - writes of a row through a write port,
+reads of a row through a read port - and compares every bit read with the model of what was
+written. The same cycle list drives the behavioural Verilog (flenbit/verilog.py).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import ngspice as ng
+from .benches import Cond, _head, discharging_q
+from .cell import Cell
+from .netlist import flat_instance
+
+ROWS = COLS = 8
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str            # 'w' or 'r'
+    port: int          # index into cell.access
+    row: int
+    data: tuple        # bits per column (write data, or expected read data)
+
+
+def _ports(cell: Cell):
+    wports = [i for i, p in enumerate(cell.access) if p.kind in ("w", "rw")]
+    rports = [i for i, p in enumerate(cell.access) if p.kind in ("r", "rw")]
+    return wports, rports
+
+
+def patterns(cell: Cell, rows: int = ROWS, cols: int = COLS) -> list[Cycle]:
+    """Checkerboard, its inverse and March C- through every port.
+
+    Each pattern is written through one write port and read back through every read port;
+    write ports take turns (2RW: written by A then read by A and B, and the next by B)."""
+    wports, rports = _ports(cell)
+    cyc: list[Cycle] = []
+    state = [[None] * cols for _ in range(rows)]
+
+    def w(port, r, bits):
+        cyc.append(Cycle("w", port, r, tuple(bits)))
+        state[r] = list(bits)
+
+    def rd(port, r):
+        cyc.append(Cycle("r", port, r, tuple(state[r])))
+
+    checker = [[(r + c) % 2 for c in range(cols)] for r in range(rows)]
+    for k, pat in enumerate((checker, [[1 - b for b in row] for row in checker])):
+        wp = wports[k % len(wports)]
+        for r in range(rows):
+            w(wp, r, pat[r])
+        for rp in rports:
+            for r in range(rows):
+                rd(rp, r)
+    # March C-: (w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); (r0) - row-parallel
+    for k, wp in enumerate(wports):
+        rp = rports[k % len(rports)]
+        zero, one = [0] * cols, [1] * cols
+        for r in range(rows):
+            w(wp, r, zero)
+        for order, a, b in ((range(rows), zero, one), (range(rows), one, zero),
+                            (range(rows - 1, -1, -1), zero, one),
+                            (range(rows - 1, -1, -1), one, zero)):
+            for r in order:
+                rd(rp, r)
+                w(wp, r, b)
+        for rp2 in rports:
+            for r in range(rows):
+                rd(rp2, r)
+    return cyc
+
+
+@dataclass(frozen=True)
+class Timing:
+    period: float = 4e-9
+    pch_end: float = 1.0e-9     # precharge active (low) from cycle start to here
+    wl_on: float = 1.4e-9
+    wl_off: float = 3.2e-9
+    sample: float = 3.1e-9
+    edge: float = 50e-12
+
+
+def _pwl(points, vdd, edge):
+    """points: list of (t_start, t_end) high intervals -> PWL string (0 elsewhere)."""
+    s = ["0 0"]
+    for a, b in points:
+        s += [f"{a:.4g} 0", f"{a + edge:.4g} {vdd:g}", f"{b:.4g} {vdd:g}", f"{b + edge:.4g} 0"]
+    return "PWL(" + " ".join(s) + ")"
+
+
+def _levels(levels, period, vdd, edge):
+    """Per-cycle logic levels -> PWL that changes at cycle starts."""
+    s, prev = [], None
+    for i, lv in enumerate(levels):
+        t = i * period
+        v = vdd if lv else 0.0
+        if prev is None:
+            s.append(f"0 {v:g}")
+        elif v != prev:
+            s += [f"{t:.4g} {prev:g}", f"{t + edge:.4g} {v:g}"]
+        prev = v
+    return "PWL(" + " ".join(s) + ")"
+
+
+def array_deck(cell: Cell, cycles: list[Cycle], c: Cond, tm: Timing = Timing(),
+               rows: int = ROWS, cols: int = COLS, short_q: tuple | None = None) -> str:
+    """`short_q=(row, col)` plants a fault: that cell's Q tied to VSS through 1 ohm."""
+    vdd = c.vdd
+    lines = []
+    n = len(cycles)
+    for r in range(rows):
+        for col in range(cols):
+            m = {"VDD": "vdd", "VSS": "0"}
+            for i, p in enumerate(cell.access):
+                m[p.wl] = f"wl{i}_{r}"
+                m[p.bl] = f"bl{i}_{col}"
+                if p.blb:
+                    m[p.blb] = f"blb{i}_{col}"
+            lines += flat_instance(cell, f"C{r}_{col}", m)
+    if short_q:
+        lines.append(f"RFAULT C{short_q[0]}_{short_q[1]}_q 0 1")
+    lines.append(".model swm sw vt={:g} vh=0.05 ron=50 roff=1e13".format(vdd / 2))
+    for i, p in enumerate(cell.access):
+        # wordline drivers
+        for r in range(rows):
+            hi = [(k * tm.period + tm.wl_on, k * tm.period + tm.wl_off)
+                  for k, cy in enumerate(cycles) if cy.port == i and cy.row == r]
+            lines.append(f"VWL{i}_{r} wl{i}_{r} 0 {_pwl(hi, vdd, tm.edge)}")
+        # precharge of every bitline of a read port before its reads (active low gate)
+        if p.kind in ("r", "rw"):
+            pch = [(k * tm.period + tm.pch_end, (k + 1) * tm.period) for k, cy in enumerate(cycles)]
+            # precharge off (gate high) during [pch_end, period) of every cycle
+            lines.append(f"VPCH{i} pchb{i} 0 {_pwl(pch, vdd, tm.edge)}")
+            for col in range(cols):
+                for b in (p.bl, p.blb):
+                    if b:
+                        net = f"{'bl' if b == p.bl else 'blb'}{i}_{col}"
+                        lines.append(f"XPC{i}{'b' if b != p.bl else ''}_{col} {net} pchb{i} vdd vdd "
+                                     f"sg13_lv_pmos w=1u l=0.13u ng=1")
+        # write drivers: data source + switch enabled during this port's write cycles
+        if p.kind in ("w", "rw"):
+            en = [(k * tm.period, (k + 1) * tm.period - tm.edge)
+                  for k, cy in enumerate(cycles) if cy.op == "w" and cy.port == i]
+            lines.append(f"VWE{i} we{i} 0 {_pwl(en, vdd, tm.edge)}")
+            for col in range(cols):
+                data = []
+                for cy in cycles:
+                    data.append(cy.data[col] if cy.op == "w" and cy.port == i else 1)
+                lines.append(f"VD{i}_{col} d{i}_{col} 0 {_levels(data, tm.period, vdd, tm.edge)}")
+                lines.append(f"VDB{i}_{col} db{i}_{col} 0 "
+                             f"{_levels([1 - x if cy.op == 'w' and cy.port == i else 1 for x, cy in zip(data, cycles)], tm.period, vdd, tm.edge)}")
+                lines.append(f"SW{i}_{col} bl{i}_{col} d{i}_{col} we{i} 0 swm")
+                lines.append(f"SWB{i}_{col} blb{i}_{col} db{i}_{col} we{i} 0 swm")
+    meas = []
+    for k, cy in enumerate(cycles):
+        if cy.op != "r":
+            continue
+        t = k * tm.period + tm.sample
+        for col in range(cols):
+            meas.append(f"meas tran r{k}_{col} FIND v(bl{cy.port}_{col}) AT={t:.5g}")
+    ctl = [".control", f"tran 200p {n * tm.period:.5g}"] + meas
+    for k, cy in enumerate(cycles):
+        if cy.op == "r":
+            for col in range(cols):
+                ctl.append(f"echo FIG r{k}_{col} = $&r{k}_{col}")
+    ctl += [".endc", ".end"]
+    # initial state: all cells hold 0 (Q low) so that the op point is defined
+    ics = " ".join(f"v(C{r}_{col}_q)=0 v(C{r}_{col}_qb)={vdd:g}" for r in range(rows) for col in range(cols))
+    return (_head("8x8 array pattern", c) + "\n".join(lines) + "\n.ic " + ics + "\n"
+            + "\n".join(ctl) + "\n")
+
+
+def run_pattern(cell: Cell, c: Cond = Cond(), cycles=None, short_q=None, tm: Timing = Timing()) -> dict:
+    """Run the transistor-level pattern; returns {'reads', 'mismatches', 'bits': [...]}."""
+    cycles = cycles or patterns(cell)
+    tag = f"{cell.name}_array8x8_{c.tag}" + ("_fault" if short_q else "")
+    out, rd = ng.run(array_deck(cell, cycles, c, tm, short_q=short_q), tag, timeout=3000)
+    names = [f"r{k}_{col}" for k, cy in enumerate(cycles) if cy.op == "r" for col in range(COLS)]
+    f = ng.figures(out, names, tag)
+    ng.cleanup(rd)
+    bits, mism = [], []
+    for k, cy in enumerate(cycles):
+        if cy.op != "r":
+            continue
+        p = cell.access[cy.port]
+        dis = discharging_q(cell, p)         # stored Q that pulls this bitline low
+        got = []
+        for col in range(COLS):
+            high = f[f"r{k}_{col}"] > c.vdd / 2
+            q = (1 - dis) if high else dis
+            got.append(q)
+            if q != cy.data[col]:
+                mism.append((k, cy.port, cy.row, col, cy.data[col], q))
+        bits.append((k, tuple(got)))
+    return {"reads": len(bits), "mismatches": mism, "bits": bits}

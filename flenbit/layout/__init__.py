@@ -1,0 +1,1 @@
+"""Raw-layer layout of the Flenbit bitcells (klayout.db) on IHP SG13G2."""
