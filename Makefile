@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv generate characterise check check-long faults mc-long drv-mc test clean cace cace-datasheets bench-mc
+.PHONY: all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc
 
 all: characterise
 
@@ -40,6 +40,10 @@ mc-long: venv
 # DRV under mismatch per variant, corner and temperature (reports/drv_5sigma.md)
 drv-mc: venv
 	$(PY) -m flenbit drv-mc
+
+# 8x8 array pattern test, every variant at tt/ff/ss (reports/array_pattern.md)
+array: venv
+	$(PY) -m flenbit array
 
 faults: venv
 	$(PY) -m flenbit faults

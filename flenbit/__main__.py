@@ -40,6 +40,9 @@ def main(argv=None) -> int:
     ml.add_argument("-n", type=int, default=3000)
     ml.add_argument("--seed", type=int, default=1)
     ml.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    ar = sub.add_parser("array", help="8x8 array pattern test per variant and corner")
+    ar.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    ar.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
     dm = sub.add_parser("drv-mc", help="predicted 4/5-sigma hold SNM against VDD, DRV_5sigma")
     dm.add_argument("-n", type=int, default=200)
     dm.add_argument("--seed", type=int, default=1)
@@ -86,6 +89,15 @@ def main(argv=None) -> int:
             from .mc_reports import mc_long
             print(mc_long(args.n, args.seed, variants=args.variants))
             return 0
+        if args.cmd == "array":
+            from .array import pattern_report
+            for corner in args.corners:
+                if corner not in CORNERS:
+                    raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
+            text, ok = pattern_report(args.variants, tuple(args.corners))
+            print(text)
+            print("ARRAY PATTERN: " + ("PASS" if ok else "FAIL"))
+            return 0 if ok else 1
         if args.cmd == "drv-mc":
             from .mc_reports import drv_mc
             for corner in args.corners:

@@ -302,7 +302,7 @@ def layout_geometry(cell):
         taps["R"][s["rbl"]] = s["track"]
 
     def row_band(name, kind, stacks=()):
-        nets = dict(CONT_NET)
+        nets = dict(CONT_NET, xVSS="VDD" if kind == "p" else "VSS")
         for bl, (r_, slot) in bls.items():
             if r_ == name:
                 nets[slot] = bl
