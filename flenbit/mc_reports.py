@@ -31,8 +31,8 @@ def mc_long(n: int = 3000, seed: int = 1, vdd: float = 0.6, variants=None, log=p
              "Model: Gaussian fits of SNM-high and SNM-low, SNM = min of two iid lobes "
              "(f_min = 2f(1-F)); the model is compared with the run, it is never a pass mark.", "",
              "| variant | n | mu_H mV | sigma_H mV | mu_L mV | sigma_L mV | 3-sigma model mV | "
-             "3-sigma empirical mV | 4-sigma mV | 5-sigma mV | 5-sigma (first 1000) mV | min mV | time s |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "3-sigma empirical mV | 4-sigma mV | 5-sigma mV | 5-sigma (first 1000) mV | min mV | rho(H,L) | time s |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     data = {}
     for v in variants or list(VARIANTS):
         cell = make_cell(v)
@@ -48,12 +48,14 @@ def mc_long(n: int = 3000, seed: int = 1, vdd: float = 0.6, variants=None, log=p
                "sigma_low": m.low.sigma, "q3_model": m.quantile_sigma(3),
                "q3_empirical": float(np.quantile(snm, p3)), "q4": m.quantile_sigma(4),
                "q5": m.quantile_sigma(5), "q5_first1000": m1k.quantile_sigma(5),
-               "q3_first1000": m1k.quantile_sigma(3), "min": float(snm.min()), "seconds": dt}
+               "q3_first1000": m1k.quantile_sigma(3), "min": float(snm.min()), "seconds": dt,
+               "rho": float(np.corrcoef(h, lo)[0, 1])}
         data[v] = row
-        mv = {k: x * 1e3 for k, x in row.items() if k not in ("n", "seconds")}
+        mv = {k: x * 1e3 for k, x in row.items() if k not in ("n", "seconds", "rho")}
         lines.append(f"| {v} | {n} | {mv['mu_high']:.2f} | {mv['sigma_high']:.2f} | {mv['mu_low']:.2f} | "
                      f"{mv['sigma_low']:.2f} | {mv['q3_model']:.2f} | {mv['q3_empirical']:.2f} | "
-                     f"{mv['q4']:.2f} | {mv['q5']:.2f} | {mv['q5_first1000']:.2f} | {mv['min']:.2f} | {dt:.0f} |")
+                     f"{mv['q4']:.2f} | {mv['q5']:.2f} | {mv['q5_first1000']:.2f} | {mv['min']:.2f} | "
+                     f"{row['rho']:.2f} | {dt:.0f} |")
         log(lines[-1])
         # semilog histogram with the Gaussian and the min model (as Fig. 16 of the seed paper)
         fig, ax = plt.subplots(figsize=(6, 4))
@@ -74,7 +76,9 @@ def mc_long(n: int = 3000, seed: int = 1, vdd: float = 0.6, variants=None, log=p
         fig.savefig(REPORTS / f"mc_long_{v}.png", dpi=90)
         plt.close(fig)
     lines += ["", "Plots: `reports/mc_long_<variant>.png`. The 5-sigma column fitted on the first "
-              "1000 samples is beside the fit on the whole run."]
+              "1000 samples is beside the fit on the whole run. rho(H,L) is the sample correlation "
+              "of the two lobes: the iid model assumes 0; a negative rho (one lobe grows as the other "
+              "shrinks) narrows the true min distribution, a positive one makes the model conservative."]
     text = "\n".join(lines) + "\n"
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "mc_long.md").write_text(text)

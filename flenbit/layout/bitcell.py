@@ -313,7 +313,8 @@ def layout_geometry(cell):
     b0.add("act", 0, 0, width, TAP_H)
     b0.add("ptap", 0, 0, width, TAP_H)
     b0.add("m1", 0, 0, width, RAIL_H, "VSS")
-    b0.add("dcont", 0, TAP_CNT_Y, width, TAP_CNT_Y + R.Cnt_a, "VSS")
+    xm = R.snap_up(width / 2 - HC)                  # one substrate-tap contact per cell
+    b0.add("dcont", xm, TAP_CNT_Y, xm + R.Cnt_a, TAP_CNT_Y + R.Cnt_a, "VSS")
     bands.append(b0)
     bands.append(row_band("R", "n", st))
     # wordline bands: gates of each wordline with their column and side

@@ -53,6 +53,28 @@ could not be measured is a FAIL with its reason. tt, ff and ss count; sf and fs 
 `python -m flenbit faults` runs the planted faults (2RW pull-downs at minimum width; a read
 access device lengthened to 10 um) and exits 1 unless each makes its row fail.
 
+## Mismatch Monte Carlo and the tail (`flenbit/mc.py`)
+
+Local mismatch from the kit's `mos_<corner>_mismatch` sections, every device drawn independently;
+chunks of 25 samples, one ngspice process each (`setseed` once, `mc_source` per sample), seeds
+derived from (seed, chunk), so a fixed seed is bit-identical on any number of cores. Gaussians are
+fitted to SNM-high and SNM-low and SNM = min of two iid lobes, f_min = 2f(1-F) (Calhoun and
+Chandrakasan, eqs. 6-8); the SNM at Phi(-4) and Phi(-5) is reported. The check runs 100 samples
+per variant at tt (seed 1) for the 5-sigma row and prints the empirical minimum beside the model.
+
+    make mc-long    # 3000 samples per variant at tt: reports/mc_long.md + semilog histograms
+    make drv-mc     # predicted 4/5-sigma hold SNM against VDD, DRV_5sigma per corner and
+                    # temperature (-40/27/125 C at tt): reports/drv_5sigma.md + plots
+
+## 8x8 array and behavioural Verilog
+
+`cells/<variant>/*_array8x8.v` and `*.v` are behavioural models (port semantics and the
+same-address rules in `flenbit/verilog.py`). `flenbit/array.py` builds the 8x8 array of real
+cells with bench write drivers and precharge devices and runs checkerboard, inverse and March C-
+through every port; every bit read is compared with what was written and with the Verilog run in
+Icarus. `make array` runs every variant at tt/ff/ss (reports/array_pattern.md); the tests run
+8t_1w1r at tt and a planted shorted storage node, which must fail.
+
 ## Specification
 
 `spec/spec.yaml` is the only copy of the limits. Two limits differ from the brief, each from the
