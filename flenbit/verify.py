@@ -133,6 +133,17 @@ def run_lvs(gds, cdl, top, run_dir) -> dict:
                 a, b = pp.first(), pp.second()
                 details.append(f"pin {a.expanded_name() if a else None} <-> "
                                f"{b.expanded_name() if b else None}: {pp.status()}")
+        # KLayout pairs nets by topology and takes names as hints only: require every
+        # schematic pin of the top circuit to land on a layout net carrying the same label.
+        sch = cp.second()
+        if sch is not None and cp.first() is not None and cp.first().name.upper() == top.upper():
+            for pin in sch.each_pin():
+                snet = sch.net_for_pin(pin.id())
+                lnet = xref.other_net_for(snet) if snet is not None else None
+                lname = lnet.name if lnet is not None else None
+                if lname is None or lname.upper() != pin.name().upper():
+                    match = False
+                    details.append(f"pin {pin.name()}: layout net {lname!r} does not carry its label")
     if n_circuits == 0:
         match = False
         details.append("no circuit pairs in the cross-reference")

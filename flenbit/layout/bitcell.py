@@ -47,7 +47,8 @@ TAP_CNT_Y = R.Cnt_b / 2                    # tap contact from the shared edge (h
 RAIL_H = TAP_CNT_Y + R.Cnt_a + R.M1_c1     # VSS rail height inside the cell
 VDD_RAIL_H = R.M1_a                        # VDD rail height inside the cell (no contact in it)
 EDGE = R.Act_b / 2                         # Activ keep-out from the left/right cell edge
-NTAP_MIN = TAP_CNT_Y + R.Cnt_a + R.Cnt_c   # side n-tap Activ length inside the cell
+NTAP_MIN = R.snap_up(max(TAP_CNT_Y + R.Cnt_a + R.Cnt_c, R.Act_d / CW))  # side n-tap length (Act.d)
+NTAP_KEEP = R.pSD_c + R.pSD_d1            # P+ Activ -> pSD edge -> N+ tap
 
 # Band-to-band spacing rules between layer keys (symmetric).
 BAND_RULES = [
@@ -187,7 +188,10 @@ def _columns(cell, rows):
             d = max(d, HC + R.M1_b + R.M1_a / 2 - HEAD / 2 + _half(max(
                 [cell.device(r["gates"][gate]).l for r in rows.values() if gate in r["gates"]])))
         x[b] = x[a] + R.snap_up(d)
-    width = x["xBLB"] + HC + R.Cnt_c + EDGE
+    # room for the n-well taps beside the P row (Q | ... | QB contacts are its ends)
+    shift = max(0.0, NTAP_MIN + NTAP_KEEP + CW / 2 - x["xQ"])
+    x = {k: v + R.snap_up(shift) for k, v in x.items()}
+    width = max(x["xBLB"] + HC + R.Cnt_c + EDGE, x["xQB"] + CW / 2 + NTAP_KEEP + NTAP_MIN)
     return x, R.snap_up(width)
 
 
@@ -212,6 +216,9 @@ def _row_band(name, cell, row, x, stacks, kind, bl_taps, width, cont_net):
                     cn, kn, gn = items[j]
                     h = g.w if kn == "c" else min(g.w, gn.w)
                     b.add(act, c, -_half(h), cn, -_half(h) + h)
+                    if kn == "g" and gn.w < g.w:     # step down Act.c beyond this gate
+                        e = c + (1 if cn > c else -1) * (_half(g.l) + R.Act_c)
+                        b.add(act, c, ylo, e, ylo + g.w)
             b.add("poly", lo, ylo - R.Gat_c, lo + g.l, ylo + g.w + R.Gat_c, g.g)
             b.add(kind + "gate", lo, ylo, lo + g.l, ylo + g.w)
         else:
@@ -283,7 +290,9 @@ def layout_geometry(cell):
     for rd, ra, side in stack_spec:
         drd, dra = cell.device(rd), cell.device(ra)
         c_rd = x["cPD1"] if side < 0 else x["cPD2"]
-        c_ra = c_rd + side * R.snap_up(_half(drd.l) + R.Gat_b + _half(dra.l))
+        # uncontacted series node: Gat.b, or Act.c + Gat.d where the widths differ
+        gap = R.Gat_b if abs(drd.w - dra.w) < 1e-9 else max(R.Gat_b, R.Act_c + R.Gat_d)
+        c_ra = c_rd + side * R.snap_up(_half(drd.l) + gap + _half(dra.l))
         x_rbl = c_ra + side * R.snap_up(_half(dra.l) + _gate_cg(dra.w, max(CW, dra.w)) + HC)
         track = x["xQ"] if side < 0 else x["xQB"]
         st.append(dict(rd=rd, ra=ra, rbl=dra.d, rwl=dra.g, side=side, c_rd=c_rd, c_ra=c_ra,
@@ -337,13 +346,16 @@ def layout_geometry(cell):
     pb = row_band("P", "p")
     # n-well taps at both sides of the P row (N+ Activ, outside pSD)
     p_x1 = min(s[1] for s in pb.shapes if s[0] == "act")
-    ntap_x = p_x1 - R.pSD_c - R.pSD_d1
-    if ntap_x < NTAP_MIN - 1e-9:
-        raise ValueError(f"{cell.name}: no room for the n-well tap beside the P row")
-    for xa, xb in ((0, ntap_x), (width - ntap_x, width)):
+    p_x2 = max(s[3] for s in pb.shapes if s[0] == "act")
+    ntaps = ((0, p_x1 - NTAP_KEEP), (p_x2 + NTAP_KEEP, width))
+    if min(xb - xa for xa, xb in ntaps) < NTAP_MIN - 1e-9:
+        raise ValueError(f"{cell.name}: no room for the n-well taps beside the P row")
+    ntap_cx = []
+    for xa, xb in ntaps:
         pb.add("act", xa, -CW / 2, xb, CW / 2)
         pb.add("ntap", xa, -CW / 2, xb, CW / 2)
         xcn = xb - R.Cnt_c - HC if xa == 0 else xa + R.Cnt_c + HC
+        ntap_cx.append(xcn)
         pb.add("dcont", xcn - HC, -HC, xcn + HC, HC, "VDD")
         pb.add("m1", xcn - HC, -CNT_PAD_H / 2, xcn + HC, CNT_PAD_H / 2, "VDD")
     bands.append(pb)
@@ -363,7 +375,7 @@ def layout_geometry(cell):
     # mirror of the R row below y = 0 is covered by the shared tap strip (Act.b to TAP_H)
 
     g = dict(rows=rows, stacks=st, wls=wls, bls=bls, x=x, width=width, height=H,
-             bands=by, tracks=tracks, ntap_x=ntap_x, wl_gates=wl_gates)
+             bands=by, tracks=tracks, ntap_cx=ntap_cx, wl_gates=wl_gates)
     g["connectors"] = _connectors(cell, g)
     _check_connectors(g)
     return g
@@ -401,13 +413,32 @@ def _connectors(cell, g):
     out.append(("m1", x["xQB"] - HC, ybot, x["xQB"] + HC, yP, "QB"))
     out.append(("m1", x["xVSS"] - HC, 0, x["xVSS"] + HC, yN, "VSS"))
     out.append(("m1", x["xVSS"] - HC, yP, x["xVSS"] + HC, H, "VDD"))
-    nt = g["ntap_x"]
-    for xcn in (nt - R.Cnt_c - HC, W - nt + R.Cnt_c + HC):
+    for xcn in g["ntap_cx"]:
         out.append(("m1", xcn - HC, yP, xcn + HC, H, "VDD"))
     # Metal3 bitlines (full height)
     for name, xt in g["tracks"].items():
         out.append(("m3", xt - M3_W / 2, 0, xt + M3_W / 2, H, name))
     return out
+
+
+def _notch_fills(g):
+    """Same-net shapes of different bands facing each other closer than their space rule
+    (a notch once joined by a connector): fill the gap over their common x-range."""
+    rule = {"poly": R.Gat_b, "m1": R.M1_b, "m2": R.Mn_b}
+    bl = list(g["bands"].values())
+    fills = []
+    for i, a in enumerate(bl):
+        for b in bl[i + 1:]:
+            for sa in a.shapes:
+                for sb in b.shapes:
+                    if sa[0] != sb[0] or sa[0] not in rule or sa[5] is None or sa[5] != sb[5]:
+                        continue
+                    x1, x2 = max(sa[1], sb[1]), min(sa[3], sb[3])
+                    lo, hi = sorted(((a.y + sa[2], a.y + sa[4]), (b.y + sb[2], b.y + sb[4])))
+                    gap = hi[0] - lo[1]
+                    if x2 - x1 > 1e-9 and 1e-9 < gap < rule[sa[0]] - 1e-9:
+                        fills.append((sa[0], x1, lo[1], x2, hi[0]))
+    return fills
 
 
 def _check_connectors(g):
@@ -453,6 +484,8 @@ def draw_cell(cell, ly, top):
                 d.box(DRAWN[key], x1, b.y + y1, x2, b.y + y2)
     for key, x1, y1, x2, y2, _ in g["connectors"]:
         d.box({"poly": "GatPoly", "m1": "Metal1", "m3": "Metal3"}[key], x1, y1, x2, y2)
+    for key, x1, y1, x2, y2 in _notch_fills(g):
+        d.box(DRAWN[key], x1, y1, x2, y2)
 
     d.box("prBoundary", 0, 0, W, H)
     d.box("Metal1", 0, H - VDD_RAIL_H, W, H)
@@ -464,8 +497,13 @@ def draw_cell(cell, ly, top):
     px1 = min(s[1] for s in pact) - R.pSD_c
     px2 = max(s[3] for s in pact) + R.pSD_c
     p_lo = pb.y + min(min(s[2] for s in pact) - R.pSD_c, pg[0] - R.pSD_i)
-    d.box("pSD", px1, p_lo, px2, H)          # to the edge: merges with the mirrored row above
-    d.box("NWell", -R.NW_e, pb.y + min(s[2] for s in pact) - R.NW_c, W + R.NW_e, H)
+    pact_hi = pb.y + max(s[4] for s in pact)
+    # up to the shared edge (merges with the mirrored row above) or further if the
+    # enclosures need it in a lone cell
+    p_hi = max(H, pact_hi + R.pSD_c, pb.y + pg[1] + R.pSD_i)
+    d.box("pSD", px1, p_lo, px2, p_hi)
+    d.box("NWell", -R.NW_e, pb.y + min(s[2] for s in pact) - R.NW_c, W + R.NW_e,
+          max(H, pact_hi + R.NW_c))
     # pins and labels
     for wl in g["wls"]:
         y = bands["WL:" + wl].y
@@ -526,3 +564,23 @@ def tile_2x2(gds, top, out=None) -> Path:
     out = Path(out) if out else gds.with_name(f"{top}_2x2.gds")
     ly.write(str(out))
     return out
+
+
+def save_png(gds, png, width_px=800, height_px=None):
+    """Render a GDS to PNG with klayout.lay.LayoutView and the kit's layer properties."""
+    import klayout.lay as klay
+    gds, png = Path(gds), Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    lyp = R.PDK_ROOT / R.PDK / "libs.tech/klayout/tech/sg13g2.lyp"
+    view = klay.LayoutView()
+    view.load_layout(str(gds), True)
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.zoom_fit()
+    ly = view.cellview(0).layout()
+    bb = ly.top_cell().dbbox()
+    if height_px is None:
+        height_px = max(200, int(width_px * bb.height() / max(bb.width(), 1e-9)))
+    view.save_image(str(png), width_px, height_px)
+    return png

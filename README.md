@@ -85,3 +85,32 @@ The 5-sigma row and the area row print "not yet measured" until the Monte Carlo 
 ## Notes
 
 - ngspice, xschem and the kit are used where they lie; nothing of the kit is copied here.
+
+## CACE datasheets (`flenbit/cace.py`)
+
+`python -m flenbit cace` writes `cace/<variant>/<variant>.yaml` (cace_format 5.2: pins, default
+conditions corner/vdd/temperature, one parameter per bench figure) with `templates/*.sch` (one
+xschem `code_shown` block holding the whole bench) and `scripts/tail5.py`. Limits come from
+`spec/spec.yaml` only; a row whose limit differs per corner (leakage) becomes one parameter per
+limit group, and the sf/fs twins are `fail: false` (reported only). Run headless with
+`cd cace/<variant> && cace <variant>.yaml --no-plot` (runs go to `build/cace/<variant>/`);
+`make cace` runs all three and writes `reports/cace_<variant>.md`. A design file gets its own
+folder: `python -m flenbit cace --design my.yaml --out build/x` (its views are written beside it).
+
+- Same bench source: the templates are the decks of `flenbit/benches.py` built with symbolic
+  conditions (`benches.Sym`): `CACE{corner}`, `CACE{vdd}`, `CACE{temperature}`, and values
+  derived from VDD become `CACE[expr]` that CACE evaluates. The cell enters as flat device cards
+  (the butterfly forces Q/QB), so a template carries its design's sizes.
+- Figures computed in ngspice `.control`, no Python in the loop: butterfly SNM by Seevinck's
+  rotated bench (`butterfly_rot_deck`: the swept source is u = (Q-QB)/sqrt2, behavioural sources
+  close each half-cell, dv = v1 - v2 on one u grid; lobes split at the falling crossing of dv =
+  loop gain > 1, none -> 0; only where both forced nodes lie in [0, VDD]). It agrees with
+  `snm.butterfly_snm` within 0.1 mV on hold and read SNM at tt/ff/ss, including the planted 2RW
+  fault. N-curve A/B/C by `meas`, DRV by a bisection loop (no retention transient in CACE),
+  read swing by the existing `meas`, leakage from `op`.
+- Monte Carlo: `mc_hold` is one looped bench (setseed + `mc_source`, 100 samples at tt, 0.6 V)
+  returning every sample; the 5-sigma row uses CACE's `script` post-processing hook, which
+  calls `flenbit.mc.TailModel`. Note: CACE's "above" is `>=`, the spec row is `> 0`.
+- Not in CACE yet: the write-trip bench (N-curve WTV carries the write row), the area row.
+- `make bench-mc`: 200-sample MC through `mc.mc_butterfly` and through CACE `iterations`
+  (reports/bench_mc.md).
