@@ -75,16 +75,25 @@ def bench_jobs(cell: Cell, corner: str, plan: Plan) -> dict:
         from .mc import short_mc
         return short_mc(cell, corner, plan.mc_samples, plan.mc_seed, plan.temp, n)
 
+    def area():
+        from .layout.bitcell import cell_area, layout_cell
+        gds = layout_cell(cell, ROOT / "build" / "layout" / cell.variant)
+        a, w, h = cell_area(gds, cell.name)
+        return {"area": a * 1e-12, "cell_width": w * 1e-6, "cell_height": h * 1e-6,
+                "cell_width_um": w, "cell_height_um": h}
+
     jobs = {"hold": hold, "hold06": hold06, "read": read, "ncurve": nc, "write_trip": wtrip,
             "read_swing": swing, "leakage": leak, "drv": drv}
     if corner == "tt" and plan.mc_samples > 0:
         jobs["mc"] = mc
+    if corner == "tt":
+        jobs["area"] = area
     return jobs
 
 
 # which figures each bench produces (for reporting a failed bench against its rows)
 BENCH_OF = {"hold_snm": "hold", "read_snm": "read", "wtv": "ncurve", "leakage": "leakage",
-            "drv": "drv", "read_swing_time": "read_swing", "hold_snm_0v6_5sigma": "mc"}
+            "drv": "drv", "read_swing_time": "read_swing", "hold_snm_0v6_5sigma": "mc", "area": "area"}
 
 
 def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=None,
@@ -104,8 +113,8 @@ def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=N
         v, c, name, fn = job
         try:
             return job, fn(), None
-        except (SimError, ValueError) as e:
-            return job, None, str(e)
+        except (SimError, ValueError, RuntimeError, ImportError) as e:
+            return job, None, f"{type(e).__name__}: {e}"
 
     with ThreadPoolExecutor(workers) as ex:
         for (v, c, name, _), figs, err in ex.map(run, jobs):

@@ -71,4 +71,5 @@ rows:
     brief: {8t_1w1r: 12.0e-12, 8t_2rw: 12.0e-12, 10t_1w2r: 16.0e-12}
     unit: m2
     corners: [tt]
-    pending: "not yet measured (layout issue)"
+    beside: "prBoundary {cell_width_um:.3f} x {cell_height_um:.3f} um (kit 2-port cell with SRAM
+      rule exemptions: ~5.4 um2, for reference only)"

@@ -6,7 +6,8 @@ from flenbit.check import evaluate, load_spec, report
 
 def figs(**kw):
     base = {"hold_snm": 0.45, "read_snm": 0.15, "wtv": 0.6, "leakage": 30e-12, "drv": 0.07,
-            "read_swing_time": 0.1e-9, "_errors": {}}
+            "read_swing_time": 0.1e-9, "area": 11e-12, "cell_width_um": 3.0,
+            "cell_height_um": 3.67, "_errors": {}}
     base.update(kw)
     return base
 
@@ -33,6 +34,10 @@ def test_value_out_of_limit_fails():
     assert not ok
     _, ok, _ = run({"8t_1w1r": {"tt": figs(drv=0.51)}})
     assert not ok
+    _, ok, _ = run({"8t_2rw": {"tt": figs(area=12.01e-12)}})
+    assert not ok
+    _, ok, _ = run({"10t_1w2r": {"tt": figs(area=15.9e-12)}})
+    assert ok
 
 
 def test_missing_figure_fails_with_reason():

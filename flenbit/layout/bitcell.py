@@ -284,6 +284,10 @@ def _link_band(name, net, cg, xs):
 
 def layout_geometry(cell):
     """The whole plan (bands with relative shapes, connectors) without drawing."""
+    for dv in cell.devices:
+        if dv.ng != 1:
+            raise ValueError(f"{cell.name}: {dv.name} has ng={dv.ng}; the bitcell layout draws "
+                             f"single-finger devices only")
     rows, stack_spec, wls, bls = _plan(cell)
     x, width = _columns(cell, rows)
     st = []
