@@ -7,7 +7,9 @@ from flenbit.check import evaluate, load_spec, report
 def figs(**kw):
     base = {"hold_snm": 0.45, "read_snm": 0.15, "wtv": 0.6, "leakage": 30e-12, "drv": 0.07,
             "read_swing_time": 0.1e-9, "area": 11e-12, "cell_width_um": 3.0,
-            "cell_height_um": 3.67, "_errors": {}}
+            "cell_height_um": 3.67, "hold_snm_0v6_5sigma": 0.2, "mc_hold_0v6_empirical_min": 0.22,
+            "mc_hold_0v6_n": 100, "mc_hold_0v6_seed": 1, "mc_hold_0v6_mu_pooled": 0.25,
+            "mc_hold_0v6_sigma_pooled": 0.008, "mc_hold_0v6_snm_4sigma": 0.21, "_errors": {}}
     base.update(kw)
     return base
 
@@ -21,7 +23,7 @@ def run(res):
 def test_all_good_passes():
     rows, ok, text = run({"8t_2rw": {"tt": figs(), "ff": figs(leakage=250e-12)}})
     assert ok
-    assert any(r["status"] == "NOT YET MEASURED" for r in rows)
+    assert "empirical min 0.2200 V" in text
     assert "20 ns" in text        # the brief's figure is printed beside the limit in force
 
 
@@ -38,6 +40,20 @@ def test_value_out_of_limit_fails():
     assert not ok
     _, ok, _ = run({"10t_1w2r": {"tt": figs(area=15.9e-12)}})
     assert ok
+
+
+def test_missing_tail_or_area_fails():
+    f = figs()
+    del f["hold_snm_0v6_5sigma"]
+    _, ok, _ = run({"8t_1w1r": {"tt": f}})
+    assert not ok
+    _, ok, _ = run({"8t_1w1r": {"tt": figs(hold_snm_0v6_5sigma=-0.001)}})
+    assert not ok
+    f = figs()
+    del f["area"]
+    f["_errors"]["area"] = "ImportError: no klayout"
+    _, ok, text = run({"8t_1w1r": {"tt": f}})
+    assert not ok and "no klayout" in text
 
 
 def test_missing_figure_fails_with_reason():
