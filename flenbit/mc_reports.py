@@ -77,8 +77,10 @@ def mc_long(n: int = 3000, seed: int = 1, vdd: float = 0.6, variants=None, log=p
         plt.close(fig)
     lines += ["", "Plots: `reports/mc_long_<variant>.png`. The 5-sigma column fitted on the first "
               "1000 samples is beside the fit on the whole run. rho(H,L) is the sample correlation "
-              "of the two lobes: the iid model assumes 0; a negative rho (one lobe grows as the other "
-              "shrinks) narrows the true min distribution, a positive one makes the model conservative."]
+              "of the two lobes: the iid model assumes 0; a negative rho (a trip-point shift grows one lobe "
+              "as it shrinks the other) narrows the body of the min distribution, but for rho = -1 "
+              "min = mu - |X| has the lower tail 2 Phi(-t/sigma), which is the iid model's tail "
+              "1 - (1 - Phi)^2 to first order: the model holds in the tail, where it is used."]
     text = "\n".join(lines) + "\n"
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "mc_long.md").write_text(text)
