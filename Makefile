@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc
+.PHONY: views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
 
 all: characterise
 
@@ -45,6 +45,16 @@ drv-mc: venv
 array: venv
 	$(PY) -m flenbit array
 
+# post-layout (issue 6): kpex 2.5D RC of every layout, the spec table on the extracted
+# netlists at tt/ff/ss next to the schematic figures (reports/check_extracted.txt, pre_post.md)
+check-pex: venv
+	$(PY) -m flenbit check --source extracted --compare --corners tt ff ss \
+	  --json build/figures_extracted.json --report reports/check_extracted.txt
+
+# KLayout-PEX vs Magic total C on Q, QB and the bitlines of 8t_1w1r (reports/pex_crosscheck.md)
+pex-crosscheck: venv
+	$(PY) -c "from flenbit.pex import crosscheck_report; crosscheck_report()"
+
 faults: venv
 	$(PY) -m flenbit faults
 
@@ -68,3 +78,13 @@ test: venv
 
 clean:
 	rm -rf build
+
+# hand-over views (issue 7): LEF abstracts (fast), measured Liberty per corner (~2 min)
+views: venv
+	$(PY) -m flenbit views
+
+liberty: venv
+	$(PY) -m flenbit liberty
+
+handover: views liberty
+	$(PY) -m pytest -q tests/test_handover.py

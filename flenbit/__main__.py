@@ -1,8 +1,9 @@
-"""flenbit command line: generate | check | faults."""
+"""flenbit command line: generate | check | faults | views | liberty | ..."""
 from __future__ import annotations
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from .cell import VARIANTS, load_design, make_cell
@@ -31,6 +32,14 @@ def main(argv=None) -> int:
     c.add_argument("--json", type=Path, default=BUILD / "figures.json")
     c.add_argument("--report", type=Path, help="also write the tables to this file")
     c.add_argument("--jobs", type=int, default=None)
+    c.add_argument("--source", choices=["schematic", "extracted"], default="schematic",
+                   help="extracted: kpex (2.5D RC) each layout first and run the benches on it")
+    c.add_argument("--compare", action="store_true",
+                   help="with --source extracted: also run the schematic and print both side by side")
+    c.add_argument("--compare-md", type=Path, default=Path("reports/pre_post.md"),
+                   help="markdown pre/post table written by --compare")
+    c.add_argument("--mc-samples", type=int, default=100,
+                   help="short Monte Carlo samples at tt (0: skip the 5-sigma row)")
     f.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
     ca = sub.add_parser("cace", help="write the CACE datasheets (cace/<variant>/)")
     ca.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
@@ -49,6 +58,12 @@ def main(argv=None) -> int:
     dm.add_argument("--corners", nargs="+", default=list(CORNERS))
     dm.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 125.0])
     dm.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    vw = sub.add_parser("views", help="write the LEF abstracts (cell and 8x8 array) per variant")
+    vw.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    lb = sub.add_parser("liberty", help="characterise the 8x8 array and write Liberty per corner")
+    lb.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    lb.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], choices=["tt", "ff", "ss"])
+    lb.add_argument("--jobs", type=int, default=None)
     args = ap.parse_args(argv)
     try:
         if args.cmd == "generate":
@@ -65,23 +80,62 @@ def main(argv=None) -> int:
                 for p in write_datasheet(cell, out):
                     print(f"wrote {p}")
             return 0
+        if args.cmd == "views":
+            from .views.lef import write_lefs
+            for v in args.variants:
+                for p in write_lefs(make_cell(v)):
+                    print(f"wrote {p}")
+            return 0
         pdk_dir()
+        if args.cmd == "liberty":
+            from .views.liberty import write_liberty
+            write_liberty(args.variants, tuple(args.corners), args.jobs)
+            return 0
         if args.cmd == "check":
             from .check import Plan, characterise, evaluate, load_spec, report, write_json
             for corner in args.corners:
                 if corner not in CORNERS:
                     raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
             plan = Plan(points=800 if args.long else 200, drv_res=0.001 if args.long else 0.005,
-                        temp=args.temp, swing_plot=str(BUILD / "plots" / "{cell}_swing_{corner}.png"))
+                        temp=args.temp, mc_samples=args.mc_samples,
+                        swing_plot=str(BUILD / "plots" / "{cell}_swing_{corner}.png"))
             (BUILD / "plots").mkdir(parents=True, exist_ok=True)
-            res = characterise(_cells(args), args.corners, plan, workers=args.jobs)
+            cells = _cells(args)
+            pre = None
+            if args.source == "extracted":
+                import time as _t
+                from .check import compare_table, extract_all
+                t0 = _t.time()
+                post_cells = extract_all(cells)
+                print(f"extraction of {len(cells)} cell(s): {_t.time() - t0:.1f} s")
+                if args.compare:
+                    pre = characterise(cells, args.corners, replace(plan, swing_plot=None),
+                                       workers=args.jobs)
+                    write_json(pre, args.json.with_name(args.json.stem + "_schematic.json"))
+                plan = replace(plan, swing_plot=str(BUILD / "plots" / "{cell}_pex_swing_{corner}.png"))
+                cells = post_cells
+            res = characterise(cells, args.corners, plan, workers=args.jobs)
             write_json(res, args.json)
             rows = evaluate(load_spec(), res)
+            if args.source == "extracted":
+                print("\n(post-layout: benches run on the kpex 2.5D RC extracted netlists)")
             ok = report(rows)
             if args.report:
                 args.report.parent.mkdir(parents=True, exist_ok=True)
                 with open(args.report, "w") as fh:
+                    if args.source == "extracted":
+                        print("post-layout check: benches on the KLayout-PEX 2.5D RC extracted "
+                              "netlists (build/pex/<variant>/)", file=fh)
                     report(rows, out=fh)
+            if pre is not None:
+                md = compare_table(pre, res, load_spec())
+                print("\npre-layout (schematic) vs post-layout (extracted):" + md)
+                args.compare_md.parent.mkdir(parents=True, exist_ok=True)
+                args.compare_md.write_text(
+                    "# Pre- vs post-layout figures\n\nSchematic netlist vs KLayout-PEX 2.5D RC "
+                    "extraction of the generated layout, same benches (`python -m flenbit check "
+                    "--source extracted --compare`). Change = (extracted - schematic) / |schematic|."
+                    "\n" + md)
             print(f"\nfigures written to {args.json}")
             print("SPEC CHECK: " + ("PASS" if ok else "FAIL"))
             return 0 if ok else 1

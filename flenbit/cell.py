@@ -108,6 +108,9 @@ class Cell:
     ports: tuple
     devices: tuple
     access: tuple = field(default=())
+    # path of an extracted (post-layout) subcircuit written by flenbit.pex; when set,
+    # netlist.flat_instance emits that body instead of the schematic devices
+    extracted: str | None = None
 
     def device(self, name: str) -> Device:
         for d in self.devices:

@@ -213,3 +213,53 @@ def write_json(res: dict, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     clean = {v: {c: {k: x for k, x in f.items()} for c, f in bc.items()} for v, bc in res.items()}
     path.write_text(json.dumps(clean, indent=1, sort_keys=True))
+
+
+def extract_all(cells: list[Cell], workers=None, log=print) -> list[Cell]:
+    """Extract every cell (kpex, in parallel); returns the cells with `extracted` set."""
+    from .pex import extracted_cell
+    with ThreadPoolExecutor(workers or len(cells) or 1) as ex:
+        out = list(ex.map(lambda c: extracted_cell(c, log=log), cells))
+    return out
+
+
+# figures shown side by side (pre/post layout); the spec rows plus a few diagnostics
+COMPARE = [("hold_snm", "V"), ("read_snm", "V"), ("wtv", "V"), ("wti", "A"),
+           ("write_trip", "V"), ("leakage", "A"), ("drv", "V"), ("hold_snm_0v6", "V"),
+           ("hold_snm_0v6_5sigma", "V"), ("read_swing_time", "s"), ("read1_droop", "V"),
+           ("area", "m2")]
+
+
+def _fmt_any(v, unit):
+    if v is None:
+        return "-"
+    if unit == "A" and abs(v) > 1e-6:
+        return f"{v * 1e6:.4g} uA"
+    return _fmt(v, unit)
+
+
+def compare_table(pre: dict, post: dict, spec: dict | None = None) -> str:
+    """Markdown: figure | corner | schematic | extracted | change | post-layout status."""
+    status = {}
+    if spec is not None:
+        for r in evaluate(spec, post):
+            status[(r["variant"], next(x["figure"] for x in spec["rows"] if x["id"] == r["id"]),
+                    r["corner"])] = r["status"]
+    out = []
+    for v in post:
+        out.append(f"\n### {v}\n")
+        out.append("| figure | corner | schematic | extracted | change | spec (extracted) |")
+        out.append("|---|---|---:|---:|---:|---|")
+        for fig, unit in COMPARE:
+            for c in post[v]:
+                a = pre.get(v, {}).get(c, {}).get(fig)
+                b_ = post[v][c].get(fig)
+                if a is None and b_ is None:
+                    continue
+                ch = "-"
+                if a is not None and b_ is not None:
+                    ch = (f"{(b_ - a) / abs(a) * 100:+.1f} %" if abs(a) > 0
+                          else _fmt_any(b_ - a, unit))
+                out.append(f"| {fig} | {c} | {_fmt_any(a, unit)} | {_fmt_any(b_, unit)} | {ch} | "
+                           f"{status.get((v, fig, c), '')} |")
+    return "\n".join(out) + "\n"

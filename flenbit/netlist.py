@@ -1,6 +1,9 @@
 """SPICE (X cards, simulation) and CDL (M cards, LVS) views of a Cell."""
 from __future__ import annotations
 
+import functools
+from pathlib import Path
+
 from .cell import Cell, Device
 
 
@@ -33,12 +36,65 @@ def flat_instance(cell: Cell, prefix: str, netmap: dict, extra: str = "") -> lis
     """Device cards of one cell with nets renamed, for benches that must reach Q/QB.
 
     Nets absent from `netmap` become `<prefix>_<net>` (internal) - ports must all be mapped.
+    With `cell.extracted` set, the extracted subcircuit's body is emitted instead (see
+    `_flat_extracted`): same contract, plus R/C elements and `<prefix>_<net>__<x>` subnodes.
     """
     unmapped = [p for p in cell.ports if p not in netmap]
     if unmapped:
         raise ValueError(f"instance {prefix}: ports {unmapped} not connected")
+    if cell.extracted:
+        return _flat_extracted(cell, prefix, netmap, extra)
 
     def m(n):
         return netmap.get(n, f"{prefix}_{n.lower()}")
     return [device_card(d, f"{prefix}_{d.name}", [m(n) for n in d.pins]) + extra
             for d in cell.devices]
+
+
+@functools.lru_cache(maxsize=32)
+def _read_extracted(path: str, mtime: float):
+    """(subckt name, ports in the extracted .subckt order, [(card, nodes, rest)])."""
+    name, ports, cards = None, None, []
+    for ln in Path(path).read_text().splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            name, ports = t[1], tuple(t[2:])
+        elif t[0].lower() == ".ends":
+            break
+        elif t[0][0] in "XRC":
+            n = 4 if t[0][0] == "X" else 2
+            cards.append((t[0], tuple(t[1:1 + n]), " ".join(t[1 + n:])))
+        else:
+            raise ValueError(f"{path}: unexpected card {ln[:60]!r}")
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt line")
+    return name, ports, tuple(cards)
+
+
+def _flat_extracted(cell: Cell, prefix: str, netmap: dict, extra: str = "") -> list[str]:
+    """Body of the extracted subcircuit (written by flenbit.pex) with nets renamed.
+
+    Net `N` -> netmap[N] or `<prefix>_<n>`; subnode `N__x` -> `<prefix>_<n>__<x>`; element
+    `Xd`/`Rk`/`Ck` -> `X<prefix>_d` / `R<prefix>_k` / `C<prefix>_k`. The bare storage nets Q and
+    QB are the extractor's device-side nodes (pull-down drain / access source diffusion), so
+    `<prefix>_q` and a netmap entry for "Q" land on the cell's storage node.
+    """
+    path = Path(cell.extracted)
+    name, ports, cards = _read_extracted(str(path), path.stat().st_mtime)
+    if sorted(ports) != sorted(cell.ports):
+        raise ValueError(f"{path}: extracted ports {list(ports)} differ from {cell.name}'s "
+                         f"{list(cell.ports)}")
+
+    def m(n):
+        base, sep, sub = n.partition("__")
+        if not sep:
+            return netmap.get(base, f"{prefix}_{base.lower()}")
+        return f"{prefix}_{base.lower()}__{sub.lower()}"
+    out = []
+    for card, nodes, rest in cards:
+        k = card[0]
+        line = f"{k}{prefix}_{card[1:]} {' '.join(m(n) for n in nodes)} {rest}"
+        out.append(line + extra if k == "X" else line)
+    return out

@@ -16,7 +16,8 @@ pytest.importorskip("klayout.db")
 from flenbit.cell import make_cell                       # noqa: E402
 from flenbit.netlist import cdl_subckt                   # noqa: E402
 from flenbit.layout import faults                        # noqa: E402
-from flenbit.layout.bitcell import AREA_LIMIT, cell_area, layout_cell, tile_2x2  # noqa: E402
+from flenbit.check import load_spec                     # noqa: E402
+from flenbit.layout.bitcell import cell_area, layout_cell, tile_2x2  # noqa: E402
 from flenbit.verify import run_drc, run_lvs              # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,7 +97,8 @@ def test_lvs_match(results, variant):
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_area_within_target(results, variant):
     area, w, h = results[("area", variant)]
-    assert area <= AREA_LIMIT[variant], f"{variant}: {w} x {h} = {area:.3f} um2"
+    limit = next(r["limit"] for r in load_spec()["rows"] if r["id"] == "area")[variant] * 1e12
+    assert area <= limit, f"{variant}: {w} x {h} = {area:.3f} um2"
 
 
 @pytest.mark.parametrize("variant", VARIANTS)

@@ -65,7 +65,6 @@ DRAWN = {"act": "Activ", "poly": "GatPoly", "pcont": "Cont", "dcont": "Cont", "m
          "v1": "Via1", "m2": "Metal2", "v2": "Via2"}
 CONNECTOR_RULES = {"poly": R.Gat_b, "m1": R.M1_b, "m2": R.Mn_b}
 
-AREA_LIMIT = {"8t_1w1r": 12.0, "10t_1w2r": 16.0, "8t_2rw": 12.0}
 INF = 1e6
 
 

@@ -1,0 +1,326 @@
+"""Parasitic R and C extraction of the bitcell layouts (KLayout-PEX, 2.5D, RC mode).
+
+extract(cell) draws the layout (layout.bitcell.layout_cell), writes the CDL reference,
+runs `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` into build/pex/<variant>/ and
+rewrites kpex's netlist into a normalised one, <name>_pex.spice, that
+netlist.flat_instance can flatten into any bench (Cell.extracted points at it):
+
+* layout nets are renamed to the schematic nets they were matched to by kpex's own LVS
+  (the .lvsdb cross-reference): the storage nodes come out as Q and QB by connectivity,
+  not by a label; an LVS mismatch is an error (no guessing);
+* kpex splits a net into subnodes ("$9.$3.Metal1", "VSS.P0.nSD"); a subnode is written
+  `<NET>__<suffix>` (e.g. Q__3_Metal1). The bare net name (Q) is kpex's device-side node:
+  the n+ diffusion shared by the pull-down drain and the access source (PU drain and the
+  gates hang off it through the contact/poly resistors). That bare node is the one the
+  benches force or probe as <prefix>_q;
+* devices (X cards of sg13_lv_nmos / sg13_lv_pmos, as kpex writes them, with as/ad/ps/pd
+  from the layout) are named after the schematic device they were matched to.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from .cell import Cell
+from .netlist import cdl_subckt
+
+ROOT = Path(__file__).resolve().parent.parent
+PEX_DIR = ROOT / "build" / "pex"
+SEP = "__"            # net / subnode separator in the normalised netlist
+
+
+def _kpex() -> str:
+    exe = Path(sys.executable).parent / "kpex"
+    if exe.is_file():
+        return str(exe)
+    w = shutil.which("kpex")
+    if not w:
+        raise RuntimeError("kpex (PyPI klayout-pex) is not installed in this Python's environment")
+    return w
+
+
+def _env() -> dict:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    return env
+
+
+def _stamp(cell: Cell) -> str:
+    h = hashlib.sha256(cdl_subckt(cell).encode())
+    here = Path(__file__).resolve().parent
+    for f in (here / "pex.py", here / "layout" / "bitcell.py", here / "layout" / "rules.py"):
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+def _logical_lines(text: str):
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        elif ln.strip() and not ln.startswith("*"):
+            out.append(ln.strip())
+    return out
+
+
+def _lvs_maps(lvsdb: Path, top: str):
+    """(layout net -> schematic net, layout device id -> schematic device) from kpex's LVS."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    nets, devs = {}, {}
+    for cp in xref.each_circuit_pair():
+        if cp.first() is None or cp.first().name.upper() != top.upper():
+            continue
+        if cp.status() not in (kdb.NetlistCrossReference.Match,
+                               kdb.NetlistCrossReference.MatchWithWarning):
+            raise RuntimeError(f"{top}: kpex's LVS does not match the schematic ({lvsdb})")
+        for np_ in xref.each_net_pair(cp):
+            if np_.first() is not None and np_.second() is not None:
+                nets[np_.first().expanded_name()] = np_.second().name.upper()
+        for dp in xref.each_device_pair(cp):
+            if dp.first() is not None and dp.second() is not None:
+                devs[dp.first().expanded_name()] = dp.second().name.upper()
+    if not nets:
+        raise RuntimeError(f"{top}: no cross-referenced nets in {lvsdb}")
+    return nets, devs
+
+
+def _sanitize(s: str) -> str:
+    return re.sub(r"[^A-Za-z0-9]+", "_", s).strip("_")
+
+
+def normalise(raw: Path, lvsdb: Path, cell: Cell, out: Path) -> Path:
+    """Rewrite kpex's netlist with schematic net / device names (see module doc)."""
+    nets, devs = _lvs_maps(lvsdb, cell.name)
+
+    def node(tok: str) -> str:
+        tok = tok.replace("\\", "")
+        base, dot, sub = tok.partition(".")
+        name = nets.get(base) or ("N" + _sanitize(base))
+        return name + (SEP + _sanitize(sub) if dot else "")
+
+    body, ports, n_r, n_c = [], None, 0, 0
+    for ln in _logical_lines(raw.read_text()):
+        t = ln.split()
+        k = t[0][0].upper()
+        if t[0].upper() == ".SUBCKT":
+            ports = [p.upper() for p in t[2:]]
+        elif t[0].upper() == ".ENDS":
+            continue
+        elif k == "X":
+            nodes = [node(x) for x in t[1:5]]
+            model = t[5]
+            did = t[0][1:].replace("\\", "")
+            sch = devs.get(did)
+            if sch is None:
+                raise RuntimeError(f"{cell.name}: extracted device {t[0]} has no schematic partner")
+            dv = cell.device(sch)
+            if model != dv.model or nodes[1].split(SEP)[0] != dv.g:
+                raise RuntimeError(f"{cell.name}: extracted device {t[0]} ({model}, gate {nodes[1]}) "
+                                   f"does not look like {sch} ({dv.model}, gate {dv.g})")
+            body.append(f"X{sch} {' '.join(nodes)} {model} " + " ".join(t[6:]))
+        elif k in ("R", "C"):
+            a, b = node(t[1]), node(t[2])
+            n_r += k == "R"
+            n_c += k == "C"
+            body.append(f"{k}{_sanitize(t[0][1:])} {a} {b} {t[3]}")
+        else:
+            raise RuntimeError(f"{raw}: unexpected card {ln[:60]!r}")
+    if ports is None or sorted(ports) != sorted(cell.ports):
+        raise RuntimeError(f"{raw}: .subckt ports {ports} differ from the cell's {list(cell.ports)}")
+    # devices in the schematic's order: the mismatch Monte Carlo draws its agauss values
+    # instance by instance, so the same seed gives each device the same draw pre and post layout
+    order = {d.name: i for i, d in enumerate(cell.devices)}
+    xs = sorted((ln for ln in body if ln.startswith("X")), key=lambda ln: order[ln.split()[0][1:]])
+    body = xs + [ln for ln in body if not ln.startswith("X")]
+    missing = [n for n in cell.internal_nets if not any(
+        f" {n} " in f" {ln} " for ln in body if ln.startswith("X"))]
+    if missing:
+        raise RuntimeError(f"{cell.name}: internal net(s) {missing} not found on any device")
+    text = (f"* {cell.name}: KLayout-PEX 2.5D RC extraction, normalised by flenbit.pex\n"
+            f"* nets renamed from kpex's LVS cross-reference; <NET>{SEP}<x> are subnodes of NET\n"
+            f"* {n_r} resistors, {n_c} capacitors\n"
+            f".subckt {cell.name} {' '.join(ports)}\n" + "\n".join(body) + f"\n.ends {cell.name}\n")
+    out.write_text(text)
+    return out
+
+
+def extract(cell: Cell, out_dir=None, force: bool = False, log=None) -> Path:
+    """Layout + kpex (2.5D, RC) of `cell`; returns the normalised extracted netlist."""
+    from .layout.bitcell import layout_cell
+    out_dir = Path(out_dir) if out_dir else PEX_DIR / cell.variant
+    out_dir.mkdir(parents=True, exist_ok=True)
+    result = out_dir / f"{cell.name}_pex.spice"
+    stamp_f = out_dir / "stamp"
+    stamp = _stamp(cell)
+    if not force and result.is_file() and stamp_f.is_file() and stamp_f.read_text() == stamp:
+        return result
+    gds = layout_cell(cell, out_dir)
+    cdl = out_dir / f"{cell.name}.cdl"
+    cdl.write_text(cdl_subckt(cell))
+    kdir = out_dir / "kpex"
+    if kdir.exists():
+        shutil.rmtree(kdir)
+    cmd = [_kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
+           "--schematic", str(cdl.resolve()), "--cell", cell.name, "--2.5D", "--mode", "RC",
+           "--out-dir", str(kdir.resolve())]
+    t0 = time.time()
+    p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, cwd=out_dir)
+    (out_dir / "kpex_run.log").write_text(p.stdout + "\n" + p.stderr)
+    sub = kdir / f"{cell.name}__{cell.name}"
+    raw = sub / f"{cell.name}_k25d_pex_netlist.spice"
+    lvsdb = sub / f"{cell.name}.lvsdb.gz"
+    if p.returncode != 0 or not raw.is_file() or not lvsdb.is_file():
+        raise RuntimeError(f"kpex failed for {cell.name} (rc={p.returncode}); see "
+                           f"{out_dir / 'kpex_run.log'}")
+    normalise(raw, lvsdb, cell, result)
+    stamp_f.write_text(stamp)
+    if log:
+        log(f"extracted {cell.name} in {time.time() - t0:.1f} s -> {result}")
+    return result
+
+
+def extracted_cell(cell: Cell, out_dir=None, **kw) -> Cell:
+    """The same Cell with `extracted` set: every bench then runs on the extracted netlist."""
+    return replace(cell, extracted=str(extract(cell, out_dir, **kw)))
+
+
+# ---------------------------------------------------------------- cross-check with Magic
+MAGIC_SCRIPT = """gds read {gds}
+load {top}
+select top cell
+extract path .
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {top}_c.spice
+extract do resistance
+extract all
+extresist all
+ext2spice extresist on
+ext2spice cthresh 0
+ext2spice -o {top}_rc.spice
+quit -noprompt
+"""
+
+
+def _value(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    if not m:
+        raise ValueError(f"not a value: {s!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    return float(m.group(1)) * scale[m.group(2).lower()[:1]]
+
+
+def net_caps(spice: Path, base=lambda n: n.split(SEP)[0]) -> dict:
+    """Total extracted capacitance per net (subnodes folded by `base`), couplings included,
+    caps between two parts of the same net excluded. Device junction/gate caps are not in it."""
+    tot = {}
+    for ln in _logical_lines(Path(spice).read_text()):
+        t = ln.split()
+        if t[0][0].upper() != "C" or len(t) < 4:
+            continue
+        a, b, v = base(t[1]), base(t[2]), _value(t[3])
+        if a == b:
+            continue
+        for n in (a, b):
+            tot[n] = tot.get(n, 0.0) + v
+    return tot
+
+
+def magic_extract(cell: Cell, out_dir=None) -> dict:
+    """Magic `extract all` + ext2spice (C) and extresist (R+C) of the same GDS.
+    Returns {'c': path, 'rc': path, 'seconds': s, 'log': path}; raises on failure."""
+    from .layout.bitcell import layout_cell
+    out_dir = Path(out_dir) if out_dir else PEX_DIR / f"magic_{cell.variant}"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = layout_cell(cell, out_dir)
+    (out_dir / "run.tcl").write_text(MAGIC_SCRIPT.format(gds=gds.name, top=cell.name))
+    rc = Path(_env()["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    t0 = time.time()
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+                       cwd=out_dir, env=_env(), capture_output=True, text=True, timeout=300)
+    log = out_dir / "magic.log"
+    log.write_text(p.stdout + "\n" + p.stderr)
+    res = {"c": out_dir / f"{cell.name}_c.spice", "rc": out_dir / f"{cell.name}_rc.spice",
+           "seconds": time.time() - t0, "log": log}
+    if p.returncode != 0 or not res["c"].is_file():
+        raise RuntimeError(f"magic failed (rc={p.returncode}); see {log}")
+    return res
+
+
+def magic_storage_nets(cell: Cell, spice: Path) -> dict:
+    """Q / QB of Magic's netlist by connectivity: the access device of the first write port
+    (gate on its wordline, one side on its bitline) has its other side on Q (bl) / QB (blb)."""
+    wp = cell.write_ports[0]
+    found = {}
+    for ln in _logical_lines(Path(spice).read_text()):
+        t = ln.split()
+        if t[0][0].upper() != "X" or "nmos" not in ln:
+            continue
+        d, g, s = t[1], t[2], t[3]
+        if g.split(".")[0] != wp.wl:
+            continue
+        for bl, net in ((wp.bl, "Q"), (wp.blb, "QB")):
+            if d.split(".")[0] == bl:
+                found[net] = s.split(".")[0]
+            elif s.split(".")[0] == bl:
+                found[net] = d.split(".")[0]
+    return found
+
+
+def crosscheck(cell: Cell, nets=("Q", "QB"), bitlines=None) -> str:
+    """Markdown: total C on Q, QB and the bitlines from KLayout-PEX (2.5D) and Magic."""
+    bitlines = bitlines or [p.bl for p in cell.access] + [p.blb for p in cell.access if p.blb]
+    t0 = time.time()
+    kp = extract(cell, force=True)
+    t_k = time.time() - t0
+    kc = net_caps(kp)
+    rows = [f"## {cell.variant} ({cell.name})", "",
+            f"KLayout-PEX 2.5D RC: {kp.relative_to(ROOT)} ({t_k:.1f} s incl. layout)"]
+    try:
+        m = magic_extract(cell)
+        q = magic_storage_nets(cell, m["c"])
+        mbase = (lambda n: n.split(".")[0].rstrip("#"))
+        q = {k: v.rstrip("#") for k, v in q.items()}
+        mc = net_caps(m["c"], base=mbase)
+        mrc = net_caps(m["rc"], base=mbase)
+        n_r = sum(1 for ln in _logical_lines(m["rc"].read_text()) if ln[0] in "Rr")
+        rows.append(f"Magic 8.3 extract + ext2spice (C) / extresist (R+C, {n_r} R): "
+                    f"{m['c'].relative_to(ROOT)}, {m['rc'].relative_to(ROOT)} ({m['seconds']:.1f} s); "
+                    f"storage nets by connectivity: {q}")
+    except (RuntimeError, OSError, subprocess.SubprocessError) as e:
+        m, q, mc, mrc = None, {}, {}, {}
+        rows.append(f"Magic FAILED: {e}")
+    rows += ["", "| net | KLayout-PEX 2.5D | Magic ext2spice | Magic extresist | Magic/kpex |",
+             "|---|---:|---:|---:|---:|"]
+    for n in list(nets) + list(bitlines):
+        a = kc.get(n)
+        mn = q.get(n, n)
+        b_, c_ = mc.get(mn), mrc.get(mn)
+        ratio = f"{b_ / a:.2f}" if a and b_ else "-"
+        f = (lambda x: f"{x * 1e15:.3f} fF" if x is not None else "-")
+        rows.append(f"| {n} | {f(a)} | {f(b_)} | {f(c_)} | {ratio} |")
+    return "\n".join(rows) + "\n"
+
+
+def crosscheck_report(variants=("8t_1w1r",), out=ROOT / "reports" / "pex_crosscheck.md") -> Path:
+    from .cell import make_cell
+    parts = ["# Extractor cross-check: KLayout-PEX 2.5D vs Magic", "",
+             "Total extracted capacitance per net (ground + all couplings, parts of the same net "
+             "folded together; device junction and gate capacitances are in the device models, "
+             "not here). Written by `flenbit.pex.crosscheck_report()` (`make pex-crosscheck`).", ""]
+    parts += [crosscheck(make_cell(v)) for v in variants]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts))
+    return out

@@ -82,6 +82,20 @@ hand analysis in `docs/hand_analysis.md`: leakage at ff (300 pA instead of 100 p
 floor) and read swing (tightened from 20 ns to 1 ns). The brief's figure is printed beside each.
 The 5-sigma row and the area row print "not yet measured" until the Monte Carlo and layout land.
 
+## Post-layout: R and C extraction (`flenbit/pex.py`)
+
+    python -m flenbit check --source extracted --compare --corners tt ff ss   # make check-pex
+
+`pex.extract(cell)` draws the layout and runs KLayout-PEX (`kpex --2.5D --mode RC`, PyPI
+`klayout-pex`) into `build/pex/<variant>/`; the netlist is rewritten with the schematic's net and
+device names taken from kpex's own LVS cross-reference (Q/QB found by connectivity, no labels).
+`pex.extracted_cell(cell)` sets `Cell.extracted`, and `netlist.flat_instance` then emits the
+extracted body (devices with layout as/ad/ps/pd, R, C) with the same renaming contract, so every
+bench runs post-layout unchanged. Subnodes are `<prefix>_<net>__<x>`; `<prefix>_q` is kpex's
+device-side node of Q (pull-down drain / access source diffusion): that is the node forced or
+probed. Reports: `reports/check_extracted.txt`, `reports/pre_post.md`, `reports/pex_crosscheck.md`
+(Magic cross-check). Test: `tests/test_pex.py`.
+
 ## Notes
 
 - ngspice, xschem and the kit are used where they lie; nothing of the kit is copied here.

@@ -65,7 +65,8 @@ drain: C_BL ~ 6.5 fF.
 port from a broken one (a read access device lengthened 77x, to L = 10 um, still reads 100 mV in
 1.8 ns at tt and 2.5 ns at ss). The limit in force is 1 ns: 10x the ss hand estimate, which
 leaves room for local mismatch (a 5-sigma Vt shift of the 0.3/0.13 devices, ~60 mV, costs less
-than 2x of current at 0.8 V) and for the bitline wire after extraction (expected < 2x), while
+than 2x of current at 0.8 V) and for the bitline wire after extraction (estimated < 2x; measured after KLayout-PEX
+extraction of the 8t_1w1r layout: 2.2-2.3x, 0.24 ns at ss, reports/pre_post.md), while
 a port whose current falls below ~1/10 of design fails. The brief's 20 ns is printed beside it.
 This is a tightening: no design passes because of it.
 
