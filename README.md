@@ -15,7 +15,8 @@ on opposite nodes, so only one driver is on in either state and both nodes see t
 ## The two commands (fresh machine)
 
     make            # generate every view and characterise the three variants at tt
-    make test       # the tests: unit tests, views, spec check at all corners, planted faults
+    make test       # all tests: unit tests, views, spec check at all corners, planted faults,
+                    # short Monte Carlo, DRC/LVS, post-extraction check, CACE, array pattern
 
 Both create `.venv` from `requirements.txt` on first use (Python 3.12 from pyenv where present,
 else `python3`) and install ngspice from Debian if it is missing. The kit is taken from
@@ -72,15 +73,51 @@ per variant at tt (seed 1) for the 5-sigma row and prints the empirical minimum 
 same-address rules in `flenbit/verilog.py`). `flenbit/array.py` builds the 8x8 array of real
 cells with bench write drivers and precharge devices and runs checkerboard, inverse and March C-
 through every port; every bit read is compared with what was written and with the Verilog run in
-Icarus. `make array` runs every variant at tt/ff/ss (reports/array_pattern.md); the tests run
-8t_1w1r at tt and a planted shorted storage node, which must fail.
+Icarus. `make array` runs every variant at tt/ff/ss on the schematic cells and on the extracted
+cells (reports/array_pattern.md); the tests run 8t_1w1r at tt and a planted shorted storage node,
+which must fail.
 
 ## Specification
 
 `spec/spec.yaml` is the only copy of the limits. Two limits differ from the brief, each from the
 hand analysis in `docs/hand_analysis.md`: leakage at ff (300 pA instead of 100 pA: the sg13_lv
 floor) and read swing (tightened from 20 ns to 1 ns). The brief's figure is printed beside each.
-The 5-sigma row and the area row print "not yet measured" until the Monte Carlo and layout land.
+The 5-sigma row comes from the short Monte Carlo (model beside the empirical minimum) and the
+area row from the layout's prBoundary.
+
+## Layout (`flenbit/layout/`, `flenbit/verify.py`)
+
+`layout.bitcell.layout_cell(cell)` draws each variant with klayout.db on raw kit layers; every
+dimension comes from the named rules in `layout/rules.py` (values read from the kit's
+`sg13g2_tech.json`) and the design's W/L, so another size gives another, still clean layout.
+Rails (Metal1) and wordlines (Metal2) are shared by abutment, bitlines run on Metal3; p+ and
+n-well taps in every cell; `tile_2x2` checks a mirrored tile. `verify.run_drc` runs the kit's
+`run_drc.py` (full default deck, `--antenna`) and counts the result database, setting aside only
+the density/fill rules of a finished tile (listed in the code); `verify.run_lvs` runs
+`run_lvs.py --run_mode=deep` against the generator's CDL and judges the lvsdb (plus a pin-label
+check, because the kit's LVS pairs nets by shape). GDS goes to `build/` only; PNGs of the cells
+are in `reports/layout_<variant>.png`. Planted layout faults (`layout/faults.py`, run by
+`tests/test_layout.py`): storage node shorted to a bitline, metal open, device mis-sized, labels
+swapped (LVS must fail); poly spacing cut (DRC must fail on Gat.b).
+
+| variant | prBoundary | area | brief |
+|---|---|---|---|
+| 8t_1w1r | 3.13 x 3.80 um | 11.89 um2 | <= 12 um2 |
+| 10t_1w2r | 3.13 x 4.21 um | 13.18 um2 | <= 16 um2 |
+| 8t_2rw | 3.13 x 3.83 um | 11.99 um2 | <= 12 um2 |
+
+For reference only: the kit's 2-port SRAM cell sits on ~5.4 um2 with SRAM rule exemptions that a
+logic-rule cell does not get.
+
+## Hand-over views (`flenbit/views/`, `flenbit/layout/array.py`)
+
+- LEF 5.8 per cell and per 8x8 array (`cells/<variant>/*.lef`, `python -m flenbit views`),
+  read by OpenROAD without warnings (test).
+- Liberty per corner for the 8x8 array (`cells/<variant>/*_array8x8_{tt,ff,ss}.lib`,
+  `python -m flenbit liberty`): pin capacitance, leakage, WL-to-Q read delay and write time
+  measured by ngspice on the transistor-level array; OpenSTA reads each and reports a path (test).
+  Schematic-level, single-slew figures: see `reports/handover.md` for their limits.
+- 8x8 array layout tiled from the cell, DRC and LVS clean as a whole (test).
 
 ## Post-layout: R and C extraction (`flenbit/pex.py`)
 
