@@ -286,10 +286,8 @@ def ncurve(cell: Cell, c: Cond, points: int = 400) -> dict:
 
 # ---------------------------------------------------------------- write trip
 
-def write_trip(cell: Cell, c: Cond, points: int = 400) -> dict:
-    """Wordline DC sweep with the bitlines set to write; the cell starts holding the opposite value.
-    Returns the trip voltage and write margin VDD - V_trip per write port and polarity."""
-    tag = f"{cell.name}_wtrip_{c.tag}"
+def write_trip_deck(cell: Cell, c: Cond, points: int = 400) -> tuple[str, list]:
+    """(deck, [(port wordline, value written, node that must fall)])."""
     lines, nodes, ns = [], [], []
     for p in cell.write_ports:
         for val in (0, 1):
@@ -307,6 +305,14 @@ def write_trip(cell: Cell, c: Cond, points: int = 400) -> dict:
             f".control\ndc VWL 0 {c.vdd:g} {c.vdd / points:.6g}\n"
             f"wrdata wt.dat {' '.join(f'v({n})' for _, _, n in nodes)}\n"
             "echo FIG done = 1\n.endc\n.end\n")
+    return deck, nodes
+
+
+def write_trip(cell: Cell, c: Cond, points: int = 400) -> dict:
+    """Wordline DC sweep with the bitlines set to write; the cell starts holding the opposite value.
+    Returns the trip voltage and write margin VDD - V_trip per write port and polarity."""
+    tag = f"{cell.name}_wtrip_{c.tag}"
+    deck, nodes = write_trip_deck(cell, c, points)
     out, rd = ng.run(deck, tag)
     ng.figures(out, ["done"], tag)
     d = ng.read_table(rd / "wt.dat", 2 * len(nodes), tag)
@@ -493,12 +499,12 @@ def drv(cell: Cell, c: Cond, lo: float = 0.02, res: float = 0.005, confirm: bool
     return out
 
 
-def retention_transient(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) -> bool:
-    tag = f"{cell.name}_ret_{c.tag}"
+def retention_deck(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) -> str:
+    """VDD lowered from c.vdd to vret for t_hold and raised back; both stored values."""
     m = _bias(cell)
     lines = flat_instance(cell, "R1", m) + flat_instance(cell, "R0", m)
     v = c.vdd
-    deck = (f"* Flenbit bench: retention transient ({c.tag})\n" + ng.model_lines(c.corner)
+    return (f"* Flenbit bench: retention transient ({c.tag})\n" + ng.model_lines(c.corner)
             + f".temp {c.temp:g}\n"
             f"VDD vdd 0 PWL(0 {v:g} 10n {v:g} 110n {vret:g} {110e-9 + t_hold:g} {vret:g} "
             f"{210e-9 + t_hold:g} {v:g} {300e-9 + t_hold:g} {v:g})\n"
@@ -508,6 +514,12 @@ def retention_transient(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) 
             "let d1 = R1_q[length(R1_q)-1] - R1_qb[length(R1_qb)-1]\n"
             "let d0 = R0_qb[length(R0_qb)-1] - R0_q[length(R0_q)-1]\n"
             "echo FIG d1 = $&d1\necho FIG d0 = $&d0\n.endc\n.end\n")
+
+
+def retention_transient(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) -> bool:
+    tag = f"{cell.name}_ret_{c.tag}"
+    v = c.vdd
+    deck = retention_deck(cell, c, vret, t_hold)
     out, rd = ng.run(deck, tag)
     f = ng.figures(out, ["d1", "d0"], tag)
     ng.cleanup(rd)

@@ -29,4 +29,27 @@ def write_views(cell: Cell, outdir: Path | None = None) -> list[Path]:
         p = outdir / fn
         p.write_text(text)
         paths.append(p)
+    (outdir / "benches").mkdir(exist_ok=True)
+    for fn, text in bench_decks(cell).items():
+        p = outdir / "benches" / fn
+        p.write_text(text)
+        paths.append(p)
     return paths
+
+
+def bench_decks(cell: Cell, corner: str = "tt") -> dict:
+    """The bench decks at one corner, nominal VDD (1.2 V; read swing at 0.8 V), as files a
+    designer can run with `ngspice -b` beside the kit's .spiceinit (figures computed in Python
+    by flenbit from their wrdata/meas output)."""
+    from . import benches as b
+    c, c08 = b.Cond(corner, 1.2), b.Cond(corner, 0.8)
+    d = {"butterfly_hold.cir": b.butterfly_deck(cell, c),
+         "butterfly_read.cir": b.butterfly_deck(cell, c, b.read_wordlines(cell, True)),
+         "ncurve.cir": b.ncurve_deck(cell, c),
+         "write_trip.cir": b.write_trip_deck(cell, c)[0],
+         "leakage.cir": b.leakage_deck(cell, c),
+         "retention.cir": b.retention_deck(cell, c, 0.1),
+         "mc_hold.cir": b.butterfly_deck(cell, c, mc=100, seed=1, mc_vdds=[1.2, 0.6])}
+    for p in cell.read_ports:
+        d[f"read_swing_{p.bl}.cir"] = b.read_swing_deck(cell, c08, p)
+    return d

@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from flenbit.cell import VARIANTS, make_cell
-from flenbit.generate import CELLS, views
+from flenbit.generate import CELLS, bench_decks, views
 from flenbit.xschem import netlist_sch, parse_spice
 
 
@@ -15,6 +15,9 @@ def test_committed_views_up_to_date(variant):
         p = CELLS / variant / fn
         assert p.is_file(), f"{p} is not committed: run 'make generate'"
         assert p.read_text() == text, f"{p} is stale: run 'make generate' and commit"
+    for fn, text in bench_decks(cell).items():
+        p = CELLS / variant / "benches" / fn
+        assert p.is_file() and p.read_text() == text, f"{p} missing or stale: run 'make generate'"
 
 
 @pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
