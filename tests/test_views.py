@@ -46,3 +46,16 @@ def test_xschem_compare_catches_a_changed_size(tmp_path):
     (tmp_path / f"{cell.name}.sym").write_text(v[f"{cell.name}.sym"])
     out = netlist_sch(tmp_path / f"{cell.name}.sch", tmp_path / "net")
     assert parse_spice(out.read_text())[1] != parse_spice(v[f"{cell.name}.spice"])[1]
+
+
+@pytest.mark.parametrize("variant", list(VARIANTS))
+def test_committed_cace_datasheets_up_to_date(variant):
+    from flenbit.cace import CACE_DIR, write_datasheet
+    folder = CACE_DIR / variant
+    before = {p: p.read_text() for p in folder.rglob("*") if p.is_file()}
+    assert before, f"{folder} is not committed: run 'python -m flenbit cace'"
+    written = write_datasheet(make_cell(variant))
+    stale = [str(p) for p in written if before.get(p) != p.read_text()]
+    for p, text in before.items():          # leave the tree as it was
+        p.write_text(text)
+    assert not stale, f"stale CACE files (run 'python -m flenbit cace' and commit): {stale}"
