@@ -21,7 +21,8 @@ on opposite nodes, so only one driver is on in either state and both nodes see t
 Both create `.venv` from `requirements.txt` on first use (Python 3.12 from pyenv where present,
 else `python3`) and install ngspice from Debian if it is missing. The kit is taken from
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `PDK=ihp-sg13g2` is set by the flow.
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. Measured from a fresh clone: `make` 1 min on 8 cores; `make test`
+(117 tests) 9 min on 8 cores, 23 min pinned to 2 cores.
 
 ## What it writes
 
