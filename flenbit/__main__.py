@@ -7,7 +7,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .cell import VARIANTS, load_design, make_cell
-from .ngspice import BUILD, CORNERS, SimError, pdk_dir
+from .ngspice import BUILD, CORNERS, SimError, check_corner, pdk_dir
 
 
 def _cells(args):
@@ -94,8 +94,7 @@ def main(argv=None) -> int:
         if args.cmd == "check":
             from .check import Plan, characterise, evaluate, load_spec, report, write_json
             for corner in args.corners:
-                if corner not in CORNERS:
-                    raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
+                check_corner(corner)
             plan = Plan(points=800 if args.long else 200, drv_res=0.001 if args.long else 0.005,
                         temp=args.temp, mc_samples=args.mc_samples,
                         swing_plot=str(BUILD / "plots" / "{cell}_swing_{corner}.png"))
@@ -146,8 +145,7 @@ def main(argv=None) -> int:
         if args.cmd == "array":
             from .array import pattern_report
             for corner in args.corners:
-                if corner not in CORNERS:
-                    raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
+                check_corner(corner)
             text, ok = pattern_report(args.variants, tuple(args.corners))
             print(text)
             print("ARRAY PATTERN: " + ("PASS" if ok else "FAIL"))
@@ -155,8 +153,7 @@ def main(argv=None) -> int:
         if args.cmd == "drv-mc":
             from .mc_reports import drv_mc
             for corner in args.corners:
-                if corner not in CORNERS:
-                    raise ValueError(f"corner={corner!r} is unknown; choose one of {CORNERS}")
+                check_corner(corner)
             print(drv_mc(args.n, args.seed, tuple(args.corners), tuple(args.temps), args.variants))
             return 0
         if args.cmd == "faults":

@@ -113,26 +113,17 @@ def run_lvs(gds, cdl, top, run_dir) -> dict:
         st = cp.status()
         if st not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
             match = False
-        for dp in xref.each_device_pair(cp):
-            if dp.status() != kdb.NetlistCrossReference.Match:
-                match = False
-                a, b = dp.first(), dp.second()
-                details.append(f"device {a.expanded_name() if a else None} <-> "
-                               f"{b.expanded_name() if b else None}: {dp.status()}")
-        for np_ in xref.each_net_pair(cp):
-            if np_.status() not in (kdb.NetlistCrossReference.Match,
-                                    kdb.NetlistCrossReference.MatchWithWarning):
-                match = False
-                a, b = np_.first(), np_.second()
-                details.append(f"net {a.expanded_name() if a else None} <-> "
-                               f"{b.expanded_name() if b else None}: {np_.status()}")
-        for pp in xref.each_pin_pair(cp):
-            if pp.status() not in (kdb.NetlistCrossReference.Match,
-                                   kdb.NetlistCrossReference.MatchWithWarning):
-                match = False
-                a, b = pp.first(), pp.second()
-                details.append(f"pin {a.expanded_name() if a else None} <-> "
-                               f"{b.expanded_name() if b else None}: {pp.status()}")
+        ok_any = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+        # devices must match exactly (a size warning is a mismatch); nets and pins may warn
+        for kind, pairs, ok in (("device", xref.each_device_pair(cp), (kdb.NetlistCrossReference.Match,)),
+                                ("net", xref.each_net_pair(cp), ok_any),
+                                ("pin", xref.each_pin_pair(cp), ok_any)):
+            for pr in pairs:
+                if pr.status() not in ok:
+                    match = False
+                    x, y = pr.first(), pr.second()
+                    details.append(f"{kind} {x.expanded_name() if x else None} <-> "
+                                   f"{y.expanded_name() if y else None}: {pr.status()}")
         # KLayout pairs nets by topology and takes names as hints only: require every
         # schematic pin of the top circuit to land on a layout net carrying the same label.
         sch = cp.second()
