@@ -62,12 +62,10 @@ faults: venv
 cace-datasheets: venv
 	$(PY) -m flenbit cace
 
-cace: cace-datasheets generate
-	@for v in 8t_1w1r 10t_1w2r 8t_2rw; do \
-	  s=$$(date +%s); (cd cace/$$v && ../../$(VENV)/bin/cace $$v.yaml --no-plot --no-progress-bar > ../../build/cace_$$v.log 2>&1); \
-	  rc=$$?; echo "$$v: cace exit $$rc ($$(( $$(date +%s) - s )) s)"; \
-	  $(PY) -c "import sys; from flenbit.cace import summary_md; open('reports/cace_'+sys.argv[1]+'.md','w').write(summary_md(sys.argv[1], 'build/cace/'+sys.argv[1], int(sys.argv[2]), float(sys.argv[3])))" $$v $$rc $$(( $$(date +%s) - s )); \
-	done
+# every default datasheet under -s schematic, pex (kpex C only) and rcx (kpex RC), after the
+# layout and kpex extraction are put where CACE takes them (reports/cace_<variant>.md)
+cace: generate
+	$(PY) -m flenbit cace --extract --run
 
 # 200-sample hold-SNM Monte Carlo: Flenbit's runner vs CACE iterations (reports/bench_mc.md)
 bench-mc: venv

@@ -45,6 +45,11 @@ def main(argv=None) -> int:
     ca.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
     ca.add_argument("--design", nargs="+", help="design YAML file(s) instead of the defaults")
     ca.add_argument("--out", type=Path, help="output folder (default cace/<variant>)")
+    ca.add_argument("--extract", action="store_true",
+                    help="also lay out and extract each cell for `cace -s pex|rcx|layout`")
+    ca.add_argument("--run", nargs="*", metavar="SOURCE",
+                    help="then run cace under these netlist sources (none given: schematic "
+                         "pex rcx) and write reports/cace_<variant>.md")
     ml = sub.add_parser("mc-long", help="long mismatch Monte Carlo against the tail model")
     ml.add_argument("-n", type=int, default=3000)
     ml.add_argument("--seed", type=int, default=1)
@@ -75,10 +80,20 @@ def main(argv=None) -> int:
             return 0
         if args.cmd == "cace":
             from .cace import write_datasheet
-            for cell in _cells(args):
+            from .cace import SOURCES, prepare_extracted, run_all
+            cells = list(_cells(args))
+            for cell in cells:
                 out = args.out / cell.variant if args.out else None
-                for p in write_datasheet(cell, out):
+                written = write_datasheet(cell, out)
+                for p in written:
                     print(f"wrote {p}")
+                if args.extract:
+                    prepare_extracted(cell, written[-1])
+            if args.run is not None:
+                if args.out or args.design:
+                    raise ValueError("--run runs the default datasheets only (no --out/--design)")
+                res = run_all(cells, tuple(args.run) or SOURCES)
+                return 0 if all(rc == 0 for rcs in res.values() for rc in rcs) else 2
             return 0
         if args.cmd == "views":
             from .views.lef import write_lefs

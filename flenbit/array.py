@@ -9,6 +9,7 @@ written. The same cycle list drives the behavioural Verilog (flenbit/verilog.py)
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import ngspice as ng
 from .benches import Cond, _head, discharging_q
@@ -106,23 +107,74 @@ def _levels(levels, period, vdd, edge):
     return "PWL(" + " ".join(s) + ")"
 
 
+def _cell_netmap(cell: Cell, r: int, col: int) -> dict:
+    """Cell port -> bench net for the cell in row r, column col."""
+    m = {"VDD": "vdd", "VSS": "0"}
+    for i, p in enumerate(cell.access):
+        m[p.wl] = f"wl{i}_{r}"
+        m[p.bl] = f"bl{i}_{col}"
+        if p.blb:
+            m[p.blb] = f"blb{i}_{col}"
+    return m
+
+
+def read_subckt(path) -> tuple[str, list[str]]:
+    """(name, ports) of the first .subckt of a netlist, in the order written there."""
+    from .pex import _logical_lines
+    for ln in _logical_lines(Path(path).read_text()):
+        t = ln.split()
+        if t[0].lower() == ".subckt":
+            return t[1], t[2:]
+    raise ValueError(f"{path}: no .subckt line")
+
+
+def array_instance(cell: Cell, netlist, rows: int = ROWS, cols: int = COLS,
+                   short_q: tuple | None = None) -> list[str]:
+    """The whole-array extracted netlist (flenbit.pex.extract_array) as one instance XARR,
+    connected by the port order of its own .subckt line. `short_q` plants the shorted storage
+    node inside a copy of that netlist (build/, beside it): C<r>_<c>_Q to VSS through 1 ohm."""
+    from .pex import array_net
+    name, ports = read_subckt(netlist)
+    pin = {"VDD": "vdd", "VSS": "0"}
+    for r in range(rows):
+        for col in range(cols):
+            for port, net in _cell_netmap(cell, r, col).items():
+                pin[array_net(cell, r, col, port).upper()] = net
+    missing = [p for p in ports if p.upper() not in pin]
+    if missing or len(ports) != len(set(pin)):
+        raise ValueError(f"{netlist}: ports {missing or ports} do not match the array's pins")
+    netlist = Path(netlist).resolve()
+    if short_q:
+        q = array_net(cell, *short_q, "Q")
+        text = netlist.read_text()
+        end = text.rindex(".ends")
+        netlist = netlist.with_name(f"{netlist.stem}_short_{short_q[0]}_{short_q[1]}.spice")
+        netlist.write_text(text[:end] + f"RFAULT {q} VSS 1\n" + text[end:])
+    return [f'.include "{netlist}"', f"XARR {' '.join(pin[p.upper()] for p in ports)} {name}"]
+
+
 def array_deck(cell: Cell, cycles: list[Cycle], c: Cond, tm: Timing = Timing(),
-               rows: int = ROWS, cols: int = COLS, short_q: tuple | None = None) -> str:
-    """`short_q=(row, col)` plants a fault: that cell's Q tied to VSS through 1 ohm."""
+               rows: int = ROWS, cols: int = COLS, short_q: tuple | None = None,
+               array_netlist=None) -> str:
+    """`short_q=(row, col)` plants a fault: that cell's Q tied to VSS through 1 ohm.
+    `array_netlist`: the whole-array extracted netlist instead of 64 cell instances."""
     vdd = c.vdd
     lines = []
     n = len(cycles)
-    for r in range(rows):
-        for col in range(cols):
-            m = {"VDD": "vdd", "VSS": "0"}
-            for i, p in enumerate(cell.access):
-                m[p.wl] = f"wl{i}_{r}"
-                m[p.bl] = f"bl{i}_{col}"
-                if p.blb:
-                    m[p.blb] = f"blb{i}_{col}"
-            lines += flat_instance(cell, f"C{r}_{col}", m)
-    if short_q:
-        lines.append(f"RFAULT C{short_q[0]}_{short_q[1]}_q 0 1")
+    if array_netlist:
+        lines += array_instance(cell, array_netlist, rows, cols, short_q)
+
+        def node(r, col, net):             # storage nodes inside XARR (C<r>_<c>_<NET>)
+            return f"xarr.c{r}_{col}_{net}"
+    else:
+        for r in range(rows):
+            for col in range(cols):
+                lines += flat_instance(cell, f"C{r}_{col}", _cell_netmap(cell, r, col))
+        if short_q:
+            lines.append(f"RFAULT C{short_q[0]}_{short_q[1]}_q 0 1")
+
+        def node(r, col, net):
+            return f"C{r}_{col}_{net}"
     lines.append(".model swm sw vt={:g} vh=0.05 ron=50 roff=1e13".format(vdd / 2))
     for i, p in enumerate(cell.access):
         # wordline drivers
@@ -169,16 +221,21 @@ def array_deck(cell: Cell, cycles: list[Cycle], c: Cond, tm: Timing = Timing(),
                 ctl.append(f"echo FIG r{k}_{col} = $&r{k}_{col}")
     ctl += [".endc", ".end"]
     # initial state: all cells hold 0 (Q low) so that the op point is defined
-    ics = " ".join(f"v(C{r}_{col}_q)=0 v(C{r}_{col}_qb)={vdd:g}" for r in range(rows) for col in range(cols))
+    ics = " ".join(f"v({node(r, col, 'q')})=0 v({node(r, col, 'qb')})={vdd:g}"
+                   for r in range(rows) for col in range(cols))
     return (_head("8x8 array pattern", c) + "\n".join(lines) + "\n.ic " + ics + "\n"
             + "\n".join(ctl) + "\n")
 
 
-def run_pattern(cell: Cell, c: Cond = Cond(), cycles=None, short_q=None, tm: Timing = Timing()) -> dict:
-    """Run the transistor-level pattern; returns {'reads', 'mismatches', 'bits': [...]}."""
+def run_pattern(cell: Cell, c: Cond = Cond(), cycles=None, short_q=None, tm: Timing = Timing(),
+                array_netlist=None) -> dict:
+    """Run the transistor-level pattern; returns {'reads', 'mismatches', 'bits': [...]}.
+    `array_netlist`: run it on the whole-array extraction (flenbit.pex.extract_array)."""
     cycles = cycles or patterns(cell)
-    tag = f"{cell.name}_array8x8_{c.tag}" + ("_fault" if short_q else "")
-    out, rd = ng.run(array_deck(cell, cycles, c, tm, short_q=short_q), tag, timeout=3000)
+    tag = (f"{cell.name}_array8x8_{c.tag}" + ("_xarr" if array_netlist else "")
+           + ("_fault" if short_q else ""))
+    out, rd = ng.run(array_deck(cell, cycles, c, tm, short_q=short_q, array_netlist=array_netlist),
+                     tag, timeout=6000)
     names = [f"r{k}_{col}" for k, cy in enumerate(cycles) if cy.op == "r" for col in range(COLS)]
     f = ng.figures(out, names, tag)
     ng.cleanup(rd)

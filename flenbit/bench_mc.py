@@ -16,17 +16,12 @@ import yaml
 
 from . import benches as b
 from . import ngspice as ng
-from .cace import OUT, template_sch
+from .cace import OUT, bench_cell, cace_exe, template_sch
 from .cell import make_cell
 from .mc import mc_butterfly
 
 ROOT = Path(__file__).resolve().parent.parent
 N, POINTS, VARIANT = 200, 200, "8t_1w1r"
-
-
-def _cace_exe() -> str:
-    exe = Path(sys.executable).parent / "cace"
-    return str(exe) if exe.exists() else "cace"
 
 
 def cace_iterations(cell, n: int, jobs: int) -> tuple[float, np.ndarray, int]:
@@ -35,7 +30,7 @@ def cace_iterations(cell, n: int, jobs: int) -> tuple[float, np.ndarray, int]:
     (d / "templates").mkdir(parents=True)
     cond = b.Cond("tt", 1.2, 27.0)
     # one sample per run: the looped bench with mc=1, seeded by the iteration number
-    deck = b.butterfly_rot_deck(cell, cond, (), POINTS, mc=1, seed=b.Sym("CACE{iterations}"), out=OUT)
+    deck = b.butterfly_rot_deck(bench_cell(cell), cond, (), POINTS, mc=1, seed=b.Sym("CACE{iterations}"), out=OUT)
     (d / "templates" / "mc1.sch").write_text(template_sch(deck, "one mismatch sample"))
     ds = {"name": cell.name, "description": "bench-mc", "PDK": "ihp-sg13g2", "cace_format": 5.2,
           "paths": {"root": ".", "schematic": os.path.relpath(ROOT / "cells" / cell.variant, d),
@@ -53,7 +48,7 @@ def cace_iterations(cell, n: int, jobs: int) -> tuple[float, np.ndarray, int]:
     (d / "bench.yaml").write_text(yaml.safe_dump(ds, sort_keys=False))
     env = dict(os.environ, PDK="ihp-sg13g2")
     t0 = time.time()
-    p = subprocess.run([_cace_exe(), "bench.yaml", "--no-plot", "--no-progress-bar", "-j", str(jobs)],
+    p = subprocess.run([cace_exe(), "bench.yaml", "--no-plot", "--no-progress-bar", "-j", str(jobs)],
                        cwd=d, env=env, capture_output=True, text=True)
     dt = time.time() - t0
     vals = []

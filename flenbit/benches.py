@@ -286,8 +286,12 @@ def ncurve(cell: Cell, c: Cond, points: int = 400) -> dict:
 
 # ---------------------------------------------------------------- write trip
 
-def write_trip_deck(cell: Cell, c: Cond, points: int = 400) -> tuple[str, list]:
-    """(deck, [(port wordline, value written, node that must fall)])."""
+def write_trip_deck(cell: Cell, c: Cond, points: int = 400,
+                    out: str | None = None) -> tuple[str, list]:
+    """(deck, [(port wordline, value written, node that must fall)]). With `out`, the trip
+    points are also found in .control (as `write_trip`: first fall of the node through
+    VDD/2) and the row `margin trip started` appended to `out` (started = 1 when every
+    instance held the opposite value at WL = 0; a port that never flips gives trip = 10 V)."""
     lines, nodes, ns = [], [], []
     for p in cell.write_ports:
         for val in (0, 1):
@@ -304,8 +308,20 @@ def write_trip_deck(cell: Cell, c: Cond, points: int = 400) -> tuple[str, list]:
             + ".nodeset " + " ".join(ns) + "\n"
             f".control\ndc VWL 0 {c.vdd:g} {c.vdd / points:.6g}\n"
             f"wrdata wt.dat {' '.join(f'v({n})' for _, _, n in nodes)}\n"
-            "echo FIG done = 1\n.endc\n.end\n")
+            "echo FIG done = 1\n" + (_trip_control(nodes, c.vdd, out) if out else "")
+            + ".endc\n.end\n")
     return deck, nodes
+
+
+def _trip_control(nodes, vdd, out: str) -> str:
+    ctl = ["let trip = 0", "let started = 1"]
+    for k, (_, _, n) in enumerate(nodes):
+        ctl += [f"let t{k} = 10", f"meas dc t{k} when v({n})={vdd / 2:g} fall=1",
+                f"let trip = max(trip, t{k})",
+                f"let started = started * (v({n})[0] gt {vdd / 2:g})"]
+    ctl += [f"let margin = {vdd:g} - trip", "echo FIG trip = $&trip",
+            f"echo $&margin $&trip $&started >> {out}"]
+    return "\n".join(ctl) + "\n"
 
 
 def write_trip(cell: Cell, c: Cond, points: int = 400) -> dict:
@@ -499,8 +515,10 @@ def drv(cell: Cell, c: Cond, lo: float = 0.02, res: float = 0.005, confirm: bool
     return out
 
 
-def retention_deck(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) -> str:
-    """VDD lowered from c.vdd to vret for t_hold and raised back; both stored values."""
+def retention_deck(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6,
+                   out: str | None = None) -> str:
+    """VDD lowered from c.vdd to vret for t_hold and raised back; both stored values.
+    With `out`: row `kept d1 d0` (kept = 1 when both cells read back their value)."""
     m = _bias(cell)
     lines = flat_instance(cell, "R1", m) + flat_instance(cell, "R0", m)
     v = c.vdd
@@ -513,7 +531,10 @@ def retention_deck(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) -> st
             f".control\ntran 1n {300e-9 + t_hold:g}\n"
             "let d1 = R1_q[length(R1_q)-1] - R1_qb[length(R1_qb)-1]\n"
             "let d0 = R0_qb[length(R0_qb)-1] - R0_q[length(R0_q)-1]\n"
-            "echo FIG d1 = $&d1\necho FIG d0 = $&d0\n.endc\n.end\n")
+            "echo FIG d1 = $&d1\necho FIG d0 = $&d0\n"
+            + (f"let kept = (d1 gt {v / 2:g}) * (d0 gt {v / 2:g})\n"
+               f"echo $&kept $&d1 $&d0 >> {out}\n" if out else "")
+            + ".endc\n.end\n")
 
 
 def retention_transient(cell: Cell, c: Cond, vret: float, t_hold: float = 1e-6) -> bool:

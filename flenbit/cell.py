@@ -111,6 +111,10 @@ class Cell:
     # path of an extracted (post-layout) subcircuit written by flenbit.pex; when set,
     # netlist.flat_instance emits that body instead of the schematic devices
     extracted: str | None = None
+    # name of a DUT subcircuit defined outside the bench (CACE's `CACE{DUT_name}`, included
+    # from `CACE{DUT_path}`: the schematic or the extracted netlist); when set,
+    # netlist.flat_instance instantiates it and reaches Q/QB as hierarchical nodes
+    dut: str | None = None
 
     def device(self, name: str) -> Device:
         for d in self.devices:

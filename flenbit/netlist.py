@@ -42,6 +42,8 @@ def flat_instance(cell: Cell, prefix: str, netmap: dict, extra: str = "") -> lis
     unmapped = [p for p in cell.ports if p not in netmap]
     if unmapped:
         raise ValueError(f"instance {prefix}: ports {unmapped} not connected")
+    if cell.dut:
+        return _dut_instance(cell, prefix, netmap)
     if cell.extracted:
         return _flat_extracted(cell, prefix, netmap, extra)
 
@@ -49,6 +51,22 @@ def flat_instance(cell: Cell, prefix: str, netmap: dict, extra: str = "") -> lis
         return netmap.get(n, f"{prefix}_{n.lower()}")
     return [device_card(d, f"{prefix}_{d.name}", [m(n) for n in d.pins]) + extra
             for d in cell.devices]
+
+
+STORAGE = ("Q", "QB")
+
+
+def _dut_instance(cell: Cell, prefix: str, netmap: dict) -> list[str]:
+    """One X card of the external DUT subcircuit `cell.dut` (ports in `cell.ports` order, as
+    the schematic symbol and the re-headed extracted netlist declare them) plus a 0 V link
+    from each storage node to the bench net the flat form would use: ngspice names the
+    node Q of instance X<prefix> `x<prefix>.q` after flattening, and a top-level card naming
+    that node reaches it. So `<prefix>_q` / netmap["Q"] mean the same node in every mode."""
+    lines = [f"X{prefix} {' '.join(netmap[p] for p in cell.ports)} {cell.dut}"]
+    for n in STORAGE:
+        lines.append(f"V{prefix}_L{n} {netmap.get(n, f'{prefix}_{n.lower()}')} "
+                     f"x{prefix.lower()}.{n.lower()} 0")
+    return lines
 
 
 @functools.lru_cache(maxsize=32)

@@ -99,60 +99,104 @@ def _sanitize(s: str) -> str:
     return re.sub(r"[^A-Za-z0-9]+", "_", s).strip("_")
 
 
-def normalise(raw: Path, lvsdb: Path, cell: Cell, out: Path) -> Path:
-    """Rewrite kpex's netlist with schematic net / device names (see module doc)."""
-    nets, devs = _lvs_maps(lvsdb, cell.name)
-
+def _rewrite(raw: Path, nets: dict, devs: dict, check_device, what: str):
+    """kpex's netlist -> (.subckt ports, X cards, R/C cards, #R, #C) with layout nets renamed
+    through `nets` (unmatched nets become N<id>) and devices through `devs`;
+    check_device(schematic name, model, nodes) returns the card name or raises."""
     def node(tok: str) -> str:
         tok = tok.replace("\\", "")
         base, dot, sub = tok.partition(".")
         name = nets.get(base) or ("N" + _sanitize(base))
         return name + (SEP + _sanitize(sub) if dot else "")
 
-    body, ports, n_r, n_c = [], None, 0, 0
+    xs, rcs, ports, n_r, n_c = [], [], None, 0, 0
     for ln in _logical_lines(raw.read_text()):
         t = ln.split()
         k = t[0][0].upper()
         if t[0].upper() == ".SUBCKT":
+            if ports is not None:
+                raise RuntimeError(f"{raw}: more than one .subckt (hierarchical netlist)")
             ports = [p.upper() for p in t[2:]]
         elif t[0].upper() == ".ENDS":
             continue
         elif k == "X":
             nodes = [node(x) for x in t[1:5]]
-            model = t[5]
             did = t[0][1:].replace("\\", "")
             sch = devs.get(did)
             if sch is None:
-                raise RuntimeError(f"{cell.name}: extracted device {t[0]} has no schematic partner")
-            dv = cell.device(sch)
-            if model != dv.model or nodes[1].split(SEP)[0] != dv.g:
-                raise RuntimeError(f"{cell.name}: extracted device {t[0]} ({model}, gate {nodes[1]}) "
-                                   f"does not look like {sch} ({dv.model}, gate {dv.g})")
-            body.append(f"X{sch} {' '.join(nodes)} {model} " + " ".join(t[6:]))
+                raise RuntimeError(f"{what}: extracted device {t[0]} has no schematic partner")
+            xs.append((sch, f"X{check_device(sch, t[5], nodes)} {' '.join(nodes)} {t[5]} "
+                       + " ".join(t[6:])))
         elif k in ("R", "C"):
             a, b = node(t[1]), node(t[2])
             n_r += k == "R"
             n_c += k == "C"
-            body.append(f"{k}{_sanitize(t[0][1:])} {a} {b} {t[3]}")
+            rcs.append(f"{k}{_sanitize(t[0][1:])} {a} {b} {t[3]}")
         else:
             raise RuntimeError(f"{raw}: unexpected card {ln[:60]!r}")
-    if ports is None or sorted(ports) != sorted(cell.ports):
+    if ports is None:
+        raise RuntimeError(f"{raw}: no .subckt line")
+    return ports, xs, rcs, n_r, n_c
+
+
+def _missing_nets(nets, xs) -> list:
+    """Nets of `nets` that sit on no device terminal of the X cards."""
+    on = {n for ln in xs for n in ln.split()[1:5]}
+    return [n for n in nets if n not in on]
+
+
+def _write(out: Path, name: str, title: str, ports, xs, rcs, n_r, n_c) -> Path:
+    out.write_text(f"* {name}: KLayout-PEX 2.5D RC extraction, {title}\n"
+                   f"* nets renamed from kpex's LVS cross-reference; <NET>{SEP}<x> are subnodes of NET\n"
+                   f"* {n_r} resistors, {n_c} capacitors\n"
+                   f".subckt {name} {' '.join(ports)}\n" + "\n".join(xs + rcs) + f"\n.ends {name}\n")
+    return out
+
+
+def normalise(raw: Path, lvsdb: Path, cell: Cell, out: Path) -> Path:
+    """Rewrite kpex's netlist with schematic net / device names (see module doc)."""
+    nets, devs = _lvs_maps(lvsdb, cell.name)
+
+    def check(sch, model, nodes):
+        dv = cell.device(sch)
+        if model != dv.model or nodes[1].split(SEP)[0] != dv.g:
+            raise RuntimeError(f"{cell.name}: extracted device ({model}, gate {nodes[1]}) "
+                               f"does not look like {sch} ({dv.model}, gate {dv.g})")
+        return sch
+
+    ports, xs, rcs, n_r, n_c = _rewrite(raw, nets, devs, check, cell.name)
+    if sorted(ports) != sorted(cell.ports):
         raise RuntimeError(f"{raw}: .subckt ports {ports} differ from the cell's {list(cell.ports)}")
     # devices in the schematic's order: the mismatch Monte Carlo draws its agauss values
     # instance by instance, so the same seed gives each device the same draw pre and post layout
     order = {d.name: i for i, d in enumerate(cell.devices)}
-    xs = sorted((ln for ln in body if ln.startswith("X")), key=lambda ln: order[ln.split()[0][1:]])
-    body = xs + [ln for ln in body if not ln.startswith("X")]
-    missing = [n for n in cell.internal_nets if not any(
-        f" {n} " in f" {ln} " for ln in body if ln.startswith("X"))]
+    xs = [ln for _, ln in sorted(xs, key=lambda x: order[x[0]])]
+    missing = _missing_nets(cell.internal_nets, xs)
     if missing:
         raise RuntimeError(f"{cell.name}: internal net(s) {missing} not found on any device")
-    text = (f"* {cell.name}: KLayout-PEX 2.5D RC extraction, normalised by flenbit.pex\n"
-            f"* nets renamed from kpex's LVS cross-reference; <NET>{SEP}<x> are subnodes of NET\n"
-            f"* {n_r} resistors, {n_c} capacitors\n"
-            f".subckt {cell.name} {' '.join(ports)}\n" + "\n".join(body) + f"\n.ends {cell.name}\n")
-    out.write_text(text)
-    return out
+    return _write(out, cell.name, "normalised by flenbit.pex", ports, xs, rcs, n_r, n_c)
+
+
+def _run_kpex(gds: Path, cdl: Path, top: str, out_dir: Path) -> tuple[Path, Path, float]:
+    """kpex 2.5D RC of `top` in `gds` against `cdl` into out_dir/kpex;
+    returns (raw netlist, kpex's lvsdb, seconds)."""
+    kdir = out_dir / "kpex"
+    if kdir.exists():
+        shutil.rmtree(kdir)
+    cmd = [_kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
+           "--schematic", str(cdl.resolve()), "--cell", top, "--2.5D", "--mode", "RC",
+           "--out-dir", str(kdir.resolve())]
+    t0 = time.time()
+    p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, cwd=out_dir)
+    dt = time.time() - t0
+    (out_dir / "kpex_run.log").write_text(p.stdout + "\n" + p.stderr)
+    sub = kdir / f"{gds.stem}__{top}"
+    raw = sub / f"{top}_k25d_pex_netlist.spice"
+    lvsdb = sub / f"{top}.lvsdb.gz"
+    if p.returncode != 0 or not raw.is_file() or not lvsdb.is_file():
+        raise RuntimeError(f"kpex failed for {top} (rc={p.returncode}); see "
+                           f"{out_dir / 'kpex_run.log'}")
+    return raw, lvsdb, dt
 
 
 def extract(cell: Cell, out_dir=None, force: bool = False, log=None) -> Path:
@@ -168,31 +212,109 @@ def extract(cell: Cell, out_dir=None, force: bool = False, log=None) -> Path:
     gds = layout_cell(cell, out_dir)
     cdl = out_dir / f"{cell.name}.cdl"
     cdl.write_text(cdl_subckt(cell))
-    kdir = out_dir / "kpex"
-    if kdir.exists():
-        shutil.rmtree(kdir)
-    cmd = [_kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
-           "--schematic", str(cdl.resolve()), "--cell", cell.name, "--2.5D", "--mode", "RC",
-           "--out-dir", str(kdir.resolve())]
-    t0 = time.time()
-    p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, cwd=out_dir)
-    (out_dir / "kpex_run.log").write_text(p.stdout + "\n" + p.stderr)
-    sub = kdir / f"{cell.name}__{cell.name}"
-    raw = sub / f"{cell.name}_k25d_pex_netlist.spice"
-    lvsdb = sub / f"{cell.name}.lvsdb.gz"
-    if p.returncode != 0 or not raw.is_file() or not lvsdb.is_file():
-        raise RuntimeError(f"kpex failed for {cell.name} (rc={p.returncode}); see "
-                           f"{out_dir / 'kpex_run.log'}")
+    raw, lvsdb, dt = _run_kpex(gds, cdl, cell.name, out_dir)
     normalise(raw, lvsdb, cell, result)
     stamp_f.write_text(stamp)
     if log:
-        log(f"extracted {cell.name} in {time.time() - t0:.1f} s -> {result}")
+        log(f"extracted {cell.name} in {dt:.1f} s -> {result}")
     return result
 
 
 def extracted_cell(cell: Cell, out_dir=None, **kw) -> Cell:
     """The same Cell with `extracted` set: every bench then runs on the extracted netlist."""
     return replace(cell, extracted=str(extract(cell, out_dir, **kw)))
+
+
+# ---------------------------------------------------------------- whole 8x8 array
+ARRAY_DIR = ROOT / "build" / "pex_array"
+
+
+def array_net(cell: Cell, row: int, col: int, net: str) -> str:
+    """Name of cell (row, col)'s net `net` in the normalised array netlist: the array's pins
+    (`<WL>_<row>`, `<BL>_<col>`, VDD, VSS, as layout.array.array_cdl wires them), internal
+    nets `C<row>_<col>_<NET>` (so C3_5_Q is the storage node of row 3, column 5)."""
+    if net in ("VDD", "VSS"):
+        return net
+    if net in {p.wl for p in cell.access}:
+        return f"{net}_{row}"
+    if net in cell.ports:
+        return f"{net}_{col}"
+    return f"C{row}_{col}_{net}"
+
+
+def normalise_array(raw: Path, lvsdb: Path, cell: Cell, out: Path, rows: int, cols: int) -> Path:
+    """Like `normalise`, for the flat extraction of the whole array: schematic nets
+    `<row>_<col>.<NET>` of kpex's LVS (the CDL's X<row>_<col> flattened) become
+    `array_net(...)`, devices `X<row>_<col>.<DEV>` become `XC<row>_<col>_<DEV>`; the bare
+    `C<r>_<c>_Q` is kpex's device-side node of that cell's Q, as in the single cell."""
+    from .layout.array import array_name, pin_names
+    name = array_name(cell, rows, cols)
+    nets, devs = _lvs_maps(lvsdb, name)
+    inst = re.compile(r"(\d+)_(\d+)\.(.+)")
+
+    def arr(n):
+        m = inst.fullmatch(n)
+        return array_net(cell, int(m[1]), int(m[2]), m[3]) if m else n
+    nets = {k: arr(v) for k, v in nets.items()}
+
+    def check(sch, model, nodes):
+        m = inst.fullmatch(sch)
+        if not m:
+            raise RuntimeError(f"{name}: extracted device matched {sch}, not a cell device")
+        r, c, dv = int(m[1]), int(m[2]), cell.device(m[3])
+        g = array_net(cell, r, c, dv.g)
+        if model != dv.model or nodes[1].split(SEP)[0] != g:
+            raise RuntimeError(f"{name}: extracted device ({model}, gate {nodes[1]}) "
+                               f"does not look like {sch} ({dv.model}, gate {g})")
+        return f"C{r}_{c}_{dv.name}"
+
+    ports, xs, rcs, n_r, n_c = _rewrite(raw, nets, devs, check, name)
+    if sorted(ports) != sorted(pin_names(cell, rows, cols)):
+        raise RuntimeError(f"{raw}: .subckt ports {ports} differ from the array's pins")
+    order = {d.name: i for i, d in enumerate(cell.devices)}
+    key = (lambda x: (*map(int, inst.fullmatch(x[0]).group(1, 2)),
+                      order[inst.fullmatch(x[0])[3]]))
+    xs = [ln for _, ln in sorted(xs, key=key)]
+    if len(xs) != rows * cols * len(cell.devices):
+        raise RuntimeError(f"{name}: {len(xs)} devices extracted, expected {rows * cols * len(cell.devices)}")
+    missing = _missing_nets([array_net(cell, r, c, n) for r in range(rows) for c in range(cols)
+                             for n in cell.internal_nets], xs)
+    if missing:
+        raise RuntimeError(f"{name}: internal net(s) {missing[:5]} not found on any device")
+    return _write(out, name, "whole flat array, normalised by flenbit.pex.extract_array",
+                  ports, xs, rcs, n_r, n_c)
+
+
+def extract_array(cell: Cell, out_dir=None, force: bool = False, log=None,
+                  rows: int = 8, cols: int = 8) -> tuple[Path, dict]:
+    """kpex 2.5D RC of the whole (flattened) array layout; returns (normalised netlist,
+    info) with info = {'seconds': kpex wall time of the run that made it, 'cached': bool,
+    'devices', 'resistors', 'capacitors'}. Cached under build/pex_array/<variant>/ while the
+    cell, the layout code and this module are unchanged."""
+    import json
+    from .layout.array import array_cdl, array_name, layout_array_flat
+    out_dir = Path(out_dir) if out_dir else ARRAY_DIR / cell.variant
+    out_dir.mkdir(parents=True, exist_ok=True)
+    name = array_name(cell, rows, cols)
+    result = out_dir / f"{name}_pex.spice"
+    info_f = out_dir / "info.json"
+    h = hashlib.sha256(_stamp(cell).encode() + array_cdl(cell, rows, cols).encode())
+    h.update((Path(__file__).resolve().parent / "layout" / "array.py").read_bytes())
+    stamp = h.hexdigest()
+    if not force and result.is_file() and info_f.is_file():
+        info = json.loads(info_f.read_text())
+        if info.get("stamp") == stamp:
+            return result, dict(info, cached=True)
+    gds, cdl = layout_array_flat(cell, out_dir, rows, cols)
+    raw, lvsdb, dt = _run_kpex(gds, cdl, name, out_dir)
+    normalise_array(raw, lvsdb, cell, result, rows, cols)
+    cards = [ln[0] for ln in result.read_text().splitlines() if ln[:1] in ("X", "R", "C")]
+    info = {"stamp": stamp, "seconds": round(dt, 1), "devices": cards.count("X"),
+            "resistors": cards.count("R"), "capacitors": cards.count("C")}
+    info_f.write_text(json.dumps(info, indent=1))
+    if log:
+        log(f"extracted {name} (whole array) in {dt:.1f} s -> {result}")
+    return result, dict(info, cached=False)
 
 
 # ---------------------------------------------------------------- cross-check with Magic

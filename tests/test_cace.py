@@ -1,39 +1,61 @@
-"""CACE datasheets drive the same benches: the default 8t_2rw design passes at tt, ff, ss
-and the planted fault (2RW pull-downs at minimum width, via a design file) exits 2."""
-import os
-import shutil
-import subprocess
-import sys
+"""CACE datasheets drive the same benches through CACE's DUT netlist: the default 8t_2rw
+design passes at tt, ff, ss under `-s schematic` and under `-s rcx` / `-s pex` (the
+KLayout-PEX netlists put in place by flenbit.cace.prepare_extracted), the extracted runs
+really simulate the extracted netlist (slower read swing), and the planted fault (2RW
+pull-downs at minimum width, via a design file) exits 2."""
+import re
 from pathlib import Path
 
 import pytest
 
 pytest.importorskip("cace")
 
-from flenbit.cace import write_datasheet  # noqa: E402
+from flenbit.cace import prepare_extracted, run_cace, write_datasheet  # noqa: E402
 from flenbit.cell import W_MIN, load_design, make_cell  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-CACE = str(Path(sys.executable).parent / "cace") if (Path(sys.executable).parent / "cace").exists() \
-    else shutil.which("cace")
+COUNTED = ("hold_snm_tt_ff_ss", "read_snm_tt_ff_ss", "ncurve_tt_ff_ss", "leakage_tt_ss",
+           "leakage_ff", "read_swing_bla_tt_ff_ss", "write_trip", "retention")
 
 
-def _run(ds: Path, *params):
-    args = [CACE, ds.name, "--no-plot", "--no-progress-bar"]
-    if params:
-        args += ["-p", *params]
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    return subprocess.run(args, cwd=ds.parent, env=env, capture_output=True, text=True, timeout=1200)
+def _summary_value(run_root: Path, label_start: str, column: str) -> float:
+    """Value of `column` ('Min Value'/'Max Value') in the newest CACE summary.md row."""
+    s = sorted(run_root.glob("RUN_*/summary.md"), key=lambda p: p.stat().st_mtime)[-1]
+    lines = [ln for ln in s.read_text().splitlines() if ln.startswith("|")]
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    for ln in lines[2:]:
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        if cells[0].startswith(label_start):
+            return float(re.sub(r"[^0-9eE.+-]", "", cells[head.index(column)]))
+    raise AssertionError(f"{label_start!r} not in {s}")
 
 
-def test_default_passes_tt_ff_ss(tmp_path):
+@pytest.fixture(scope="module")
+def datasheet_2rw(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cace") / "8t_2rw"
     cell = make_cell("8t_2rw")
-    out = tmp_path / "8t_2rw"
-    write_datasheet(cell, out)
-    # the counted rows at tt/ff/ss (sf/fs twins and reported-only benches skipped for time)
-    p = _run(out / "8t_2rw.yaml", "hold_snm_tt_ff_ss", "read_snm_tt_ff_ss", "ncurve_tt_ff_ss",
-             "leakage_tt_ss", "leakage_ff")
-    assert p.returncode == 0, p.stdout[-3000:]
+    ds = write_datasheet(cell, out)[-1]
+    prepare_extracted(cell, ds, log=lambda *_: None)
+    return ds
+
+
+def test_default_passes_schematic_then_rcx_on_extracted(datasheet_2rw):
+    ds = datasheet_2rw
+    rc, out, _ = run_cace(ds, "schematic", COUNTED)
+    assert rc == 0, out[-3000:]
+    t_sch = _summary_value(ds.parent / "runs", "100 mV read swing", "Max Value")
+    rc, out, _ = run_cace(ds, "rcx", COUNTED)
+    assert rc == 0, out[-3000:]
+    assert "Skipping extraction of rcx netlist" in out, "CACE re-extracted instead of using kpex"
+    t_rcx = _summary_value(ds.parent / "runs", "100 mV read swing", "Max Value")
+    # the bitline wiring of the extracted cell slows the swing (about 3x at ss): proof
+    # that the templates simulate the DUT netlist CACE selects
+    assert t_rcx > 1.5 * t_sch, (t_sch, t_rcx)
+
+
+def test_pex_source_runs(datasheet_2rw):
+    rc, out, _ = run_cace(datasheet_2rw, "pex", ("read_snm_tt_ff_ss", "read_swing_blb_tt_ff_ss"))
+    assert rc == 0, out[-3000:]
+    assert "Skipping extraction of pex netlist" in out
 
 
 def test_planted_fault_exits_2(tmp_path):
@@ -44,6 +66,16 @@ def test_planted_fault_exits_2(tmp_path):
     import yaml
     design.write_text(yaml.safe_dump({"variant": "8t_2rw", "name": d.name, "devices": sizes}))
     out = tmp_path / "fault"
-    write_datasheet(load_design(design), out)
-    p = _run(out / "8t_2rw.yaml", "read_snm_tt_ff_ss")
-    assert p.returncode == 2, p.stdout[-3000:]
+    cell = load_design(design)
+    ds = write_datasheet(cell, out)[-1]
+    rc, log, _ = run_cace(ds, "schematic", ("read_snm_tt_ff_ss",))
+    assert rc == 2, log[-3000:]
+    # and on its own extracted layout
+    prepare_extracted(cell, ds, log=lambda *_: None)
+    rc, log, _ = run_cace(ds, "rcx", ("read_snm_tt_ff_ss",))
+    assert rc == 2, log[-3000:]
+
+
+def test_unknown_source_is_refused(datasheet_2rw):
+    with pytest.raises(ValueError, match="netlist source"):
+        run_cace(datasheet_2rw, "magic")

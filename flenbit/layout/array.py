@@ -7,6 +7,14 @@ pair of rows) are extended to the left and joined by a Metal1 strap outside the 
 VSS rails likewise on the right: the straps carry the VDD / VSS pins. Every wordline gets a
 Metal2 pin at the left edge (name `<WL>_<row>`), every bitline a Metal3 pin over row 0
 (`<BL>_<col>`). The array origin is the lower left of its prBoundary (the VDD strap).
+
+`layout_array` writes the hierarchical GDS (DRC, LVS, LEF). `layout_array_flat` writes a
+flattened copy for whole-array parasitic extraction (flenbit.pex.extract_array): KLayout-PEX
+on the hierarchical GDS returns the cell as a device-only subcircuit and puts every
+parasitic at the top level on the cell's *internal* net names (so the Q-QB coupling of all 64
+cells lands on one net pair); flat, each cell's nets are distinct. The bitcell's own labels
+are dropped in the flat copy (64 texts "WBL" on eight different nets); the array's pins name
+the nets, and kpex's LVS pairs the rest with the CDL's `<row>_<col>.<net>`.
 """
 from __future__ import annotations
 
@@ -141,6 +149,28 @@ def layout_array(cell, out_dir=Path("build/array"), rows=ROWS, cols=COLS) -> tup
     top, _ = draw_array(cell, ly, rows, cols)
     name = array_name(cell, rows, cols)
     gds = out_dir / f"{name}.gds"
+    ly.write(str(gds))
+    cdl = out_dir / f"{name}.cdl"
+    cdl.write_text(array_cdl(cell, rows, cols))
+    return gds, cdl
+
+
+def layout_array_flat(cell, out_dir, rows=ROWS, cols=COLS) -> tuple[Path, Path]:
+    """Flat copy of the array without the bitcell's labels (see module doc), and its CDL:
+    out_dir/<array>_flat.gds, out_dir/<array>.cdl; the top cell keeps the array's name."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = R.DBU
+    top, _ = draw_array(cell, ly, rows, cols)
+    cc = ly.cell(cell.name)
+    for li in ly.layer_indexes():
+        sh = cc.shapes(li)
+        for t in list(sh.each(kdb.Shapes.STexts)):
+            sh.erase(t)
+    top.flatten(-1, True)
+    name = array_name(cell, rows, cols)
+    gds = out_dir / f"{name}_flat.gds"
     ly.write(str(gds))
     cdl = out_dir / f"{name}.cdl"
     cdl.write_text(array_cdl(cell, rows, cols))
