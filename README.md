@@ -144,25 +144,42 @@ probed. Reports: `reports/check_extracted.txt`, `reports/pre_post.md`, `reports/
 conditions corner/vdd/temperature, one parameter per bench figure) with `templates/*.sch` (one
 xschem `code_shown` block holding the whole bench) and `scripts/tail5.py`. Limits come from
 `spec/spec.yaml` only; a row whose limit differs per corner (leakage) becomes one parameter per
-limit group, and the sf/fs twins are `fail: false` (reported only). Run headless with
-`cd cace/<variant> && cace <variant>.yaml --no-plot` (runs go to `build/cace/<variant>/`);
-`make cace` runs all three and writes `reports/cace_<variant>.md`. A design file gets its own
-folder: `python -m flenbit cace --design my.yaml --out build/x` (its views are written beside it).
+limit group, and the sf/fs twins are `fail: false` (reported only).
+
+The datasheet names a layout, so CACE's netlist sources are `schematic` (xschem), `pex` and
+`rcx`; CACE's default `best` means `rcx`. `python -m flenbit cace --extract` lays out and
+extracts each cell and puts the DUT netlists where CACE takes them (`flenbit.cace.prepare_extracted`):
+the GDS in `build/cace/<variant>/layout/`, then `netlist/rcx/` = the KLayout-PEX 2.5D RC netlist
+that `flenbit check --source extracted` simulates, `netlist/pex/` = the same with the resistors
+shorted (C only), and `netlist/layout/` = devices only. They are newer than the GDS, so CACE
+logs "Skipping extraction ... Up to date" and does not call Magic (`cace --force` would
+re-extract with Magic instead). Headless runs, from the repository root after set-up:
+
+    make cace       # datasheets + extraction + cace -s schematic/pex/rcx for every variant
+    cd cace/8t_2rw && ../../.venv/bin/cace 8t_2rw.yaml -s schematic --no-plot   # one run
+
+Runs go to `build/cace/<variant>/`; `reports/cace_<variant>.md` holds the three summaries. A design
+file gets its own folder: `python -m flenbit cace --design my.yaml --out build/x --extract`.
 
 - Same bench source: the templates are the decks of `flenbit/benches.py` built with symbolic
   conditions (`benches.Sym`): `CACE{corner}`, `CACE{vdd}`, `CACE{temperature}`, and values
-  derived from VDD become `CACE[expr]` that CACE evaluates. The cell enters as flat device cards
-  (the butterfly forces Q/QB), so a template carries its design's sizes.
+  derived from VDD become `CACE[expr]` that CACE evaluates. Each template starts with
+  `.include CACE{DUT_path}` and every cell of the bench is an X card of `CACE{DUT_name}` (the
+  `Cell.dut` mode of `netlist.flat_instance`); the butterfly forces Q/QB, which are reached
+  through ngspice's flattened hierarchical node names (`xa.q`, linked by 0 V sources to the
+  bench nets), so the same template runs on the schematic or the extracted netlist.
 - Figures computed in ngspice `.control`, no Python in the loop: butterfly SNM by Seevinck's
   rotated bench (`butterfly_rot_deck`: the swept source is u = (Q-QB)/sqrt2, behavioural sources
   close each half-cell, dv = v1 - v2 on one u grid; lobes split at the falling crossing of dv =
   loop gain > 1, none -> 0; only where both forced nodes lie in [0, VDD]). It agrees with
   `snm.butterfly_snm` within 0.1 mV on hold and read SNM at tt/ff/ss, including the planted 2RW
-  fault. N-curve A/B/C by `meas`, DRV by a bisection loop (no retention transient in CACE),
-  read swing by the existing `meas`, leakage from `op`.
+  fault. N-curve A/B/C by `meas`, DRV by a bisection loop, read swing by the existing `meas`,
+  leakage from `op`, write trip (`write_trip`: first fall of the flipping node through VDD/2
+  per port and value, margin = VDD - worst trip, `started` = 1 checks the initial state), and
+  the retention transient (`retention`: VDD lowered to the DRV limit for 1 us, `kept` = 1).
 - Monte Carlo: `mc_hold` is one looped bench (setseed + `mc_source`, 100 samples at tt, 0.6 V)
   returning every sample; the 5-sigma row uses CACE's `script` post-processing hook, which
   calls `flenbit.mc.TailModel`. Note: CACE's "above" is `>=`, the spec row is `> 0`.
-- Not in CACE yet: the write-trip bench (N-curve WTV carries the write row), the area row.
+- Not in CACE: the area row (a layout figure, checked by `flenbit check`).
 - `make bench-mc`: 200-sample MC through `mc.mc_butterfly` and through CACE `iterations`
   (reports/bench_mc.md).
