@@ -268,8 +268,10 @@ def summary_md(variant: str, runs: list[tuple[str, Path, int, float]]) -> str:
              "`pex` = KLayout-PEX 2.5D with the resistors shorted (C only); `rcx` = KLayout-PEX "
              "2.5D RC (CACE's default `best`). Every template instantiates CACE's DUT netlist.\n"]
     for src, run_dir, rc, seconds in runs:
-        s = sorted(Path(run_dir).glob("RUN_*/summary.md"), key=lambda p: p.stat().st_mtime)
-        text = s[-1].read_text() if s else "(no summary.md found)"
+        # the newest run of this netlist source (CACE writes it into summary.md)
+        s = [p for p in sorted(Path(run_dir).glob("RUN_*/summary.md"), key=lambda p: p.stat().st_mtime)
+             if f"**netlist source**: {src}\n" in p.read_text()]
+        text = s[-1].read_text() if s else f"(no summary.md of a `-s {src}` run found)"
         status = {0: "PASS", 2: "FAIL (spec)", 1: "ERROR"}.get(rc, f"exit {rc}")
         parts.append(f"## `-s {src}`\n\n`cace cace/{variant}/{variant}.yaml -s {src} --no-plot` "
                      f"-> exit {rc} ({status}), {seconds:.0f} s wall.\n" + text)
