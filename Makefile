@@ -77,7 +77,7 @@ test: venv
 clean:
 	rm -rf build
 
-# hand-over views (issue 7): LEF abstracts (fast), measured Liberty per corner (~2 min)
+# hand-over views (issue 7): LEF abstracts (fast), measured NLDM Liberty per corner (~7 min, 8 cores)
 views: venv
 	$(PY) -m flenbit views
 

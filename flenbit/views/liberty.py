@@ -30,13 +30,18 @@ mos_tt/ff/ss; VDD and temperature in CORNERS):
   D setup_falling to WL: D switches from old to new data x before WL falls; smallest x that
   writes. D hold_falling: D switches back y after WL falls; smallest y that keeps the data
   (negative: the data may leave before WL falls). WE setup_falling: WE rises x before WL falls
-  (bitlines precharged until then); smallest x that writes. WE hold_rising: WE rises with WL
-  and falls y after it; smallest y that writes (WE rising earlier only pre-drives the bitlines
-  and makes the write easier). WL min_pulse_width_high: shortest WL pulse (at VDD/2) that
-  writes with D and WE set up.
-  Why falling, not rising, for D: the write is level-sensitive (the row stores D while WL and
-  WE are high), so the last data before WL closes wins; a rising-edge constraint on D would
-  only restate the pulse width the bench happened to use.
+  (bitlines precharged until then); smallest x that writes. WE hold_falling: the next write
+  (other data, WE off WE_GAP before WL falls, D changed meanwhile) turns WE on y after WL falls;
+  smallest y that keeps the data (negative: WE may reopen before WL has closed). WE
+  hold_rising: WE rises with WL (bitlines precharged until then) and falls y after WL rises;
+  smallest y that writes (WE rising earlier pre-drives the bitlines, which then keep the data
+  while floating, and only makes the write easier). The WE figures take the worse polarity. WL
+  min_pulse_width_high: shortest WL pulse (at VDD/2) that writes with D and WE set up.
+  Why D is constrained to the falling edge of WL and not the rising one: the write is
+  level-sensitive (the row stores D while WL and WE are high), so the data on the bitlines
+  when WL closes wins; a rising-edge setup/hold on D would only restate the pulse width the
+  bench happened to use. WE has one arc to each edge: it must be up before WL closes and stay
+  up long enough after WL opens.
 - pin capacitance: charge drawn from the source of one pin (one WL row, one D bit, the WE of a
   port with its 8 column drivers) during a NOM_SLEW ramp, divided by VDD; rising and falling
   edges separately.
@@ -67,7 +72,8 @@ SLEWS = (0.02e-9, 0.08e-9, 0.32e-9)    # index_1: WL input transition (20-80 %),
 LOADS = (1e-15, 4e-15, 16e-15)         # index_2: capacitance on Q (the read bitline), F
 NOM_SLEW = SLEWS[1]                    # edges of the constraint, pulse-width and C benches
 RES = 1e-12                            # bisection resolution, s
-TSTEP = "10p"                          # transient step (= largest internal step)
+TSTEP = "10p"                          # transient step (= largest internal step): read, C
+TSTEP_W = "20p"                        # write benches (pass/fail; same thresholds as 10p)
 PCH_W = 1.0                            # precharge PMOS width, um (as flenbit/array.py)
 # write driver per column (W in um, L = 0.13 um): (nmos W, pmos W)
 DRIVER = {"inv_d": (0.5, 1.0), "buf_bl": (1.0, 2.0), "inv_blb": (1.0, 2.0),
@@ -254,14 +260,15 @@ def read_tables(cell: Cell, c: Cond, port: int, tag: str):
 T_PCH = 0.5e-9         # precharge of the written port off (50 %)
 T_WE = 0.7e-9          # WE on for the D benches
 T1 = 1.0e-9            # WL rises (50 %)
-PW = 2.0e-9            # WL pulse of the constraint benches
+PW = 1.2e-9            # WL pulse of the constraint benches
 T2 = T1 + PW           # WL falls (50 %)
-T_END = T2 + 1.2e-9
+T_END = T2 + 0.8e-9
 WE_GAP = 0.5e-9        # WE hold bench: WE off this long before WL falls, then on for the next write
 # search ranges (s): pass must hold at the upper end and fail at the lower one
-RANGES = {"d_setup": (-0.3e-9, 1.8e-9), "d_hold": (-1.5e-9, 0.6e-9),
-          "we_setup": (-0.3e-9, 1.8e-9), "we_hold": (-0.35e-9, 0.6e-9), "min_pw": (0.0, 1.0e-9)}
-PW_SLOT = 1.6e-9       # one row per slot in the pulse-width bench
+RANGES = {"d_setup": (-0.2e-9, 1.0e-9), "d_hold": (-1.0e-9, 0.4e-9),
+          "we_setup": (-0.2e-9, 1.0e-9), "we_hold": (-0.35e-9, 0.4e-9),
+          "we_hold_rise": (0.0, 0.6e-9), "min_pw": (0.0, 0.5e-9)}
+PW_SLOT = 0.9e-9       # one row per slot in the pulse-width bench
 
 
 def search(evaluate, groups, lo: float, hi: float, n: int, res: float = RES, max_runs: int = 20):
@@ -346,11 +353,14 @@ def write_eval(cell: Cell, c: Cond, port: int, kind: str, tag: str):
             elif kind == "we_hold":       # next write (other data) opening WE into the closing WL
                 src[d] = _pwl(p, [(T2 - WE_GAP + 0.1e-9, old)], vdd, r)
                 src[we] = _pwl(0, [(T_WE, 1), (T2 - WE_GAP, 0), (T2 + x, 1)], vdd, r)
+            elif kind == "we_hold_rise":  # WE opens with WL and closes x later
+                src[d] = float(p * vdd)
+                src[we] = _pwl(0, [(T1, 1), (T1 + x, 0)], vdd, r)
             else:
                 raise ValueError(kind)
             cells[f"c{col}"] = (0, col)
         meas, names = _final_q(cells, T_END)
-        ctl = [f"tran {TSTEP} {_t(T_END)}"] + meas + _echo(names)
+        ctl = [f"tran {TSTEP_W} {_t(T_END)}"] + meas + _echo(names)
         f = _run(block_deck(cell, c, f"8x8 write {kind} port {port}", init, src, ctl, we_per_col=True),
                  names, f"{tag}_{kind}{port}")
         out = {1: [], 0: []}
@@ -379,7 +389,7 @@ def pulse_eval(cell: Cell, c: Cond, port: int, tag: str):
         t_end = T1 + len(ws) * PW_SLOT
         cells = {f"r{row}c{col}": (row, col) for row in range(len(ws)) for col in range(COLS)}
         meas, names = _final_q(cells, t_end)
-        ctl = [f"tran {TSTEP} {_t(t_end)}"] + meas + _echo(names)
+        ctl = [f"tran {TSTEP_W} {_t(t_end)}"] + meas + _echo(names)
         f = _run(block_deck(cell, c, f"8x8 WL pulse width port {port}", init, src, ctl),
                  names, f"{tag}_pw{port}")
         return {"pw": [all(_written(f, f"r{row}c{col}", col % 2 == 0, vdd) for col in range(COLS))
@@ -431,39 +441,68 @@ class Figures:
     d_setup: dict = field(default_factory=dict)    # write port -> {1: s, 0: s} (D rise / fall)
     d_hold: dict = field(default_factory=dict)     # write port -> {1: s, 0: s} (written value)
     we_setup: dict = field(default_factory=dict)   # write port -> s (worst polarity)
-    we_hold: dict = field(default_factory=dict)    # write port -> s (worst polarity)
+    we_hold: dict = field(default_factory=dict)    # write port -> s (worst polarity), to WL fall
+    we_hold_rise: dict = field(default_factory=dict)  # write port -> s (worst polarity), to WL rise
     min_pw: dict = field(default_factory=dict)     # write port -> s
     caps: dict = field(default_factory=dict)       # pin -> (rise F, fall F)
     leakage: float = 0.0                           # W, whole block
     leakage_drivers: float = 0.0                   # W, bench write drivers alone
     runs: int = 0
-    seconds: float = 0.0
+    seconds: float = 0.0                           # simulation time, summed over its jobs
 
 
-def characterise(cell: Cell, corner: str) -> Figures:
-    t0 = time.time()
+KINDS = ("d_setup", "d_hold", "we_setup", "we_hold", "we_hold_rise")
+
+
+def tasks(cell: Cell, corner: str) -> list:
+    """Independent simulation jobs of one (cell, corner): [(key, fn)], longest first."""
     c = corner_cond(corner)
     tag = f"{cell.name}_lib_{corner}"
     wports, rports = _ports(cell)
-    fig = Figures(corner, c.vdd, c.temp)
-    for i in rports:
-        fig.delay[i], fig.transition[i] = read_tables(cell, c, i, tag)
-        fig.runs += 1
+    T = []
     for i in wports:
-        for kind in ("d_setup", "d_hold", "we_setup", "we_hold"):
-            th, n = search(write_eval(cell, c, i, kind, tag), (1, 0), *RANGES[kind], n=COLS // 2)
-            fig.runs += n
-            if kind in ("d_setup", "d_hold"):
-                getattr(fig, kind)[i] = th
-            else:
-                getattr(fig, kind)[i] = max(th.values())
-        th, n = search(pulse_eval(cell, c, i, tag), ("pw",), *RANGES["min_pw"], n=ROWS)
-        fig.runs += n
-        fig.min_pw[i] = th["pw"]
-    fig.leakage, fig.leakage_drivers, fig.caps = cap_leak(cell, c, tag)
-    fig.runs += 1
-    fig.seconds = time.time() - t0
+        T.append((("pw", i), lambda i=i: search(pulse_eval(cell, c, i, tag), ("pw",),
+                                                 *RANGES["min_pw"], n=ROWS)))
+        for kind in KINDS:
+            T.append((("write", i, kind), lambda i=i, kind=kind: search(
+                write_eval(cell, c, i, kind, tag), (1, 0), *RANGES[kind], n=COLS // 2)))
+    for i in rports:
+        T.append((("read", i), lambda i=i: (read_tables(cell, c, i, tag), 1)))
+    T.append((("cap",), lambda: (cap_leak(cell, c, tag), 1)))
+    return T
+
+
+def assemble(corner: str, done: dict) -> Figures:
+    """done: key -> ((result, runs), seconds) from `tasks`."""
+    c = corner_cond(corner)
+    fig = Figures(corner, c.vdd, c.temp)
+    for key, ((res, runs), dt) in done.items():
+        fig.runs += runs
+        fig.seconds += dt
+        if key[0] == "read":
+            fig.delay[key[1]], fig.transition[key[1]] = res
+        elif key[0] == "pw":
+            fig.min_pw[key[1]] = res["pw"]
+        elif key[0] == "write":
+            _, i, kind = key
+            getattr(fig, kind)[i] = res if kind.startswith("d_") else max(res.values())
+        else:
+            fig.leakage, fig.leakage_drivers, fig.caps = res
     return fig
+
+
+def _timed(fn):
+    t0 = time.time()
+    r = fn()
+    return r, time.time() - t0
+
+
+def characterise(cell: Cell, corner: str, workers: int = 1) -> Figures:
+    from concurrent.futures import ThreadPoolExecutor
+    T = tasks(cell, corner)
+    with ThreadPoolExecutor(workers) as ex:
+        done = dict(zip([k for k, _ in T], ex.map(lambda t: _timed(t[1]), T)))
+    return assemble(corner, done)
 
 
 # ---------------------------------------------------------------- writer
@@ -481,11 +520,10 @@ def _table(kind, tmpl, rows, ind="        "):
 
 
 def header_comment(cell: Cell, fig: Figures) -> list[str]:
-    wports, rports = _ports(cell)
     note = CORNERS[fig.corner][3]
     return [
         f"/* {cell.name}_array8x8, corner {fig.corner}: {fig.vdd:g} V, {fig.temp:g} C, kit models "
-        f"mos_{fig.corner} ({note}).",
+        f"mos_{fig.corner}; {note}.",
         "   Generated by `python -m flenbit liberty` from ngspice runs; every number is measured.",
         "   Do not edit.",
         "   WHAT THIS BLOCK MODELS: the behavioural 8x8 array of the Verilog view (WL<i>[7:0],",
@@ -496,8 +534,10 @@ def header_comment(cell: Cell, fig: Figures) -> list[str]:
         "   other pins (bare wordlines and bitlines: WWL_0.., WBL_0.., RBL_0..): a macro needs",
         "   periphery between the two views. Schematic level (no wire parasitics).",
         "   Read arcs: NLDM 3x3, WL input transition x load capacitance on Q (the bitline).",
-        "   Write: D setup/hold to WL falling, WE setup to WL falling and hold to WL rising,",
-        "   WL min pulse width: bisections on the array (flenbit/views/liberty.py). */"]
+        "   Write: D and WE setup/hold to WL falling (the write is level-sensitive: the data on",
+        "   the bitlines when WL closes wins), WE hold to WL rising (WE must stay up that long",
+        "   after WL opens), WL min pulse width: bisections on the array",
+        "   (flenbit/views/liberty.py). */"]
 
 
 def liberty(cell: Cell, fig: Figures, area: float | None = None) -> str:
@@ -559,6 +599,7 @@ def liberty(cell: Cell, fig: Figures, area: float | None = None) -> str:
             L += [f"    pin (WE{i}) {{", "      direction : input;"] + caps(f"WE{i}")
             L += constraint("setup_falling", f"WL{i}", rise=fig.we_setup[i])
             L += constraint("hold_falling", f"WL{i}", rise=fig.we_hold[i])
+            L += constraint("hold_rising", f"WL{i}", fall=fig.we_hold_rise[i])
             L.append("    }")
             L += [f"    bus (D{i}) {{", f"      bus_type : cols{NC};", "      direction : input;"]
             L += caps(f"D{i}")
@@ -639,16 +680,21 @@ def report_md(results, wall: float, workers: int) -> str:
           "rise = writing 1). D `hold_falling` (D leaves y after WL falls: the smallest y that "
           "keeps the data; negative = it may leave before WL falls; rise_constraint = D rising "
           "away from a written 0). WE `setup_falling` (WE rises x before WL falls, with the "
-          "bitlines precharged until then). WE `hold_rising` (WE rises with WL and falls y "
-          "later: the smallest y that writes). Both WE figures take the worse polarity. "
+          "bitlines precharged until then). WE `hold_falling` (rise_constraint): the next write "
+          f"with other data turns WE off {WE_GAP * 1e12:.0f} ps before WL falls, changes D, and turns "
+          "WE on again y after WL falls: the smallest y that keeps the data (negative = WE may "
+          "reopen before WL has closed). WE `hold_rising` (fall_constraint): WE rises with WL, "
+          "the bitlines precharged until then, and falls y after WL rises: the smallest y that "
+          "writes. WE rising earlier would pre-drive the bitlines, which keep the data while "
+          "floating, so this is the worst case. The WE figures take the worse polarity. "
           "`min_pulse_width_high` on a write WL is the shortest WL pulse that writes both "
           "polarities, with D and WE set up. It is found by bisection too, one row per candidate.",
           "- Why setup/hold are to the falling edge of WL and not the rising edge: the write is "
           "level-sensitive (a row stores D while WL and WE are high), so the data present when "
           "WL closes wins. A rising-edge setup or hold on D would restate the pulse width the bench "
-          "used, not a property of the array. The one constraint that really belongs to the "
-          "rising edge is how long WE must stay up after WL opens, and it is given as "
-          "`hold_rising` on WE.",
+          "used, not a property of the array. WE has one arc to each edge: it must be up "
+          "before WL closes (`setup_falling`) and stay up long enough after WL opens "
+          "(`hold_rising`); its `hold_falling` is for the next write.",
           f"- pin capacitance: charge from the pin's source during a {_ps(NOM_SLEW)} ps ramp "
           "divided by VDD, rising and falling edges apart (`rise_capacitance`, "
           "`fall_capacitance`; `capacitance` = the larger). WL = one row. D = one bit, i.e. the "
@@ -656,9 +702,9 @@ def report_md(results, wall: float, workers: int) -> str:
           "- leakage: the whole block in hold (WL and WE low, bitlines precharged) from every "
           "supply: cells, precharge and drivers. The drivers' share is listed on its own.",
           "", "### Figures", "",
-          "Read delay and transition: the four corners of each 3x3 table (slew min/max x load "
-          "min/max), in ps. Port 0 is the write port of 8T/10T.", "",
-          "| variant | corner | read port | delay (s0,c0) (s0,c2) (s2,c0) (s2,c2) ps | transition (s0,c0) (s0,c2) (s2,c0) (s2,c2) ps |",
+          "Read delay and transition: the four corners of each 3x3 table, (slew, load) = "
+          "(min, min) / (min, max) / (max, min) / (max, max), in ps. Port 0 is the write port of 8T/10T.", "",
+          "| variant | corner | read port | delay ps | transition ps |",
           "|---|---|---|---|---|"]
     for v, f in results:
         for i in sorted(f.delay):
@@ -666,28 +712,37 @@ def report_md(results, wall: float, workers: int) -> str:
             q = lambda t: " / ".join(_ps(t[a][b]) for a, b in ((0, 0), (0, -1), (-1, 0), (-1, -1)))
             L.append(f"| {v} | {f.corner} | {i} | {q(d)} | {q(s)} |")
     L += ["", "Write constraints (ps; D setup/hold given as writing 1 / writing 0):", "",
-          "| variant | corner | write port | D setup | D hold | WE setup | WE hold (to WL rise) | WL min pulse |",
-          "|---|---|---|---|---|---|---|---|"]
+          "| variant | corner | write port | D setup | D hold | WE setup | WE hold to WL fall | WE hold to WL rise | WL min pulse |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for v, f in results:
         for i in sorted(f.d_setup):
             L.append(f"| {v} | {f.corner} | {i} | {_ps(f.d_setup[i][1])} / {_ps(f.d_setup[i][0])} | "
                      f"{_ps(f.d_hold[i][1])} / {_ps(f.d_hold[i][0])} | {_ps(f.we_setup[i])} | "
-                     f"{_ps(f.we_hold[i])} | {_ps(f.min_pw[i])} |")
-    L += ["", "Pin capacitance (fF, rise / fall) and leakage (nW, whole block of 64 bits; the "
+                     f"{_ps(f.we_hold[i])} | {_ps(f.we_hold_rise[i])} | {_ps(f.min_pw[i])} |")
+    L += ["", "D setup is longer than WE setup because D goes through two or three inverter stages "
+          "and must swing bitlines that are driven to the old data, whereas WE only opens "
+          "transmission gates onto precharged bitlines. Setup and hold of one race are mirror "
+          "images (D hold of a written 1 = minus D setup of a 0, within the 1 ps resolution), "
+          "as expected for a level-sensitive write: the data on the bitlines when WL closes wins.",
+          "", "Pin capacitance (fF, rise / fall) and leakage (nW, whole block of 64 bits; the "
           "drivers' share in brackets):", "",
           "| variant | corner | pins | leakage nW |", "|---|---|---|---|"]
     for v, f in results:
         pins = ", ".join(f"{p} {_ff(cr)}/{_ff(cf)}" for p, (cr, cf) in f.caps.items())
         L.append(f"| {v} | {f.corner} | {pins} | {f.leakage * 1e9:.2f} ({f.leakage_drivers * 1e9:.2f}) |")
-    L += ["", f"Run time: {len(results)} (variant, corner) jobs in {workers} parallel processes, "
-          f"{wall:.0f} s wall clock. Per job: "
+    L += ["", f"Run time: {len(results)} (variant, corner) characterisations split into independent "
+          f"simulation jobs over {workers} parallel ngspice processes: {wall:.0f} s wall clock. "
+          "Simulation time per (variant, corner), summed over its jobs: "
           + ", ".join(f"{v} {f.corner} {f.seconds:.0f} s ({f.runs} runs)" for v, f in results) + ".",
           "",
           "OpenSTA (`sta`) reads each of the 9 files, links a Verilog wrapper of the array and "
           "reports a setup check (D -> WL falling, with the clock on one WL bit) and a WL -> Q "
-          "read path (tests/test_handover.py). The tests also check that every table is present, "
+          "read path, and OpenROAD reads all 9 with no warning (tests/test_handover.py). The "
+          "tests also check that every table is present, "
           "3x3 and on the template, that all values are positive, that delay and transition grow "
-          "with load, and that the corners are ordered.", "",
+          "with load (and delay with WL slew), that every input pin (WE included) has a "
+          "positive capacitance, that every setup/hold arc is there, and that the corners are "
+          "ordered.", "",
           "## Limits (read before use)", "",
           "- Schematic level only: no wire parasitics and no extracted layout, so the delays are "
           "optimistic, mostly for long bitlines and wordlines.",
@@ -711,6 +766,23 @@ def update_handover(section: str, path=None):
     return path
 
 
+def load_figures(path=None):
+    """(results [(variant, Figures)], wall, workers) from build/liberty/figures.json."""
+    from pathlib import Path
+    d = json.loads(Path(path or ng.BUILD / "liberty" / "figures.json").read_text())
+
+    def ik(x):
+        return {int(k) if k.lstrip("-").isdigit() else k: ik(v) for k, v in x.items()} \
+            if isinstance(x, dict) else x
+    res = []
+    for f in d["figures"]:
+        f = ik(dict(f))
+        v = f.pop("variant")
+        f["caps"] = {k: tuple(c) for k, c in f["caps"].items()}
+        res.append((v, Figures(**f)))
+    return res, d["wall"], d["workers"]
+
+
 def write_liberty(variants, corners=("tt", "ff", "ss"), workers=None, log=print,
                   report: bool = True) -> list:
     """Characterise every (variant, corner) in parallel and write
@@ -723,28 +795,30 @@ def write_liberty(variants, corners=("tt", "ff", "ss"), workers=None, log=print,
     from ..generate import CELLS
     from .lef import array_size
 
-    jobs = [(v, c) for v in variants for c in corners]
-    workers = workers or min(len(jobs), os.cpu_count() or 2)
+    cells = {v: make_cell(v) for v in variants}
+    jobs = [((v, corner) + key, fn) for v in variants for corner in corners
+            for key, fn in tasks(cells[v], corner)]
+    order = {"pw": 0, "write": 1, "read": 2, "cap": 3}
+    jobs.sort(key=lambda j: order[j[0][2]])                   # longest first
+    workers = workers or os.cpu_count() or 2
     t0 = time.time()
-
-    def one(job):
-        v, corner = job
-        cell = make_cell(v)
-        fig = characterise(cell, corner)
-        w, h = array_size(cell)
-        p = CELLS / v / f"{cell.name}_array8x8_{corner}.lib"
-        p.write_text(liberty(cell, fig, w * h))
-        return v, fig, p
-
-    out = []
     with ThreadPoolExecutor(workers) as ex:
-        for v, fig, p in ex.map(one, jobs):
-            log(f"wrote {p} ({fig.seconds:.0f} s, {fig.runs} ngspice runs)")
+        res = list(ex.map(lambda j: _timed(j[1]), jobs))
+    out = []
+    for v in variants:
+        w, h = array_size(cells[v])
+        for corner in corners:
+            done = {k[2:]: r for (k, _), r in zip(jobs, res) if k[:2] == (v, corner)}
+            fig = assemble(corner, done)
+            p = CELLS / v / f"{cells[v].name}_array8x8_{corner}.lib"
+            p.write_text(liberty(cells[v], fig, w * h))
+            log(f"wrote {p} ({fig.seconds:.0f} s of simulation, {fig.runs} ngspice runs)")
             out.append((v, fig, p))
     wall = time.time() - t0
     (ng.BUILD / "liberty").mkdir(parents=True, exist_ok=True)
-    (ng.BUILD / "liberty" / "figures.json").write_text(
-        json.dumps([{"variant": v, **asdict(f)} for v, f, _ in out], indent=1))
+    (ng.BUILD / "liberty" / "figures.json").write_text(json.dumps(
+        {"wall": wall, "workers": workers,
+         "figures": [{"variant": v, **asdict(f)} for v, f, _ in out]}, indent=1))
     log(f"liberty: {len(jobs)} jobs in {wall:.0f} s wall clock ({workers} workers)")
     if report and set(variants) >= {"8t_1w1r", "10t_1w2r", "8t_2rw"} and set(corners) >= set(CORNERS):
         log(f"wrote {update_handover(report_md([(v, f) for v, f, _ in out], wall, workers))}")

@@ -114,10 +114,14 @@ logic-rule cell does not get.
 
 - LEF 5.8 per cell and per 8x8 array (`cells/<variant>/*.lef`, `python -m flenbit views`),
   read by OpenROAD without warnings (test).
-- Liberty per corner for the 8x8 array (`cells/<variant>/*_array8x8_{tt,ff,ss}.lib`,
-  `python -m flenbit liberty`): pin capacitance, leakage, WL-to-Q read delay and write time
-  measured by ngspice on the transistor-level array; OpenSTA reads each and reports a path (test).
-  Schematic-level, single-slew figures: see `reports/handover.md` for their limits.
+- Liberty per corner for the 8x8 array (`cells/<variant>/*_array8x8_{tt,ff,ss}.lib`, tt 1.2 V
+  27 C, ff 1.32 V -40 C, ss 1.08 V 125 C; `python -m flenbit liberty`, ~7 min on 8 idle cores):
+  NLDM 3x3 WL-to-Q delay and transition (WL slew x load on Q), D/WE setup and hold and the WL
+  minimum pulse found by bisection, every input pin's capacitance and the leakage, all measured
+  by ngspice on the transistor-level array with bench precharge and write drivers (Q = the read
+  bitline). The Liberty pins (WL/WE/D/Q) are the behavioural block's, not the LEF's bare
+  bitlines. OpenSTA reads each file and reports a path; OpenROAD reads them cleanly (tests).
+  See `reports/handover.md` for what the block models and its limits.
 - 8x8 array layout tiled from the cell, DRC and LVS clean as a whole (test).
 
 ## Post-layout: R and C extraction (`flenbit/pex.py`)
