@@ -41,7 +41,8 @@ mc-long: venv
 drv-mc: venv
 	$(PY) -m flenbit drv-mc
 
-# 8x8 array pattern test, every variant at tt/ff/ss (reports/array_pattern.md)
+# 8x8 array pattern test, every variant at tt/ff/ss on schematic cells, per-cell extracted
+# cells and the whole-array extraction (kpex of the flat 8x8 layout) (reports/array_pattern.md)
 array: venv
 	$(PY) -m flenbit array
 

@@ -57,6 +57,9 @@ def main(argv=None) -> int:
     ar = sub.add_parser("array", help="8x8 array pattern test per variant and corner")
     ar.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
     ar.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
+    ar.add_argument("--sources", nargs="+", default=["schematic", "extracted", "extracted_array"],
+                    choices=["schematic", "extracted", "extracted_array"],
+                    help="netlists: schematic cells, per-cell extracted, whole-array extracted")
     dm = sub.add_parser("drv-mc", help="predicted 4/5-sigma hold SNM against VDD, DRV_5sigma")
     dm.add_argument("-n", type=int, default=200)
     dm.add_argument("--seed", type=int, default=1)
@@ -161,7 +164,7 @@ def main(argv=None) -> int:
             from .array import pattern_report
             for corner in args.corners:
                 check_corner(corner)
-            text, ok = pattern_report(args.variants, tuple(args.corners))
+            text, ok = pattern_report(args.variants, tuple(args.corners), tuple(args.sources))
             print(text)
             print("ARRAY PATTERN: " + ("PASS" if ok else "FAIL"))
             return 0 if ok else 1

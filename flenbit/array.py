@@ -5,6 +5,13 @@ wordline per row and port, bitlines per column and port. The bench (sources, swi
 precharge devices live only here) runs a list of cycles - writes of a row through a write port,
 reads of a row through a read port - and compares every bit read with the model of what was
 written. The same cycle list drives the behavioural Verilog (flenbit/verilog.py).
+
+Three netlists run the same deck: the schematic cells, the per-cell extracted cells
+(Cell.extracted: 64 copies of one cell's kpex netlist, no wiring or coupling between cells)
+and the whole-array extraction (`array_netlist=`, flenbit.pex.extract_array: one instance
+XARR wired by the port order of its own .subckt line; storage nodes reached as
+xarr.c<row>_<col>_q for the initial conditions; the shorted-node fault is planted in a copy
+of that netlist). Post-layout decks factor with KLU and take ngspice's transient op at once.
 """
 from __future__ import annotations
 
@@ -214,7 +221,15 @@ def array_deck(cell: Cell, cycles: list[Cycle], c: Cond, tm: Timing = Timing(),
         t = k * tm.period + tm.sample
         for col in range(cols):
             meas.append(f"meas tran r{k}_{col} FIND v(bl{cy.port}_{col}) AT={t:.5g}")
-    ctl = [".control", f"tran 200p {n * tm.period:.5g}"] + meas
+    ctl = [".control"]
+    if array_netlist or cell.extracted:
+        # post-layout: the op point of the RC network defeats ngspice's Newton, gmin and
+        # source stepping (minutes each) before its transient op fallback finds it; go
+        # there directly (its default step/length), and factor with KLU (~5x on these
+        # matrices). Same op method, same answer, minutes less.
+        lines.append(".options klu")
+        ctl.append("optran 1 0 0 100n 10u 0")
+    ctl += [f"tran 200p {n * tm.period:.5g}"] + meas
     for k, cy in enumerate(cycles):
         if cy.op == "r":
             for col in range(cols):
@@ -256,10 +271,20 @@ def run_pattern(cell: Cell, c: Cond = Cond(), cycles=None, short_q=None, tm: Tim
     return {"reads": len(bits), "mismatches": mism, "bits": bits}
 
 
-def pattern_report(variants, corners=("tt", "ff", "ss"), sources=("schematic", "extracted"),
+SOURCES = {"schematic": "schematic",
+           "extracted": "extracted cells",
+           "extracted_array": "extracted array (whole layout)"}
+
+
+def pattern_report(variants, corners=("tt", "ff", "ss"), sources=tuple(SOURCES),
                    workers=None, log=print):
-    """Transistor-level pattern for each variant and corner, checked against the behavioural
-    model (Icarus) as well; writes reports/array_pattern.md."""
+    """Transistor-level pattern for each variant, corner and netlist source, checked against
+    the behavioural model (Icarus) as well; writes reports/array_pattern.md.
+
+    Sources: 'schematic' (64 schematic cells), 'extracted' (64 copies of the cell's own kpex
+    netlist: no wiring or coupling between cells), 'extracted_array' (kpex of the whole flat
+    array layout, flenbit.pex.extract_array: bitlines, wordlines, rails and inter-cell
+    coupling included). Extractions run first, one process per variant."""
     import os
     import time
     from concurrent.futures import ThreadPoolExecutor
@@ -268,22 +293,33 @@ def pattern_report(variants, corners=("tt", "ff", "ss"), sources=("schematic", "
     from .cell import make_cell
     from .verilog import run_icarus
 
+    unknown = set(sources) - set(SOURCES)
+    if unknown:
+        raise ValueError(f"unknown netlist source(s) {sorted(unknown)}; one of {list(SOURCES)}")
     root = Path(__file__).resolve().parent.parent
     jobs = [(v, c, src) for v in variants for c in corners for src in sources]
-    if "extracted" in sources:              # extract once per variant before the parallel runs
-        from .pex import extracted_cell
-        for v in variants:
-            extracted_cell(make_cell(v))
+    arrays = {}
+    with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
+        if "extracted" in sources:          # extract once per variant before the parallel runs
+            from .pex import extracted_cell
+            list(ex.map(lambda v: extracted_cell(make_cell(v)), variants))
+        if "extracted_array" in sources:
+            from .pex import extract_array
+            arrays = dict(zip(variants, ex.map(lambda v: extract_array(make_cell(v), log=log),
+                                               variants)))
 
     def one(job):
         v, corner, source = job
         cell = make_cell(v)
+        kw = {}
         if source == "extracted":
             from .pex import extracted_cell
             cell = extracted_cell(cell)
+        elif source == "extracted_array":
+            kw["array_netlist"] = arrays[v][0]
         cyc = patterns(cell)
         t0 = time.time()
-        r = run_pattern(cell, Cond(corner), cyc)
+        r = run_pattern(cell, Cond(corner), cyc, **kw)
         beh = run_icarus(cell, cyc, root / "build" / "icarus" / f"{v}_{corner}_{source}")
         agree = r["bits"] == beh["bits"] == [(k, cy.data) for k, cy in enumerate(cyc) if cy.op == "r"]
         return v, corner, source, len(cyc), r["reads"], len(r["mismatches"]), agree, time.time() - t0
@@ -291,16 +327,31 @@ def pattern_report(variants, corners=("tt", "ff", "ss"), sources=("schematic", "
     lines = ["# 8x8 array pattern test (transistor level, 1.2 V, 27 C)", "",
              "Checkerboard, inverse checkerboard and March C- through every port; every bit read is "
              "compared with what was written, and with the behavioural Verilog run in Icarus. "
-             "'extracted': every one of the 64 cells is the KLayout-PEX RC netlist of the layout "
-             "(cell-level extraction; wiring between cells is by abutment, not extracted). "
-             "Generated by `make array`.", "",
-             "| variant | corner | netlist | cycles | reads (rows) | bits read | mismatches | agrees with Verilog | time s |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Netlists: 'schematic' = 64 schematic cells; 'extracted cells' = each of the 64 cells is "
+             "the KLayout-PEX RC netlist of the single-cell layout (no wiring between cells, no "
+             "inter-cell coupling); 'extracted array (whole layout)' = KLayout-PEX 2.5D RC of the "
+             "whole flattened 8x8 array layout (bitlines, wordlines and rails across the array, "
+             "coupling between cells), instantiated by the port order of its own .subckt line. "
+             "Same cycle list, bench drivers and compare for all three. 'time s' is the wall time "
+             "of the ngspice run (parallel runs share the machine). Generated by `make array`.", ""]
+    if arrays:
+        lines += ["Whole-array extraction (`kpex --2.5D --mode RC` of the flat array, "
+                  "`flenbit.pex.extract_array`, build/pex_array/<variant>/; the variants extract in "
+                  "parallel, one single-threaded kpex process each):", "",
+                  "| variant | devices | resistors | capacitors | kpex wall time s |",
+                  "|---|---|---|---|---|"]
+        for v, (_, info) in arrays.items():
+            lines.append(f"| {v} | {info['devices']} | {info['resistors']} | {info['capacitors']} | "
+                         f"{info['seconds']:.0f}{' (cached run)' if info['cached'] else ''} |")
+        lines.append("")
+    lines += ["| variant | corner | netlist | cycles | reads (rows) | bits read | mismatches | agrees with Verilog | time s |",
+              "|---|---|---|---|---|---|---|---|---|"]
     ok = True
     with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
         for v, corner, src, ncy, nr, nm, agree, dt in ex.map(one, jobs):
             ok &= nm == 0 and agree
-            lines.append(f"| {v} | {corner} | {src} | {ncy} | {nr} | {nr * COLS} | {nm} | {'yes' if agree else 'NO'} | {dt:.0f} |")
+            lines.append(f"| {v} | {corner} | {SOURCES[src]} | {ncy} | {nr} | {nr * COLS} | {nm} | "
+                         f"{'yes' if agree else 'NO'} | {dt:.0f} |")
             log(lines[-1])
     text = "\n".join(lines) + "\n"
     (root / "reports").mkdir(exist_ok=True)

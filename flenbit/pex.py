@@ -15,6 +15,15 @@ netlist.flat_instance can flatten into any bench (Cell.extracted points at it):
   benches force or probe as <prefix>_q;
 * devices (X cards of sg13_lv_nmos / sg13_lv_pmos, as kpex writes them, with as/ad/ps/pd
   from the layout) are named after the schematic device they were matched to.
+
+extract_array(cell) does the same for the whole 8x8 array layout (layout.array, flattened and
+without the bitcell's own labels: kpex on the hierarchical GDS keeps the cell as a device-only
+subcircuit and hangs the parasitics of all 64 cells on its internal net names at the top).
+kpex's LVS flattens the CDL's X<row>_<col> instances, so its cross-reference names every
+cell's nets `<row>_<col>.<NET>`; normalise_array writes them `C<row>_<col>_<NET>` (array_net),
+keeps the array pins (`<WL>_<row>`, `<BL>_<col>`, VDD, VSS) in kpex's .subckt order and
+checks that all 64 x N devices and every cell's internal nets are there. Written to
+build/pex_array/<variant>/<array>_pex.spice, with info.json (kpex wall time, counts).
 """
 from __future__ import annotations
 

@@ -1,12 +1,14 @@
 """8x8 array: behavioural Verilog (Icarus) and transistor-level ngspice agree on the pattern,
-and a planted shorted storage node makes the transistor-level test fail."""
+and a planted shorted storage node makes the transistor-level test fail - on the schematic
+cells and on the KLayout-PEX extraction of the whole 8x8 array layout."""
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from flenbit.array import patterns, run_pattern
+
+from flenbit.array import patterns, read_subckt, run_pattern
 from flenbit.benches import Cond
 from flenbit.cell import VARIANTS, make_cell
 from flenbit.verilog import array_verilog, run_icarus
@@ -67,4 +69,30 @@ def test_transistor_level_pattern_and_fault(tmp_path):
     beh = run_icarus(cell, cyc, tmp_path)
     assert good["bits"] == beh["bits"] == expected(cyc)      # all three agree
     assert bad["mismatches"], "a shorted storage node was not caught"
+    assert all(m[2] == 3 and m[3] == 5 for m in bad["mismatches"])
+
+
+def test_whole_array_extracted_pattern_and_fault():
+    """kpex 2.5D RC of the whole flat 8x8 layout (8t_1w1r; bitlines, wordlines, rails and
+    inter-cell coupling extracted), the full pattern at tt: no mismatch; the same netlist with
+    cell (3, 5)'s storage node shorted to VSS fails, at that cell only. The slowest test of
+    the suite: one kpex run of the array (single-threaded, cached in build/pex_array/ while
+    the cell and the layout code are unchanged), then both simulations in parallel."""
+    from flenbit.layout.array import pin_names
+    from flenbit.pex import extract_array
+    cell = make_cell("8t_1w1r")
+    net, info = extract_array(cell)
+    assert info["devices"] == 64 * len(cell.devices) and info["resistors"] > 0
+    # the deck wires XARR by the extracted .subckt line, which is not the CDL's pin order
+    _, ports = read_subckt(net)
+    assert sorted(ports) == sorted(pin_names(cell)) and ports != pin_names(cell)
+    cyc = patterns(cell)
+    with ThreadPoolExecutor(2) as ex:
+        good = ex.submit(run_pattern, cell, Cond("tt"), cyc, array_netlist=net)
+        bad = ex.submit(run_pattern, cell, Cond("tt"), cyc, (3, 5), array_netlist=net)
+        good, bad = good.result(), bad.result()
+    assert good["reads"] == len(expected(cyc))
+    assert good["mismatches"] == []
+    assert good["bits"] == expected(cyc)
+    assert bad["mismatches"], "a shorted storage node in the extracted array was not caught"
     assert all(m[2] == 3 and m[3] == 5 for m in bad["mismatches"])
