@@ -22,7 +22,7 @@ Both create `.venv` from `requirements.txt` on first use (Python 3.12 from pyenv
 else `python3`) and install ngspice from Debian if it is missing. The kit is taken from
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `PDK=ihp-sg13g2` is set by the flow.
 `.ci/run` calls `make test`. Measured from a fresh clone: `make` 1 min on 8 cores; `make test`
-(117 tests) 9 min on 8 cores, 23 min pinned to 2 cores.
+(136 tests) about 15-20 min on 8 cores; on 2 cores (taskset) 29 min before the whole-array extraction test, which adds about 10 min (measured alone: 601 s).
 
 ## What it writes
 
@@ -74,9 +74,26 @@ per variant at tt (seed 1) for the 5-sigma row and prints the empirical minimum 
 same-address rules in `flenbit/verilog.py`). `flenbit/array.py` builds the 8x8 array of real
 cells with bench write drivers and precharge devices and runs checkerboard, inverse and March C-
 through every port; every bit read is compared with what was written and with the Verilog run in
-Icarus. `make array` runs every variant at tt/ff/ss on the schematic cells and on the extracted
-cells (reports/array_pattern.md); the tests run 8t_1w1r at tt and a planted shorted storage node,
-which must fail.
+Icarus. `make array` (`python -m flenbit array [--sources ...]`) runs every variant at tt/ff/ss
+on three netlists (reports/array_pattern.md):
+
+- `schematic`: 64 schematic cells;
+- `extracted` ("extracted cells"): each cell is the kpex netlist of the single-cell layout
+  (`Cell.extracted`), so no wiring between cells and no coupling between them;
+- `extracted_array` ("extracted array (whole layout)"): `pex.extract_array` runs kpex 2.5D RC
+  on the whole 8x8 layout, flattened (on the hierarchical GDS kpex keeps the cell as a
+  device-only subcircuit and puts all 64 cells' parasitics on its internal net names at the
+  top) and without the bitcell's own labels; nets are renamed from kpex's LVS cross-reference
+  (`C<row>_<col>_Q` is the storage node of that cell). The bench instantiates it once, by the
+  port order of its `.subckt` line, and sets/probes storage nodes as `xarr.c<row>_<col>_q`.
+  Output and kpex wall time in `build/pex_array/<variant>/` (cached while the cell and the
+  layout code are unchanged); the report lists the extraction time and R/C counts.
+
+Post-layout decks use KLU and go straight to ngspice's transient op (gmin and source stepping
+fail on these RC networks and used to fall back to it after minutes). The tests run 8t_1w1r at
+tt on the schematic cells and on the whole-array extraction, each with a planted shorted storage
+node (in the extracted case, a 1 ohm resistor added to a copy of the extracted netlist), which
+must fail; the whole-array test (one kpex run plus two simulations) is the slowest of the suite.
 
 ## Specification
 
