@@ -22,7 +22,7 @@ Both create `.venv` from `requirements.txt` on first use (Python 3.12 from pyenv
 else `python3`) and install ngspice from Debian if it is missing. The kit is taken from
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `PDK=ihp-sg13g2` is set by the flow.
 `.ci/run` calls `make test`. Measured from a fresh clone: `make` 1 min on 8 cores; `make test`
-(136 tests) about 15-20 min on 8 cores; on 2 cores (taskset) 29 min before the whole-array extraction test, which adds about 10 min (measured alone: 601 s).
+(136 tests) 20.5 min on 8 cores (last fresh-clone run); on 2 cores (taskset) 29 min before the whole-array extraction test, which adds about 10 min (measured alone: 601 s), so about 40 min.
 
 ## What it writes
 
