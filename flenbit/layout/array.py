@@ -140,15 +140,25 @@ def draw_array(cell, ly, rows=ROWS, cols=COLS):
     return top, g
 
 
-def layout_array(cell, out_dir=Path("build/array"), rows=ROWS, cols=COLS) -> tuple[Path, Path]:
-    """Write out_dir/<array>.gds and out_dir/<array>.cdl; returns (gds, cdl)."""
+def layout_array(cell, out_dir=Path("build/array"), rows=ROWS, cols=COLS,
+                 flat: bool = False) -> tuple[Path, Path]:
+    """Write out_dir/<array>.gds and out_dir/<array>.cdl; returns (gds, cdl). flat: the
+    flat copy without the bitcell's labels (see module doc) as out_dir/<array>_flat.gds;
+    the top cell keeps the array's name."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
     ly.dbu = R.DBU
     top, _ = draw_array(cell, ly, rows, cols)
+    if flat:
+        cc = ly.cell(cell.name)
+        for li in ly.layer_indexes():
+            sh = cc.shapes(li)
+            for t in list(sh.each(kdb.Shapes.STexts)):
+                sh.erase(t)
+        top.flatten(-1, True)
     name = array_name(cell, rows, cols)
-    gds = out_dir / f"{name}.gds"
+    gds = out_dir / f"{name}{'_flat' if flat else ''}.gds"
     ly.write(str(gds))
     cdl = out_dir / f"{name}.cdl"
     cdl.write_text(array_cdl(cell, rows, cols))
@@ -156,22 +166,5 @@ def layout_array(cell, out_dir=Path("build/array"), rows=ROWS, cols=COLS) -> tup
 
 
 def layout_array_flat(cell, out_dir, rows=ROWS, cols=COLS) -> tuple[Path, Path]:
-    """Flat copy of the array without the bitcell's labels (see module doc), and its CDL:
-    out_dir/<array>_flat.gds, out_dir/<array>.cdl; the top cell keeps the array's name."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    ly = kdb.Layout()
-    ly.dbu = R.DBU
-    top, _ = draw_array(cell, ly, rows, cols)
-    cc = ly.cell(cell.name)
-    for li in ly.layer_indexes():
-        sh = cc.shapes(li)
-        for t in list(sh.each(kdb.Shapes.STexts)):
-            sh.erase(t)
-    top.flatten(-1, True)
-    name = array_name(cell, rows, cols)
-    gds = out_dir / f"{name}_flat.gds"
-    ly.write(str(gds))
-    cdl = out_dir / f"{name}.cdl"
-    cdl.write_text(array_cdl(cell, rows, cols))
-    return gds, cdl
+    """out_dir/<array>_flat.gds and its CDL: `layout_array(..., flat=True)`."""
+    return layout_array(cell, out_dir, rows, cols, flat=True)

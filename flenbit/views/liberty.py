@@ -55,7 +55,7 @@ import time
 from dataclasses import asdict, dataclass, field
 
 from .. import ngspice as ng
-from ..array import COLS, ROWS, _ports
+from ..array import COLS, ROWS, _cell_netmap, _ports
 from ..benches import Cond, _head, discharging_q
 from ..cell import Cell
 from ..netlist import flat_instance
@@ -164,13 +164,7 @@ def block_deck(cell: Cell, c: Cond, title: str, init, src: dict, control: list[s
     L = [f"VDDP vddp 0 {vdd:g}", f"VDDW vddw 0 {vdd:g}"]
     for r in range(ROWS):
         for col in range(COLS):
-            m = {"VDD": "vdd", "VSS": "0"}
-            for i, p in enumerate(cell.access):
-                m[p.wl] = f"wl{i}_{r}"
-                m[p.bl] = f"bl{i}_{col}"
-                if p.blb:
-                    m[p.blb] = f"blb{i}_{col}"
-            L += flat_instance(cell, f"C{r}_{col}", m)
+            L += flat_instance(cell, f"C{r}_{col}", _cell_netmap(cell, r, col))
     nets = {}
     for i, p in enumerate(cell.access):
         nets[f"pchb{i}"] = 0.0
