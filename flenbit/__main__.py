@@ -9,11 +9,54 @@ from pathlib import Path
 from .cell import VARIANTS, load_design, make_cell
 from .ngspice import BUILD, CORNERS, SimError, check_corner, pdk_dir
 
+MIN_MC = 20     # fewest samples the two-Gaussian tail fit of the 5-sigma row is run on
+
 
 def _cells(args):
     if getattr(args, "design", None):
-        return [load_design(d) for d in args.design]
-    return [make_cell(v) for v in args.variants]
+        cells = [load_design(d) for d in args.design]
+    else:
+        cells = [make_cell(v) for v in args.variants]
+    seen = {}
+    for c, src in zip(cells, args.design or args.variants):
+        if c.name in seen:
+            raise ValueError(f"design name {c.name!r} comes twice ({seen[c.name]} and {src}): "
+                             "results and output folders are keyed by name; give each its own")
+        seen[c.name] = src
+    return cells
+
+
+def design_out(cell, args, default_root: Path | None) -> Path | None:
+    """Output folder of one design: --out/<name>; a --design run never writes into the
+    committed folders of the default designs (build/designs/<name>/...)."""
+    if getattr(args, "out", None):
+        return args.out / cell.name
+    if getattr(args, "design", None):
+        return BUILD / "designs" / cell.name / (default_root.name if default_root else "")
+    return None
+
+
+def writable(path: Path, what: str) -> None:
+    """Raise ValueError now (before any simulation) if `path` could not be written later.
+    Nothing is created or truncated: an existing file is left as it is."""
+    path = Path(path)
+    if path.is_dir():
+        raise ValueError(f"{what} {path} is a directory, not a file")
+    parent = path.parent
+    while not parent.exists():
+        parent = parent.parent
+    if not parent.is_dir():
+        raise ValueError(f"{what} {path}: {parent} is not a directory")
+    import os
+    if path.exists() and not os.access(path, os.W_OK):
+        raise ValueError(f"{what} {path} is not writable")
+    if not path.exists() and not os.access(parent, os.W_OK | os.X_OK):
+        raise ValueError(f"{what} {path}: directory {parent} is not writable")
+
+
+def positive(name: str, value, minimum: int = 1):
+    if value is not None and value < minimum:
+        raise ValueError(f"{name}={value} must be >= {minimum}")
 
 
 def main(argv=None) -> int:
@@ -39,7 +82,7 @@ def main(argv=None) -> int:
     c.add_argument("--compare-md", type=Path, default=Path("reports/pre_post.md"),
                    help="markdown pre/post table written by --compare")
     c.add_argument("--mc-samples", type=int, default=100,
-                   help="short Monte Carlo samples at tt (0: skip the 5-sigma row)")
+                   help=f"short Monte Carlo samples at tt for the 5-sigma row (>= {MIN_MC})")
     f.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"])
     ca = sub.add_parser("cace", help="write the CACE datasheets (cace/<variant>/)")
     ca.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
@@ -76,25 +119,27 @@ def main(argv=None) -> int:
     try:
         if args.cmd == "generate":
             from .generate import write_views
+            from .generate import CELLS
             for cell in _cells(args):
-                out = args.out / cell.variant if args.out else None
+                out = design_out(cell, args, CELLS)
                 for p in write_views(cell, out):
                     print(f"wrote {p}")
             return 0
         if args.cmd == "cace":
             from .cace import write_datasheet
             from .cace import SOURCES, prepare_extracted, run_all
+            from .cace import CACE_DIR
+            if args.run is not None and (args.out or args.design):
+                raise ValueError("--run runs the default datasheets only (no --out/--design)")
             cells = list(_cells(args))
             for cell in cells:
-                out = args.out / cell.variant if args.out else None
+                out = design_out(cell, args, CACE_DIR)
                 written = write_datasheet(cell, out)
                 for p in written:
                     print(f"wrote {p}")
                 if args.extract:
                     prepare_extracted(cell, written[-1])
             if args.run is not None:
-                if args.out or args.design:
-                    raise ValueError("--run runs the default datasheets only (no --out/--design)")
                 res = run_all(cells, tuple(args.run) or SOURCES)
                 return 0 if all(rc == 0 for rcs in res.values() for rc in rcs) else 2
             return 0
@@ -106,6 +151,7 @@ def main(argv=None) -> int:
             return 0
         pdk_dir()
         if args.cmd == "liberty":
+            positive("--jobs", args.jobs)
             from .views.liberty import write_liberty
             write_liberty(args.variants, tuple(args.corners), args.jobs)
             return 0
@@ -113,6 +159,16 @@ def main(argv=None) -> int:
             from .check import Plan, characterise, evaluate, load_spec, report, write_json
             for corner in args.corners:
                 check_corner(corner)
+            positive("--jobs", args.jobs)
+            positive("--mc-samples", args.mc_samples, MIN_MC)
+            writable(args.json, "--json")
+            if args.report:
+                writable(args.report, "--report")
+            if args.compare:
+                writable(args.compare_md, "--compare-md")
+                writable(args.json.with_name(args.json.stem + "_schematic.json"), "--json")
+            from .benches import Cond
+            Cond(args.corners[0], 1.2, args.temp)            # temperature range, up front
             plan = Plan(points=800 if args.long else 200, drv_res=0.001 if args.long else 0.005,
                         temp=args.temp, mc_samples=args.mc_samples,
                         swing_plot=str(BUILD / "plots" / "{cell}_swing_{corner}.png"))
@@ -157,6 +213,7 @@ def main(argv=None) -> int:
             print("SPEC CHECK: " + ("PASS" if ok else "FAIL"))
             return 0 if ok else 1
         if args.cmd == "mc-long":
+            positive("-n", args.n, MIN_MC)
             from .mc_reports import mc_long
             print(mc_long(args.n, args.seed, variants=args.variants))
             return 0
@@ -170,12 +227,18 @@ def main(argv=None) -> int:
             return 0 if ok else 1
         if args.cmd == "drv-mc":
             from .mc_reports import drv_mc
+            positive("-n", args.n, MIN_MC)
             for corner in args.corners:
                 check_corner(corner)
+            from .benches import Cond
+            for t in args.temps:
+                Cond(args.corners[0], 1.2, t)
             print(drv_mc(args.n, args.seed, tuple(args.corners), tuple(args.temps), args.variants))
             return 0
         if args.cmd == "faults":
             from .faults import run_faults
+            for corner in args.corners:
+                check_corner(corner)
             ok = run_faults(tuple(args.corners))
             print("PLANTED FAULTS: " + ("all caught" if ok else "NOT ALL CAUGHT"))
             return 0 if ok else 1

@@ -5,6 +5,7 @@ returned by `make_cell`; no view re-declares a device or a size.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -176,6 +177,17 @@ def validate_size(dev: str, w, l, ng) -> None:
         raise ValueError(f"device {dev}: w/ng={w / ng:.6g} um is off the {GRID} um manufacturing grid")
 
 
+NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]{0,63}")
+
+
+def check_name(name) -> str:
+    """A design name becomes a subcircuit, a GDS cell and folder names: an identifier only."""
+    if not isinstance(name, str) or not NAME_RE.fullmatch(name):
+        raise ValueError(f"design name={name!r} is not an identifier (letters, digits and _, "
+                         "not starting with a digit, at most 64 characters)")
+    return name
+
+
 def make_cell(variant: str = "8t_1w1r", sizes: dict | None = None, name: str | None = None) -> Cell:
     """Build a validated cell. `sizes` maps device -> {w, l, ng} in um (default: designs/<variant>.yaml)."""
     if variant not in VARIANTS:
@@ -183,16 +195,23 @@ def make_cell(variant: str = "8t_1w1r", sizes: dict | None = None, name: str | N
     spec = VARIANTS[variant]
     if sizes is None:
         return load_design(DESIGNS_DIR / f"{variant}.yaml")
+    name = f"flenbit_{variant}" if name is None else name
+    check_name(name)
     topo = spec["topology"]
+    if not isinstance(sizes, dict):
+        raise ValueError(f"{variant}: devices must be a mapping device -> {{w, l, ng}}, "
+                         f"got {type(sizes).__name__}")
     missing = [d for d in topo if d not in sizes]
     extra = [d for d in sizes if d not in topo]
-    if missing:
-        raise ValueError(f"{variant}: sizes missing for device(s) {missing}")
     if extra:
         raise ValueError(f"{variant}: unknown device(s) {extra}; the topology has {list(topo)}")
+    if missing:
+        raise ValueError(f"{variant}: sizes missing for device(s) {missing}")
     devs = []
     for dname, (kind, d, g, s, b) in topo.items():
         sz = sizes[dname] or {}
+        if not isinstance(sz, dict):
+            raise ValueError(f"device {dname}: sizes must be a mapping {{w, l, ng}}, got {sz!r}")
         for k in sz:
             if k not in ("w", "l", "ng"):
                 raise ValueError(f"device {dname}: unknown size key {k!r} (use w, l, ng)")
@@ -201,7 +220,7 @@ def make_cell(variant: str = "8t_1w1r", sizes: dict | None = None, name: str | N
         w, l, ng = sz["w"], sz["l"], sz.get("ng", 1)
         validate_size(dname, w, l, ng)
         devs.append(Device(dname, kind, d, g, s, b, float(w), float(l), int(ng)))
-    return Cell(name or f"flenbit_{variant}", variant, tuple(spec["ports"]), tuple(devs),
+    return Cell(name, variant, tuple(spec["ports"]), tuple(devs),
                 tuple(spec["access"]))
 
 
@@ -209,7 +228,21 @@ def load_design(path) -> Cell:
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"design file {path} does not exist")
-    data = yaml.safe_load(path.read_text())
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        where = f" at line {mark.line + 1}, column {mark.column + 1}" if mark else ""
+        what = getattr(e, "problem", None) or type(e).__name__
+        raise ValueError(f"design file {path}: not valid YAML{where}: {what}") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise ValueError(f"design file {path}: cannot be read: {e}") from None
     if not isinstance(data, dict) or "variant" not in data or "devices" not in data:
         raise ValueError(f"design file {path}: needs keys 'variant' and 'devices'")
-    return make_cell(data["variant"], data["devices"], name=data.get("name"))
+    unknown = sorted(set(data) - {"variant", "devices", "name"})
+    if unknown:
+        raise ValueError(f"design file {path}: unknown key(s) {unknown} (use variant, name, devices)")
+    try:
+        return make_cell(data["variant"], data["devices"], name=data.get("name"))
+    except ValueError as e:
+        raise ValueError(f"design file {path}: {e}") from None

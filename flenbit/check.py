@@ -13,6 +13,8 @@ import yaml
 
 from . import benches as b
 from .cell import Cell
+from .cpu import pool
+from .cpu import workers as cpu_workers
 from .ngspice import CORNERS, SimError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,7 +79,7 @@ def bench_jobs(cell: Cell, corner: str, plan: Plan) -> dict:
 
     def area():
         from .layout.bitcell import cell_area, layout_cell
-        gds = layout_cell(cell, ROOT / "build" / "layout" / cell.variant)
+        gds = layout_cell(cell, ROOT / "build" / "layout" / cell.name)
         a, w, h = cell_area(gds, cell.name)
         return {"area": a * 1e-12, "cell_width": w * 1e-6, "cell_height": h * 1e-6,
                 "cell_width_um": w, "cell_height_um": h}
@@ -96,35 +98,48 @@ BENCH_OF = {"hold_snm": "hold", "read_snm": "read", "wtv": "ncurve", "leakage": 
             "drv": "drv", "read_swing_time": "read_swing", "hold_snm_0v6_5sigma": "mc", "area": "area"}
 
 
+def unique_names(cells: list[Cell]) -> None:
+    """Results are keyed by design name: two designs of one name would overwrite each other."""
+    seen = {}
+    for c in cells:
+        if c.name in seen:
+            raise ValueError(f"design name {c.name!r} is given twice ({seen[c.name]} and "
+                             f"{c.variant}): give each design its own 'name'")
+        seen[c.name] = c.variant
+
+
 def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=None,
                  log=print) -> dict:
-    """variant -> corner -> {figure: value, '_errors': {bench: reason}}; runs in parallel."""
+    """design name -> corner -> {figure: value, '_variant': variant, '_errors': {bench: reason}};
+    runs in parallel, progress printed in completion order with an estimate of the time left."""
+    unique_names(cells)
     jobs = []
     for cell in cells:
         for corner in corners:
             for name, fn in bench_jobs(cell, corner, plan).items():
                 if benches is None or name in benches:
-                    jobs.append((cell.variant, corner, name, fn))
-    res = {cell.variant: {c: {"_errors": {}} for c in corners} for cell in cells}
-    workers = workers or os.cpu_count() or 2
-    t0, done = time.time(), 0
+                    jobs.append((cell.name, corner, name, fn))
+    res = {cell.name: {c: {"_errors": {}, "_variant": cell.variant} for c in corners}
+           for cell in cells}
 
     def run(job):
-        v, c, name, fn = job
+        _, _, _, fn = job
         try:
-            return job, fn(), None
-        except (SimError, ValueError, RuntimeError, ImportError) as e:
-            return job, None, f"{type(e).__name__}: {e}"
+            return fn(), None
+        except (SimError, ValueError, RuntimeError, ImportError, OSError) as e:
+            return None, f"{type(e).__name__}: {e}"
 
-    with ThreadPoolExecutor(workers) as ex:
-        for (v, c, name, _), figs, err in ex.map(run, jobs):
-            done += 1
-            if err:
-                res[v][c]["_errors"][name] = err
-            else:
-                res[v][c].update(figs)
-            log(f"[{done}/{len(jobs)} {time.time() - t0:5.1f}s] {v} {c} {name}"
-                + (f": FAILED {err}" if err else ""))
+    def label(job):
+        return f"{job[0]} {job[1]} {job[2]}"
+
+    outs = pool(run, jobs, cpu_workers(workers), label=label, log=log, what="benches")
+    for (v, c, name, _), (figs, err) in zip(jobs, outs):
+        if err:
+            res[v][c]["_errors"][name] = err
+            if log:
+                log(f"  {v} {c} {name}: FAILED {err}")
+        else:
+            res[v][c].update(figs)
     return res
 
 
@@ -146,8 +161,11 @@ def evaluate(spec: dict, res: dict) -> list[dict]:
     """One row per (variant, spec row, corner): measured, limit, brief, status."""
     rows = []
     must = spec["must_pass"]
-    for variant, by_corner in res.items():
+    for key, by_corner in res.items():
+        variant = next((f.get("_variant") for f in by_corner.values() if f.get("_variant")), key)
         for r in spec["rows"]:
+            if r.get("scope", "cell") != "cell":
+                continue
             if "variants" in r and variant not in r["variants"]:
                 continue
             corners = [c for c in by_corner if c in r.get("corners", CORNERS)]
@@ -155,7 +173,7 @@ def evaluate(spec: dict, res: dict) -> list[dict]:
                 figs = by_corner[corner]
                 limit = _pick(r["limit"], variant, corner)
                 brief = _pick(r["brief"], variant, corner)
-                row = {"variant": variant, "id": r["id"], "label": r["label"], "corner": corner,
+                row = {"variant": key, "id": r["id"], "label": r["label"], "corner": corner,
                        "limit": limit, "brief": brief, "op": r["op"], "unit": r["unit"],
                        "counts": corner in must, "reason": r.get("reason", "")}
                 val = figs.get(r["figure"])
@@ -185,8 +203,13 @@ def _fmt(v, unit):
 
 
 def report(rows: list[dict], out=sys.stdout) -> bool:
-    """Print one table per variant; True when every counted row passes."""
+    """Print one table per design; True when every counted row passes and at least one row
+    counts (a run of reported-only corners, or of nothing, proves nothing)."""
     ok = True
+    if not any(r["counts"] for r in rows):
+        print("no counted row: the corners run were only reported-only ones "
+              f"(counted corners: {', '.join(load_spec()['must_pass'])}) -> FAIL", file=out)
+        ok = False
     for variant in dict.fromkeys(r["variant"] for r in rows):
         print(f"\n== {variant} ==", file=out)
         print(f"{'figure':40s} {'corner':6s} {'measured':>12s} {'limit':>14s} {'brief':>12s}  status",
@@ -218,9 +241,9 @@ def write_json(res: dict, path: Path) -> None:
 def extract_all(cells: list[Cell], workers=None, log=print) -> list[Cell]:
     """Extract every cell (kpex, in parallel); returns the cells with `extracted` set."""
     from .pex import extracted_cell
-    with ThreadPoolExecutor(workers or len(cells) or 1) as ex:
-        out = list(ex.map(lambda c: extracted_cell(c, log=log), cells))
-    return out
+    unique_names(cells)
+    return pool(lambda c: extracted_cell(c, log=log), cells, cpu_workers(workers, len(cells)),
+                label=lambda c: f"extracted {c.name}", log=log, what="extractions")
 
 
 # figures shown side by side (pre/post layout); the spec rows plus a few diagnostics

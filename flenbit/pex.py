@@ -211,7 +211,7 @@ def _run_kpex(gds: Path, cdl: Path, top: str, out_dir: Path) -> tuple[Path, Path
 def extract(cell: Cell, out_dir=None, force: bool = False, log=None) -> Path:
     """Layout + kpex (2.5D, RC) of `cell`; returns the normalised extracted netlist."""
     from .layout.bitcell import layout_cell
-    out_dir = Path(out_dir) if out_dir else PEX_DIR / cell.variant
+    out_dir = Path(out_dir) if out_dir else PEX_DIR / cell.name
     out_dir.mkdir(parents=True, exist_ok=True)
     result = out_dir / f"{cell.name}_pex.spice"
     stamp_f = out_dir / "stamp"
@@ -302,7 +302,7 @@ def extract_array(cell: Cell, out_dir=None, force: bool = False, log=None,
     cell, the layout code and this module are unchanged."""
     import json
     from .layout.array import array_cdl, array_name, layout_array_flat
-    out_dir = Path(out_dir) if out_dir else ARRAY_DIR / cell.variant
+    out_dir = Path(out_dir) if out_dir else ARRAY_DIR / cell.name
     out_dir.mkdir(parents=True, exist_ok=True)
     name = array_name(cell, rows, cols)
     result = out_dir / f"{name}_pex.spice"

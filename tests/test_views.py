@@ -1,6 +1,4 @@
 """Views: committed files are current, and the xschem schematic is the generator's circuit."""
-import shutil
-
 import pytest
 
 from flenbit.cell import VARIANTS, make_cell
@@ -20,7 +18,6 @@ def test_committed_views_up_to_date(variant):
         assert p.is_file() and p.read_text() == text, f"{p} missing or stale: run 'make generate'"
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_xschem_netlist_matches_generator(variant, tmp_path):
     cell = make_cell(variant)
@@ -36,7 +33,6 @@ def test_xschem_netlist_matches_generator(variant, tmp_path):
     assert len(devs_x) == len(cell.devices)
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
 def test_xschem_compare_catches_a_changed_size(tmp_path):
     # the comparison is able to fail: a schematic with one size changed differs
     cell = make_cell("8t_1w1r")
@@ -50,12 +46,27 @@ def test_xschem_compare_catches_a_changed_size(tmp_path):
 
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_committed_cace_datasheets_up_to_date(variant):
-    from flenbit.cace import CACE_DIR, write_datasheet
+    """Rendered in memory for the committed folder and compared; nothing is written."""
+    from flenbit.cace import CACE_DIR, datasheet_files
     folder = CACE_DIR / variant
-    before = {p: p.read_text() for p in folder.rglob("*") if p.is_file()}
-    assert before, f"{folder} is not committed: run 'python -m flenbit cace'"
-    written = write_datasheet(make_cell(variant))
-    stale = [str(p) for p in written if before.get(p) != p.read_text()]
-    for p, text in before.items():          # leave the tree as it was
-        p.write_text(text)
+    committed = {p.resolve() for p in folder.rglob("*") if p.is_file()}
+    assert committed, f"{folder} is not committed: run 'python -m flenbit cace'"
+    _, files, _ = datasheet_files(make_cell(variant))
+    stale = [str(p) for p, text in files.items() if not p.is_file() or p.read_text() != text]
+    extra = sorted(str(p) for p in committed - set(files))
     assert not stale, f"stale CACE files (run 'python -m flenbit cace' and commit): {stale}"
+    assert not extra, f"committed CACE files no generator writes: {extra}"
+
+
+def test_stale_view_is_detected(tmp_path):
+    """The currency checks can fail: a view of another size differs from the committed one."""
+    cell = make_cell("8t_1w1r")
+    other = views(cell.with_size("PD1", w=0.45))
+    name = f"{cell.name}.spice"
+    assert other[name] != (CELLS / "8t_1w1r" / name).read_text()
+    from flenbit.cace import datasheet_files
+    from flenbit.check import load_spec
+    spec = load_spec()
+    next(r for r in spec["rows"] if r["id"] == "wtv")["limit"] = 0.26
+    _, files, _ = datasheet_files(cell, spec=spec)
+    assert any(p.is_file() and p.read_text() != t for p, t in files.items())
