@@ -6,12 +6,13 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
+.PHONY: unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
 
 all: characterise
 
 $(VENV)/.done: requirements.txt
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
+	@command -v iverilog >/dev/null || (apt-get update && apt-get install -y iverilog)
 	$(PYBASE) -m venv $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
@@ -27,7 +28,7 @@ characterise: generate
 
 # short form at every corner (what CI runs)
 check: generate
-	$(PY) -m flenbit check --report reports/check_corners.txt
+	$(PY) -m flenbit check --report reports/check_corners.txt --json reports/figures_corners.json
 
 # long form: 800-point sweeps, DRV to 1 mV, every corner
 check-long: generate
@@ -72,8 +73,17 @@ cace: generate
 bench-mc: venv
 	$(PY) -m flenbit.bench_mc
 
+# all tests; the 25 slowest are listed at the end (CI budget: 60 min on 2 cores)
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --durations=25
+
+# the one list of figures not yet met (from the committed reports/figures_*.json)
+unmet: venv
+	$(PY) -m flenbit unmet
+
+# no release while a figure is not yet met: refuses, naming the rows
+release: venv
+	$(PY) -m flenbit release
 
 clean:
 	rm -rf build

@@ -115,6 +115,14 @@ def main(argv=None) -> int:
     lb.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
     lb.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], choices=["tt", "ff", "ss"])
     lb.add_argument("--jobs", type=int, default=None)
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv and argv[0] in ("unmet", "release"):
+        from .unmet import main as unmet_main
+        rest = list(argv[1:]) + (["--release"] if argv[0] == "release" else [])
+        return unmet_main(rest)
+    sub.add_parser("unmet", help="print the list of figures not yet met (flenbit unmet -h)")
+    sub.add_parser("release", help="refuse, naming the rows, while a figure is not yet met")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "generate":
@@ -169,6 +177,10 @@ def main(argv=None) -> int:
                 writable(args.json.with_name(args.json.stem + "_schematic.json"), "--json")
             from .benches import Cond
             Cond(args.corners[0], 1.2, args.temp)            # temperature range, up front
+            must = load_spec()["must_pass"]
+            if not set(args.corners) & set(must):
+                raise ValueError(f"--corners {' '.join(args.corners)}: no counted corner (counted: "
+                                 f"{', '.join(must)}); a run that counts no row proves nothing")
             plan = Plan(points=800 if args.long else 200, drv_res=0.001 if args.long else 0.005,
                         temp=args.temp, mc_samples=args.mc_samples,
                         swing_plot=str(BUILD / "plots" / "{cell}_swing_{corner}.png"))

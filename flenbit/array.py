@@ -285,7 +285,6 @@ def pattern_report(variants, corners=("tt", "ff", "ss"), sources=tuple(SOURCES),
     netlist: no wiring or coupling between cells), 'extracted_array' (kpex of the whole flat
     array layout, flenbit.pex.extract_array: bitlines, wordlines, rails and inter-cell
     coupling included). Extractions run first, one process per variant."""
-    import os
     import time
     from concurrent.futures import ThreadPoolExecutor
     from pathlib import Path
@@ -299,7 +298,10 @@ def pattern_report(variants, corners=("tt", "ff", "ss"), sources=tuple(SOURCES),
     root = Path(__file__).resolve().parent.parent
     jobs = [(v, c, src) for v in variants for c in corners for src in sources]
     arrays = {}
-    with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    nw = cpu_workers(workers)
+    with ThreadPoolExecutor(nw) as ex:
         if "extracted" in sources:          # extract once per variant before the parallel runs
             from .pex import extracted_cell
             list(ex.map(lambda v: extracted_cell(make_cell(v)), variants))
@@ -347,8 +349,9 @@ def pattern_report(variants, corners=("tt", "ff", "ss"), sources=tuple(SOURCES),
     lines += ["| variant | corner | netlist | cycles | reads (rows) | bits read | mismatches | agrees with Verilog | time s |",
               "|---|---|---|---|---|---|---|---|---|"]
     ok = True
-    with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
-        for v, corner, src, ncy, nr, nm, agree, dt in ex.map(one, jobs):
+    for v, corner, src, ncy, nr, nm, agree, dt in pool(one, jobs, nw, log=log, what="patterns",
+                                                         label=lambda j: " ".join(j)):
+        if True:
             ok &= nm == 0 and agree
             lines.append(f"| {v} | {corner} | {SOURCES[src]} | {ncy} | {nr} | {nr * COLS} | {nm} | "
                          f"{'yes' if agree else 'NO'} | {dt:.0f} |")

@@ -71,7 +71,8 @@ def floor(cell, jobs: int) -> tuple[float, float]:
 
 def main() -> int:
     cell = make_cell(VARIANT)
-    jobs = os.cpu_count() or 2
+    from .cpu import cores
+    jobs = cores()
     t0 = time.time()
     r = mc_butterfly(cell, b.Cond("tt", 1.2, 27.0), N, seed=1, points=POINTS, workers=jobs)
     t_flen = time.time() - t0

@@ -2,10 +2,7 @@
 from __future__ import annotations
 
 import json
-import os
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -109,7 +106,7 @@ def unique_names(cells: list[Cell]) -> None:
 
 
 def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=None,
-                 log=print) -> dict:
+                 log=print, only: dict | None = None) -> dict:
     """design name -> corner -> {figure: value, '_variant': variant, '_errors': {bench: reason}};
     runs in parallel, progress printed in completion order with an estimate of the time left."""
     unique_names(cells)
@@ -117,7 +114,8 @@ def characterise(cells: list[Cell], corners, plan: Plan, benches=None, workers=N
     for cell in cells:
         for corner in corners:
             for name, fn in bench_jobs(cell, corner, plan).items():
-                if benches is None or name in benches:
+                if (benches is None or name in benches) and (
+                        only is None or only.get(cell.name, name) == name):
                     jobs.append((cell.name, corner, name, fn))
     res = {cell.name: {c: {"_errors": {}, "_variant": cell.variant} for c in corners}
            for cell in cells}

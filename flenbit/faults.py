@@ -17,20 +17,33 @@ FAULTS = [
 ]
 
 
-def faulty_cell(variant, changes):
+def faulty_cell(variant, changes, name=None):
     cell = make_cell(variant)
     for dev, kw in changes.items():
         cell = cell.with_size(dev, **kw)
+    if name:
+        from dataclasses import replace
+        cell = replace(cell, name=name)
     return cell
 
 
 def run_faults(corners=("tt", "ff", "ss"), plan=Plan(), log=print) -> bool:
+    """Every fault's bench at every corner in one parallel run; each must make its row FAIL."""
     spec = load_spec()
+    cells, benches = [], set()
+    for k, (desc, variant, changes, bench, row_id) in enumerate(FAULTS, 1):
+        cells.append(faulty_cell(variant, changes, name=f"fault{k}_{variant}"))
+        benches.add(bench)
+        log(f"planted fault {k}/{len(FAULTS)}: {desc}: bench '{bench}' at {', '.join(corners)}, "
+            f"row {row_id} must FAIL")
+    # only the bench each fault needs runs on its cell
+    res = characterise(cells, corners, plan, benches=benches,
+                       log=lambda m: log("    " + m), only=dict(
+                           (c.name, f[3]) for c, f in zip(cells, FAULTS)))
     all_caught = True
-    for desc, variant, changes, bench, row_id in FAULTS:
-        cell = faulty_cell(variant, changes)
-        res = characterise([cell], corners, plan, benches={bench}, log=lambda *_: None)
-        rows = [r for r in evaluate(spec, res) if r["id"] == row_id and r["counts"]]
+    for cell, (desc, variant, changes, bench, row_id) in zip(cells, FAULTS):
+        rows = [r for r in evaluate(spec, {cell.name: res[cell.name]})
+                if r["id"] == row_id and r["counts"]]
         fails = [r for r in rows if r["status"] == "FAIL"]
         caught = bool(fails)
         all_caught &= caught

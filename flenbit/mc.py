@@ -15,8 +15,6 @@ F_min = 1 - (1 - F_H)(1 - F_L) is reported beside it as a cross-check.
 """
 from __future__ import annotations
 
-import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -99,7 +97,7 @@ def _split(data: np.ndarray, tag: str) -> list[np.ndarray]:
 
 
 def mc_butterfly(cell: Cell, c: b.Cond, n: int, seed: int = 1, wl_on=(), vdds=None,
-                 points: int = 200, workers=None) -> dict:
+                 points: int = 200, workers=None, log=print) -> dict:
     """Monte Carlo butterfly SNM. Returns {vdd: {'high': array, 'low': array}} over n samples."""
     if n < 1:
         raise ValueError(f"n={n}: need at least one sample")
@@ -122,8 +120,10 @@ def mc_butterfly(cell: Cell, c: b.Cond, n: int, seed: int = 1, wl_on=(), vdds=No
         ng.cleanup(rd)
         return res
 
-    with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
-        parts = list(ex.map(run, chunks))
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    parts = pool(run, chunks, cpu_workers(workers), log=log, what="MC chunks",
+                 label=lambda ch: f"{cell.name} {c.tag} chunk {ch[0]} ({ch[1]} samples)")
     out = {}
     for vd in vdds:
         bfs = [bf for p in parts for bf in p[vd]]
@@ -150,8 +150,8 @@ def short_mc(cell: Cell, corner: str = "tt", n: int = 100, seed: int = 1, temp: 
              points: int = 200) -> dict:
     """The CI Monte Carlo: hold at 1.2 V and 0.6 V, and the variant's read case at 1.2 V."""
     c = b.Cond(corner, 1.2, temp)
-    hold = mc_butterfly(cell, c, n, seed, (), [1.2, 0.6], points)
-    read = mc_butterfly(cell, c, n, seed + 1, b.read_wordlines(cell, True), [1.2], points)
+    hold = mc_butterfly(cell, c, n, seed, (), [1.2, 0.6], points, log=None)
+    read = mc_butterfly(cell, c, n, seed + 1, b.read_wordlines(cell, True), [1.2], points, log=None)
     figs = {}
     for key, d in (("hold_1v2", hold[1.2]), ("hold_0v6", hold[0.6]), ("read_1v2", read[1.2])):
         s = summarise(d["high"], d["low"], seed, n)

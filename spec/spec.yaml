@@ -73,3 +73,65 @@ rows:
     corners: [tt]
     beside: "prBoundary {cell_width_um:.3f} x {cell_height_um:.3f} um (kit 2-port cell with SRAM
       rule exemptions: ~5.4 um2, for reference only)"
+# Macro rows (issue 11: the register-file macro, post-extraction; starting limits of the
+# issue, not of the brief). scope: macro = measured by the macro benches on the extracted
+# macro (figures keyed by variant in reports/figures_macro.json), not by `flenbit check`.
+  - id: macro_access
+    scope: macro
+    label: macro CLK->Q read access @ss 1.08 V 125 C
+    figure: clk_q_access
+    op: "<="
+    limit: 2.0e-9
+    brief: 2.0e-9
+    unit: s
+    corners: [ss]
+    pending: "the 16x16 macro (issue 11) has not landed: no extracted-macro access time yet"
+  - id: macro_cycle
+    scope: macro
+    label: macro minimum cycle time @ss
+    figure: min_cycle
+    op: "<="
+    limit: 4.0e-9
+    brief: 4.0e-9
+    unit: s
+    corners: [ss]
+    pending: "the 16x16 macro (issue 11) has not landed: no extracted-macro cycle time yet"
+  - id: macro_energy_read
+    scope: macro
+    label: macro energy per read @tt 1.2 V, 16x16
+    figure: energy_read
+    op: "<="
+    limit: 2.0e-12
+    brief: 2.0e-12
+    unit: J
+    corners: [tt]
+    pending: "the 16x16 macro (issue 11) has not landed: no supply-charge energy yet"
+  - id: macro_energy_write
+    scope: macro
+    label: macro energy per write @tt 1.2 V, 16x16
+    figure: energy_write
+    op: "<="
+    limit: 2.0e-12
+    brief: 2.0e-12
+    unit: J
+    corners: [tt]
+    pending: "the 16x16 macro (issue 11) has not landed: no supply-charge energy yet"
+  - id: macro_area
+    scope: macro
+    label: macro area per bit, periphery included, 16x16
+    figure: area_per_bit
+    op: "<="
+    limit: 30.0e-12
+    brief: 30.0e-12
+    unit: m2
+    corners: [tt]
+    pending: "the 16x16 macro (issue 11) has not landed: no macro prBoundary yet"
+  - id: macro_retention
+    scope: macro
+    label: macro retention at V_ret (bits lost, -40/27/125 C)
+    figure: retention_errors
+    op: "<="
+    limit: 0
+    brief: 0
+    unit: bits
+    pending: "the 16x16 macro (issue 11) has not landed: no retention run yet"

@@ -1,7 +1,6 @@
 """8x8 array: behavioural Verilog (Icarus) and transistor-level ngspice agree on the pattern,
 and a planted shorted storage node makes the transistor-level test fail - on the schematic
 cells and on the KLayout-PEX extraction of the whole 8x8 array layout."""
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,14 +12,18 @@ from flenbit.benches import Cond
 from flenbit.cell import VARIANTS, make_cell
 from flenbit.verilog import array_verilog, run_icarus
 
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+from conftest import require
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require("iverilog", "vvp", "ngspice")
 
 
 def expected(cycles):
     return [(k, cy.data) for k, cy in enumerate(cycles) if cy.op == "r"]
 
 
-@needs_iverilog
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_behavioural_pattern(variant, tmp_path):
     cell = make_cell(variant)
@@ -30,7 +33,6 @@ def test_behavioural_pattern(variant, tmp_path):
     assert r["bits"] == expected(cyc)
 
 
-@needs_iverilog
 def test_behavioural_same_address_rules(tmp_path):
     cell = make_cell("8t_2rw")
     (tmp_path / "a.v").write_text(array_verilog(cell))
@@ -56,7 +58,6 @@ endmodule
     assert "TWO xxxxxxxx" in out
 
 
-@needs_iverilog
 def test_transistor_level_pattern_and_fault(tmp_path):
     cell = make_cell("8t_1w1r")
     cyc = patterns(cell)

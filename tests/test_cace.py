@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("cace")
+from conftest import require  # noqa: E402
 
 from flenbit.cace import prepare_extracted, run_cace, write_datasheet  # noqa: E402
 from flenbit.cell import W_MIN, load_design, make_cell  # noqa: E402
@@ -27,6 +27,11 @@ def _summary_value(run_root: Path, label_start: str, column: str) -> float:
         if cells[0].startswith(label_start):
             return float(re.sub(r"[^0-9eE.+-]", "", cells[head.index(column)]))
     raise AssertionError(f"{label_start!r} not in {s}")
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require("cace", "kpex", "xschem", "ngspice")
 
 
 @pytest.fixture(scope="module")

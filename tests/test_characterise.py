@@ -1,6 +1,7 @@
 """CI: the short form of every bench at tt, ff, ss, sf, fs for every variant, the spec check,
 and the planted faults (each must be caught)."""
 import json
+import shutil
 import subprocess
 import sys
 
@@ -9,15 +10,22 @@ from conftest import ROOT
 
 def test_spec_check_all_variants_all_corners(tmp_path):
     js = tmp_path / "figures.json"
+    png = ROOT / "build/plots/flenbit_8t_1w1r_swing_tt_RBL.png"
+    png.unlink(missing_ok=True)               # the plot asserted below is made by this run
     p = subprocess.run([sys.executable, "-m", "flenbit", "check", "--json", str(js),
-                        "--report", str(ROOT / "reports" / "check_corners.txt")],
+                        "--report", str(tmp_path / "check_corners.txt")],
                        cwd=ROOT, capture_output=True, text=True)
+    # the figures of this run feed the list of figures not yet met that .ci/run prints
+    if js.is_file():
+        (ROOT / "build" / "ci").mkdir(parents=True, exist_ok=True)
+        shutil.copy(js, ROOT / "build" / "ci" / "figures_corners.json")
     print(p.stdout[-20000:], p.stderr[-5000:])
     assert p.returncode == 0, "spec check failed"
     assert "SPEC CHECK: PASS" in p.stdout
     figs = json.loads(js.read_text())
-    assert set(figs) == {"8t_1w1r", "10t_1w2r", "8t_2rw"}
+    assert set(figs) == {"flenbit_8t_1w1r", "flenbit_10t_1w2r", "flenbit_8t_2rw"}
     for variant, by_corner in figs.items():
+        assert all(f["_variant"] == variant.removeprefix("flenbit_") for f in by_corner.values())
         assert set(by_corner) == {"tt", "ff", "ss", "sf", "fs"}
         for corner, f in by_corner.items():
             assert f["_errors"] == {}, (variant, corner, f["_errors"])
@@ -35,7 +43,7 @@ def test_spec_check_all_variants_all_corners(tmp_path):
         assert t["mc_hold_0v6_n"] == 100 and t["mc_hold_0v6_seed"] == 1
         assert t["hold_snm_0v6_5sigma"] < t["mc_hold_0v6_snm_4sigma"] < t["mc_hold_0v6_mu_pooled"]
         assert t["mc_hold_0v6_empirical_min"] <= t["hold_snm_0v6"] + 0.01
-    assert (ROOT / "build/plots/flenbit_8t_1w1r_swing_tt_RBL.png").is_file()
+    assert png.is_file() and png.stat().st_size > 1000
     assert "empirical min" in p.stdout
 
 

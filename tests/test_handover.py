@@ -4,17 +4,18 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-pytest.importorskip("klayout.db")
+import klayout.db  # noqa: E402,F401  (an ImportError is a failure, not a skip)
+from conftest import require, require_pdk  # noqa: E402
 
 from flenbit.array import _ports                      # noqa: E402
 from flenbit.cell import VARIANTS, make_cell          # noqa: E402
+from flenbit.cpu import workers                       # noqa: E402
 from flenbit.generate import CELLS                    # noqa: E402
 from flenbit.views.lef import lef_views               # noqa: E402
 
@@ -34,9 +35,9 @@ def test_committed_lefs_up_to_date(variant):
         assert p.read_text() == text, f"{p} is stale: run 'python -m flenbit views'"
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None or not TECH_LEF.is_file(),
-                    reason="openroad or the kit's tech LEF missing")
 def test_openroad_reads_lefs(tmp_path):
+    require("openroad")
+    require_pdk()
     lefs, masters = [], {}
     for v in VARIANTS:
         cell = make_cell(v)
@@ -88,26 +89,24 @@ def array_signoff():
     bad.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(bad))
     jobs[("fault", "swapped_wl")] = (run_lvs, bad, gds.with_suffix(".cdl"), array_name(cell), bad.parent / "lvs")
-    with ThreadPoolExecutor(max_workers=min(7, os.cpu_count() or 2)) as ex:
+    with ThreadPoolExecutor(max_workers=workers(cap=7)) as ex:
         futs = {k: ex.submit(f[0], *f[1:]) for k, f in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
 
 
-@pytest.mark.skipif(not DRC_DECK.is_file(), reason="IHP SG13G2 KLayout decks not installed")
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_array_drc_clean(array_signoff, variant):
+    require_pdk()
     r = array_signoff[("drc", variant)]
     assert r["errors"] == 0, f"{variant} 8x8: DRC violations {r['rules']}"
 
 
-@pytest.mark.skipif(not DRC_DECK.is_file(), reason="IHP SG13G2 KLayout decks not installed")
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_array_lvs_match(array_signoff, variant):
     r = array_signoff[("lvs", variant)]
     assert r["match"], f"{variant} 8x8: LVS mismatch {r['details'][:10]}"
 
 
-@pytest.mark.skipif(not DRC_DECK.is_file(), reason="IHP SG13G2 KLayout decks not installed")
 def test_array_lvs_catches_swapped_wordline_labels(array_signoff):
     r = array_signoff[("fault", "swapped_wl")]
     assert r["lvsdb"] is not None, "LVS did not run"
@@ -137,10 +136,10 @@ def _wrapper(cell):
     return (f"module top ({', '.join(io)});\n  {cell.name}_array8x8 u0 ({', '.join(conn)});\nendmodule\n")
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not installed")
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_liberty_sta_paths(variant, corner, tmp_path):
+    require("sta")
     cell = make_cell(variant)
     lib = CELLS / variant / f"{cell.name}_array8x8_{corner}.lib"
     assert lib.is_file(), f"{lib} missing: run 'python -m flenbit liberty'"
@@ -328,8 +327,8 @@ def test_liberty_corners_ordered(variant):
     assert all("WHAT THIS BLOCK MODELS" in t for t in txt.values())
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
 def test_openroad_reads_liberty(tmp_path):
+    require("openroad")
     libs = [CELLS / v / f"{make_cell(v).name}_array8x8_{c}.lib" for v in VARIANTS for c in CORNERS]
     tcl = [f"read_liberty {p}" for p in libs] + ['puts "LIBS [llength [get_libs *]]"']
     (tmp_path / "l.tcl").write_text("\n".join(tcl) + "\n")

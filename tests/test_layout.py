@@ -11,9 +11,11 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("klayout.db")
+import klayout.db  # noqa: E402,F401  (an ImportError is a failure, not a skip)
+from conftest import require_pdk  # noqa: E402
 
 from flenbit.cell import make_cell                       # noqa: E402
+from flenbit.cpu import workers                         # noqa: E402
 from flenbit.netlist import cdl_subckt                   # noqa: E402
 from flenbit.layout import faults                        # noqa: E402
 from flenbit.check import load_spec                     # noqa: E402
@@ -25,7 +27,11 @@ OUT = ROOT / "build" / "test_layout"
 VARIANTS = ["8t_1w1r", "10t_1w2r", "8t_2rw"]
 DRC_DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 
-pytestmark = pytest.mark.skipif(not DRC_DECK.is_file(), reason="IHP SG13G2 KLayout decks not installed")
+
+
+@pytest.fixture(autouse=True)
+def _kit():
+    require_pdk()
 
 
 def _cdl(cell, d):
@@ -75,7 +81,7 @@ def results():
 
     res = {k: v for k, v in jobs.items() if not isinstance(v, tuple) or not callable(v[0])}
     runs = {k: v for k, v in jobs.items() if k not in res}
-    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 4)) as ex:
+    with ThreadPoolExecutor(max_workers=workers(cap=8)) as ex:
         futs = {k: ex.submit(v[0], *v[1:]) for k, v in runs.items()}
         for k, f in futs.items():
             res[k] = f.result()

@@ -5,8 +5,6 @@ read swing; the extracted swing must be slower than the schematic one)."""
 from __future__ import annotations
 
 import json
-import os
-import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -14,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("klayout.db")
+import klayout.db  # noqa: E402,F401  (an ImportError is a failure, not a skip)
+from conftest import require, require_pdk  # noqa: E402
 
 from flenbit import benches as b                           # noqa: E402
 from flenbit.cell import make_cell                         # noqa: E402
@@ -23,12 +22,12 @@ from flenbit.netlist import flat_instance                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 VARIANTS = ["8t_1w1r", "10t_1w2r", "8t_2rw"]
-HAVE_KPEX = (Path(sys.executable).parent / "kpex").is_file() or shutil.which("kpex")
-pytestmark = [
-    pytest.mark.skipif(not HAVE_KPEX, reason="klayout-pex (kpex) not installed"),
-    pytest.mark.skipif(not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2").is_dir(),
-                       reason="IHP SG13G2 not installed"),
-]
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require("kpex", "ngspice")
+    require_pdk()
 
 
 @pytest.fixture(scope="session")
@@ -67,7 +66,7 @@ def test_extracted_check_tt_ff_ss(extracted, tmp_path):
     js = tmp_path / "figures_pex.json"
     p = subprocess.run([sys.executable, "-m", "flenbit", "check", "--source", "extracted",
                         "--corners", "tt", "ff", "ss", "--json", str(js),
-                        "--report", str(ROOT / "reports" / "check_extracted.txt")],
+                        "--report", str(tmp_path / "check_extracted.txt")],
                        cwd=ROOT, capture_output=True, text=True)
     print(p.stdout[-20000:], p.stderr[-5000:])
     assert p.returncode == 0 and "SPEC CHECK: PASS" in p.stdout

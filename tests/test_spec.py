@@ -74,3 +74,26 @@ def test_reported_only_corner_does_not_gate():
 def test_read_snm_row_only_for_2rw():
     rows, _, _ = run({"8t_1w1r": {"tt": figs(read_snm=0.0)}})
     assert not [r for r in rows if r["id"] == "read_snm_2rw"]
+
+
+def test_two_designs_of_one_variant_both_kept():
+    """Results are keyed by design name: two 8t_1w1r designs in one run are both reported."""
+    from dataclasses import replace as dc_replace
+
+    from flenbit.cell import make_cell
+    from flenbit.check import Plan, characterise
+    a = make_cell("8t_1w1r")
+    b = dc_replace(a.with_size("PD1", w=0.6).with_size("PD2", w=0.6), name="wide_pd")
+    res = characterise([a, b], ["tt"], Plan(), benches={"leakage"}, log=None)
+    assert set(res) == {"flenbit_8t_1w1r", "wide_pd"}
+    la, lb = res["flenbit_8t_1w1r"]["tt"]["leakage"], res["wide_pd"]["tt"]["leakage"]
+    assert lb > la > 0                           # wider pull-downs leak more: not the same run
+    rows = evaluate(load_spec(), res)
+    assert {r["variant"] for r in rows} == {"flenbit_8t_1w1r", "wide_pd"}
+
+
+def test_only_reported_corners_fail():
+    rows, ok, text = run({"8t_1w1r": {"sf": figs()}})
+    assert not ok and "no counted row" in text
+    rows, ok, text = run({})
+    assert not ok

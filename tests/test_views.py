@@ -5,6 +5,8 @@ from flenbit.cell import VARIANTS, make_cell
 from flenbit.generate import CELLS, bench_decks, views
 from flenbit.xschem import netlist_sch, parse_spice
 
+from conftest import require
+
 
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_committed_views_up_to_date(variant):
@@ -20,6 +22,7 @@ def test_committed_views_up_to_date(variant):
 
 @pytest.mark.parametrize("variant", list(VARIANTS))
 def test_xschem_netlist_matches_generator(variant, tmp_path):
+    require("xschem")
     cell = make_cell(variant)
     v = views(cell)
     for fn in (f"{cell.name}.sch", f"{cell.name}.sym"):
@@ -34,6 +37,7 @@ def test_xschem_netlist_matches_generator(variant, tmp_path):
 
 
 def test_xschem_compare_catches_a_changed_size(tmp_path):
+    require("xschem")
     # the comparison is able to fail: a schematic with one size changed differs
     cell = make_cell("8t_1w1r")
     v = views(cell)

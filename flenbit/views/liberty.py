@@ -782,9 +782,6 @@ def write_liberty(variants, corners=("tt", "ff", "ss"), workers=None, log=print,
     """Characterise every (variant, corner) in parallel and write
     cells/<variant>/<name>_array8x8_<corner>.lib (and build/liberty/figures.json; with report
     and all three variants and corners, the Liberty section of reports/handover.md)."""
-    import os
-    from concurrent.futures import ThreadPoolExecutor
-
     from ..cell import make_cell
     from ..generate import CELLS
     from .lef import array_size
@@ -794,10 +791,12 @@ def write_liberty(variants, corners=("tt", "ff", "ss"), workers=None, log=print,
             for key, fn in tasks(cells[v], corner)]
     order = {"pw": 0, "write": 1, "read": 2, "cap": 3}
     jobs.sort(key=lambda j: order[j[0][2]])                   # longest first
-    workers = workers or os.cpu_count() or 2
+    from ..cpu import pool
+    from ..cpu import workers as cpu_workers
+    workers = cpu_workers(workers)
     t0 = time.time()
-    with ThreadPoolExecutor(workers) as ex:
-        res = list(ex.map(lambda j: _timed(j[1]), jobs))
+    res = pool(lambda j: _timed(j[1]), jobs, workers, log=log, what="liberty jobs",
+               label=lambda j: " ".join(str(x) for x in j[0]))
     out = []
     for v in variants:
         w, h = array_size(cells[v])
