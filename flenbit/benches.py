@@ -362,7 +362,10 @@ def discharging_q(cell: Cell, p) -> int:
     return 1 if gate == "Q" else 0
 
 
-def read_swing_deck(cell: Cell, c: Cond, p, rows: int = ROWS, t_end: float = 60e-9,
+DROOP_T = 20e-9     # read-1 droop: bitline drop this long after the wordline edge
+
+
+def read_swing_deck(cell: Cell, c: Cond, p, rows: int = ROWS, t_end: float | None = None,
                     pch_w: float = 1.0, out: str | None = None) -> str:
     """Column of `rows` real cells on the read bitline. Column 'r0': the accessed cell holds
     the value that discharges the bitline, the other rows hold the value that does not
@@ -370,6 +373,8 @@ def read_swing_deck(cell: Cell, c: Cond, p, rows: int = ROWS, t_end: float = 60e
     non-discharging value and every other row the discharging one (worst leakage droop)."""
     vdd = c.vdd
     t_pch, t_wl, tr = 1e-9, 1.5e-9, 50e-12
+    # the last figure is read DROOP_T after the wordline edge: simulate just past it
+    t_end = t_wl + DROOP_T + 0.5e-9 if t_end is None else t_end
     lines, ics = [], []
     # data that discharges the read bitline: Q = 0 for a stack on QB and for an access device on Q
     dis = discharging_q(cell, p)
@@ -394,7 +399,7 @@ def read_swing_deck(cell: Cell, c: Cond, p, rows: int = ROWS, t_end: float = 60e
             f"meas tran v0 FIND v(c0_bl) AT={t_wl:g}\nmeas tran v1 FIND v(c1_bl) AT={t_wl:g}\n"
             "let target = v0 - 0.1\n"
             f"meas tran tsw TRIG v(c0_wl) VAL={vdd / 2:g} RISE=1 TARG v(c0_bl) VAL=$&target FALL=1\n"
-            f"meas tran v1end FIND v(c1_bl) AT={t_wl + 20e-9:g}\n"
+            f"meas tran v1end FIND v(c1_bl) AT={t_wl + DROOP_T:g}\n"
             "echo FIG tsw = $&tsw\nlet dr = v1 - v1end\necho FIG droop = $&dr\n"
             "wrdata swing.dat v(c0_bl) v(c1_bl) v(c0_wl)\n"
             # a port that never swings 100 mV reports 1 s (fails any limit, never passes)

@@ -46,7 +46,7 @@ def pool(fn, items, n_workers: int, label=str, log=print, what: str = "jobs") ->
             try:
                 out[i], dt = f.result()
                 busy += dt
-                tail = ""
+                tail = f" ({dt:.1f} s)"
             except Exception as e:          # noqa: BLE001 - re-raised below
                 err = err or e
                 tail = f": FAILED {type(e).__name__}: {e}"

@@ -268,7 +268,7 @@ XPCHB_c1 c1_blb pchb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 VPCH pchb 0 PWL(0 0 1e-09 0 1.05e-09 0.8)
 .ic v(c0r0_q)=0 v(c0r0_qb)=0.8 v(c0r1_q)=0.8 v(c0r1_qb)=0 v(c0r2_q)=0.8 v(c0r2_qb)=0 v(c0r3_q)=0.8 v(c0r3_qb)=0 v(c0r4_q)=0.8 v(c0r4_qb)=0 v(c0r5_q)=0.8 v(c0r5_qb)=0 v(c0r6_q)=0.8 v(c0r6_qb)=0 v(c0r7_q)=0.8 v(c0r7_qb)=0 v(c0r8_q)=0.8 v(c0r8_qb)=0 v(c0r9_q)=0.8 v(c0r9_qb)=0 v(c0r10_q)=0.8 v(c0r10_qb)=0 v(c0r11_q)=0.8 v(c0r11_qb)=0 v(c0r12_q)=0.8 v(c0r12_qb)=0 v(c0r13_q)=0.8 v(c0r13_qb)=0 v(c0r14_q)=0.8 v(c0r14_qb)=0 v(c0r15_q)=0.8 v(c0r15_qb)=0 v(c1r0_q)=0.8 v(c1r0_qb)=0 v(c1r1_q)=0 v(c1r1_qb)=0.8 v(c1r2_q)=0 v(c1r2_qb)=0.8 v(c1r3_q)=0 v(c1r3_qb)=0.8 v(c1r4_q)=0 v(c1r4_qb)=0.8 v(c1r5_q)=0 v(c1r5_qb)=0.8 v(c1r6_q)=0 v(c1r6_qb)=0.8 v(c1r7_q)=0 v(c1r7_qb)=0.8 v(c1r8_q)=0 v(c1r8_qb)=0.8 v(c1r9_q)=0 v(c1r9_qb)=0.8 v(c1r10_q)=0 v(c1r10_qb)=0.8 v(c1r11_q)=0 v(c1r11_qb)=0.8 v(c1r12_q)=0 v(c1r12_qb)=0.8 v(c1r13_q)=0 v(c1r13_qb)=0.8 v(c1r14_q)=0 v(c1r14_qb)=0.8 v(c1r15_q)=0 v(c1r15_qb)=0.8
 .control
-tran 10p 6e-08
+tran 10p 2.2e-08
 meas tran v0 FIND v(c0_bl) AT=1.5e-09
 meas tran v1 FIND v(c1_bl) AT=1.5e-09
 let target = v0 - 0.1
