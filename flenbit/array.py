@@ -243,15 +243,16 @@ def array_deck(cell: Cell, cycles: list[Cycle], c: Cond, tm: Timing = Timing(),
 
 
 def run_pattern(cell: Cell, c: Cond = Cond(), cycles=None, short_q=None, tm: Timing = Timing(),
-                array_netlist=None) -> dict:
+                array_netlist=None, rows: int = ROWS, cols: int = COLS) -> dict:
     """Run the transistor-level pattern; returns {'reads', 'mismatches', 'bits': [...]}.
-    `array_netlist`: run it on the whole-array extraction (flenbit.pex.extract_array)."""
-    cycles = cycles or patterns(cell)
-    tag = (f"{cell.name}_array8x8_{c.tag}" + ("_xarr" if array_netlist else "")
+    `array_netlist`: run it on the whole-array extraction (flenbit.pex.extract_array) of a
+    rows x cols array."""
+    cycles = cycles or patterns(cell, rows, cols)
+    tag = (f"{cell.name}_array{rows}x{cols}_{c.tag}" + ("_xarr" if array_netlist else "")
            + ("_fault" if short_q else ""))
-    out, rd = ng.run(array_deck(cell, cycles, c, tm, short_q=short_q, array_netlist=array_netlist),
-                     tag, timeout=6000)
-    names = [f"r{k}_{col}" for k, cy in enumerate(cycles) if cy.op == "r" for col in range(COLS)]
+    out, rd = ng.run(array_deck(cell, cycles, c, tm, rows, cols, short_q=short_q,
+                                array_netlist=array_netlist), tag, timeout=6000)
+    names = [f"r{k}_{col}" for k, cy in enumerate(cycles) if cy.op == "r" for col in range(cols)]
     f = ng.figures(out, names, tag)
     ng.cleanup(rd)
     bits, mism = [], []
@@ -261,7 +262,7 @@ def run_pattern(cell: Cell, c: Cond = Cond(), cycles=None, short_q=None, tm: Tim
         p = cell.access[cy.port]
         dis = discharging_q(cell, p)         # stored Q that pulls this bitline low
         got = []
-        for col in range(COLS):
+        for col in range(cols):
             high = f[f"r{k}_{col}"] > c.vdd / 2
             q = (1 - dis) if high else dis
             got.append(q)

@@ -302,7 +302,7 @@ def extract_array(cell: Cell, out_dir=None, force: bool = False, log=None,
     cell, the layout code and this module are unchanged."""
     import json
     from .layout.array import array_cdl, array_name, layout_array_flat
-    out_dir = Path(out_dir) if out_dir else ARRAY_DIR / cell.name
+    out_dir = Path(out_dir) if out_dir else ARRAY_DIR / f"{cell.name}_{rows}x{cols}"
     out_dir.mkdir(parents=True, exist_ok=True)
     name = array_name(cell, rows, cols)
     result = out_dir / f"{name}_pex.spice"

@@ -74,26 +74,29 @@ def test_transistor_level_pattern_and_fault(tmp_path):
 
 
 def test_whole_array_extracted_pattern_and_fault():
-    """kpex 2.5D RC of the whole flat 8x8 layout (8t_1w1r; bitlines, wordlines, rails and
+    """kpex 2.5D RC of a whole flat array layout (8t_1w1r; bitlines, wordlines, rails and
     inter-cell coupling extracted), the full pattern at tt: no mismatch; the same netlist with
-    cell (3, 5)'s storage node shorted to VSS fails, at that cell only. The slowest test of
-    the suite: one kpex run of the array (single-threaded, cached in build/pex_array/ while
-    the cell and the layout code are unchanged), then both simulations in parallel."""
+    cell (1, 2)'s storage node shorted to VSS fails, at that cell only. CI runs the 4x4 array
+    from the same code (the 8x8 of every variant at tt/ff/ss is `make array`): one kpex run
+    (cached in build/pex_array/ while the cell and the layout code are unchanged), then both
+    simulations in parallel."""
     from flenbit.layout.array import pin_names
     from flenbit.pex import extract_array
+    n = 4
     cell = make_cell("8t_1w1r")
-    net, info = extract_array(cell)
-    assert info["devices"] == 64 * len(cell.devices) and info["resistors"] > 0
+    net, info = extract_array(cell, rows=n, cols=n)
+    assert info["devices"] == n * n * len(cell.devices) and info["resistors"] > 0
     # the deck wires XARR by the extracted .subckt line, which is not the CDL's pin order
     _, ports = read_subckt(net)
-    assert sorted(ports) == sorted(pin_names(cell)) and ports != pin_names(cell)
-    cyc = patterns(cell)
+    assert sorted(ports) == sorted(pin_names(cell, n, n)) and ports != pin_names(cell, n, n)
+    cyc = patterns(cell, n, n)
+    kw = dict(array_netlist=net, rows=n, cols=n)
     with ThreadPoolExecutor(2) as ex:
-        good = ex.submit(run_pattern, cell, Cond("tt"), cyc, array_netlist=net)
-        bad = ex.submit(run_pattern, cell, Cond("tt"), cyc, (3, 5), array_netlist=net)
+        good = ex.submit(run_pattern, cell, Cond("tt"), cyc, **kw)
+        bad = ex.submit(run_pattern, cell, Cond("tt"), cyc, (1, 2), **kw)
         good, bad = good.result(), bad.result()
     assert good["reads"] == len(expected(cyc))
     assert good["mismatches"] == []
     assert good["bits"] == expected(cyc)
     assert bad["mismatches"], "a shorted storage node in the extracted array was not caught"
-    assert all(m[2] == 3 and m[3] == 5 for m in bad["mismatches"])
+    assert all(m[2] == 1 and m[3] == 2 for m in bad["mismatches"])
