@@ -375,7 +375,10 @@ def run_cace(ds_path: Path, source: str, params=(), timeout: float = 3600) -> tu
     if source not in SOURCES:
         raise ValueError(f"netlist source {source!r}: expected one of {SOURCES}")
     ds_path = Path(ds_path).resolve()
-    args = [cace_exe(), ds_path.name, "-s", source, "--no-plot", "--no-progress-bar"]
+    from .cpu import cores
+    # CACE's default is os.cpu_count() jobs (8 even when pinned to 2 cores)
+    args = [cace_exe(), ds_path.name, "-s", source, "--no-plot", "--no-progress-bar",
+            "-j", str(cores())]
     if params:
         args += ["-p", *params]
     t0 = time.time()

@@ -15,6 +15,8 @@ import sys
 import time
 from pathlib import Path
 
+from .cpu import cores
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 
@@ -65,7 +67,9 @@ def run_drc(gds, top, run_dir) -> dict:
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [_python(), str(TECH / "drc" / "run_drc.py"), f"--path={Path(gds).resolve()}",
-           f"--topcell={top}", f"--run_dir={run_dir.resolve()}", "--antenna"]
+           f"--topcell={top}", f"--run_dir={run_dir.resolve()}", "--antenna",
+           # the kit's default is os.cpu_count() threads, 8 even when pinned to 2 cores
+           f"--density_thr={cores()}"]
     t0 = time.time()
     p = subprocess.run(cmd, env=_env(), capture_output=True, text=True)
     dt = time.time() - t0
