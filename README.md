@@ -19,10 +19,45 @@ on opposite nodes, so only one driver is on in either state and both nodes see t
                     # short Monte Carlo, DRC/LVS, post-extraction check, CACE, array pattern
 
 Both create `.venv` from `requirements.txt` on first use (Python 3.12 from pyenv where present,
-else `python3`) and install ngspice from Debian if it is missing. The kit is taken from
+else `python3`) and install ngspice and Icarus Verilog from Debian if they are missing. xschem,
+OpenROAD and OpenSTA are taken from the image (`/usr/local/bin`). The kit is taken from
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `PDK=ihp-sg13g2` is set by the flow.
-`.ci/run` calls `make test`. Measured from a fresh clone: `make` 1 min on 8 cores; `make test`
-(136 tests) 20.5 min on 8 cores (last fresh-clone run); on 2 cores (taskset) 29 min before the whole-array extraction test, which adds about 10 min (measured alone: 601 s), so about 40 min.
+
+`.ci/run` calls `make test` (pytest with the 25 slowest tests listed at the end), then prints
+the list of figures not yet met (below) from the spec check that run made, and fails if the
+tests changed a tracked file. No test is skipped: a missing tool is a failure that names the
+tool and how it is installed. CI_TIME_PLACEHOLDER
+
+## Figures not yet met, and releases
+
+    python -m flenbit unmet      # make unmet: the one list (from reports/figures_*.json)
+    make release                 # refuses, naming the rows, while the list holds one
+
+Every row of `spec/spec.yaml`, for every variant and counted corner, lands in the list when it
+was not measured (with the reason: a `pending` row, a missing figures file, a bench error),
+when it misses the limit in force, or when it misses the brief's figure even where a written
+revision of the limit lets it pass (today: leakage at ff). The macro rows of issue 11 are in
+the table as `scope: macro` with their `pending` reason until the macro's figures exist
+(`reports/figures_macro.json`). `make check` refreshes `reports/figures_corners.json`.
+
+## Bad input
+
+Every command checks its input before any simulation and stops with one line
+`flenbit: error: <cause and bad value>` (exit 2), writing nothing: unknown corner or variant,
+malformed design YAML (line and column), a design `name` that is not an identifier, an
+unknown device or size key (named), sizes off the device limits, two designs of one name,
+`--jobs`/`--mc-samples`/`-n` below their minimum, a temperature out of range, `check` on
+reported-only corners alone (it counts no row), an unwritable or directory `--json`/`--report`
+(an existing file is left as it was). Results are keyed by design name, so two designs of
+one variant are both reported; a `--design` run writes into `build/designs/<name>/`, never
+into the committed `cells/<variant>/` or `cace/<variant>/`. `tests/test_cli_errors.py` has a
+test per class.
+
+Worker pools (benches, Monte Carlo, Liberty, array patterns), the kit DRC threads and CACE
+jobs are sized from the CPUs this process may use (`os.sched_getaffinity`), so a run pinned to
+2 cores starts 2 workers. `check`, `faults`, `liberty`, `array` and the Monte Carlo print one
+line per finished job in completion order with the elapsed time and an estimate of the time
+left.
 
 ## What it writes
 
@@ -33,7 +68,8 @@ else `python3`) and install ngspice from Debian if it is missing. The kit is tak
   `.sym` on the kit's `sg13g2_pr` symbols. All from one description (`flenbit/cell.py`); a test
   netlists the `.sch` with xschem and proves it is the same circuit, and another that the
   committed views are current (`make generate`).
-- `build/`: bench run folders, `figures.json` (variant -> corner -> figure, SI units), swing plots.
+- `build/`: bench run folders, `figures.json` (design name -> corner -> figure, SI units, with
+  `_variant`), swing plots; `build/designs/<name>/` for `--design` runs.
 - `reports/`: short text reports of the spec check.
 
 ## Benches (`flenbit/benches.py`, any corner tt/ff/ss/sf/fs, VDD, temperature)
@@ -91,9 +127,10 @@ on three netlists (reports/array_pattern.md):
 
 Post-layout decks use KLU and go straight to ngspice's transient op (gmin and source stepping
 fail on these RC networks and used to fall back to it after minutes). The tests run 8t_1w1r at
-tt on the schematic cells and on the whole-array extraction, each with a planted shorted storage
-node (in the extracted case, a 1 ohm resistor added to a copy of the extracted netlist), which
-must fail; the whole-array test (one kpex run plus two simulations) is the slowest of the suite.
+tt on the 8x8 schematic cells and on the whole-array extraction of the 4x4 array drawn by the
+same code (`extract_array(cell, rows=4, cols=4)`: 84 s on 2 cores instead of 601 s for the
+8x8, which `make array` keeps), each with a planted shorted storage node (in the extracted
+case, a 1 ohm resistor added to a copy of the extracted netlist), which must fail.
 
 ## Specification
 
