@@ -36,6 +36,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ...cell import W_MIN
 from ...layout import rules as R
 from ...layout.bitcell import RAIL_H, TAP_CNT_Y, TAP_H
 
@@ -131,11 +132,18 @@ def leaf_pitch(leaf, variant="8t_1w1r"):
 
 
 # ---------------------------------------------------------------- placement
-def _fingers(leaf):
+def _fingers(leaf, wmax):
+    """Gate fingers of every device: its ng, or more where a finger would not fit the row
+    (wmax: kind -> widest finger). Widths split on the grid; the LVS sums parallel fingers."""
     out = []
     for d in leaf.devices:
-        for _ in range(d.ng):
-            out.append(Finger(d.name, d.kind, d.g, (d.d, d.s), R.snap_up(d.w / d.ng - EPS), d.l))
+        units = int(round(d.w / R.GRID))
+        nf = d.ng
+        while units / nf * R.GRID > wmax[d.kind] + EPS:
+            nf += 1
+        for i in range(nf):
+            w = (units // nf + (1 if i < units % nf else 0)) * R.GRID
+            out.append(Finger(d.name, d.kind, d.g, (d.d, d.s), round(w, 6), d.l))
     return out
 
 
@@ -425,12 +433,9 @@ def draw_leaf(leaf, ly, cell, pitch, orient="R0", pin_y=None, pin_edge=None) -> 
     yb = round(round(Hc / 2 / R.GRID) * R.GRID, 6)
     wn_max = round(yb - MID_KEEP_N - yN, 6)
     wp_max = round(yP - yb - MID_KEEP_P, 6)
-    for d in leaf.devices:
-        wmax = wn_max if d.kind == "n" else wp_max
-        if d.w / d.ng > wmax + EPS:
-            raise ValueError(f"leaf {leaf.name}: {d.name} finger width {d.w / d.ng:.3f} um exceeds "
-                             f"the {wmax:.3f} um row of pitch {Hc} um; use more fingers (ng)")
-    placed = _place(_pair(_fingers(leaf)))
+    if min(wn_max, wp_max) < W_MIN - EPS:
+        raise ValueError(f"pitch {Hc} um leaves no room for a transistor row")
+    placed = _place(_pair(_fingers(leaf, {"n": wn_max, "p": wp_max})))
     slots = _slots(placed)
     width = R.snap_up(slots[-1].x + END)
     xs = [s.x for s in slots]

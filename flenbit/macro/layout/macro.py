@@ -1,0 +1,751 @@
+"""Layout of the whole register-file macro from its structured description
+(flenbit.macro.assembly.build): placement by construction, inter-block nets by the maze router.
+
+Floor plan (x right, y up; the bitcell array's lower left at the origin):
+
+    [W row drivers] gap [ bitcell array R x C ] gap [R row drivers] gap [replica driver | replica column]
+                        [ column periphery levels (per port, per column leaf; 1 or 2 bitcell
+                          widths per leaf, 2-wide leaves staggered on two levels)          ]
+    [ predecoders ]     [ kit standard-cell rows: input latches, clock and read/write control ]
+    macro pins (Metal3) along the bottom edge; VDD strap at the left, VSS strap at the right
+
+Made by construction: the array (mirrored tiling, rails and wordlines by abutment), the row
+drivers beside it (their rails bridged to the array's, the wordline output jogged on Metal2 to
+the wordline in the gap), the column periphery levels (rails along the column edges, joined per
+level by Metal2 straps in the gaps between levels), the standard-cell rows, the power straps and
+the macro pin stubs. Everything else (bitlines to the column leaves, predecoded lines, control,
+data, power between the blocks) is routed by `route.Router` on Metal2-Metal5.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ...layout import rules as R
+from ...layout.array import _trans as cell_trans
+from ...layout.bitcell import RAIL_H as CELL_RAIL_H, VDD_RAIL_H, draw_cell
+from .. import assembly as A
+from . import leaf as LL
+from .route import Net, Router, RouteError, Terminal, grid_lines, WIRE_END, HW
+
+STDCELL_GDS = R.PDK_ROOT / R.PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+STD_ROW_H = 3.78            # kit standard-cell row height (from the cells' boundary, checked)
+STD_RAIL_H = 0.44           # kit standard-cell rail height (Metal1, centred on the row edge)
+
+NW_b = R._r("NW_b")         # NWell space (kit tech json; not in layout.rules yet)
+# gaps (um) derived from rules: two NWells, each NW_e beyond its cell edge, NW_b apart
+ROW_GAP = R.snap_up(2 * R.NW_e + NW_b)
+BLOCK_GAP = R.snap_up(4 * (R.Mn_a + R.Mn_b))          # routing room between blocks
+LEVEL_GAP = R.snap_up(2 * R.NW_e + NW_b + 2 * (R.Mn_a + R.Mn_b))
+STRAP_W = R.Mn_a
+PIN_LEN = R.snap_up(R.Mn_d / R.Mn_a) + 0.28
+EPS = 1e-6
+
+
+@dataclass
+class Placed:
+    inst: str
+    cell: str
+    trans: kdb.DTrans
+    box: kdb.DBox
+    pins: dict = field(default_factory=dict)     # pin -> (layer, DBox, orientation 'h'/'v')
+
+
+def _place_trans(x, y, w, h, mx=False, my=False):
+    """Placement of a w x h cell (origin at its lower left) at (x, y), mirrored in place."""
+    if mx and my:
+        return kdb.DTrans(kdb.DVector(x + w, y + h)) * kdb.DTrans.R180
+    if mx:
+        return kdb.DTrans(kdb.DVector(x + w, y)) * kdb.DTrans.M90
+    if my:
+        return kdb.DTrans(kdb.DVector(x, y + h)) * kdb.DTrans.M0
+    return kdb.DTrans(kdb.DVector(x, y))
+
+
+class MacroLayout:
+    def __init__(self, m: A.Macro):
+        self.m = m
+        self.ly = kdb.Layout()
+        self.ly.dbu = R.DBU
+        self.top = self.ly.create_cell(m.top)
+        self.li = {k: self.ly.layer(*v) for k, v in R.L.items()}
+        for k, v in (("Metal4", (50, 0)), ("Via3", (49, 0)), ("Metal5", (67, 0)), ("Via4", (66, 0))):
+            self.li[k] = self.ly.layer(*v)
+        self.placed = {}
+        self.leafgeo = {}          # (leaf name) -> LeafLayout
+        self.leafcell = {}
+        self.known = []            # (layer, DBox, net) shapes that belong to a net
+        self.terms = {}            # net -> list of terminal groups
+        self.done_by_construction = set()   # (inst, pin) connected by construction
+        self.lines_x, self.lines_y = set(), set()
+        self.t0 = time.time()
+        self.trunk_y = {}
+        self.rep_drv = {}
+
+    # ------------------------------------------------------------ drawing helpers
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        b = kdb.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.li[layer]).insert(b)
+        if net is not None:
+            self.known.append((layer, b, net))
+        return b
+
+    def text(self, layer, s, x, y):
+        self.top.shapes(self.li[layer]).insert(kdb.DText(s, kdb.DTrans(kdb.DVector(x, y))))
+
+    def term(self, net, group):
+        self.terms.setdefault(net, []).append(group)
+        for t in group:
+            self.lines_x.add(round(t.x, 4))
+            self.lines_y.add(round(t.y, 4))
+
+    # ------------------------------------------------------------ cells
+    def bitcell(self):
+        c = self.m.cell
+        if c.name not in self.leafcell:
+            cc = self.ly.create_cell(c.name)
+            self.cellgeo = draw_cell(c, self.ly, cc)
+            self.leafcell[c.name] = cc
+        return self.leafcell[c.name]
+
+    def leaf(self, name, kind_pitch=None, pin_edge=None):
+        if name not in self.leafcell:
+            lf = self.m.leaves[name]
+            cc = self.ly.create_cell(name)
+            pitch = kind_pitch or self.pitch_of(lf)
+            g = LL.draw_leaf(lf, self.ly, cc, pitch, "R90" if lf.kind == "column" else "R0",
+                             pin_edge=pin_edge)
+            self.leafcell[name] = cc
+            self.leafgeo[name] = g
+        return self.leafcell[name], self.leafgeo[name]
+
+    def pitch_of(self, lf):
+        if lf.kind != "column":
+            return self.H
+        for k in (1, 2, 3, 4):
+            try:
+                ly = kdb.Layout()
+                ly.dbu = R.DBU
+                LL.draw_leaf(lf, ly, ly.create_cell("t"), k * self.W, "R90")
+                return k * self.W
+            except ValueError:
+                continue
+        raise ValueError(f"leaf {lf.name} does not fit 4 bitcell widths")
+
+    def stdcell(self, name):
+        if name not in self.leafcell:
+            if not hasattr(self, "_stdlib"):
+                self._stdlib = kdb.Layout()
+                self._stdlib.read(str(STDCELL_GDS))
+            src = self._stdlib.cell(name)
+            cc = self.ly.create_cell(name)
+            cc.copy_tree(src)
+            self.leafcell[name] = cc
+        return self.leafcell[name]
+
+    def insert(self, inst, cellname, cc, trans, w, h, pins):
+        self.top.insert(kdb.DCellInstArray(cc.cell_index(), trans))
+        box = trans * kdb.DBox(0, 0, w, h)
+        p = Placed(inst, cellname, trans, box)
+        for pn, (layer, b, o) in pins.items():
+            tb = trans * b
+            p.pins[pn] = (layer, tb, "h" if tb.width() >= tb.height() else "v")
+        self.placed[inst] = p
+        return p
+
+
+def _leaf_pins(g: LL.LeafLayout):
+    out = {}
+    for n, p in g.pins.items():
+        b = kdb.DBox(p.x1, p.y1, p.x2, p.y2)
+        o = "h" if b.width() >= b.height() else "v"
+        out[n] = (p.layer, b, o)
+    return out
+
+
+def _std_pins(ly, cc):
+    """Pin name -> (Metal1, DBox of a via centre region) from the cell's Metal1 labels."""
+    lp = ly.find_layer(8, 2)
+    lt = ly.find_layer(8, 25)
+    lm = ly.find_layer(8, 0)
+    pinreg = kdb.Region(cc.shapes(lp))
+    m1 = kdb.Region(cc.shapes(lm))
+    out = {}
+    for s in cc.shapes(lt).each():
+        if not s.is_text():
+            continue
+        name = s.text.string
+        pt = kdb.Point(s.text.x, s.text.y)
+        hit = [p for p in pinreg.each() if p.inside(pt) or p.bbox().enlarged(1, 1).contains(pt)]
+        if not hit:
+            continue
+        reg = kdb.Region(hit[0]) & m1
+        out[name] = reg
+    return out
+
+
+def build_layout(m: A.Macro, out_dir: Path, log=print):
+    ML = MacroLayout(m)
+    cell = m.cell
+    bc = ML.bitcell()
+    cg = ML.cellgeo
+    W, H = cg["width"], cg["height"]
+    ML.W, ML.H = W, H
+    rows, cols = m.rows, m.cols
+    w_db, h_db = int(round(W / R.DBU)), int(round(H / R.DBU))
+
+    def wl_y(wl, r):
+        yc = cg["bands"]["WL:" + wl].y
+        return (r + 1) * H - yc if r % 2 else r * H + yc
+
+    def bl_x(bl, c, x0=0.0):
+        xt = cg["tracks"][bl]
+        return x0 + ((c + 1) * W - xt if c % 2 else c * W + xt)
+
+    # ---------------------------------------------------------------- array
+    for i in m.by_group("array"):
+        t = cell_trans(i.row, i.col, w_db, h_db)
+        ML.top.insert(kdb.CellInstArray(bc.cell_index(), t))
+    AW, AH = cols * W, rows * H
+    nets_of = {i.name: i.nets for i in m.insts}
+    # bitline terminals at the foot of each column (row 0)
+    a_insts = {(i.row, i.col): i for i in m.by_group("array")}
+    bl_names = [b for p in cell.access for b in (p.bl, p.blb) if b]
+    for c in range(cols):
+        nets = a_insts[(0, c)].nets
+        for bl in bl_names:
+            x = bl_x(bl, c)
+            ML.known.append(("Metal3", kdb.DBox(x - HW, 0, x + HW, AH), nets[bl]))
+            ML.term(nets[bl], [Terminal(x, 0.5 * H - 0.2, 3), Terminal(x, 0.25 * H, 3)])
+
+    # ---------------------------------------------------------------- row drivers
+    port_side = {}
+    for k, p in enumerate(m.ports):
+        port_side[p.tag] = "L" if k == 0 else "R"
+    side_count = {"L": 0, "R": 0}
+    row_x = {}
+    for p in m.ports:
+        s = port_side[p.tag]
+        insts = [i for i in m.by_group("row") if i.port == p.tag]
+        if not insts:
+            continue
+        # all row leaves of a port share the widest leaf's width slot
+        geos = [ML.leaf(i.cell, pin_edge={"WL": "right"})[1] for i in insts]
+        wl_w = max(g.width for g in geos)
+        k = side_count[s]
+        side_count[s] += 1
+        if k:
+            raise NotImplementedError("more than one port's row drivers on one side")
+        x0 = -ROW_GAP - wl_w if s == "L" else AW + ROW_GAP
+        row_x[p.tag] = (x0, x0 + wl_w)
+        a_wl = cell.access[p.index].wl
+        for i in insts:
+            cc, g = ML.leaf(i.cell)
+            r = i.row
+            mx = s == "R"
+            x = x0 if s == "L" else x0 + (wl_w - g.width)
+            if s == "R":
+                x = x0
+            tr = _place_trans(x, r * H, g.width, H, mx=mx, my=r % 2 == 1)
+            pl = ML.insert(i.name, i.cell, cc, tr, g.width, H, _leaf_pins(g))
+            # wordline: the leaf's WL track runs to its array-side edge; jog in the gap
+            _, pb, _ = pl.pins["WL"]
+            ywl = wl_y(a_wl, r)
+            yt = pb.center().y
+            xe = pb.right if s == "L" else pb.left
+            xa = 0.0 if s == "L" else AW
+            xm = R.snap_up((xe + xa) / 2 - EPS)
+            net = i.nets["WL"]
+            ML.box("Metal2", xe, yt - HW, xm + HW if s == "L" else xm - HW, yt + HW, net)
+            ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
+            ML.box("Metal2", xm - HW if s == "L" else xm + HW, ywl - HW, xa, ywl + HW, net)
+            ML.done_by_construction.add((i.name, "WL"))
+            # rails across the gap (cell rails: VSS RAIL_H at the row's VSS edge, VDD VDD_RAIL_H)
+            gx1, gx2 = (x + g.width, 0.0) if s == "L" else (AW, x)
+            vss_y = r * H if r % 2 == 0 else (r + 1) * H
+            vdd_y = (r + 1) * H if r % 2 == 0 else r * H
+            sg = 1 if r % 2 == 0 else -1
+            ML.box("Metal1", gx1, vss_y, gx2, vss_y + sg * CELL_RAIL_H)
+            ML.box("Metal1", gx1, vdd_y, gx2, vdd_y - sg * VDD_RAIL_H)
+            for pn, (layer, b, o) in pl.pins.items():
+                if pn in ("WL", "VDD", "VSS"):
+                    continue
+                ML.known.append((layer, b, i.nets[pn]))
+                yc = b.center().y
+                ML.term(i.nets[pn], [Terminal(b.center().x, yc, 3, 2), Terminal(b.center().x, yc, 2)])
+    # power straps of the array + row drivers: VDD on the left, VSS on the right
+    xl = min([v[0] for v in row_x.values()] + [0.0]) - BLOCK_GAP / 2
+    xr = max([v[1] for v in row_x.values()] + [AW]) + BLOCK_GAP / 2
+    left_edge = min([v[0] for v in row_x.values()] + [0.0])
+    right_edge = max([v[1] for v in row_x.values()] + [AW])
+    strap = R.snap_up(2 * CELL_RAIL_H)
+    vdd_rows = [(2 * k + 1) * H for k in range(rows // 2)]
+    vss_rows = [2 * k * H for k in range(rows // 2 + 1)]
+    for y in vdd_rows:
+        ML.box("Metal1", xl, y - VDD_RAIL_H, left_edge, y + VDD_RAIL_H)
+    ML.box("Metal1", xl - strap, vdd_rows[0] - VDD_RAIL_H, xl, vdd_rows[-1] + VDD_RAIL_H)
+    for y in vss_rows:
+        lo = y - CELL_RAIL_H if y > 0 else y
+        hi = y + CELL_RAIL_H if y < AH - EPS else y
+        ML.box("Metal1", right_edge, lo, xr, hi)
+    ML.box("Metal1", xr, 0.0, xr + strap, AH)
+    ML.vdd_strap = (xl - strap / 2, vdd_rows[0], vdd_rows[-1])
+    ML.vss_strap = (xr + strap / 2, 0.0, AH)
+    log(f"array + row drivers placed ({time.time() - ML.t0:.1f} s)")
+
+    # ---------------------------------------------------------------- replica column(s)
+    x_rep = xr + strap + BLOCK_GAP
+    rep_info = {}
+    for p in m.ports:
+        reps = sorted([i for i in m.by_group("replica") if i.port == p.tag], key=lambda i: i.row)
+        if not reps:
+            continue
+        rcol = [i for i in m.by_group("replica_col") if i.port == p.tag]
+        drv = next(i for i in rcol if i.cell in m.leaves and {"A", "B", "WL"} <= set(m.leaves[i.cell].pins))
+        cc, g = ML.leaf(drv.cell)
+        xd = x_rep
+        tr = _place_trans(xd, 0.0, g.width, H)
+        pl = ML.insert(drv.name, drv.cell, cc, tr, g.width, H, _leaf_pins(g))
+        xc0 = xd + g.width + ROW_GAP
+        for i in reps:
+            t = cell_trans(i.row, 0, w_db, h_db)
+            ML.top.insert(kdb.CellInstArray(bc.cell_index(), kdb.Trans(int(round(xc0 / R.DBU)), 0) * t))
+        a_wl = cell.access[p.index].wl
+        # the replica wordline of row 0 from the driver (jog in the gap)
+        _, pb, _ = pl.pins["WL"]
+        yt, ywl = pb.center().y, wl_y(a_wl, 0)
+        xe = pb.right
+        xm = R.snap_up((xe + xc0) / 2 - EPS)
+        net = drv.nets["WL"]
+        ML.box("Metal2", xe, yt - HW, xm + HW, yt + HW, net)
+        ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
+        ML.box("Metal2", xm - HW, ywl - HW, xc0, ywl + HW, net)
+        ML.done_by_construction.add((drv.name, "WL"))
+        ML.rep_drv[p.tag] = drv.name
+        xt_ = R.snap_up((xe + xm) / 2 - EPS)
+        ML.term(net, [Terminal(xt_, yt, 3, 2), Terminal(xt_, yt, 2)])
+        ML.box("Metal1", xd + g.width, 0.0, xc0, CELL_RAIL_H)
+        ML.box("Metal1", xd + g.width, H, xc0, H - VDD_RAIL_H)
+        for pn, (layer, b, o) in pl.pins.items():
+            if pn in ("WL", "VDD", "VSS"):
+                continue
+            ML.known.append((layer, b, drv.nets[pn]))
+            ML.term(drv.nets[pn], [Terminal(b.center().x, b.center().y, 3, 2),
+                                   Terminal(b.center().x, b.center().y, 2)])
+        # replica cells: wordlines out to the right edge (ties), bitlines at the foot
+        xe2 = xc0 + W
+        ext = BLOCK_GAP
+        for i in reps:
+            for wl in {a.wl for a in cell.access}:
+                net = i.nets[wl]
+                if (i.row == 0 and wl == a_wl):
+                    continue
+                y = wl_y(wl, i.row)
+                ML.box("Metal2", xe2, y - HW, xe2 + ext, y + HW, net)
+                ML.known.append(("Metal2", kdb.DBox(xc0, y - HW, xe2, y + HW), net))
+                ML.term(net, [Terminal(xe2 + ext - WIRE_END, y, 2), Terminal(xe2 + ext - WIRE_END, y, 3, 2)])
+        # rails of the replica column: out to the right, each a terminal
+        xr_end = xe2 + 2 * ext
+        for y in vdd_rows:
+            ML.box("Metal1", xe2, y - VDD_RAIL_H, xr_end, y + VDD_RAIL_H)
+            ML.term("VDD", [Terminal(xr_end - 0.3, y, 2, 1)])
+        for y in vss_rows:
+            lo = y - CELL_RAIL_H if y > 0 else y
+            hi = y + CELL_RAIL_H if y < AH - EPS else y
+            ML.box("Metal1", xe2, lo, xr_end, hi)
+            yy = y if 0 < y < AH - EPS else (y + CELL_RAIL_H / 2 if y == 0 else y - CELL_RAIL_H / 2)
+            ML.term("VSS", [Terminal(xr_end - 0.3, round(yy, 3), 2, 1)])
+        for bl in bl_names:
+            net = reps[0].nets[bl]
+            x = bl_x(bl, 0, xc0)
+            ML.known.append(("Metal3", kdb.DBox(x - HW, 0, x + HW, AH), net))
+            ML.term(net, [Terminal(x, 0.5 * H - 0.2, 3), Terminal(x, 0.25 * H, 3)])
+        rep_info[p.tag] = (xc0, xr_end)
+        x_rep = xr_end + BLOCK_GAP
+    log(f"replica placed ({time.time() - ML.t0:.1f} s)")
+
+    # ---------------------------------------------------------------- column periphery
+    y = -LEVEL_GAP
+    levels = []       # (y_top, y_bot, insts with x placement)
+    col_groups = []
+    for p in m.ports:
+        insts = [i for i in m.by_group("column") if i.port == p.tag]
+        kinds = list(dict.fromkeys(i.cell for i in insts))
+        for kc in kinds:
+            col_groups.append((p.tag, kc, [i for i in insts if i.cell == kc]))
+    # replica-column foot leaves join their own 1-column "levels" under the replica column
+    straps = []
+    for tag, kc, insts in col_groups:
+        cc, g = ML.leaf(kc)
+        k = int(round(g.width / W))
+        for phase in range(k):
+            sel = [i for i in insts if i.col % k == phase]
+            if not sel:
+                continue
+            ytop = y
+            ybot = y - g.height
+            rails = {}
+            for i in sel:
+                pos = i.col // k
+                x = pos * k * W
+                mx = pos % 2 == 1
+                tr = _place_trans(x, ybot, g.width, g.height, mx=mx)
+                pl = ML.insert(i.name, kc, cc, tr, g.width, g.height, _leaf_pins(g))
+                _col_pins(ML, pl, i)
+                # rails: leaf frame VSS at y=0 -> R90: right edge; VDD left
+                for net, xe in (("VDD", x + (g.width if mx else 0.0)), ("VSS", x + (0.0 if mx else g.width))):
+                    rails.setdefault(round(xe, 4), net)
+            levels.append((ytop, ybot, rails))
+            y = ybot - LEVEL_GAP
+    # replica foot leaves (column kind, 1 wide) under each replica column
+    rep_levels = []
+    for p in m.ports:
+        if p.tag not in rep_info:
+            continue
+        xc0 = rep_info[p.tag][0]
+        yy = -LEVEL_GAP
+        for i in [i for i in m.by_group("replica_col") if i.port == p.tag]:
+            lf = m.leaves.get(i.cell)
+            if lf is None or i.name == ML.rep_drv.get(p.tag):
+                continue
+            cc, g = ML.leaf(i.cell)
+            if lf.kind == "column":
+                tr = _place_trans(xc0, yy - g.height, g.width, g.height)
+                pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
+                _col_pins(ML, pl, i)
+                rails = {round(xc0, 4): "VDD", round(xc0 + g.width, 4): "VSS"}
+                rep_levels.append((yy, yy - g.height, rails))
+                yy -= g.height + LEVEL_GAP
+            else:
+                tr = _place_trans(xc0, yy - g.height, g.width, g.height)
+                pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
+                _row_pins(ML, pl, i)
+                _gate_power(ML, pl, g)
+                yy -= g.height + LEVEL_GAP
+        ML.rep_bottom = yy
+    # power trunks (Metal3): VDD under the left strap, VSS under the right strap, down to the
+    # bottom; every level's rails reach a Metal2 strap in the gap that runs to its trunk
+    x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
+    _stack12(ML, x_vdd, vdd_rows[0], "VDD", v2=True)
+    _stack12(ML, x_vss, R.snap_up(H / 2), "VSS", v2=True)
+    for ytop, ybot, rails in rep_levels:
+        for xe, net in rails.items():
+            if net == "VDD":
+                y1, y2 = ytop, ytop + LEVEL_GAP / 2 - R.M1_b / 2
+            else:
+                y1, y2 = ybot - LEVEL_GAP / 2 + R.M1_b / 2, ybot
+            ML.box("Metal1", xe - LL.RAIL_H, y1, xe + LL.RAIL_H, y2)
+            ML.term(net, [Terminal(xe, R.snap_up((y1 + y2) / 2 - EPS), 2, 1)])
+    for ytop, ybot, rails in levels:
+        for net in ("VDD", "VSS"):
+            xe_list = sorted(x for x, n in rails.items() if n == net)
+            if not xe_list:
+                continue
+            if net == "VDD":
+                y1, y2 = ytop, ytop + LEVEL_GAP / 2 - R.M1_b / 2
+            else:
+                y1, y2 = ybot - LEVEL_GAP / 2 + R.M1_b / 2, ybot
+            ys = R.snap_up((y1 + y2) / 2 - EPS)
+            xt = x_vdd if net == "VDD" else x_vss
+            for xe in xe_list:
+                ML.box("Metal1", xe - LL.RAIL_H, y1, xe + LL.RAIL_H, y2)
+                ML.box("Via1", xe - R.V1_a / 2, ys - R.V1_a / 2, xe + R.V1_a / 2, ys + R.V1_a / 2)
+            if min(xe_list) < xt < max(xe_list) and not (x_vdd < min(xe_list) and x_vss > max(xe_list)):
+                pass
+            xa = min(xe_list + [xt]) - WIRE_END
+            xb = max(xe_list + [xt]) + WIRE_END
+            ML.box("Metal2", xa, ys - HW, xb, ys + HW, net)
+            ML.box("Via2", xt - R.Vn_a / 2, ys - R.Vn_a / 2, xt + R.Vn_a / 2, ys + R.Vn_a / 2)
+            ML.trunk_y[net] = min(ML.trunk_y.get(net, ys), ys)
+    y_periph = min([l[1] for l in levels] + [0.0]) - LEVEL_GAP
+    log(f"column periphery placed ({time.time() - ML.t0:.1f} s)")
+
+    # ---------------------------------------------------------------- predecoders ('gate' leaves)
+    y_pre = y_periph
+    x_pre = left_edge
+    for i in m.by_group("predec"):
+        cc, g = ML.leaf(i.cell)
+        tr = _place_trans(x_pre, y_pre - g.height, g.width, g.height)
+        pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
+        _row_pins(ML, pl, i)
+        x_pre += g.width
+    if m.by_group("predec"):
+        _rail_to_trunks(ML, left_edge, x_pre, y_pre - H, y_pre - H + LL.RAIL_H / 2 * 2 - LL.RAIL_H / 2,
+                        y_pre - LL.RAIL_H / 2, LL.RAIL_H)
+    y_std_top = y_pre - H - BLOCK_GAP
+
+    # ---------------------------------------------------------------- standard cells
+    std = [i for i in m.insts if i.cell in A.STDCELLS]
+    row_w = max(AW + (right_edge - left_edge) * 0.0, 40.0)
+    x0 = left_edge
+    rows_std = []
+    cur, curw = [], 0.0
+    for i in std:
+        cc = ML.stdcell(i.cell)
+        w = kdb.Region(cc.shapes(ML.ly.find_layer(189, 4))).bbox().width() * R.DBU
+        if curw + w > (right_edge - left_edge) and cur:
+            rows_std.append(cur)
+            cur, curw = [], 0.0
+        cur.append((i, cc, w))
+        curw += w
+    if cur:
+        rows_std.append(cur)
+    yrow = y_std_top
+    for k, rowc in enumerate(rows_std):
+        my = k % 2 == 1
+        ybase = yrow - STD_ROW_H
+        x = x0
+        for i, cc, w in rowc:
+            tr = _place_trans(x, ybase, w, STD_ROW_H, my=my)
+            ML.top.insert(kdb.DCellInstArray(cc.cell_index(), tr))
+            pins = _std_pins(ML.ly, cc)
+            for pn, reg in pins.items():
+                if pn in ("VDD", "VSS"):
+                    continue
+                net = i.nets[pn]
+                regt = reg.transformed(tr.to_itype(R.DBU))
+                _std_term(ML, net, regt)
+            x += w
+        # rails of this row: VSS at ybase (k even) / top (k odd)
+        yv, yd = (ybase, ybase + STD_ROW_H) if not my else (ybase + STD_ROW_H, ybase)
+        _rail_to_trunks(ML, x0, x, None, yv, yd, STD_RAIL_H)
+        yrow = ybase
+    y_bottom = yrow - BLOCK_GAP
+    log(f"standard cells placed: {len(std)} in {len(rows_std)} rows ({time.time() - ML.t0:.1f} s)")
+
+    # ---------------------------------------------------------------- macro pins (Metal3, bottom edge)
+    sig_pins = [p for p in m.pins if p not in ("VDD", "VSS")]
+    x_all1 = min(left_edge, xl - strap) - BLOCK_GAP
+    x_all2 = max(x_rep, xr + strap) + BLOCK_GAP
+    span = x_all2 - x_all1
+    pitch = max(0.82, R.snap_up(span / (len(sig_pins) + 1)))
+    ypin = y_bottom - PIN_LEN
+    for k, pn in enumerate(sig_pins):
+        x = R.snap_up(x_all1 + (k + 1) * pitch)
+        ML.box("Metal3", x - HW, ypin, x + HW, ypin + PIN_LEN, pn)
+        ML.box("Metal3.pin", x - HW, ypin, x + HW, ypin + PIN_LEN)
+        ML.text("Metal3.text", pn, x, ypin + PIN_LEN / 2)
+        ML.term(pn, [Terminal(x, round(ypin + PIN_LEN - WIRE_END, 3), 3)])
+    # VDD / VSS pins on the straps
+    ML.box("Metal1.pin", ML.vdd_strap[0] - strap / 2, ML.vdd_strap[1] - VDD_RAIL_H,
+           ML.vdd_strap[0] + strap / 2, ML.vdd_strap[2] + VDD_RAIL_H)
+    ML.text("Metal1.text", "VDD", ML.vdd_strap[0], (ML.vdd_strap[1] + ML.vdd_strap[2]) / 2)
+    ML.box("Metal1.pin", ML.vss_strap[0] - strap / 2, 0.0, ML.vss_strap[0] + strap / 2, AH)
+    ML.text("Metal1.text", "VSS", ML.vss_strap[0], AH / 2)
+
+    placed_groups = {"array", "replica"}
+    missing = [i.name for i in m.insts if i.group not in placed_groups and i.cell not in A.STDCELLS
+               and i.name not in ML.placed]
+    if missing:
+        raise NotImplementedError(f"instances without a place in the floor plan: {missing}")
+    # trunks
+    ML.box("Metal3", ML.vdd_strap[0] - HW, ML.trunk_y["VDD"] - WIRE_END, ML.vdd_strap[0] + HW,
+           vdd_rows[0] + WIRE_END, "VDD")
+    ML.box("Metal3", ML.vss_strap[0] - HW, ML.trunk_y["VSS"] - WIRE_END, ML.vss_strap[0] + HW,
+           R.snap_up(H / 2) + WIRE_END, "VSS")
+    ML.term("VDD", [Terminal(ML.vdd_strap[0], y, 3) for y in _along(ML.trunk_y["VDD"], vdd_rows[0])][:40])
+    ML.term("VSS", [Terminal(ML.vss_strap[0], y, 3) for y in _along(ML.trunk_y["VSS"], R.snap_up(H / 2))][:40])
+
+    # ---------------------------------------------------------------- route
+    bb = ML.top.dbbox()
+    x_lo, x_hi = round(bb.left - 1.0, 3), round(bb.right + 1.0, 3)
+    y_lo, y_hi = round(ypin - 0.5, 3), round(bb.top + 1.0, 3)
+    xs = grid_lines(ML.lines_x, x_lo, x_hi)
+    ys = grid_lines(ML.lines_y, y_lo, y_hi)
+    router = Router(xs, ys)
+    _obstacles(ML, router)
+    log(f"router grid {len(xs)} x {len(ys)}, obstacles loaded ({time.time() - ML.t0:.1f} s)")
+    nets = []
+    for net, groups in ML.terms.items():
+        if len(groups) >= 2:
+            nets.append(Net(net, groups))
+    def span_of(n):
+        xs_ = [t.x for g in n.terms for t in g]
+        ys_ = [t.y for g in n.terms for t in g]
+        return (max(xs_) - min(xs_)) + (max(ys_) - min(ys_))
+    power = [n for n in nets if n.name in ("VDD", "VSS")]
+    sig = sorted([n for n in nets if n.name not in ("VDD", "VSS")], key=span_of)
+    for n in nets:
+        for k, g in enumerate(n.terms):
+            free = [t for t in g if router.node_free(t.layer, router.xi[t.x], router.yi[t.y], n.name)
+                    and router.stack_free(t, n.name)]
+            pick = free[0] if free else g[0]
+            router.reserve(pick, n.name)
+            n.terms[k] = [pick] + [t for t in g if t is not pick]
+    order = sig + power
+    for n in order:
+        # terminal groups ordered by distance from the first (a rough tree order)
+        g0 = n.terms[0][0]
+        n.terms = [n.terms[0]] + sorted(n.terms[1:], key=lambda g: abs(g[0].x - g0.x) + abs(g[0].y - g0.y))
+    base_occ = ({k: list(v) for k, v in router.occ.items()}, {k: list(v) for k, v in router.geo.items()})
+    for attempt in range(3):
+        failed = []
+        for n in order:
+            try:
+                router.route(n)
+            except RouteError as e:
+                failed.append((n, str(e)))
+        log(f"routed {len(nets)} nets, {len(failed)} failed ({time.time() - ML.t0:.1f} s)")
+        if not failed or attempt == 2:
+            break
+        # rip up everything and route the failed nets first
+        bad = [n for n, _ in failed]
+        order = bad + [n for n in order if n not in bad]
+        router.occ = {k: list(v) for k, v in base_occ[0].items()}
+        router.geo = {k: list(v) for k, v in base_occ[1].items()}
+        router.shapes = []
+    failed = [msg for _, msg in failed]
+    log(f"notch fills: {router.fill_notches()}")
+    for layer, (x1, y1, x2, y2), net in router.shapes:
+        ML.top.shapes(ML.li[layer]).insert(kdb.DBox(x1, y1, x2, y2))
+
+    # ---------------------------------------------------------------- boundary, write
+    bb = ML.top.dbbox()
+    ML.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{m.top}.gds"
+    ML.ly.write(str(gds))
+    return gds, ML, failed
+
+
+def _col_pins(ML, pl, i):
+    for pn, (layer, b, o) in pl.pins.items():
+        if pn in ("VDD", "VSS"):
+            continue
+        net = i.nets[pn]
+        ML.known.append((layer, b, net))
+        xc = b.center().x
+        if o == "v":
+            ML.term(net, [Terminal(xc, y_, 3, 2) for y_ in _along(b.bottom, b.top)])
+        else:
+            ML.term(net, [Terminal(xc, b.center().y, 3, 2), Terminal(xc, b.center().y, 2)])
+
+
+def _row_pins(ML, pl, i):
+    for pn, (layer, b, o) in pl.pins.items():
+        if pn in ("VDD", "VSS"):
+            continue
+        net = i.nets[pn]
+        ML.known.append((layer, b, net))
+        yc = b.center().y
+        xs_ = _along(b.left, b.right)
+        ML.term(net, [Terminal(x, yc, 3, 2) for x in xs_] + [Terminal(x, yc, 2) for x in xs_])
+
+
+def _along(a, b, step=0.41):
+    """Via positions along a pin track [a, b]: centre first, then every `step` outwards."""
+    lo, hi = a + WIRE_END, b - WIRE_END
+    c = (a + b) / 2
+    out = [c]
+    k = 1
+    while c - k * step >= lo - EPS or c + k * step <= hi + EPS:
+        for v in (c - k * step, c + k * step):
+            if lo - EPS <= v <= hi + EPS:
+                out.append(v)
+        k += 1
+    return [round(round(v / R.GRID) * R.GRID, 4) for v in out][:5]
+
+
+def _stack12(ML, x, y, net, v2=True):
+    """Via1 (+ Via2) at (x, y) with a Metal2 pad long enough for Mn.d."""
+    ML.box("Via1", x - R.V1_a / 2, y - R.V1_a / 2, x + R.V1_a / 2, y + R.V1_a / 2)
+    L = R.snap_up(R.Mn_d / R.Mn_a) / 2
+    ML.box("Metal2", x - L, y - HW, x + L, y + HW, net)
+    if v2:
+        ML.box("Via2", x - R.Vn_a / 2, y - R.Vn_a / 2, x + R.Vn_a / 2, y + R.Vn_a / 2)
+
+
+def _rail_to_trunks(ML, xa, xb, _unused, y_vss, y_vdd, rail_h):
+    """Extend a horizontal row's VDD rail (centre y_vdd) left to the VDD trunk and its VSS rail
+    (centre y_vss) right to the VSS trunk; Via1/Via2 onto the trunks."""
+    x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
+    h = rail_h / 2
+    L = R.snap_up(R.Mn_d / R.Mn_a) / 2
+    ML.box("Metal1", x_vdd - L, y_vdd - h, xa + EPS, y_vdd + h)
+    _stack12(ML, x_vdd, y_vdd, "VDD")
+    ML.box("Metal1", min(xb, x_vss) - EPS, y_vss - h, max(xb, x_vss + L), y_vss + h)
+    _stack12(ML, x_vss, y_vss, "VSS")
+    ML.trunk_y["VDD"] = min(ML.trunk_y.get("VDD", y_vdd), y_vdd)
+    ML.trunk_y["VSS"] = min(ML.trunk_y.get("VSS", y_vss), y_vss)
+
+
+def _gate_power(ML, pl, g):
+    """Rails of a lone leaf: a terminal at each rail's end (Via1 to Metal2)."""
+    for pn in ("VDD", "VSS"):
+        if pn in pl.pins:
+            _, b, o = pl.pins[pn]
+        else:
+            continue
+        ML.term(pn, [Terminal(round(R.snap_up(b.left + 0.4), 3), round(b.center().y, 3), 2, 1),
+                     Terminal(round(R.snap_up(b.right - 0.4), 3), round(b.center().y, 3), 2, 1)])
+
+
+def _std_term(ML, net, reg):
+    """Terminal on a standard-cell Metal1 pin: Via1 centres whose enclosure fits the pin
+    (alternatives spread over the pin; the router keeps the first one free of other pads)."""
+    ax = int(round((R.V1_a / 2 + R.V1_c1) / R.DBU))
+    ay = int(round((R.V1_a / 2 + R.V1_c) / R.DBU))
+    cands = []
+    for sx, sy in ((ax, ay), (ay, ax)):
+        core = reg.sized(-sx, -sy, 2)
+        for p in core.each():
+            bb = p.bbox()
+            for fy in (0.5, 0.0, 1.0, 0.25, 0.75):
+                for fx in (0.5, 0.0, 1.0):
+                    pt = kdb.Point(int(bb.left + fx * bb.width()), int(bb.bottom + fy * bb.height()))
+                    pt = kdb.Point(int(round(pt.x / 5)) * 5, int(round(pt.y / 5)) * 5)
+                    if core.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))).count():
+                        cands.append((pt.x * R.DBU, pt.y * R.DBU))
+    if not cands:
+        raise ValueError(f"standard-cell pin of {net}: no room for a Via1")
+    seen = []
+    for c in cands:
+        if c not in seen:
+            seen.append(c)
+    ML.term(net, [Terminal(x, y, 2, 1) for x, y in seen] + [Terminal(x, y, 3, 1) for x, y in seen])
+
+
+def _obstacles(ML, router):
+    ly, top = ML.ly, ML.top
+    known = {}
+    for layer, b, net in ML.known:
+        known.setdefault(layer, []).append((b, net))
+    lay_ids = {"Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5}
+    via_ids = {"Via1": 1, "Via2": 2, "Via3": 3, "Via4": 4}
+    for name, li in ML.li.items():
+        if name not in lay_ids and name not in via_ids:
+            continue
+        reg = kdb.Region(top.begin_shapes_rec(li))
+        reg.merge()
+        kn = known.get(name, [])
+        if kn:
+            kreg = kdb.Region()
+            for b, _ in kn:
+                kreg.insert(b.to_itype(R.DBU))
+            reg = reg - kreg
+        for poly in reg.each():
+            for part in poly.decompose_trapezoids():
+                bb = part.bbox().to_dtype(R.DBU)
+                box = (bb.left, bb.bottom, bb.right, bb.top)
+                if name in lay_ids:
+                    router.add_metal(lay_ids[name], box, None)
+                else:
+                    router.add_via(via_ids[name], box, None)
+        for b, net in kn:
+            box = (b.left, b.bottom, b.right, b.top)
+            if name in lay_ids:
+                router.add_metal(lay_ids[name], box, net)
+
+
+def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"), faults=(), log=print):
+    """Build, place, route and write the macro GDS and its CDL; returns (gds, cdl, info)."""
+    m = A.build(variant, rows, cols, faults=faults)
+    gds, ML, failed = build_layout(m, out_dir, log=log)
+    _, cdl_text = A.netlists(m)
+    cdl = Path(out_dir) / f"{m.top}.cdl"
+    cdl.write_text(cdl_text)
+    return gds, cdl, {"top": m.top, "failed": failed, "macro": m}
