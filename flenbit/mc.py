@@ -7,11 +7,11 @@ independent devices, so a sample is a cell whose every device was drawn once.
 Chunks have a fixed size and a seed derived from (seed, chunk index), so a fixed seed gives
 bit-identical figures whatever the number of cores.
 
-Tail model (Calhoun and Chandrakasan, ../shared/reference/000_*.txt, eqs. 6-8): a Gaussian
-is fitted to SNM-high and to SNM-low; SNM = min(SNM-high, SNM-low) is modelled as the minimum
-of two iid variables, f_min = 2 f (1 - F), F_min = 1 - (1 - F)^2, with f, F the Gaussian of
-the pooled lobes (the iid assumption). The independent, non-identical form
-F_min = 1 - (1 - F_H)(1 - F_L) is reported beside it as a cross-check.
+Tail model: a Gaussian is fitted to SNM-high and to SNM-low, each its own; SNM =
+min(SNM-high, SNM-low) is the minimum of two independent, non-identical variables,
+F_min = 1 - (1 - F_H)(1 - F_L): this gives every k-sigma figure. The seed paper's iid model
+(Calhoun and Chandrakasan, ../shared/reference/000_*.txt, eqs. 6-8: f_min = 2 f (1 - F) on
+one Gaussian of the pooled lobes) is reported beside it (`*_iid`).
 """
 from __future__ import annotations
 
@@ -45,6 +45,14 @@ def fit_gaussian(x) -> Fit:
 
 @dataclass(frozen=True)
 class TailModel:
+    """Tail of SNM = min(SNM-high, SNM-low) from Gaussian fits of the two lobes.
+
+    Primary (used for every k-sigma figure): each lobe its own Gaussian, the lobes independent
+    and non-identical, F_min = 1 - (1 - F_H)(1 - F_L), f_min = f_H (1 - F_L) + f_L (1 - F_H).
+    Beside it (`*_iid`): the seed paper's eqs. 6-8, one Gaussian fitted to the pooled lobes,
+    f_min = 2 f (1 - F), F_min = 1 - (1 - F)^2. The two agree for a symmetric cell; for an
+    asymmetric one (lobe means apart by many sigma) the pooled fit is wrong and the iid
+    figure with it."""
     high: Fit
     low: Fit
     pooled: Fit
@@ -54,34 +62,79 @@ class TailModel:
         return cls(fit_gaussian(high), fit_gaussian(low),
                    fit_gaussian(np.concatenate([np.asarray(high), np.asarray(low)])))
 
-    # iid model (the brief's): f_min = 2 f (1 - F)
+    # ---- per-lobe (independent, non-identical) model: the reported figure
+    def _lobes(self, x):
+        h, l = self.high, self.low
+        return (norm.cdf(x, h.mu, h.sigma), norm.cdf(x, l.mu, l.sigma),
+                norm.pdf(x, h.mu, h.sigma), norm.pdf(x, l.mu, l.sigma))
+
+    def cdf_min(self, x):
+        """F_min = 1 - (1 - F_H)(1 - F_L) (written with survival functions so the tail keeps
+        its relative precision far below 1e-16)."""
+        fh, fl, _, _ = self._lobes(x)
+        return fh + fl - fh * fl
+
     def pdf_min(self, x):
+        fh, fl, ph, pl = self._lobes(x)
+        return ph * (1 - fl) + pl * (1 - fh)
+
+    def quantile_min(self, prob):
+        """SNM below which a fraction `prob` of cells fall (per-lobe model)."""
+        from scipy.optimize import brentq
+        h, l = self.high, self.low
+        z = norm.isf(prob) + 3
+        lo = min(h.mu - (z + 5) * h.sigma, l.mu - (z + 5) * l.sigma)
+        hi = max(h.mu + 10 * h.sigma, l.mu + 10 * l.sigma)
+        # solve in log space: the targets reach 1e-10 and below
+        f = lambda x: np.log(max(self.cdf_min(x), 1e-300)) - np.log(prob)   # noqa: E731
+        return float(brentq(f, lo, hi, xtol=1e-12, rtol=1e-12))
+
+    def quantile_sigma(self, k: float) -> float:
+        """SNM at the k-sigma point, F_min(SNM) = Phi(-k) (per-lobe model)."""
+        return self.quantile_min(norm.cdf(-k))
+
+    def sigma_at(self, x: float) -> float:
+        """The sigma k with F_min(x) = Phi(-k): how many sigma a threshold `x` lies out."""
+        return float(-norm.ppf(self.cdf_min(x)))
+
+    # kept for callers of the first version: same as quantile_sigma now
+    def cdf_min_indep(self, x):
+        return self.cdf_min(x)
+
+    def quantile_sigma_indep(self, k: float):
+        return self.quantile_sigma(k)
+
+    # ---- the seed paper's iid model (eqs. 6-8) on the pooled fit, reported beside
+    def pdf_min_iid(self, x):
         p = self.pooled
         return 2 * norm.pdf(x, p.mu, p.sigma) * (1 - norm.cdf(x, p.mu, p.sigma))
 
-    def cdf_min(self, x):
+    def cdf_min_iid(self, x):
         p = self.pooled
-        return 1 - (1 - norm.cdf(x, p.mu, p.sigma)) ** 2
+        return 1 - norm.sf(x, p.mu, p.sigma) ** 2
 
-    def quantile_min(self, prob):
-        """SNM below which a fraction `prob` of cells fall under the iid model."""
+    def quantile_min_iid(self, prob):
         p = self.pooled
-        return p.mu + p.sigma * norm.ppf(1 - np.sqrt(1 - prob))
+        return float(p.mu + p.sigma * norm.ppf(-np.expm1(0.5 * np.log1p(-prob))))
 
-    def quantile_sigma(self, k: float):
-        return float(self.quantile_min(norm.cdf(-k)))
+    def quantile_sigma_iid(self, k: float) -> float:
+        return self.quantile_min_iid(norm.cdf(-k))
 
-    # independent, non-identical lobes (cross-check)
-    def cdf_min_indep(self, x):
-        h, l = self.high, self.low
-        return 1 - (1 - norm.cdf(x, h.mu, h.sigma)) * (1 - norm.cdf(x, l.mu, l.sigma))
 
-    def quantile_sigma_indep(self, k: float):
-        from scipy.optimize import brentq
-        target = norm.cdf(-k)
-        lo = min(self.high.mu - 12 * self.high.sigma, self.low.mu - 12 * self.low.sigma)
-        hi = max(self.high.mu, self.low.mu)
-        return float(brentq(lambda x: self.cdf_min_indep(x) - target, lo, hi))
+def sigma_for(bits: int, yield_: float) -> float:
+    """Per-bit failure probability p = 1 - Y^(1/N) of an N-bit memory with yield Y (every bit
+    must hold), and the sigma k with Phi(-k) = p. 256 bits at 99.9 % -> 4.47; 64 kbit -> 5.54; 1 Mbit -> 6.01."""
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits <= 0:
+        raise ValueError(f"bits={bits!r}: need an integer N > 0")
+    if not (0.0 < yield_ < 1.0):
+        raise ValueError(f"yield={yield_!r}: need 0 < Y < 1")
+    p = -np.expm1(np.log(yield_) / bits)
+    return float(norm.isf(p))
+
+
+def pfail_per_bit(bits: int, yield_: float) -> float:
+    sigma_for(bits, yield_)       # validates
+    return float(-np.expm1(np.log(yield_) / bits))
 
 
 # -------------------------------------------------------------- sampling
@@ -140,7 +193,8 @@ def summarise(high, low, seed: int, n: int) -> dict:
             "mu_low": m.low.mu, "sigma_low": m.low.sigma,
             "mu_pooled": m.pooled.mu, "sigma_pooled": m.pooled.sigma,
             "snm_4sigma": m.quantile_sigma(4), "snm_5sigma": m.quantile_sigma(5),
-            "snm_5sigma_indep": m.quantile_sigma_indep(5),
+            "snm_5sigma_indep": m.quantile_sigma(5),
+            "snm_4sigma_iid": m.quantile_sigma_iid(4), "snm_5sigma_iid": m.quantile_sigma_iid(5),
             "snm_3sigma": m.quantile_sigma(3),
             "empirical_min": float(snm.min()),
             "empirical_3sigma": float(np.quantile(snm, norm.cdf(-3)))}
