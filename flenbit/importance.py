@@ -1,0 +1,362 @@
+"""Explicit per-device mismatch draws and importance sampling of SNM failures.
+
+Explicit draws. The kit's `mos_<corner>_mismatch` section draws, per device instance,
+  w      = agauss(w, dw_mm)                  l      = agauss(l, dl_mm)
+  delvto = agauss(0, delvto_mm / sqrt(m W L [um^2]))
+  factuo = agauss(1, factuo_mm / sqrt(m W L [um^2]))
+with the `_mm` constants of `sg13g2_moslv_mismatch.lib` (read here from the kit, not copied).
+So a cell is a point z of R^(4 x devices), z ~ N(0, I), each coordinate scaled by its kit sigma.
+Here the deck loads the nominal `mos_<corner>` section and sets those four instance parameters
+of the PSP device inside each kit subcircuit with `alter @n.x<inst>.nsg13_lv_<n|p>mos[...]`
+before every sample: many cells per ngspice process and no re-parse. The same device vector
+drives both half-bench copies of the butterfly (copy A shows inverter 2, copy B inverter 1).
+`kit_draws` reads back the values the kit itself drew (mc_source + `@...[delvto]`), so a test can
+prove the explicit draws have the kit's distribution; `tests/test_importance_sim.py` also
+compares SNM lobes from both.
+
+Importance sampling. For a limit function g(z) (a lobe of the SNM, fail when g <= thr):
+most probable failure point (MPFP) of each lobe by a linear fit of g on a few exploratory
+samples, a line search along the fitted gradient, and HL-RF refinement; then samples from
+the mixture of N(z*_lobe, I) (plus a small N(0, I) share, defensive), each weighted by the
+likelihood ratio phi(z) / q(z). P_fail = mean(1{fail} w) with a normal 95 % interval, and
+the number of simulations spent on everything (search included).
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.special import logsumexp
+from scipy.stats import norm
+
+from . import benches as b
+from . import ngspice as ng
+from .cell import Cell
+from .netlist import flat_instance
+
+PARAMS = ("delvto", "factuo", "w", "l")
+CHUNK = 40
+
+
+# ------------------------------------------------------------ kit sigmas
+
+def kit_mm_constants() -> dict:
+    """{'n'|'p': {'delvto','factuo','dw','dl'}} from the kit's sg13g2_moslv_mismatch.lib."""
+    path = ng.pdk_dir() / "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+    text = path.read_text()
+    out = {"n": {}, "p": {}}
+    for kind, mos in (("n", "nmos"), ("p", "pmos")):
+        for key in ("delvto", "factuo", "dw", "dl"):
+            m = re.search(rf"sg13g2_lv_{mos}_{key}_mm\s*=\s*([-+0-9.eE]+)", text)
+            if not m:
+                raise ng.SimError(f"{path}: no sg13g2_lv_{mos}_{key}_mm")
+            out[kind][key] = float(m.group(1))
+    return out
+
+
+@dataclass
+class MismatchSpace:
+    """The local-mismatch variables of one cell: 4 standard normals per device."""
+    cell: Cell
+    devices: tuple = field(init=False)
+    sigma: np.ndarray = field(init=False)      # per coordinate, SI (V, 1, m, m)
+    nominal: np.ndarray = field(init=False)
+
+    def __post_init__(self):
+        mm = kit_mm_constants()
+        self.devices = tuple(self.cell.devices)
+        sig, nom = [], []
+        for d in self.devices:
+            k = mm[d.kind]
+            area = d.w * d.l                 # um^2 (m = 1): the kit's m*l*w*1e12
+            sig += [k["delvto"] / math.sqrt(area), k["factuo"] / math.sqrt(area), k["dw"], k["dl"]]
+            nom += [0.0, 1.0, d.w * 1e-6, d.l * 1e-6]
+        self.sigma, self.nominal = np.array(sig), np.array(nom)
+
+    @property
+    def dim(self) -> int:
+        return 4 * len(self.devices)
+
+    def names(self) -> list[str]:
+        return [f"{d.name}.{p}" for d in self.devices for p in PARAMS]
+
+    def values(self, z) -> np.ndarray:
+        return self.nominal + self.sigma * np.asarray(z, float)
+
+    def to_z(self, values) -> np.ndarray:
+        return (np.asarray(values, float) - self.nominal) / self.sigma
+
+    def node(self, prefix: str, d) -> str:
+        return f"@n.x{prefix.lower()}_{d.name.lower()}.nsg13_lv_{d.kind}mos"
+
+    def alter_lines(self, z, prefixes=("A", "B")) -> list[str]:
+        v = self.values(z)
+        lines = []
+        for i, d in enumerate(self.devices):
+            for j, p in enumerate(PARAMS):
+                for pre in prefixes:
+                    lines.append(f"alter {self.node(pre, d)}[{p}]={v[4 * i + j]:.9g}")
+        return lines
+
+
+# ------------------------------------------------------ kit's own draws
+
+def kit_draws(cell: Cell, corner: str, n: int, seed: int = 1) -> np.ndarray:
+    """(n, dim) standard-normal coordinates of the values the kit's `mos_<corner>_mismatch`
+    drew for each device of one cell instance (mc_source per sample, read back by `@`)."""
+    sp = MismatchSpace(cell)
+    m = b._bias(cell)
+    inst = flat_instance(cell, "K", m)
+    c = b.Cond(corner, 1.2)
+    reads, names = [], []
+    for i, d in enumerate(sp.devices):
+        for j, p in enumerate(PARAMS):
+            nm = f"k{i}_{j}"
+            reads.append(f"let {nm} = {sp.node('K', d)}[{p}]")
+            names.append(nm)
+    ctl = [".control", f"setseed {seed}", f"repeat {n}", "mc_source", "op"] + reads + \
+          ["echo KD " + " ".join(f"$&{x}" for x in names), "destroy all", "remcirc", "end",
+           "echo FIG done = 1", ".endc"]
+    deck = b._head("kit mismatch draws", c, mismatch=True) + "\n".join(inst) + "\n" + \
+        "\n".join(ctl) + "\n.end\n"
+    tag = f"{cell.name}_kitdraws_{corner}_s{seed}"
+    out, rd = ng.run(deck, tag, timeout=1800)
+    ng.figures(out, ["done"], tag)
+    ng.cleanup(rd)
+    rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("KD ")]
+    if len(rows) != n:
+        raise ng.SimError(f"{tag}: {len(rows)} draws read back, expected {n}")
+    return sp.to_z(np.array(rows, float))
+
+
+# ------------------------------------------------- explicit evaluations
+
+def butterfly_explicit_deck(cell: Cell, c: b.Cond, Z, vdds, wl_on=(), points: int = 100) -> str:
+    sp = MismatchSpace(cell)
+    m = b._bias(cell, wl_on)
+    a = flat_instance(cell, "A", {**m, "Q": "in", "QB": "oa"})
+    bb = flat_instance(cell, "B", {**m, "QB": "in", "Q": "ob"})
+    body = b._head("butterfly, explicit mismatch", c) + "VIN in 0 0\n" + "\n".join(a + bb) + "\n"
+    lines = [".control", "set appendwrite"]
+    for z in np.atleast_2d(Z):
+        lines += sp.alter_lines(z)
+        for j, vd in enumerate(vdds):
+            lines += [f"alter VDD dc = {vd:g}", f"dc VIN 0 {vd:g} {vd / points:.6g}",
+                      f"wrdata bf_{j}.dat v(oa) v(ob)", "destroy all"]
+    lines += ["echo FIG done = 1", ".endc"]
+    return body + "\n".join(lines) + "\n.end\n"
+
+
+def _split(d):
+    starts = np.where(np.diff(d[:, 0]) < 0)[0] + 1
+    return np.split(d, starts)
+
+
+def _run_chunk(cell, c, Z, vdds, wl_on, points, tag):
+    deck = butterfly_explicit_deck(cell, c, Z, vdds, wl_on, points)
+    out, rd = ng.run(deck, tag, timeout=1800)
+    ng.figures(out, ["done"], tag)
+    res = {}
+    for j, vd in enumerate(vdds):
+        d = ng.read_table(rd / f"bf_{j}.dat", 4, tag)
+        sw = _split(d)
+        if len(sw) != len(Z):
+            raise ng.SimError(f"{tag}: expected {len(Z)} sweeps at {vd} V, got {len(sw)}")
+        bfs = [b.butterfly_snm(s[:, 0], s[:, 1], s[:, 2], s[:, 3]) for s in sw]
+        res[vd] = np.array([[x.snm_high, x.snm_low] for x in bfs])
+    ng.cleanup(rd)
+    return res
+
+
+def lobes(cell: Cell, c: b.Cond, Z, vdds=None, wl_on=(), points: int = 100, workers=None,
+          log=None, chunk: int = CHUNK) -> dict:
+    """Butterfly lobes of the cells Z (n x dim standard normals): {vdd: (n, 2) [high, low]}.
+    Chunks of `chunk` cells, one ngspice process each, on the worker pool."""
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    Z = np.atleast_2d(np.asarray(Z, float))
+    vdds = list(vdds or [c.vdd])
+    parts = [(i, Z[i:i + chunk]) for i in range(0, len(Z), chunk)]
+    tag = f"{cell.name}_xmm_{c.corner}_{c.temp:g}C"
+    res = pool(lambda p: _run_chunk(cell, c, p[1], vdds, wl_on, points, f"{tag}_{p[0]}"),
+               parts, cpu_workers(workers), log=log, what="explicit-mismatch chunks",
+               label=lambda p: f"{tag} cells {p[0]}..{p[0] + len(p[1]) - 1}")
+    return {vd: np.concatenate([r[vd] for r in res]) for vd in vdds}
+
+
+# ------------------------------------------------------- importance sampling
+
+@dataclass
+class PFail:
+    p: float            # estimate
+    lo: float           # 95 % interval
+    hi: float
+    n_sims: int         # every simulation spent (search + sampling)
+    n_is: int           # samples of the IS stage
+    n_fail: int         # failing samples in the IS stage
+    mpfp: list          # [beta per lobe] (|z*|)
+
+    @property
+    def rel_ci(self) -> float:
+        """Half-width of the 95 % interval relative to the estimate."""
+        return (self.hi - self.lo) / 2 / self.p if self.p > 0 else float("inf")
+
+    @property
+    def sigma(self) -> float:
+        return float(-norm.ppf(self.p)) if self.p > 0 else float("inf")
+
+    def as_dict(self) -> dict:
+        return {"p": self.p, "lo": self.lo, "hi": self.hi, "n_sims": self.n_sims, "n_is": self.n_is,
+                "n_fail": self.n_fail, "rel_ci": self.rel_ci, "sigma": self.sigma, "mpfp": self.mpfp}
+
+
+def weighted_estimate(fail, logw) -> tuple[float, float, float]:
+    """Mean of 1{fail} w and its 95 % normal interval."""
+    x = np.where(fail, np.exp(logw), 0.0)
+    n = len(x)
+    p = float(x.mean())
+    se = float(x.std(ddof=1) / math.sqrt(n)) if n > 1 else float("inf")
+    return p, max(0.0, p - 1.96 * se), p + 1.96 * se
+
+
+class Counter:
+    """A batch function G(Z) -> (n, k) with a count of the evaluations (simulations)."""
+
+    def __init__(self, G):
+        self.G, self.n = G, 0
+
+    def __call__(self, Z):
+        Z = np.atleast_2d(Z)
+        self.n += len(Z)
+        return np.atleast_2d(np.asarray(self.G(Z), float)).reshape(len(Z), -1)
+
+
+def find_mpfp(G: Counter, dim: int, thr: float, rng, n_explore: int = 60, spread: float = 1.0,
+              iters: int = 2, n_refine: int = 40) -> list[np.ndarray]:
+    """Most probable failure point of each output column of G (fail: column <= thr).
+
+    Linear fit of each column on `n_explore` samples of N(0, spread^2 I), then per lobe a line
+    search along the fitted gradient for the root of g = thr, and `iters` HL-RF steps each from a
+    linear fit on `n_refine` samples of N(z*, 0.5^2 I) around the current point."""
+    Z0 = rng.standard_normal((n_explore, dim)) * spread
+    Y0 = G(Z0)
+    k = Y0.shape[1]
+    out = []
+    X = np.hstack([np.ones((n_explore, 1)), Z0])
+    for j in range(k):
+        coef, *_ = np.linalg.lstsq(X, Y0[:, j], rcond=None)
+        g0, grad = coef[0], coef[1:]
+        zs = _line_search(G, j, thr, g0, grad, dim)
+        for _ in range(iters):
+            Zr = zs + 0.5 * rng.standard_normal((n_refine, dim))
+            Yr = G(Zr)[:, j]
+            Xr = np.hstack([np.ones((n_refine, 1)), Zr - zs])
+            c, *_ = np.linalg.lstsq(Xr, Yr, rcond=None)
+            gz, grad = c[0], c[1:]
+            # HL-RF: MPFP of the linearisation at zs
+            g_at0 = gz - grad @ zs       # linear model at the origin
+            zs = _line_search(G, j, thr, g_at0, grad, dim)
+        out.append(zs)
+    return out
+
+
+def _line_search(G, j, thr, g0, grad, dim, steps: int = 2):
+    """Root of g(t u) = thr along u = -grad/|grad|, starting from the linear estimate."""
+    gn = float(np.linalg.norm(grad))
+    if gn <= 0:
+        raise ValueError("find_mpfp: no gradient (the output does not depend on the variables)")
+    u = -grad / gn
+    t_lin = max(0.0, (g0 - thr) / gn)
+    ts = np.array([t_lin * 0.9, t_lin * 1.1]) if t_lin > 0 else np.array([0.0, 1.0])
+    gs = G(np.outer(ts, u))[:, j]
+    for _ in range(steps):
+        # secant on the two latest points
+        if gs[-1] == gs[-2]:
+            break
+        t_new = ts[-1] + (thr - gs[-1]) * (ts[-1] - ts[-2]) / (gs[-1] - gs[-2])
+        t_new = float(np.clip(t_new, 0.0, max(2 * t_lin, 10.0)))
+        g_new = G(t_new * u)[0, j]
+        ts, gs = np.append(ts, t_new), np.append(gs, g_new)
+    # the point closest to thr among those on the failing side if any, else the last secant root
+    return float(ts[-1]) * u
+
+
+def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int = 200,
+              target_rel: float = 0.2, defensive: float = 0.1, n_min: int = 400,
+              fail_fn=None, weights: bool = True) -> PFail:
+    """P(any column of G <= thr) by importance sampling from the mixture
+    (1 - defensive) * mean_k N(shift_k, I) + defensive * N(0, I).
+    Batches until the 95 % half-width is within `target_rel` of the estimate (at least `n_min`
+    IS samples) or the simulations reach `n_max` (search included). `weights=False` drops the
+    likelihood ratio: a planted fault for the tests, never for use."""
+    shifts = [np.asarray(s, float) for s in shifts]
+    dim = len(shifts[0])
+    comps = shifts + [np.zeros(dim)]
+    wts = np.array([(1 - defensive) / len(shifts)] * len(shifts) + [defensive])
+    if defensive <= 0:
+        comps, wts = shifts, np.full(len(shifts), 1.0 / len(shifts))
+    fails, logws = [], []
+    n_before = G.n
+    while True:
+        nb = min(batch, n_max - G.n)
+        if nb <= 0:
+            break
+        idx = rng.choice(len(comps), size=nb, p=wts)
+        Z = rng.standard_normal((nb, dim)) + np.array(comps)[idx]
+        Y = G(Z)
+        f = fail_fn(Y) if fail_fn else np.any(Y <= thr, axis=1)
+        # log phi(z) - log q(z); q a mixture of unit Gaussians
+        lq = logsumexp(np.stack([np.log(w) - 0.5 * np.sum((Z - m) ** 2, axis=1)
+                                 for w, m in zip(wts, comps)]), axis=0)
+        lp = -0.5 * np.sum(Z ** 2, axis=1)
+        fails.append(f)
+        logws.append(lp - lq if weights else np.zeros(nb))
+        fa, lw = np.concatenate(fails), np.concatenate(logws)
+        p, lo, hi = weighted_estimate(fa, lw)
+        if len(fa) >= n_min and p > 0 and (hi - lo) / 2 <= target_rel * p:
+            break
+    fa, lw = np.concatenate(fails), np.concatenate(logws)
+    p, lo, hi = weighted_estimate(fa, lw)
+    return PFail(p, lo, hi, G.n, G.n - n_before, int(fa.sum()),
+                 [float(np.linalg.norm(s)) for s in shifts])
+
+
+def pfail(G, dim: int, thr: float, seed: int = 1, n_max: int = 5000, target_rel: float = 0.2,
+          n_explore: int = 60, **kw) -> PFail:
+    """MPFP search plus importance sampling; G(Z) -> (n, k) outputs, fail when any <= thr."""
+    rng = np.random.default_rng(seed)
+    Gc = G if isinstance(G, Counter) else Counter(G)
+    shifts = find_mpfp(Gc, dim, thr, rng, n_explore=n_explore)
+    return is_sample(Gc, shifts, thr, rng, n_max=n_max, target_rel=target_rel, **kw)
+
+
+def plain_mc(G, dim: int, thr: float, n: int, seed: int = 1) -> PFail:
+    """Plain Monte Carlo P(any column <= thr) with an exact (Clopper-Pearson) 95 % interval."""
+    from scipy.stats import beta
+    rng = np.random.default_rng(seed)
+    Y = np.atleast_2d(G(rng.standard_normal((n, dim))))
+    k = int(np.any(Y <= thr, axis=1).sum())
+    lo = float(beta.ppf(0.025, k, n - k + 1)) if k > 0 else 0.0
+    hi = float(beta.ppf(0.975, k + 1, n - k)) if k < n else 1.0
+    return PFail(k / n, lo, hi, n, n, k, [])
+
+
+# --------------------------------------------------------- SNM failures
+
+def snm_function(cell: Cell, c: b.Cond, wl_on=(), points: int = 100, workers=None, log=None):
+    """G(Z) -> (n, 2) [SNM-high, SNM-low] at c.vdd, explicit mismatch, on the pool."""
+    def G(Z):
+        return lobes(cell, c, Z, [c.vdd], wl_on, points, workers, log)[c.vdd]
+    return G
+
+
+def snm_pfail(cell: Cell, c: b.Cond, thr: float = 0.0, wl_on=(), seed: int = 1,
+              n_max: int = 5000, target_rel: float = 0.2, points: int = 100, workers=None,
+              log=None, n_explore: int = 60) -> PFail:
+    """P(SNM <= thr) of one cell at condition c (SNM = min of the lobes) by importance sampling.
+    The threshold is applied as SNM <= thr; at thr = 0 a monostable cell (SNM 0) fails."""
+    sp = MismatchSpace(cell)
+    G = Counter(snm_function(cell, c, wl_on, points, workers, log))
+    return pfail(G, sp.dim, thr, seed, n_max, target_rel, n_explore=n_explore)

@@ -1,0 +1,105 @@
+"""Importance sampling proven on synthetic limit functions with a known failure probability
+(pure numpy, no simulator): linear at 5 sigma in 32 dimensions (the 8T cell's mismatch space),
+the union of two lobes, a curved limit, the interval's coverage, agreement with plain Monte Carlo
+at 3 sigma, and planted faults (weights dropped, one lobe's failure point missed) that the same
+checks must reject."""
+import numpy as np
+import pytest
+from scipy import integrate
+from scipy.stats import norm
+
+from flenbit.importance import Counter, is_sample, pfail, plain_mc
+
+DIM = 32
+
+
+def unit(i, dim=DIM):
+    e = np.zeros(dim)
+    e[i] = 1.0
+    return e
+
+
+def linear(betas, dirs):
+    """Columns g_k(z) = beta_k - d_k . z (fail when <= 0): P_k = Phi(-beta_k) exactly."""
+    D = np.array(dirs)
+
+    def G(Z):
+        return np.array(betas)[None, :] - Z @ D.T
+    return G
+
+
+def covers(r, truth):
+    return r.lo <= truth <= r.hi
+
+
+def test_linear_5_sigma_within_budget():
+    d = np.ones(DIM) / np.sqrt(DIM)          # a direction using every variable
+    r = pfail(linear([5.0], [d]), DIM, 0.0, seed=2)
+    truth = norm.cdf(-5)
+    assert covers(r, truth), (r, truth)
+    assert r.n_sims <= 5000 and r.rel_ci <= 0.2, r
+    assert r.mpfp[0] == pytest.approx(5.0, abs=0.05)      # the search found |z*| = beta
+    assert r.sigma == pytest.approx(5.0, abs=0.1)
+
+
+def test_union_of_two_unequal_lobes():
+    # lobes at 4.5 and 5.2 sigma on orthogonal directions: P = 1 - (1 - P_H)(1 - P_L)
+    G = linear([4.5, 5.2], [unit(0), unit(5)])
+    truth = 1 - (1 - norm.cdf(-4.5)) * (1 - norm.cdf(-5.2))
+    r = pfail(G, DIM, 0.0, seed=3)
+    assert covers(r, truth) and r.rel_ci <= 0.2 and r.n_sims <= 5000, (r, truth)
+
+
+def test_curved_limit():
+    # fail when z1 + k z2^2 >= beta: P = E_z2[Phi(-(beta - k z2^2))]
+    beta, k = 4.5, 0.08
+
+    def G(Z):
+        return (beta - Z[:, 0] - k * Z[:, 1] ** 2)[:, None]
+    truth, _ = integrate.quad(lambda t: norm.pdf(t) * norm.cdf(-(beta - k * t * t)), -12, 12)
+    r = pfail(G, DIM, 0.0, seed=4)
+    assert covers(r, truth) and r.n_sims <= 5000, (r, truth)
+
+
+def test_interval_coverage():
+    # 40 independent runs at 4 sigma: the 95 % interval must cover the truth in most of them
+    # (binomial: >= 32 of 40 fails with probability < 1e-3 if the coverage really is 95 %)
+    d = np.ones(DIM) / np.sqrt(DIM)
+    truth = norm.cdf(-4)
+    hits = sum(covers(pfail(linear([4.0], [d]), DIM, 0.0, seed=s, target_rel=0.3), truth)
+               for s in range(100, 140))
+    assert hits >= 32, hits
+
+
+def test_against_plain_mc_at_3_sigma():
+    G = linear([3.0, 3.4], [unit(1), -unit(2)])
+    mc = plain_mc(G, DIM, 0.0, 200_000, seed=5)
+    r = pfail(G, DIM, 0.0, seed=6)
+    truth = 1 - (1 - norm.cdf(-3)) * (1 - norm.cdf(-3.4))
+    assert covers(mc, truth) and covers(r, truth)
+    assert r.lo <= mc.hi and mc.lo <= r.hi          # the two intervals overlap
+    assert r.n_sims < mc.n_sims / 50               # and IS needed far fewer samples
+
+
+def test_planted_fault_weights_dropped():
+    d = np.ones(DIM) / np.sqrt(DIM)
+    rng = np.random.default_rng(7)
+    G = Counter(linear([5.0], [d]))
+    r = is_sample(G, [5.0 * d], 0.0, rng, weights=False)
+    assert not covers(r, norm.cdf(-5))
+    assert r.p > 1e3 * norm.cdf(-5)
+
+
+def test_planted_fault_missed_lobe():
+    # sampling only around the high lobe's failure point misses the low lobe's failures
+    G = Counter(linear([4.0, 4.0], [unit(0), unit(1)]))
+    rng = np.random.default_rng(8)
+    truth = 1 - (1 - norm.cdf(-4)) ** 2
+    r = is_sample(G, [4.0 * unit(0)], 0.0, rng, defensive=0.0)
+    assert not covers(r, truth)
+
+
+def test_counter_counts_every_simulation():
+    G = Counter(linear([5.0], [unit(0)]))
+    r = pfail(G, DIM, 0.0, seed=9, n_max=1500, target_rel=1e-6)
+    assert G.n == r.n_sims <= 1500 and r.n_is < r.n_sims
