@@ -72,3 +72,109 @@ def nand(n: int, name=None, wn=0.6, wp=0.45) -> Leaf:
     for i, a in enumerate(ins):
         devs.append(pmos(f"MP{i}", "Y", a, "VDD", wp))
     return Leaf(name or f"fb_nand{n}", (*ins, "Y", "VDD", "VSS"), tuple(devs))
+
+
+# ---------------------------------------------------------------------------------------------
+# Periphery leaves of the register-file macro (issue 11). Topology here, sizes as defaults
+# (um); every leaf is a plain transistor list the layout generator draws. Pins always end
+# with the rails that the devices touch.
+# ---------------------------------------------------------------------------------------------
+
+def _inv(devs, tag, a, y, wn, wp):
+    devs += [nmos(f"MN{tag}", y, a, "VSS", wn), pmos(f"MP{tag}", y, a, "VDD", wp)]
+
+
+def _nand(devs, tag, ins, y, wn, wp):
+    mid = [y] + [f"{tag.lower()}_n{i}" for i in range(1, len(ins))] + ["VSS"]
+    for i, a in enumerate(ins):
+        devs.append(nmos(f"MN{tag}_{i}", mid[i], a, mid[i + 1], wn))
+    for i, a in enumerate(ins):
+        devs.append(pmos(f"MP{tag}_{i}", y, a, "VDD", wp))
+
+
+def predec(bits: int, en: bool, name=None, wn=0.6, wp=0.45, wn_o=0.6, wp_o=1.0) -> Leaf:
+    """1- or 2-bit predecoder (kind 'gate'). Output P<k> is high when the address A<bits-1:0>
+    equals k (and EN is high, when `en`). Per output: NAND of the true/complement inputs
+    (plus EN) and an inverter. A 1-bit predecoder without enable is two inverters
+    (P0 = !A0, P1 = A0)."""
+    if bits not in (1, 2):
+        raise ValueError(f"predec: bits={bits} must be 1 or 2")
+    ins = [f"A{i}" for i in range(bits)]
+    outs = [f"P{k}" for k in range(1 << bits)]
+    devs = []
+    for i, a in enumerate(ins):
+        _inv(devs, f"I{i}", a, f"A{i}B", 0.3, 0.6)
+    if bits == 1 and not en:
+        # P0 = !A0 (one stage), P1 = A0 (two stages)
+        devs = []
+        _inv(devs, "O0", "A0", "P0", wn_o, wp_o)
+        _inv(devs, "O1", "P0", "P1", wn_o, wp_o)
+        return Leaf(name or "fb_predec1", (*ins, *outs, "VDD", "VSS"), tuple(devs))
+    for k in range(1 << bits):
+        g = [f"A{i}" if (k >> i) & 1 else f"A{i}B" for i in range(bits)] + (["EN"] if en else [])
+        _nand(devs, f"G{k}", g, f"P{k}B", wn, wp)
+        _inv(devs, f"O{k}", f"P{k}B", f"P{k}", wn_o, wp_o)
+    pins = (*ins, *(["EN"] if en else []), *outs, "VDD", "VSS")
+    return Leaf(name or f"fb_predec{bits}{'_en' if en else ''}", pins, tuple(devs))
+
+
+def rowdrv(name="fb_rowdrv", wn=0.6, wp=0.45, wn_d=0.6, wp_d=1.2) -> Leaf:
+    """Final row decode and wordline driver (kind 'row', one per row and port):
+    WL = A & B (NAND2 + inverter)."""
+    devs = []
+    _nand(devs, "G", ["A", "B"], "WLB", wn, wp)
+    _inv(devs, "D", "WLB", "WL", wn_d, wp_d)
+    return Leaf(name, ("A", "B", "WL", "VDD", "VSS"), tuple(devs), kind="row")
+
+
+def wdrv(name="fb_wdrv", wn=0.8, wp=0.6) -> Leaf:
+    """Write driver and write-bitline conditioning (kind 'column', one per column and write
+    port): WE high drives BL = D, BLB = !D; WE low holds both bitlines at VDD."""
+    devs = []
+    _inv(devs, "I", "D", "DB", 0.3, 0.6)
+    _nand(devs, "B", ["WE", "DB"], "BL", wn, wp)
+    _nand(devs, "BB", ["WE", "D"], "BLB", wn, wp)
+    return Leaf(name, ("D", "WE", "BL", "BLB", "VDD", "VSS"), tuple(devs), kind="column")
+
+
+def rpch(name="fb_rpch", w=1.0) -> Leaf:
+    """Read-bitline precharge (kind 'column'): PMOS from VDD to BL, gate PCHB (active low)."""
+    return Leaf(name, ("BL", "PCHB", "VDD"), (pmos("MP", "BL", "PCHB", "VDD", w),), kind="column")
+
+
+def sense(name="fb_sense", wn_s=0.3, wp_s=0.6) -> Leaf:
+    """Single-ended sense and output latch (kind 'column', one per column and read port).
+    While SAE is high, a clocked inverter whose data devices are skewed to a high trip point
+    (wide PMOS, narrow NMOS) writes L = !BL; Q = !L drives the output and, through a clocked
+    keeper enabled while SAE is low, holds L. So Q follows the bitline during SAE and holds
+    the last read otherwise (Q = 1 for a bitline that stayed precharged). SAEB is made
+    locally (one inverter), so the global enable is one wire."""
+    devs = []
+    _inv(devs, "E", "SAE", "SAEB", 0.3, 0.6)
+    devs += [pmos("MPT1", "t_p", "SAEB", "VDD", wp_s), pmos("MPT2", "L", "BL", "t_p", wp_s),
+             nmos("MNT2", "L", "BL", "t_n", wn_s), nmos("MNT1", "t_n", "SAE", "VSS", wn_s)]
+    _inv(devs, "Q", "L", "Q", 0.6, 1.2)
+    devs += [pmos("MPK1", "k_p", "SAE", "VDD", 0.15), pmos("MPK2", "L", "Q", "k_p", 0.15),
+             nmos("MNK2", "L", "Q", "k_n", 0.15), nmos("MNK1", "k_n", "SAEB", "VSS", 0.15)]
+    return Leaf(name, ("BL", "SAE", "Q", "VDD", "VSS"), tuple(devs), kind="column")
+
+
+def rdet(name="fb_rdet", wn=1.0, wp=0.5) -> Leaf:
+    """Replica-bitline detector (kind 'column', at the foot of the replica column): an
+    inverter skewed to a low trip point, DONE = !RBL. It fires after the data columns' sense
+    inverters (high trip) have already switched on a bitline discharging at the same rate."""
+    devs = []
+    _inv(devs, "", "BL", "DONE", wn, wp)
+    return Leaf(name, ("BL", "DONE", "VDD", "VSS"), tuple(devs), kind="column")
+
+
+def wlload(cell, wl: str, n: int, name=None) -> Leaf:
+    """Replica-wordline load (kind 'row', beside the replica row driver): the gates that `n`
+    bitcells hang on wordline `wl` (same W/L as the cell's devices gated by it), drain and
+    source on VSS, so the replica wordline rises like a full row's."""
+    gated = [d for d in cell.devices if d.g == wl]
+    if not gated:
+        raise ValueError(f"{cell.name}: no device is gated by {wl}")
+    devs = tuple(nmos(f"M{d.name}_{k}", "VSS", "WL", "VSS", d.w, d.l, d.ng)
+                 for k in range(n) for d in gated)
+    return Leaf(name or f"fb_wlload_{wl.lower()}_{n}", ("WL", "VSS"), devs, kind="row")

@@ -1,0 +1,51 @@
+# Macro circuit notes (for the layout helper and the lead)
+
+Source of truth: `flenbit/macro/leaf.py` (leaf transistor lists and sizes) and
+`flenbit/macro/assembly.py` (`build(variant, rows, cols) -> Macro`, every instance with its
+nets; `macro_netlist(variant, rows, cols) -> (spice, cdl, top, pins)`). Read sizes and pins
+from there, never from this file. Top subcircuit: `fb_rf_<variant>_<R>x<C>`.
+
+## Top pins (8t_1w1r)
+`CLK, WADDR0..WADDR<a-1>, WEN, D0..D<C-1>, RADDR0..RADDR<a-1>, REN, Q0..Q<C-1>, VDD, VSS`
+(a = log2(rows)). 10t_1w2r will have read ports `R0`, `R1`: `R0ADDR<i>, R0EN, Q0_<c>`,
+`R1ADDR<i>, R1EN, Q1_<c>`.
+
+## Instance groups (`Inst.group`, `Inst.port`, `Inst.row`, `Inst.col`)
+| group | what | placement |
+|---|---|---|
+| `array` | bitcell `XC<r>_<c>` | row r, column c; cells abut as in `layout/array.py` |
+| `replica` | bitcell `XR<port>_<r>` of the replica column of read port `<port>` | an extra column beside the array, rows 0..R-1. Its read wordline is NOT the row's: row 0's RWL is net `<t>rwlr`, the other rows' RWL are tied to VSS; its WWL is tied to VDD, WBL/WBLB tied to VSS/VDD. So the replica column must not share the row wordline wires with the array (break the abutment, e.g. a gap or cut wordlines) |
+| `row` | `fb_rowdrv` `XRD_<port><r>`: one per row and port | pitch-matched to the cell height, at the row's end; W port and R port drivers may sit on opposite sides |
+| `column` | per column and port: `fb_wdrv` (write port), `fb_rpch` + `fb_sense` (read port) | pitch-matched to the cell width, below/above the column |
+| `replica_col` | `fb_rpch`, `fb_rdet`, `fb_rowdrv` (replica WL driver, B=VDD), `fb_predec<n>_en` copy (address tied to VSS), `fb_wlload_*` (replica WL load) | at the foot/side of the replica column |
+| `predec` | `fb_predec<n0>_en` (enabled group, low address bits) and `fb_predec<n1>` (high bits) per port | free-standing gates near the row drivers |
+| `inreg` | kit `sg13g2_dllrq_1` input latches (address, enable, data) | free, by reference to the kit |
+| `ctrl` | kit gates (`sg13g2_buf_2/8`, `and2_2`, `and3_2`, `nand2_2`, `or2_2`, `inv_1/4`) | free, by reference to the kit |
+
+## Leaf cells (kind, pins, role)
+- `fb_rowdrv` (row): `A B WL VDD VSS` - NAND2 + inverter. A = enabled predecoder output
+  (`<t>p0_<k>`), B = static predecoder output (`<t>p1_<k>`), WL = wordline `<t>wl_<r>`
+  (`wwl_<r>` write, `rwl_<r>` read).
+- `fb_wdrv` (column): `D WE BL BLB VDD VSS` - inverter + 2 NAND2. WE high: BL = D, BLB = !D;
+  WE low: both at VDD (this is the write-bitline conditioning). D = latched data `wd_<c>`,
+  WE = `wwe`, BL/BLB = `wbl_<c>`/`wblb_<c>`.
+- `fb_rpch` (column): `BL PCHB VDD` - one PMOS precharge. BL = `rbl_<c>` (or the replica
+  bitline `rrblr`), PCHB = `rpchb`.
+- `fb_sense` (column): `BL SAE SAEB Q VDD VSS` - clocked inverter (skewed high trip) into a
+  latch node L, output inverter Q = !L, clocked keeper. BL = `rbl_<c>`, Q = top pin `Q<c>`.
+- `fb_rdet` (column, replica foot): `BL DONE VDD VSS` - skewed low-trip inverter on the
+  replica bitline; DONE = `rdone`.
+- `fb_predec1_en`, `fb_predec2_en` (gate): `A0 [A1] EN P0..P3 VDD VSS` - NAND(+EN) + inverter
+  per output; `fb_predec1`, `fb_predec2` (gate): without EN.
+- `fb_wlload_<wl>_<n>` (row, beside the replica WL driver): `WL VSS` - n NMOS gates on WL,
+  drain/source on VSS (the gate load of n-1... cols-1 cells), so the replica WL rises like a
+  full row.
+
+## Decoder split
+abits = log2(rows); group 0 = low ceil(abits/2) bits (enabled predecoder), group 1 = the
+rest. Row r: A = `p0_<r mod 2^n0>`, B = `p1_<r >> n0>`.
+
+## Change log (topology / pins)
+- (initial) leaf set as above.
+- `fb_sense` is now 10 devices (clocked inverter straight from BL, no separate sense inverter);
+  pins unchanged.
