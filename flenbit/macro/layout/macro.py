@@ -84,6 +84,7 @@ class MacroLayout:
         self.t0 = time.time()
         self.trunk_y = {}
         self.rep_drv = {}
+        self.wl_jogs = {}          # (port, row) -> (jog x, wordline y, array-side x)
 
     # ------------------------------------------------------------ drawing helpers
     def box(self, layer, x1, y1, x2, y2, net=None):
@@ -187,7 +188,10 @@ def _std_pins(ly, cc):
     return out
 
 
-def build_layout(m: A.Macro, out_dir: Path, log=print):
+LAYOUT_FAULTS = ("short_decoder_outputs",)
+
+
+def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     ML = MacroLayout(m)
     cell = m.cell
     bc = ML.bitcell()
@@ -263,6 +267,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print):
             ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
             ML.box("Metal2", xm - HW if s == "L" else xm + HW, ywl - HW, xa, ywl + HW, net)
             ML.done_by_construction.add((i.name, "WL"))
+            ML.wl_jogs[(p.tag, r)] = (xm, ywl, xa)
             # rails across the gap (cell rails: VSS RAIL_H at the row's VSS edge, VDD VDD_RAIL_H)
             gx1, gx2 = (x + g.width, 0.0) if s == "L" else (AW, x)
             vss_y = r * H if r % 2 == 0 else (r + 1) * H
@@ -602,6 +607,16 @@ def build_layout(m: A.Macro, out_dir: Path, log=print):
     for layer, (x1, y1, x2, y2), net in router.shapes:
         ML.top.shapes(ML.li[layer]).insert(kdb.DBox(x1, y1, x2, y2))
 
+    # ---------------------------------------------------------------- planted layout faults
+    for f in layout_faults:
+        if f == "short_decoder_outputs":
+            # rows 0 and 1 of the first port: Metal2 bridge between their wordline jogs
+            x0, y0, xa = ML.wl_jogs[(m.ports[0].tag, 0)]
+            x1, y1, _ = ML.wl_jogs[(m.ports[0].tag, 1)]
+            ML.box("Metal2", x0 - HW, min(y0, y1) - HW, x0 + HW, max(y0, y1) + HW)
+        else:
+            raise ValueError(f"unknown layout fault {f!r}; choose from {LAYOUT_FAULTS}")
+
     # ---------------------------------------------------------------- boundary, write
     bb = ML.top.dbbox()
     ML.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
@@ -741,11 +756,37 @@ def _obstacles(ML, router):
                 router.add_metal(lay_ids[name], box, net)
 
 
-def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"), faults=(), log=print):
-    """Build, place, route and write the macro GDS and its CDL; returns (gds, cdl, info)."""
+def short_decoder_outputs(gds, info, out) -> Path:
+    """Planted fault on a written macro GDS: the wordlines (decoder outputs) of rows 0 and 1 of
+    the first port joined by a Metal2 bar at their jog in the row-driver gap (LVS must fail)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(info["top"])
+    p = info["first_port"]
+    x0, y0, _ = info["wl_jogs"][f"{p}0"]
+    x1, y1, _ = info["wl_jogs"][f"{p}1"]
+    top.shapes(ly.layer(*R.L["Metal2"])).insert(
+        kdb.DBox(x0 - HW, min(y0, y1) - HW, x0 + HW, max(y0, y1) + HW))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"), faults=(),
+                 layout_faults=(), log=print):
+    """Build, place, route and write the macro GDS and its CDL; returns (gds, cdl, info).
+    faults: circuit faults of assembly.build; layout_faults: LAYOUT_FAULTS drawn into the GDS
+    (the CDL stays the good circuit)."""
+    t0 = time.time()
     m = A.build(variant, rows, cols, faults=faults)
-    gds, ML, failed = build_layout(m, out_dir, log=log)
+    gds, ML, failed = build_layout(m, out_dir, log=log, layout_faults=layout_faults)
     _, cdl_text = A.netlists(m)
     cdl = Path(out_dir) / f"{m.top}.cdl"
     cdl.write_text(cdl_text)
-    return gds, cdl, {"top": m.top, "failed": failed, "macro": m}
+    if failed:
+        raise RouteError(f"{m.top}: {len(failed)} nets unrouted: " + "; ".join(failed[:5]))
+    return gds, cdl, {"top": m.top, "macro": m, "seconds": time.time() - t0,
+                      "wl_jogs": {f"{k[0]}{k[1]}": v for k, v in ML.wl_jogs.items()},
+                      "first_port": m.ports[0].tag,
+                      "width": ML.top.dbbox().width(), "height": ML.top.dbbox().height()}

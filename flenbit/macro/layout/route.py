@@ -160,6 +160,10 @@ class Router:
         else:
             box = (t.x - HW, t.y - WIRE_END, t.x + HW, t.y + WIRE_END)
         self.add_metal(t.layer, box, net, virtual=True)
+        if t.down is not None:
+            for v in range(t.down, t.layer):
+                h = VH if v > 1 else V1H
+                self.add_via(v, (t.x - h, t.y - h, t.x + h, t.y + h), net)
         if t.down == 1 and t.layer == 3:
             self.add_metal(2, stack_pad(t), net, virtual=True)
 
@@ -212,13 +216,15 @@ class Router:
             for ni, nj, ei in steps:
                 if 0 <= ni < len(self.xs) and self.node_free(layer, ni, nj, net) and \
                         self._free(("e", layer, ei, j), net):
-                    yield (layer, ni, nj, False), abs(self.xs[ni] - self.xs[i])
+                    d = abs(self.xs[ni] - self.xs[i])
+                    yield (layer, ni, nj, fresh and d < PITCH - EPS), d
         else:
             steps = ((i, j - 1, j - 1), (i, j + 1, j))
             for ni, nj, ej in steps:
                 if 0 <= nj < len(self.ys) and self.node_free(layer, ni, nj, net) and \
                         self._free(("e", layer, i, ej), net):
-                    yield (layer, ni, nj, False), abs(self.ys[nj] - self.ys[j])
+                    d = abs(self.ys[nj] - self.ys[j])
+                    yield (layer, ni, nj, fresh and d < PITCH - EPS), d
         if fresh:
             return
         for nl in (layer - 1, layer + 1):
