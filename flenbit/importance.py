@@ -17,8 +17,11 @@ compares SNM lobes from both.
 Importance sampling. For a limit function g(z) (a lobe of the SNM, fail when g <= thr):
 most probable failure point (MPFP) of each lobe by a linear fit of g on a few exploratory
 samples, a line search along the fitted gradient, and HL-RF refinement; then samples from
-the mixture of N(z*_lobe, I) (plus a small N(0, I) share, defensive), each weighted by the
-likelihood ratio phi(z) / q(z). P_fail = mean(1{fail} w) with a normal 95 % interval, and
+the mixture of N(z*_lobe, I) (plus a small N(0, I) share, defensive), each shift first moved by
+one cross-entropy step, along its own direction and only inwards (to the likelihood-weighted
+mean of a pilot's failing samples projected on it, when that is nearer the origin: the failure
+set of a real cell is not a half-space, its mass sits nearer than the boundary point found
+along the fitted gradient), each sample weighted by the likelihood ratio phi(z) / q(z). P_fail = mean(1{fail} w) with a normal 95 % interval, and
 the number of simulations spent on everything (search included).
 """
 from __future__ import annotations
@@ -234,58 +237,73 @@ class Counter:
 
 
 def find_mpfp(G: Counter, dim: int, thr: float, rng, n_explore: int = 60, spread: float = 1.0,
-              iters: int = 2, n_refine: int = 40) -> list[np.ndarray]:
+              iters: int = 2, n_refine: int = 150) -> list[np.ndarray]:
     """Most probable failure point of each output column of G (fail: column <= thr).
 
-    Linear fit of each column on `n_explore` samples of N(0, spread^2 I), then per lobe a line
-    search along the fitted gradient for the root of g = thr, and `iters` HL-RF steps each from a
-    linear fit on `n_refine` samples of N(z*, 0.5^2 I) around the current point."""
+    Linear fit of each column on `n_explore` samples of N(0, spread^2 I); per lobe a bisection
+    for the failure boundary along the fitted gradient (on the fail/pass indicator, so a lobe
+    that collapses before reaching thr - a cell turning monostable - is handled). Then `iters`
+    refinements on the failure set itself: `n_refine` draws of N(z*, I) labelled fail/pass, the
+    boundary's normal from a least-squares fit of the +-1 labels on z (for Gaussian inputs it is
+    proportional to the normal of a half-space, Stein's lemma), a bisection along it, and the
+    failure point of least norm kept. (A cell's collapse boundary is not normal to the lobe's
+    gradient: on the 8T cell at 0.16 V it sits 14 degrees off and 0.3 sigma nearer.)"""
     Z0 = rng.standard_normal((n_explore, dim)) * spread
     Y0 = G(Z0)
     k = Y0.shape[1]
     out = []
-    X = np.hstack([np.ones((n_explore, 1)), Z0])
     for j in range(k):
-        coef, *_ = np.linalg.lstsq(X, Y0[:, j], rcond=None)
-        g0, grad = coef[0], coef[1:]
-        zs = _line_search(G, j, thr, g0, grad, dim)
+        grad = _fit_grad(Z0, Y0[:, j], thr)
+        best = _boundary(G, j, thr, -grad / np.linalg.norm(grad))
         for _ in range(iters):
-            Zr = zs + 0.5 * rng.standard_normal((n_refine, dim))
-            Yr = G(Zr)[:, j]
-            Xr = np.hstack([np.ones((n_refine, 1)), Zr - zs])
-            c, *_ = np.linalg.lstsq(Xr, Yr, rcond=None)
-            gz, grad = c[0], c[1:]
-            # HL-RF: MPFP of the linearisation at zs
-            g_at0 = gz - grad @ zs       # linear model at the origin
-            zs = _line_search(G, j, thr, g_at0, grad, dim)
-        out.append(zs)
+            Zr = best + rng.standard_normal((n_refine, dim))
+            fr = G(Zr)[:, j] <= thr
+            if fr.all() or not fr.any():
+                break
+            X = np.hstack([np.ones((n_refine, 1)), Zr])
+            c, *_ = np.linalg.lstsq(X, np.where(fr, 1.0, -1.0), rcond=None)
+            nrm = c[1:] / np.linalg.norm(c[1:])
+            zs = _boundary(G, j, thr, nrm)
+            if np.linalg.norm(zs) < np.linalg.norm(best):
+                best = zs
+        out.append(best)
     return out
 
 
-def _line_search(G, j, thr, g0, grad, dim, steps: int = 2):
-    """Root of g(t u) = thr along u = -grad/|grad|, starting from the linear estimate."""
-    gn = float(np.linalg.norm(grad))
-    if gn <= 0:
+def _fit_grad(Z, y, thr):
+    ok = y > thr
+    if ok.sum() < Z.shape[1] // 2 + 3:
+        ok = np.ones(len(y), bool)
+    X = np.hstack([np.ones((ok.sum(), 1)), Z[ok]])
+    c, *_ = np.linalg.lstsq(X, y[ok], rcond=None)
+    g = c[1:]
+    if not np.any(g):
         raise ValueError("find_mpfp: no gradient (the output does not depend on the variables)")
-    u = -grad / gn
-    t_lin = max(0.0, (g0 - thr) / gn)
-    ts = np.array([t_lin * 0.9, t_lin * 1.1]) if t_lin > 0 else np.array([0.0, 1.0])
-    gs = G(np.outer(ts, u))[:, j]
-    for _ in range(steps):
-        # secant on the two latest points
-        if gs[-1] == gs[-2]:
-            break
-        t_new = ts[-1] + (thr - gs[-1]) * (ts[-1] - ts[-2]) / (gs[-1] - gs[-2])
-        t_new = float(np.clip(t_new, 0.0, max(2 * t_lin, 10.0)))
-        g_new = G(t_new * u)[0, j]
-        ts, gs = np.append(ts, t_new), np.append(gs, g_new)
-    # the point closest to thr among those on the failing side if any, else the last secant root
-    return float(ts[-1]) * u
+    return g
+
+
+def _boundary(G, j, thr, u, t_max: float = 12.0, tol: float = 0.02):
+    """Smallest t with g(t u) <= thr along the unit vector u, by bracketing and bisection."""
+    lo, hi, t = 0.0, None, 2.0
+    while hi is None:
+        if G(t * u)[0, j] <= thr:
+            hi = t
+        else:
+            lo, t = t, t + 2.0
+            if t > t_max:
+                return t_max * u          # no failure within t_max sigma along u
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if G(mid * u)[0, j] <= thr:
+            hi = mid
+        else:
+            lo = mid
+    return hi * u
 
 
 def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int = 200,
               target_rel: float = 0.2, defensive: float = 0.1, n_min: int = 400,
-              fail_fn=None, weights: bool = True) -> PFail:
+              fail_fn=None, weights: bool = True, adapt: int = 1, pilot: int = 300) -> PFail:
     """P(any column of G <= thr) by importance sampling from the mixture
     (1 - defensive) * mean_k N(shift_k, I) + defensive * N(0, I).
     Batches until the 95 % half-width is within `target_rel` of the estimate (at least `n_min`
@@ -293,12 +311,40 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
     likelihood ratio: a planted fault for the tests, never for use."""
     shifts = [np.asarray(s, float) for s in shifts]
     dim = len(shifts[0])
-    comps = shifts + [np.zeros(dim)]
+    comps = [s.copy() for s in shifts] + [np.zeros(dim)]
     wts = np.array([(1 - defensive) / len(shifts)] * len(shifts) + [defensive])
     if defensive <= 0:
-        comps, wts = shifts, np.full(len(shifts), 1.0 / len(shifts))
-    fails, logws = [], []
+        comps, wts = comps[:len(shifts)], np.full(len(shifts), 1.0 / len(shifts))
     n_before = G.n
+
+    def logq_parts(Z):
+        return np.stack([np.log(w) - 0.5 * np.sum((Z - m) ** 2, axis=1) for w, m in zip(wts, comps)])
+
+    # cross-entropy adaptation: each lobe's shift moves to the likelihood-weighted mean of the
+    # failing samples it generated (the optimal mean shift for this family); pilots are not
+    # part of the estimate, their simulations are counted
+    for _ in range(adapt):
+        nb = min(pilot, n_max - G.n)
+        if nb < pilot:
+            break
+        idx = rng.choice(len(comps), size=nb, p=wts)
+        Z = rng.standard_normal((nb, dim)) + np.array(comps)[idx]
+        Y = G(Z)
+        f = fail_fn(Y) if fail_fn else np.any(Y <= thr, axis=1)
+        parts = logq_parts(Z)
+        lw = -0.5 * np.sum(Z ** 2, axis=1) - logsumexp(parts, axis=0)
+        resp = np.exp(parts - logsumexp(parts, axis=0))
+        for k in range(len(shifts)):
+            wk = np.where(f, np.exp(lw - lw[f].max()) if f.any() else 0.0, 0.0) * resp[k]
+            if (f & (resp[k] > 0.5)).sum() >= 10 and wk.sum() > 0:
+                m = (wk[:, None] * Z).sum(0) / wk.sum()
+                # along the lobe's direction only, and only inwards: a perpendicular part of
+                # a pilot mean is mostly noise (it costs exp(|perp|^2) in weight variance), and
+                # for a half-space the mean lies at beta + 1/beta, beyond the optimum
+                u = shifts[k] / np.linalg.norm(shifts[k])
+                comps[k] = min(float(m @ u), float(np.linalg.norm(shifts[k]))) * u
+    shifts = comps[:len(shifts)]
+    fails, logws = [], []
     while True:
         nb = min(batch, n_max - G.n)
         if nb <= 0:
@@ -308,8 +354,7 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
         Y = G(Z)
         f = fail_fn(Y) if fail_fn else np.any(Y <= thr, axis=1)
         # log phi(z) - log q(z); q a mixture of unit Gaussians
-        lq = logsumexp(np.stack([np.log(w) - 0.5 * np.sum((Z - m) ** 2, axis=1)
-                                 for w, m in zip(wts, comps)]), axis=0)
+        lq = logsumexp(logq_parts(Z), axis=0)
         lp = -0.5 * np.sum(Z ** 2, axis=1)
         fails.append(f)
         logws.append(lp - lq if weights else np.zeros(nb))

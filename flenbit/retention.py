@@ -1,0 +1,615 @@
+"""Retention voltage over PVT, checked at high sigma by importance sampling, and the planner.
+
+DRV_k (k = 4, 5, 6) of one condition (variant, corner, temperature): n cells drawn once as
+explicit per-device mismatch vectors (`flenbit.importance`, the same cells at every VDD: common
+random numbers, so the predicted SNM is a smooth function of VDD), butterfly lobes at a 25 mV
+VDD grid, per-lobe Gaussian tail model (`mc.TailModel`, F_min = 1 - (1 - F_H)(1 - F_L)) ->
+predicted k-sigma hold SNM; DRV_k = the lowest VDD on a 5 mV grid from which that SNM stays
+above zero (grid bracket first, then every 5 mV point inside the bracket is simulated).
+Nominal DRV: `benches.drv` bisection to 5 mV. Leakage per bit (`benches.leakage`) on a VDD grid
+for the planner. Conditions run in parallel on the worker pool, one ngspice process each.
+"""
+from __future__ import annotations
+
+import json
+import math
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import benches as b
+from . import ngspice as ng
+from .cell import VARIANTS, make_cell
+from .importance import MismatchSpace, lobes
+from .mc import TailModel, sigma_for
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORTS = ROOT / "reports"
+BUILD = ROOT / "build"
+CORNERS = ("tt", "ff", "ss", "sf", "fs")
+TEMPS = (-40.0, 0.0, 27.0, 85.0, 125.0)
+SIGMAS = (4, 5, 6)
+STEP = 0.005
+GRID = tuple(round(0.05 + 0.025 * i, 4) for i in range(15))        # 0.05 .. 0.40 V
+LEAK_VDDS = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
+
+
+def _q(h, lo, k):
+    """Predicted k-sigma hold SNM (per-lobe model). A VDD where a drawn cell already lost a
+    lobe (SNM <= 0 among ~100 cells: a failure rate far above any k >= 4) is a failing point;
+    so is one where a lobe has no spread left (all collapsed)."""
+    if np.any(np.minimum(h, lo) <= 0) or np.std(h) == 0 or np.std(lo) == 0:
+        return -1.0
+    return TailModel.from_samples(h, lo).quantile_sigma(k)
+
+
+def drv_condition(variant: str, corner: str, temp: float, n: int = 100, seed: int = 1,
+                  sigmas=SIGMAS, grid=GRID, leak: bool = True) -> dict:
+    """DRV nominal and DRV_k for one condition (one ngspice process at a time)."""
+    t0 = time.time()
+    cell = make_cell(variant)
+    c = b.Cond(corner, 1.2, temp)
+    nom = b.drv(cell, c, confirm=False)["drv"]
+    sp = MismatchSpace(cell)
+    Z = np.random.default_rng(seed).standard_normal((n, sp.dim))
+    cache: dict = {}
+
+    def evaluate(vs):
+        vs = sorted({round(v, 4) for v in vs} - set(cache))
+        if vs:
+            r = lobes(cell, c, Z, vs, workers=1, chunk=n)
+            for v in vs:
+                cache[v] = r[v]
+
+    grid = list(grid)
+    evaluate(grid)
+    # extend upwards while the highest k is not yet positive at the top (up to 0.8 V)
+    while _q(*cache[grid[-1]].T, max(sigmas)) <= 0 and grid[-1] < 0.8:
+        grid.append(round(grid[-1] + 0.05, 4))
+        evaluate([grid[-1]])
+    out = {"variant": variant, "corner": corner, "temp": temp, "n": n, "seed": seed,
+           "drv": nom, "sims": 0}
+    brackets = {}
+    for k in sigmas:
+        qs = [_q(*cache[v].T, k) for v in grid]
+        if qs[-1] <= 0:
+            brackets[k] = None
+            continue
+        i = len(qs) - 1
+        while i > 0 and qs[i - 1] > 0:
+            i -= 1
+        brackets[k] = (grid[i - 1], grid[i]) if i > 0 else (grid[0], grid[0])
+    fine = []
+    for br in brackets.values():
+        if br and br[1] > br[0]:
+            m = int(round((br[1] - br[0]) / STEP))
+            fine += [br[0] + STEP * j for j in range(1, m)]
+    evaluate(fine)
+    for k in sigmas:
+        br = brackets[k]
+        if br is None:
+            out[f"drv{k}"] = None
+            continue
+        pts = sorted(v for v in cache if br[0] <= v <= br[1])
+        ok = [v for v in pts if _q(*cache[v].T, k) > 0]
+        # lowest point of the bracket from which every point above is positive
+        best = br[1]
+        for v in reversed(pts):
+            if v in ok:
+                best = v
+            else:
+                break
+        out[f"drv{k}"] = best
+    # predicted 5-sigma SNM at every VDD (for plots), and the per-lobe fits at 0.3 V
+    out["curve"] = {f"{v:g}": {f"q{k}": _q(*cache[v].T, k) for k in sigmas}
+                    | {"mu_h": float(cache[v][:, 0].mean()), "mu_l": float(cache[v][:, 1].mean())}
+                    for v in sorted(cache)}
+    out["sims"] = n * len(cache)
+    if leak:
+        lk = {}
+        for v in LEAK_VDDS:
+            try:
+                lk[f"{v:g}"] = b.leakage(cell, replace(c, vdd=v))["leak"]
+            except ng.SimError:
+                lk[f"{v:g}"] = None
+        out["leak"] = lk
+    out["seconds"] = time.time() - t0
+    return out
+
+
+def check_drv(r: dict) -> list[str]:
+    """Problems with one condition's result (empty list: consistent): the DRVs ordered, on the
+    5 mV grid, and each DRV_k a measured crossing (predicted k-sigma SNM > 0 at DRV_k and at
+    every simulated point above it, <= 0 at DRV_k - 5 mV, both simulated)."""
+    bad = []
+    vals = [r["drv"]] + [r[f"drv{k}"] for k in SIGMAS if r.get(f"drv{k}") is not None]
+    if any(b2 < a2 - 1e-9 for a2, b2 in zip(vals, vals[1:])):
+        bad.append(f"DRVs not ordered: {vals}")
+    curve = {round(float(v), 4): q for v, q in r["curve"].items()}
+    for k in SIGMAS:
+        d = r.get(f"drv{k}")
+        if d is None:
+            continue
+        if abs(d / STEP - round(d / STEP)) > 1e-6:
+            bad.append(f"DRV_{k} {d} off the 5 mV grid")
+        above = [q[f"q{k}"] for v, q in curve.items() if v >= round(d, 4) - 1e-9]
+        below = curve.get(round(d - STEP, 4))
+        if not above or min(above) <= 0:
+            bad.append(f"DRV_{k} {d}: predicted SNM not > 0 from there up")
+        if d - STEP >= min(curve) and (below is None or below[f"q{k}"] > 0):
+            bad.append(f"DRV_{k} {d}: {d - STEP:g} V not simulated or already passing")
+    return bad
+
+
+def pvt(variants=None, corners=CORNERS, temps=TEMPS, n: int = 100, seed: int = 1,
+        workers=None, log=print, out_json: Path | None = None, grid=GRID, leak: bool = True) -> dict:
+    """Every (variant, corner, temperature) on the pool; returns {key: result}."""
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    for c in corners:
+        ng.check_corner(c)
+    jobs = [(v, c, float(t)) for v in (variants or list(VARIANTS)) for c in corners for t in temps]
+    res = pool(lambda j: drv_condition(j[0], j[1], j[2], n, seed, grid=grid, leak=leak), jobs, cpu_workers(workers),
+               log=log, what="retention conditions", label=lambda j: f"{j[0]} {j[1]} {j[2]:g} C")
+    data = {f"{r['variant']}/{r['corner']}/{r['temp']:g}": r for r in res}
+    if out_json:
+        Path(out_json).parent.mkdir(parents=True, exist_ok=True)
+        Path(out_json).write_text(json.dumps(data, indent=1))
+    return data
+
+
+def _mv(x):
+    return "> 800" if x is None else f"{x * 1e3:.0f}"
+
+
+def pvt_table(data: dict) -> list[str]:
+    lines = ["| variant | corner | T (C) | DRV nominal mV | DRV_4sigma mV | DRV_5sigma mV | "
+             "DRV_6sigma mV | leak/bit @1.2 V pA |", "|---|---|---|---|---|---|---|---|"]
+    for key in sorted(data, key=lambda k: (k.split("/")[0], CORNERS.index(data[k]["corner"]),
+                                           data[k]["temp"])):
+        r = data[key]
+        lk = (r.get("leak") or {}).get("1.2")
+        lines.append(f"| {r['variant']} | {r['corner']} | {r['temp']:g} | {_mv(r['drv'])} | "
+                     f"{_mv(r['drv4'])} | {_mv(r['drv5'])} | {_mv(r['drv6'])} | "
+                     f"{'-' if lk is None else f'{lk * 1e12:.1f}'} |")
+    return lines
+
+
+def worst(data: dict, variant: str, key: str) -> tuple:
+    """(value, corner, temp) of the highest `key` over the conditions of `variant`."""
+    rows = [r for r in data.values() if r["variant"] == variant]
+    if any(r[key] is None for r in rows):
+        r = next(r for r in rows if r[key] is None)
+        return None, r["corner"], r["temp"]
+    r = max(rows, key=lambda r: r[key])
+    return r[key], r["corner"], r["temp"]
+
+
+def plot_variant(data: dict, variant: str, path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        rows = sorted((r for r in data.values() if r["variant"] == variant and r["corner"] == corner),
+                      key=lambda r: r["temp"])
+        if not rows:
+            continue
+        t = [r["temp"] for r in rows]
+        ax.plot(t, [np.nan if r["drv5"] is None else r["drv5"] * 1e3 for r in rows], "o-",
+                label=f"{corner} DRV_5sigma")
+        ax.plot(t, [r["drv"] * 1e3 for r in rows], ":", color=ax.lines[-1].get_color(), lw=0.8)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("DRV_5sigma (mV)  (dotted: nominal DRV)")
+    ax.set_title(f"{variant}: retention voltage at 5 sigma")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------ planner
+
+def _leak_at(r: dict, v: float) -> float | None:
+    """Leakage per bit at `v` by log-linear interpolation of the condition's leakage grid."""
+    pts = sorted((float(k), x) for k, x in (r.get("leak") or {}).items() if x)
+    if len(pts) < 2:
+        return None
+    xs, ys = np.array([p[0] for p in pts]), np.log([p[1] for p in pts])
+    return float(np.exp(np.interp(v, xs, ys)))
+
+
+def drv_at_sigma(r: dict, k: float) -> float | None:
+    """DRV at a non-integer sigma k: linear in k between the measured DRV_4/5/6 (extrapolated
+    from the nearest two outside 4..6), rounded up to the 5 mV grid. None when DRV_k was not
+    found below the top of the grid."""
+    ks = [kk for kk in SIGMAS if r.get(f"drv{kk}") is not None]
+    if k > min(SIGMAS) and (not ks or max(ks) < min(max(SIGMAS), math.ceil(k))):
+        return None
+    if not ks:
+        return None
+    xs = np.array(ks, float)
+    ys = np.array([r[f"drv{kk}"] for kk in ks])
+    if len(xs) == 1:
+        v = float(ys[0])
+    elif k <= xs[0]:
+        v = float(ys[0] + (k - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]))
+    elif k >= xs[-1]:
+        v = float(ys[-1] + (k - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]))
+    else:
+        v = float(np.interp(k, xs, ys))
+    return math.ceil(round(v / STEP, 6)) * STEP
+
+
+def validate(variant: str, bits, yield_, corners=None, temps=None) -> None:
+    """Up-front checks of the planner's arguments: one ValueError line each."""
+    if variant not in VARIANTS:
+        raise ValueError(f"variant={variant!r} is unknown; choose one of {tuple(VARIANTS)}")
+    sigma_for(bits, yield_)
+    for c in corners or ():
+        ng.check_corner(c)
+    for t in temps or ():
+        if not (-55.0 <= float(t) <= 175.0):
+            raise ValueError(f"temp={t} C is outside [-55, 175] C")
+
+
+def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, temps=TEMPS,
+         data: dict | None = None, json_path: Path = BUILD / "retention_pvt.json",
+         n: int = 100, seed: int = 1, workers=None, log=print) -> dict:
+    """The planner: required sigma, worst-case V_ret over the PVT grid (corner and temperature
+    that set it), leakage per bit at V_ret and at 1.2 V per condition and the saving.
+    Uses the PVT data of `make retention` when it holds every condition asked, else runs them."""
+    validate(variant, bits, yield_, corners, temps)
+    k = sigma_for(bits, yield_)
+    if data is None and Path(json_path).is_file():
+        data = json.loads(Path(json_path).read_text())
+    want = [f"{variant}/{c}/{float(t):g}" for c in corners for t in temps]
+    if data is None or any(w not in data for w in want):
+        log(f"retention plan: simulating {len(want)} conditions of {variant} (no stored PVT data)")
+        data = {**(data or {}), **pvt([variant], corners, temps, n, seed, workers, log)}
+    rows = [data[w] for w in want]
+    per = []
+    for r in rows:
+        v = drv_at_sigma(r, k)
+        per.append({"corner": r["corner"], "temp": r["temp"], "vret": v})
+    if any(p["vret"] is None for p in per):
+        bad = next(p for p in per if p["vret"] is None)
+        vret, wc, wt = None, bad["corner"], bad["temp"]
+    else:
+        w = max(per, key=lambda p: p["vret"])
+        vret, wc, wt = w["vret"], w["corner"], w["temp"]
+    for p, r in zip(per, rows):
+        p["leak_vret"] = _leak_at(r, vret) if vret else None
+        p["leak_1v2"] = (r.get("leak") or {}).get("1.2")
+        p["saving"] = (1 - p["leak_vret"] / p["leak_1v2"]) if p["leak_vret"] and p["leak_1v2"] else None
+    return {"variant": variant, "bits": bits, "yield": yield_, "p_bit": float(-np.expm1(np.log(yield_) / bits)),
+            "sigma": k, "vret": vret, "corner": wc, "temp": wt, "rows": per,
+            "macro": "the macro's figures do not exist yet (issue 11): cell array only"}
+
+
+def plan_text(p: dict) -> str:
+    lines = [f"# Retention plan: {p['variant']}, {p['bits']} bits, yield {p['yield'] * 100:g} %", "",
+             f"- per-bit failure probability 1 - Y^(1/N) = {p['p_bit']:.3g}; required sigma {p['sigma']:.2f}",
+             f"- worst-case V_ret over the grid: {_mv(p['vret'])} mV, set by {p['corner']} at {p['temp']:g} C "
+             "(DRV at that sigma from the per-lobe model, 5 mV grid)",
+             f"- {p['macro']}", "",
+             "| corner | T (C) | V_ret here mV | leak/bit @V_ret pA | leak/bit @1.2 V pA | saving |",
+             "|---|---|---|---|---|---|"]
+    for r in p["rows"]:
+        f = lambda x: "-" if x is None else f"{x * 1e12:.2f}"      # noqa: E731
+        lines.append(f"| {r['corner']} | {r['temp']:g} | {_mv(r['vret'])} | {f(r['leak_vret'])} | "
+                     f"{f(r['leak_1v2'])} | {'-' if r['saving'] is None else f'{r['saving'] * 100:.1f} %'} |")
+    return "\n".join(lines) + "\n"
+
+
+def plot_leakage(data: dict, p: dict, path: Path) -> None:
+    """Leakage per bit against VDD, one line per corner at the worst temperature, DRV points marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for c in CORNERS:
+        key = f"{p['variant']}/{c}/{p['temp']:g}"
+        r = data.get(key)
+        if not r or not r.get("leak"):
+            continue
+        pts = sorted((float(k), x) for k, x in r["leak"].items() if x)
+        ax.semilogy([x for x, _ in pts], [y * 1e12 for _, y in pts], "-", label=f"{c} {p['temp']:g} C")
+        col = ax.lines[-1].get_color()
+        for kk, mk in ((4, "^"), (5, "o"), (6, "s")):
+            v = r.get(f"drv{kk}")
+            if v:
+                ax.semilogy([v], [_leak_at(r, v) * 1e12], mk, color=col, ms=5)
+    if p["vret"]:
+        ax.axvline(p["vret"], color="k", lw=0.7, ls="--")
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("leakage per bit (pA)")
+    ax.set_title(f"{p['variant']}: leakage vs VDD (markers DRV_4/5/6 sigma; dashed V_ret "
+                 f"{p['sigma']:.2f} sigma)", fontsize=8)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------ high sigma checks
+
+def kit_proof(variant: str = "8t_1w1r", corner: str = "tt", n_draws: int = 3000,
+              n_snm: int = 2000, vdd: float = 0.6, seed: int = 11, workers=None, log=print) -> dict:
+    """Explicit draws against the kit's own: (1) the values mos_<corner>_mismatch drew for every
+    device parameter, as z-scores (mean, std, KS against N(0,1), largest correlation);
+    (2) hold-SNM lobes at `vdd` from the kit's Monte Carlo and from explicit draws (two-sample KS)."""
+    from scipy.stats import ks_2samp, kstest
+
+    from .importance import kit_draws
+    from .mc import mc_butterfly
+    cell = make_cell(variant)
+    sp = MismatchSpace(cell)
+    Zk = np.concatenate([kit_draws(cell, corner, n_draws // 4, seed + i) for i in range(4)])
+    ks = np.array([kstest(Zk[:, i], "norm").pvalue for i in range(sp.dim)])
+    C = np.corrcoef(Zk.T)
+    kit = mc_butterfly(cell, b.Cond(corner, 1.2), n_snm, seed, (), [vdd], points=100,
+                       workers=workers, log=None)[vdd]
+    Z = np.random.default_rng(seed).standard_normal((n_snm, sp.dim))
+    ex = lobes(cell, b.Cond(corner, vdd), Z, [vdd], workers=workers)[vdd]
+    lob = {}
+    for j, name in enumerate(("high", "low")):
+        lob[name] = {"kit_mu": float(kit[name].mean()), "kit_sd": float(kit[name].std(ddof=1)),
+                     "ex_mu": float(ex[:, j].mean()), "ex_sd": float(ex[:, j].std(ddof=1)),
+                     "ks_p": float(ks_2samp(kit[name], ex[:, j]).pvalue)}
+    return {"variant": variant, "corner": corner, "n_draws": len(Zk), "n_snm": n_snm, "vdd": vdd,
+            "dim": sp.dim, "max_abs_mean": float(np.abs(Zk.mean(0)).max()),
+            "sd_min": float(Zk.std(0, ddof=1).min()), "sd_max": float(Zk.std(0, ddof=1).max()),
+            "ks_min_p": float(ks.min()), "ks_min_name": sp.names()[int(ks.argmin())],
+            "ks_bonferroni_p": float(min(1.0, ks.min() * sp.dim)),
+            "max_abs_corr": float(np.abs(C - np.eye(sp.dim)).max()), "lobes": lob}
+
+
+def is_vs_plain(variant: str = "8t_1w1r", corner: str = "tt", vdd: float = 0.6, n_plain: int = 20000,
+                sigmas=(3.0, 3.5), seed: int = 21, workers=None, log=print) -> list[dict]:
+    """IS against plain Monte Carlo on the same cell: thresholds at the model's 3 and 3.5 sigma
+    hold SNM (from the first 500 plain samples), P(SNM <= thr) by both."""
+    from .importance import Counter, plain_mc, pfail, snm_function
+    from scipy.stats import beta as beta_d
+    cell = make_cell(variant)
+    sp = MismatchSpace(cell)
+    c = b.Cond(corner, vdd)
+    G = snm_function(cell, c, workers=workers)
+    Z = np.random.default_rng(seed).standard_normal((n_plain, sp.dim))
+    Y = G(Z)
+    m = TailModel.from_samples(Y[:500, 0], Y[:500, 1])
+    out = []
+    for k in sigmas:
+        thr = m.quantile_sigma(k)
+        f = int((Y.min(axis=1) <= thr).sum())
+        lo = float(beta_d.ppf(0.025, f, n_plain - f + 1)) if f else 0.0
+        hi = float(beta_d.ppf(0.975, f + 1, n_plain - f))
+        r = pfail(Counter(G), sp.dim, thr, seed=seed + int(10 * k))
+        out.append({"k": k, "thr": thr, "model_p": float(m.cdf_min(thr)),
+                    "plain": {"p": f / n_plain, "lo": lo, "hi": hi, "n": n_plain, "fails": f},
+                    "is": r.as_dict()})
+        log(f"IS vs plain at {k} sigma: plain {f}/{n_plain} = {f / n_plain:.3g} [{lo:.3g}, {hi:.3g}]; "
+            f"IS {r.p:.3g} [{r.lo:.3g}, {r.hi:.3g}] in {r.n_sims} sims")
+    return out
+
+
+def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print) -> list[dict]:
+    """P(hold SNM <= 0) at the model's DRV_5sigma for every corner at 27 C and for the worst
+    corner (highest DRV_5sigma at 27 C) at -40 and 125 C; P(hold SNM < model 5-sigma SNM) at
+    0.6 V tt. Each with the IS-derived DRV_5sigma: the model's DRV_5sigma moved by
+    (5 - sigma_IS) x dDRV/dsigma (the model's (DRV_6 - DRV_4) / 2)."""
+    from .importance import snm_pfail
+    from .mc import mc_butterfly  # noqa: F401 (kept for the 0.6 V model fit below)
+    out = []
+    for v in variants or list(VARIANTS):
+        cell = make_cell(v)
+        rows27 = {r["corner"]: r for r in data.values() if r["variant"] == v and r["temp"] == 27.0}
+        wc = max(rows27, key=lambda c: rows27[c]["drv5"] or 9)
+        pts = [(c, 27.0) for c in CORNERS if c in rows27] + [(wc, -40.0), (wc, 125.0)]
+        for corner, temp in pts:
+            r = data.get(f"{v}/{corner}/{temp:g}")
+            if not r or r["drv5"] is None:
+                continue
+            c = b.Cond(corner, r["drv5"], temp)
+            t0 = time.time()
+            p = snm_pfail(cell, c, 0.0, seed=seed, workers=workers)
+            slope = ((r["drv6"] - r["drv4"]) / 2) if r["drv6"] and r["drv4"] else None
+            d5 = (r["drv5"] + (5 - p.sigma) * slope) if slope and math.isfinite(p.sigma) else None
+            out.append({"variant": v, "corner": corner, "temp": temp, "vdd": r["drv5"],
+                        "what": "P(hold SNM <= 0) at model DRV_5sigma", "model_p": float(norm_cdf(-5)),
+                        "is": p.as_dict(), "drv5_model": r["drv5"], "drv5_is": d5,
+                        "seconds": time.time() - t0})
+            log(f"{v} {corner} {temp:g} C @ {r['drv5'] * 1e3:.0f} mV: P_IS {p.p:.3g} "
+                f"[{p.lo:.3g}, {p.hi:.3g}] ({p.sigma:.2f} sigma) in {p.n_sims} sims")
+        # 0.6 V tt: threshold at the per-lobe model's 5-sigma SNM from 200 explicit samples
+        sp = MismatchSpace(cell)
+        c6 = b.Cond("tt", 0.6, 27.0)
+        Z = np.random.default_rng(seed).standard_normal((200, sp.dim))
+        Y = lobes(cell, c6, Z, [0.6], workers=workers)[0.6]
+        m = TailModel.from_samples(Y[:, 0], Y[:, 1])
+        thr = m.quantile_sigma(5)
+        p = snm_pfail(cell, c6, thr, seed=seed, workers=workers)
+        out.append({"variant": v, "corner": "tt", "temp": 27.0, "vdd": 0.6,
+                    "what": f"P(hold SNM <= model 5-sigma SNM {thr * 1e3:.1f} mV)",
+                    "model_p": float(norm_cdf(-5)), "thr": thr, "iid_thr": m.quantile_sigma_iid(5),
+                    "is": p.as_dict(), "drv5_model": None, "drv5_is": None})
+        log(f"{v} tt 0.6 V thr {thr * 1e3:.1f} mV: P_IS {p.p:.3g} ({p.sigma:.2f} sigma) in {p.n_sims} sims")
+    return out
+
+
+def norm_cdf(x):
+    from scipy.stats import norm
+    return norm.cdf(x)
+
+
+def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=print) -> list[dict]:
+    """2RW read SNM (both wordlines high, 1.2 V, 27 C) at 4 and 5 sigma per corner: per-lobe
+    model from n explicit samples; IS P(read SNM <= model 5-sigma value) at tt."""
+    from .importance import snm_pfail
+    cell = make_cell("8t_2rw")
+    sp = MismatchSpace(cell)
+    wl = b.read_wordlines(cell, True)
+    out = []
+    for corner in corners:
+        c = b.Cond(corner, 1.2, 27.0)
+        Z = np.random.default_rng(seed).standard_normal((n, sp.dim))
+        Y = lobes(cell, c, Z, [1.2], wl_on=wl, workers=workers)[1.2]
+        m = TailModel.from_samples(Y[:, 0], Y[:, 1])
+        row = {"corner": corner, "n": n, "mu_h": m.high.mu, "mu_l": m.low.mu, "sd_h": m.high.sigma,
+               "sd_l": m.low.sigma, "q4": m.quantile_sigma(4), "q5": m.quantile_sigma(5),
+               "q5_iid": m.quantile_sigma_iid(5)}
+        if corner == "tt":
+            p = snm_pfail(cell, c, row["q5"], wl_on=wl, seed=seed, workers=workers)
+            row["is"] = p.as_dict()
+        out.append(row)
+        log(f"2RW read SNM {corner}: 4-sigma {row['q4'] * 1e3:.1f} mV, 5-sigma {row['q5'] * 1e3:.1f} mV")
+    return out
+
+
+# ------------------------------------------------------------------ report
+
+def _p(x):
+    return f"{x:.3g}"
+
+
+def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = None,
+                 points: list | None = None, read: list | None = None,
+                 path: Path = REPORTS / "retention.md", plots: bool = True,
+                 plot_dir: Path = REPORTS) -> str:
+    variants = sorted({r["variant"] for r in data.values()})
+    corners = [c for c in CORNERS if any(r["corner"] == c for r in data.values())]
+    temps = sorted({r["temp"] for r in data.values()})
+    n = next(iter(data.values()))["n"]
+    sims = sum(r["sims"] for r in data.values())
+    L = ["# Retention voltage over PVT, high sigma by importance sampling, retention planner", "",
+         f"Generated by `make retention` (`flenbit/retention.py`). Conditions: {', '.join(variants)} x "
+         f"{'/'.join(corners)} x {'/'.join(f'{t:g}' for t in temps)} C.", "",
+         "## Method", "",
+         f"- DRV nominal: bisection of the nominal hold SNM > 0 to 5 mV (`benches.drv`).",
+         f"- DRV_k: {n} cells drawn once per condition as explicit per-device mismatch vectors "
+         "(kit sigmas, see below), the same cells at every VDD (common random numbers); butterfly "
+         "lobes on a 25 mV grid from 50 mV, every 5 mV point inside each bracket simulated; "
+         "per-lobe Gaussian model F_min = 1 - (1 - F_H)(1 - F_L); DRV_k = lowest VDD of the 5 mV "
+         "grid from which the predicted k-sigma SNM stays > 0. A VDD where one of the drawn cells "
+         "already lost a lobe counts as failing. "
+         f"{sims} butterfly simulations in all.",
+         "- The seed paper's iid model (eqs. 6-8, pooled fit) is kept beside in `mc.TailModel` "
+         "(`*_iid`); it is wrong for an asymmetric cell (tests/test_tail_model.py).", "",
+         "## DRV over PVT", ""] + pvt_table(data) + [""]
+    for v in variants:
+        val, c, t = worst(data, v, "drv5")
+        L.append(f"- {v}: worst DRV_5sigma {_mv(val)} mV at {c} {t:g} C; worst DRV_6sigma "
+                 f"{_mv(worst(data, v, 'drv6')[0])} mV at {worst(data, v, 'drv6')[1]} "
+                 f"{worst(data, v, 'drv6')[2]:g} C. Plot: `reports/retention_{v}.png`.")
+        if plots:
+            plot_variant(data, v, Path(plot_dir) / f"retention_{v}.png")
+    if proof:
+        lb = proof["lobes"]
+        L += ["", "## Explicit mismatch draws against the kit's", "",
+              f"{proof['n_draws']} cells of {proof['variant']} drawn by the kit's "
+              f"`mos_{proof['corner']}_mismatch` (mc_source) and read back per device (`@n...[delvto]`, "
+              "factuo, w, l) as z-scores over the explicit model's sigmas "
+              f"({proof['dim']} variables): largest |mean| {proof['max_abs_mean']:.3f} "
+              f"(1 standard error = {1 / math.sqrt(proof['n_draws']):.3f}), std {proof['sd_min']:.3f}.."
+              f"{proof['sd_max']:.3f}, smallest KS p against N(0,1) {proof['ks_min_p']:.3g} "
+              f"({proof['ks_min_name']}; x {proof['dim']} tests = {proof['ks_bonferroni_p']:.3g}), "
+              f"largest |correlation| {proof['max_abs_corr']:.3f}.", "",
+              f"Hold SNM lobes at {proof['vdd']} V, {proof['n_snm']} cells each way:", "",
+              "| lobe | kit mu mV | explicit mu mV | kit sigma mV | explicit sigma mV | KS p |",
+              "|---|---|---|---|---|---|"]
+        for k in ("high", "low"):
+            x = lb[k]
+            L.append(f"| {k} | {x['kit_mu'] * 1e3:.2f} | {x['ex_mu'] * 1e3:.2f} | {x['kit_sd'] * 1e3:.3f} | "
+                     f"{x['ex_sd'] * 1e3:.3f} | {x['ks_p']:.2f} |")
+    if vs_plain:
+        L += ["", "## Importance sampling against plain Monte Carlo", "",
+              "Same cell, same explicit draws, 0.6 V tt 27 C; thresholds at the model's k-sigma hold SNM. "
+              "Intervals 95 % (plain: Clopper-Pearson; IS: normal on the weighted mean).", "",
+              "| k | threshold mV | model P | plain MC P [95 %] | plain sims | IS P [95 %] | IS sims |",
+              "|---|---|---|---|---|---|---|"]
+        for x in vs_plain:
+            pl, i = x["plain"], x["is"]
+            L.append(f"| {x['k']:g} | {x['thr'] * 1e3:.2f} | {_p(x['model_p'])} | {_p(pl['p'])} "
+                     f"[{_p(pl['lo'])}, {_p(pl['hi'])}] | {pl['n']} | {_p(i['p'])} [{_p(i['lo'])}, "
+                     f"{_p(i['hi'])}] | {i['n_sims']} |")
+        L.append("\nSynthetic proofs (tests/test_importance.py): linear limit at 5 sigma in 32 "
+                 "variables, union of two unequal lobes, a curved limit, interval coverage over 40 "
+                 "runs, plain MC at 3 sigma, and two planted faults (weights dropped, a lobe missed).")
+    if points:
+        L += ["", "## Importance sampling at the model's 5-sigma points", "",
+              "P_fail with its 95 % interval and every simulation spent (MPFP search included); "
+              "sigma_IS = -Phi^-1(P). The model's point should give P = Phi(-5) = 2.87e-07. "
+              "IS-derived DRV_5sigma = model DRV_5sigma + (5 - sigma_IS) x (DRV_6 - DRV_4)/2.", "",
+              "| variant | corner | T (C) | VDD mV | event | P_IS [95 %] | +-rel | sigma_IS | sims | "
+              "DRV_5sigma model mV | DRV_5sigma IS mV |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for x in points:
+            i = x["is"]
+            L.append(f"| {x['variant']} | {x['corner']} | {x['temp']:g} | {x['vdd'] * 1e3:.0f} | {x['what']} | "
+                     f"{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] | {i['rel_ci'] * 100:.0f} % | "
+                     f"{i['sigma']:.2f} | {i['n_sims']} | "
+                     f"{'-' if x['drv5_model'] is None else f'{x['drv5_model'] * 1e3:.0f}'} | "
+                     f"{'-' if x['drv5_is'] is None else f'{x['drv5_is'] * 1e3:.0f}'} |")
+    if read:
+        L += ["", "## 2RW read SNM at the tail (both wordlines high, 1.2 V, 27 C)", "",
+              "| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma mV | 5-sigma mV | "
+              "5-sigma iid mV | IS P(SNM <= 5-sigma value) |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for x in read:
+            i = x.get("is")
+            L.append(f"| {x['corner']} | {x['n']} | {x['mu_h'] * 1e3:.1f} | {x['mu_l'] * 1e3:.1f} | "
+                     f"{x['sd_h'] * 1e3:.2f} | {x['sd_l'] * 1e3:.2f} | {x['q4'] * 1e3:.1f} | "
+                     f"{x['q5'] * 1e3:.1f} | {x['q5_iid'] * 1e3:.1f} | "
+                     f"{'-' if not i else f'{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] in {i['n_sims']} sims'} |")
+    L += ["", "## Planner answers (`python -m flenbit retention --variant V --bits N --yield Y`)", ""]
+    for v in variants:
+        for bits in (256, 65536):
+            try:
+                p = plan(v, bits, 0.999, corners, temps, data=data)
+            except (ValueError, KeyError):
+                continue
+            sav = [r["saving"] for r in p["rows"] if r["saving"] is not None]
+            L.append(f"- {v}, {bits} bits, 99.9 %: {p['sigma']:.2f} sigma -> V_ret {_mv(p['vret'])} mV "
+                     f"({p['corner']} {p['temp']:g} C); cell leakage saving against 1.2 V "
+                     f"{min(sav) * 100:.0f}..{max(sav) * 100:.0f} % over the grid." if sav else
+                     f"- {v}, {bits} bits: V_ret {_mv(p['vret'])} mV")
+            if plots and bits == 256:
+                plot_leakage(data, p, Path(plot_dir) / f"retention_leak_{v}.png")
+    L += ["", "Macro (periphery included): not yet, the macro's figures do not exist (issue 11).", ""]
+    text = "\n".join(L) + "\n"
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return text
+
+
+def main(argv=None) -> int:
+    """`python -m flenbit.retention [--quick]`: the whole `make retention` run."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="flenbit.retention")
+    ap.add_argument("--n", type=int, default=100)
+    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--reuse", action="store_true", help="reuse build/retention_pvt.json")
+    ap.add_argument("--skip-is", action="store_true")
+    a = ap.parse_args(argv)
+    js = BUILD / "retention_pvt.json"
+    if a.reuse and js.is_file():
+        data = json.loads(js.read_text())
+    else:
+        data = pvt(n=a.n, workers=a.jobs, out_json=js)
+    extra = {}
+    ej = BUILD / "retention_is.json"
+    if not a.skip_is:
+        extra["proof"] = kit_proof(workers=a.jobs)
+        extra["vs_plain"] = is_vs_plain(workers=a.jobs)
+        extra["points"] = is_points(data, workers=a.jobs)
+        extra["read"] = read_tail(workers=a.jobs)
+        ej.write_text(json.dumps(extra, indent=1, default=float))
+    elif ej.is_file():
+        extra = json.loads(ej.read_text())
+    print(write_report(data, **extra))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

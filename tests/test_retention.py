@@ -1,0 +1,77 @@
+"""Retention over PVT (short form: one variant, two corners, two temperatures) and the planner.
+The full grid is `make retention` (reports/retention.md)."""
+import math
+from pathlib import Path
+
+import pytest
+
+from flenbit import retention as rt
+
+V = "8t_1w1r"
+CORNERS = ("tt", "fs")
+TEMPS = (-40.0, 125.0)
+GRID = tuple(round(0.05 + 0.025 * i, 4) for i in range(11))      # 0.05 .. 0.30 V
+
+
+@pytest.fixture(scope="module")
+def data():
+    return rt.pvt([V], CORNERS, TEMPS, n=40, seed=3, log=None, grid=GRID)
+
+
+def test_pvt_short_form(data):
+    assert set(data) == {f"{V}/{c}/{t:g}" for c in CORNERS for t in TEMPS}
+    for key, r in data.items():
+        assert rt.check_drv(r) == [], (key, rt.check_drv(r))
+        assert 0.02 < r["drv"] < r["drv4"] <= r["drv5"] <= r["drv6"] < 0.6, (key, r)
+        assert r["drv6"] - r["drv4"] >= 0.005          # more sigma, more voltage
+        lk = r["leak"]
+        assert lk["1.2"] > lk["0.3"] > 0                # retention saves leakage
+    # physics: a hotter cell needs more supply; fs (the weak-n/strong-p skew) more than tt
+    for c in CORNERS:
+        assert data[f"{V}/{c}/125"]["drv"] > data[f"{V}/{c}/-40"]["drv"]
+        assert data[f"{V}/{c}/125"]["drv5"] >= data[f"{V}/{c}/-40"]["drv5"]
+    assert data[f"{V}/fs/125"]["drv5"] > data[f"{V}/tt/125"]["drv5"]
+
+
+def test_planted_fault_drv_off_by_one_step(data):
+    r = dict(data[f"{V}/tt/125"])
+    for d in (+rt.STEP, -rt.STEP):
+        bad = dict(r, drv5=round(r["drv5"] + d, 4))
+        assert rt.check_drv(bad), d
+    assert rt.check_drv(dict(r, drv4=r["drv6"] + 0.01))
+
+
+def test_planner_on_the_grid(data):
+    p = rt.plan(V, 256, 0.999, CORNERS, TEMPS, data=data)
+    assert p["sigma"] == pytest.approx(4.47, abs=0.01)
+    # the worst case is the condition with the highest DRV at that sigma, and lies between
+    # its DRV_4 and DRV_5
+    w = data[f"{V}/{p['corner']}/{p['temp']:g}"]
+    assert w["drv4"] <= p["vret"] <= w["drv5"]
+    assert all(r["vret"] <= p["vret"] for r in p["rows"])
+    assert all(0 < r["saving"] < 1 for r in p["rows"])
+    big = rt.plan(V, 65536, 0.999, CORNERS, TEMPS, data=data)
+    assert big["sigma"] == pytest.approx(5.54, abs=0.01) and big["vret"] >= p["vret"]
+    text = rt.plan_text(p)
+    assert "4.47" in text and f"{p['vret'] * 1e3:.0f} mV" in text
+
+
+def test_report_and_plots(data, tmp_path):
+    text = rt.write_report(data, path=tmp_path / "retention.md", plot_dir=tmp_path)
+    assert "| 8t_1w1r | fs | 125 |" in text and "DRV_6sigma" in text
+    for name in (f"retention_{V}.png", f"retention_leak_{V}.png"):
+        f = tmp_path / name
+        assert f.is_file() and f.stat().st_size > 5000, name
+
+
+@pytest.mark.parametrize("bits,yld,corners,msg", [
+    (0, 0.999, None, "bits=0"), (-3, 0.999, None, "bits=-3"), (256, 0.0, None, "yield=0.0"),
+    (256, 1.0, None, "yield=1.0"), (256, 1.2, None, "yield=1.2"),
+    (256, 0.999, ("tt", "xx"), "corner='xx'")])
+def test_planner_rejects_bad_arguments_before_simulating(bits, yld, corners, msg, tmp_path):
+    with pytest.raises(ValueError, match=msg.replace("(", r"\(")):
+        rt.plan(V, bits, yld, corners or rt.CORNERS, rt.TEMPS, json_path=tmp_path / "none.json",
+                log=lambda *_: pytest.fail("simulated before validating"))
+    with pytest.raises(ValueError, match="variant='nope'"):
+        rt.validate("nope", 256, 0.999)
+    assert not any(Path(tmp_path).iterdir())
