@@ -71,7 +71,7 @@ def test_extracted_check_tt_ff_ss(extracted, tmp_path):
     print(p.stdout[-20000:], p.stderr[-5000:])
     assert p.returncode == 0 and "SPEC CHECK: PASS" in p.stdout
     figs = json.loads(js.read_text())
-    assert set(figs) == set(VARIANTS)
+    assert set(figs) == {f"flenbit_{v}" for v in VARIANTS}
     for v, by_corner in figs.items():
         for corner, f in by_corner.items():
             assert f["_errors"] == {}, (v, corner, f["_errors"])
