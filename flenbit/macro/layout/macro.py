@@ -344,7 +344,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         xe2 = xc0 + W
         ext = BLOCK_GAP
         for i in reps:
-            for wl in {a.wl for a in cell.access}:
+            for wl in sorted({a.wl for a in cell.access}):
                 net = i.nets[wl]
                 if (i.row == 0 and wl == a_wl):
                     continue
@@ -586,7 +586,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         g0 = n.terms[0][0]
         n.terms = [n.terms[0]] + sorted(n.terms[1:], key=lambda g: abs(g[0].x - g0.x) + abs(g[0].y - g0.y))
     base_occ = ({k: list(v) for k, v in router.occ.items()}, {k: list(v) for k, v in router.geo.items()})
-    for attempt in range(3):
+    for attempt in range(4):
         failed = []
         for n in order:
             try:
@@ -594,7 +594,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
             except RouteError as e:
                 failed.append((n, str(e)))
         log(f"routed {len(nets)} nets, {len(failed)} failed ({time.time() - ML.t0:.1f} s)")
-        if not failed or attempt == 2:
+        if not failed or attempt == 3:
             break
         # rip up everything and route the failed nets first
         bad = [n for n, _ in failed]
@@ -603,7 +603,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         router.geo = {k: list(v) for k, v in base_occ[1].items()}
         router.shapes = []
     failed = [msg for _, msg in failed]
-    log(f"notch fills: {router.fill_notches()}")
+    log(f"close vias merged: {router.merge_close_vias()}, notch fills: {router.fill_notches()}")
     for layer, (x1, y1, x2, y2), net in router.shapes:
         ML.top.shapes(ML.li[layer]).insert(kdb.DBox(x1, y1, x2, y2))
 

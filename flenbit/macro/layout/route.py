@@ -233,9 +233,23 @@ class Router:
                 yield (nl, i, j, True), VIA_COST
 
     def search(self, net, sources, targets):
+        """Weighted A* inside a window around sources and targets, then the whole grid."""
+        for margin in (WINDOW, None):
+            p = self._search(net, sources, targets, margin)
+            if p is not None:
+                return p
+        return None
+
+    def _search(self, net, sources, targets, margin):
         """sources: {state: None}; targets: {(layer, i, j): need_not_fresh}."""
         tb = [self.xs[min(t[1] for t in targets)], self.xs[max(t[1] for t in targets)],
               self.ys[min(t[2] for t in targets)], self.ys[max(t[2] for t in targets)]]
+        if margin is not None:
+            xs_ = [self.xs[s[1]] for s in sources] + tb[:2]
+            ys_ = [self.ys[s[2]] for s in sources] + tb[2:]
+            win = (min(xs_) - margin, max(xs_) + margin, min(ys_) - margin, max(ys_) + margin)
+        else:
+            win = None
 
         def h(layer, i, j):
             x, y = self.xs[i], self.ys[j]
@@ -247,7 +261,7 @@ class Router:
         for s in sources:
             dist[s] = 0.0
             prev[s] = None
-            heapq.heappush(pq, (h(s[0], s[1], s[2]), 0.0, s))
+            heapq.heappush(pq, (H_WEIGHT * h(s[0], s[1], s[2]), 0.0, s))
         while pq:
             f, d, st = heapq.heappop(pq)
             if d > dist.get(st, math.inf) + EPS:
@@ -259,11 +273,15 @@ class Router:
                     path.append(prev[path[-1]])
                 return path[::-1]
             for nst, c in self._neighbors(st, net):
+                if win is not None:
+                    x, y = self.xs[nst[1]], self.ys[nst[2]]
+                    if x < win[0] or x > win[1] or y < win[2] or y > win[3]:
+                        continue
                 nd = d + c
                 if nd < dist.get(nst, math.inf) - EPS:
                     dist[nst] = nd
                     prev[nst] = st
-                    heapq.heappush(pq, (nd + h(nst[0], nst[1], nst[2]), nd, nst))
+                    heapq.heappush(pq, (nd + H_WEIGHT * h(nst[0], nst[1], nst[2]), nd, nst))
         return None
 
     # ------------------------------------------------------------ nets
@@ -358,6 +376,30 @@ class Router:
                 # the pin itself is the pad of the lowest metal
                 self._via(v, t.x, t.y, net, skip=(t.down,))
 
+    def merge_close_vias(self):
+        """Two same-net vias of one layer closer than the via space (a path jogging between
+        close grid lines): bridge their pads on both metals and keep one via."""
+        vias = [(k, sh) for k, sh in enumerate(self.shapes) if sh[0].startswith("Via")]
+        drop = set()
+        add = []
+        for a_i, (ka, (la, ba, na)) in enumerate(vias):
+            if ka in drop:
+                continue
+            for kb, (lb, bb, nb) in vias[a_i + 1:]:
+                if kb in drop or lb != la or nb != na:
+                    continue
+                sp = VSPACE if la != "Via1" else R.V1_b
+                if _gap(ba, bb) < sp - EPS:
+                    v = int(la[3:])
+                    for m in (v, v + 1):
+                        if m in METALS:
+                            pads = [_pad(m, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in (ba, bb)]
+                            add.append((METALS[m], (min(p[0] for p in pads), min(p[1] for p in pads),
+                                                    max(p[2] for p in pads), max(p[3] for p in pads)), na))
+                    drop.add(kb)
+        self.shapes = [sh for k, sh in enumerate(self.shapes) if k not in drop] + add
+        return len(drop)
+
     def fill_notches(self):
         """Same-net Metal pieces closer than the space rule (a notch): bridge the gap."""
         from collections import defaultdict
@@ -426,6 +468,8 @@ class Router:
 
 
 VIA_COST = 1.5
+H_WEIGHT = 1.6          # weighted A*: fewer expansions, paths a little longer than shortest
+WINDOW = 8.0            # first search window beyond the sources/targets box (um)
 MIN_LEN = R.snap_up(R.Mn_d / R.Mn_a)
 BUCKET = 4.0
 
@@ -436,6 +480,13 @@ STACK_PAD = R.snap_up(R.Mn_d / R.Mn_a) / 2
 def stack_pad(t):
     """Vertical Metal2 pad of a Metal1-to-Metal3 stack (long enough for Mn.d)."""
     return (t.x - HW, t.y - STACK_PAD, t.x + HW, t.y + STACK_PAD)
+
+
+def _pad(layer, x, y):
+    """The Metal pad a via at (x, y) gets on a routing layer (along the layer direction)."""
+    if HORIZONTAL[layer]:
+        return (x - WIRE_END, y - HW, x + WIRE_END, y + HW)
+    return (x - HW, y - WIRE_END, x + HW, y + WIRE_END)
 
 
 def _gap(a, b):
