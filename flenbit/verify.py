@@ -60,8 +60,9 @@ def read_lyrdb(path) -> dict:
     return counts
 
 
-def run_drc(gds, top, run_dir) -> dict:
-    """Full default DRC deck. Returns {'errors', 'rules', 'ignored', 'lyrdb', 'seconds', 'rc'}."""
+def run_drc(gds, top, run_dir, threads: int | None = None) -> dict:
+    """Full default DRC deck. Returns {'errors', 'rules', 'ignored', 'lyrdb', 'seconds', 'rc'}.
+    `threads`: KLayout threads of the run (default: the CPUs this process may use)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -69,7 +70,7 @@ def run_drc(gds, top, run_dir) -> dict:
     cmd = [_python(), str(TECH / "drc" / "run_drc.py"), f"--path={Path(gds).resolve()}",
            f"--topcell={top}", f"--run_dir={run_dir.resolve()}", "--antenna",
            # the kit's default is os.cpu_count() threads, 8 even when pinned to 2 cores
-           f"--density_thr={cores()}"]
+           f"--density_thr={threads or cores()}"]
     t0 = time.time()
     p = subprocess.run(cmd, env=_env(), capture_output=True, text=True)
     dt = time.time() - t0

@@ -67,6 +67,7 @@ Vn_c = _r("Vn_c")            # Metal(n) enclosure of Via(n) (M2 under Via2)
 Vn_c1 = _r("Vn_c1")          # Metal(n) endcap enclosure of Via(n)
 # NWell
 NW_a = _r("NW_a")            # min width
+NW_b = _r("NW_b")            # min space (different potential)
 NW_c = _r("NW_c")            # enclosure of P+Activ (not in ThickGateOx)
 NW_d = _r("NW_d")            # space to external N+Activ
 NW_e = _r("NW_e")            # enclosure of NWell tie (N+Activ)
