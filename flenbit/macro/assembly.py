@@ -42,6 +42,7 @@ STDCELLS = {
     "sg13g2_and3_2": ("X", "A", "B", "C", "VDD", "VSS"),
     "sg13g2_or2_2": ("X", "A", "B", "VDD", "VSS"),
     "sg13g2_nand2_2": ("Y", "A", "B", "VDD", "VSS"),
+    "sg13g2_nor2_2": ("Y", "A", "B", "VDD", "VSS"),
     "sg13g2_dlygate4sd1_1": ("X", "A", "VDD", "VSS"),
 }
 
@@ -145,10 +146,11 @@ def _groups(abits: int):
 
 def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell | None = None,
           faults: tuple = (), fault_row: int = 1, fault_col: int = 1,
-          fault_delay: int = 2) -> Macro:
+          fault_delay: int = 0) -> Macro:
     """Structured description of the macro. `faults` (planted, for the checks):
-    'sae_from_clock' - DONE taken from the clock (CLK through the detector) instead of the
-    replica bitline; 'weak_wl_driver' - read wordline driver of `fault_row` at minimum width;
+    'sae_from_clock' - DONE (which fires SAE and ends the wordline pulse) taken from the clock
+    through `fault_delay` kit delay cells and an inverter instead of the replica bitline
+    (default 0: straight from the clock edge); 'weak_wl_driver' - read wordline driver of `fault_row` at minimum width;
     'no_precharge' - read precharge device of column `fault_col` removed."""
     for r in (rows, cols):
         if r not in (4, 8, 16):
@@ -177,7 +179,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
             lv["wlload_" + p.tag] = L.wlload(cell, cell.access[p.index].wl, cols - 1,
                                              f"fb_wlload_{cell.access[p.index].wl.lower()}_{cols - 1}")
     if "weak_wl_driver" in faults:
-        lv["rowdrv_weak"] = L.rowdrv("fb_rowdrv_weak", wn_d=0.15, wp_d=0.15)
+        lv["rowdrv_weak"] = L.rowdrv("fb_rowdrv_weak", wn=0.15, wp=0.15, wn_d=0.15, wp_d=0.15)
     for lf in lv.values():
         m.leaves[lf.name] = lf
 
@@ -315,9 +317,12 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
             add(f"XDET_{p.tag}", lv["rdet"].name, {"BL": f"{t}rblr", "DONE": f"{t}done"},
                 "replica_col", p.tag)
         # read control
-        add(f"XDN_{p.tag}", "sg13g2_inv_1", {"A": f"{t}done", "Y": f"{t}done_n"}, "ctrl", p.tag)
-        add(f"XRWLEN_{p.tag}", "sg13g2_and3_2",
-            {"A": "CLK", "B": f"{t}en_l", "C": f"{t}done_n", "X": en}, "ctrl", p.tag)
+        # RWLEN = CLK & REN_l & !DONE as NOR2(!(CLK & REN_l), DONE): one gate from DONE to
+        # the predecoder enable, so the replica ends the wordline pulse promptly
+        add(f"XRACTN_{p.tag}", "sg13g2_nand2_2", {"A": "CLK", "B": f"{t}en_l", "Y": f"{t}ract_n"},
+            "ctrl", p.tag)
+        add(f"XRWLEN_{p.tag}", "sg13g2_nor2_2", {"A": f"{t}ract_n", "B": f"{t}done", "Y": en},
+            "ctrl", p.tag)
         add(f"XRACT_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}en_l", "X": f"{t}ract"},
             "ctrl", p.tag)
         add(f"XSAE0_{p.tag}", "sg13g2_nand2_2", {"A": f"{t}done", "B": f"{t}ract", "Y": f"{t}sae_n"},

@@ -20,6 +20,7 @@ from .verilog import run_icarus
 
 BUILD = ng.BUILD / "macro"
 QLOAD = 5e-15          # output load on every Q (F)
+TMAX_FRAC = 0.05       # largest time step, as a fraction of the clock period
 
 
 def checkerboard(m, inverse=False):
@@ -74,12 +75,18 @@ class Timing:
     edge: float = 50e-12
     t0: float = 3e-9                    # power-on: VDD ramps from 0 over `ramp`, CLK low
     ramp: float = 1e-9
+    gap_at: int = -1                    # CLK stopped (low) for `gap` before cycle gap_at
+    gap: float = 0.0
 
     def rise(self, k):
-        return self.t0 + (k + 0.5) * self.period
+        return self.t0 + (k + 0.5) * self.period + (self.gap if 0 <= self.gap_at <= k else 0.0)
 
     def change(self, k):               # inputs of cycle k become valid here
-        return 0.0 if k == 0 else self.rise(k - 1) + self.period / 4
+        if k == 0:
+            return 0.0
+        if k == self.gap_at:
+            return self.rise(k) - 0.75 * self.period
+        return self.rise(k - 1) + self.period / 4
 
     def sample(self, k):
         return self.rise(k + 1) - 0.05 * self.period
@@ -160,7 +167,7 @@ def head(m, netlist: Path, c: Cond, vdd_src: str | None = None) -> str:
 def pattern_deck(m, cycles, c: Cond, tm: Timing, netlist: Path) -> str:
     n = len(cycles)
     lines = input_sources(m, cycles, tm, c.vdd)
-    ctl = [".control", f"tran {tm.period / 100:.4g} {tm.rise(n):.5g} uic"]
+    ctl = [".control", f"tran {tm.period / 100:.4g} {tm.rise(n):.5g} 0 {TMAX_FRAC * tm.period:.4g} uic"]
     echo = []
     for k in range(n):
         for p in m.ports:
@@ -203,3 +210,232 @@ def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_v
                 if got != exp[col]:
                     mism.append((k, p.tag, col, exp[col], got))
     return {"cycles": len(cycles), "bits_compared": n, "mismatches": mism, "seconds": secs}
+
+
+# ---------------------------------------------------------------------------------------------
+# Read timing: access time, replica tracking, energy
+# ---------------------------------------------------------------------------------------------
+
+def timing_cycles(m, rows=None):
+    """Column checkerboard written row by row while the previous row is read (len(rows) + 1
+    cycles), so every read has discharging and non-discharging columns and every Q toggles
+    from one read to the next; then idle, write-only, read-only, idle cycles for the energy.
+    `rows`: the rows to visit (default all). Returns (cycles, pattern, order)."""
+    R, C = m.rows, m.cols
+    order = list(range(R)) if rows is None else list(rows)
+    w = next(p for p in m.ports if p.kind == "w")
+    rps = [p for p in m.ports if p.kind == "r"]
+    pat = [[(i + c) % 2 for c in range(C)] for i in range(R)]
+    cyc = []
+    for i in range(len(order) + 1):
+        c = _idle(m)
+        if i < len(order):
+            c[w.tag] = (order[i], 1, pat[order[i]])
+        if i:
+            for p in rps:
+                c[p.tag] = (order[i - 1], 1, None)
+        cyc.append(c)
+    cyc.append(_idle(m))
+    c = _idle(m)
+    c[w.tag] = (order[0], 1, [1 - b for b in pat[order[0]]])
+    cyc.append(c)
+    c = _idle(m)
+    for p in rps:
+        c[p.tag] = (order[-1], 1, None)
+    cyc.append(c)
+    cyc.append(_idle(m))
+    return cyc, pat, order
+
+
+def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path):
+    n, R, h = len(cycles), len(order), c.vdd / 2
+    lines = input_sources(m, cycles, tm, c.vdd)
+    ctl = [".control", f"tran {tm.period / 200:.4g} {tm.rise(n):.5g} uic"]
+    names = []
+
+    def meas(nm, expr):
+        ctl.append(f"meas tran {nm} {expr}")
+        names.append(nm)
+    for p in m.ports:
+        if p.kind != "r":
+            continue
+        t = p.tag.lower()
+        dq = A.discharging_q(m.cell, m.cell.access[p.index])
+        for k in range(1, R + 1):
+            r, t0 = order[k - 1], tm.rise(k)
+            win = f"TD={t0:.6g}"
+            meas(f"rblr_{t}{k}", f"WHEN v(xrf.{t}rblr)={h:g} FALL=1 {win}")
+            meas(f"done_{t}{k}", f"WHEN v(xrf.{t}done)={h:g} RISE=1 {win}")
+            meas(f"sae_{t}{k}", f"WHEN v(xrf.{t}sae)={h:g} RISE=1 {win}")
+            meas(f"wlr_{t}{k}", f"WHEN v(xrf.{t}rwlr)={h:g} RISE=1 {win}")
+            meas(f"wl_{t}{k}", f"WHEN v(xrf.{t}wl_{r})={h:g} RISE=1 {win}")
+            for col in range(m.cols):
+                if pat[r][col] == dq:
+                    meas(f"bl_{t}{k}_{col}", f"WHEN v(xrf.{t}bl_{col})={h:g} FALL=1 {win}")
+                meas(f"q_{t}{k}_{col}", f"WHEN v({A.data_pin(m, p, col)})={h:g} CROSS=1 {win}")
+    for k in range(n):
+        meas(f"e{k}", f"INTEG i(VDD) FROM={tm.rise(k):.6g} TO={tm.rise(k) + tm.period:.6g}")
+    for k in range(n):
+        for p in m.ports:
+            if p.kind == "r":
+                for col in range(m.cols):
+                    meas(f"qv{k}_{p.tag.lower()}_{col}",
+                         f"FIND v({A.data_pin(m, p, col)}) AT={tm.sample(k):.6g}")
+    ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
+    return (head(m, netlist, c, power_on(c, tm)) + "\n".join(lines) + "\n" + "\n".join(ctl)
+            + "\n"), names
+
+
+def _figs(out):
+    import re
+    f = {}
+    for k, v in re.findall(r"^FIG\s+(\S+)\s*=\s*(\S+)", out, re.M):
+        try:
+            f[k] = float(v)
+        except ValueError:
+            pass
+    return f
+
+
+def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
+                tag="timing") -> dict:
+    """Access time, replica tracking and energy from one short run.
+
+    Checks (each read of the R rows, per read port):
+    - functional: Q at the end of the cycle equals the Verilog model's;
+    - tracking: every discharging data bitline crosses VDD/2 no later than `tol` after the
+      replica bitline (default: 10 % of the replica's CLK -> bitline time), and before
+      SAE rises. The replica is the timing reference only if no row is slower than it.
+    Figures: t_access (max CLK -> Q at VDD/2 over every read and column), energy per cycle
+    (J, from the charge drawn from VDD) of an idle, a write-only and a read-only cycle."""
+    cycles, pat, order = timing_cycles(m, rows)
+    netlist = write_netlist(m)
+    deck, names = timing_deck(m, cycles, pat, order, c, tm, netlist)
+    rtag = f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
+    t0 = time.time()
+    out, rd = ng.run(deck, rtag, timeout=7200)
+    secs = time.time() - t0
+    f = _figs(out)
+    ng.cleanup(rd)
+    beh = run_icarus(m, cycles, BUILD / "icarus" / rtag)
+    fails, acc, worst_lag = [], [], []
+    R = len(order)
+    for p in m.ports:
+        if p.kind != "r":
+            continue
+        t = p.tag.lower()
+        dq = A.discharging_q(m.cell, m.cell.access[p.index])
+        for k in range(1, R + 1):
+            r, tr = order[k - 1], tm.rise(k)
+            trep = f.get(f"rblr_{t}{k}")
+            tsae = f.get(f"sae_{t}{k}")
+            if trep is None or tsae is None:
+                fails.append((p.tag, r, None, "replica bitline or SAE never switched"))
+                continue
+            lim = trep + (tol if tol is not None else 0.10 * (trep - tr))
+            for col in range(m.cols):
+                if pat[r][col] == dq:
+                    tb = f.get(f"bl_{t}{k}_{col}")
+                    if tb is None or tb > lim or tb > tsae:
+                        fails.append((p.tag, r, col, f"bitline at {tb and (tb - tr) * 1e12:.0f} ps "
+                                      f"after CLK, replica {(trep - tr) * 1e12:.0f} ps, "
+                                      f"SAE {(tsae - tr) * 1e12:.0f} ps" if tb else "bitline never fell"))
+                    elif tb is not None:
+                        worst_lag.append(tb - trep)
+                tq = f.get(f"q_{t}{k}_{col}")
+                if k > 1 and tq is not None and tq < tr + tm.period / 2:
+                    acc.append(tq - tr)
+            for col in range(m.cols):
+                exp = beh[(k, p.tag)][col]
+                got = int(f.get(f"qv{k}_{t}_{col}", -1) > c.vdd / 2)
+                if exp is not None and got != exp:
+                    fails.append((p.tag, r, col, f"read {got}, Verilog {exp}"))
+    n = len(cycles)
+    e = [-f.get(f"e{k}", float("nan")) * c.vdd for k in range(n)]
+    return {"t_access": max(acc) if acc else float("nan"), "n_access": len(acc),
+            "max_lag_vs_replica": max(worst_lag) if worst_lag else float("nan"),
+            "e_idle": e[R + 1], "e_write": e[R + 2], "e_read": e[R + 3], "fails": fails,
+            "seconds": secs}
+
+
+# ---------------------------------------------------------------------------------------------
+# Retention: CLK stopped, VDD lowered to V_ret, held, raised, every row read back
+# ---------------------------------------------------------------------------------------------
+
+# V_ret: the worst DRV_5sigma of the three cells over corners and temperatures in
+# reports/drv_5sigma.md is 0.22 V (8t_1w1r/10t_1w2r at sf, 27 C); 0.40 V leaves 0.18 V for a
+# retention regulator of +-10 % and for the DRV rise with temperature (+20 mV from 27 C to
+# 125 C at tt) that the sf column does not include.
+V_RET = 0.40
+
+
+def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
+              ramp: float = 1e-6, tm: Timing = Timing(), tag="retention") -> dict:
+    """Write a checkerboard, stop CLK (low, inputs low), settle 200 ns at VDD, ramp VDD to
+    v_ret in `ramp`, hold `hold`, ramp back, wait 200 ns, read every row. Returns the read
+    errors (vs the Verilog model), the highest wordline voltage seen from the clock stop to the
+    first read edge, and the supply current (leakage) at VDD and at v_ret."""
+    R = m.rows
+    w = next(p for p in m.ports if p.kind == "w")
+    rps = [p for p in m.ports if p.kind == "r"]
+    pat = checkerboard(m)
+    cycles = []
+    for r in range(R):
+        cy = _idle(m)
+        cy[w.tag] = (r, 1, pat[r])
+        cycles.append(cy)
+    cycles.append(_idle(m))
+    for r in range(R):
+        cy = _idle(m)
+        for p in rps:
+            cy[p.tag] = (r, 1, None)
+        cycles.append(cy)
+    cycles.append(_idle(m))
+    settle = 200e-9
+    gap = settle + 2 * ramp + hold + settle
+    kg = R + 1
+    tm = Timing(tm.period, tm.edge, tm.t0, tm.ramp, gap_at=kg, gap=gap)
+    ta = tm.rise(kg - 1) + tm.period + settle          # ramp down starts
+    tb, tc, td = ta + ramp, ta + ramp + hold, ta + 2 * ramp + hold
+    vdd = (f"PWL(0 0 {tm.ramp:.4g} {c.vdd:g} {ta:.6g} {c.vdd:g} {tb:.6g} {v_ret:g} "
+           f"{tc:.6g} {v_ret:g} {td:.6g} {c.vdd:g})")
+    netlist = write_netlist(m)
+    n = len(cycles)
+    lines = input_sources(m, cycles, tm, c.vdd)
+    ctl = [".control", f"tran {tm.period / 100:.4g} {tm.rise(n):.6g} 0 {tm.period / 4:.4g} uic"]
+    names = []
+
+    def meas(nm, expr):
+        ctl.append(f"meas tran {nm} {expr}")
+        names.append(nm)
+    t_stop, t_first = tm.rise(kg - 1) + tm.period, tm.rise(kg)
+    wls = [f"xrf.{p.tag.lower()}wl_{r}" for p in m.ports for r in range(R)]
+    wls += [f"xrf.{p.tag.lower()}rwlr" for p in rps]
+    for i, wl in enumerate(wls):
+        meas(f"wlmax{i}", f"MAX v({wl}) FROM={t_stop:.6g} TO={t_first:.6g}")
+    meas("ileak_vdd", f"AVG i(VDD) FROM={ta - 50e-9:.6g} TO={ta:.6g}")
+    meas("ileak_ret", f"AVG i(VDD) FROM={tc - hold / 2:.6g} TO={tc:.6g}")
+    for k in range(kg, n):
+        for p in rps:
+            for col in range(m.cols):
+                meas(f"q{k}_{p.tag.lower()}_{col}", f"FIND v({A.data_pin(m, p, col)}) AT={tm.sample(k):.6g}")
+    ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
+    deck = head(m, netlist, c, vdd) + "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
+    rtag = f"{m.top}_{tag}_{c.tag}"
+    t0 = time.time()
+    out, rd = ng.run(deck, rtag, timeout=7200)
+    secs = time.time() - t0
+    f = ng.figures(out, names, rtag)
+    ng.cleanup(rd)
+    beh = run_icarus(m, cycles, BUILD / "icarus" / rtag)
+    errors = []
+    for k in range(kg, n):
+        for p in rps:
+            for col in range(m.cols):
+                exp = beh[(k, p.tag)][col]
+                got = int(f[f"q{k}_{p.tag.lower()}_{col}"] > c.vdd / 2)
+                if exp is not None and got != exp:
+                    errors.append((k, p.tag, col, exp, got))
+    return {"v_ret": v_ret, "errors": errors, "reads": (n - kg - 1) * len(rps) * m.cols,
+            "wl_max": max(f[f"wlmax{i}"] for i in range(len(wls))),
+            "i_leak_vdd": -f["ileak_vdd"], "i_leak_ret": -f["ileak_ret"], "seconds": secs}

@@ -35,7 +35,7 @@ STDCELL_GDS = R.PDK_ROOT / R.PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.g
 STD_ROW_H = 3.78            # kit standard-cell row height (from the cells' boundary, checked)
 STD_RAIL_H = 0.44           # kit standard-cell rail height (Metal1, centred on the row edge)
 
-NW_b = R._r("NW_b")         # NWell space (kit tech json; not in layout.rules yet)
+NW_b = R.NW_b
 # gaps (um) derived from rules: two NWells, each NW_e beyond its cell edge, NW_b apart
 ROW_GAP = R.snap_up(2 * R.NW_e + NW_b)
 BLOCK_GAP = R.snap_up(4 * (R.Mn_a + R.Mn_b))          # routing room between blocks
