@@ -85,6 +85,8 @@ class MacroLayout:
         self.trunk_y = {}
         self.rep_drv = {}
         self.wl_jogs = {}          # (port, row) -> (jog x, wordline y, array-side x)
+        self.corridors = []        # (net, Metal3 box) kept free of other nets
+        self.soft = set()          # known shapes that never block their own net (pin stubs)
 
     # ------------------------------------------------------------ drawing helpers
     def box(self, layer, x1, y1, x2, y2, net=None):
@@ -522,7 +524,11 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     log(f"standard cells placed: {len(std)} in {len(rows_std)} rows ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- macro pins (Metal3, bottom edge)
-    sig_pins = [p for p in m.pins if p not in ("VDD", "VSS")]
+    # pins ordered by the mean x of what they connect to (straight routes, few crossings)
+    def _sink_x(pn):
+        xs_ = [t.x for g in ML.terms.get(pn, []) for t in g[:1]]
+        return (sum(xs_) / len(xs_) if xs_ else 0.0, m.pins.index(pn))
+    sig_pins = sorted([p for p in m.pins if p not in ("VDD", "VSS")], key=_sink_x)
     x_all1 = min(left_edge, xl - strap) - BLOCK_GAP
     x_all2 = max(x_rep, xr + strap) + BLOCK_GAP
     span = x_all2 - x_all1
@@ -530,10 +536,13 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     ypin = y_bottom - PIN_LEN
     for k, pn in enumerate(sig_pins):
         x = R.snap_up(x_all1 + (k + 1) * pitch)
-        ML.box("Metal3", x - HW, ypin, x + HW, ypin + PIN_LEN, pn)
+        stub = ML.box("Metal3", x - HW, ypin, x + HW, ypin + PIN_LEN, pn)
+        ML.soft.add(("Metal3", stub.left, stub.bottom, stub.right, stub.top))
         ML.box("Metal3.pin", x - HW, ypin, x + HW, ypin + PIN_LEN)
         ML.text("Metal3.text", pn, x, ypin + PIN_LEN / 2)
         ML.term(pn, [Terminal(x, round(ypin + PIN_LEN - WIRE_END, 3), 3)])
+        # a Metal3 corridor from the stub up to the standard cells is kept for the pin's net
+        ML.corridors.append((pn, (x - HW, ypin + PIN_LEN, x + HW, y_bottom + BLOCK_GAP)))
     # VDD / VSS pins on the straps
     ML.box("Metal1.pin", ML.vdd_strap[0] - strap / 2, ML.vdd_strap[1] - VDD_RAIL_H,
            ML.vdd_strap[0] + strap / 2, ML.vdd_strap[2] + VDD_RAIL_H)
@@ -585,24 +594,10 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         # terminal groups ordered by distance from the first (a rough tree order)
         g0 = n.terms[0][0]
         n.terms = [n.terms[0]] + sorted(n.terms[1:], key=lambda g: abs(g[0].x - g0.x) + abs(g[0].y - g0.y))
-    base_occ = ({k: list(v) for k, v in router.occ.items()}, {k: list(v) for k, v in router.geo.items()})
-    for attempt in range(4):
-        failed = []
-        for n in order:
-            try:
-                router.route(n)
-            except RouteError as e:
-                failed.append((n, str(e)))
-        log(f"routed {len(nets)} nets, {len(failed)} failed ({time.time() - ML.t0:.1f} s)")
-        if not failed or attempt == 3:
-            break
-        # rip up everything and route the failed nets first
-        bad = [n for n, _ in failed]
-        order = bad + [n for n in order if n not in bad]
-        router.occ = {k: list(v) for k, v in base_occ[0].items()}
-        router.geo = {k: list(v) for k, v in base_occ[1].items()}
-        router.shapes = []
-    failed = [msg for _, msg in failed]
+    for pn, box in ML.corridors:
+        router.add_metal(3, box, pn, virtual=True)
+    failed = _route_all(router, order, log)
+    log(f"routed {len(nets)} nets, {len(failed)} failed ({time.time() - ML.t0:.1f} s)")
     log(f"close vias merged: {router.merge_close_vias()}, notch fills: {router.fill_notches()}")
     for layer, (x1, y1, x2, y2), net in router.shapes:
         ML.top.shapes(ML.li[layer]).insert(kdb.DBox(x1, y1, x2, y2))
@@ -623,8 +618,55 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{m.top}.gds"
-    ML.ly.write(str(gds))
+    write_gds(ML.ly, gds)
     return gds, ML, failed
+
+
+def _route_all(router, order, log):
+    """Route the nets in `order`; a net that fails rips up its own wiring and every routed net
+    near the terminal it could not reach (radius growing with its failures), is routed again
+    first and the ripped nets after it. Deterministic: the same order gives the same result.
+    Returns the messages of the nets still unrouted after RIP_MAX_FAILS tries."""
+    from collections import deque
+    by_name = {n.name: n for n in order}
+    pending = deque(order)
+    fails, failed = {}, {}
+    steps = 0
+    while pending:
+        n = pending.popleft()
+        steps += 1
+        try:
+            router.route(n)
+            failed.pop(n.name, None)
+            continue
+        except RouteError as e:
+            err = e
+        router.rip(n.name)
+        k = fails[n.name] = fails.get(n.name, 0) + 1
+        if k > RIP_MAX_FAILS or steps > RIP_MAX_STEPS:
+            failed[n.name] = str(err)
+            continue
+        blockers = []
+        radius = RIP_RADIUS * k
+        while not blockers and radius < RIP_RADIUS * 16:
+            for x, y in err.where:
+                blockers += [b for b in router.routed_near(x, y, radius)
+                             if b != n.name and b not in blockers]
+            radius *= 2
+        log(f"  rip-up #{k} for {n.name}: {len(blockers)} nets ({err})")
+        for b in blockers:
+            router.rip(b)
+        for b in reversed(blockers):
+            if by_name[b] in pending:
+                pending.remove(by_name[b])
+            pending.appendleft(by_name[b])
+        pending.appendleft(n)
+    return list(failed.values())
+
+
+RIP_RADIUS = 1.5           # um around an unreachable terminal, times the net's failure count
+RIP_MAX_FAILS = 8
+RIP_MAX_STEPS = 4000
 
 
 def _col_pins(ML, pl, i):
@@ -753,7 +795,17 @@ def _obstacles(ML, router):
         for b, net in kn:
             box = (b.left, b.bottom, b.right, b.top)
             if name in lay_ids:
-                router.add_metal(lay_ids[name], box, net)
+                router.add_metal(lay_ids[name], box, net, virtual=(name,) + box in ML.soft)
+
+
+def write_gds(ly, path, cell=None):
+    """GDS without time stamps (the same layout gives the same bytes)."""
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    if cell is not None:
+        opt.select_cell(cell.cell_index())
+    ly.write(str(path), opt)
 
 
 def short_decoder_outputs(gds, info, out) -> Path:
@@ -769,7 +821,7 @@ def short_decoder_outputs(gds, info, out) -> Path:
         kdb.DBox(x0 - HW, min(y0, y1) - HW, x0 + HW, max(y0, y1) + HW))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    write_gds(ly, out)
     return out
 
 

@@ -38,7 +38,12 @@ EPS = 1e-6
 
 
 class RouteError(RuntimeError):
-    pass
+    """A net that could not be completed; `net` and `where` (the (x, y) of the terminal that
+    could not be reached first, then those of the groups already connected) let the caller rip up the nets around it."""
+
+    def __init__(self, msg, net=None, where=None):
+        super().__init__(msg)
+        self.net, self.where = net, where
 
 
 def snap(v):
@@ -91,6 +96,32 @@ class Router:
         self.shapes = []     # (layer name, box, net) drawn by the router
         self.xi = {x: i for i, x in enumerate(self.xs)}
         self.yi = {y: j for j, y in enumerate(self.ys)}
+        self.rec = {}        # net -> [(table, key, entry)] added by its routing (for rip-up)
+        self._rec = None
+        self.max_expand = MAX_EXPAND
+
+    def _occ_add(self, key, entry):
+        self.occ.setdefault(key, []).append(entry)
+        if self._rec is not None:
+            self._rec.append((self.occ, key, entry))
+
+    def rip(self, net):
+        """Remove everything the routing of `net` drew (its terminal reservations stay)."""
+        for table, key, entry in self.rec.pop(net, ()):
+            lst = table.get(key)
+            if lst is not None:
+                lst.remove(entry)
+        self.shapes = [sh for sh in self.shapes if sh[2] != net]
+
+    def routed_near(self, x, y, radius):
+        """Nets with routed shapes within `radius` of (x, y), sorted by name."""
+        out = set()
+        box = (x - radius, y - radius, x + radius, y + radius)
+        for layer in self.layers:
+            for (sb, n, virt) in self._near(layer, box):
+                if n is not None and n in self.rec and _gap(sb, box) <= EPS:
+                    out.add(n)
+        return sorted(out)
 
     # ------------------------------------------------------------ occupancy
     def _range(self, vals, lo, hi):
@@ -121,7 +152,7 @@ class Router:
         for i in self._range(self.xs, x1 - S - hx, x2 + S + hx):
             for j in self._range(self.ys, y1 - S - hy, y2 + S + hy):
                 nb = self._node_box(layer, i, j)
-                self.occ.setdefault(("n", layer, i, j), []).append((net, virtual or _touch(nb, box)))
+                self._occ_add(("n", layer, i, j), (net, virtual or _touch(nb, box)))
         # edges (node i to i+1 along the layer direction)
         if HORIZONTAL[layer]:
             a = max(0, bisect.bisect_left(self.xs, x1 - S) - 1)
@@ -131,7 +162,7 @@ class Router:
                     continue
                 for j in self._range(self.ys, y1 - S - HW, y2 + S + HW):
                     eb = self._edge_box(layer, i, j)
-                    self.occ.setdefault(("e", layer, i, j), []).append((net, virtual or _touch(eb, box)))
+                    self._occ_add(("e", layer, i, j), (net, virtual or _touch(eb, box)))
         else:
             a = max(0, bisect.bisect_left(self.ys, y1 - S) - 1)
             b = min(len(self.ys) - 1, bisect.bisect_right(self.ys, y2 + S))
@@ -140,7 +171,7 @@ class Router:
                     continue
                 for i in self._range(self.xs, x1 - S - HW, x2 + S + HW):
                     eb = self._edge_box(layer, i, j)
-                    self.occ.setdefault(("e", layer, i, j), []).append((net, virtual or _touch(eb, box)))
+                    self._occ_add(("e", layer, i, j), (net, virtual or _touch(eb, box)))
 
     def add_via(self, vlayer, box, net):
         x1, y1, x2, y2 = box
@@ -151,7 +182,7 @@ class Router:
                 x, y = self.xs[i], self.ys[j]
                 vb = (x - h, y - h, x + h, y + h)
                 same = all(abs(a - b) < EPS for a, b in zip(vb, box))
-                self.occ.setdefault(("v", vlayer, i, j), []).append((net, same))
+                self._occ_add(("v", vlayer, i, j), (net, same))
 
     def reserve(self, t: Terminal, net):
         """Keep a terminal's pad for its net (other nets route around it)."""
@@ -204,6 +235,8 @@ class Router:
         for bx in range(int(math.floor(box[0] / B)), int(math.floor(box[2] / B)) + 1):
             for by in range(int(math.floor(box[1] / B)), int(math.floor(box[3] / B)) + 1):
                 self.geo.setdefault((layer, bx, by), []).append(item)
+                if self._rec is not None:
+                    self._rec.append((self.geo, (layer, bx, by), item))
 
     def node_free(self, layer, i, j, net):
         return self._free(("n", layer, i, j), net)
@@ -258,6 +291,7 @@ class Router:
             return dx + dy
 
         dist, prev, pq = {}, {}, []
+        budget = self.max_expand
         for s in sources:
             dist[s] = 0.0
             prev[s] = None
@@ -266,6 +300,9 @@ class Router:
             f, d, st = heapq.heappop(pq)
             if d > dist.get(st, math.inf) + EPS:
                 continue
+            budget -= 1
+            if budget < 0:
+                return None
             key = st[:3]
             if key in targets and not (targets[key] and st[3]):
                 path = [st]
@@ -293,7 +330,8 @@ class Router:
         tree = {}
         first = self._usable(groups[0], net.name)
         if not first:
-            raise RouteError(f"net {net.name}: no free access to terminal {groups[0][0]}")
+            raise RouteError(f"net {net.name}: no free access to terminal {groups[0][0]}",
+                             net.name, [(groups[0][0].x, groups[0][0].y)])
         for t in first:
             tree[(t.layer, self.xi[t.x], self.yi[t.y], t.down is not None)] = None
         placed_terms = [first[0]]
@@ -307,12 +345,15 @@ class Router:
             for g in remaining:
                 us = self._usable(g, net.name)
                 if not us:
-                    raise RouteError(f"net {net.name}: no free access to terminal {g[0]}")
+                    raise RouteError(f"net {net.name}: no free access to terminal {g[0]}",
+                                     net.name, [(g[0].x, g[0].y)])
                 targets = {(t.layer, self.xi[t.x], self.yi[t.y]): t.down is not None for t in us}
                 path = self.search(net.name, tree, targets)
                 if path is None:
                     raise RouteError(f"net {net.name}: cannot reach terminal {g[0]} "
-                                     f"({len(remaining)} of {len(groups)} groups left)")
+                                     f"({len(remaining)} of {len(groups)} groups left)",
+                                     net.name, [(g[0].x, g[0].y)] +
+                                     [(h[0].x, h[0].y) for h in groups if h not in remaining])
                 cost = len(path)
                 if best is None or cost < best[0]:
                     best = (cost, g, path, {(t.layer, self.xi[t.x], self.yi[t.y]): t for t in us})
@@ -340,6 +381,13 @@ class Router:
 
     def _commit(self, net, path, terms):
         """Draw a path (runs, vias) and the via stacks down to its terminals."""
+        self._rec = self.rec.setdefault(net, [])
+        try:
+            self._commit1(net, path, terms)
+        finally:
+            self._rec = None
+
+    def _commit1(self, net, path, terms):
         runs = []
         cur = [path[0]]
         for st in path[1:]:
@@ -471,6 +519,7 @@ VIA_COST = 1.5
 H_WEIGHT = 1.6          # weighted A*: fewer expansions, paths a little longer than shortest
 WINDOW = 8.0            # first search window beyond the sources/targets box (um)
 MIN_LEN = R.snap_up(R.Mn_d / R.Mn_a)
+MAX_EXPAND = 300000     # states popped by one search before it gives up (rip-up follows)
 BUCKET = 4.0
 
 
