@@ -1,4 +1,5 @@
-"""LEF 5.8 abstracts of the bitcell (CLASS CORE) and of the 8x8 array (CLASS BLOCK).
+"""LEF 5.8 abstracts of the bitcell (CLASS CORE), the 8x8 array (CLASS BLOCK) and the register-
+file macro (CLASS BLOCK, flenbit.views.macro_views), all from one writer (`abstract_lef`).
 
 Read from the drawn layout (klayout.db, in memory; no GDS file needed): SIZE from the
 prBoundary, one PIN per label on Metal<n>.text of the top cell with the Metal<n>.pin shapes
@@ -12,6 +13,20 @@ import klayout.db as kdb
 from ..layout import rules as R
 
 METALS = ("Metal1", "Metal2", "Metal3")
+# kit GDS layers (sg13g2.lyp): the layout rules' table and the upper metals a macro routes on
+LAYERS = {**R.L, "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+          "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25)}
+
+
+def _layers(ly):
+    """name -> layer index of `ly` (None where the layout has no such layer)."""
+    return {k: ly.find_layer(*v) for k, v in LAYERS.items()}
+
+
+def _shapes(cell, li, rec=False):
+    if li is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(li) if rec else cell.shapes(li))
 
 
 def _um(v_dbu, dbu):
@@ -39,16 +54,15 @@ def _direction(cell, name):
     return "INOUT"
 
 
-def macro_lef(cell, ly, top, klass="CORE") -> str:
-    dbu = ly.dbu
-    li = {k: ly.find_layer(*v) for k, v in R.L.items()}
-    bb = kdb.Region(top.begin_shapes_rec(li["prBoundary"])).bbox()
-    if bb.left != 0 or bb.bottom != 0:
-        raise ValueError(f"{top.name}: prBoundary must start at the origin, not {bb}")
-    pins, pin_shapes = {}, {}
-    for m in METALS:
-        polys = kdb.Region(top.shapes(li[m + ".pin"]))
-        pin_shapes[m] = polys
+def read_pins(ly, top, layers=METALS) -> dict:
+    """label -> [(layer, Box)] from the labels on <layer>.text of `top` and the <layer>.pin
+    shapes of `top` each lies on (a label on no pin shape is an error)."""
+    li = _layers(ly)
+    pins = {}
+    for m in layers:
+        polys = _shapes(top, li[m + ".pin"])
+        if li[m + ".text"] is None:
+            continue
         for s in top.shapes(li[m + ".text"]).each():
             if not s.is_text():
                 continue
@@ -60,34 +74,70 @@ def macro_lef(cell, ly, top, klass="CORE") -> str:
             for poly in hit:
                 for r_ in _rects(kdb.Region(poly)):
                     pins.setdefault(t.string, []).append((m, r_))
+    return pins
+
+
+def abstract_lef(ly, top, klass, direction, layers=METALS, obs="shapes", name=None,
+                 at_origin=True, order=None, pin_clearance=0.0) -> str:
+    """The one LEF MACRO writer (bitcell, array, register-file macro).
+
+    SIZE from the prBoundary; one PIN per label (read_pins), `direction(label)` ->
+    INPUT/OUTPUT/INOUT, `name(label)` -> LEF pin name (default the label); VDD/VSS are
+    POWER/GROUND (SHAPE ABUTMENT for a CORE cell). OBS per layer of `layers`: 'shapes' = the
+    merged metal less the pin shapes, 'bbox' = the metal's bounding box less the pin shapes (a
+    block abstract). With at_origin the prBoundary must start at (0, 0); otherwise every
+    coordinate is moved so that it does, and FOREIGN carries the GDS cell's origin in the LEF
+    frame (a merge places the GDS cell there). pin_clearance (um): OBS keeps that far from
+    the pins (the macro's own metal is at least one spacing away from them)."""
+    dbu = ly.dbu
+    li = _layers(ly)
+    bb = _shapes(top, li["prBoundary"], rec=True).bbox()
+    if at_origin and (bb.left != 0 or bb.bottom != 0):
+        raise ValueError(f"{top.name}: prBoundary must start at the origin, not {bb}")
+    sh = kdb.Trans(-bb.left, -bb.bottom)
+    pins = {k: [(m, r_.transformed(sh)) for m, r_ in v] for k, v in read_pins(ly, top, layers).items()}
+    pin_shapes = {m: kdb.Region() for m in layers}
+    for v in pins.values():
+        for m, r_ in v:
+            pin_shapes[m].insert(r_)
+    name = name or (lambda n: n)
     u = lambda v: _um(v, dbu)   # noqa: E731
-    L = [f"MACRO {top.name}", f"  CLASS {klass} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {top.name} 0 0 ;",
+    fx, fy = u(-bb.left), u(-bb.bottom)
+    L = [f"MACRO {top.name}", f"  CLASS {klass} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {top.name} {fx} {fy} ;",
          f"  SIZE {u(bb.width())} BY {u(bb.height())} ;", "  SYMMETRY X Y ;"]
-    for name in sorted(pins, key=lambda n: (n in ("VDD", "VSS"), _natural(n))):
-        use = {"VDD": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
-        L += [f"  PIN {name}", f"    DIRECTION {_direction(cell, name)} ;", f"    USE {use} ;"]
+    key = order or (lambda n: (n in ("VDD", "VSS"), _natural(n)))
+    for lab in sorted(pins, key=key):
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(lab, "SIGNAL")
+        L += [f"  PIN {name(lab)}", f"    DIRECTION {direction(lab)} ;", f"    USE {use} ;"]
         if use != "SIGNAL" and klass == "CORE":
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
         cur = None
-        for m, r_ in pins[name]:
+        for m, r_ in pins[lab]:
             if m != cur:
                 L.append(f"      LAYER {m} ;")
                 cur = m
             L.append(f"        RECT {u(r_.left)} {u(r_.bottom)} {u(r_.right)} {u(r_.top)} ;")
-        L += ["    END", f"  END {name}"]
+        L += ["    END", f"  END {name(lab)}"]
     L.append("  OBS")
-    for m in METALS:
-        reg = kdb.Region(top.begin_shapes_rec(li[m])).merged() - pin_shapes[m]
-        if klass == "BLOCK":
-            # abstract: the metal bounding box less the pins, not every shape of 64 cells
-            reg = (kdb.Region(reg.bbox()) - pin_shapes[m]) if not reg.is_empty() else reg
+    for m in layers:
+        reg = _shapes(top, li[m], rec=True).merged().transformed(sh) - pin_shapes[m]
+        if obs == "bbox":
+            # abstract: the metal bounding box less the pins, not every shape of the block
+            keep = pin_shapes[m].sized(round(pin_clearance / dbu)) if pin_clearance else pin_shapes[m]
+            reg = (kdb.Region(reg.bbox()) - keep) if not reg.is_empty() else reg
         rects = _rects(reg)
         if rects:
             L.append(f"    LAYER {m} ;")
             L += [f"      RECT {u(r_.left)} {u(r_.bottom)} {u(r_.right)} {u(r_.top)} ;" for r_ in rects]
     L += ["  END", f"END {top.name}"]
     return "\n".join(L) + "\n"
+
+
+def macro_lef(cell, ly, top, klass="CORE") -> str:
+    """Bitcell (CORE) or bare array (BLOCK) abstract, pins named by the cell's ports."""
+    return abstract_lef(ly, top, klass, lambda n: _direction(cell, n),
+                        obs="bbox" if klass == "BLOCK" else "shapes")
 
 
 def _natural(n):

@@ -1,0 +1,32 @@
+# Views / client notes (issue 12) - requests to the circuit and layout helpers
+
+Owner: the views helper (flenbit/views/, flenbit/client/). Read-only use of flenbit/macro/**.
+
+## Requests to the layout helper (flenbit/macro/layout/)
+1. **Power pins a chip flow can reach.** Today VDD and VSS are Metal1 pins on the internal
+   straps (VDD x = -6.15..-5.55 at the left, VSS x = 18.07..18.67 in the middle of the 4x4
+   macro, under Metal2-Metal5 routing). A P&R power grid cannot reach them without a via stack
+   through the macro's routing. Please add VDD and VSS pins on the boundary, e.g. Metal3 stubs
+   at the bottom edge beside the signal pins (several of each, tied to the Metal3 trunks), or
+   better TopMetal1 straps over the macro (TopMetal1 is free in the macro today), labelled
+   VDD/VSS on the .text layer and drawn on .pin. Workaround meanwhile (flenbit/client): the
+   client flow reaches the VDD strap by Metal1 from the left edge (nothing else on Metal1
+   between the strap and the boundary at its pin height) and the VSS strap from the top edge.
+2. **prBoundary at the origin.** The 4x4 GDS prBoundary is (-6.46, -72.01; 32.81, 15.23). The
+   LEF writer moves every coordinate and writes the GDS origin in FOREIGN (6.46 72.01); a merge
+   must read it. An origin at the lower left corner would remove that step.
+3. Pin stubs: the bottom-edge Metal3 pins are 0.2 um wide and 1.0 um long at 2.66 um pitch;
+   fine for routing (the LEF keeps OBS 0.21 um away from them).
+
+## Requests to the circuit helper (flenbit/macro/)
+1. Liberty setup/hold are measured at the latch outputs (`sg13g2_dllrq_1` Q nets found from
+   `m.insts`): please keep the input latches as `sg13g2_dllrq_1` with D = macro pin, or tell
+   me the new register cell.
+2. `bench.read_timing` is used for the energies (e_idle, e_write, e_read): keep its keys.
+
+## Status
+- Macro views are generated for 8t_1w1r 4x4 (16x16 not ready when this was written); the code
+  takes variant/rows/cols.
+- Liberty figures come from the **schematic** netlist (header says so); the extracted netlist
+  (kpex of the flat macro) has no internal net names for the latch outputs, which the
+  setup/hold criterion probes.
