@@ -172,6 +172,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
         "wdrv": L.wdrv(),
         "rpch": L.rpch(),
         "sense": L.sense(),
+        "sense_inv": L.sense(invert=True),
         "rdet": L.rdet(),
     }
     for p in ports:
@@ -180,6 +181,9 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
                                              f"fb_wlload_{cell.access[p.index].wl.lower()}_{cols - 1}")
     if "weak_wl_driver" in faults:
         lv["rowdrv_weak"] = L.rowdrv("fb_rowdrv_weak", wn=0.15, wp=0.15, wn_d=0.15, wp_d=0.15)
+    used_inv = any(discharging_q(cell, cell.access[p.index]) for p in ports if p.kind == "r")
+    if not used_inv:
+        del lv["sense_inv"]
     for lf in lv.values():
         m.leaves[lf.name] = lf
 
@@ -270,7 +274,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
             if not ("no_precharge" in faults and c == fault_col):
                 add(f"XPC_{p.tag}{c}", lv["rpch"].name, {"BL": f"{t}bl_{c}", "PCHB": f"{t}pchb"},
                     "column", p.tag, col=c)
-            add(f"XSA_{p.tag}{c}", lv["sense"].name,
+            add(f"XSA_{p.tag}{c}", lv["sense_inv" if discharging_q(cell, a) else "sense"].name,
                 {"BL": f"{t}bl_{c}", "SAE": f"{t}sae", "Q": data_pin(m, p, c)},
                 "column", p.tag, col=c)
         # replica column: rows real cells storing the value that discharges this port's

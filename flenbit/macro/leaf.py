@@ -142,7 +142,7 @@ def rpch(name="fb_rpch", w=1.0) -> Leaf:
     return Leaf(name, ("BL", "PCHB", "VDD"), (pmos("MP", "BL", "PCHB", "VDD", w),), kind="column")
 
 
-def sense(name="fb_sense", wn_s=0.3, wp_s=0.6) -> Leaf:
+def sense(name=None, wn_s=0.3, wp_s=0.6, invert=False) -> Leaf:
     """Single-ended sense and output latch (kind 'column', one per column and read port).
     While SAE is high, a clocked inverter whose data devices are skewed to a high trip point
     (wide PMOS, narrow NMOS) writes L = !BL; Q = !L drives the output and, through a clocked
@@ -153,10 +153,14 @@ def sense(name="fb_sense", wn_s=0.3, wp_s=0.6) -> Leaf:
     _inv(devs, "E", "SAE", "SAEB", 0.3, 0.6)
     devs += [pmos("MPT1", "t_p", "SAEB", "VDD", wp_s), pmos("MPT2", "L", "BL", "t_p", wp_s),
              nmos("MNT2", "L", "BL", "t_n", wn_s), nmos("MNT1", "t_n", "SAE", "VSS", wn_s)]
-    _inv(devs, "Q", "L", "Q", 0.6, 1.2)
-    devs += [pmos("MPK1", "k_p", "SAE", "VDD", 0.15), pmos("MPK2", "L", "Q", "k_p", 0.15),
-             nmos("MNK2", "L", "Q", "k_n", 0.15), nmos("MNK1", "k_n", "SAEB", "VSS", 0.15)]
-    return Leaf(name, ("BL", "SAE", "Q", "VDD", "VSS"), tuple(devs), kind="column")
+    lb = "LB" if invert else "Q"
+    _inv(devs, "Q", "L", lb, 0.6, 1.2)
+    devs += [pmos("MPK1", "k_p", "SAE", "VDD", 0.15), pmos("MPK2", "L", lb, "k_p", 0.15),
+             nmos("MNK2", "L", lb, "k_n", 0.15), nmos("MNK1", "k_n", "SAEB", "VSS", 0.15)]
+    if invert:      # a bitline that discharges on a stored 1 (10T stack 1): Q = L = !BL
+        _inv(devs, "O", "LB", "Q", 0.6, 1.2)
+    return Leaf(name or ("fb_sense_inv" if invert else "fb_sense"), ("BL", "SAE", "Q", "VDD", "VSS"),
+                tuple(devs), kind="column")
 
 
 def rdet(name="fb_rdet", wn=1.0, wp=0.5) -> Leaf:

@@ -65,6 +65,12 @@ def test_sense_transparent_and_hold():
             assert v["Q"] == q and v["L"] == 1 - q
 
 
+def test_sense_inverting():
+    lf = L.sense(invert=True)
+    for bl in (0, 1):
+        assert evaluate(lf, {"BL": bl, "SAE": 1})["Q"] == 1 - bl
+
+
 def test_wlload_matches_cell():
     from flenbit.cell import make_cell
     cell = make_cell("8t_1w1r")

@@ -1,32 +1,27 @@
 """Layout of the macro periphery leaves and of the whole macro (issue 11): kit DRC (full deck,
---antenna, density/fill of a finished tile set aside) and kit LVS, planted layout fault."""
+--antenna, density/fill of a finished tile set aside) and kit LVS, planted layout fault,
+deterministic routing (the same input gives byte-identical GDS, whatever the hash seed)."""
+import hashlib
 import os
-import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
-import pytest
 
 from flenbit.cell import make_cell
+from flenbit.cpu import cores, workers
 from flenbit.macro import assembly as A
 from flenbit.macro import leaf as L
 from flenbit.macro.layout.leaf import bitcell_pitch, layout_leaf
-from flenbit.macro.layout.macro import layout_macro, short_decoder_outputs
+from flenbit.macro.layout.macro import layout_macro, short_decoder_outputs, write_gds
 from flenbit.verify import run_drc, run_lvs
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "test_macro_layout"
-WORKERS = max(1, min(2, len(os.sched_getaffinity(0))))
-
-
-def _check_leaf(lf, out):
-    gds, g = layout_leaf(lf, out_dir=out)
-    cdl = out / f"{lf.name}.cdl"
-    cdl.write_text(L.cdl(lf))
-    d = run_drc(gds, lf.name, out / f"drc_{lf.name}")
-    v = run_lvs(gds, cdl, lf.name, out / f"lvs_{lf.name}")
-    return lf, g, d, v
+WORKERS = workers(cap=2)
+LEAF_GAP = 5.0          # um between leaves in the one-GDS DRC run (well beyond every space rule)
 
 
 def _leaves():
@@ -36,25 +31,46 @@ def _leaves():
 
 
 def test_leaves_drc_lvs_and_pitch():
+    """Every leaf drawn alone: pitch from the bitcell, pins as declared, LVS per leaf, and one
+    DRC run over all leaves placed side by side in one GDS."""
     out = OUT / "leaves"
     W, H = bitcell_pitch("8t_1w1r")
     leaves = _leaves()
-    with ThreadPoolExecutor(WORKERS) as ex:
-        res = list(ex.map(lambda lf: _check_leaf(lf, out), leaves))
-    bad = []
-    for lf, g, d, v in res:
-        if d["errors"]:
-            bad.append(f"{lf.name}: DRC {d['rules']}")
-        if not v["match"]:
-            bad.append(f"{lf.name}: LVS {v['details'][:3]}")
+    drawn = []
+    for lf in leaves:
+        gds, g = layout_leaf(lf, out_dir=out)
+        cdl = out / f"{lf.name}.cdl"
+        cdl.write_text(L.cdl(lf))
+        drawn.append((lf, g, gds, cdl))
         if lf.kind == "column":
             k = g.width / W
             assert abs(k - round(k)) < 1e-6 and round(k) >= 1, (lf.name, g.width, W)
         else:
             assert abs(g.height - H) < 1e-6, (lf.name, g.height, H)
         assert set(g.pins) == set(lf.pins), (lf.name, sorted(g.pins))
+    # all leaves in one layout for one DRC run
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("fb_leaves")
+    x = 0.0
+    for lf, g, gds, _ in drawn:
+        src = kdb.Layout()
+        src.read(str(gds))
+        cc = ly.create_cell(lf.name)
+        cc.copy_tree(src.cell(lf.name))
+        top.insert(kdb.DCellInstArray(cc.cell_index(), kdb.DTrans(kdb.DVector(x, 0.0))))
+        x += cc.dbbox().width() + LEAF_GAP
+    all_gds = out / "fb_leaves.gds"
+    write_gds(ly, all_gds)
+    with ThreadPoolExecutor(WORKERS) as ex:
+        fd = ex.submit(run_drc, all_gds, "fb_leaves", out / "drc_all", max(1, cores() - 1))
+        fl = [(lf, ex.submit(run_lvs, gds, cdl, lf.name, out / f"lvs_{lf.name}"))
+              for lf, g, gds, cdl in drawn]
+        d = fd.result()
+        bad = [f"{lf.name}: LVS {f.result()['details'][:3]}" for lf, f in fl if not f.result()["match"]]
+    assert d["errors"] == 0, d["rules"]
     assert not bad, bad
-    assert len(res) >= 10
+    assert len(drawn) >= 10
 
 
 def test_leaf_repitched_with_the_cell():
@@ -68,22 +84,40 @@ def test_leaf_repitched_with_the_cell():
     assert abs(g.height - h1) < 1e-6
 
 
-def test_macro_4x4_drc_lvs_and_decoder_short():
+_AGAIN = ("import sys; from flenbit.macro.layout.macro import layout_macro; "
+          "layout_macro('8t_1w1r', 4, 4, sys.argv[1], log=lambda *a: None)")
+
+
+def _layout_again(out):
+    """The same 4x4 laid out in a fresh interpreter with another hash seed."""
+    env = dict(os.environ, PYTHONHASHSEED="12345", PYTHONPATH=str(ROOT))
+    p = subprocess.run([sys.executable, "-c", _AGAIN, str(out)], env=env, cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr[-2000:]
+    return out
+
+
+def test_macro_4x4_drc_lvs_decoder_short_and_deterministic():
     out = OUT / "m4"
     gds, cdl, info = layout_macro("8t_1w1r", 4, 4, out)
     top = info["top"]
     bad = short_decoder_outputs(gds, info, out / "fault" / f"{top}.gds")
     with ThreadPoolExecutor(WORKERS) as ex:
-        fd = ex.submit(run_drc, gds, top, out / "drc")
+        fd = ex.submit(run_drc, gds, top, out / "drc", max(1, cores() - 1))
+        fa = ex.submit(_layout_again, OUT / "m4_again")
         fl = ex.submit(run_lvs, gds, cdl, top, out / "lvs")
         ff = ex.submit(run_lvs, bad, cdl, top, out / "fault" / "lvs")
-        d, v, vf = fd.result(), fl.result(), ff.result()
+        d, v, vf, again = fd.result(), fl.result(), ff.result(), fa.result()
     assert d["errors"] == 0, d["rules"]
     assert v["match"], v["details"][:10]
     # the planted short of two adjacent decoder outputs must be caught
     assert not vf["match"]
     assert any("WWL_0" in s.upper() or "WWL_1" in s.upper() for s in vf["details"]), vf["details"]
-    # kit standard cells by reference only: their cells are in the GDS written to build/
+    # routing is deterministic: the same input gives the same bytes in another process
+    h1 = hashlib.sha256(gds.read_bytes()).hexdigest()
+    h2 = hashlib.sha256((again / f"{top}.gds").read_bytes()).hexdigest()
+    assert h1 == h2
+    # kit standard cells by reference: their cells are in the GDS written to build/
     ly = kdb.Layout()
     ly.read(str(gds))
     assert ly.cell("sg13g2_dllrq_1") is not None

@@ -127,8 +127,26 @@ def bitcell_pitch(variant="8t_1w1r"):
 
 
 def leaf_pitch(leaf, variant="8t_1w1r"):
+    """Row/gate leaves: the bitcell height. Column leaves: the smallest multiple of the bitcell
+    width (1..MAX_COLUMN_WIDTHS) the leaf routes in."""
     w, h = bitcell_pitch(variant)
-    return w if leaf.kind == "column" else h
+    return column_pitch(leaf, w) if leaf.kind == "column" else h
+
+
+MAX_COLUMN_WIDTHS = 4
+
+
+def column_pitch(leaf, w):
+    """Smallest k * w (k = 1..MAX_COLUMN_WIDTHS) in which column leaf `leaf` can be drawn."""
+    for k in range(1, MAX_COLUMN_WIDTHS + 1):
+        try:
+            ly = kdb.Layout()
+            ly.dbu = R.DBU
+            draw_leaf(leaf, ly, ly.create_cell("t"), k * w, "R90")
+            return k * w
+        except ValueError:
+            continue
+    raise ValueError(f"leaf {leaf.name} does not fit {MAX_COLUMN_WIDTHS} bitcell widths")
 
 
 # ---------------------------------------------------------------- placement

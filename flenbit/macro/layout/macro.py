@@ -126,17 +126,7 @@ class MacroLayout:
         return self.leafcell[name], self.leafgeo[name]
 
     def pitch_of(self, lf):
-        if lf.kind != "column":
-            return self.H
-        for k in (1, 2, 3, 4):
-            try:
-                ly = kdb.Layout()
-                ly.dbu = R.DBU
-                LL.draw_leaf(lf, ly, ly.create_cell("t"), k * self.W, "R90")
-                return k * self.W
-            except ValueError:
-                continue
-        raise ValueError(f"leaf {lf.name} does not fit 4 bitcell widths")
+        return LL.column_pitch(lf, self.W) if lf.kind == "column" else self.H
 
     def stdcell(self, name):
         if name not in self.leafcell:

@@ -20,7 +20,7 @@ from there, never from this file. Top subcircuit: `fb_rf_<variant>_<R>x<C>`.
 | `replica_col` | `fb_rpch`, `fb_rdet`, `fb_rowdrv` (replica WL driver, B=VDD), `fb_predec<n>_en` copy (address tied to VSS), `fb_wlload_*` (replica WL load) | at the foot/side of the replica column |
 | `predec` | `fb_predec<n0>_en` (enabled group, low address bits) and `fb_predec<n1>` (high bits) per port | free-standing gates near the row drivers |
 | `inreg` | kit `sg13g2_dllrq_1` input latches (address, enable, data) | free, by reference to the kit |
-| `ctrl` | kit gates (`sg13g2_buf_2/8`, `and2_2`, `and3_2`, `nand2_2`, `or2_2`, `inv_1/4`) | free, by reference to the kit |
+| `ctrl` | kit gates (`sg13g2_buf_2/8`, `and2_2`, `nand2_2`, `nor2_2`, `or2_2`, `inv_8`; the planted fault adds `inv_1`) - the list is `STDCELLS` in assembly.py | free, by reference to the kit |
 
 ## Leaf cells (kind, pins, role)
 - `fb_rowdrv` (row): `A B WL VDD VSS` - NAND2 + inverter. A = enabled predecoder output
@@ -31,8 +31,9 @@ from there, never from this file. Top subcircuit: `fb_rf_<variant>_<R>x<C>`.
   WE = `wwe`, BL/BLB = `wbl_<c>`/`wblb_<c>`.
 - `fb_rpch` (column): `BL PCHB VDD` - one PMOS precharge. BL = `rbl_<c>` (or the replica
   bitline `rrblr`), PCHB = `rpchb`.
-- `fb_sense` (column): `BL SAE SAEB Q VDD VSS` - clocked inverter (skewed high trip) into a
-  latch node L, output inverter Q = !L, clocked keeper. BL = `rbl_<c>`, Q = top pin `Q<c>`.
+- `fb_sense` (column): `BL SAE Q VDD VSS` - local inverter SAE->SAEB, clocked inverter
+  (skewed high trip) from BL into latch node L, output inverter Q = !L, clocked keeper.
+  BL = `rbl_<c>`, SAE = `rsae`, Q = top pin `Q<c>`.
 - `fb_rdet` (column, replica foot): `BL DONE VDD VSS` - skewed low-trip inverter on the
   replica bitline; DONE = `rdone`.
 - `fb_predec1_en`, `fb_predec2_en` (gate): `A0 [A1] EN P0..P3 VDD VSS` - NAND(+EN) + inverter
@@ -49,3 +50,36 @@ rest. Row r: A = `p0_<r mod 2^n0>`, B = `p1_<r >> n0>`.
 - (initial) leaf set as above.
 - `fb_sense` is now 10 devices (clocked inverter straight from BL, no separate sense inverter);
   pins unchanged.
+- `fb_sense` lost its SAEB pin (made inside the leaf); control now uses nand2_2/nor2_2/inv_8
+  instead of and3_2/nand3_1/buf_4 (kit cells, no leaf change).
+- Planted faults are netlist options of `assembly.build(..., faults=(...))`:
+  `no_precharge` (column `fault_col` has no `XPC_R<c>`), `weak_wl_driver` (row `fault_row`'s
+  read driver is leaf `fb_rowdrv_weak`, every device 0.15 um), `sae_from_clock` (DONE from CLK
+  through `fault_delay` kit delay cells + `inv_1` + `fb_rdet`; the replica bitline keeps a
+  dangling `fb_rdet` as load). The layout's own faults (decoder outputs shorted -> LVS) are
+  the layout helper's.
+
+## CDL for LVS
+`assembly.netlists(m)[1]` starts with `.INCLUDE "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"`
+(absolute path, resolved when generated); KLayout's NetlistSpiceReader reads it (checked:
+94 circuits, top with 17 pins at 4x4). Kit cells' RESET_B is tied to VDD directly.
+`python -m flenbit.macro --rows 4 --cols 4 --netlist-only` writes build/macro/<top>.spice/.cdl.
+
+## Wiring the lead should add (flenbit/__main__.py, Makefile) - NOT done by me
+1. CLI: in `flenbit/__main__.py` add a subcommand `macro` that forwards to the macro package:
+
+       if argv and argv[0] == "macro":
+           from .macro.report import main as macro_main
+           return macro_main(argv[1:])
+
+   (options: `--variant 8t_1w1r --rows 16 --cols 16 --what pattern timing retention
+   --netlist-only`; exit 1 on any FAIL). `python -m flenbit.macro ...` works already.
+2. Makefile:
+
+       macro: venv
+       	$(PY) -m flenbit.macro --variant 8t_1w1r --rows 16 --cols 16
+
+   and add `macro` to `.PHONY`. (10t_1w2r / 8t_2rw are not assembled yet: assembly raises
+   NotImplementedError for 'rw' ports; 10t_1w2r's two read ports are coded but unproven.)
+3. `make test` picks up tests/macro/ by itself (pytest discovers it); tests/macro/test_04_macro.py
+   is the slow one (see the report for its time on 2 cores).
