@@ -252,10 +252,12 @@ def _half_plan(cell, spec, side):
         outer_bl = ra.d
         wls["outer"] = ra.g
     elif o and o[0] == "access":
+        # bitline contact on the row edge y = 0, the gate low (beside the level-A line of
+        # the core, Gat.b apart), the storage contact on top: the core's wordline head in
+        # the outer-core gap then only has to clear this strip's Activ, not its poly
         axb = dv(o[1])
-        mid = core.segs[2].y
-        outer = _strip("outer", "n", [("c", spec["own"], None), ("g", None, axb),
-                                      ("c", axb.d, None)], mid)
+        outer = _strip("outer", "n", [("c", axb.d, None), ("g", None, axb),
+                                      ("c", spec["own"], None)], 0.0)
         outer_bl = axb.d
         wls["outer"] = axb.g
     for d in cell.devices:
@@ -266,6 +268,12 @@ def _half_plan(cell, spec, side):
 
 
 # ---------------------------------------------------------------- x placement
+def _raised(h):
+    """The core's wordline head must rise above the own-node wire crossing the outer-core
+    gap (2RW: the outer strip's storage contact)."""
+    return h.outer is not None and h.outer.segs[-1].net == h.own
+
+
 def _place_x(h: HalfPlan):
     """Strip x positions, the wordline heads' x, Metal2 slots and the centre axis."""
     edge_strip = h.outer or h.core
@@ -280,11 +288,22 @@ def _place_x(h: HalfPlan):
     if h.outer:
         # outer's level-B endcap, poly space, the core's head, Gat.d to the core Activ;
         # three Metal2 lines (outer bitline, the core's wordline bar, core bitline)
-        gap = max(R.Gat_c + R.Gat_b + HEAD + R.Gat_d, R.Act_b,
-                  2 * M2_PITCH - h.outer.wmax / 2 - h.core.wmax / 2)
+        # the core's head: Gat.d / Cnt.e to the core Activ, and its Metal1 pad M1.b from
+        # the core's bitline pad (the pad is 'h' where the head is raised over the
+        # own-node wire, see _wl_heads_y)
+        pad_half = CNT_PAD_L / 2 if _raised(h) else HC
+        off = max(R.Gat_d + HEAD / 2, HC + R.Cnt_e,
+                  pad_half + R.M1_b + V1_PAD_W / 2 - h.core.wmax / 2)
+        if h.outer.segs[0].net == "VSS":
+            # read stack: its level-B (read wordline) endcap faces the core's head
+            poly = R.Gat_c + R.Gat_b + HEAD / 2 + off
+        else:
+            # 2RW access strip: its low gate's endcap faces the core's level-A endcap; the
+            # core's head sits above the strip's Activ, its contact Cnt.e from both Activs
+            poly = max(2 * R.Gat_c + R.Gat_b, off + HC + R.Cnt_e)
+        gap = max(poly, R.Act_b, 2 * M2_PITCH - h.outer.wmax / 2 - h.core.wmax / 2)
         h.core.xl = R.snap_up(h.outer.xr + gap)
-        hx = h.core.xl - R.Gat_d - HEAD / 2
-        h.heads["core"] = Point(_lo(hx), 0.0)
+        h.heads["core"] = Point(_lo(h.core.xl - off), 0.0)
         h.slots["core"] = R.snap_up((h.outer.xc + h.core.xc) / 2)
     # core N -> PU: NWell (NW.d + NW.c), pSD around the PFET gate and P+ vs the NFET gate
     # and N+, three Metal2 lines (core bitline, VSS, VDD)
@@ -319,7 +338,9 @@ def _height(hl, hr, n_wl):
     for a, b in ((hl, hr), (hr, hl)):
         for s in [a.core, a.pu] + ([a.outer] if a.outer else []):
             top_c = s.segs[-1]
-            need.append(top_c.y if s.role == "core" else top_c.y + ACT_END + R.Act_b / 2)
+            # bitline contacts sit on the row edge (shared with the mirrored row); the PU
+            # strip's top must clear the mirrored PU strip (Act.b)
+            need.append(top_c.y if top_c.net != a.own else top_c.y + ACT_END + R.Act_b / 2)
         # own head under the other half's PU gate (rotated): Gat.b; head under head
         need.append(a.y_head + HEAD / 2 + R.Gat_b + b.pu.segs[1].top)
         need.append(a.y_head + b.y_head + HEAD + R.Gat_b)
@@ -328,22 +349,27 @@ def _height(hl, hr, n_wl):
 
 
 def _wl_heads_y(h, H):
-    """Wordline poly head centres (y), once H is known."""
-    lim = H - (HEAD / 2 + R.Gat_b / 2)           # below the mirrored row's head
+    """Wordline poly head centres (y), once H is known. A head stays clear of the mirrored
+    rows' heads (Gat.b), Metal1 pads (M1.b) and Metal2 bars (M2.b across a Via1 endcap)."""
     for role, p in list(h.heads.items()):
         s = h.core if role == "core" else h.outer
         g = s.segs[3] if role == "core" else s.gates()[-1]
         yc = g.y + g.dev.l / 2
-        if p.x == 0.0 and role == h_edge_role(h):
-            # clear this strip's level-A endcap (and the mirror's)
-            lvl_a_top = h.level_a[1] if s.segs[1].kind == "g" and s.segs[1].dev.g == h.core.segs[1].dev.g else -1
-            yc = max(yc, lvl_a_top + R.Gat_b + HEAD / 2)
-        if role == "core" and h.outer is not None and h.outer.segs[0].net == h.own:
+        edge = role == h_edge_role(h)
+        pad = max(V1_PAD_L, M1_PAD_AREA_L) / 2 if edge else \
+            (V1_PAD_W / 2 if _raised(h) else CNT_PAD_L / 2)
+        lim_lo = max(HEAD / 2 + R.Gat_b / 2, pad + R.M1_b / 2, R.V1_a / 2 + R.Mn_c1 + R.Mn_b / 2)
+        if edge:
+            # clear this strip's level-A gate and endcap (and the mirror's)
+            a = s.segs[1]
+            if a.kind == "g" and a.dev.g == h.core.segs[1].dev.g:
+                yc = max(yc, a.top + R.Gat_b + HEAD / 2)
+        if role == "core" and _raised(h):
             # the own-node Metal1 crosses the outer-core gap at the mid contact
             mid = h.core.segs[2].y
-            yc = max(yc, mid + WIRE / 2 + R.M1_b + CNT_PAD_L / 2)
-        yc = R.snap_up(yc)
-        if yc > lim + EPS:
+            yc = max(yc, mid + WIRE / 2 + R.M1_b + V1_PAD_W / 2)
+        yc = R.snap_up(max(yc, lim_lo))
+        if yc > H - lim_lo + EPS:
             raise ValueError(f"wordline head of {role} at y={yc} does not fit under H={H}")
         h.heads[role] = Point(p.x, yc)
 
@@ -441,9 +467,16 @@ def _draw_half(h: HalfPlan, H, other: HalfPlan, tracks):
         out.append(Rect.of("GatPoly", p.x, g.y, gx, g.top, wl))
         out.append(Rect.of("GatPoly", p.x - HEAD / 2, min(g.y, p.y - HEAD / 2), p.x + HEAD / 2,
                            max(g.top, p.y + HEAD / 2), wl))
-        _contact(out, p.x, p.y, wl, "v")
         xs = h.slots[role]
-        if abs(xs - p.x) > EPS:                 # pad along the wire to the head
+        _contact(out, p.x, p.y, wl, "h" if role == "core" and _raised(h) else "v")
+        if role == "core" and _raised(h):
+            # between the outer storage pad and the core bitline pad: one bar long enough
+            # for M1.d, ending M1.b before the core's bitline pad
+            _via1(out, xs, p.y, wl, "h", alone=False)
+            x2 = h.core.xc - V1_PAD_W / 2 - R.M1_b
+            out.append(Rect.of("Metal1", x2 - M1_PAD_AREA_L, p.y - V1_PAD_W / 2, x2,
+                               p.y + V1_PAD_W / 2, wl))
+        elif abs(xs - p.x) > EPS:               # pad along the wire to the head
             _via1(out, xs, p.y, wl, "h")
         else:
             _via1(out, xs, p.y, wl, "v")
@@ -484,18 +517,20 @@ def _draw_half(h: HalfPlan, H, other: HalfPlan, tracks):
         if o.segs[0].net == "VSS":
             _contact(out, ox, 0.0, "VSS", "v")
             vss_pts.append(ox)
-        else:                                   # 2RW: own-node contact at the core's mid
-            _contact(out, ox, o.segs[0].y, h.own, "v")
-        top = o.segs[-1]
-        _contact(out, ox, top.y, h.outer_bl, "v")
-        _via1(out, ox, top.y, h.outer_bl, "v")
+            blc = o.segs[-1]
+        else:                                   # 2RW: bitline on y = 0, own node on top
+            blc = o.segs[0]
+            _contact(out, ox, o.segs[-1].y, h.own, "v")
+            _wire(out, "Metal1", [Point(ox, o.segs[-1].y), Point(ox, c_own.y)], h.own)
+        _contact(out, ox, blc.y, h.outer_bl, "v")
+        _via1(out, ox, blc.y, h.outer_bl, "v")
         out.append(Rect.of("Metal2", ox - M2_W / 2, 0.0, ox + M2_W / 2, H, h.outer_bl))
     _via1(out, h.vss_x, 0.0, "VSS", "v")
     out.append(Rect.of("Metal2", h.vss_x - M2_W / 2, 0.0, h.vss_x + M2_W / 2, H, "VSS"))
     _wire(out, "Metal1", [Point(min(vss_pts), 0.0), Point(h.vss_x, 0.0)], "VSS")
     # ---- own node: (outer mid) -> core mid -> PU top -> the other half's head on the axis
     y_other = H - other.y_head
-    start = h.outer.xc if (h.outer and h.outer.segs[0].net == h.own) else x
+    start = h.outer.xc if (h.outer and h.outer.segs[-1].net == h.own) else x
     _wire(out, "Metal1", [Point(start, c_own.y), Point(xp, c_own.y), Point(xp, y_other),
                           Point(h.c, y_other)], h.own)
     _wire(out, "Metal1", [Point(xp, y_pt), Point(xp, c_own.y)], h.own)
@@ -530,7 +565,9 @@ def layout_geometry(cell):
     W = R.snap_up(hl.c + hr.c)
     cx2 = hl.c + hr.c
     for h in (hl, hr):
-        h.core.segs[-1].y = H                   # the core's bitline contact on the row edge
+        for s in [h.core] + ([h.outer] if h.outer else []):
+            if s.segs[-1].net != h.own:
+                s.segs[-1].y = H                # bitline contacts on the row edge
     rects = _draw_half(hl, H, hr, tracks)
     tracks_r = {wl: round(H - y, 6) for wl, y in tracks.items()}   # in the rotated frame
     rects += [r.rot(cx2, H) for r in _draw_half(hr, H, hl, tracks_r)]
@@ -617,7 +654,15 @@ def draw_cell(cell, ly, top):
 
 
 # ---------------------------------------------------------------- tap row (strap)
-ROWS_PER_STRAP = 16          # rows between two straps in a long array (amortised area)
+def rows_per_strap(g, strap_h):
+    """Most rows between two tap rows: every Activ within LU.a / LU.b (20 um) of a tie;
+    the farthest row is half-way, n/2 rows plus half a strap from the tap Activ."""
+    lu = min(CR.LU_a, CR.LU_b)
+    half = int((lu - strap_h / 2) // g["height"])
+    return max(2, 2 * half)
+
+
+ROWS_PER_STRAP = 16          # default strap spacing of draw_array (cell_area uses the LU bound)
 
 
 def strap_geometry(g):
@@ -665,7 +710,8 @@ def strap_geometry(g):
         for xc in sorted({R.snap_up(a + R.Cnt_c + HC) if a > 0 else None,
                           _lo(b - R.Cnt_c - HC) if b < W else None} - {None}):
             _contact(rects, xc, yc, "VSS", "h")
-        xs = [x for x in (a + R.Cnt_c + HC, b - R.Cnt_c - HC) if 0 < x < W]
+        # the wire runs onto the shared x edge (it merges with the mirrored strap's)
+        xs = [0.0 if a <= EPS else a + R.Cnt_c + HC, W if b >= W - EPS else b - R.Cnt_c - HC]
         pts = sorted(xs + [xv])
         _wire(rects, "Metal1", [Point(pts[0], yc), Point(pts[-1], yc)], "VSS")
         _via1(rects, xv, yc, "VSS", "h", alone=False)
@@ -810,10 +856,12 @@ def tile_2x2(cell, out_dir) -> Path:
     return p
 
 
-def cell_area(cell, rows_per_strap=ROWS_PER_STRAP):
-    """(pitch area, width, height, area with the tap row amortised over rows_per_strap rows)."""
+def cell_area(cell, n_rows=None):
+    """Pitch area (prBoundary) W x H, and the area with one tap row amortised over n_rows
+    rows (default: the latch-up bound rows_per_strap)."""
     g = layout_geometry(cell)
     s = strap_geometry(g)
     W, H = g["width"], g["height"]
+    n = n_rows or rows_per_strap(g, s["height"])
     return dict(area=round(W * H, 6), width=W, height=H, strap_h=s["height"],
-                amortised=round(W * (H + s["height"] / rows_per_strap), 6))
+                rows_per_strap=n, amortised=round(W * (H + s["height"] / n), 6))

@@ -1,0 +1,282 @@
+"""Sign-off of the compact bitcell style: kit DRC (full deck, --antenna) and deep LVS of the
+cell unit (bitcell on its tap row), mirrored tiles and arrays, a sweep of sizings, and the
+planted layout faults on the compact geometry.
+
+`sweep()` is the full proof (defaults, 2x2, 8x8 of every variant, SIZINGS, faults); the CI
+test (tests/test_compact.py) runs a subset. At most MAX_KIT_JOBS kit runs at once, fewer on a
+smaller affinity mask (flenbit.cpu.workers).
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..cell import make_cell
+from ..cpu import workers
+from ..netlist import cdl_subckt
+from ..verify import run_drc, run_lvs
+from . import compact as C
+from . import rules as R
+from .array import array_cdl, array_name
+
+MAX_KIT_JOBS = 3
+
+
+@dataclass(frozen=True)
+class Sizing:
+    """A named design point: variant and the devices changed from the variant's defaults."""
+    name: str
+    variant: str
+    sizes: dict = field(default_factory=dict)      # device -> {w?, l?}
+
+    def cell(self):
+        base = make_cell(self.variant)
+        s = {d.name: {"w": d.w, "l": d.l, "ng": d.ng} for d in base.devices}
+        for dev, kw in self.sizes.items():
+            s[dev].update(kw)
+        return make_cell(self.variant, s, name=f"cb_{self.name}")
+
+
+# At least 12 sizings beyond the defaults: wider pull-downs and read devices, long L up to
+# 0.5 um, odd values on the 5 nm grid, asymmetric cells (one side sized differently).
+SIZINGS = [
+    Sizing("w1_wide_pd", "8t_1w1r", {"PD1": {"w": 0.6}, "PD2": {"w": 0.6}}),
+    Sizing("w1_wide_read", "8t_1w1r", {"RD": {"w": 0.8}, "RA": {"w": 0.8}}),
+    Sizing("w1_long_l", "8t_1w1r", {"PU1": {"l": 0.5}, "PU2": {"l": 0.5}, "AX1": {"l": 0.5},
+                                    "AX2": {"l": 0.5}, "RA": {"l": 0.5}}),
+    Sizing("w1_odd", "8t_1w1r", {"PD1": {"w": 0.335}, "PD2": {"w": 0.335}, "AX1": {"w": 0.215},
+                                 "AX2": {"w": 0.215}, "PU1": {"l": 0.255}, "PU2": {"l": 0.255},
+                                 "RD": {"w": 0.365, "l": 0.145}}),
+    Sizing("w1_asym", "8t_1w1r", {"PD1": {"w": 0.45}, "AX2": {"w": 0.3, "l": 0.18},
+                                  "PU2": {"w": 0.2, "l": 0.15}}),
+    Sizing("w1_min", "8t_1w1r", {d: {"w": 0.15, "l": 0.13} for d in
+                                 ("PU1", "PU2", "PD1", "PD2", "AX1", "AX2", "RD", "RA")}),
+    Sizing("w2_wide_read", "10t_1w2r", {"RD0": {"w": 0.6}, "RA0": {"w": 0.6}, "RD1": {"w": 0.6},
+                                        "RA1": {"w": 0.6}}),
+    Sizing("w2_long_l", "10t_1w2r", {"PD1": {"l": 0.5}, "PD2": {"l": 0.5}, "RD0": {"l": 0.35},
+                                     "RA1": {"l": 0.5}}),
+    Sizing("w2_asym", "10t_1w2r", {"RD0": {"w": 0.45, "l": 0.2}, "RA0": {"w": 0.2},
+                                   "PD2": {"w": 0.5}, "AX1": {"w": 0.35}}),
+    Sizing("w2_odd", "10t_1w2r", {"PD1": {"w": 0.305}, "PD2": {"w": 0.305}, "RA0": {"w": 0.455},
+                                  "RA1": {"l": 0.165}, "PU1": {"w": 0.175}}),
+    Sizing("rw_wide_pd", "8t_2rw", {"PD1": {"w": 0.9}, "PD2": {"w": 0.9}}),
+    Sizing("rw_long_l", "8t_2rw", {"AX1A": {"l": 0.5}, "AX2A": {"l": 0.5}, "AX1B": {"l": 0.25},
+                                   "AX2B": {"l": 0.25}, "PU1": {"l": 0.5}, "PU2": {"l": 0.5}}),
+    Sizing("rw_asym", "8t_2rw", {"PD1": {"w": 0.4}, "AX1B": {"w": 0.3}, "AX2A": {"w": 0.25},
+                                 "PU2": {"l": 0.2}}),
+    Sizing("rw_odd", "8t_2rw", {"PD1": {"w": 0.555}, "PD2": {"w": 0.545}, "AX1A": {"w": 0.165},
+                                "AX2B": {"w": 0.195, "l": 0.135}}),
+]
+
+VARIANTS = ("8t_1w1r", "10t_1w2r", "8t_2rw")
+
+
+def _cdl(cell, d, rows=0, cols=0):
+    d.mkdir(parents=True, exist_ok=True)
+    if rows:
+        p = d / f"{array_name(cell, rows, cols)}.cdl"
+        p.write_text(array_cdl(cell, rows, cols))
+    else:
+        p = d / f"{cell.name}.cdl"
+        p.write_text(cdl_subckt(cell))
+    return p
+
+
+def unit_jobs(cell, d: Path, tag):
+    """DRC + LVS of the one-cell unit (flat, top = cell name)."""
+    gds = C.layout_cell(cell, d)
+    cdl = _cdl(cell, d)
+    return {(tag, "drc"): (run_drc, gds, cell.name, d / "drc"),
+            (tag, "lvs"): (run_lvs, gds, cdl, cell.name, d / "lvs")}
+
+
+def array_jobs(cell, d: Path, tag, rows, cols, hier=True):
+    """DRC + LVS of a rows x cols array with its straps (hierarchical GDS, or flat)."""
+    d.mkdir(parents=True, exist_ok=True)
+    name = array_name(cell, rows, cols)
+    if hier:
+        ly = kdb.Layout()
+        ly.dbu = R.DBU
+        C.draw_array(cell, ly, rows, cols, name=name)
+        gds = d / f"{name}.gds"
+        ly.write(str(gds))
+    else:
+        gds, _ = C.write_flat(cell, d / f"{name}.gds", rows, cols, name=name)
+    cdl = _cdl(cell, d, rows, cols)
+    return {(tag, "drc"): (run_drc, gds, name, d / "drc"),
+            (tag, "lvs"): (run_lvs, gds, cdl, name, d / "lvs")}
+
+
+# ---------------------------------------------------------------- planted faults
+def _load(gds, top):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(top)
+
+
+def _write(ly, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def _unit_y0(cell):
+    g = C.layout_geometry(cell)
+    return g, C.strap_geometry(g)["height"]
+
+
+def fault_short_storage_to_bitline(cell, gds, out):
+    """Metal1 from the left core's storage contact (Q) up to its bitline contact (LVS)."""
+    g, y0 = _unit_y0(cell)
+    hl = g["halves"][0]
+    x, ym = hl.core.xc, hl.core.segs[2].y
+    ly, top = _load(gds, cell.name)
+    top.shapes(ly.layer(*R.L["Metal1"])).insert(
+        kdb.DBox(x - R.M1_a / 2, y0 + ym, x + R.M1_a / 2, y0 + g["height"]))
+    return _write(ly, out)
+
+
+def fault_open_storage_metal(cell, gds, out):
+    """The Q Metal1 cut in the N-P gap (core storage contact split from PU1 / the Q head)."""
+    g, y0 = _unit_y0(cell)
+    hl = g["halves"][0]
+    ym = hl.core.segs[2].y
+    ly, top = _load(gds, cell.name)
+    li = ly.layer(*R.L["Metal1"])
+    reg = kdb.Region(top.shapes(li))
+    cut = kdb.DBox(hl.core.xr + R.M1_b, y0 + ym - C.CNT_PAD_L, hl.pu.xl - R.M1_b,
+                   y0 + ym + C.CNT_PAD_L)
+    reg -= kdb.Region(cut.to_itype(ly.dbu))
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+    return _write(ly, out)
+
+
+def fault_missized_device(cell, out_dir, device="PD1", dw=0.1):
+    """The unit drawn with `device` dw wider than the cell (and its CDL) says (LVS)."""
+    bad = cell.with_size(device, w=round(cell.device(device).w + dw, 6))
+    return C.layout_cell(bad, out_dir)
+
+
+def fault_swapped_bitline_labels(cell, gds, out):
+    """The first two ports' bitline labels exchanged (only the pin-name check sees it)."""
+    ly, top = _load(gds, cell.name)
+    a, b = cell.access[0].bl, cell.access[1].bl
+    for s in top.shapes(ly.layer(*R.L["Metal2.text"])).each():
+        if s.text_string in (a, b):
+            s.text_string = b if s.text_string == a else a
+    return _write(ly, out)
+
+
+def fault_poly_space_violation(cell, gds, out, short_by=2 * R.GRID):
+    """The left half's level-A head stretched up towards the right half's head on the
+    centre axis, leaving Gat.b - short_by between them (DRC Gat.b)."""
+    g, y0 = _unit_y0(cell)
+    hl, hr = g["halves"]
+    x = hl.c
+    y_own = hl.y_head + C.HEAD / 2
+    y_other = g["height"] - hr.y_head - C.HEAD / 2
+    ly, top = _load(gds, cell.name)
+    top.shapes(ly.layer(*R.L["GatPoly"])).insert(
+        kdb.DBox(x - C.HEAD / 2, y0 + y_own - R.GRID, x + C.HEAD / 2,
+                 y0 + y_other - (R.Gat_b - short_by)))
+    return _write(ly, out)
+
+
+FAULTS = {
+    "short_storage_to_bitline": "lvs",
+    "open_storage_metal": "lvs",
+    "missized_device": "lvs",
+    "swapped_bitline_labels": "lvs",
+    "poly_space_violation": "drc",
+}
+
+
+def fault_jobs(cell, d: Path, tag):
+    gds = C.layout_cell(cell, d)
+    cdl = _cdl(cell, d)
+    fd = d / "faults"
+    jobs = {}
+    for name, fn in (("short_storage_to_bitline", fault_short_storage_to_bitline),
+                     ("open_storage_metal", fault_open_storage_metal),
+                     ("swapped_bitline_labels", fault_swapped_bitline_labels)):
+        bad = fn(cell, gds, fd / name / f"{cell.name}.gds")
+        jobs[(tag, "fault", name)] = (run_lvs, bad, cdl, cell.name, fd / name / "lvs")
+    bad = fault_missized_device(cell, fd / "missized_device")
+    jobs[(tag, "fault", "missized_device")] = (run_lvs, bad, cdl, cell.name,
+                                                fd / "missized_device" / "lvs")
+    bad = fault_poly_space_violation(cell, gds, fd / "poly_space_violation" / f"{cell.name}.gds")
+    jobs[(tag, "fault", "poly_space_violation")] = (run_drc, bad, cell.name,
+                                                     fd / "poly_space_violation" / "drc")
+    return jobs
+
+
+# ---------------------------------------------------------------- running
+def run_jobs(jobs, n=None, log=print):
+    """Run kit jobs (fn, *args) on a pool of at most MAX_KIT_JOBS; returns {key: result}."""
+    from ..cpu import pool
+    keys = list(jobs)
+    nw = workers(n, cap=MAX_KIT_JOBS)
+    res = pool(lambda k: jobs[k][0](*jobs[k][1:]), keys, nw, label=str, log=log, what="kit jobs")
+    return dict(zip(keys, res))
+
+
+def sweep(out=Path("build/compact_signoff"), log=print, arrays=True, sizings=True,
+          faults=True):
+    """The full proof. Returns (results, areas); results keyed (tag, kind[, fault])."""
+    out = Path(out)
+    t0 = time.time()
+    jobs, areas = {}, {}
+    for v in VARIANTS:
+        cell = make_cell(v)
+        areas[v] = C.cell_area(cell)
+        jobs.update(unit_jobs(cell, out / v / "unit", (v, "unit")))
+        jobs.update(array_jobs(cell, out / v / "2x2", (v, "2x2"), 2, 2))
+        if arrays:
+            jobs.update(array_jobs(cell, out / v / "8x8", (v, "8x8"), 8, 8))
+        if faults:
+            jobs.update(fault_jobs(cell, out / v / "faults", (v, "faults")))
+    if sizings:
+        for s in SIZINGS:
+            cell = s.cell()
+            areas[s.name] = C.cell_area(cell)
+            jobs.update(unit_jobs(cell, out / "sizings" / s.name, (s.name, "unit")))
+    res = run_jobs(jobs, log=log)
+    res["_seconds"] = time.time() - t0
+    return res, areas
+
+
+def verdicts(res):
+    """Lines 'key: PASS/FAIL detail' for a results dict of sweep()."""
+    lines = []
+    for k, r in res.items():
+        if k == "_seconds":
+            continue
+        if "fault" in k:
+            want = FAULTS[k[-1]]
+            ok = (r["errors"] > 0 and "Gat.b" in r["rules"]) if want == "drc" else \
+                (r["lvsdb"] is not None and not r["match"])
+            lines.append(f"{k}: {'CAUGHT' if ok else 'MISSED'}")
+        elif k[-1] == "drc":
+            lines.append(f"{k}: {'PASS' if r['errors'] == 0 else 'FAIL'} {r['rules']} "
+                         f"({r['seconds']:.0f} s)")
+        else:
+            lines.append(f"{k}: {'PASS' if r['match'] else 'FAIL'} {r['details'][:4]} "
+                         f"({r['seconds']:.0f} s)")
+    return lines
+
+
+if __name__ == "__main__":      # python -m flenbit.layout.compact_signoff
+    import json
+    import sys
+    r, a = sweep()
+    for ln in verdicts(r):
+        print(ln)
+    print(json.dumps(a, indent=1))
+    print(f"total {r['_seconds']:.0f} s")
+    bad = [ln for ln in verdicts(r) if "FAIL" in ln or "MISSED" in ln]
+    sys.exit(1 if bad else 0)
