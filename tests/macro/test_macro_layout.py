@@ -12,6 +12,7 @@ import klayout.db as kdb
 
 from flenbit.cell import make_cell
 from flenbit.cpu import cores, workers
+from flenbit.layout import rules as R
 from flenbit.macro import assembly as A
 from flenbit.macro import leaf as L
 from flenbit.macro.layout.leaf import bitcell_pitch, layout_leaf
@@ -30,53 +31,61 @@ def _leaves():
     return [L.inv(), L.nand(2), L.nand(3)] + list(m.leaves.values()) + extra
 
 
+def _net(k, pin):
+    """Net of leaf k's pin in the all-leaves top (every VSS is one net: the substrate)."""
+    return "VSS" if pin == "VSS" else f"n{k}_{pin}"
+
+
 def test_leaves_drc_lvs_and_pitch():
-    """Every leaf drawn alone: pitch from the bitcell, pins as declared, LVS per leaf, and one
-    DRC run over all leaves placed side by side in one GDS."""
+    """Every leaf drawn alone (pitch from the bitcell, pins as declared), then all leaves side
+    by side under one top cell with a label per pin: one DRC run and one hierarchical LVS run
+    that compares every leaf circuit down to its devices."""
     out = OUT / "leaves"
     W, H = bitcell_pitch("8t_1w1r")
     leaves = _leaves()
-    drawn = []
-    for lf in leaves:
+    ly = kdb.Layout()
+    ly.dbu = R.DBU
+    top = ly.create_cell("fb_leaves")
+    x = 0.0
+    cdl, inst = [], []
+    for k, lf in enumerate(leaves):
         gds, g = layout_leaf(lf, out_dir=out)
-        cdl = out / f"{lf.name}.cdl"
-        cdl.write_text(L.cdl(lf))
-        drawn.append((lf, g, gds, cdl))
         if lf.kind == "column":
-            k = g.width / W
-            assert abs(k - round(k)) < 1e-6 and round(k) >= 1, (lf.name, g.width, W)
+            n = g.width / W
+            assert abs(n - round(n)) < 1e-6 and round(n) >= 1, (lf.name, g.width, W)
         else:
             assert abs(g.height - H) < 1e-6, (lf.name, g.height, H)
         assert set(g.pins) == set(lf.pins), (lf.name, sorted(g.pins))
-    # all leaves in one layout for one DRC run
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell("fb_leaves")
-    x = 0.0
-    for lf, g, gds, _ in drawn:
         src = kdb.Layout()
         src.read(str(gds))
         cc = ly.create_cell(lf.name)
         cc.copy_tree(src.cell(lf.name))
         top.insert(kdb.DCellInstArray(cc.cell_index(), kdb.DTrans(kdb.DVector(x, 0.0))))
-        x += cc.dbbox().width() + LEAF_GAP
+        for pn, p in g.pins.items():
+            top.shapes(ly.layer(*R.L[p.layer + ".text"])).insert(
+                kdb.DText(_net(k, pn), kdb.DTrans(kdb.DVector(x + (p.x1 + p.x2) / 2, (p.y1 + p.y2) / 2))))
+        x += g.width + LEAF_GAP
+        cdl.append(L.cdl(lf))
+        inst.append(f"X{k} " + " ".join(_net(k, p) for p in lf.pins) + f" {lf.name}")
+    pins = " ".join(dict.fromkeys(_net(k, p) for k, lf in enumerate(leaves) for p in lf.pins))
+    all_cdl = out / "fb_leaves.cdl"
+    all_cdl.write_text("".join(cdl) + f".SUBCKT fb_leaves {pins}\n" + "\n".join(inst)
+                       + "\n.ENDS fb_leaves\n")
     all_gds = out / "fb_leaves.gds"
     write_gds(ly, all_gds)
     with ThreadPoolExecutor(WORKERS) as ex:
         fd = ex.submit(run_drc, all_gds, "fb_leaves", out / "drc_all", max(1, cores() - 1))
-        fl = [(lf, ex.submit(run_lvs, gds, cdl, lf.name, out / f"lvs_{lf.name}"))
-              for lf, g, gds, cdl in drawn]
-        d = fd.result()
-        bad = [f"{lf.name}: LVS {f.result()['details'][:3]}" for lf, f in fl if not f.result()["match"]]
+        fl = ex.submit(run_lvs, all_gds, all_cdl, "fb_leaves", out / "lvs_all")
+        d, v = fd.result(), fl.result()
     assert d["errors"] == 0, d["rules"]
-    assert not bad, bad
-    assert len(drawn) >= 10
+    assert v["match"], v["details"][:10]
+    assert len(leaves) >= 10
 
 
 def test_leaf_repitched_with_the_cell():
     """A taller bitcell (wider access devices) gives taller row leaves."""
     base = make_cell("8t_1w1r")
-    big = base.with_size("PD1", w=round(base.device("PD1").w + 0.4, 3))
+    big = base.with_size("RA", w=round(base.device("RA").w + 0.4, 3))
     from flenbit.layout.bitcell import layout_geometry
     h0, h1 = layout_geometry(base)["height"], layout_geometry(big)["height"]
     assert h1 > h0

@@ -1,0 +1,103 @@
+"""Sign-off of the whole macro layout in one call (issue 11): layout + route, kit DRC (full deck,
+--antenna, density/fill of a finished tile set aside), kit LVS against the generator's CDL, the
+planted decoder-output short (LVS must fail), KLayout-PEX 2.5D RC of the flat macro, a PNG.
+
+    from flenbit.macro.layout.signoff import signoff
+    res = signoff("8t_1w1r", 16, 16, "build/macro/8t_1w1r_16x16", png="reports/macro_8t_1w1r.png")
+
+Everything is written under out_dir (build/, never committed) except the optional PNG; the
+result dict is also written to out_dir/signoff.json. At most 3 kit processes run at once (DRC,
+LVS, kpex), fewer on fewer cores; DRC threads = the cores left for it.
+"""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ...cpu import cores
+from ...verify import run_drc, run_lvs
+from .macro import layout_macro, short_decoder_outputs
+from .pex import extract_macro
+
+MAX_KIT_JOBS = 3          # shared machine: DRC, LVS, kpex at most at once
+
+
+def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=True, png=None,
+            log=print) -> dict:
+    """Returns {'variant', 'rows', 'cols', 'top', 'layout': {seconds, width, height, area_um2,
+    area_per_bit_um2, gds, cdl}, 'drc': {errors, rules, seconds}, 'lvs': {match, seconds,
+    details}, 'fault_lvs': {caught, seconds} (fault=True), 'pex': {devices, resistors,
+    capacitors, seconds, netlist} (pex=True), 'png', 'ok', 'seconds'}.
+    'ok' is DRC 0 and LVS match (and the planted short caught, and kpex ran, when asked)."""
+    t0 = time.time()
+    out_dir = Path(out_dir or f"build/macro/{variant}_{rows}x{cols}")
+    gds, cdl, info = layout_macro(variant, rows, cols, out_dir / "layout", log=log)
+    top = info["top"]
+    w, h = info["width"], info["height"]
+    res = {"variant": variant, "rows": rows, "cols": cols, "top": top,
+           "layout": {"seconds": round(info["seconds"], 1), "width": round(w, 3),
+                      "height": round(h, 3), "area_um2": round(w * h, 1),
+                      "area_per_bit_um2": round(w * h / (rows * cols), 2),
+                      "gds": str(gds), "cdl": str(cdl)}}
+    log(f"{top}: layout {w:.2f} x {h:.2f} um ({res['layout']['area_per_bit_um2']} um2/bit) "
+        f"in {info['seconds']:.1f} s")
+    n_jobs = max(1, min(MAX_KIT_JOBS, cores()))
+    drc_threads = max(1, cores() - (n_jobs - 1))
+    with ThreadPoolExecutor(n_jobs) as ex:
+        jobs = {"drc": ex.submit(run_drc, gds, top, out_dir / "drc", drc_threads),
+                "lvs": ex.submit(run_lvs, gds, cdl, top, out_dir / "lvs")}
+        if pex:
+            jobs["pex"] = ex.submit(extract_macro, gds, cdl, top, out_dir / "pex")
+        if fault:
+            bad = short_decoder_outputs(gds, info, out_dir / "fault" / f"{top}.gds")
+            jobs["fault"] = ex.submit(run_lvs, bad, cdl, top, out_dir / "fault" / "lvs")
+        d = jobs["drc"].result()
+        res["drc"] = {"errors": d["errors"], "rules": d["rules"], "seconds": round(d["seconds"], 1)}
+        log(f"{top}: DRC {d['errors']} errors {d['rules']} ({d['seconds']:.0f} s)")
+        v = jobs["lvs"].result()
+        res["lvs"] = {"match": v["match"], "seconds": round(v["seconds"], 1),
+                      "details": v["details"][:20] if isinstance(v["details"], list) else v["details"]}
+        log(f"{top}: LVS {'match' if v['match'] else 'MISMATCH'} ({v['seconds']:.0f} s)")
+        if fault:
+            f = jobs["fault"].result()
+            res["fault_lvs"] = {"caught": not f["match"], "seconds": round(f["seconds"], 1)}
+            log(f"{top}: planted decoder-output short {'caught' if not f['match'] else 'NOT caught'}")
+        if pex:
+            net, pi = jobs["pex"].result()
+            res["pex"] = dict(pi, netlist=str(net))
+            log(f"{top}: kpex {pi['devices']} devices, {pi['resistors']} R, {pi['capacitors']} C "
+                f"({pi['seconds']:.0f} s)")
+    if png:
+        from ...layout.bitcell import save_png
+        res["png"] = str(save_png(gds, png, width_px=1600))
+    res["ok"] = (res["drc"]["errors"] == 0 and res["lvs"]["match"]
+                 and res.get("fault_lvs", {}).get("caught", True)
+                 and (not pex or res["pex"]["devices"] > 0))
+    res["seconds"] = round(time.time() - t0, 1)
+    (out_dir / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
+    return res
+
+
+def main(argv=None):
+    """python -m flenbit.macro.layout.signoff --variant V --rows R --cols C [--out D] [--png P]
+    [--no-pex] [--no-fault]; exit 1 unless signed off."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="flenbit.macro.layout.signoff")
+    ap.add_argument("--variant", default="8t_1w1r")
+    ap.add_argument("--rows", type=int, default=16)
+    ap.add_argument("--cols", type=int, default=16)
+    ap.add_argument("--out", default=None)
+    ap.add_argument("--png", default=None)
+    ap.add_argument("--no-pex", action="store_true")
+    ap.add_argument("--no-fault", action="store_true")
+    a = ap.parse_args(argv)
+    r = signoff(a.variant, a.rows, a.cols, a.out, pex=not a.no_pex, fault=not a.no_fault,
+                png=a.png)
+    print(json.dumps({k: v for k, v in r.items() if k != "lvs"}, indent=1, default=str))
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
