@@ -41,6 +41,9 @@ ROW_GAP = R.snap_up(2 * R.NW_e + NW_b)
 BLOCK_GAP = R.snap_up(4 * (R.Mn_a + R.Mn_b))          # routing room between blocks
 LEVEL_GAP = R.snap_up(2 * R.NW_e + NW_b + 2 * (R.Mn_a + R.Mn_b))
 STRAP_W = R.Mn_a
+# extra gap on a side with two ports' row drivers: the inner port's wordline jogs and the outer
+# port's wordline stubs with their Via2 side by side
+OUTER_WL_ROOM = R.snap_up(2 * (R.Mn_a + R.Mn_b) + 2 * WIRE_END)
 PIN_LEN = R.snap_up(R.Mn_d / R.Mn_a) + 0.28
 EPS = 1e-6
 
@@ -218,10 +221,17 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
             ML.term(nets[bl], [Terminal(x, 0.5 * H - 0.2, 3), Terminal(x, 0.25 * H, 3)])
 
     # ---------------------------------------------------------------- row drivers
+    # ports alternate sides (W left, R0 right, R1 left, ...); the first port of a side sits next
+    # to the array (its wordlines joined by construction), a second one further out (its
+    # wordlines routed over the inner drivers by the router to a Metal2 stub at the array edge)
     port_side = {}
     for k, p in enumerate(m.ports):
-        port_side[p.tag] = "L" if k == 0 else "R"
+        port_side[p.tag] = "L" if k % 2 == 0 else "R"
+    n_side = {s_: sum(1 for p in m.ports if port_side[p.tag] == s_
+                      and any(i.port == p.tag for i in m.by_group("row"))) for s_ in "LR"}
+    gap = {s_: ROW_GAP + (OUTER_WL_ROOM if n_side[s_] > 1 else 0.0) for s_ in "LR"}
     side_count = {"L": 0, "R": 0}
+    side_edge = {"L": -gap["L"], "R": AW + gap["R"]}
     row_x = {}
     for p in m.ports:
         s = port_side[p.tag]
@@ -233,33 +243,43 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         wl_w = max(g.width for g in geos)
         k = side_count[s]
         side_count[s] += 1
-        if k:
-            raise NotImplementedError("more than one port's row drivers on one side")
-        x0 = -ROW_GAP - wl_w if s == "L" else AW + ROW_GAP
+        if k > 1:
+            raise NotImplementedError("more than two ports' row drivers on one side")
+        x0 = side_edge[s] - wl_w if s == "L" else side_edge[s]
+        side_edge[s] = x0 - ROW_GAP if s == "L" else x0 + wl_w + ROW_GAP
         row_x[p.tag] = (x0, x0 + wl_w)
         a_wl = cell.access[p.index].wl
+        xa = 0.0 if s == "L" else AW
         for i in insts:
             cc, g = ML.leaf(i.cell)
             r = i.row
             mx = s == "R"
-            x = x0 if s == "L" else x0 + (wl_w - g.width)
-            if s == "R":
-                x = x0
+            x = x0
             tr = _place_trans(x, r * H, g.width, H, mx=mx, my=r % 2 == 1)
             pl = ML.insert(i.name, i.cell, cc, tr, g.width, H, _leaf_pins(g))
-            # wordline: the leaf's WL track runs to its array-side edge; jog in the gap
             _, pb, _ = pl.pins["WL"]
             ywl = wl_y(a_wl, r)
             yt = pb.center().y
             xe = pb.right if s == "L" else pb.left
-            xa = 0.0 if s == "L" else AW
-            xm = R.snap_up((xe + xa) / 2 - EPS)
             net = i.nets["WL"]
-            ML.box("Metal2", xe, yt - HW, xm + HW if s == "L" else xm - HW, yt + HW, net)
-            ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
-            ML.box("Metal2", xm - HW if s == "L" else xm + HW, ywl - HW, xa, ywl + HW, net)
+            if k == 0:
+                # wordline: the leaf's WL track runs to its array-side edge; jog in the gap
+                xm = R.snap_up(xe + (1 if s == "L" else -1) * R.Mn_b + HW) if n_side[s] > 1 \
+                    else R.snap_up((xe + xa) / 2 - EPS)
+                ML.box("Metal2", xe, yt - HW, xm + HW if s == "L" else xm - HW, yt + HW, net)
+                ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
+                ML.box("Metal2", xm - HW if s == "L" else xm + HW, ywl - HW, xa, ywl + HW, net)
+                ML.wl_jogs[(p.tag, r)] = (xm, ywl, xa)
+            else:
+                # outer port: a Metal2 stub from the array edge; the router joins the leaf's WL
+                # pin to the stub's end (over the inner drivers, Metal3/Metal4)
+                xt = R.snap_up(xa - (1 if s == "L" else -1) * (WIRE_END + R.Mn_b + HW))
+                xs_ = xt - WIRE_END if s == "L" else xt + WIRE_END
+                ML.box("Metal2", xs_, ywl - HW, xa, ywl + HW, net)
+                ML.term(net, [Terminal(xt, ywl, 3, 2)])
+                ML.term(net, [Terminal(x_, yt, 3, 2) for x_ in _along(pb.left, pb.right)])
+                ML.known.append(("Metal2", pb, net))
             ML.done_by_construction.add((i.name, "WL"))
-            ML.wl_jogs[(p.tag, r)] = (xm, ywl, xa)
             # rails across the gap (cell rails: VSS RAIL_H at the row's VSS edge, VDD VDD_RAIL_H)
             gx1, gx2 = (x + g.width, 0.0) if s == "L" else (AW, x)
             vss_y = r * H if r % 2 == 0 else (r + 1) * H
