@@ -1,0 +1,1 @@
+"""A real client of the register-file macro: synthesis, place and route, sign-off (issue 12)."""
