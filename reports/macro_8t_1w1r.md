@@ -38,6 +38,7 @@ replica bitline, and before SAE.
 |---|---|---|---|---|---|---|---|
 | tt 1.2 V 27 C | all 16 | 0.95 ns | -0.5 ps | 0 | 0.91 pJ | 1.59 pJ | 1.23 pJ |
 | ss 1.08 V 125 C | all 16 | 1.50 ns | +0.6 ps | 0 | 0.71 pJ | 1.24 pJ | 0.96 pJ |
+| ff 1.32 V -40 C | 0 and 15 | 0.64 ns | -3 ps | 0 | 1.13 pJ | 2.08 pJ | 1.67 pJ |
 
 Energy = VDD x charge from VDD over one whole cycle (clock buffers and the 26 input latches
 included; an idle cycle with CLK toggling costs 0.91 pJ at tt). Limits of the issue: read
@@ -83,8 +84,9 @@ straight from the clock edge it fails at every corner.
 ## 10t_1w2r
 
 Assembled (two read ports, each with its own replica column; RBL1 discharges on a stored 1, so
-its sense leaf `fb_sense_inv` has one more output inverter); decoder one-hot check passes; the
-4x4 tt pattern run was started at the end of the session (result not in this report).
+its sense leaf `fb_sense_inv` has one more output inverter); decoder one-hot check passes; 4x4 at tt 1.2 V 27 C, 4 ns: 66 cycles
+(checkerboard and inverse read through both read ports, March C- once per read port), 520 bits
+compared with Icarus, **0 mismatches** (446 s). No other corner, size or fault run for it.
 8t_2rw: not assembled (read/write ports raise NotImplementedError).
 
 ## Test times (tests/macro/)
