@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
+.PHONY: macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
 
 all: characterise
 
@@ -76,6 +76,11 @@ bench-mc: venv
 # all tests; the 25 slowest are listed at the end (CI budget: 60 min on 2 cores)
 test: venv
 	$(PY) -m pytest -q tests --durations=25
+
+# the 16x16 register-file macro at transistor level: pattern vs Verilog at tt/ff/ss, read
+# timing and replica tracking, minimum cycle, energy, retention (reports/macro_<variant>.md)
+macro: venv
+	$(PY) -m flenbit macro --variant 8t_1w1r --rows 16 --cols 16
 
 # the one list of figures not yet met (from the committed reports/figures_*.json)
 unmet: venv

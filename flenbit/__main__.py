@@ -117,10 +117,19 @@ def main(argv=None) -> int:
     lb.add_argument("--jobs", type=int, default=None)
     if argv is None:
         argv = sys.argv[1:]
+    if argv and argv[0] == "macro":
+        from .macro.report import main as macro_main
+        try:
+            return macro_main(list(argv[1:]))
+        except (ValueError, NotImplementedError, SimError) as e:
+            print(f"flenbit: error: {e}", file=sys.stderr)
+            return 2
     if argv and argv[0] in ("unmet", "release"):
         from .unmet import main as unmet_main
         rest = list(argv[1:]) + (["--release"] if argv[0] == "release" else [])
         return unmet_main(rest)
+    sub.add_parser("macro", help="prove the register-file macro at transistor level "
+                                 "(flenbit macro -h); reports/macro_<variant>.md")
     sub.add_parser("unmet", help="print the list of figures not yet met (flenbit unmet -h)")
     sub.add_parser("release", help="refuse, naming the rows, while a figure is not yet met")
     args = ap.parse_args(argv)

@@ -9,7 +9,8 @@ held against the brief's figure (and the limit in force). A row lands in the lis
 
 `.ci/run` prints the list at the end of every run; `make release` refuses while it holds a
 row. Cell rows read the spec check's figures (name -> corner -> figures, `_variant`), macro
-rows (`scope: macro`) read the macro's figures (variant -> corner -> figures)."""
+rows (`scope: macro`) read the macro's figures (variant -> corner -> figures, with
+`_source`: a macro row counts only when measured on the extracted macro, `extracted`)."""
 from __future__ import annotations
 
 import json
@@ -86,6 +87,11 @@ def unmet(cell_figures: Path = CELL_FIGURES, macro_figures: Path = MACRO_FIGURES
                         why = f"not measured: no figure {r['figure']} in {src}" + (
                             f" ({err[:200]})" if err else "")
                     rows.append({**base, "why": why})
+                    continue
+                if scope == "macro" and f.get("_source") != "extracted":
+                    rows.append({**base, "why": f"measured on the {f.get('_source', 'unknown')} "
+                                 f"netlist only ({fmt(val, r['unit'])}); the row counts "
+                                 "post-extraction"})
                     continue
                 op = _OPS[r["op"]]
                 if not op(val, limit):

@@ -17,7 +17,7 @@ def good(variant):
 
 def macro_good():
     f = {"clk_q_access": 1e-9, "min_cycle": 3e-9, "energy_read": 1e-12, "energy_write": 1e-12,
-         "area_per_bit": 20e-12, "retention_errors": 0}
+         "area_per_bit": 20e-12, "retention_errors": 0, "_source": "extracted"}
     return {v: {c: dict(f) for c in ("tt", "ff", "ss")} for v in ("8t_1w1r", "10t_1w2r", "8t_2rw")}
 
 
@@ -82,3 +82,13 @@ def test_release_refuses_while_list_holds_a_row(tmp_path):
                         "--macro", str(m)], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 1
     assert "RELEASE REFUSED: 1 figure(s) not yet met: leakage/8t_1w1r/ff" in p.stdout
+
+
+def test_macro_row_on_schematic_only_is_listed(tmp_path):
+    macro = macro_good()
+    macro["8t_1w1r"]["ss"]["_source"] = "schematic"
+    rows = unmet(*write(tmp_path, all_good(), macro))
+    assert {(r["id"], r["variant"]) for r in rows} == {("macro_access", "8t_1w1r"),
+                                                      ("macro_cycle", "8t_1w1r"),
+                                                      ("macro_retention", "8t_1w1r")}
+    assert all("schematic netlist only" in r["why"] for r in rows)
