@@ -36,6 +36,7 @@ signed off as a unit with its strap (`layout_cell`).
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -128,7 +129,8 @@ class Strip:
 
     @property
     def xc(self):
-        return self.xl + self.wmax / 2
+        """Contact column centre (on the grid, also for an odd-width strip)."""
+        return round(self.x_of(CW) + CW / 2, 6)
 
     @property
     def xr(self):
@@ -195,8 +197,15 @@ def _cg(dev, rw):
     return R.Cnt_f if rw <= dev.w + EPS else max(R.Cnt_f, R.Cnt_c + R.Gat_d)
 
 
-def _stack(segs, y0):
-    """Place segments bottom-up from the first contact centred on y0."""
+# a contact above a row-edge contact that carries a Via1 (its pad is M1_PAD_AREA_L long):
+# Metal1 pads M1.b apart; above a plain contact pad: the same with the contact's pad
+ABOVE_V1_EDGE = R.snap_up(max(V1_PAD_L, M1_PAD_AREA_L) / 2 + R.M1_b + CNT_PAD_L / 2)
+ABOVE_CNT_EDGE = R.snap_up(CNT_PAD_L / 2 + R.M1_b + CNT_PAD_L / 2)
+
+
+def _stack(segs, y0, min_y=None):
+    """Place segments bottom-up from the first contact centred on y0; min_y: segment index
+    -> lowest centre allowed for that contact."""
     for i, s in enumerate(segs):
         if s.kind == "c":
             ws = [segs[j].dev.w for j in (i - 1, i + 1) if 0 <= j < len(segs) and segs[j].kind == "g"]
@@ -220,15 +229,15 @@ def _stack(segs, y0):
             else:
                 raise ValueError("two gates without a node between them")
         elif s.kind == "c":
-            s.y = R.snap_up(p.top + _cg(p.dev, s.rw) + HC)
+            s.y = R.snap_up(max(p.top + _cg(p.dev, s.rw) + HC, (min_y or {}).get(i, -1.0)))
         elif s.kind == "u":
             s.y = p.top
     return segs
 
 
-def _strip(role, kind, items, y0):
+def _strip(role, kind, items, y0, min_y=None):
     segs = [Seg(k, net=n, dev=d) for k, n, d in items]
-    _stack(segs, y0)
+    _stack(segs, y0, min_y)
     s = Strip(role, kind, segs)
     s.wmax = max([CW] + [g.dev.w for g in s.gates()])
     return s
@@ -238,8 +247,10 @@ def _half_plan(cell, spec, side):
     dv = cell.device
     pd, ax, pu = dv(spec["pd"]), dv(spec["ax"]), dv(spec["pu"])
     core = _strip("core", "n", [("c", "VSS", None), ("g", None, pd), ("c", spec["own"], None),
-                                ("g", None, ax), ("c", spec["bl"], None)], 0.0)
-    pus = _strip("pu", "p", [("c", "VDD", None), ("g", None, pu), ("c", spec["own"], None)], 0.0)
+                                ("g", None, ax), ("c", spec["bl"], None)], 0.0,
+                  {2: ABOVE_CNT_EDGE})
+    pus = _strip("pu", "p", [("c", "VDD", None), ("g", None, pu), ("c", spec["own"], None)], 0.0,
+                 {2: ABOVE_V1_EDGE})
     outer, outer_bl, wls = None, None, {"core": ax.g}
     o = spec["outer"]
     if o and o[0] == "read":
@@ -257,7 +268,7 @@ def _half_plan(cell, spec, side):
         # the outer-core gap then only has to clear this strip's Activ, not its poly
         axb = dv(o[1])
         outer = _strip("outer", "n", [("c", axb.d, None), ("g", None, axb),
-                                      ("c", spec["own"], None)], 0.0)
+                                      ("c", spec["own"], None)], 0.0, {2: ABOVE_V1_EDGE})
         outer_bl = axb.d
         wls["outer"] = axb.g
     for d in cell.devices:
@@ -341,6 +352,8 @@ def _height(hl, hr, n_wl):
             # bitline contacts sit on the row edge (shared with the mirrored row); the PU
             # strip's top must clear the mirrored PU strip (Act.b)
             need.append(top_c.y if top_c.net != a.own else top_c.y + ACT_END + R.Act_b / 2)
+        # the core's storage contact pad below its bitline contact's Via1 pad on y = H
+        need.append(a.core.segs[2].y + ABOVE_V1_EDGE)
         # own head under the other half's PU gate (rotated): Gat.b; head under head
         need.append(a.y_head + HEAD / 2 + R.Gat_b + b.pu.segs[1].top)
         need.append(a.y_head + b.y_head + HEAD + R.Gat_b)
@@ -368,6 +381,12 @@ def _wl_heads_y(h, H):
             # the own-node Metal1 crosses the outer-core gap at the mid contact
             mid = h.core.segs[2].y
             yc = max(yc, mid + WIRE / 2 + R.M1_b + V1_PAD_W / 2)
+            # the head's Metal1 bar (see _draw_half) vs the outer strip's storage pad:
+            # M1.b measured corner to corner (Euclidean) from the bar's left end
+            dx = (h.core.xc - V1_PAD_W / 2 - R.M1_b - M1_PAD_AREA_L) - (h.outer.xc + HC)
+            dy = R.M1_b if dx <= 0 else math.sqrt(max(0.0, R.M1_b ** 2 - dx ** 2))
+            yc = max(yc, h.outer.segs[-1].y + CNT_PAD_L / 2 + R.snap_up(dy) + R.GRID
+                     + V1_PAD_W / 2)
         yc = R.snap_up(max(yc, lim_lo))
         if yc > H - lim_lo + EPS:
             raise ValueError(f"wordline head of {role} at y={yc} does not fit under H={H}")
@@ -390,15 +409,58 @@ def _activ(s: Strip, out):
             lo_n, hi_n = segs[i - 1], segs[i + 1]
             if lo_n.kind == "c":
                 y1 = lo_n.y - ACT_END
-            else:                               # uncontacted node: step half-way
-                y1 = segs[i - 2].top + _lo((g.y - segs[i - 2].top) / 2)
+            else:
+                y1 = _node_step(segs[i - 2], g)
             if hi_n.kind == "c":
                 y2 = hi_n.y + ACT_END
             else:
-                y2 = g.top + _lo((segs[i + 2].y - g.top) / 2)
+                y2 = _node_step(g, segs[i + 2])
             x = s.x_of(g.dev.w)
             out.append(Rect.of("Activ", x, y1, x + g.dev.w, y2))
             out.append(Rect.of("GatPoly", x - R.Gat_c, g.y, x + g.dev.w + R.Gat_c, g.top, g.dev.g))
+
+
+def _band(s: Strip, g: Seg):
+    """(floor, ceiling) for same-net poly beside strip s at its gate g: Gat.b from the
+    strip's other gates (their endcaps reach Gat.c beyond the strip)."""
+    i = s.segs.index(g)
+    below = [x for x in s.segs[:i] if x.kind == "g"]
+    above = [x for x in s.segs[i + 1:] if x.kind == "g"]
+    return (below[-1].top + R.Gat_b if below else -1e9, above[0].y - R.Gat_b if above else 1e9)
+
+
+def _bridge(a: Strip, ga: Seg, b: Strip, gb: Seg):
+    """Poly joining gate ga of strip a to gate gb of strip b (same net) across the gap:
+    the union of their y ranges, clipped near each strip to that strip's band."""
+    x1, x2 = a.xr + R.Gat_d, b.xl - R.Gat_d
+    za, zb = a.xr + R.Gat_c + R.Gat_b, b.xl - R.Gat_c - R.Gat_b
+    lo, hi = min(ga.y, gb.y), max(ga.top, gb.top)
+    fa, ca = _band(a, ga)
+    fb, cb = _band(b, gb)
+    xs = sorted({x1, x2} | {x for x in (za, zb) if x1 < x < x2})
+    out = []
+    for u, v in zip(xs, xs[1:]):
+        f, c = lo, hi
+        if u < za - EPS:
+            f, c = max(f, fa), min(c, ca)
+        if v > zb + EPS:
+            f, c = max(f, fb), min(c, cb)
+        if c - f < R.Gat_a - EPS:
+            raise ValueError(f"level-A poly between {a.role} and {b.role} has no room "
+                             f"({f:.3f}..{c:.3f})")
+        out.append(Rect.of("GatPoly", u, f, v, c, ga.dev.g))
+    return out
+
+
+def _node_step(a, b):
+    """y where the Activ of an uncontacted node between gates a (below) and b (above) steps
+    from a's width to b's: Act.c beyond the wider gate (Gat.d before the narrower one, see
+    _stack), half-way for equal widths."""
+    if abs(a.dev.w - b.dev.w) < EPS:
+        return a.top + _lo((b.y - a.top) / 2)
+    if a.dev.w > b.dev.w:
+        return R.snap_up(a.top + R.Act_c)
+    return _lo(b.y - R.Act_c)
 
 
 def _contact(out, x, y, net, pad="v"):
@@ -449,9 +511,7 @@ def _draw_half(h: HalfPlan, H, other: HalfPlan, tracks):
 
     chain = ([h.outer] if h.outer and gate_a(h.outer) else []) + [h.core, h.pu]
     for a, b in zip(chain, chain[1:]):
-        ga, gb = gate_a(a), gate_a(b)
-        out.append(Rect.of("GatPoly", a.xr + R.Gat_d, min(ga.y, gb.y), b.xl - R.Gat_d,
-                           max(ga.top, gb.top), ga.dev.g))
+        out += _bridge(a, gate_a(a), b, gate_a(b))
     g0 = h.pu.segs[1]
     net_a = g0.dev.g
     head = Point(h.c, h.y_head)

@@ -93,6 +93,26 @@ def unit_jobs(cell, d: Path, tag):
             (tag, "lvs"): (run_lvs, gds, cdl, cell.name, d / "lvs")}
 
 
+def latchup_jobs(cell, d: Path, tag, cols=2):
+    """The tap-row spacing on the kit deck: rows_per_strap rows between two straps must be
+    clean (LU.a / LU.b included), and the same rows on one strap only must raise LU.b
+    (the deck does check it). DRC only."""
+    g = C.layout_geometry(cell)
+    n = C.rows_per_strap(g, C.strap_geometry(g)["height"])
+    jobs = {}
+    for kind, straps in (("lu_ok", [0, n]), ("lu_bad", [0])):
+        dd = d / kind
+        dd.mkdir(parents=True, exist_ok=True)
+        name = f"{cell.name}_lu{n}x{cols}_{kind}"
+        ly = kdb.Layout()
+        ly.dbu = R.DBU
+        C.draw_array(cell, ly, n, cols, straps=straps, name=name)
+        gds = dd / f"{name}.gds"
+        ly.write(str(gds))
+        jobs[(tag, kind)] = (run_drc, gds, name, dd / "drc")
+    return jobs
+
+
 def array_jobs(cell, d: Path, tag, rows, cols, hier=True):
     """DRC + LVS of a rows x cols array with its straps (hierarchical GDS, or flat)."""
     d.mkdir(parents=True, exist_ok=True)
@@ -240,6 +260,8 @@ def sweep(out=Path("build/compact_signoff"), log=print, arrays=True, sizings=Tru
             jobs.update(array_jobs(cell, out / v / "8x8", (v, "8x8"), 8, 8))
         if faults:
             jobs.update(fault_jobs(cell, out / v / "faults", (v, "faults")))
+        if arrays:
+            jobs.update(latchup_jobs(cell, out / v / "latchup", (v, "latchup")))
     if sizings:
         for s in SIZINGS:
             cell = s.cell()
@@ -256,7 +278,15 @@ def verdicts(res):
     for k, r in res.items():
         if k == "_seconds":
             continue
-        if "fault" in k:
+        if k[-1] == "lu_bad":
+            # the deck's LU.b flags only N+ Activ that touches no sized tie region (a
+            # column of abutted strips is one polygon); LU.a flags the P+ in NWell
+            ok = r["rules"].get("LU.a", 0) > 0 or r["rules"].get("LU.b", 0) > 0
+            lines.append(f"{k}: {'CAUGHT' if ok else 'MISSED'} {r['rules']}")
+        elif k[-1] == "lu_ok":
+            lines.append(f"{k}: {'PASS' if r['errors'] == 0 else 'FAIL'} {r['rules']} "
+                         f"({r['seconds']:.0f} s)")
+        elif "fault" in k:
             want = FAULTS[k[-1]]
             ok = (r["errors"] > 0 and "Gat.b" in r["rules"]) if want == "drc" else \
                 (r["lvsdb"] is not None and not r["match"])
