@@ -108,7 +108,7 @@ class Macro:
         return sorted({i.cell for i in self.insts if i.cell in STDCELLS})
 
 
-FAULTS = ("sae_from_clock", "weak_wl_driver", "no_precharge")
+FAULTS = ("sae_from_clock", "weak_wl_driver", "no_precharge", "wen_not_clocked")
 
 
 def _ports(cell: Cell) -> list[MPort]:
@@ -146,12 +146,21 @@ def _groups(abits: int):
 
 def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell | None = None,
           faults: tuple = (), fault_row: int = 1, fault_col: int = 1,
-          fault_delay: int = 0) -> Macro:
+          fault_delay: int = 0, wl_load_cols: int | None = None) -> Macro:
     """Structured description of the macro. `faults` (planted, for the checks):
     'sae_from_clock' - DONE (which fires SAE and ends the wordline pulse) taken from the clock
     through `fault_delay` kit delay cells and an inverter instead of the replica bitline
     (default 0: straight from the clock edge); 'weak_wl_driver' - read wordline driver of `fault_row` at minimum width;
-    'no_precharge' - read precharge device of column `fault_col` removed."""
+    'no_precharge' - read precharge device of column `fault_col` removed;
+    'wen_not_clocked' - the write port's wordline enable and write-driver enable are taken from
+    the latched WEN alone (the AND gates take WEN_l on both inputs, CLK on neither), so with CLK stopped low
+    the write port follows its inputs through the transparent latches.
+
+    `wl_load_cols` (test fixture, not a product): every read wordline of the array carries
+    the gate load of `wl_load_cols` cells (the row's own `cols` plus an `fb_wlload` leaf for
+    the rest, group 'load'), and the replica wordline that of `wl_load_cols - 1`; so a 4-row
+    macro shows the wordline RC of a `wl_load_cols`-column product at a fraction of its cost
+    (used by the CI's replica-tracking check of a weak wordline driver)."""
     for r in (rows, cols):
         if r not in (4, 8, 16):
             raise ValueError(f"rows/cols={r}: must be a power of two from 4 to 16")
@@ -160,7 +169,9 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
         raise ValueError(f"unknown fault(s) {sorted(bad)}; choose from {FAULTS}")
     cell = cell or make_cell(variant)
     ports = _ports(cell)
-    top = f"fb_rf_{variant}_{rows}x{cols}"
+    if wl_load_cols is not None and wl_load_cols <= cols:
+        raise ValueError(f"wl_load_cols={wl_load_cols}: must exceed cols={cols}")
+    top = f"fb_rf_{variant}_{rows}x{cols}" + (f"_wl{wl_load_cols}" if wl_load_cols else "")
     m = Macro(variant, rows, cols, cell, top, [], ports, faults=tuple(faults))
     ab = m.abits
     n0, n1 = _groups(ab)
@@ -175,10 +186,14 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
         "sense_inv": L.sense(invert=True),
         "rdet": L.rdet(),
     }
+    nload = (wl_load_cols or cols) - 1
     for p in ports:
         if p.kind == "r":
-            lv["wlload_" + p.tag] = L.wlload(cell, cell.access[p.index].wl, cols - 1,
-                                             f"fb_wlload_{cell.access[p.index].wl.lower()}_{cols - 1}")
+            wl = cell.access[p.index].wl
+            lv["wlload_" + p.tag] = L.wlload(cell, wl, nload, f"fb_wlload_{wl.lower()}_{nload}")
+            if wl_load_cols:
+                n = wl_load_cols - cols
+                lv["rowload_" + p.tag] = L.wlload(cell, wl, n, f"fb_wlload_{wl.lower()}_{n}")
     if "weak_wl_driver" in faults:
         lv["rowdrv_weak"] = L.rowdrv("fb_rowdrv_weak", wn=0.15, wp=0.15, wn_d=0.15, wp_d=0.15)
     used_inv = any(discharging_q(cell, cell.access[p.index]) for p in ports if p.kind == "r")
@@ -255,10 +270,14 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
             add(f"XRD_{p.tag}{r}", (lv["rowdrv_weak"] if weak else lv["rowdrv"]).name,
                 {"A": f"{t}p0_{r & ((1 << n0) - 1)}", "B": f"{t}p1_{r >> n0}", "WL": f"{t}wl_{r}"},
                 "row", p.tag, row=r)
+            if wl_load_cols and p.kind == "r":
+                add(f"XWLL_{p.tag}{r}", lv["rowload_" + p.tag].name, {"WL": f"{t}wl_{r}"},
+                    "load", p.tag, row=r)
         if p.kind == "w":
-            add(f"XWEN_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}en_l", "X": en},
+            ck = f"{t}en_l" if "wen_not_clocked" in faults else "CLK"
+            add(f"XWEN_{p.tag}", "sg13g2_and2_2", {"A": ck, "B": f"{t}en_l", "X": en},
                 "ctrl", p.tag)
-            add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}en_l", "X": f"{t}we_i"},
+            add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": ck, "B": f"{t}en_l", "X": f"{t}we_i"},
                 "ctrl", p.tag)
             add(f"XWE1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}we_i", "X": f"{t}we"}, "ctrl", p.tag)
             for c in range(cols):

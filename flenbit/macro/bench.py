@@ -31,12 +31,19 @@ def _idle(m):
     return {p.tag: (0, 0, [0] * m.cols if p.kind == "w" else None) for p in m.ports}
 
 
-def patterns(m) -> list[dict]:
+ELEMENTS = ("checkerboard", "inverse", "march")
+
+
+def patterns(m, elements=ELEMENTS) -> list[dict]:
     """Checkerboard, inverse checkerboard and March C- through the write port and every read
     port. Each element is pipelined over the two ports: in one cycle the read port reads the
     next address while the write port writes the address read in the cycle before, so every
     read also runs beside a write of another row (the simultaneous use of the ports) and
-    March's order per address (read before write) is kept."""
+    March's order per address (read before write) is kept. `elements`: a subset of
+    ELEMENTS (in that order) for the short lists of the planted-fault runs."""
+    bad = set(elements) - set(ELEMENTS)
+    if bad:
+        raise ValueError(f"unknown pattern element(s) {sorted(bad)}; choose from {ELEMENTS}")
     w = next(p for p in m.ports if p.kind == "w")
     rps = [p for p in m.ports if p.kind == "r"]
     R = m.rows
@@ -52,11 +59,13 @@ def patterns(m) -> list[dict]:
         cyc.append(c)
 
     for inv in (False, True):
+        if ("inverse" if inv else "checkerboard") not in elements:
+            continue
         pat = checkerboard(m, inv)
         for r in range(R + 1):            # write r while reading r-1 (all read ports)
             cycle((r, pat[r]) if r < R else None, r - 1 if r else None)
     zero, one = [0] * m.cols, [1] * m.cols
-    for k, rp in enumerate(rps):
+    for k, rp in enumerate(rps if "march" in elements else []):
         for r in range(R):
             cycle((r, zero))
         for order, b in ((range(R), one), (range(R), zero),
@@ -123,10 +132,16 @@ def write_netlist(m) -> Path:
     return p
 
 
-def input_sources(m, cycles, tm: Timing, vdd) -> list[str]:
+def input_sources(m, cycles, tm: Timing, vdd, extra=()) -> list[str]:
+    """PWL sources of CLK and every input pin; `extra`: (time, cycle-dict) input changes
+    inserted between the cycles' own (e.g. inputs toggled while CLK is stopped)."""
     n = len(cycles)
-    times = [tm.change(k) for k in range(n)]
+    ev = sorted([(tm.change(k), cy) for k, cy in enumerate(cycles)] + list(extra),
+                key=lambda e: e[0])
+    times = [t for t, _ in ev]
+    cycles = [cy for _, cy in ev]
     lines = [f"VCLK CLK 0 {_clock(n, tm, vdd)}"]
+    n = len(cycles)
     for p in m.ports:
         for i in range(m.abits):
             vals = [(cy[p.tag][0] >> i) & 1 for cy in cycles]
@@ -216,7 +231,7 @@ def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_v
 # Read timing: access time, replica tracking, energy
 # ---------------------------------------------------------------------------------------------
 
-def timing_cycles(m, rows=None):
+def timing_cycles(m, rows=None, energy=True):
     """Column checkerboard written row by row while the previous row is read (len(rows) + 1
     cycles), so every read has discharging and non-discharging columns and every Q toggles
     from one read to the next; then idle, write-only, read-only, idle cycles for the energy.
@@ -235,6 +250,8 @@ def timing_cycles(m, rows=None):
             for p in rps:
                 c[p.tag] = (order[i - 1], 1, None)
         cyc.append(c)
+    if not energy:
+        return cyc, pat, order
     cyc.append(_idle(m))
     c = _idle(m)
     c[w.tag] = (order[0], 1, [1 - b for b in pat[order[0]]])
@@ -273,7 +290,7 @@ def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path):
                 if pat[r][col] == dq:
                     meas(f"bl_{t}{k}_{col}", f"WHEN v(xrf.{t}bl_{col})={h:g} FALL=1 {win}")
                 meas(f"q_{t}{k}_{col}", f"WHEN v({A.data_pin(m, p, col)})={h:g} CROSS=1 {win}")
-    for k in range(n):
+    for k in range(n if len(cycles) > R + 1 else 0):
         meas(f"e{k}", f"INTEG i(VDD) FROM={tm.rise(k):.6g} TO={tm.rise(k) + tm.period:.6g}")
     for k in range(n):
         for p in m.ports:
@@ -298,7 +315,7 @@ def _figs(out):
 
 
 def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
-                tag="timing") -> dict:
+                tag="timing", energy=True) -> dict:
     """Access time, replica tracking and energy from one short run.
 
     Checks (each read of the R rows, per read port):
@@ -307,8 +324,9 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
       replica bitline (default: 10 % of the replica's CLK -> bitline time), and before
       SAE rises. The replica is the timing reference only if no row is slower than it.
     Figures: t_access (max CLK -> Q at VDD/2 over every read and column), energy per cycle
-    (J, from the charge drawn from VDD) of an idle, a write-only and a read-only cycle."""
-    cycles, pat, order = timing_cycles(m, rows)
+    (J, from the charge drawn from VDD) of an idle, a write-only and a read-only cycle
+    (`energy=False`: the read cycles only, no energy figures - the CI's tracking check)."""
+    cycles, pat, order = timing_cycles(m, rows, energy)
     netlist = write_netlist(m)
     deck, names = timing_deck(m, cycles, pat, order, c, tm, netlist)
     rtag = f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
@@ -351,7 +369,7 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
                 if exp is not None and got != exp:
                     fails.append((p.tag, r, col, f"read {got}, Verilog {exp}"))
     n = len(cycles)
-    e = [-f.get(f"e{k}", float("nan")) * c.vdd for k in range(n)]
+    e = [-f.get(f"e{k}", float("nan")) * c.vdd for k in range(n)] + [float("nan")] * 4
     return {"t_access": max(acc) if acc else float("nan"), "n_access": len(acc),
             "max_lag_vs_replica": max(worst_lag) if worst_lag else float("nan"),
             "e_idle": e[R + 1], "e_write": e[R + 2], "e_read": e[R + 3], "fails": fails,
@@ -370,11 +388,19 @@ V_RET = 0.40
 
 
 def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
-              ramp: float = 1e-6, tm: Timing = Timing(), tag="retention") -> dict:
-    """Write a checkerboard, stop CLK (low, inputs low), settle 200 ns at VDD, ramp VDD to
-    v_ret in `ramp`, hold `hold`, ramp back, wait 200 ns, read every row. Returns the read
-    errors (vs the Verilog model), the highest wordline voltage seen from the clock stop to the
-    first read edge, and the supply current (leakage) at VDD and at v_ret."""
+              ramp: float = 1e-6, tm: Timing = Timing(), tag="retention",
+              busy_inputs: bool = True) -> dict:
+    """Write a checkerboard, stop CLK (low), settle 200 ns at VDD, ramp VDD to v_ret in
+    `ramp`, hold `hold`, ramp back, wait 200 ns, read every row. Returns the read errors (vs
+    the Verilog model), the highest wordline voltage seen from the clock stop to the first read
+    edge, and the supply current (leakage) at VDD and at v_ret.
+
+    `busy_inputs`: with CLK stopped the inputs are don't-care, so while VDD is at its full
+    value (before the ramp down and after the ramp up) every port's enable is high, its
+    address on a written row and the write data the inverse of that row (rows 1, then 2);
+    through the ramps and the hold they are low (no input above the lowered supply, so the
+    supply current is the macro's own). With CLK low no wordline may rise and no bit change;
+    the Verilog model sees no edge in the gap, so it expects the checkerboard back."""
     R = m.rows
     w = next(p for p in m.ports if p.kind == "w")
     rps = [p for p in m.ports if p.kind == "r"]
@@ -401,7 +427,16 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
            f"{tc:.6g} {v_ret:g} {td:.6g} {c.vdd:g})")
     netlist = write_netlist(m)
     n = len(cycles)
-    lines = input_sources(m, cycles, tm, c.vdd)
+    extra = []
+    if busy_inputs:
+        def busy(row):
+            cy = {p.tag: (row % R, 1, None) for p in rps}
+            cy[w.tag] = (row % R, 1, [1 - b for b in pat[row % R]])
+            return cy
+        t_stop = tm.rise(kg - 1) + tm.period
+        extra = [(t_stop, busy(1)), (ta - 100e-9, _idle(m)), (td + 20e-9, busy(2)),
+                 (td + settle - 20e-9, _idle(m))]
+    lines = input_sources(m, cycles, tm, c.vdd, extra)
     ctl = [".control", f"tran {tm.period / 100:.4g} {tm.rise(n):.6g} 0 {tm.period / 4:.4g} uic"]
     names = []
 

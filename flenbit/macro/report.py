@@ -20,6 +20,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import cpu
 from ..benches import Cond
 from . import assembly as A
 from . import bench as B
@@ -51,20 +52,36 @@ def jobs(variant, rows, cols, what):
     return m, js
 
 
+def job_dir(variant, rows, cols) -> Path:
+    """One JSON per finished job (build/, never committed): `--reuse` reads them back, so a
+    long 16x16 run can be done job by job and the report written from all of them."""
+    return ROOT / "build" / "macro" / "jobs" / f"{variant}_{rows}x{cols}"
+
+
 def run(variant="8t_1w1r", rows=16, cols=16, what=("pattern", "timing", "retention"),
-        workers=None, log=print):
+        workers=None, log=print, only=None, reuse=False):
     m, js = jobs(variant, rows, cols, what)
-    workers = workers or max(1, min(3, len(os.sched_getaffinity(0))))
+    jd = job_dir(variant, rows, cols)
+    jd.mkdir(parents=True, exist_ok=True)
     out = {}
+    if reuse:
+        for f in sorted(jd.glob("*.json")):
+            out[f.stem] = json.loads(f.read_text())
+    todo = {k: v for k, v in js.items() if (only is None or k in only) and k not in out}
+    workers = workers or cpu.workers(cap=3)
     t0 = time.time()
     with ThreadPoolExecutor(workers) as ex:
-        futs = {k: ex.submit(f, *a) for k, (f, *a) in js.items()}
+        futs = {k: ex.submit(f, *a) for k, (f, *a) in todo.items()}
         for k, f in futs.items():
             try:
                 out[k] = f.result()
+                (jd / f"{k}.json").write_text(json.dumps(out[k], default=str))
             except Exception as e:                       # a run that failed is a FAIL row
                 out[k] = {"error": str(e)[:300]}
             log(f"{k}: {json.dumps(out[k], default=str)[:300]}")
+    if only is not None:                      # a partial run: job files only, no report
+        return json.dumps({k: out[k] for k in todo}, default=str)[:2000], all(
+            "error" not in out[k] for k in todo)
     res = ROOT / "build" / "macro" / f"results_{variant}_{rows}x{cols}.json"
     res.parent.mkdir(parents=True, exist_ok=True)
     res.write_text(json.dumps(out, default=str, indent=1))
@@ -151,12 +168,18 @@ def main(argv=None):
                     choices=["pattern", "timing", "retention"])
     ap.add_argument("--netlist-only", action="store_true",
                     help="write the SPICE and CDL to build/macro/ and exit")
+    ap.add_argument("--only", nargs="+", default=None,
+                    help="run only these jobs (e.g. pattern_ss timing_tt retention_tt)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="take finished jobs from build/macro/jobs/ instead of re-running them")
+    ap.add_argument("--workers", type=int, default=None)
     a = ap.parse_args(argv)
     if a.netlist_only:
         p = B.write_netlist(A.build(a.variant, a.rows, a.cols))
         print(p, p.with_suffix(".cdl"))
         return 0
-    text, ok = run(a.variant, a.rows, a.cols, tuple(a.what))
+    text, ok = run(a.variant, a.rows, a.cols, tuple(a.what), workers=a.workers, only=a.only,
+                   reuse=a.reuse)
     print(text)
     return 0 if ok else 1
 

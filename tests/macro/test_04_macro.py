@@ -1,15 +1,19 @@
 """Level 4: the whole macro (8t_1w1r) at transistor level in ngspice - every periphery block
-present, trimmed to 4x4 for the functional runs (the replica-tracking check runs on two rows
-of the 16x16 product, where the wordline load makes a weak driver visible). Every read is
+present, trimmed to 4x4 (the CI form; the 16x16 product runs in `make macro`). Every read is
 compared with the behavioural Verilog run in Icarus. Each check is proven by a planted fault:
-- no precharge device in one column -> the March/checkerboard test fails;
+- no precharge device in one column -> the checkerboard/March test fails (in that column);
 - sense enable and wordline end taken from the clock instead of the replica -> reads fail at ss;
-- one read wordline driver at minimum width -> its row fails the replica-tracking check."""
-import os
+- one read wordline driver at minimum width -> its row fails the replica-tracking check. A
+  4-row macro hides it (4 cells on a wordline), so the tracking check runs on a 4x4 macro whose
+  read wordlines carry the gate load of 16 cells (`wl_load_cols=16`: the product's wordline);
+- the write port's enables not gated by CLK -> the retention check fails (inputs left busy
+  while CLK is stopped write the row they address).
+The faults run only the part of the pattern that is needed to show them (the checkerboard)."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from flenbit import cpu
 from flenbit.benches import Cond
 from flenbit.macro import assembly as A
 from flenbit.macro import bench as B
@@ -19,33 +23,37 @@ SS = Cond("ss", 1.08, 125)
 TM = B.Timing(period=4e-9)
 
 
-def _pattern(cond, faults=(), **kw):
-    return B.run_pattern(A.build("8t_1w1r", 4, 4, faults=faults, **kw), cond, tm=TM)
+def _pattern(cond, faults=(), elements=B.ELEMENTS):
+    m = A.build("8t_1w1r", 4, 4, faults=faults)
+    return B.run_pattern(m, cond, cycles=B.patterns(m, elements), tm=TM, tag="ci")
 
 
-def _timing(faults):
-    return B.read_timing(A.build("8t_1w1r", 16, 16, faults=faults), SS, tm=TM, rows=(0, 1))
+def _tracking(faults):
+    m = A.build("8t_1w1r", 4, 4, faults=faults, wl_load_cols=16)
+    return B.read_timing(m, SS, tm=TM, rows=(0, 1), energy=False, tag="ci")
 
 
-def _retention(v_ret):
-    return B.retention(A.build("8t_1w1r", 4, 4), TT, v_ret=v_ret, hold=1e-6, ramp=0.5e-6, tm=TM)
+def _retention(faults):
+    return B.retention(A.build("8t_1w1r", 4, 4, faults=faults), TT, hold=0.2e-6, ramp=0.2e-6,
+                       tm=TM, tag="ci")
 
 
-JOBS = {
+CB = ("checkerboard",)
+JOBS = {                                          # longest first
     "tt": (_pattern, TT),
     "ss": (_pattern, SS),
-    "no_precharge": (_pattern, SS, ("no_precharge",)),
-    "sae_from_clock": (_pattern, SS, ("sae_from_clock",)),
-    "timing": (_timing, ()),
-    "timing_weak": (_timing, ("weak_wl_driver",)),
-    "retention": (_retention, B.V_RET),
+    "retention": (_retention, ()),
+    "retention_wen_not_clocked": (_retention, ("wen_not_clocked",)),
+    "tracking": (_tracking, ()),
+    "tracking_weak": (_tracking, ("weak_wl_driver",)),
+    "no_precharge": (_pattern, SS, ("no_precharge",), CB),
+    "sae_from_clock": (_pattern, SS, ("sae_from_clock",), CB),
 }
 
 
 @pytest.fixture(scope="module")
 def runs():
-    workers = max(1, min(3, len(os.sched_getaffinity(0))))
-    with ThreadPoolExecutor(workers) as ex:
+    with ThreadPoolExecutor(cpu.workers(cap=3)) as ex:
         futs = {k: ex.submit(f, *args) for k, (f, *args) in JOBS.items()}
         return {k: f.result() for k, f in futs.items()}
 
@@ -60,6 +68,7 @@ def test_pattern_matches_verilog(runs, corner):
 
 def test_planted_missing_precharge_fails(runs):
     r = runs["no_precharge"]
+    assert r["cycles"] == 5 and r["bits_compared"] == 16
     assert r["mismatches"] and all(col == 1 for _, _, col, _, _ in r["mismatches"])
 
 
@@ -68,18 +77,24 @@ def test_planted_sae_from_clock_fails_at_ss(runs):
 
 
 def test_replica_tracking(runs):
-    good, weak = runs["timing"], runs["timing_weak"]
+    good, weak = runs["tracking"], runs["tracking_weak"]
     assert good["fails"] == [], good["fails"][:3]
-    assert 0 < good["t_access"] < 2.0e-9
-    # the weakened row (1) and only it breaks the tracking check
+    assert good["n_access"] >= 4 and 0 < good["t_access"] < 2.0e-9
+    # the weakened row (1) and only it breaks the tracking check; row 0 of the same netlist
+    # (a normal driver) passes
     assert weak["fails"] and {row for _, row, _, _ in weak["fails"]} == {1}
+    assert all("bitline at" in why for *_, why in weak["fails"])
 
 
 def test_retention(runs):
     r = runs["retention"]
     assert r["reads"] == 16 and r["errors"] == []
-    assert r["wl_max"] < 0.1            # no wordline rises through the ramps (V)
+    assert r["wl_max"] < 0.1            # no wordline rises through the stop and the ramps (V)
     assert 0 < r["i_leak_ret"] < r["i_leak_vdd"]
-    # Its read-back compare is the pattern test's (proven by the faults above). A supply drop
-    # below the DRV is no planted fault for it: the schematic cells kept their data even at
-    # 0 V for 5 us (the storage nodes decay far slower than that), see the report.
+
+
+def test_planted_unclocked_write_enable_fails_retention(runs):
+    r = runs["retention_wen_not_clocked"]
+    assert r["wl_max"] > 0.5            # a write wordline rose while CLK was stopped
+    rows_hit = {k for k, *_ in r["errors"]}
+    assert len(r["errors"]) >= 4 and len(rows_hit) >= 2, r["errors"]
