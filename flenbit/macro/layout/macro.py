@@ -18,6 +18,7 @@ data, power between the blocks) is routed by `route.Router` on Metal2-Metal5.
 """
 from __future__ import annotations
 
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,7 +30,7 @@ from ...layout.array import _trans as cell_trans
 from ...layout.bitcell import RAIL_H as CELL_RAIL_H, VDD_RAIL_H, draw_cell
 from .. import assembly as A
 from . import leaf as LL
-from .route import Net, Router, RouteError, Terminal, grid_lines, WIRE_END, HW
+from .route import Net, Router, RouteError, Terminal, grid_lines, WIRE_END, HW, PITCH
 
 STDCELL_GDS = R.PDK_ROOT / R.PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 STD_ROW_H = 3.78            # kit standard-cell row height (from the cells' boundary, checked)
@@ -41,6 +42,8 @@ ROW_GAP = R.snap_up(2 * R.NW_e + NW_b)
 BLOCK_GAP = R.snap_up(4 * (R.Mn_a + R.Mn_b))          # routing room between blocks
 LEVEL_GAP = R.snap_up(2 * R.NW_e + NW_b + 2 * (R.Mn_a + R.Mn_b))
 STRAP_W = R.Mn_a
+TIE_STAGGER = 2 * PITCH      # replica wordline tie stubs: end offset per wordline
+PINS_PER_CHANNEL_TRACK = 8  # one more routing track under the standard cells per 8 pins
 # extra gap on a side with two ports' row drivers: the inner port's wordline jogs and the outer
 # port's wordline stubs with their Via2 side by side
 OUTER_WL_ROOM = R.snap_up(2 * (R.Mn_a + R.Mn_b) + 2 * WIRE_END)
@@ -355,17 +358,20 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         # replica cells: wordlines out to the right edge (ties), bitlines at the foot
         xe2 = xc0 + W
         ext = BLOCK_GAP
+        wls = sorted({a.wl for a in cell.access})
         for i in reps:
-            for wl in sorted({a.wl for a in cell.access}):
+            for kw, wl in enumerate(wls):
                 net = i.nets[wl]
                 if (i.row == 0 and wl == a_wl):
                     continue
                 y = wl_y(wl, i.row)
-                ML.box("Metal2", xe2, y - HW, xe2 + ext, y + HW, net)
+                # stub ends staggered per wordline: their vias do not line up in one column
+                xend = xe2 + ext + kw * TIE_STAGGER
+                ML.box("Metal2", xe2, y - HW, xend, y + HW, net)
                 ML.known.append(("Metal2", kdb.DBox(xc0, y - HW, xe2, y + HW), net))
-                ML.term(net, [Terminal(xe2 + ext - WIRE_END, y, 2), Terminal(xe2 + ext - WIRE_END, y, 3, 2)])
+                ML.term(net, [Terminal(xend - WIRE_END, y, 2), Terminal(xend - WIRE_END, y, 3, 2)])
         # rails of the replica column: out to the right, each a terminal
-        xr_end = xe2 + 2 * ext
+        xr_end = xe2 + 2 * ext + (len(wls) - 1) * TIE_STAGGER
         for y in vdd_rows:
             ML.box("Metal1", xe2, y - VDD_RAIL_H, xr_end, y + VDD_RAIL_H)
             ML.term("VDD", [Terminal(xr_end - 0.3, y, 2, 1)])
@@ -530,7 +536,9 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         yv, yd = (ybase, ybase + STD_ROW_H) if not my else (ybase + STD_ROW_H, ybase)
         _rail_to_trunks(ML, x0, x, None, yv, yd, STD_RAIL_H)
         yrow = ybase
-    y_bottom = yrow - BLOCK_GAP
+    # the channel under the standard cells carries the pins' jogs: wider with more pins
+    n_sig = sum(1 for p in m.pins if p not in ("VDD", "VSS"))
+    y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK)
     log(f"standard cells placed: {len(std)} in {len(rows_std)} rows ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- macro pins (Metal3, bottom edge)
@@ -539,7 +547,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         xs_ = [t.x for g in ML.terms.get(pn, []) for t in g[:1]]
         return (sum(xs_) / len(xs_) if xs_ else 0.0, m.pins.index(pn))
     sig_pins = sorted([p for p in m.pins if p not in ("VDD", "VSS")], key=_sink_x)
-    x_all1 = min(left_edge, xl - strap) - BLOCK_GAP
+    x_all1 = left_edge          # right of the VDD trunk (a pin under it has no way up)
     x_all2 = max(x_rep, xr + strap) + BLOCK_GAP
     span = x_all2 - x_all1
     pitch = max(0.82, R.snap_up(span / (len(sig_pins) + 1)))

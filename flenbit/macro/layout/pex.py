@@ -59,3 +59,58 @@ def extract_macro(gds, cdl, top, out_dir) -> tuple[Path, dict]:
             "wall": round(time.time() - t0, 1)}
     (out_dir / "info.json").write_text(json.dumps(info, indent=1))
     return net, info
+
+
+SUPPLY_ALIASES = {"VSUBS": "VSS", "SUB": "VSS"}     # kpex's substrate node is the macro's VSS
+
+
+def bench_netlist(pex_netlist, m, out) -> Path:
+    """A netlist the macro benches can include in place of the schematic one: kpex's .subckt
+    renamed `<top>_pex`, wrapped in a `.subckt <top>` with the schematic's pin order (ports
+    matched by name, kpex's substrate node tied to VSS). Raises ValueError naming a macro pin
+    the extracted netlist lacks."""
+    text = Path(pex_netlist).read_text()
+    lines = text.splitlines()
+    head_i = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    # the .subckt line may continue on '+' lines
+    j = head_i + 1
+    while j < len(lines) and lines[j].startswith("+"):
+        j += 1
+    toks = " ".join([lines[head_i]] + [ln[1:] for ln in lines[head_i + 1:j]]).split()
+    ports = toks[2:]
+    inner = f"{m.top}_pex"
+    body = [f".subckt {inner} {' '.join(ports)}"] + lines[j:]
+    body = [(f".ends {inner}" if ln.lower().startswith(".ends") else ln) for ln in body]
+    pins = {p.upper(): p for p in m.pins}
+    conn, missing = [], set(m.pins)
+    for k, pt in enumerate(ports):
+        name = SUPPLY_ALIASES.get(pt.upper(), pt.upper())
+        if name in pins:
+            conn.append(pins[name])
+            missing.discard(pins[name])
+        else:
+            conn.append(f"pex_nc{k}")          # an unnamed layout net kpex made a port
+    if missing:
+        raise ValueError(f"{pex_netlist}: macro pins missing in the extracted netlist: "
+                         f"{sorted(missing)}")
+    wrap = [f".subckt {m.top} {' '.join(m.pins)}", f"XPEX {' '.join(conn)} {inner}",
+            f".ends {m.top}"]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* extracted macro (kpex) for the macro benches\n" + "\n".join(body + wrap)
+                   + "\n")
+    return out
+
+
+def run_pattern_extracted(m, pex_netlist, **kw) -> dict:
+    """flenbit.macro.bench.run_pattern on the extracted netlist (bench_netlist) instead of the
+    schematic one. bench.run_pattern writes and includes its own netlist; until it takes a
+    netlist argument, its write_netlist is replaced for the duration of the call."""
+    from .. import bench as B
+    wrapped = bench_netlist(pex_netlist, m, B.BUILD / f"{m.top}_pexwrap.spice")
+    orig = B.write_netlist
+    B.write_netlist = lambda m_: wrapped
+    try:
+        return B.run_pattern(m, tag=kw.pop("tag", "pattern_pex"), **kw)
+    finally:
+        B.write_netlist = orig

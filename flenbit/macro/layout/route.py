@@ -37,6 +37,10 @@ V1H = R.V1_a / 2
 EPS = 1e-6
 
 
+_FREE = object()
+_BLOCKED = object()
+
+
 class RouteError(RuntimeError):
     """A net that could not be completed; `net` and `where` (the (x, y) of the terminal that
     could not be reached first, then those of the groups already connected) let the caller rip up the nets around it."""
@@ -92,6 +96,7 @@ class Router:
         self.xs, self.ys = list(xs), list(ys)
         self.layers = tuple(layers)
         self.occ = {}        # (kind, layer, i, j) -> list of (net, overlap)
+        self.own = {}        # same keys -> the only net that may use it, or _BLOCKED
         self.geo = {}        # (layer, bucket x, bucket y) -> [(box, net, virtual)]
         self.shapes = []     # (layer name, box, net) drawn by the router
         self.xi = {x: i for i, x in enumerate(self.xs)}
@@ -102,8 +107,25 @@ class Router:
 
     def _occ_add(self, key, entry):
         self.occ.setdefault(key, []).append(entry)
+        n, ov = entry
+        cur = self.own.get(key, _FREE)
+        if n is None or not ov:
+            self.own[key] = _BLOCKED
+        elif cur is _FREE:
+            self.own[key] = n
+        elif cur != n:
+            self.own[key] = _BLOCKED
         if self._rec is not None:
             self._rec.append((self.occ, key, entry))
+
+    def _own_of(self, lst):
+        """The one net that may use a place with these entries, _FREE or _BLOCKED."""
+        if not lst:
+            return _FREE
+        n0 = lst[0][0]
+        if all(n == n0 and ov and n is not None for n, ov in lst):
+            return n0
+        return _BLOCKED
 
     def rip(self, net):
         """Remove everything the routing of `net` drew (its terminal reservations stay)."""
@@ -111,6 +133,12 @@ class Router:
             lst = table.get(key)
             if lst is not None:
                 lst.remove(entry)
+                if table is self.occ:
+                    o = self._own_of(lst)
+                    if o is _FREE:
+                        self.own.pop(key, None)
+                    else:
+                        self.own[key] = o
         self.shapes = [sh for sh in self.shapes if sh[2] != net]
 
     def routed_near(self, x, y, radius):
@@ -199,10 +227,8 @@ class Router:
             self.add_metal(2, stack_pad(t), net, virtual=True)
 
     def _free(self, key, net):
-        lst = self.occ.get(key)
-        if not lst:
-            return True
-        return all(n == net and ov for n, ov in lst)
+        o = self.own.get(key, _FREE)
+        return o is _FREE or o == net
 
     def stack_free(self, t, net):
         """A stacked terminal's Metal2 pad must be clear of other nets' Metal2."""
@@ -268,10 +294,36 @@ class Router:
     def search(self, net, sources, targets):
         """Weighted A* inside a window around sources and targets, then the whole grid."""
         for margin in (WINDOW, None):
+            if margin is None and self._enclosed(net, sources, targets):
+                return None
             p = self._search(net, sources, targets, margin)
             if p is not None:
                 return p
         return None
+
+    def _enclosed(self, net, sources, targets):
+        """True if the targets or the sources sit in a small pocket that the other side cannot
+        reach (flood fill of at most ENCLOSE_LIMIT places, ignoring the one-step-after-a-via
+        rule, so a pocket found is a real one): the whole-grid search would fail slowly."""
+        src = {s[:3] for s in sources}
+        for start, goal in ((set(targets), src), (src, set(targets))):
+            seen = set(start)
+            todo = list(start)
+            while todo and len(seen) <= ENCLOSE_LIMIT:
+                k = todo.pop()
+                for nst, _ in self._neighbors(k + (False,), net):
+                    nk = nst[:3]
+                    if nk in goal:
+                        todo = None
+                        break
+                    if nk not in seen:
+                        seen.add(nk)
+                        todo.append(nk)
+                if todo is None:
+                    break
+            if todo is not None and len(seen) <= ENCLOSE_LIMIT:
+                return True
+        return False
 
     def _search(self, net, sources, targets, margin):
         """sources: {state: None}; targets: {(layer, i, j): need_not_fresh}."""
@@ -302,9 +354,11 @@ class Router:
                 continue
             budget -= 1
             if budget < 0:
+                self.pops = self.max_expand
                 return None
             key = st[:3]
             if key in targets and not (targets[key] and st[3]):
+                self.pops = self.max_expand - budget
                 path = [st]
                 while prev[path[-1]] is not None:
                     path.append(prev[path[-1]])
@@ -319,6 +373,7 @@ class Router:
                     dist[nst] = nd
                     prev[nst] = st
                     heapq.heappush(pq, (nd + H_WEIGHT * h(nst[0], nst[1], nst[2]), nd, nst))
+        self.pops = self.max_expand - budget
         return None
 
     # ------------------------------------------------------------ nets
@@ -519,7 +574,8 @@ VIA_COST = 1.5
 H_WEIGHT = 1.6          # weighted A*: fewer expansions, paths a little longer than shortest
 WINDOW = 8.0            # first search window beyond the sources/targets box (um)
 MIN_LEN = R.snap_up(R.Mn_d / R.Mn_a)
-MAX_EXPAND = 300000     # states popped by one search before it gives up (rip-up follows)
+ENCLOSE_LIMIT = 4000    # places flooded to prove a terminal is walled in
+MAX_EXPAND = 150000     # states popped by one search before it gives up (rip-up follows)
 BUCKET = 4.0
 
 

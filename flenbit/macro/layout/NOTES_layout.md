@@ -1,45 +1,63 @@
-# Macro layout notes (layout helper -> lead / circuit helper)
+# Macro layout notes (layout helper -> lead / circuit helper / views helper)
 
 ## What exists
 - `leaf.py`: `layout_leaf(leaf, pitch=None, orient=None, out_dir, variant, pin_y, pin_edge)` and
   `draw_leaf(...)`: any static-CMOS `Leaf` -> GDS. Pitch from the bitcell
-  (`bitcell_pitch(variant)`: height for 'row'/'gate', width for 'column'; column leaves drawn
-  `R90`). NMOS/PMOS fingers with one gate net share a column; column order by exact DP
-  (diffusion sharing); devices wider than the row are folded into fingers (LVS sums them);
-  Metal1 vertical per column, one Metal2 track per net (backtracking router), pins on Metal2
-  (`Metal2.pin/text`), VDD/VSS Metal1 rails with p+/n+ tap strips (same rail heights as the
-  bitcell). Raises ValueError if a leaf cannot be routed in its pitch (the macro then takes
-  2x, 3x... the bitcell width for that column leaf and staggers it).
+  (`leaf_pitch(leaf, variant)`: height for 'row'/'gate'; for 'column' leaves the smallest
+  multiple of the bitcell width the leaf routes in, `column_pitch`). NMOS/PMOS fingers with one
+  gate net share a column; column order by exact DP (diffusion sharing); devices wider than the
+  row are folded into fingers (LVS sums them); Metal1 vertical per column, one Metal2 track per
+  net, pins on Metal2 (`Metal2.pin/text`), VDD/VSS Metal1 rails with tap strips.
 - `route.py`: grid maze router on Metal2-Metal5 (H/V/H/V), non-uniform grid through every
-  terminal, exact spacing bookkeeping per node/edge, weighted A*, rip-up-and-retry of failed
-  nets, close-via merge and notch fill.
+  terminal, exact spacing bookkeeping per node/edge, weighted A* in a window then the whole
+  grid (capped at MAX_EXPAND states), close-via merge and notch fill. Every shape a net's
+  routing adds is recorded, so a net can be ripped up (`Router.rip`).
 - `macro.py`: `layout_macro(variant, rows, cols, out_dir, faults=(), layout_faults=())` ->
   (gds, cdl, info) from `assembly.build`; `short_decoder_outputs(gds, info, out)` (planted
-  fault: wordlines of rows 0/1 of the first port bridged -> LVS fails).
+  fault: wordlines of rows 0/1 of the first port bridged -> LVS fails); `write_gds` (no time
+  stamps).
+  Routing (`_route_all`): nets in order (signals by span, then power); a net that fails rips
+  up its own wiring and every routed net within RIP_RADIUS x (its failures) of the terminal it
+  could not reach and of the groups it had connected, is routed again first, the ripped nets
+  after it. Deterministic: same input -> byte-identical GDS (tested in another interpreter
+  with another PYTHONHASHSEED).
 - `pex.py`: `extract_macro(gds, cdl, top, out_dir)` -> flat copy without cell labels, kpex 2.5D
-  RC (uses `flenbit.pex._run_kpex`), netlist `<top>_pex.spice` + info.json (counts, time).
+  RC, netlist `<top>_pex.spice` + info.json (counts, time). `bench_netlist(pex, m, out)`: the
+  kpex netlist wrapped in `.subckt <top>` with the schematic pin order (kpex's port order
+  differs); `run_pattern_extracted(m, pex, **kw)`: `bench.run_pattern` on it.
+- `signoff.py`: `signoff(variant, rows, cols, out_dir, pex=True, fault=True, png=None)` ->
+  dict (layout time/size/area per bit, DRC errors/rules, LVS match, planted short caught,
+  kpex counts/time, ok) and `<out_dir>/signoff.json`; CLI
+  `python -m flenbit.macro.layout.signoff --variant V --rows R --cols C [--png P] [--no-pex]`.
 
-## Status (8t_1w1r)
-- all circuit-helper leaves + inv/nand2/nand3: DRC 0, LVS match (each ~15 s DRC, ~4 s LVS).
-  fb_wdrv and fb_sense need 2 bitcell widths (staggered on two levels); the rest 1 width.
-- 4x4 macro: LVS match; DRC 0-5 depending on the routing run (last runs: 1 via / a few M2.b
-  notches left at times - see report); layout+route ~35-40 s, DRC ~35 s, LVS ~6 s.
-- 16x16: placement ok; routing of the 16x16 grid was still running at hand-over (slow Python
-  A*); not signed off.
-- 10t_1w2r: needs two ports' row drivers on one side (raises NotImplementedError);
-  8t_2rw: assembly has no rw ports yet.
+## Floor plan
+Ports alternate sides: W left, R0 right, R1 left (10t). The first port of a side sits next to
+the array (wordlines by construction: Metal2 jog in the gap); a second port on a side sits
+further out and its wordlines are routed (Metal3/4 over the inner drivers) to Metal2 stubs at
+the array edge (gap widened by OUTER_WL_ROOM). Replica columns right of the VSS strap; column
+periphery levels under the array; predecoders, kit standard-cell rows below; macro pins last.
+
+## Pins (for the views helper) - CHANGED positions, same names and layers
+- Signal pins: Metal3 stubs (Metal3 + Metal3.pin + Metal3.text) on the bottom edge, as before.
+  Their x ORDER changed: pins are now sorted by the mean x of what they connect to (shorter,
+  uncrossed routes), and start at the left edge of the standard cells (not left of the VDD
+  strap). Read positions from the GDS/LEF, never assume an order.
+- VDD: Metal1.pin strap on the left; VSS: Metal1.pin strap on the right (unchanged).
+- A Metal3 corridor above every pin up to the standard cells is kept for that pin's net.
+
+## Status
+See the final report of the layout helper (and `signoff.json` of a run) for numbers.
 
 ## Requests to the lead
-- `flenbit/layout/rules.py`: add `NW_b = _r("NW_b")` (macro.py reads it with `R._r`).
-- `flenbit/verify.run_drc`: a `threads`/`density_thr` argument (TOOLS.md) so that tests running
-  several DRC jobs can limit threads.
 - CLI/Makefile: `python -m flenbit macro-layout --variant V --rows R --cols C` ->
-  `flenbit.macro.layout.macro.layout_macro(...)`, then `verify.run_drc/run_lvs` on the result,
-  `pex.extract_macro` for the RC netlist, `layout.bitcell.save_png` for the picture.
-- tests/macro/test_macro_layout.py: leaves (DRC+LVS), re-pitch, 4x4 DRC+LVS + decoder short.
+  `flenbit.macro.layout.signoff.signoff(V, R, C, f"build/macro/{V}_{R}x{C}",
+  png=f"reports/macro_{V}.png" if (R, C) == (16, 16) else None)`; print the dict; exit 1 unless
+  `res["ok"]`.
 
 ## Requests to the circuit helper
-- keep leaf transistor widths <= ~0.6 um per finger for column leaves (or give ng): wider
-  fingers are folded automatically, but 1-width column leaves route better when small.
+- `bench.run_pattern(m, ..., netlist=None)`: take the netlist path to include (the extracted
+  one from `layout.pex.bench_netlist`) instead of writing the schematic one; until then
+  `layout.pex.run_pattern_extracted` swaps `bench.write_netlist` for the call.
+- keep leaf transistor widths <= ~0.6 um per finger for column leaves (or give ng).
 - new instance groups need a place in `macro.py` (an unknown group raises
   NotImplementedError naming the instances).
