@@ -75,10 +75,18 @@ class Inst:
 
 @dataclass
 class MPort:
-    """A macro port: kind 'w' or 'r' (2RW ports later), bound to cell.access[index]."""
-    tag: str                  # 'W', 'R', 'R0', 'R1'
+    """A macro port: kind 'w', 'r' or 'rw', bound to cell.access[index]."""
+    tag: str                  # 'W', 'R', 'R0', 'R1', 'A', 'B'
     kind: str
     index: int
+
+    @property
+    def writes(self) -> bool:
+        return self.kind in ("w", "rw")
+
+    @property
+    def reads(self) -> bool:
+        return self.kind in ("r", "rw")
 
     def pin(self, what: str, i=None) -> str:
         return f"{self.tag}{what}" + ("" if i is None else str(i))
@@ -121,16 +129,29 @@ def _ports(cell: Cell) -> list[MPort]:
         elif p.kind == "r":
             ps.append(MPort("R" if nr == 1 else f"R{k}", "r", i))
             k += 1
-        else:
-            raise NotImplementedError(f"{cell.variant}: read/write ports are not assembled yet")
+        else:                                    # 2RW: ports A, B
+            ps.append(MPort("AB"[sum(1 for q in ps if q.kind == "rw")], "rw", i))
     return ps
 
 
-def data_pin(m: Macro, p: MPort, c: int) -> str:
-    """Data pins: D<c> of the write port, Q<c> of a single read port, Q<k>_<c> of read port Rk."""
+def data_pin(m: Macro, p: MPort, c: int, out: bool | None = None) -> str:
+    """Data pins: D<c> of the write port, Q<c> of a single read port, Q<k>_<c> of read port Rk;
+    a read/write port P has both, D<P>_<c> (out=False) and Q<P>_<c> (out=True)."""
+    if p.kind == "rw":
+        if out is None:
+            raise ValueError(f"port {p.tag} is read/write: say out=True (Q) or out=False (D)")
+        return f"{'Q' if out else 'D'}{p.tag}_{c}"
     if p.kind == "w":
         return f"D{c}"
     return f"Q{c}" if p.tag == "R" else f"Q{p.tag[1:]}_{c}"
+
+
+def q_pin(m: Macro, p: MPort, c: int) -> str:
+    return data_pin(m, p, c, out=True if p.kind == "rw" else None)
+
+
+def d_pin(m: Macro, p: MPort, c: int) -> str:
+    return data_pin(m, p, c, out=False if p.kind == "rw" else None)
 
 
 def discharging_q(cell: Cell, p) -> int:
@@ -188,7 +209,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
     }
     nload = (wl_load_cols or cols) - 1
     for p in ports:
-        if p.kind == "r":
+        if p.reads:
             wl = cell.access[p.index].wl
             lv["wlload_" + p.tag] = L.wlload(cell, wl, nload, f"fb_wlload_{wl.lower()}_{nload}")
             if wl_load_cols:
@@ -196,7 +217,9 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
                 lv["rowload_" + p.tag] = L.wlload(cell, wl, n, f"fb_wlload_{wl.lower()}_{n}")
     if "weak_wl_driver" in faults:
         lv["rowdrv_weak"] = L.rowdrv("fb_rowdrv_weak", wn=0.15, wp=0.15, wn_d=0.15, wp_d=0.15)
-    used_inv = any(discharging_q(cell, cell.access[p.index]) for p in ports if p.kind == "r")
+    if any(p.kind == "rw" for p in ports):
+        lv["rwdrv"] = L.rwdrv()
+    used_inv = any(discharging_q(cell, cell.access[p.index]) for p in ports if p.reads)
     if not used_inv:
         del lv["sense_inv"]
     for lf in lv.values():
@@ -205,7 +228,11 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
     pins = ["CLK"]
     for p in ports:
         pins += [p.pin("ADDR", i) for i in range(ab)] + [p.pin("EN")]
-        pins += [data_pin(m, p, c) for c in range(cols)]
+        if p.kind == "rw":
+            pins += [p.pin("WE")]
+            pins += [d_pin(m, p, c) for c in range(cols)] + [q_pin(m, p, c) for c in range(cols)]
+        else:
+            pins += [data_pin(m, p, c) for c in range(cols)]
     pins += ["VDD", "VSS"]
     m.pins = pins
     ins = m.insts
@@ -245,7 +272,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
         for c in range(cols):
             add(f"XC{r}_{c}", cell.name, cell_nets(r, c), "array", row=r, col=c)
 
-    wport = next(p for p in ports if p.kind == "w")
+    wport = next((p for p in ports if p.kind == "w"), None)
     for p in ports:
         t = p.tag.lower()
         a = cell.access[p.index]
@@ -266,13 +293,16 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
         add(f"XPRE1_{p.tag}", lv["pre1"].name, pre1, "predec", p.tag)
         # row decode + wordline drivers
         for r in range(rows):
-            weak = ("weak_wl_driver" in faults and p.kind == "r" and r == fault_row)
+            weak = ("weak_wl_driver" in faults and p.reads and r == fault_row)
             add(f"XRD_{p.tag}{r}", (lv["rowdrv_weak"] if weak else lv["rowdrv"]).name,
                 {"A": f"{t}p0_{r & ((1 << n0) - 1)}", "B": f"{t}p1_{r >> n0}", "WL": f"{t}wl_{r}"},
                 "row", p.tag, row=r)
-            if wl_load_cols and p.kind == "r":
+            if wl_load_cols and p.reads:
                 add(f"XWLL_{p.tag}{r}", lv["rowload_" + p.tag].name, {"WL": f"{t}wl_{r}"},
                     "load", p.tag, row=r)
+        if p.kind == "rw":
+            _rw_port(m, p, add, lv, en, n0)
+            continue
         if p.kind == "w":
             ck = f"{t}en_l" if "wen_not_clocked" in faults else "CLK"
             add(f"XWEN_{p.tag}", "sg13g2_and2_2", {"A": ck, "B": f"{t}en_l", "X": en},
@@ -355,6 +385,81 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
             "ctrl", p.tag)
         add(f"XPCH1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}pch_i", "X": f"{t}pchb"}, "ctrl", p.tag)
     return m
+
+
+def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
+    """Periphery of one read/write port P of the 2RW macro (after its input address/EN
+    latches, predecoders and row drivers, which are the same as any port's).
+
+    Per cycle the port does one operation: EN & WE writes D<P> into row ADDR, EN & !WE reads
+    it onto Q<P>. Control (kit gates): wr = EN_l & WE_l, rd = EN_l & !WE_l;
+    WLEN = (CLK & wr) | (CLK & rd & !DONE): a write holds the wordline for the whole high phase,
+    a read ends it with the replica; WE (write-driver enable) = CLK & wr; SAE = CLK & rd & DONE;
+    PCHB = CLK | SAE (both bitlines precharged while CLK is low, released for the high phase).
+    Column (our leaves): `fb_rwdrv` (BL/BLB precharge + pull-down write driver), `fb_sense` on
+    BL (single-ended; BL discharges when Q = 0, as the 8T's read bitline).
+    Replica column: rows real cells on the replica bitline of P; the cell of row 0 is read by
+    the replica wordline and holds Q = 0 through the OTHER port's access pair (its wordline
+    = !replica wordline, bitlines tied to 0/1), so it is forced between reads and reads like
+    any cell (nothing extra on Q) while the replica wordline is high."""
+    cell, cols, rows = m.cell, m.cols, m.rows
+    t = p.tag.lower()
+    a = cell.access[p.index]
+    o = next(q for q in m.ports if q.kind == "rw" and q is not p)
+    oa = cell.access[o.index]
+    add(f"XREG_{p.tag}WE", "sg13g2_dllrq_1",
+        {"D": p.pin("WE"), "GATE_N": "clkl", "RESET_B": "VDD", "Q": f"{t}we_l"}, "inreg", p.tag)
+    for c in range(cols):
+        add(f"XDREG_{p.tag}{c}", "sg13g2_dllrq_1",
+            {"D": d_pin(m, p, c), "GATE_N": "clkl", "RESET_B": "VDD", "Q": f"{t}d_{c}"},
+            "inreg", p.tag, col=c)
+    add(f"XWR_{p.tag}", "sg13g2_and2_2", {"A": f"{t}en_l", "B": f"{t}we_l", "X": f"{t}wr"},
+        "ctrl", p.tag)
+    add(f"XWEB_{p.tag}", "sg13g2_inv_1", {"A": f"{t}we_l", "Y": f"{t}we_lb"}, "ctrl", p.tag)
+    add(f"XRDOP_{p.tag}", "sg13g2_and2_2", {"A": f"{t}en_l", "B": f"{t}we_lb", "X": f"{t}rd"},
+        "ctrl", p.tag)
+    add(f"XWWL_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}wr", "X": f"{t}wwlen"},
+        "ctrl", p.tag)
+    add(f"XRACTN_{p.tag}", "sg13g2_nand2_2", {"A": "CLK", "B": f"{t}rd", "Y": f"{t}ract_n"},
+        "ctrl", p.tag)
+    add(f"XRWLEN_{p.tag}", "sg13g2_nor2_2", {"A": f"{t}ract_n", "B": f"{t}done", "Y": f"{t}rwlen"},
+        "ctrl", p.tag)
+    add(f"XWLEN_{p.tag}", "sg13g2_or2_2", {"A": f"{t}wwlen", "B": f"{t}rwlen", "X": en},
+        "ctrl", p.tag)
+    add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}wr", "X": f"{t}we_i"},
+        "ctrl", p.tag)
+    add(f"XWE1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}we_i", "X": f"{t}we"}, "ctrl", p.tag)
+    add(f"XRACT_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}rd", "X": f"{t}ract"},
+        "ctrl", p.tag)
+    add(f"XSAE0_{p.tag}", "sg13g2_nand2_2", {"A": f"{t}done", "B": f"{t}ract", "Y": f"{t}sae_n"},
+        "ctrl", p.tag)
+    add(f"XSAE1_{p.tag}", "sg13g2_inv_8", {"A": f"{t}sae_n", "Y": f"{t}sae"}, "ctrl", p.tag)
+    add(f"XPCH0_{p.tag}", "sg13g2_or2_2", {"A": "CLK", "B": f"{t}sae", "X": f"{t}pch_i"},
+        "ctrl", p.tag)
+    add(f"XPCH1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}pch_i", "X": f"{t}pchb"}, "ctrl", p.tag)
+    for c in range(cols):
+        add(f"XWD_{p.tag}{c}", lv["rwdrv"].name,
+            {"D": f"{t}d_{c}", "WE": f"{t}we", "PCHB": f"{t}pchb", "BL": f"{t}bl_{c}",
+             "BLB": f"{t}blb_{c}"}, "column", p.tag, col=c)
+        add(f"XSA_{p.tag}{c}", lv["sense"].name,
+            {"BL": f"{t}bl_{c}", "SAE": f"{t}sae", "Q": q_pin(m, p, c)}, "column", p.tag, col=c)
+    # replica column of P
+    for r in range(rows):
+        nets = {"VDD": "VDD", "VSS": "VSS",
+                a.wl: f"{t}rwlr" if r == 0 else "VSS", a.bl: f"{t}rblr", a.blb: "VDD",
+                oa.wl: f"{t}rfrc" if r == 0 else "VSS", oa.bl: "VSS", oa.blb: "VDD"}
+        add(f"XR{p.tag}_{r}", cell.name, nets, "replica", p.tag, row=r)
+    add(f"XRFRC_{p.tag}", "sg13g2_inv_1", {"A": f"{t}rwlr", "Y": f"{t}rfrc"}, "ctrl", p.tag)
+    rp = {f"A{i}": "VSS" for i in range(n0)}
+    rp.update({"EN": en, "P0": f"{t}rp0", **{f"P{k}": f"{t}rpx_{k}" for k in range(1, 1 << n0)}})
+    add(f"XRPRE_{p.tag}", lv["pre0"].name, rp, "replica_col", p.tag)
+    add(f"XRRD_{p.tag}", lv["rowdrv"].name, {"A": f"{t}rp0", "B": "VDD", "WL": f"{t}rwlr"},
+        "replica_col", p.tag)
+    add(f"XRWLL_{p.tag}", lv["wlload_" + p.tag].name, {"WL": f"{t}rwlr"}, "replica_col", p.tag)
+    add(f"XRPC_{p.tag}", lv["rpch"].name, {"BL": f"{t}rblr", "PCHB": f"{t}pchb"},
+        "replica_col", p.tag)
+    add(f"XDET_{p.tag}", lv["rdet"].name, {"BL": f"{t}rblr", "DONE": f"{t}done"},
+        "replica_col", p.tag)
 
 
 def _inst_card(i: Inst) -> str:

@@ -28,7 +28,14 @@ def checkerboard(m, inverse=False):
 
 
 def _idle(m):
+    """Every port idle. A cycle gives per port (address, enable, data): data is the list of
+    bits to write for a write port (always given), and for a read/write port the bits to write
+    (a write) or None (a read when enabled)."""
     return {p.tag: (0, 0, [0] * m.cols if p.kind == "w" else None) for p in m.ports}
+
+
+def rw_ports(m):
+    return [p for p in m.ports if p.kind == "rw"]
 
 
 ELEMENTS = ("checkerboard", "inverse", "march")
@@ -41,9 +48,11 @@ def patterns(m, elements=ELEMENTS) -> list[dict]:
     read also runs beside a write of another row (the simultaneous use of the ports) and
     March's order per address (read before write) is kept. `elements`: a subset of
     ELEMENTS (in that order) for the short lists of the planted-fault runs."""
-    bad = set(elements) - set(ELEMENTS)
+    bad = set(elements) - set(ELEMENTS) - {"dual"}
     if bad:
         raise ValueError(f"unknown pattern element(s) {sorted(bad)}; choose from {ELEMENTS}")
+    if rw_ports(m):      # the 2RW list adds the two-port cycles after March ('dual')
+        return patterns_2rw(m, tuple(elements) + (("dual",) if "march" in elements else ()))
     w = next(p for p in m.ports if p.kind == "w")
     rps = [p for p in m.ports if p.kind == "r"]
     R = m.rows
@@ -75,6 +84,63 @@ def patterns(m, elements=ELEMENTS) -> list[dict]:
                 cycle((order[i - 1], b) if i else None, order[i] if i < len(order) else None, rp)
         for r in range(R):
             cycle(None, r)
+    return cyc
+
+
+def patterns_2rw(m, elements=ELEMENTS + ("dual",)) -> list[dict]:
+    """The 2RW macro (ports A, B, each reads or writes per cycle). Roles alternate: the
+    checkerboard is written through A while B reads the row written the cycle before, the
+    inverse through B while A reads; March C- runs twice, (write A, read B) then (write B,
+    read A), pipelined as for the 1W1R macro. 'dual' (with 'march'): both ports write two
+    different rows in one cycle, then both read one row in one cycle, then both write the same
+    row with the same data and read it back on both."""
+    A_, B_ = rw_ports(m)
+    R = m.rows
+    cyc = []
+
+    def cycle(ops):                       # ops: port tag -> (row, bits or None for a read)
+        c = _idle(m)
+        for tag, (r, bits) in ops.items():
+            c[tag] = (r, 1, None if bits is None else list(bits))
+        cyc.append(c)
+
+    for inv, (wp, rp) in ((False, (A_, B_)), (True, (B_, A_))):
+        if ("inverse" if inv else "checkerboard") not in elements:
+            continue
+        pat = checkerboard(m, inv)
+        for r in range(R + 1):
+            ops = {}
+            if r < R:
+                ops[wp.tag] = (r, pat[r])
+            if r:
+                ops[rp.tag] = (r - 1, None)
+            cycle(ops)
+    zero, one = [0] * m.cols, [1] * m.cols
+    for wp, rp in ((A_, B_), (B_, A_)) if "march" in elements else ():
+        for r in range(R):
+            cycle({wp.tag: (r, zero)})
+        for order, b in ((range(R), one), (range(R), zero),
+                         (range(R - 1, -1, -1), one), (range(R - 1, -1, -1), zero)):
+            order = list(order)
+            for i in range(len(order) + 1):
+                ops = {}
+                if i:
+                    ops[wp.tag] = (order[i - 1], b)
+                if i < len(order):
+                    ops[rp.tag] = (order[i], None)
+                cycle(ops)
+        for r in range(R):
+            cycle({rp.tag: (r, None)})
+    if "dual" in elements:
+        pat = checkerboard(m)
+        h = R // 2
+        for i in range(h):
+            cycle({A_.tag: (i, pat[i]), B_.tag: (i + h, pat[i + h])})
+        for r in range(R):
+            cycle({A_.tag: (r, None), B_.tag: (r, None)})
+        inv0 = [1 - b for b in pat[0]]
+        cycle({A_.tag: (0, inv0), B_.tag: (0, inv0)})
+        cycle({A_.tag: (0, None), B_.tag: (0, None)})
     return cyc
 
 
@@ -142,18 +208,19 @@ def input_sources(m, cycles, tm: Timing, vdd, extra=()) -> list[str]:
     cycles = [cy for _, cy in ev]
     lines = [f"VCLK CLK 0 {_clock(n, tm, vdd)}"]
     n = len(cycles)
+    def src(pin, vals):
+        lines.append(f"V{pin} {pin} 0 {_pwl_levels(vals, times, vdd, tm.edge, tm.ramp)}")
     for p in m.ports:
         for i in range(m.abits):
-            vals = [(cy[p.tag][0] >> i) & 1 for cy in cycles]
-            lines.append(f"V{p.pin('ADDR', i)} {p.pin('ADDR', i)} 0 {_pwl_levels(vals, times, vdd, tm.edge, tm.ramp)}")
-        vals = [int(cy[p.tag][1]) for cy in cycles]
-        lines.append(f"V{p.pin('EN')} {p.pin('EN')} 0 {_pwl_levels(vals, times, vdd, tm.edge, tm.ramp)}")
+            src(p.pin("ADDR", i), [(cy[p.tag][0] >> i) & 1 for cy in cycles])
+        src(p.pin("EN"), [int(cy[p.tag][1]) for cy in cycles])
+        if p.kind == "rw":
+            src(p.pin("WE"), [int(cy[p.tag][2] is not None) for cy in cycles])
         for c in range(m.cols):
-            pin = A.data_pin(m, p, c)
-            if p.kind == "w":
-                vals = [cy[p.tag][2][c] for cy in cycles]
-                lines.append(f"V{pin} {pin} 0 {_pwl_levels(vals, times, vdd, tm.edge, tm.ramp)}")
-            else:
+            if p.writes:
+                src(A.d_pin(m, p, c), [(cy[p.tag][2] or [0] * m.cols)[c] for cy in cycles])
+            if p.reads:
+                pin = A.q_pin(m, p, c)
                 lines.append(f"CL{pin} {pin} 0 {QLOAD:g}")
     return lines
 
@@ -170,51 +237,77 @@ def power_on(c: Cond, tm: Timing) -> str:
     return f"PWL(0 0 {tm.ramp:.4g} {c.vdd:g})"
 
 
-def head(m, netlist: Path, c: Cond, vdd_src: str | None = None) -> str:
-    """Macro instance and supply. The run starts from all nodes at 0 (`uic`) and ramps VDD:
-    the power-on of the macro, with CLK low (no wordline may rise)."""
-    return (f"* Flenbit macro bench {m.top} ({c.tag})\n" + ng.model_lines(c.corner)
-            + f".temp {c.temp:g}\n" + f'.include "{netlist}"\n'
-            + f"VDD VDD 0 {vdd_src or f'{c.vdd:g}'}\n"
-            + f"XRF {' '.join('0' if p == 'VSS' else p for p in m.pins)} {m.top}\n")
+def extracted_instance(m, netlist) -> tuple[str, str]:
+    """(subckt name, instance card) of an extracted macro netlist (kpex, flenbit.macro.layout.
+    pex.extract_macro), connected by the port order of its own .subckt line; its ports must be
+    exactly the macro's pins (names compared case-insensitively)."""
+    from ..array import read_subckt
+    name, ports = read_subckt(netlist)
+    pin = {p.upper(): ("0" if p == "VSS" else p) for p in m.pins}
+    got = [p.upper() for p in ports]
+    if sorted(got) != sorted(pin):
+        raise ValueError(f"{netlist}: ports {sorted(set(got) ^ set(pin))} differ from the "
+                         f"macro's pins")
+    return name, f"XRF {' '.join(pin[p] for p in got)} {name}"
 
 
-def pattern_deck(m, cycles, c: Cond, tm: Timing, netlist: Path) -> str:
+def head(m, netlist: Path, c: Cond, vdd_src: str | None = None, extracted: bool = False) -> str:
+    """Macro instance and supply. The run starts from all nodes at 0 (`uic`: no operating
+    point, also for an extracted netlist) and ramps VDD: the power-on of the macro, with CLK
+    low (no wordline may rise). `extracted`: `netlist` is a post-layout netlist, instanced by
+    its own port order and factored with KLU (as flenbit/array.py does)."""
+    if extracted:
+        _, inst = extracted_instance(m, netlist)
+        opts = ".options klu\n"
+    else:
+        inst = f"XRF {' '.join('0' if p == 'VSS' else p for p in m.pins)} {m.top}"
+        opts = ""
+    return (f"* Flenbit macro bench {m.top} ({c.tag}{', extracted' if extracted else ''})\n"
+            + ng.model_lines(c.corner) + f".temp {c.temp:g}\n" + opts
+            + f'.include "{Path(netlist).resolve()}"\n'
+            + f"VDD VDD 0 {vdd_src or f'{c.vdd:g}'}\n" + inst + "\n")
+
+
+def pattern_deck(m, cycles, c: Cond, tm: Timing, netlist: Path, extracted=False) -> str:
     n = len(cycles)
     lines = input_sources(m, cycles, tm, c.vdd)
     ctl = [".control", f"tran {tm.period / 100:.4g} {tm.rise(n):.5g} 0 {TMAX_FRAC * tm.period:.4g} uic"]
     echo = []
     for k in range(n):
         for p in m.ports:
-            if p.kind == "r":
+            if p.reads:
                 for col in range(m.cols):
                     nm = f"q{k}_{p.tag}_{col}".lower()
-                    ctl.append(f"meas tran {nm} FIND v({A.data_pin(m, p, col)}) AT={tm.sample(k):.6g}")
+                    ctl.append(f"meas tran {nm} FIND v({A.q_pin(m, p, col)}) AT={tm.sample(k):.6g}")
                     echo.append(f"echo FIG {nm} = $&{nm}")
     ctl += echo + [".endc", ".end"]
-    return head(m, netlist, c, power_on(c, tm)) + "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
+    return (head(m, netlist, c, power_on(c, tm), extracted) + "\n".join(lines) + "\n"
+            + "\n".join(ctl) + "\n")
 
 
 def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_verilog=True,
-                tag="pattern") -> dict:
+                tag="pattern", netlist=None) -> dict:
     """Run the cycle list at transistor level and compare every read with Icarus.
-    Returns {'cycles', 'bits_compared', 'mismatches': [(k, port, col, expected, got)],
-    'seconds'}."""
+    `netlist`: an extracted netlist of `m` (flenbit.macro.layout.pex.extract_macro) to run
+    instead of the schematic one. Returns {'cycles', 'bits_compared', 'mismatches': [(k,
+    port, col, expected, got)], 'seconds', 'source': 'extracted' or 'schematic'}."""
     cycles = cycles or patterns(m)
-    netlist = write_netlist(m)
+    extracted = netlist is not None
+    netlist = Path(netlist) if extracted else write_netlist(m)
     t0 = time.time()
-    rtag = f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
-    out, rd = ng.run(pattern_deck(m, cycles, c, tm, netlist), rtag, timeout=7200)
+    rtag = (f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
+            + ("_pex" if extracted else ""))
+    out, rd = ng.run(pattern_deck(m, cycles, c, tm, netlist, extracted), rtag, timeout=7200)
     secs = time.time() - t0
     names = [f"q{k}_{p.tag}_{col}".lower() for k in range(len(cycles)) for p in m.ports
-             if p.kind == "r" for col in range(m.cols)]
+             if p.reads for col in range(m.cols)]
     f = ng.figures(out, names, rtag)
     ng.cleanup(rd)
     beh = run_icarus(m, cycles, BUILD / "icarus" / rtag)
     mism, n = [], 0
     for k in range(len(cycles)):
         for p in m.ports:
-            if p.kind != "r":
+            if not p.reads:
                 continue
             exp = beh[(k, p.tag)]
             for col in range(m.cols):
@@ -224,7 +317,8 @@ def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_v
                 n += 1
                 if got != exp[col]:
                     mism.append((k, p.tag, col, exp[col], got))
-    return {"cycles": len(cycles), "bits_compared": n, "mismatches": mism, "seconds": secs}
+    return {"cycles": len(cycles), "bits_compared": n, "mismatches": mism, "seconds": secs,
+            "source": "extracted" if extracted else "schematic"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -289,7 +383,7 @@ def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path):
             for col in range(m.cols):
                 if pat[r][col] == dq:
                     meas(f"bl_{t}{k}_{col}", f"WHEN v(xrf.{t}bl_{col})={h:g} FALL=1 {win}")
-                meas(f"q_{t}{k}_{col}", f"WHEN v({A.data_pin(m, p, col)})={h:g} CROSS=1 {win}")
+                meas(f"q_{t}{k}_{col}", f"WHEN v({A.q_pin(m, p, col)})={h:g} CROSS=1 {win}")
     for k in range(n if len(cycles) > R + 1 else 0):
         meas(f"e{k}", f"INTEG i(VDD) FROM={tm.rise(k):.6g} TO={tm.rise(k) + tm.period:.6g}")
     for k in range(n):
@@ -297,7 +391,7 @@ def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path):
             if p.kind == "r":
                 for col in range(m.cols):
                     meas(f"qv{k}_{p.tag.lower()}_{col}",
-                         f"FIND v({A.data_pin(m, p, col)}) AT={tm.sample(k):.6g}")
+                         f"FIND v({A.q_pin(m, p, col)}) AT={tm.sample(k):.6g}")
     ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
     return (head(m, netlist, c, power_on(c, tm)) + "\n".join(lines) + "\n" + "\n".join(ctl)
             + "\n"), names
@@ -453,7 +547,7 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     for k in range(kg, n):
         for p in rps:
             for col in range(m.cols):
-                meas(f"q{k}_{p.tag.lower()}_{col}", f"FIND v({A.data_pin(m, p, col)}) AT={tm.sample(k):.6g}")
+                meas(f"q{k}_{p.tag.lower()}_{col}", f"FIND v({A.q_pin(m, p, col)}) AT={tm.sample(k):.6g}")
     ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
     deck = head(m, netlist, c, vdd) + "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
     rtag = f"{m.top}_{tag}_{c.tag}"

@@ -137,6 +137,19 @@ def wdrv(name="fb_wdrv", wn=0.8, wp=0.6) -> Leaf:
     return Leaf(name, ("D", "WE", "BL", "BLB", "VDD", "VSS"), tuple(devs), kind="column")
 
 
+def rwdrv(name="fb_rwdrv", wn=0.6, wp_pch=0.6) -> Leaf:
+    """Column circuit of a read/write port (kind 'column', one per column and 2RW port):
+    precharge of BL and BLB to VDD while PCHB is low, and a pull-down write driver: WE high
+    pulls BL low for D = 0 and BLB low for D = 1 (the precharge is off while WE is high, so
+    the bitlines float high otherwise and a read can discharge BL)."""
+    devs = []
+    _inv(devs, "I", "D", "DB", 0.3, 0.6)
+    devs += [pmos("MPB", "BL", "PCHB", "VDD", wp_pch), pmos("MPBB", "BLB", "PCHB", "VDD", wp_pch),
+             nmos("MNW0", "BL", "WE", "n_bl", wn), nmos("MND0", "n_bl", "DB", "VSS", wn),
+             nmos("MNW1", "BLB", "WE", "n_blb", wn), nmos("MND1", "n_blb", "D", "VSS", wn)]
+    return Leaf(name, ("D", "WE", "PCHB", "BL", "BLB", "VDD", "VSS"), tuple(devs), kind="column")
+
+
 def rpch(name="fb_rpch", w=1.0) -> Leaf:
     """Read-bitline precharge (kind 'column'): PMOS from VDD to BL, gate PCHB (active low)."""
     return Leaf(name, ("BL", "PCHB", "VDD"), (pmos("MP", "BL", "PCHB", "VDD", w),), kind="column")

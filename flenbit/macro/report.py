@@ -86,7 +86,94 @@ def run(variant="8t_1w1r", rows=16, cols=16, what=("pattern", "timing", "retenti
     res.parent.mkdir(parents=True, exist_ok=True)
     res.write_text(json.dumps(out, default=str, indent=1))
     text, ok = write_report(m, out, time.time() - t0)
+    if (rows, cols) == PRODUCT:
+        write_figures(variant, out)
     return text, ok
+
+
+PRODUCT = (16, 16)
+FIGURES = ROOT / "reports" / "figures_macro.json"
+SPEC_CORNER = {"clk_q_access": "ss", "min_cycle": "ss", "energy_read": "tt", "energy_write": "tt",
+               "area_per_bit": "tt"}
+
+
+def layout_area_per_bit(variant, rows=16, cols=16) -> tuple[float | None, str]:
+    """Area per bit (m2) from the signed-off layout's prBoundary (the layout helper's
+    signoff.json in build/), or None with the reason."""
+    for d in (ROOT / "build" / "macro").glob(f"*{variant}_{rows}x{cols}*/signoff.json"):
+        try:
+            so = json.loads(d.read_text())
+        except ValueError:
+            continue
+        if so.get("ok") and so.get("layout", {}).get("area_per_bit_um2"):
+            return so["layout"]["area_per_bit_um2"] * 1e-12, str(d)
+    return None, f"no signed-off {rows}x{cols} layout (signoff.json with ok) of {variant} in build/macro"
+
+
+def figures(variant, out, source="schematic") -> dict:
+    """corner -> figures of the product (16x16) in SI units, from the job results `out`
+    (report.run / build/macro/jobs): clk_q_access and min_cycle at ss, energy_read/_write at
+    tt, area_per_bit (layout prBoundary, at tt), retention_errors per corner (tt also counts the
+    -40 C and 125 C runs; a corner missing any of its runs has no figure). A figure that was not
+    measured is absent and its reason is in `_errors` (the unmet list names it)."""
+    res = {c: {"_source": source, "_size": "%dx%d" % PRODUCT, "_errors": {}} for c in CORNERS}
+
+    def ok(k):
+        r = out.get(k)
+        return r is not None and "error" not in r
+
+    def why(c, fig, k):
+        r = out.get(k)
+        res[c]["_errors"][fig] = (f"{k}: {r['error'][:150]}" if r and "error" in r
+                                  else f"{k}: not run")
+    t = out.get("timing_ss")
+    if ok("timing_ss") and not t["fails"]:
+        res["ss"]["clk_q_access"] = t["t_access"]
+    else:
+        why("ss", "clk_q_access", "timing_ss")
+    cyc = {float(k[6:]) * 1e-9: v for k, v in out.items() if k.startswith("cycle_") and ok(k)}
+    good = [T for T, v in cyc.items() if not v["fails"]]
+    if good:
+        # the shortest passing period, only if every longer tried period passed as well
+        T = min(good)
+        if all(not v["fails"] for P, v in cyc.items() if P >= T):
+            res["ss"]["min_cycle"] = T
+    if "min_cycle" not in res["ss"]:
+        why("ss", "min_cycle", "cycle_*")
+    t = out.get("timing_tt")
+    if ok("timing_tt") and not t["fails"]:
+        res["tt"]["energy_read"] = t["e_read"]
+        res["tt"]["energy_write"] = t["e_write"]
+    else:
+        why("tt", "energy_read", "timing_tt")
+        why("tt", "energy_write", "timing_tt")
+    a, src = layout_area_per_bit(variant, *PRODUCT)
+    if a is not None:
+        res["tt"]["area_per_bit"] = a
+    else:
+        res["tt"]["_errors"]["area_per_bit"] = src
+    for c in CORNERS:
+        keys = [f"retention_{c}"] + ([f"retention_tt_-40C", f"retention_tt_125C"] if c == "tt" else [])
+        if all(ok(k) for k in keys):
+            res[c]["retention_errors"] = sum(len(out[k]["errors"]) + (out[k]["wl_max"] >= 0.1)
+                                             for k in keys)
+        else:
+            missing = [k for k in keys if not ok(k)]
+            res[c]["_errors"]["retention_errors"] = ", ".join(missing) + ": not run or failed"
+    for c in CORNERS:
+        if not res[c]["_errors"]:
+            del res[c]["_errors"]
+    return res
+
+
+def write_figures(variant, out, source="schematic", path=FIGURES) -> dict:
+    """Merge this variant's product figures into reports/figures_macro.json
+    ({variant: {corner: {figure: value, '_source': 'schematic' | 'extracted'}}}). flenbit.unmet
+    counts a macro row only from '_source': 'extracted'."""
+    allf = json.loads(path.read_text()) if path.is_file() else {}
+    allf[variant] = figures(variant, out, source)
+    path.write_text(json.dumps(allf, indent=1, sort_keys=True) + "\n")
+    return allf[variant]
 
 
 def _ns(x):
@@ -173,7 +260,14 @@ def main(argv=None):
     ap.add_argument("--reuse", action="store_true",
                     help="take finished jobs from build/macro/jobs/ instead of re-running them")
     ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--figures", action="store_true",
+                    help="only write reports/figures_macro.json from the finished 16x16 jobs")
     a = ap.parse_args(argv)
+    if a.figures:
+        jd = job_dir(a.variant, *PRODUCT)
+        out = {f.stem: json.loads(f.read_text()) for f in sorted(jd.glob("*.json"))}
+        print(json.dumps(write_figures(a.variant, out), indent=1))
+        return 0
     if a.netlist_only:
         p = B.write_netlist(A.build(a.variant, a.rows, a.cols))
         print(p, p.with_suffix(".cdl"))

@@ -4,8 +4,13 @@ Semantics (per port, on the rising edge of CLK):
 - write port W: if WEN, mem[WADDR] <= D.
 - read port R (or Rk): if REN, Q <= mem[RADDR] (the value before this edge's write);
   Q holds the last read otherwise, and is X before the first read.
-- read during write of the same address in one cycle: that read port's Q is X (the bitline
-  sees the cell while it flips); the write completes. Different addresses never interact.
+- read/write port P of the 2RW macro (A, B): if PEN and PWE, mem[PADDR] <= DP; if PEN and
+  !PWE, QP <= mem[PADDR]; QP holds otherwise (one operation per port and cycle).
+- read during write of the same address in one cycle (any read port, any write port): that
+  read's Q is X (the bitline sees the cell while it flips); the write completes. Different
+  addresses never interact.
+- two write ports (2RW: A and B) writing one address in one cycle: each bit where DA and DB
+  agree is written; each bit where they differ is X (the two drivers fight).
 """
 from __future__ import annotations
 
@@ -21,29 +26,52 @@ def macro_verilog(m) -> str:
     for p in m.ports:
         io.append(f"    input  wire [{ab - 1}:0] {p.tag}ADDR")
         io.append(f"    input  wire {p.tag}EN")
-        if p.kind == "w":
-            io.append(f"    input  wire [{C - 1}:0] D")
-        else:
+        if p.kind == "rw":
+            io.append(f"    input  wire {p.tag}WE")
+        if p.writes:
+            io.append(f"    input  wire [{C - 1}:0] {vd(p)}")
+        if p.reads:
             io.append(f"    output reg  [{C - 1}:0] {vq(p)}")
-    w = next(p for p in m.ports if p.kind == "w")
     body = [f"// {m.top}: behavioural model of the Flenbit {m.variant} register file "
             f"{m.rows}x{m.cols} (generated)", "`timescale 1ns/1ps", f"module {m.top} (",
             ",\n".join(io), ");", f"  reg [{C - 1}:0] mem [0:{m.rows - 1}];"]
+    X = f"{{{C}{{1'bx}}}}"
+    wr = [(f"{p.tag}EN" + (f" && {p.tag}WE" if p.kind == "rw" else ""), f"{p.tag}ADDR", vd(p), p)
+          for p in m.ports if p.writes]
     for p in m.ports:
-        if p.kind == "r":
-            body.append(f"  initial {vq(p)} = {{{C}{{1'bx}}}};")
+        if p.reads:
+            body.append(f"  initial {vq(p)} = {X};")
     body.append("  always @(posedge CLK) begin")
     for p in m.ports:
-        if p.kind == "r":
-            body.append(f"    if ({p.tag}EN) {vq(p)} <= ({w.tag}EN && {w.tag}ADDR == {p.tag}ADDR) ? "
-                        f"{{{C}{{1'bx}}}} : mem[{p.tag}ADDR];")
-    body.append(f"    if ({w.tag}EN) mem[{w.tag}ADDR] <= D;")
+        if p.reads:
+            ren = f"{p.tag}EN" + (f" && !{p.tag}WE" if p.kind == "rw" else "")
+            hit = " || ".join(f"({c} && {a} == {p.tag}ADDR)" for c, a, _, q in wr if q is not p)
+            body.append(f"    if ({ren}) {vq(p)} <= ({hit}) ? {X} : mem[{p.tag}ADDR];")
+    if len(wr) == 1:
+        c, a, d, _ = wr[0]
+        body.append(f"    if ({c}) mem[{a}] <= {d};")
+    elif len(wr) == 2:
+        (c0, a0, d0, _), (c1, a1, d1, _) = wr
+        body += [f"    if (({c0}) && ({c1}) && {a0} == {a1})",
+                 f"      mem[{a0}] <= ({d0} & {d1}) | (({d0} ^ {d1}) & {X});",
+                 "    else begin",
+                 f"      if ({c0}) mem[{a0}] <= {d0};",
+                 f"      if ({c1}) mem[{a1}] <= {d1};",
+                 "    end"]
+    else:
+        raise NotImplementedError(f"{len(wr)} write ports")
     body += ["  end", "endmodule"]
     return "\n".join(body) + "\n"
 
 
 def vq(p) -> str:
+    if p.kind == "rw":
+        return f"Q{p.tag}"
     return "Q" if p.tag == "R" else f"Q{p.tag[1:]}"
+
+
+def vd(p) -> str:
+    return f"D{p.tag}" if p.kind == "rw" else "D"
 
 
 def testbench(m, cycles) -> str:
@@ -54,10 +82,13 @@ def testbench(m, cycles) -> str:
     for p in m.ports:
         decl += [f"  reg [{ab - 1}:0] {p.tag}ADDR = 0;", f"  reg {p.tag}EN = 0;"]
         conn += [f".{p.tag}ADDR({p.tag}ADDR)", f".{p.tag}EN({p.tag}EN)"]
-        if p.kind == "w":
-            decl.append(f"  reg [{C - 1}:0] D = 0;")
-            conn.append(".D(D)")
-        else:
+        if p.kind == "rw":
+            decl.append(f"  reg {p.tag}WE = 0;")
+            conn.append(f".{p.tag}WE({p.tag}WE)")
+        if p.writes:
+            decl.append(f"  reg [{C - 1}:0] {vd(p)} = 0;")
+            conn.append(f".{vd(p)}({vd(p)})")
+        if p.reads:
             decl.append(f"  wire [{C - 1}:0] {vq(p)};")
             conn.append(f".{vq(p)}({vq(p)})")
     steps = []
@@ -66,12 +97,14 @@ def testbench(m, cycles) -> str:
         for p in m.ports:
             addr, en, data = cy[p.tag]
             s.append(f"{p.tag}ADDR = {ab}'d{addr}; {p.tag}EN = {int(en)};")
-            if p.kind == "w":
-                bits = "".join(str(b) for b in reversed(data))
-                s.append(f"D = {C}'b{bits};")
+            if p.kind == "rw":
+                s.append(f"{p.tag}WE = {int(data is not None)};")
+            if p.writes:
+                bits = "".join(str(b) for b in reversed(data or [0] * C))
+                s.append(f"{vd(p)} = {C}'b{bits};")
         s.append("#5 CLK = 1; #1")
         for p in m.ports:
-            if p.kind == "r":
+            if p.reads:
                 s.append(f'$display("Q {k} {p.tag} %b", {vq(p)});')
         s.append("#4 CLK = 0;")
         steps.append("    " + " ".join(s))
