@@ -7,8 +7,15 @@ from there, never from this file. Top subcircuit: `fb_rf_<variant>_<R>x<C>`.
 
 ## Top pins (8t_1w1r)
 `CLK, WADDR0..WADDR<a-1>, WEN, D0..D<C-1>, RADDR0..RADDR<a-1>, REN, Q0..Q<C-1>, VDD, VSS`
-(a = log2(rows)). 10t_1w2r will have read ports `R0`, `R1`: `R0ADDR<i>, R0EN, Q0_<c>`,
+(a = log2(rows)). 10t_1w2r has read ports `R0`, `R1`: `R0ADDR<i>, R0EN, Q0_<c>`,
 `R1ADDR<i>, R1EN, Q1_<c>`.
+
+8t_2rw (two read/write ports A and B, one operation per port and cycle):
+`CLK, AADDR<i>, AEN, AWE, DA_<c>..., QA_<c>..., BADDR<i>, BEN, BWE, DB_<c>..., QB_<c>..., VDD, VSS`.
+On the rising edge: EN & WE writes D<P> into row ADDR; EN & !WE reads the row onto Q<P>
+(Q holds otherwise). Read of a row that the other port writes in the same cycle: Q = X.
+Both ports writing one row in one cycle: bits where DA and DB agree are written, the others
+are X. The Verilog model (flenbit/macro/verilog.py) says exactly this.
 
 ## Instance groups (`Inst.group`, `Inst.port`, `Inst.row`, `Inst.col`)
 | group | what | placement |
@@ -21,6 +28,27 @@ from there, never from this file. Top subcircuit: `fb_rf_<variant>_<R>x<C>`.
 | `predec` | `fb_predec<n0>_en` (enabled group, low address bits) and `fb_predec<n1>` (high bits) per port | free-standing gates near the row drivers |
 | `inreg` | kit `sg13g2_dllrq_1` input latches (address, enable, data) | free, by reference to the kit |
 | `ctrl` | kit gates (`sg13g2_buf_2/8`, `and2_2`, `nand2_2`, `nor2_2`, `or2_2`, `inv_8`; the planted fault adds `inv_1`) - the list is `STDCELLS` in assembly.py | free, by reference to the kit |
+
+## 8t_2rw: what is new for the layout (assembly._rw_port)
+- per column and port P (A, B): `fb_rwdrv` (column) `XWD_<P><c>`: `D WE PCHB BL BLB VDD VSS` -
+  PMOS precharge of BL and BLB (gate PCHB) + pull-down write driver (WE & !D pulls BL,
+  WE & D pulls BLB) + the D inverter; BL/BLB = `<p>bl_<c>`/`<p>blb_<c>`, D = `<p>d_<c>`,
+  WE = `<p>we`, PCHB = `<p>pchb`. And `fb_sense` `XSA_<P><c>` on `<p>bl_<c>` (as 8T's). No
+  `fb_wdrv`, no column `fb_rpch` for rw ports (the precharge is inside fb_rwdrv).
+- both ports have row drivers (`XRD_A<r>`, `XRD_B<r>`, wordlines `awl_<r>`, `bwl_<r>`), as the
+  10T's two read ports (one on each side, or both on one side as you did for the 10T).
+- a replica column per port (`XRA_<r>`, `XRB_<r>`, group `replica`): own port's WL = `<p>rwlr`
+  (row 0) / VSS, BL = `<p>rblr`, BLB = VDD; the OTHER port's WL = `<p>rfrc` (row 0) / VSS,
+  its BL = VSS, BLB = VDD (forces Q = 0 between reads). `<p>rfrc` comes from kit
+  `sg13g2_inv_1` `XRFRC_<P>` (group `ctrl`, input `<p>rwlr`). Replica foot as 8T:
+  `XRPRE_<P>`, `XRRD_<P>`, `XRWLL_<P>` (`fb_wlload_wla_<n>` / `fb_wlload_wlb_<n>`: 2 gates
+  per cell, both access NMOS of the port), `XRPC_<P>` (`fb_rpch`), `XDET_<P>` (`fb_rdet`).
+- per port input latches also for WE (`XREG_<P>WE`) and D (`XDREG_<P><c>`); control gates
+  (kit): and2 `XWR_/XRDOP_/XWWL_/XWE0_/XRACT_`, inv_1 `XWEB_`, nand2 `XRACTN_/XSAE0_`,
+  nor2 `XRWLEN_`, or2 `XWLEN_/XPCH0_`, buf_8 `XWE1_/XPCH1_`, inv_8 `XSAE1_`.
+- group `load` (`XWLL_<port><r>`, leaf `fb_wlload_*`) exists only with
+  `build(..., wl_load_cols=N)`, a CI test fixture (4 rows with a 16-cell wordline load): never
+  laid out; the layout may raise NotImplementedError for it.
 
 ## Leaf cells (kind, pins, role)
 - `fb_rowdrv` (row): `A B WL VDD VSS` - NAND2 + inverter. A = enabled predecoder output
@@ -56,8 +84,12 @@ rest. Row r: A = `p0_<r mod 2^n0>`, B = `p1_<r >> n0>`.
   `no_precharge` (column `fault_col` has no `XPC_R<c>`), `weak_wl_driver` (row `fault_row`'s
   read driver is leaf `fb_rowdrv_weak`, every device 0.15 um), `sae_from_clock` (DONE from CLK
   through `fault_delay` kit delay cells + `inv_1` + `fb_rdet`; the replica bitline keeps a
-  dangling `fb_rdet` as load). The layout's own faults (decoder outputs shorted -> LVS) are
-  the layout helper's.
+  dangling `fb_rdet` as load), `wen_not_clocked` (write port's XWEN/XWE0 AND gates take the
+  latched WEN on both inputs instead of CLK: with CLK stopped the write port follows its
+  inputs - caught by the retention check with busy inputs). The layout's own faults (decoder
+  outputs shorted -> LVS) are the layout helper's.
+- 8t_2rw assembled (ports A/B, new leaf `fb_rwdrv`, kit `inv_1` in ctrl) - see the section
+  above. `build(..., wl_load_cols=N)` (test fixture, group `load`).
 
 ## CDL for LVS
 `assembly.netlists(m)[1]` starts with `.INCLUDE "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"`
