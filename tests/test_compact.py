@@ -1,5 +1,5 @@
 """Compact bitcell style (issue 15): area targets, geometry invariants, and a CI subset of the
-kit sign-off (defaults of the three variants, two sizings, the planted faults on 8t_1w1r).
+kit sign-off (defaults of the three variants, one mixed sizing, the planted faults on 8t_1w1r).
 The full proof (2x2 and 8x8 arrays of every variant, 14 sizings, faults on every variant, the
 latch-up tap-row spacing) is `python -m flenbit.layout.compact_signoff`."""
 from __future__ import annotations
@@ -21,7 +21,7 @@ OUT = ROOT / "build" / "test_compact"
 VARIANTS = ["8t_1w1r", "10t_1w2r", "8t_2rw"]
 # issue 15 targets at default sizes (um2), tap row amortised
 TARGET = {"8t_1w1r": 6.0, "8t_2rw": 6.5, "10t_1w2r": 8.0}
-CI_SIZINGS = ["w1_odd", "rw_long_l"]
+CI_SIZINGS = ["w1_mix"]        # odd widths, long L, asymmetric, wide read device
 
 
 # ---------------------------------------------------------------- geometry (no kit runs)

@@ -438,7 +438,9 @@ def _bridge(a: Strip, ga: Seg, b: Strip, gb: Seg):
     fa, ca = _band(a, ga)
     fb, cb = _band(b, gb)
     xs = sorted({x1, x2} | {x for x in (za, zb) if x1 < x < x2})
-    out = []
+    # a gate narrower than its strip: carry its own y range out to the bridge
+    out = [Rect.of("GatPoly", a.x_of(ga.dev.w) + ga.dev.w, ga.y, x1, ga.top, ga.dev.g),
+           Rect.of("GatPoly", x2, gb.y, b.x_of(gb.dev.w), gb.top, gb.dev.g)]
     for u, v in zip(xs, xs[1:]):
         f, c = lo, hi
         if u < za - EPS:
