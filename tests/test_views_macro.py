@@ -195,8 +195,11 @@ def lib_problems(text, m):
             if len(t) != 3 or any(len(r) != 3 for r in t) or min(min(r) for r in t) <= 0:
                 bad.append(f"{q}: {kind} not a positive 3x3 table")
                 continue
+            # delays grow with load; a transition may stay flat (within 5 %) at the smallest
+            # loads, where the output stage's own capacitance dominates
+            tol = 0.0 if kind.startswith("cell") else 0.05
             for r in t:
-                if not all(a < b for a, b in zip(r, r[1:])):
+                if not all(b > a * (1 - tol) for a, b in zip(r, r[1:])) or r[-1] <= r[0]:
                     bad.append(f"{q}: {kind} does not grow with load {r}")
     for pin, body in _blocks(text, "pin"):
         if "direction : input" in body and pin != "CLK":

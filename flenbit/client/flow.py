@@ -218,6 +218,7 @@ report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_design_area
 puts "RESULT_END"
+global_connect
 write_def {out / 'client.def'}
 write_verilog {out / 'client_final.v'}
 write_verilog -include_pwr_gnd {out / 'client_final_pg.v'}
@@ -380,9 +381,69 @@ def merge_gds(m, out, fp):
             break
     vss = [h for h in fp["hookups"] if h[0] == "VSS" and h[1] == "Metal2"][0]
     top.shapes(ly.layer(10, 25)).insert(kdb.DText("VSS", kdb.DTrans((vss[2] + vss[4]) / 2, (vss[3] + vss[5]) / 2)))
+    fix_min_area(ly, top)
     gds = out / f"{dn}.gds"
     ly.write(str(gds))
     return gds
+
+
+MIN_AREA = {"Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144}   # M*.d
+MIN_SPACE = 0.21                                                                # M2-M5 .b
+
+
+def fix_min_area(ly, top):
+    """OpenROAD's router leaves stacked-via landings (Via1 + Via2 on one Metal2 pad, ...)
+    below the kit's minimum metal area (M2.d-M5.d, 0.144 um2). Each such routing polygon of
+    the top level (its wires and via cells, not the placed cells) is lengthened along its
+    longer side, on whichever side keeps MIN_SPACE to every other shape of that layer."""
+    import klayout.db as kdb
+    dbu = ly.dbu
+    fixed = 0
+    for lay, amin in MIN_AREA.items():
+        li = ly.find_layer(*GDS_LAYER.get(lay, {"Metal5": (67, 0)}.get(lay)))
+        if li is None:
+            continue
+        routing = kdb.Region(top.shapes(li))
+        allsh = kdb.Region(top.begin_shapes_rec(li))
+        for inst in top.each_inst():
+            if inst.cell.name.upper().startswith("VIA"):
+                routing.insert(kdb.Region(inst.cell.begin_shapes_rec(li)).transformed(inst.cplx_trans))
+        routing.merge()
+        allsh.merge()
+        for poly in routing.each():
+            if poly.area() * dbu * dbu >= amin - 1e-9:
+                continue
+            bb = poly.bbox()
+            w, h = bb.width(), bb.height()
+            need = int(-(-amin / dbu / dbu // 1))
+            ok = False
+            for vertical in ((h >= w), not (h >= w)):
+                side = w if vertical else h
+                ext = -(-(need - poly.area()) // side)
+                ext = int(5 * -(-ext // 5))
+                for a, b in ((ext // 2 + 5, ext // 2 + 5), (ext + 5, 0), (0, ext + 5)):
+                    box = (kdb.Box(bb.left, bb.bottom - a, bb.right, bb.top + b) if vertical
+                           else kdb.Box(bb.left - a, bb.bottom, bb.right + b, bb.top))
+                    box = kdb.Box(box.left - box.left % 5, box.bottom - box.bottom % 5,
+                                  box.right + (-box.right) % 5, box.top + (-box.top) % 5)
+                    win = kdb.Region(box).sized(round(1.0 / dbu))
+                    local = allsh & win
+                    sp = round(MIN_SPACE / dbu)
+                    others = local.not_interacting(kdb.Region(poly))
+                    if (not others.interacting(kdb.Region(box)).is_empty()
+                            or kdb.Region(box).separation_check(others, sp).count()):
+                        continue                   # would touch or come near another shape
+                    grown = ((local + kdb.Region(box)).merged() & win)
+                    before = local.space_check(sp).count() + local.width_check(sp - 10).count()
+                    after = grown.space_check(sp).count() + grown.width_check(sp - 10).count()
+                    if after <= before:
+                        allsh = (allsh + kdb.Region(box)).merged()
+                        top.shapes(li).insert(box)
+                        ok = fixed = fixed + 1
+                        break
+                if ok:
+                    break
+    return fixed
 
 
 def def_pins(deff: Path):
@@ -557,7 +618,9 @@ puts "HOLD_BEGIN"
 report_checks -path_delay min -digits 3
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
-report_check_types -max_slew -max_capacitance -violators
+report_check_types -max_slew -max_capacitance -min_period -min_pulse_width -violators
+puts "PERIOD_CHECK"
+report_check_types -min_period -min_pulse_width -verbose
 """
     (out / f"sta_{corner}.tcl").write_text(tcl)
     so, dt = run([tool("sta"), "-no_init", "-no_splash", "-exit", str(out / f"sta_{corner}.tcl")], out,
@@ -610,9 +673,10 @@ def make_client(variant="8t_1w1r", rows=4, cols=4, period_ns=5.0, log=print) -> 
     sim = gate_sim(m, out, out / "client_final.v")
     log(f"gate-level simulation: {sim['got']} (expected {sim['expected']})")
     png = render_png(gds, dn, ROOT / "reports" / "client.png")
-    area = re.search(r"Design area ([0-9.]+) u\^2 ([0-9.]+)% utilization", pnr_rep)
+    area = re.search(r"Design area ([0-9.]+) um?\^2 ([0-9.]+)% utilization", pnr_rep)
     t["total"] = time.time() - t0
-    res = {"design": dn, "macro": m.top, "period_ns": period_ns, "sta": {k: v for k, v in sta.items() if k != "log"},
+    res = {"design": dn, "macro": m.top, "variant": variant, "rows": rows, "cols": cols,
+           "period_ns": period_ns, "sta": {k: v for k, v in sta.items() if k != "log"},
            "drc": {"errors": drc["errors"], "rules": drc["rules"], "ignored": drc["ignored"]},
            "lvs": {"match": lvs["match"], "details": str(lvs["details"])[:500]}, "sim": sim,
            "die": fp["die"], "area": area.groups() if area else None, "times": t,
@@ -646,7 +710,7 @@ def write_report(r, sta_log, out):
          f"| hold slack (worst) | {r['sta']['hold_slack']} ns |",
          f"| die | {W:.2f} x {H:.2f} um = {W * H:.0f} um2 |",
          f"| cell area / utilisation | {r['area'][0] + ' um2, ' + r['area'][1] + ' %' if r['area'] else 'n/a'} |",
-         f"| cells | {sum(v for k, v in r['cells'].items() if not k.startswith('fb_rf'))} standard cells + 1 macro |",
+         f"| cells | {sum(v for k, v in r['cells'].items() if not k.startswith(('fb_rf', 'sg13g2_fill')))} standard cells (+ fillers) and 1 macro |",
          f"| DRC (kit deck, --antenna, density/fill set aside) | {r['drc']['errors']} errors {r['drc']['rules'] or ''} "
          f"(set aside: {r['drc']['ignored']}) |",
          f"| LVS (run_lvs.py vs stdcell CDL + macro CDL) | {'match' if r['lvs']['match'] else 'MISMATCH ' + r['lvs']['details']} |",
@@ -655,6 +719,17 @@ def write_report(r, sta_log, out):
          f"| times | " + ", ".join(f"{k} {v:.0f} s" for k, v in r["times"].items()) + " |",
          f"| macro views stale? | {r['stale_views'] or 'no (input hashes match)'} |", "",
          "![routed block](client.png)", "",
+         f"## Macro Liberty figures (`cells/{r.get('variant', '8t_1w1r')}/macro/`, from ngspice on the "
+         "schematic macro netlist)", "", V.summary(r.get("variant", "8t_1w1r"), r.get("rows", 4), r.get("cols", 4)),
+         "## Clock checks of the macro pins (min period, pulse widths; ss)", "", "```",
+         (sta_log.split("PERIOD_CHECK", 1)[1].strip()[:3000] if "PERIOD_CHECK" in sta_log else "n/a"), "```", "",
+         "## Power hook-ups (workaround)", "",
+         "The macro's VDD/VSS pins are Metal1 straps inside the macro (flenbit/views/NOTES_views.md, "
+         "request 1); the flow draws a Metal1 bar from the VDD ring into the VDD strap at the macro's "
+         "left edge and one from the VSS ring onto the top end of the VSS strap, with via stacks onto "
+         "the ring (routing obstructions in OpenROAD). Stacked-via landings that OpenROAD's router "
+         "left below the metal minimum area are lengthened in the merge (`fix_min_area`); DRC and "
+         "LVS above are on that final GDS.", "",
          "## Worst setup path (ss)", "", "```", crit.strip()[:6000], "```", "",
          "## Paths through the macro (ss)", "", "```", thru.strip()[:8000], "```", ""]
     (ROOT / "reports" / "client.md").write_text("\n".join(L))

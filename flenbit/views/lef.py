@@ -86,8 +86,9 @@ def abstract_lef(ly, top, klass, direction, layers=METALS, obs="shapes", name=No
     POWER/GROUND (SHAPE ABUTMENT for a CORE cell). OBS per layer of `layers`: 'shapes' = the
     merged metal less the pin shapes, 'bbox' = the metal's bounding box less the pin shapes (a
     block abstract). With at_origin the prBoundary must start at (0, 0); otherwise every
-    coordinate is moved so that it does, and FOREIGN carries the GDS cell's origin in the LEF
-    frame (a merge places the GDS cell there). pin_clearance (um): OBS keeps that far from
+    coordinate is moved so that it does, and FOREIGN carries the prBoundary's lower left corner
+    in the GDS cell's frame: KLayout's LEF/DEF reader places the GDS cell at the macro's
+    placement point minus that point, which puts the prBoundary on the LEF box. pin_clearance (um): OBS keeps that far from
     the pins (the macro's own metal is at least one spacing away from them)."""
     dbu = ly.dbu
     li = _layers(ly)
@@ -102,7 +103,7 @@ def abstract_lef(ly, top, klass, direction, layers=METALS, obs="shapes", name=No
             pin_shapes[m].insert(r_)
     name = name or (lambda n: n)
     u = lambda v: _um(v, dbu)   # noqa: E731
-    fx, fy = u(-bb.left), u(-bb.bottom)
+    fx, fy = u(bb.left), u(bb.bottom)
     L = [f"MACRO {top.name}", f"  CLASS {klass} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {top.name} {fx} {fy} ;",
          f"  SIZE {u(bb.width())} BY {u(bb.height())} ;", "  SYMMETRY X Y ;"]
     key = order or (lambda n: (n in ("VDD", "VSS"), _natural(n)))

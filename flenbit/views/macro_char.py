@@ -361,15 +361,18 @@ def nldm_point(m, c, netlist, slew, load):
     ck = Clock(T_CHAR / 2, T_CHAR / 2, slew)
     lo, hi = 0.2 * c.vdd, 0.8 * c.vdd
     extra = []
-    for q in output_bits(m):
+    for col, q in enumerate(output_bits(m)):
         for k in (3, 4):
+            # read k=3 (row 1 = ~P) raises the bits where P = 0, k=4 (row 0) lowers them
+            pol = "r" if (P[col % m.cols] == 0) == (k == 3) else "f"
             td = f"TD={ck.rise(k) - 0.01e-9:.6g}"
             extra.append(f"meas tran d{k}_{q} TRIG v(CLK) VAL={c.vdd / 2:g} RISE=1 {td} "
                          f"TARG v({q}) VAL={c.vdd / 2:g} CROSS=1 {td}")
-            extra.append(f"meas tran t{k}_{q}_r TRIG v({q}) VAL={lo:g} RISE=1 {td} TARG v({q}) VAL={hi:g} RISE=1 {td}")
-            extra.append(f"meas tran t{k}_{q}_f TRIG v({q}) VAL={hi:g} FALL=1 {td} TARG v({q}) VAL={lo:g} FALL=1 {td}")
-    extra = [e.split(" ", 3)[0] + " " + e.split(" ", 3)[1] + " " + e.split(" ", 3)[2].lower() + " "
-             + e.split(" ", 3)[3] for e in extra]
+            if pol == "r":
+                extra.append(f"meas tran t{k}_{q}_r TRIG v({q}) VAL={lo:g} RISE=1 {td} TARG v({q}) VAL={hi:g} RISE=1 {td}")
+            else:
+                extra.append(f"meas tran t{k}_{q}_f TRIG v({q}) VAL={hi:g} FALL=1 {td} TARG v({q}) VAL={lo:g} FALL=1 {td}")
+    extra = [" ".join(e.split(" ", 3)[:2] + [e.split(" ", 3)[2].lower(), e.split(" ", 3)[3]]) for e in extra]
 
     def change(pin, k):
         return ck.rise(k - 1) + T_CHAR / 4
@@ -442,7 +445,9 @@ def characterise(m, corner, log=print) -> dict:
     netlist = _netlist(m)
     t0 = time.time()
     import hashlib
-    nh = hashlib.sha256(netlist.read_bytes() + Path(__file__).read_bytes()).hexdigest()
+    nh = hashlib.sha256(netlist.read_bytes() + json.dumps(
+        [CORNERS, SLEWS, LOADS, NOM_SLEW, T_CHAR, N_GRID, ROUNDS, SH_RANGE, RES, HOLD_MARGIN,
+         SETTLE, MARGIN_STEP]).encode()).hexdigest()
     cache = BUILD / f"{m.top}_{corner}.json"
     fig = json.loads(cache.read_text()) if cache.is_file() else {}
     if fig.get("netlist_sha256") != nh:

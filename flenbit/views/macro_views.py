@@ -84,9 +84,9 @@ def _sources(patterns):
 
 LEF_SOURCES = ("cell.py", "netlist.py", "layout/*.py", "macro/assembly.py", "macro/leaf.py",
                "macro/layout/*.py", "views/lef.py", "views/macro_views.py")
-LIB_SOURCES = ("cell.py", "netlist.py", "ngspice.py", "benches.py", "macro/assembly.py",
-               "macro/leaf.py", "macro/bench.py", "macro/verilog.py", "views/macro_char.py",
-               "views/macro_views.py")
+# the Liberty's circuit enters as the netlist text itself (assembly/leaf/cell sources only
+# through it) and the Verilog model as its text; the benches and writers as their source
+LIB_SOURCES = ("ngspice.py", "macro/bench.py", "views/macro_char.py", "views/macro_views.py")
 
 
 def inputs_hash(m, kind: str) -> str:
@@ -101,6 +101,7 @@ def inputs_hash(m, kind: str) -> str:
         _file_hash(h, KIT / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
     else:
         h.update(A.netlists(m)[0].encode())
+        h.update(macro_verilog(m).encode())
         _file_hash(h, A.stdcell_path("spice"))
         for p in sorted((KIT / "libs.tech/ngspice/models").glob("*.lib")):
             _file_hash(h, p)
@@ -184,12 +185,20 @@ def macro_lef(m, gds: Path) -> str:
 
 
 def gds_of_lef(m) -> Path:
-    """The macro GDS made from the same inputs as the committed LEF (build/views/<top>/, built
-    when missing): a chip flow merges the layout its abstract describes, or stops."""
+    """The macro GDS the committed LEF describes: build/views/<top>/<top>.gds whose stamp is
+    the LEF's recorded input hash (built when missing and the LEF is current). A chip flow
+    merges exactly the layout its abstract describes, or stops; whether the pair is still
+    current is `stale()`'s business."""
     lef = (view_dir(m.variant) / f"{m.top}.lef").read_text()
-    if recorded_hash(lef) != inputs_hash(m, "lef"):
-        raise RuntimeError(f"{m.top}: the committed LEF is stale (layout inputs changed); "
-                           f"regenerate the views (python -m flenbit.views.macro_views)")
+    want = recorded_hash(lef)
+    out = ROOT / "build" / "views" / m.top
+    gds, stamp = out / f"{m.top}.gds", out / "inputs.sha256"
+    if gds.is_file() and stamp.is_file() and stamp.read_text() == want:
+        return gds
+    if want != inputs_hash(m, "lef"):
+        raise RuntimeError(f"{m.top}: no macro GDS for the committed LEF and the LEF is stale "
+                           f"(layout inputs changed); regenerate the views "
+                           f"(python -m flenbit.views.macro_views)")
     return macro_gds(m)
 
 
@@ -389,3 +398,33 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def summary(variant="8t_1w1r", rows=4, cols=4) -> str:
+    """Markdown table of the committed Liberty figures per corner."""
+    top = top_name(variant, rows, cols)
+    rows_ = ["| corner | CLK->Q (0.1 ns, 10 fF) rise/fall ns | max setup ns | max hold ns | "
+             "min period ns | min high/low ns | CLK cap fF | max pin cap fF | leakage nW | "
+             "E write/read/idle pJ |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in MC.CORNERS:
+        t = (view_dir(variant) / f"{top}_{c}.lib").read_text()
+
+        def mid(kind):
+            vals = []
+            for body in re.findall(rf"{kind} \(clk_q_3x3\) \{{\s*values \((.*?)\);", t, re.S):
+                r = re.findall(r'"([^"]+)"', body)[1]
+                vals.append(float(r.split(",")[1]))
+            return max(vals)
+        su = [float(x) for x in re.findall(r"setup_rising;\s*rise_constraint \(scalar\) \{ values \(\"(-?[0-9.]+)\"\); \}\s*"
+                                           r"fall_constraint \(scalar\) \{ values \(\"(-?[0-9.]+)\"", t) for x in x]
+        ho = [float(x) for x in re.findall(r"hold_rising;\s*rise_constraint \(scalar\) \{ values \(\"(-?[0-9.]+)\"\); \}\s*"
+                                           r"fall_constraint \(scalar\) \{ values \(\"(-?[0-9.]+)\"", t) for x in x]
+        g = lambda k: float(re.search(rf"{k} : (-?[0-9.]+);", t).group(1))   # noqa: E731
+        caps = [float(x) for x in re.findall(r"\n\s+capacitance : ([0-9.]+);", t)]
+        clk = re.search(r"pin \(CLK\) \{.*?capacitance : ([0-9.]+);", t, re.S).group(1)
+        e = re.search(r"idle ([0-9.]+) pJ, write ([0-9.]+) pJ, read ([0-9.]+) pJ", t).groups()
+        rows_.append(f"| {c} | {mid('cell_rise'):.3f} / {mid('cell_fall'):.3f} | {max(su):.3f} | {max(ho):.3f} | "
+                     f"{g('min_period'):.3f} | {g('min_pulse_width_high'):.3f} / {g('min_pulse_width_low'):.3f} | "
+                     f"{float(clk) * 1e3:.1f} | {max(caps) * 1e3:.1f} | {g('cell_leakage_power'):.1f} | "
+                     f"{e[1]} / {e[2]} / {e[0]} |")
+    return "\n".join(rows_) + "\n"

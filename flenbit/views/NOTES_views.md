@@ -12,9 +12,11 @@ Owner: the views helper (flenbit/views/, flenbit/client/). Read-only use of flen
    VDD/VSS on the .text layer and drawn on .pin. Workaround meanwhile (flenbit/client): the
    client flow reaches the VDD strap by Metal1 from the left edge (nothing else on Metal1
    between the strap and the boundary at its pin height) and the VSS strap from the top edge.
-2. **prBoundary at the origin.** The 4x4 GDS prBoundary is (-6.46, -72.01; 32.81, 15.23). The
-   LEF writer moves every coordinate and writes the GDS origin in FOREIGN (6.46 72.01); a merge
-   must read it. An origin at the lower left corner would remove that step.
+2. **prBoundary at the origin.** The 4x4 GDS prBoundary starts at (-6.21, -72.83). The LEF
+   writer moves every coordinate so the box starts at 0, 0 and writes the prBoundary corner in
+   FOREIGN (-6.21 -72.83: KLayout's LEF/DEF reader places the GDS cell at the placement point
+   minus that point; checked by the client's LVS). An origin at the lower left corner would
+   remove that step.
 3. Pin stubs: the bottom-edge Metal3 pins are 0.2 um wide and 1.0 um long at 2.66 um pitch;
    fine for routing (the LEF keeps OBS 0.21 um away from them).
 
@@ -23,6 +25,15 @@ Owner: the views helper (flenbit/views/, flenbit/client/). Read-only use of flen
    `m.insts`): please keep the input latches as `sg13g2_dllrq_1` with D = macro pin, or tell
    me the new register cell.
 2. `bench.read_timing` is used for the energies (e_idle, e_write, e_read): keep its keys.
+
+## Staleness
+The LEF records a hash of the layout sources (flenbit/macro/layout, assembly, leaf, cell,
+layout rules, the kit stdcell GDS); the Liberty a hash of the macro netlist text, the Verilog
+model text, the benches (macro/bench.py, ngspice.py) and the views code. While the macro is
+being edited, `python -m flenbit.views.macro_views --check` (and tests/test_views_macro.py)
+reports them stale: regenerate with `python -m flenbit.views.macro_views` (re-characterises,
+~4 min per corner on 4x4, corners in parallel) or, when only the hash inputs changed and not
+the netlist, `--figures build/views/char/<top>.json`.
 
 ## Status
 - Macro views are generated for 8t_1w1r 4x4 (16x16 not ready when this was written); the code
