@@ -384,6 +384,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
         add(f"XPCH0_{p.tag}", "sg13g2_or2_2", {"A": "CLK", "B": f"{t}sae", "X": f"{t}pch_i"},
             "ctrl", p.tag)
         add(f"XPCH1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}pch_i", "X": f"{t}pchb"}, "ctrl", p.tag)
+    check_nets(m)
     return m
 
 
@@ -394,7 +395,8 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
     Per cycle the port does one operation: EN & WE writes D<P> into row ADDR, EN & !WE reads
     it onto Q<P>. Control (kit gates): wr = EN_l & WE_l, rd = EN_l & !WE_l;
     WLEN = (CLK & wr) | (CLK & rd & !DONE): a write holds the wordline for the whole high phase,
-    a read ends it with the replica; WE (write-driver enable) = CLK & wr; SAE = CLK & rd & DONE;
+    a read ends it with the replica; WDRV (write-driver enable, net `<p>wdrv` - not `<p>we`,
+    which SPICE would join to the pin <P>WE) = CLK & wr; SAE = CLK & rd & DONE;
     PCHB = CLK | SAE (both bitlines precharged while CLK is low, released for the high phase).
     Column (our leaves): `fb_rwdrv` (BL/BLB precharge + pull-down write driver), `fb_sense` on
     BL (single-ended; BL discharges when Q = 0, as the 8T's read bitline).
@@ -426,9 +428,9 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
         "ctrl", p.tag)
     add(f"XWLEN_{p.tag}", "sg13g2_or2_2", {"A": f"{t}wwlen", "B": f"{t}rwlen", "X": en},
         "ctrl", p.tag)
-    add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}wr", "X": f"{t}we_i"},
+    add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}wr", "X": f"{t}wdrv_i"},
         "ctrl", p.tag)
-    add(f"XWE1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}we_i", "X": f"{t}we"}, "ctrl", p.tag)
+    add(f"XWE1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}wdrv_i", "X": f"{t}wdrv"}, "ctrl", p.tag)
     add(f"XRACT_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}rd", "X": f"{t}ract"},
         "ctrl", p.tag)
     add(f"XSAE0_{p.tag}", "sg13g2_nand2_2", {"A": f"{t}done", "B": f"{t}ract", "Y": f"{t}sae_n"},
@@ -439,7 +441,7 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
     add(f"XPCH1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}pch_i", "X": f"{t}pchb"}, "ctrl", p.tag)
     for c in range(cols):
         add(f"XWD_{p.tag}{c}", lv["rwdrv"].name,
-            {"D": f"{t}d_{c}", "WE": f"{t}we", "PCHB": f"{t}pchb", "BL": f"{t}bl_{c}",
+            {"D": f"{t}d_{c}", "WE": f"{t}wdrv", "PCHB": f"{t}pchb", "BL": f"{t}bl_{c}",
              "BLB": f"{t}blb_{c}"}, "column", p.tag, col=c)
         add(f"XSA_{p.tag}{c}", lv["sense"].name,
             {"BL": f"{t}bl_{c}", "SAE": f"{t}sae", "Q": q_pin(m, p, c)}, "column", p.tag, col=c)
@@ -460,6 +462,16 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
         "replica_col", p.tag)
     add(f"XDET_{p.tag}", lv["rdet"].name, {"BL": f"{t}rblr", "DONE": f"{t}done"},
         "replica_col", p.tag)
+
+
+def check_nets(m: Macro) -> None:
+    """SPICE and CDL ignore case: an internal net spelled like a pin in another case would be
+    joined to that pin. Raise ValueError naming any."""
+    pins = {p.upper(): p for p in m.pins}
+    bad = sorted({n for i in m.insts for _, n in i.conns if n.upper() in pins and n not in m.pins})
+    if bad:
+        raise ValueError(f"{m.top}: internal net(s) {bad} equal pin(s) "
+                         f"{[pins[n.upper()] for n in bad]} but for case")
 
 
 def _inst_card(i: Inst) -> str:

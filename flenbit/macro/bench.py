@@ -330,6 +330,8 @@ def timing_cycles(m, rows=None, energy=True):
     cycles), so every read has discharging and non-discharging columns and every Q toggles
     from one read to the next; then idle, write-only, read-only, idle cycles for the energy.
     `rows`: the rows to visit (default all). Returns (cycles, pattern, order)."""
+    if rw_ports(m):
+        raise NotImplementedError(f"{m.top}: read timing of read/write ports is not written yet")
     R, C = m.rows, m.cols
     order = list(range(R)) if rows is None else list(rows)
     w = next(p for p in m.ports if p.kind == "w")
@@ -495,6 +497,8 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     through the ramps and the hold they are low (no input above the lowered supply, so the
     supply current is the macro's own). With CLK low no wordline may rise and no bit change;
     the Verilog model sees no edge in the gap, so it expects the checkerboard back."""
+    if rw_ports(m):
+        raise NotImplementedError(f"{m.top}: retention of read/write ports is not written yet")
     R = m.rows
     w = next(p for p in m.ports if p.kind == "w")
     rps = [p for p in m.ports if p.kind == "r"]

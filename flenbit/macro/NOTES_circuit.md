@@ -33,7 +33,7 @@ are X. The Verilog model (flenbit/macro/verilog.py) says exactly this.
 - per column and port P (A, B): `fb_rwdrv` (column) `XWD_<P><c>`: `D WE PCHB BL BLB VDD VSS` -
   PMOS precharge of BL and BLB (gate PCHB) + pull-down write driver (WE & !D pulls BL,
   WE & D pulls BLB) + the D inverter; BL/BLB = `<p>bl_<c>`/`<p>blb_<c>`, D = `<p>d_<c>`,
-  WE = `<p>we`, PCHB = `<p>pchb`. And `fb_sense` `XSA_<P><c>` on `<p>bl_<c>` (as 8T's). No
+  WE = `<p>wdrv`, PCHB = `<p>pchb`. And `fb_sense` `XSA_<P><c>` on `<p>bl_<c>` (as 8T's). No
   `fb_wdrv`, no column `fb_rpch` for rw ports (the precharge is inside fb_rwdrv).
 - both ports have row drivers (`XRD_A<r>`, `XRD_B<r>`, wordlines `awl_<r>`, `bwl_<r>`), as the
   10T's two read ports (one on each side, or both on one side as you did for the 10T).
@@ -45,7 +45,7 @@ are X. The Verilog model (flenbit/macro/verilog.py) says exactly this.
   per cell, both access NMOS of the port), `XRPC_<P>` (`fb_rpch`), `XDET_<P>` (`fb_rdet`).
 - per port input latches also for WE (`XREG_<P>WE`) and D (`XDREG_<P><c>`); control gates
   (kit): and2 `XWR_/XRDOP_/XWWL_/XWE0_/XRACT_`, inv_1 `XWEB_`, nand2 `XRACTN_/XSAE0_`,
-  nor2 `XRWLEN_`, or2 `XWLEN_/XPCH0_`, buf_8 `XWE1_/XPCH1_`, inv_8 `XSAE1_`.
+  nor2 `XRWLEN_`, or2 `XWLEN_/XPCH0_`, buf_8 `XWE1_/XPCH1_`, inv_8 `XSAE1_`. Internal write-driver enable net is `<p>wdrv` (`<p>we` would be the pin `<P>WE` to SPICE and CDL: case-insensitive).
 - group `load` (`XWLL_<port><r>`, leaf `fb_wlload_*`) exists only with
   `build(..., wl_load_cols=N)`, a CI test fixture (4 rows with a 16-cell wordline load): never
   laid out; the layout may raise NotImplementedError for it.
