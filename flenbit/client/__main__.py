@@ -13,7 +13,7 @@ def main(argv=None):
     ap.add_argument("--period", type=float, default=5.0, help="clock period, ns")
     a = ap.parse_args(argv)
     r = make_client(a.variant, a.rows, a.cols, a.period)
-    ok = (r["drc"]["errors"] == 0 and r["lvs"]["match"] and r["sim"]["ok"]
+    ok = (r["drc"]["errors"] == 0 and r["lvs"]["match"] and r["sim"]["ok"] and r["lvs_fault_caught"]
           and r["sta"]["setup_slack"] is not None and r["sta"]["setup_slack"] >= 0
           and r["sta"]["hold_slack"] is not None and r["sta"]["hold_slack"] >= 0)
     print("client:", "PASS" if ok else "FAIL", "(reports/client.md)")

@@ -331,7 +331,7 @@ GDS_LAYER = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (
              "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0)}
 
 
-def merge_gds(m, out, fp):
+def merge_gds(m, out, fp, fault=None, gds_name=None):
     """DEF -> GDS with the kit LEF/DEF map, stdcell and macro GDS cells merged in, and the
     hook-up shapes; top-level pin labels (Metal*.text) from the DEF pins."""
     import klayout.db as kdb
@@ -354,7 +354,8 @@ def merge_gds(m, out, fp):
     ly = kdb.Layout()
     ly.read(str(out / "client.def"), opt)
     top = ly.cell(dn)
-    for net, lay, x1, y1, x2, y2 in fp["hookups"]:
+    hooks = [h for h in fp["hookups"] if not (fault == "no_vss_hookup" and h[0] == "VSS")]
+    for net, lay, x1, y1, x2, y2 in hooks:
         li = ly.layer(*GDS_LAYER[lay])
         if lay in VIA_RULE:
             sz, sp = VIA_RULE[lay]
@@ -382,7 +383,7 @@ def merge_gds(m, out, fp):
     vss = [h for h in fp["hookups"] if h[0] == "VSS" and h[1] == "Metal2"][0]
     top.shapes(ly.layer(10, 25)).insert(kdb.DText("VSS", kdb.DTrans((vss[2] + vss[4]) / 2, (vss[3] + vss[5]) / 2)))
     fix_min_area(ly, top)
-    gds = out / f"{dn}.gds"
+    gds = out / (gds_name or f"{dn}.gds")
     ly.write(str(gds))
     return gds
 
@@ -670,6 +671,10 @@ def make_client(variant="8t_1w1r", rows=4, cols=4, period_ns=5.0, log=print) -> 
     lvs = run_lvs(gds, cdl, dn, out / "lvs")
     t["lvs"] = time.time() - t1
     log(f"LVS match={lvs['match']} ({t['lvs']:.0f} s)")
+    # planted fault: the same GDS without the VSS hook-up must not match
+    bad = merge_gds(m, out, fp, fault="no_vss_hookup", gds_name="fault_no_vss_hookup.gds")
+    lvs_bad = run_lvs(bad, cdl, dn, out / "lvs_fault")
+    log(f"LVS of the planted fault (VSS hook-up removed): match={lvs_bad['match']}")
     sim = gate_sim(m, out, out / "client_final.v")
     log(f"gate-level simulation: {sim['got']} (expected {sim['expected']})")
     png = render_png(gds, dn, ROOT / "reports" / "client.png")
@@ -678,7 +683,8 @@ def make_client(variant="8t_1w1r", rows=4, cols=4, period_ns=5.0, log=print) -> 
     res = {"design": dn, "macro": m.top, "variant": variant, "rows": rows, "cols": cols,
            "period_ns": period_ns, "sta": {k: v for k, v in sta.items() if k != "log"},
            "drc": {"errors": drc["errors"], "rules": drc["rules"], "ignored": drc["ignored"]},
-           "lvs": {"match": lvs["match"], "details": str(lvs["details"])[:500]}, "sim": sim,
+           "lvs": {"match": lvs["match"], "details": str(lvs["details"])[:500]},
+           "lvs_fault_caught": not lvs_bad["match"], "sim": sim,
            "die": fp["die"], "area": area.groups() if area else None, "times": t,
            "stale_views": stale, "cells": _cell_count(out / "client_final.v")}
     (out / "result.json").write_text(json.dumps(res, indent=1, default=str))
@@ -714,6 +720,7 @@ def write_report(r, sta_log, out):
          f"| DRC (kit deck, --antenna, density/fill set aside) | {r['drc']['errors']} errors {r['drc']['rules'] or ''} "
          f"(set aside: {r['drc']['ignored']}) |",
          f"| LVS (run_lvs.py vs stdcell CDL + macro CDL) | {'match' if r['lvs']['match'] else 'MISMATCH ' + r['lvs']['details']} |",
+         f"| LVS planted fault (VSS hook-up left out) | {'caught (mismatch)' if r.get('lvs_fault_caught') else 'NOT caught'} |",
          f"| gate-level Icarus (macro Verilog model) | {'expected samples' if r['sim']['ok'] else 'WRONG'}: "
          f"{r['sim']['got']} (expected {r['sim']['expected']}) |",
          f"| times | " + ", ".join(f"{k} {v:.0f} s" for k, v in r["times"].items()) + " |",

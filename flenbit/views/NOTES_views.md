@@ -36,8 +36,13 @@ reports them stale: regenerate with `python -m flenbit.views.macro_views` (re-ch
 the netlist, `--figures build/views/char/<top>.json`.
 
 ## Status
-- Macro views are generated for 8t_1w1r 4x4 (16x16 not ready when this was written); the code
-  takes variant/rows/cols.
-- Liberty figures come from the **schematic** netlist (header says so); the extracted netlist
-  (kpex of the flat macro) has no internal net names for the latch outputs, which the
-  setup/hold criterion probes.
+- Macro views committed for 8t_1w1r 4x4 (cells/8t_1w1r/macro/); 16x16 and the other variants
+  not yet (the code takes variant/rows/cols; `python -m flenbit.views.macro_views --rows 16
+  --cols 16` once the 16x16 layout routes; the 4x4 characterisation took ~4 min per corner with
+  the three corners in parallel, expect 10-20x at 16x16).
+- Liberty figures come from the **schematic** netlist (header says so). The kpex extraction
+  of the flat 4x4 ran > 19 min at 3.6 GB without finishing on the loaded machine and was
+  stopped; the setup/hold criterion also probes the latch outputs (`xrf.<net>`), whose names
+  a flat extracted netlist does not keep. Open.
+- Client (flenbit/client): sample logger + 4x4 macro, 2.5 ns at ss, DRC 0, LVS match,
+  gate-level Icarus gives the expected samples (reports/client.md).
