@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
+.PHONY: client macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
 
 all: characterise
 
@@ -93,12 +93,17 @@ release: venv
 clean:
 	rm -rf build
 
-# hand-over views (issue 7): LEF abstracts (fast), measured NLDM Liberty per corner (~7 min, 8 cores)
+# hand-over views: LEF abstracts of cell and 8x8 array (fast); the register-file macro's LEF,
+# Liberty per corner measured by ngspice, and Verilog (cells/<variant>/macro/, issue 12)
 views: venv
 	$(PY) -m flenbit views
 
 liberty: venv
-	$(PY) -m flenbit liberty
+	$(PY) -m flenbit liberty --variant 8t_1w1r --rows 4 --cols 4
 
-handover: views liberty
-	$(PY) -m pytest -q tests/test_handover.py
+# a sample logger using the macro, placed and routed, timed at ss, DRC/LVS, gate-level sim
+client: venv
+	$(PY) -m flenbit client --period 2.5
+
+handover: views liberty client
+	$(PY) -m pytest -q tests/test_handover.py tests/test_views_macro.py tests/test_client.py

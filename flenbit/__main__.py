@@ -111,10 +111,17 @@ def main(argv=None) -> int:
     dm.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
     vw = sub.add_parser("views", help="write the LEF abstracts (cell and 8x8 array) per variant")
     vw.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
-    lb = sub.add_parser("liberty", help="characterise the 8x8 array and write Liberty per corner")
-    lb.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    lb = sub.add_parser("liberty", help="macro LEF, Liberty per corner (ngspice) and Verilog "
+                                        "(cells/<variant>/macro/)")
+    lb.add_argument("--variant", default="8t_1w1r", choices=list(VARIANTS))
+    lb.add_argument("--rows", type=int, default=4)
+    lb.add_argument("--cols", type=int, default=4)
     lb.add_argument("--corners", nargs="+", default=["tt", "ff", "ss"], choices=["tt", "ff", "ss"])
     lb.add_argument("--jobs", type=int, default=None)
+    lb.add_argument("--check", action="store_true", help="only list stale committed views")
+    cl = sub.add_parser("client", help="sample-logger client of the macro: Yosys, OpenROAD, "
+                                       "OpenSTA at ss, kit DRC/LVS, Icarus (reports/client.md)")
+    cl.add_argument("--period", type=float, default=2.5, help="clock period, ns")
     if argv is None:
         argv = sys.argv[1:]
     if argv and argv[0] == "macro":
@@ -169,9 +176,16 @@ def main(argv=None) -> int:
         pdk_dir()
         if args.cmd == "liberty":
             positive("--jobs", args.jobs)
-            from .views.liberty import write_liberty
-            write_liberty(args.variants, tuple(args.corners), args.jobs)
-            return 0
+            from .views.macro_views import main as views_main
+            return views_main(["--variant", args.variant, "--rows", str(args.rows), "--cols",
+                               str(args.cols), "--corners", *args.corners]
+                              + (["--jobs", str(args.jobs)] if args.jobs else [])
+                              + (["--check"] if args.check else []))
+        if args.cmd == "client":
+            if args.period <= 0:
+                raise ValueError(f"--period={args.period} must be > 0 (ns)")
+            from .client.__main__ import main as client_main
+            return client_main(["--period", str(args.period)])
         if args.cmd == "check":
             from .check import Plan, characterise, evaluate, load_spec, report, write_json
             for corner in args.corners:
