@@ -8,6 +8,7 @@ compared with the behavioural Verilog run in Icarus. Each check is proven by a p
   read wordlines carry the gate load of 16 cells (`wl_load_cols=16`: the product's wordline);
 - the write port's enables not gated by CLK -> the retention check fails (inputs left busy
   while CLK is stopped write the row they address).
+The 2RW macro (8t_2rw) runs its two-port cycles at tt (the full March is `make macro`'s).
 The faults run only the part of the pattern that is needed to show them (the checkerboard)."""
 from concurrent.futures import ThreadPoolExecutor
 
@@ -23,8 +24,8 @@ SS = Cond("ss", 1.08, 125)
 TM = B.Timing(period=4e-9)
 
 
-def _pattern(cond, faults=(), elements=B.ELEMENTS):
-    m = A.build("8t_1w1r", 4, 4, faults=faults)
+def _pattern(cond, faults=(), elements=B.ELEMENTS, variant="8t_1w1r"):
+    m = A.build(variant, 4, 4, faults=faults)
     return B.run_pattern(m, cond, cycles=B.patterns(m, elements), tm=TM, tag="ci")
 
 
@@ -42,6 +43,7 @@ CB = ("checkerboard",)
 JOBS = {                                          # longest first
     "tt": (_pattern, TT),
     "ss": (_pattern, SS),
+    "2rw_tt": (_pattern, TT, (), ("checkerboard", "inverse", "dual"), "8t_2rw"),
     "retention": (_retention, ()),
     "retention_wen_not_clocked": (_retention, ("wen_not_clocked",)),
     "tracking": (_tracking, ()),
@@ -63,6 +65,15 @@ def test_pattern_matches_verilog(runs, corner):
     r = runs[corner]
     # checkerboard, inverse and March C- on 4 rows: 38 cycles, 37 reads x 4 columns
     assert r["cycles"] == 38 and r["bits_compared"] >= 140
+    assert r["mismatches"] == []
+
+
+def test_2rw_pattern_matches_verilog(runs):
+    r = runs["2rw_tt"]
+    # checkerboard written through A and read through B, inverse the other way round (each
+    # read beside a write of the other port), both ports writing two rows in one cycle, both
+    # reading one row, both writing the same row with the same data: 18 cycles
+    assert r["cycles"] == 18 and r["bits_compared"] >= 100
     assert r["mismatches"] == []
 
 
