@@ -237,7 +237,8 @@ def write_report(m, out, wall):
         body += lines + [""]
     notes = NOTES.get(m.variant, "")
     text = "\n".join(head + body) + ("\n" + notes.strip() + "\n" if notes else "") + \
-        f"\nLast run: wall time {wall:.0f} s, {'PASS' if ok else 'FAIL'}.\n"
+        (f"\nLast run: wall time {wall:.0f} s, {'PASS' if ok else 'FAIL'}.\n" if wall else
+         f"\nWritten from cached jobs (`--report`): {'no failing row' if ok else 'FAIL rows above'}.\n")
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / f"macro_{m.variant}.md").write_text(text)
     return text, ok
@@ -323,7 +324,81 @@ def section(m, out):
     return L, ok
 
 
-NOTES = {}
+NOTES = {
+    "8t_1w1r": """
+## Notes (written by hand; the tables above are generated)
+
+Runs of the same netlist from the previous session, not in the job cache: 16x16 pattern at
+tt 1.2 V 27 C, 134 cycles, 2128 bits, 0 mismatches (2207 s); 4x4 pattern at tt/ss/ff, 38
+cycles, 148 bits each, 0 mismatches; 16x16 read timing at ff 1.32 V -40 C (rows 0 and 15):
+CLK->Q 0.64 ns, 0 fails.
+
+Reads and writes are pipelined: in one cycle the read port reads address a while the write
+port writes the address read one cycle before, so every read runs beside a write to another
+row (simultaneous use of the two ports).
+
+Extracted netlist: the layout helper's 4x4 (DRC 0, LVS match), KLayout-PEX 2.5D RC of the
+flat macro (731 devices, 6195 R, 35064 C; kpex took 1164 s on the shared machine), instanced
+by the port order of its own .subckt line, `.options klu`, run from 0 V with the supply ramp
+(`uic`, no operating point). No 16x16 extraction was available in this session, so the spec
+rows stay `schematic` in reports/figures_macro.json (flenbit unmet lists them).
+
+### Planted faults and what catches each (CI: tests/macro/test_04_macro.py)
+
+| fault (assembly.build faults=) | check | result |
+|---|---|---|
+| `no_precharge`: column 1's read precharge removed | 4x4 checkerboard at ss vs Verilog | FAIL as required, mismatches only in column 1 |
+| `sae_from_clock`: DONE/SAE from the clock edge, not the replica | 4x4 checkerboard at ss vs Verilog | FAIL as required (8 of 16 bits) |
+| `weak_wl_driver`: row 1's read WL driver at minimum width | replica tracking at ss on a 4x4 whose read wordlines carry 16 cells' gate load (`wl_load_cols=16`) | FAIL as required: row 1's bitlines 728 ps after CLK vs replica 567 ps (limit +57 ps); row 0 passes. A plain 4x4 hides it (+15 ps); 16x16 also catches it (879 vs 716 ps) |
+| `wen_not_clocked`: write WL / write-driver enables not gated by CLK | retention with busy inputs while CLK is stopped (4x4, tt) | FAIL as required: a write wordline at 1.30 V during the stop, 12 read-back errors; the good macro: 0 errors, wordlines <= 1.6 mV |
+| decoder outputs shorted in the layout | LVS (layout helper's test) | caught |
+
+Retention bench: with CLK stopped the inputs are don't-care, so the bench leaves every enable
+high, the address on a written row and the data inverted for 100 ns before the ramp down and
+after the ramp up (inputs low through the ramps and the hold, so no input sits above the
+lowered supply). A supply drop below the DRV is not a usable fault at schematic level: the
+cells kept their data even at 0 V for 5 us (storage nodes decay far slower), see git history.
+
+V_ret = 0.40 V: the worst DRV_5sigma in reports/drv_5sigma.md is 0.22 V (sf, 27 C); +0.18 V
+covers a +-10 % retention regulator and the DRV rise with temperature the sf column lacks.
+
+Findings on `sae_from_clock`: a clock-derived delay tuned to the replica at tt does not fail
+at ss (the logic slows more than the bitline from tt to ss, x1.55 vs x1.33, and the wordline
+closes 5 gate delays after DONE); taken straight from the clock edge it fails at every corner.
+
+CI form (tests/macro/, 4x4, taskset on 2 shared cores, load 7-15): 161 s before the 2RW job,
+228 s with it (was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
+load fixture / retention (0.2 us hold), 2RW two-port cycles at tt.
+""",
+    "10t_1w2r": """
+## Notes
+
+Previous session (not in the job cache): 4x4 at tt 1.2 V 27 C, 4 ns: 66 cycles (checkerboard
+and inverse read through both read ports, March C- once per read port), 520 bits compared
+with Icarus, 0 mismatches (446 s). Two read ports, each with its own replica column; RBL1
+discharges on a stored 1, so its sense leaf `fb_sense_inv` has one more output inverter. No
+other corner, size or fault run.
+""",
+    "8t_2rw": """
+## Notes
+
+Interface (per port P = A, B, rising edge of CLK): `PADDR`, `PEN`, `PWE`, `DP_<c>`, `QP_<c>`.
+EN & WE writes D into row ADDR; EN & !WE reads it onto Q (Q holds otherwise). A read of the
+row the other port writes in the same cycle gives X; both ports writing one row: bits where
+DA and DB agree are written, the others X (flenbit/macro/verilog.py says the same; the
+Icarus test tests/macro/test_03_assembly.py proves both cases).
+
+Column per port: `fb_rwdrv` (BL/BLB precharge + pull-down write driver) and `fb_sense` on BL
+(single-ended). Replica column per port: row 0 read by the replica wordline, held at Q = 0
+between reads through the other port's access pair (wordline = !replica wordline).
+
+Pattern (74 cycles at 4x4): checkerboard written through A while B reads, inverse through B
+while A reads, March C- twice with the roles swapped (every read beside a write of the other
+port), then both ports writing two rows in one cycle, both reading one row, both writing the
+same row with the same data. Not run: ss/ff, 16x16, read timing, retention (the benches raise
+NotImplementedError for read/write ports), planted faults of the 2RW.
+""",
+}
 
 
 def main(argv=None):
