@@ -97,21 +97,16 @@ rest. Row r: A = `p0_<r mod 2^n0>`, B = `p1_<r >> n0>`.
 94 circuits, top with 17 pins at 4x4). Kit cells' RESET_B is tied to VDD directly.
 `python -m flenbit.macro --rows 4 --cols 4 --netlist-only` writes build/macro/<top>.spice/.cdl.
 
-## Wiring the lead should add (flenbit/__main__.py, Makefile) - NOT done by me
-1. CLI: in `flenbit/__main__.py` add a subcommand `macro` that forwards to the macro package:
-
-       if argv and argv[0] == "macro":
-           from .macro.report import main as macro_main
-           return macro_main(argv[1:])
-
-   (options: `--variant 8t_1w1r --rows 16 --cols 16 --what pattern timing retention
-   --netlist-only`; exit 1 on any FAIL). `python -m flenbit.macro ...` works already.
-2. Makefile:
-
-       macro: venv
-       	$(PY) -m flenbit.macro --variant 8t_1w1r --rows 16 --cols 16
-
-   and add `macro` to `.PHONY`. (10t_1w2r / 8t_2rw are not assembled yet: assembly raises
-   NotImplementedError for 'rw' ports; 10t_1w2r's two read ports are coded but unproven.)
-3. `make test` picks up tests/macro/ by itself (pytest discovers it); tests/macro/test_04_macro.py
-   is the slow one (see the report for its time on 2 cores).
+## Wiring (the lead wired `flenbit macro` / `make macro`); requests
+1. Makefile `macro`: `$(PY) -m flenbit macro --variant 8t_1w1r --rows 16 --cols 16 --reuse
+   --what pattern timing retention extracted` - `--reuse` keeps finished jobs
+   (build/macro/jobs/<variant>_<R>x<C>/<job>.json, errors too: delete a file to re-run it), so
+   a run that was stopped continues; `extracted` runs the pattern on the KLayout-PEX netlist of
+   the signed-off layout (layout helper's `signoff`, made when absent: long). `--report`
+   writes reports/macro_<variant>.md (all sizes) and, for 16x16, reports/figures_macro.json
+   from the cached jobs without simulating. Also `make macro` for 8t_2rw at 4x4 with
+   `--what pattern` (timing/retention raise NotImplementedError for read/write ports).
+2. `make test` picks up tests/macro/ (levels 01 leaf, 02 decoder, 03 assembly + Verilog,
+   04 transistor-level macro). test_04's fixture: 161-228 s on 2 shared cores (was 527 s).
+3. No CI test on the extracted netlist: kpex of the flat 4x4 macro took 1164 s here (the
+   pattern on it 550-620 s per corner); it belongs in `make macro` / the sign-off, not CI.
