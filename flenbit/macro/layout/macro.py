@@ -43,6 +43,8 @@ BLOCK_GAP = R.snap_up(4 * (R.Mn_a + R.Mn_b))          # routing room between blo
 LEVEL_GAP = R.snap_up(2 * R.NW_e + NW_b + 2 * (R.Mn_a + R.Mn_b))
 STRAP_W = R.Mn_a
 TIE_STAGGER = 2 * PITCH      # replica wordline tie stubs: end offset per wordline
+STD_SITE = 0.48              # kit standard-cell site width (um)
+STD_GAPS = (0.0, 2 * STD_SITE)   # gaps between standard cells tried in turn (placement retry)
 PINS_PER_CHANNEL_TRACK = 8  # one more routing track under the standard cells per 8 pins
 # extra gap on a side with two ports' row drivers: the inner port's wordline jogs and the outer
 # port's wordline stubs with their Via2 side by side
@@ -189,7 +191,7 @@ def _std_pins(ly, cc):
 LAYOUT_FAULTS = ("short_decoder_outputs",)
 
 
-def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
+def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap=0.0):
     ML = MacroLayout(m)
     cell = m.cell
     bc = ML.bitcell()
@@ -387,7 +389,10 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
             ML.known.append(("Metal3", kdb.DBox(x - HW, 0, x + HW, AH), net))
             ML.term(net, [Terminal(x, 0.5 * H - 0.2, 3), Terminal(x, 0.25 * H, 3)])
         rep_info[p.tag] = (xc0, xr_end)
-        x_rep = xr_end + BLOCK_GAP
+        # the next replica column clears this one's foot leaves (placed under it from xc0)
+        foot_w = max([ML.leaf(i.cell)[1].width for i in rcol
+                      if i.cell in m.leaves and i.name != drv.name] + [0.0])
+        x_rep = max(xr_end, xc0 + foot_w) + BLOCK_GAP
     log(f"replica placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- column periphery
@@ -487,7 +492,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     log(f"column periphery placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- predecoders ('gate' leaves)
-    y_pre = y_periph
+    y_pre = min(y_periph, getattr(ML, "rep_bottom", y_periph))
     x_pre = left_edge
     for i in m.by_group("predec"):
         cc, g = ML.leaf(i.cell)
@@ -509,9 +514,11 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     for i in std:
         cc = ML.stdcell(i.cell)
         w = kdb.Region(cc.shapes(ML.ly.find_layer(189, 4))).bbox().width() * R.DBU
-        if curw + w > (right_edge - left_edge) and cur:
+        if curw + w + (std_gap if cur else 0.0) > (right_edge - left_edge) and cur:
             rows_std.append(cur)
             cur, curw = [], 0.0
+        if cur:
+            curw += std_gap
         cur.append((i, cc, w))
         curw += w
     if cur:
@@ -521,7 +528,17 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
         my = k % 2 == 1
         ybase = yrow - STD_ROW_H
         x = x0
-        for i, cc, w in rowc:
+        for n_in_row, (i, cc, w) in enumerate(rowc):
+            if n_in_row and std_gap:
+                # a gap between two cells (routing room): rails and NWell bridged across it
+                xg = x + std_gap
+                for yc in (ybase, ybase + STD_ROW_H):
+                    ML.box("Metal1", x, yc - STD_RAIL_H / 2, xg, yc + STD_RAIL_H / 2)
+                nw = kdb.Region(cc.shapes(ML.ly.find_layer(*R.L["NWell"]))).bbox().to_dtype(R.DBU)
+                if not nw.empty():
+                    nwt = _place_trans(x, ybase, w, STD_ROW_H, my=my) * nw
+                    ML.box("NWell", x - EPS, nwt.bottom, xg + EPS, nwt.top)
+                x = xg
             tr = _place_trans(x, ybase, w, STD_ROW_H, my=my)
             ML.top.insert(kdb.DCellInstArray(cc.cell_index(), tr))
             pins = _std_pins(ML.ly, cc)
@@ -615,6 +632,17 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=()):
     for pn, box in ML.corridors:
         router.add_metal(3, box, pn, virtual=True)
     failed = _route_all(router, order, log)
+    for k in range(GLOBAL_PASSES):
+        if not failed:
+            break
+        # everything up again, the nets that failed first
+        bad = [n for n in order if n.name in failed]
+        log(f"global pass {k + 1}: {len(bad)} nets failed, routing them first")
+        for n in order:
+            router.rip(n.name)
+        order = bad + [n for n in order if n.name not in failed]
+        failed = _route_all(router, order, log)
+    failed = list(failed.values())
     log(f"routed {len(nets)} nets, {len(failed)} failed ({time.time() - ML.t0:.1f} s)")
     log(f"close vias merged: {router.merge_close_vias()}, notch fills: {router.fill_notches()}")
     for layer, (x1, y1, x2, y2), net in router.shapes:
@@ -644,7 +672,7 @@ def _route_all(router, order, log):
     """Route the nets in `order`; a net that fails rips up its own wiring and every routed net
     near the terminal it could not reach (radius growing with its failures), is routed again
     first and the ripped nets after it. Deterministic: the same order gives the same result.
-    Returns the messages of the nets still unrouted after RIP_MAX_FAILS tries."""
+    Returns {net: message} of the nets still unrouted after RIP_MAX_FAILS tries."""
     from collections import deque
     by_name = {n.name: n for n in order}
     pending = deque(order)
@@ -679,9 +707,10 @@ def _route_all(router, order, log):
                 pending.remove(by_name[b])
             pending.appendleft(by_name[b])
         pending.appendleft(n)
-    return list(failed.values())
+    return failed
 
 
+GLOBAL_PASSES = 2          # whole re-routes with the failed nets first, when rip-up is not enough
 RIP_RADIUS = 1.5           # um around an unreachable terminal, times the net's failure count
 RIP_MAX_FAILS = 8
 RIP_MAX_STEPS = 4000
@@ -850,7 +879,13 @@ def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"),
     (the CDL stays the good circuit)."""
     t0 = time.time()
     m = A.build(variant, rows, cols, faults=faults)
-    gds, ML, failed = build_layout(m, out_dir, log=log, layout_faults=layout_faults)
+    for std_gap in STD_GAPS:
+        # a congested standard-cell area: place the cells again with gaps between them
+        gds, ML, failed = build_layout(m, out_dir, log=log, layout_faults=layout_faults,
+                                       std_gap=std_gap)
+        if not failed:
+            break
+        log(f"{len(failed)} nets unrouted with standard-cell gap {std_gap} um")
     _, cdl_text = A.netlists(m)
     cdl = Path(out_dir) / f"{m.top}.cdl"
     cdl.write_text(cdl_text)

@@ -527,10 +527,10 @@ class Router:
                     f = (x1, y1, x2, y2)
                     # a bridge thinner than the wire would itself be a slot: widen to Mn.a
                     if f[2] - f[0] < R.Mn_a:
-                        c = (f[0] + f[2]) / 2
+                        c = snap((f[0] + f[2]) / 2)
                         f = (c - HW, f[1], c + HW, f[3])
                     if f[3] - f[1] < R.Mn_a:
-                        c = (f[1] + f[3]) / 2
+                        c = snap((f[1] + f[3]) / 2)
                         f = (f[0], c - HW, f[2], c + HW)
                     fills.append((lname, f, net))
         self.shapes += fills

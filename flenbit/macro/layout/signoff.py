@@ -22,6 +22,7 @@ from .macro import layout_macro, short_decoder_outputs
 from .pex import extract_macro
 
 MAX_KIT_JOBS = 3          # shared machine: DRC, LVS, kpex at most at once
+PNG_WIDTH = 1000          # px of the committed report picture
 
 
 def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=True, png=None,
@@ -65,13 +66,17 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
             res["fault_lvs"] = {"caught": not f["match"], "seconds": round(f["seconds"], 1)}
             log(f"{top}: planted decoder-output short {'caught' if not f['match'] else 'NOT caught'}")
         if pex:
-            net, pi = jobs["pex"].result()
-            res["pex"] = dict(pi, netlist=str(net))
-            log(f"{top}: kpex {pi['devices']} devices, {pi['resistors']} R, {pi['capacitors']} C "
-                f"({pi['seconds']:.0f} s)")
+            try:
+                net, pi = jobs["pex"].result()
+                res["pex"] = dict(pi, netlist=str(net))
+                log(f"{top}: kpex {pi['devices']} devices, {pi['resistors']} R, "
+                    f"{pi['capacitors']} C ({pi['seconds']:.0f} s)")
+            except RuntimeError as e:          # kpex failed or was stopped: reported, not ok
+                res["pex"] = {"error": str(e), "devices": 0}
+                log(f"{top}: kpex FAILED: {e}")
     if png:
         from ...layout.bitcell import save_png
-        res["png"] = str(save_png(gds, png, width_px=1600))
+        res["png"] = str(save_png(gds, png, width_px=PNG_WIDTH))
     res["ok"] = (res["drc"]["errors"] == 0 and res["lvs"]["match"]
                  and res.get("fault_lvs", {}).get("caught", True)
                  and (not pex or res["pex"]["devices"] > 0))
