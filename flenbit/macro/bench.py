@@ -237,6 +237,20 @@ def power_on(c: Cond, tm: Timing) -> str:
     return f"PWL(0 0 {tm.ramp:.4g} {c.vdd:g})"
 
 
+def _run(deck: str, tag: str, timeout: float = 7200):
+    """ngspice run; if the transient stops on 'Timestep too small' (seen once in the power-on
+    ramp of a 16x16 at ff), run the same deck once more with Gear integration. The answer is
+    then from the same circuit and stimulus; the retry is printed into the run's log."""
+    try:
+        return ng.run(deck, tag, timeout=timeout)
+    except ng.SimError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        first = deck.index("\n") + 1
+        return ng.run(deck[:first] + "* retried with method=gear after: timestep too small\n"
+                      ".options method=gear\n" + deck[first:], tag + "_gear", timeout=timeout)
+
+
 def extracted_instance(m, netlist) -> tuple[str, str]:
     """(subckt name, instance card) of an extracted macro netlist (kpex, flenbit.macro.layout.
     pex.extract_macro), connected by the port order of its own .subckt line; its ports must be
@@ -297,7 +311,7 @@ def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_v
     t0 = time.time()
     rtag = (f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
             + ("_pex" if extracted else ""))
-    out, rd = ng.run(pattern_deck(m, cycles, c, tm, netlist, extracted), rtag, timeout=7200)
+    out, rd = _run(pattern_deck(m, cycles, c, tm, netlist, extracted), rtag)
     secs = time.time() - t0
     names = [f"q{k}_{p.tag}_{col}".lower() for k in range(len(cycles)) for p in m.ports
              if p.reads for col in range(m.cols)]
@@ -427,7 +441,7 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     deck, names = timing_deck(m, cycles, pat, order, c, tm, netlist)
     rtag = f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
     t0 = time.time()
-    out, rd = ng.run(deck, rtag, timeout=7200)
+    out, rd = _run(deck, rtag)
     secs = time.time() - t0
     f = _figs(out)
     ng.cleanup(rd)
@@ -556,7 +570,7 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     deck = head(m, netlist, c, vdd) + "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
     rtag = f"{m.top}_{tag}_{c.tag}"
     t0 = time.time()
-    out, rd = ng.run(deck, rtag, timeout=7200)
+    out, rd = _run(deck, rtag)
     secs = time.time() - t0
     f = ng.figures(out, names, rtag)
     ng.cleanup(rd)
