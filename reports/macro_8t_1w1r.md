@@ -30,6 +30,7 @@ Devices: 160 in bitcells (array + replica), 202 in our periphery leaves, 22 kit 
 | netlist | corner | cycles | bits compared | mismatches | time s |
 |---|---|---|---|---|---|
 | extracted (kpex 2.5D RC) | tt_1.2V_27C | 38 | 148 | 0 | 624 |
+| extracted (kpex 2.5D RC) | ff_1.32V_-40C | 38 | 148 | 0 | 363 |
 | extracted (kpex 2.5D RC) | ss_1.08V_125C | 38 | 148 | 0 | 547 |
 
 ## Notes (written by hand; the tables above are generated)
