@@ -15,7 +15,9 @@ Architecture (per port, everything happens in the CLK-high phase):
   SAE = CLK & REN_l & DONE into the column latches. PCHB = CLK | SAE: the read bitlines are
   precharged while CLK is low and only after SAE has closed the latches;
 - with CLK low every wordline enable is low whatever the registers hold, which is the
-  power-on and retention guarantee (no reset needed).
+  power-on and retention guarantee (no reset needed);
+- read/write ports (8t_2rw, ports A and B): per port ADDR, EN, WE, D, Q; one operation per
+  port and cycle, the same CLK-high-phase scheme (see `_rw_port`).
 """
 from __future__ import annotations
 
