@@ -45,8 +45,24 @@ periphery levels under the array; predecoders, kit standard-cell rows below; mac
 - VDD: Metal1.pin strap on the left; VSS: Metal1.pin strap on the right (unchanged).
 - A Metal3 corridor above every pin up to the standard cells is kept for that pin's net.
 
-## Status
-See the final report of the layout helper (and `signoff.json` of a run) for numbers.
+## Status (2026-12-16, shared 8-core machine under load; kit DRC = full deck + --antenna)
+| macro | layout+route | DRC | LVS | decoder short | kpex | size (um) | um2/bit |
+|---|---|---|---|---|---|---|---|
+| 8t_1w1r 4x4 | 15-35 s | 0 | match | caught | 731 X / 6199 R / 35290 C, 1217 s | 39.0 x 88.1 | 215 |
+| 8t_1w1r 16x16 | 16 s | 0 (44 s) | match (9 s) | caught | not finished: flat 2.5D stopped after 42 min at 11 GB | 92.6 x 127.7 | 46.2 |
+| 10t_1w2r 4x4 | 36 s | 0 | match | - | - | 60.4 x 115.0 | 434 |
+| 10t_1w2r 16x16 | routing incomplete (a VDD-tied kit-cell pin walled in; placement retries running) | | | | | ~107 x 160 | ~67 |
+| 8t_2rw | waits for the circuit side (assembly raises) | | | | | | |
+
+- The extracted 4x4 (kpex netlist wrapped by `bench_netlist`) runs in `bench.run_pattern`:
+  checkerboard + inverse, 10 cycles, 36 reads compared with Icarus, 0 mismatches, 2487 s.
+- kpex's own LVS of the flat copy reports "Netlists don't match" (it does not combine the
+  folded fingers: 731 device cards vs 614 devices after combination in the kit LVS); the
+  extraction still completes with all macro pins as ports.
+- 16x16 kpex: the flat 2.5D run grows past 11 GB and 40 min; needs `--halo` or a hierarchical
+  (per-block) extraction - not done.
+- Area is over the 30 um2/bit row: the column periphery (5 levels, wdrv and sense need 2
+  bitcell widths) and 5 standard-cell rows dominate the height.
 
 ## Requests to the lead
 - CLI/Makefile: `python -m flenbit macro-layout --variant V --rows R --cols C` ->
