@@ -405,3 +405,55 @@ def snm_pfail(cell: Cell, c: b.Cond, thr: float = 0.0, wl_on=(), seed: int = 1,
     sp = MismatchSpace(cell)
     G = Counter(snm_function(cell, c, wl_on, points, workers, log))
     return pfail(G, sp.dim, thr, seed, n_max, target_rel, n_explore=n_explore)
+
+
+# ----------------------------------------------------------- write margin
+
+def write_margin_deck(cell: Cell, c: b.Cond, Z, points: int = 200) -> tuple[str, list]:
+    """The write-trip bench (`benches.write_trip_deck`: wordline DC sweep, bitlines set to write,
+    each port and polarity on its own copy of the cell) with the same explicit mismatch vector
+    on every copy, one sample after the other. Prints `WM m_1 .. m_k` per sample: the margin
+    VDD - V_trip of each (port, value); a copy that never flips gives a margin of VDD - 10."""
+    deck, nodes = b.write_trip_deck(cell, c, points)
+    head = deck[:deck.index(".control")]
+    sweep = next(ln for ln in deck.splitlines() if ln.startswith("dc VWL"))
+    sp = MismatchSpace(cell)
+    prefixes = sorted({f"W{p}{v}" for p, v, _ in nodes})
+    lines = [".control"]
+    for z in np.atleast_2d(Z):
+        lines += sp.alter_lines(z, prefixes)
+        lines.append(sweep)
+        for k, (_, _, n) in enumerate(nodes):
+            lines += [f"let t{k} = 10", f"meas dc t{k} when v({n})={c.vdd / 2:g} fall=1",
+                      f"let m{k} = {c.vdd:g} - t{k}"]
+        lines.append("echo WM " + " ".join(f"$&m{k}" for k in range(len(nodes))))
+        lines.append("destroy all")
+    lines += ["echo FIG done = 1", ".endc"]
+    return head + "\n".join(lines) + "\n.end\n", nodes
+
+
+def _run_wm(cell, c, Z, points, tag):
+    deck, nodes = write_margin_deck(cell, c, Z, points)
+    out, rd = ng.run(deck, tag, timeout=1800)
+    ng.figures(out, ["done"], tag)
+    ng.cleanup(rd)
+    rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("WM ")]
+    if len(rows) != len(Z):
+        raise ng.SimError(f"{tag}: {len(rows)} write margins for {len(Z)} samples")
+    return np.array(rows, float)
+
+
+def margin_function(cell: Cell, c: b.Cond, points: int = 200, workers=None, log=None):
+    """G(Z) -> (n, ports x 2) write margins (V) under explicit mismatch, on the pool."""
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+
+    def G(Z):
+        Z = np.atleast_2d(Z)
+        parts = [(i, Z[i:i + CHUNK]) for i in range(0, len(Z), CHUNK)]
+        tag = f"{cell.name}_xwm_{c.tag}"
+        res = pool(lambda p: _run_wm(cell, c, p[1], points, f"{tag}_{p[0]}"), parts,
+                   cpu_workers(workers), log=log, what="write-margin chunks",
+                   label=lambda p: f"{tag} {p[0]}")
+        return np.concatenate(res)
+    return G

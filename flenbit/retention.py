@@ -268,8 +268,14 @@ def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, 
         data = json.loads(Path(json_path).read_text())
     want = [f"{variant}/{c}/{float(t):g}" for c in corners for t in temps]
     if data is None or any(w not in data for w in want):
-        log(f"retention plan: simulating {len(want)} conditions of {variant} (no stored PVT data)")
-        data = {**(data or {}), **pvt([variant], corners, temps, n, seed, workers, log)}
+        log(f"retention plan: simulating the conditions of {variant} missing from {json_path}")
+        missing = sorted({(w.split("/")[1], float(w.split("/")[2])) for w in want if w not in (data or {})})
+        new = {}
+        for c in sorted({m[0] for m in missing}):
+            new.update(pvt([variant], [c], [t for cc, t in missing if cc == c], n, seed, workers, log))
+        data = {**(data or {}), **new}
+        Path(json_path).parent.mkdir(parents=True, exist_ok=True)
+        Path(json_path).write_text(json.dumps(data, indent=1))
     rows = [data[w] for w in want]
     per = []
     for r in rows:
@@ -285,7 +291,18 @@ def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, 
         p["leak_vret"] = _leak_at(r, vret) if vret else None
         p["leak_1v2"] = (r.get("leak") or {}).get("1.2")
         p["saving"] = (1 - p["leak_vret"] / p["leak_1v2"]) if p["leak_vret"] and p["leak_1v2"] else None
-    return {"variant": variant, "bits": bits, "yield": yield_, "p_bit": float(-np.expm1(np.log(yield_) / bits)),
+    # importance-sampling correction: the largest (IS-derived - model) DRV_5sigma of this variant
+    # in the stored IS points of `make retention`, added to V_ret (never subtracted)
+    corr = None
+    ij = Path(json_path).parent / "retention_is.json"
+    if ij.is_file():
+        pts = [x for x in json.loads(ij.read_text()).get("points", [])
+               if x["variant"] == variant and x.get("drv5_is") is not None]
+        if pts:
+            corr = max(0.0, max(x["drv5_is"] - x["drv5_model"] for x in pts))
+    vret_is = (math.ceil(round((vret + corr) / STEP, 6)) * STEP) if (vret and corr is not None) else None
+    return {"vret_is": vret_is, "is_correction": corr,
+            "variant": variant, "bits": bits, "yield": yield_, "p_bit": float(-np.expm1(np.log(yield_) / bits)),
             "sigma": k, "vret": vret, "corner": wc, "temp": wt, "rows": per,
             "macro": "the macro's figures do not exist yet (issue 11): cell array only"}
 
@@ -295,6 +312,9 @@ def plan_text(p: dict) -> str:
              f"- per-bit failure probability 1 - Y^(1/N) = {p['p_bit']:.3g}; required sigma {p['sigma']:.2f}",
              f"- worst-case V_ret over the grid: {_mv(p['vret'])} mV, set by {p['corner']} at {p['temp']:g} C "
              "(DRV at that sigma from the per-lobe model, 5 mV grid)",
+             (f"- with the importance-sampling correction of `make retention` (+{p['is_correction'] * 1e3:.0f} mV, "
+              f"the largest IS-derived minus model DRV_5sigma of this variant): V_ret {_mv(p['vret_is'])} mV"
+              if p.get("vret_is") else "- no importance-sampling correction stored (run `make retention`)"),
              f"- {p['macro']}", "",
              "| corner | T (C) | V_ret here mV | leak/bit @V_ret pA | leak/bit @1.2 V pA | saving |",
              "|---|---|---|---|---|---|"]
@@ -333,6 +353,26 @@ def plot_leakage(data: dict, p: dict, path: Path) -> None:
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
+
+
+def run_plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, temps=TEMPS,
+             out_dir: Path = BUILD / "retention", jobs=None, log=print) -> str:
+    """The `flenbit retention` command: validate, plan (stored PVT data of `make retention`
+    when it covers the grid, else simulate the missing conditions), print and write
+    `<out_dir>/plan_<variant>_<bits>.md` and the leakage plot `..._leak.png`."""
+    validate(variant, bits, yield_, corners, temps)
+    p = plan(variant, bits, yield_, tuple(corners), tuple(float(t) for t in temps), workers=jobs, log=log)
+    text = plan_text(p)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    stem = out_dir / f"plan_{variant}_{bits}"
+    Path(f"{stem}.md").write_text(text)
+    js = BUILD / "retention_pvt.json"
+    data = json.loads(js.read_text()) if js.is_file() else {}
+    if all(f"{variant}/{c}/{float(t):g}" in data for c in corners for t in temps):
+        plot_leakage(data, p, Path(f"{stem}_leak.png"))
+    (out_dir / f"plan_{variant}_{bits}.json").write_text(json.dumps(p, indent=1, default=float))
+    return text + f"\nwritten: {stem}.md, {stem}_leak.png\n"
 
 
 # ------------------------------------------------------------ high sigma checks
@@ -469,6 +509,46 @@ def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=p
     return out
 
 
+def min_quantile(Y, k: float) -> float:
+    """k-sigma point of min over the columns of Y, each column its own Gaussian, independent:
+    F_min = 1 - prod(1 - F_j) (the per-lobe model for any number of failure modes)."""
+    from scipy.optimize import brentq
+    from scipy.stats import norm
+    mu, sd = Y.mean(0), Y.std(0, ddof=1)
+    target = norm.cdf(-k)
+
+    def f(x):
+        return np.log(max(-np.expm1(np.sum(norm.logsf(x, mu, sd))), 1e-300)) - np.log(target)
+    lo, hi = float((mu - (k + 8) * sd).min()), float(mu.max() + 10 * sd.max())
+    return float(brentq(f, lo, hi, xtol=1e-9))
+
+
+def write_tail(variants=None, corners=CORNERS, n: int = 200, seed: int = 51, is_corners=("tt",),
+               workers=None, log=print) -> list[dict]:
+    """Write-trip margin (VDD - V_trip, worst port and polarity) at 4 and 5 sigma per corner,
+    1.2 V, 27 C: per-mode Gaussian model from n explicit samples; IS P(margin <= model 5-sigma
+    value) at `is_corners`."""
+    from .importance import Counter, margin_function, pfail
+    out = []
+    for v in variants or list(VARIANTS):
+        cell = make_cell(v)
+        sp = MismatchSpace(cell)
+        for corner in corners:
+            c = b.Cond(corner, 1.2, 27.0)
+            G = margin_function(cell, c, workers=workers)
+            Y = G(np.random.default_rng(seed).standard_normal((n, sp.dim)))
+            row = {"variant": v, "corner": corner, "n": n, "mu_min": float(Y.min(1).mean()),
+                   "worst_mode_mu": float(Y.mean(0).min()), "sd_max": float(Y.std(0, ddof=1).max()),
+                   "q4": min_quantile(Y, 4), "q5": min_quantile(Y, 5)}
+            if corner in is_corners:
+                r = pfail(Counter(G), sp.dim, row["q5"], seed=seed)
+                row["is"] = r.as_dict()
+            out.append(row)
+            log(f"write margin {v} {corner}: 4-sigma {row['q4'] * 1e3:.0f} mV, 5-sigma {row['q5'] * 1e3:.0f} mV"
+                + (f", IS P(<= 5-sigma) {row['is']['p']:.3g}" if "is" in row else ""))
+    return out
+
+
 # ------------------------------------------------------------------ report
 
 def _p(x):
@@ -476,7 +556,7 @@ def _p(x):
 
 
 def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = None,
-                 points: list | None = None, read: list | None = None,
+                 points: list | None = None, read: list | None = None, write: list | None = None,
                  path: Path = REPORTS / "retention.md", plots: bool = True,
                  plot_dir: Path = REPORTS) -> str:
     variants = sorted({r["variant"] for r in data.values()})
@@ -552,6 +632,18 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                      f"{i['sigma']:.2f} | {i['n_sims']} | "
                      f"{'-' if x['drv5_model'] is None else f'{x['drv5_model'] * 1e3:.0f}'} | "
                      f"{'-' if x['drv5_is'] is None else f'{x['drv5_is'] * 1e3:.0f}'} |")
+        drv_pts = [x for x in points if x["drv5_is"] is not None]
+        if drv_pts:
+            sig = [x["is"]["sigma"] for x in drv_pts]
+            dd = [(x["drv5_is"] - x["drv5_model"]) * 1e3 for x in drv_pts]
+            met = [x for x in points if x["is"]["rel_ci"] <= 0.2 + 5e-3 and x["is"]["n_sims"] <= 5000]
+            L += ["", f"At the model's DRV_5sigma the measured sigma is {min(sig):.2f}..{max(sig):.2f} "
+                  f"(5 expected); IS-derived minus model DRV_5sigma {min(dd):+.0f}..{max(dd):+.0f} mV. "
+                  "The model extrapolates each lobe's Gaussian to SNM = 0, but a cell turns monostable "
+                  "while a lobe still has a few mV, and the collapse boundary is not normal to the lobe's "
+                  "gradient: where the model's 100-cell fit came out optimistic, IS finds more failures. "
+                  f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points; the "
+                  "others stopped at 5000 with the interval shown."]
     if read:
         L += ["", "## 2RW read SNM at the tail (both wordlines high, 1.2 V, 27 C)", "",
               "| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma mV | 5-sigma mV | "
@@ -562,6 +654,16 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                      f"{x['sd_h'] * 1e3:.2f} | {x['sd_l'] * 1e3:.2f} | {x['q4'] * 1e3:.1f} | "
                      f"{x['q5'] * 1e3:.1f} | {x['q5_iid'] * 1e3:.1f} | "
                      f"{'-' if not i else f'{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] in {i['n_sims']} sims'} |")
+    if write:
+        L += ["", "## Write-trip margin at the tail (VDD - V_trip, worst port and polarity, 1.2 V, 27 C)", "",
+              "Per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j).", "",
+              "| variant | corner | n | mean of worst margin mV | largest mode sigma mV | 4-sigma mV | 5-sigma mV | "
+              "IS P(margin <= 5-sigma value) |", "|---|---|---|---|---|---|---|---|"]
+        for x in write:
+            i = x.get("is")
+            L.append(f"| {x['variant']} | {x['corner']} | {x['n']} | {x['mu_min'] * 1e3:.0f} | "
+                     f"{x['sd_max'] * 1e3:.1f} | {x['q4'] * 1e3:.0f} | {x['q5'] * 1e3:.0f} | "
+                     f"{'-' if not i else f'{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] in {i['n_sims']} sims'} |")
     L += ["", "## Planner answers (`python -m flenbit retention --variant V --bits N --yield Y`)", ""]
     for v in variants:
         for bits in (256, 65536):
@@ -570,9 +672,11 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
             except (ValueError, KeyError):
                 continue
             sav = [r["saving"] for r in p["rows"] if r["saving"] is not None]
+            isv = (f"; with the IS correction (+{p['is_correction'] * 1e3:.0f} mV, largest IS-derived minus "
+                   f"model DRV_5sigma of {v}) {_mv(p['vret_is'])} mV") if p.get("vret_is") else ""
             L.append(f"- {v}, {bits} bits, 99.9 %: {p['sigma']:.2f} sigma -> V_ret {_mv(p['vret'])} mV "
-                     f"({p['corner']} {p['temp']:g} C); cell leakage saving against 1.2 V "
-                     f"{min(sav) * 100:.0f}..{max(sav) * 100:.0f} % over the grid." if sav else
+                     f"({p['corner']} {p['temp']:g} C){isv}; cell leakage per bit at V_ret against 1.2 V: "
+                     f"saving {min(sav) * 100:.1f}..{max(sav) * 100:.1f} % over the grid." if sav else
                      f"- {v}, {bits} bits: V_ret {_mv(p['vret'])} mV")
             if plots and bits == 256:
                 plot_leakage(data, p, Path(plot_dir) / f"retention_leak_{v}.png")
@@ -597,16 +701,18 @@ def main(argv=None) -> int:
         data = json.loads(js.read_text())
     else:
         data = pvt(n=a.n, workers=a.jobs, out_json=js)
-    extra = {}
     ej = BUILD / "retention_is.json"
-    if not a.skip_is:
-        extra["proof"] = kit_proof(workers=a.jobs)
-        extra["vs_plain"] = is_vs_plain(workers=a.jobs)
-        extra["points"] = is_points(data, workers=a.jobs)
-        extra["read"] = read_tail(workers=a.jobs)
-        ej.write_text(json.dumps(extra, indent=1, default=float))
-    elif ej.is_file():
-        extra = json.loads(ej.read_text())
+    extra = json.loads(ej.read_text()) if (a.reuse and ej.is_file()) else {}
+    stages = {"proof": lambda: kit_proof(workers=a.jobs),
+              "vs_plain": lambda: is_vs_plain(workers=a.jobs),
+              "points": lambda: is_points(data, workers=a.jobs),
+              "read": lambda: read_tail(workers=a.jobs),
+              "write": lambda: write_tail(workers=a.jobs)}
+    for name, fn in stages.items():
+        if a.skip_is or name in extra:
+            continue
+        extra[name] = fn()
+        ej.write_text(json.dumps(extra, indent=1, default=float))   # after every stage
     print(write_report(data, **extra))
     return 0
 

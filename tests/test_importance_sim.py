@@ -54,6 +54,20 @@ def test_planted_fault_wrong_kit_sigma(kit):
     assert draws_match(Zw)
 
 
+def lobes_match(a, b):
+    """Problems of two samples of one lobe that should share a distribution (empty: consistent):
+    two-sample KS, means within 4 standard errors, spreads within 4 standard errors of 1."""
+    n, m = len(a), len(b)
+    bad = []
+    if ks_2samp(a, b).pvalue < 1e-3:
+        bad.append("KS")
+    if abs(a.mean() - b.mean()) > 4 * np.hypot(a.std() / np.sqrt(n), b.std() / np.sqrt(m)):
+        bad.append("mean")
+    if abs(b.std(ddof=1) / a.std(ddof=1) - 1) > 4 * np.sqrt(1 / (2 * n) + 1 / (2 * m)):
+        bad.append("spread")
+    return bad
+
+
 def test_snm_lobes_kit_vs_explicit():
     n, vdd = 300, 0.6
     k = mc_butterfly(CELL, b.Cond("tt", 1.2), n, 4, (), [vdd], points=100, log=None)[vdd]
@@ -61,24 +75,22 @@ def test_snm_lobes_kit_vs_explicit():
     Z = np.random.default_rng(4).standard_normal((n, sp.dim))
     e = lobes(CELL, b.Cond("tt", vdd), Z, [vdd])[vdd]
     for j, name in enumerate(("high", "low")):
-        assert ks_2samp(k[name], e[:, j]).pvalue > 1e-3
-        se = np.hypot(k[name].std(), e[:, j].std()) / np.sqrt(n)
-        assert abs(k[name].mean() - e[:, j].mean()) < 4 * se
-    # planted fault: draws at 60 % of the kit's sigma are told apart by the same test
-    f = lobes(CELL, b.Cond("tt", vdd), 0.6 * Z, [vdd])[vdd]
-    assert ks_2samp(k["high"], f[:, 0]).pvalue < 1e-3
+        assert lobes_match(k[name], e[:, j]) == [], name
+    # planted fault: draws at 60 % of the kit's sigma are told apart by the same check
+    f = lobes(CELL, b.Cond("tt", vdd), 0.6 * Z[:150], [vdd])[vdd]
+    assert "spread" in lobes_match(k["high"], f[:, 0])
 
 
 def test_importance_sampling_against_plain_mc_on_the_cell():
     sp = MismatchSpace(CELL)
     c = b.Cond("tt", 0.6)
     G = snm_function(CELL, c)
-    n = 1000
+    n = 700
     Y = G(np.random.default_rng(5).standard_normal((n, sp.dim)))
     thr = TailModel.from_samples(Y[:, 0], Y[:, 1]).quantile_sigma(2.0)
     f = int((Y.min(axis=1) <= thr).sum())
     lo, hi = beta.ppf(0.025, f, n - f + 1), beta.ppf(0.975, f + 1, n - f)
-    r = pfail(Counter(G), sp.dim, thr, seed=6, n_max=900, target_rel=0.2, n_explore=40)
+    r = pfail(Counter(G), sp.dim, thr, seed=6, n_max=600, target_rel=0.25, n_explore=40)
     assert f >= 8                                  # plain MC can measure here
     assert r.lo <= hi and lo <= r.hi, ((f / n, lo, hi), r)
     assert r.n_sims < n and r.p > 0

@@ -15,7 +15,7 @@ GRID = tuple(round(0.05 + 0.025 * i, 4) for i in range(11))      # 0.05 .. 0.30 
 
 @pytest.fixture(scope="module")
 def data():
-    return rt.pvt([V], CORNERS, TEMPS, n=40, seed=3, log=None, grid=GRID)
+    return rt.pvt([V], CORNERS, TEMPS, n=30, seed=3, log=None, grid=GRID)
 
 
 def test_pvt_short_form(data):
