@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: client macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
+.PHONY: compact macro-layout client macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
 
 all: characterise
 
@@ -81,6 +81,17 @@ test: venv
 # timing and replica tracking, minimum cycle, energy, retention (reports/macro_<variant>.md)
 macro: venv
 	$(PY) -m flenbit macro --variant 8t_1w1r --rows 16 --cols 16
+
+# macro layout sign-off: kit DRC (full deck, --antenna), LVS, planted decoder short; kpex 2.5D
+# RC of the 4x4 (the flat 16x16 extraction does not finish: see reports/macro_8t_1w1r.md)
+macro-layout: venv
+	$(PY) -m flenbit macro-layout --variant 8t_1w1r --rows 4 --cols 4
+	$(PY) -m flenbit macro-layout --variant 8t_1w1r --rows 16 --cols 16 --no-pex \
+	  --png reports/macro_8t_1w1r.png
+
+# compact (thin-cell) bitcell layouts, issue 15: every sizing, tiles, 8x8, planted faults
+compact: venv
+	$(PY) -m flenbit.layout.compact_signoff
 
 # the one list of figures not yet met (from the committed reports/figures_*.json)
 unmet: venv

@@ -124,6 +124,13 @@ def main(argv=None) -> int:
     cl.add_argument("--period", type=float, default=2.5, help="clock period, ns")
     if argv is None:
         argv = sys.argv[1:]
+    if argv and argv[0] == "macro-layout":
+        from .macro.layout.signoff import main as signoff_main
+        try:
+            return signoff_main(list(argv[1:]))
+        except (ValueError, NotImplementedError, SimError) as e:
+            print(f"flenbit: error: {e}", file=sys.stderr)
+            return 2
     if argv and argv[0] == "macro":
         from .macro.report import main as macro_main
         try:
@@ -137,6 +144,8 @@ def main(argv=None) -> int:
         return unmet_main(rest)
     sub.add_parser("macro", help="prove the register-file macro at transistor level "
                                  "(flenbit macro -h); reports/macro_<variant>.md")
+    sub.add_parser("macro-layout", help="lay out the macro, kit DRC/LVS, planted decoder "
+                                        "short, kpex (flenbit macro-layout -h)")
     sub.add_parser("unmet", help="print the list of figures not yet met (flenbit unmet -h)")
     sub.add_parser("release", help="refuse, naming the rows, while a figure is not yet met")
     args = ap.parse_args(argv)
