@@ -168,15 +168,56 @@ logic-rule cell does not get.
 
 - LEF 5.8 per cell and per 8x8 array (`cells/<variant>/*.lef`, `python -m flenbit views`),
   read by OpenROAD without warnings (test).
-- Liberty per corner for the 8x8 array (`cells/<variant>/*_array8x8_{tt,ff,ss}.lib`, tt 1.2 V
-  27 C, ff 1.32 V -40 C, ss 1.08 V 125 C; `python -m flenbit liberty`, ~7 min on 8 idle cores):
-  NLDM 3x3 WL-to-Q delay and transition (WL slew x load on Q), D/WE setup and hold and the WL
-  minimum pulse found by bisection, every input pin's capacitance and the leakage, all measured
-  by ngspice on the transistor-level array with bench precharge and write drivers (Q = the read
-  bitline). The Liberty pins (WL/WE/D/Q) are the behavioural block's, not the LEF's bare
-  bitlines. OpenSTA reads each file and reports a path; OpenROAD reads them cleanly (tests).
-  See `reports/handover.md` for what the block models and its limits.
+- Register-file macro views (issue 12), `cells/<variant>/macro/` (today 8t_1w1r 4x4): LEF 5.8
+  from the macro GDS (one LEF writer, `views/lef.abstract_lef`, serves cell, array and macro),
+  Liberty tt/ff/ss measured by ngspice on the macro netlist (CLK->Q NLDM tables, setup/hold of
+  every input, minimum period and CLK widths, pin caps, leakage, energy per read/write/idle;
+  the header names the netlist and records a hash of every input), Verilog model. `make
+  liberty` writes them; `python -m flenbit liberty --check` lists stale views and a test fails
+  on a stale one. A test proves LEF pins, Liberty pins, Verilog ports and GDS labels are one set
+  with the same directions and widths. The old 8x8 array Liberty (pins no layout had) is
+  retired; the 8x8 array stays as a test structure.
+- `make client` (`flenbit/client/`): a sample logger (counter writes samples into the macro, a
+  reader streams them back), Yosys on sg13g2_stdcell, our OpenROAD script, OpenSTA at ss with
+  the macro's Liberty, the routed GDS merged with the macro's GDS on the kit DRC deck and LVS
+  (`run_lvs.py`), gate-level Icarus with the macro model; `reports/client.md`, `client.png`.
 - 8x8 array layout tiled from the cell, DRC and LVS clean as a whole (test).
+
+## Register-file macro (`flenbit/macro/`, issue 11)
+
+`python -m flenbit macro --variant V --rows R --cols C` (R, C powers of two, 4..16; `make
+macro`: 8t_1w1r 16x16) proves the macro at transistor level and writes
+`reports/macro_<variant>.md` and `reports/figures_macro.json` (the spec rows of `scope: macro`).
+
+- Circuit (`assembly.build` -> one description of every instance and net; SPICE/CDL and the
+  layout placement both read it): kit latches `sg13g2_dllrq_1` (by reference) as input
+  registers, transparent while CLK is low; predecoders and row drivers (NAND + driver, in the
+  row pitch), write drivers with write-bitline conditioning, read precharge, single-ended
+  sensing into a latch (ours, `macro/leaf.py`); every wordline enable is gated by CLK high, so
+  with CLK stopped no wordline can rise (power-on and retention need no reset). Read timing
+  per read port from a replica column of real cells on the same bitline load: its detector
+  raises DONE, which ends the wordline pulse and fires the sense latch (no delay chain).
+- Verilog model `macro/verilog.py` (read of the row written in the same cycle gives X, the
+  write happens); every transistor-level read is compared with it in Icarus.
+- Layout (`macro/layout/`): our leaf generator (static CMOS in the bitcell's row/column pitch,
+  read from the bitcell layout), a deterministic maze router on Metal2-5, kit standard cells
+  by reference; `make macro-layout` / `python -m flenbit macro-layout`: kit DRC, LVS, planted
+  decoder-output short, kpex of the flat macro, PNG (`reports/macro_8t_1w1r.png`).
+- Tests by level (`tests/macro/`): leaf cells, decoder, macro; layout; planted faults
+  (precharge removed, sense enable from the clock at ss, weak wordline driver, write enable
+  not gated by CLK in retention, shorted decoder outputs).
+
+What is measured, what is not, and on which netlist: `reports/macro_<variant>.md`. The macro
+rows of the spec count only on the extracted macro; today they are in the list of figures
+not yet met (`flenbit unmet`).
+
+## Compact bitcell layouts (`flenbit/layout/compact*.py`, issue 15)
+
+A thin-cell style under logic rules (no SRAM exemption): 8t_1w1r 4.45 x 1.10 um (4.90 um2,
+5.04 with a tap row every 34 rows), 8t_2rw 6.30 um2 (6.48), 10t_1w2r 7.23 um2 (7.45); DRC 0 and
+LVS match for cells, 2x2 tiles, 8x8 arrays and 15 sizings; latch-up spacing proven on a tiled
+array; planted faults caught (`make compact`, `reports/layout_compact.md`). It is not yet the
+default: the macro periphery and the views still use the original style.
 
 ## Post-layout: R and C extraction (`flenbit/pex.py`)
 
