@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -183,7 +182,7 @@ def figures(variant, out, source="schematic") -> dict:
     else:
         res["tt"]["_errors"]["area_per_bit"] = src
     for c in CORNERS:
-        keys = [f"retention_{c}"] + ([f"retention_tt_-40C", f"retention_tt_125C"] if c == "tt" else [])
+        keys = [f"retention_{c}"] + (["retention_tt_-40C", "retention_tt_125C"] if c == "tt" else [])
         if all(ok(k) for k in keys):
             res[c]["retention_errors"] = sum(len(out[k]["errors"]) + (out[k]["wl_max"] >= 0.1)
                                              for k in keys)
