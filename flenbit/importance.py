@@ -324,8 +324,8 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
     # failing samples it generated (the optimal mean shift for this family); pilots are not
     # part of the estimate, their simulations are counted
     for _ in range(adapt):
-        nb = min(pilot, n_max - G.n)
-        if nb < pilot:
+        nb = pilot
+        if n_max - G.n < pilot + n_min:      # not enough budget left for a pilot: sample as is
             break
         idx = rng.choice(len(comps), size=nb, p=wts)
         Z = rng.standard_normal((nb, dim)) + np.array(comps)[idx]
@@ -362,6 +362,8 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
         p, lo, hi = weighted_estimate(fa, lw)
         if len(fa) >= n_min and p > 0 and (hi - lo) / 2 <= target_rel * p:
             break
+    if not fails:
+        raise ValueError(f"importance sampling: the search spent the whole budget n_max={n_max}")
     fa, lw = np.concatenate(fails), np.concatenate(logws)
     p, lo, hi = weighted_estimate(fa, lw)
     return PFail(p, lo, hi, G.n, G.n - n_before, int(fa.sum()),
@@ -369,11 +371,11 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
 
 
 def pfail(G, dim: int, thr: float, seed: int = 1, n_max: int = 5000, target_rel: float = 0.2,
-          n_explore: int = 60, **kw) -> PFail:
+          n_explore: int = 60, n_refine: int = 150, iters: int = 2, **kw) -> PFail:
     """MPFP search plus importance sampling; G(Z) -> (n, k) outputs, fail when any <= thr."""
     rng = np.random.default_rng(seed)
     Gc = G if isinstance(G, Counter) else Counter(G)
-    shifts = find_mpfp(Gc, dim, thr, rng, n_explore=n_explore)
+    shifts = find_mpfp(Gc, dim, thr, rng, n_explore=n_explore, iters=iters, n_refine=n_refine)
     return is_sample(Gc, shifts, thr, rng, n_max=n_max, target_rel=target_rel, **kw)
 
 

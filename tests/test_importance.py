@@ -99,6 +99,11 @@ def test_planted_fault_missed_lobe():
     assert not covers(r, truth)
 
 
+def test_search_spending_the_budget_is_an_error():
+    with pytest.raises(ValueError, match="budget"):
+        pfail(linear([5.0], [unit(0)]), DIM, 0.0, seed=1, n_max=100)
+
+
 def test_counter_counts_every_simulation():
     G = Counter(linear([5.0], [unit(0)]))
     r = pfail(G, DIM, 0.0, seed=9, n_max=1500, target_rel=1e-6)

@@ -90,7 +90,9 @@ def test_importance_sampling_against_plain_mc_on_the_cell():
     thr = TailModel.from_samples(Y[:, 0], Y[:, 1]).quantile_sigma(2.0)
     f = int((Y.min(axis=1) <= thr).sum())
     lo, hi = beta.ppf(0.025, f, n - f + 1), beta.ppf(0.975, f + 1, n - f)
-    r = pfail(Counter(G), sp.dim, thr, seed=6, n_max=600, target_rel=0.25, n_explore=40)
+    r = pfail(Counter(G), sp.dim, thr, seed=6, n_max=800, target_rel=0.25, n_explore=40,
+              n_refine=60, iters=1)
     assert f >= 8                                  # plain MC can measure here
     assert r.lo <= hi and lo <= r.hi, ((f / n, lo, hi), r)
-    assert r.n_sims < n and r.p > 0
+    # at a similar count (search included) IS gives a narrower interval than plain MC
+    assert r.n_sims <= 800 and r.p > 0 and (r.hi - r.lo) < (hi - lo)
