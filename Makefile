@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: compact macro-layout client macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
+.PHONY: retention compact macro-layout client macro unmet release views liberty handover all venv generate characterise check check-long faults mc-long drv-mc array test clean cace cace-datasheets bench-mc check-pex pex-crosscheck
 
 all: characterise
 
@@ -88,6 +88,11 @@ macro-layout: venv
 	$(PY) -m flenbit macro-layout --variant 8t_1w1r --rows 4 --cols 4
 	$(PY) -m flenbit macro-layout --variant 8t_1w1r --rows 16 --cols 16 --no-pex \
 	  --png reports/macro_8t_1w1r.png
+
+# retention over PVT, explicit-draw proof, IS vs plain MC and at the 5-sigma points,
+# read/write tails: reports/retention.md + reports/retention_*.png (~2 h on 3 workers)
+retention: venv
+	$(PY) -m flenbit.retention
 
 # compact (thin-cell) bitcell layouts, issue 15: every sizing, tiles, 8x8, planted faults
 compact: venv

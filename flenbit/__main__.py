@@ -109,6 +109,15 @@ def main(argv=None) -> int:
     dm.add_argument("--corners", nargs="+", default=list(CORNERS))
     dm.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 125.0])
     dm.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
+    rt = sub.add_parser("retention", help="retention planner: required sigma, worst-case V_ret "
+                        "over PVT, leakage per bit at V_ret and at 1.2 V")
+    rt.add_argument("--variant", default="8t_1w1r")
+    rt.add_argument("--bits", type=int, default=256)
+    rt.add_argument("--yield", dest="yield_", type=float, default=0.999)
+    rt.add_argument("--corners", nargs="+", default=list(CORNERS))
+    rt.add_argument("--temps", nargs="+", type=float, default=[-40.0, 0.0, 27.0, 85.0, 125.0])
+    rt.add_argument("--jobs", type=int, default=None)
+    rt.add_argument("--out", type=Path, default=BUILD / "retention")
     vw = sub.add_parser("views", help="write the LEF abstracts (cell and 8x8 array) per variant")
     vw.add_argument("--variants", nargs="+", default=list(VARIANTS), choices=list(VARIANTS))
     lb = sub.add_parser("liberty", help="macro LEF, Liberty per corner (ngspice) and Verilog "
@@ -269,6 +278,14 @@ def main(argv=None) -> int:
             print(text)
             print("ARRAY PATTERN: " + ("PASS" if ok else "FAIL"))
             return 0 if ok else 1
+        if args.cmd == "retention":
+            from .retention import run_plan, validate
+            positive("--jobs", args.jobs)
+            validate(args.variant, args.bits, args.yield_, args.corners, args.temps)
+            writable(args.out / "plan.md", "--out")
+            print(run_plan(args.variant, args.bits, args.yield_, args.corners, args.temps,
+                           out_dir=args.out, jobs=args.jobs))
+            return 0
         if args.cmd == "drv-mc":
             from .mc_reports import drv_mc
             positive("-n", args.n, MIN_MC)

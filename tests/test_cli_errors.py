@@ -125,6 +125,14 @@ def test_json_is_a_directory(tmp_path):
     (["liberty", "--jobs", "0"], "--jobs=0 must be >= 1"),
     (["check", "--corners", "tt", "--temp", "400"], "temp=400"),
     (["drv-mc", "--temps", "-100"], "temp=-100"),
+    (["retention", "--bits", "0"], "bits=0: need an integer N > 0"),
+    (["retention", "--bits", "-5"], "bits=-5"),
+    (["retention", "--yield", "1.5"], "yield=1.5: need 0 < Y < 1"),
+    (["retention", "--yield", "0"], "yield=0"),
+    (["retention", "--corners", "xx"], "corner='xx' is unknown"),
+    (["retention", "--variant", "9t"], "variant='9t' is unknown"),
+    (["macro", "--rows", "5"], "rows/cols=5"),
+    (["client", "--period", "0"], "--period=0.0 must be > 0"),
 ])
 def test_bad_numbers_rejected_up_front(args, needle):
     one_line_error(run(*args), needle)

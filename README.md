@@ -104,6 +104,30 @@ per variant at tt (seed 1) for the 5-sigma row and prints the empirical minimum 
     make drv-mc     # predicted 4/5-sigma hold SNM against VDD, DRV_5sigma per corner and
                     # temperature (-40/27/125 C at tt): reports/drv_5sigma.md + plots
 
+## Retention over PVT, high sigma, and the retention planner (`flenbit/retention.py`, `flenbit/importance.py`)
+
+Every k-sigma figure (check's 5-sigma row, CACE tail5, drv-mc, mc-long) comes from per-lobe
+Gaussians, SNM = min of two independent non-identical lobes, F_min = 1 - (1 - F_H)(1 - F_L); the
+seed paper's iid model (eqs. 6-8, pooled fit) is kept beside it (`TailModel.*_iid`) and is wrong for
+an asymmetric cell. Sigma from memory size: p_bit = 1 - Y^(1/N), k = -Phi^-1(p_bit) (256 bits at
+99.9 % -> 4.47, 64 kbit -> 5.54, 1 Mbit -> 6.01). Explicit mismatch: 4 standard normals per device
+(delvto, factuo, W, L) scaled by the kit's own `sg13g2_moslv_mismatch.lib` sigmas, set with `alter`
+on the nominal `mos_<corner>` (proven against the values `mos_tt_mismatch` draws and against the
+kit's Monte Carlo lobes). Importance sampling: failure point per lobe, mixture of shifted Gaussians,
+likelihood-ratio weights, P_fail with a 95 % interval and the count of simulations. It finds the
+Gaussian model optimistic at DRV_5sigma (the cell turns monostable with a few mV left in a lobe):
+IS-derived DRV_5sigma is up to 9 mV above the model's; the planner prints both.
+
+    make retention     # every variant x tt/ff/ss/sf/fs x -40/0/27/85/125 C: DRV nominal/4/5/6 sigma to
+                       # 5 mV, IS checks, read/write tails: reports/retention.md + retention_*.png
+    python -m flenbit retention --variant 8t_1w1r --bits 65536 --yield 0.999
+                       # required sigma, worst-case V_ret over PVT (corner, temperature), model and
+                       # IS-corrected; leakage per bit at V_ret and 1.2 V and the saving; uses
+                       # build/retention_pvt.json, simulates what is missing; writes build/retention/
+
+CI runs short forms: 8t_1w1r at tt/fs x -40/125 C, explicit draws against the kit on 600 cells,
+IS against plain MC at 2 sigma, synthetic IS proofs with planted faults.
+
 ## 8x8 array and behavioural Verilog
 
 `cells/<variant>/*_array8x8.v` and `*.v` are behavioural models (port semantics and the
