@@ -21,6 +21,13 @@ Devices: 2176 in bitcells (array + replica), 748 in our periphery leaves, 38 kit
 
 Minimum cycle at ss 1.08 V 125 C (read-timing bench on rows 0 and 15, functional compare and tracking check; periods tried: 3.0, 2.5, 2.0 ns): **3.0 ns** is the shortest that passed; at 2.5 ns the reads were right at the end of the cycle but Q settled after CLK fell (not counted); 2.0 ns failed (wrong read or SAE never fired).
 
+### Retention (V_ret = 0.40 V)
+
+| condition | reads | errors | max wordline V | I at VDD nA | I at V_ret nA |
+|---|---|---|---|---|---|
+| tt_1.2V_27C | 256 | 0 | 0.001 | 35.59 | 7.60 |
+| ss_1.08V_27C | 256 | 0 | 0.004 | 11.34 | 0.53 |
+
 ## 4x4
 
 Devices: 160 in bitcells (array + replica), 202 in our periphery leaves, 22 kit standard-cell instances (latches and control, by reference).
