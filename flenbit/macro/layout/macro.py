@@ -297,7 +297,14 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
                     continue
                 ML.known.append((layer, b, i.nets[pn]))
                 yc = b.center().y
-                ML.term(i.nets[pn], [Terminal(b.center().x, yc, 3, 2), Terminal(b.center().x, yc, 2)])
+                if k == 0:
+                    ML.term(i.nets[pn], [Terminal(b.center().x, yc, 3, 2), Terminal(b.center().x, yc, 2)])
+                else:
+                    # outer port: its pins share the leaf with the routed wordline's vias, so
+                    # they get several access points along the track
+                    xs_ = _along(b.left, b.right)
+                    ML.term(i.nets[pn], [Terminal(x_, yc, 3, 2) for x_ in xs_]
+                            + [Terminal(x_, yc, 2) for x_ in xs_])
     # power straps of the array + row drivers: VDD on the left, VSS on the right
     xl = min([v[0] for v in row_x.values()] + [0.0]) - BLOCK_GAP / 2
     xr = max([v[1] for v in row_x.values()] + [AW]) + BLOCK_GAP / 2
