@@ -9,6 +9,8 @@ and compared with the behavioural Verilog (Icarus) on the same cycle list.
 """
 from __future__ import annotations
 
+import os
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -193,8 +195,13 @@ def write_netlist(m) -> Path:
     BUILD.mkdir(parents=True, exist_ok=True)
     tag = m.top + ("_" + "_".join(m.faults) if m.faults else "")
     p = BUILD / f"{tag}.spice"
-    p.write_text(sp)
-    (BUILD / f"{tag}.cdl").write_text(cd)
+    for path, text in ((p, sp), (BUILD / f"{tag}.cdl", cd)):
+        # several benches of one macro run at once: never truncate a netlist another
+        # ngspice may be reading - write only a changed text, through a rename
+        if not (path.is_file() and path.read_text() == text):
+            tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+            tmp.write_text(text)
+            os.replace(tmp, path)
     return p
 
 
