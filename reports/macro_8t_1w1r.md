@@ -26,6 +26,7 @@ Minimum cycle at ss 1.08 V 125 C (read-timing bench on rows 0 and 15, functional
 | condition | reads | errors | max wordline V | I at VDD nA | I at V_ret nA |
 |---|---|---|---|---|---|
 | tt_1.2V_27C | 256 | 0 | 0.001 | 35.59 | 7.60 |
+| ff_1.32V_27C | 256 | 0 | 0.001 | 251.94 | 78.12 |
 | ss_1.08V_27C | 256 | 0 | 0.004 | 11.34 | 0.53 |
 
 ## 4x4
