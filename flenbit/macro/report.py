@@ -365,6 +365,12 @@ Findings on `sae_from_clock`: a clock-derived delay tuned to the replica at tt d
 at ss (the logic slows more than the bitline from tt to ss, x1.55 vs x1.33, and the wordline
 closes 5 gate delays after DONE); taken straight from the clock edge it fails at every corner.
 
+Area per bit in reports/figures_macro.json is the layout helper's signed-off 16x16
+prBoundary (46.2 um2/bit, DRC 0, LVS match): above the issue's 30 um2 limit whatever the
+netlist source. The 16x16 retention at ff 27 C once stopped on "timestep too small" in the
+power-on ramp (while another bench of the same macro was rewriting the shared netlist file;
+now written atomically); the benches retry such a run once with Gear integration.
+
 CI form (tests/macro/, 4x4, taskset on 2 shared cores, load 7-15): 161 s before the 2RW job,
 228 s with it (was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
 load fixture / retention (0.2 us hold), 2RW two-port cycles at tt.
