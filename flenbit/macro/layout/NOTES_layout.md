@@ -51,7 +51,7 @@ periphery levels under the array; predecoders, kit standard-cell rows below; mac
 | 8t_1w1r 4x4 | 15-35 s | 0 | match | caught | 731 X / 6199 R / 35290 C, 1217 s | 39.0 x 88.1 | 215 |
 | 8t_1w1r 16x16 | 16 s | 0 (44 s) | match (9 s) | caught | not finished: flat 2.5D stopped after 42 min at 11 GB | 92.6 x 127.7 | 46.2 |
 | 10t_1w2r 4x4 | 35-41 s | 0 (45 s) | match (7 s) | caught | - | 60.4 x 115.0 | 434 |
-| 10t_1w2r 16x16 | routing incomplete: 1-7 nets left (a VDD-tied kit-cell pin walled in by its neighbours' pads; outer R1 driver pins) after rip-up, 2 global passes and standard-cell gaps 0/0.96/1.92 um; one earlier placement routed (49 s) with overlaps since fixed | | | | | ~107 x 160 | ~67 |
+| 10t_1w2r 16x16 | 766 s (one global re-route pass; loaded machine) | 0 (48 s) | match (7 s) | not run | - | 118.1 x 160.0 | 73.8 |
 | 8t_2rw | waits for the circuit side (assembly raises) | | | | | | |
 
 - The extracted 4x4 (kpex netlist wrapped by `bench_netlist`) runs in `bench.run_pattern`:
@@ -61,6 +61,8 @@ periphery levels under the array; predecoders, kit standard-cell rows below; mac
   extraction still completes with all macro pins as ports.
 - 16x16 kpex: the flat 2.5D run grows past 11 GB and 40 min; needs `--halo` or a hierarchical
   (per-block) extraction - not done.
+- 10t 16x16 routing is fragile: with standard-cell gaps 0.96 um one net (a VDD-tied kit-cell
+  pin walled in by its neighbours' pads) stays unrouted; the gap-0 placement routes.
 - tests/macro/test_macro_layout.py: 3 tests, 76-90 s on 2 cores (taskset), up to 165 s
   when the machine is loaded.
 - Area is over the 30 um2/bit row: the column periphery (5 levels, wdrv and sense need 2
