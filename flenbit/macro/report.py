@@ -400,7 +400,7 @@ between reads through the other port's access pair (wordline = !replica wordline
 Pattern (74 cycles at 4x4): checkerboard written through A while B reads, inverse through B
 while A reads, March C- twice with the roles swapped (every read beside a write of the other
 port), then both ports writing two rows in one cycle, both reading one row, both writing the
-same row with the same data. Not run: ss/ff, 16x16, read timing, retention (the benches raise
+same row with the same data. Not run: 16x16, read timing, retention (the benches raise
 NotImplementedError for read/write ports), planted faults of the 2RW.
 """,
 }

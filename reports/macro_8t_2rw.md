@@ -11,6 +11,8 @@ Devices: 192 in bitcells (array + replica), 302 in our periphery leaves, 48 kit 
 | netlist | corner | cycles | bits compared | mismatches | time s |
 |---|---|---|---|---|---|
 | schematic | tt_1.2V_27C | 74 | 564 | 0 | 280 |
+| schematic | ff_1.32V_-40C | 74 | 564 | 0 | 198 |
+| schematic | ss_1.08V_125C | 74 | 564 | 0 | 201 |
 
 ## Notes
 
@@ -27,7 +29,7 @@ between reads through the other port's access pair (wordline = !replica wordline
 Pattern (74 cycles at 4x4): checkerboard written through A while B reads, inverse through B
 while A reads, March C- twice with the roles swapped (every read beside a write of the other
 port), then both ports writing two rows in one cycle, both reading one row, both writing the
-same row with the same data. Not run: ss/ff, 16x16, read timing, retention (the benches raise
+same row with the same data. Not run: 16x16, read timing, retention (the benches raise
 NotImplementedError for read/write ports), planted faults of the 2RW.
 
 Written from cached jobs (`--report`): no failing row.
