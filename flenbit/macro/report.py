@@ -371,8 +371,8 @@ netlist source. The 16x16 retention at ff 27 C once stopped on "timestep too sma
 power-on ramp (while another bench of the same macro was rewriting the shared netlist file;
 now written atomically); the benches retry such a run once with Gear integration.
 
-CI form (tests/macro/, 4x4, taskset on 2 shared cores, load 7-15): 161 s before the 2RW job,
-228 s with it (was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
+CI form (tests/macro/, 4x4, taskset on 2 shared cores): 142 s at load 4 and 228 s at load 7-15 (161 s before the 2RW job;
+was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
 load fixture / retention (0.2 us hold), 2RW two-port cycles at tt.
 """,
     "10t_1w2r": """

@@ -107,6 +107,6 @@ rest. Row r: A = `p0_<r mod 2^n0>`, B = `p1_<r >> n0>`.
    from the cached jobs without simulating. Also `make macro` for 8t_2rw at 4x4 with
    `--what pattern` (timing/retention raise NotImplementedError for read/write ports).
 2. `make test` picks up tests/macro/ (levels 01 leaf, 02 decoder, 03 assembly + Verilog,
-   04 transistor-level macro). test_04's fixture: 161-228 s on 2 shared cores (was 527 s).
+   04 transistor-level macro). test_04's fixture: 142 s (load 4) to 228 s (load 7-15) on 2 cores (was 527 s).
 3. No CI test on the extracted netlist: kpex of the flat 4x4 macro took 1164 s here (the
    pattern on it 550-620 s per corner); it belongs in `make macro` / the sign-off, not CI.
