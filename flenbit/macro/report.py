@@ -369,7 +369,7 @@ Area per bit in reports/figures_macro.json is the layout helper's signed-off 16x
 prBoundary (46.2 um2/bit, DRC 0, LVS match): above the issue's 30 um2 limit whatever the
 netlist source. The 16x16 retention at ff 27 C once stopped on "timestep too small" in the
 power-on ramp (while another bench of the same macro was rewriting the shared netlist file;
-now written atomically); the benches retry such a run once with Gear integration.
+now written atomically); the benches retry such a run once with Gear integration (the 16x16 retention at tt 125 C passed on that retry).
 
 CI form (tests/macro/, 4x4, taskset on 2 shared cores): 142 s at load 4 and 228 s at load 7-15 (161 s before the 2RW job;
 was 527 s): tt and ss full pattern, the four faults on the checkerboard / the

@@ -28,6 +28,8 @@ Minimum cycle at ss 1.08 V 125 C (read-timing bench on rows 0 and 15, functional
 | tt_1.2V_27C | 256 | 0 | 0.001 | 35.59 | 7.60 |
 | ff_1.32V_27C | 256 | 0 | 0.001 | 251.94 | 78.12 |
 | ss_1.08V_27C | 256 | 0 | 0.004 | 11.34 | 0.53 |
+| tt_1.2V_-40C | 256 | 0 | 0.003 | 13.05 | 0.40 |
+| tt_1.2V_125C | 256 | 0 | 0.001 | 1007.59 | 559.30 |
 
 ## 4x4
 
@@ -81,8 +83,14 @@ Findings on `sae_from_clock`: a clock-derived delay tuned to the replica at tt d
 at ss (the logic slows more than the bitline from tt to ss, x1.55 vs x1.33, and the wordline
 closes 5 gate delays after DONE); taken straight from the clock edge it fails at every corner.
 
-CI form (tests/macro/, 4x4, taskset on 2 shared cores, load 7-15): 161 s before the 2RW job,
-228 s with it (was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
+Area per bit in reports/figures_macro.json is the layout helper's signed-off 16x16
+prBoundary (46.2 um2/bit, DRC 0, LVS match): above the issue's 30 um2 limit whatever the
+netlist source. The 16x16 retention at ff 27 C once stopped on "timestep too small" in the
+power-on ramp (while another bench of the same macro was rewriting the shared netlist file;
+now written atomically); the benches retry such a run once with Gear integration (the 16x16 retention at tt 125 C passed on that retry).
+
+CI form (tests/macro/, 4x4, taskset on 2 shared cores): 142 s at load 4 and 228 s at load 7-15 (161 s before the 2RW job;
+was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
 load fixture / retention (0.2 us hold), 2RW two-port cycles at tt.
 
 Written from cached jobs (`--report`): no failing row.
