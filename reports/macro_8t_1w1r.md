@@ -17,6 +17,7 @@ Devices: 2176 in bitcells (array + replica), 748 in our periphery leaves, 38 kit
 | corner | CLK->Q max ns | worst row lag vs replica ps | tracking/functional fails | E idle pJ | E write pJ | E read pJ |
 |---|---|---|---|---|---|---|
 | tt_1.2V_27C | 0.95 | -1 | 0 | 0.91 | 1.68 | 1.33 |
+| ff_1.32V_-40C | 0.64 | -2 | 0 | 1.13 | 2.08 | 1.67 |
 | ss_1.08V_125C | 1.50 | 1 | 0 | 0.71 | 1.31 | 1.04 |
 
 Minimum cycle at ss 1.08 V 125 C (read-timing bench on rows 0 and 15, functional compare and tracking check; periods tried: 3.0, 2.5, 2.0 ns): **3.0 ns** is the shortest that passed; at 2.5 ns the reads were right at the end of the cycle but Q settled after CLK fell (not counted); 2.0 ns failed (wrong read or SAE never fired).
