@@ -80,7 +80,9 @@ test: venv
 # the 16x16 register-file macro at transistor level: pattern vs Verilog at tt/ff/ss, read
 # timing and replica tracking, minimum cycle, energy, retention (reports/macro_<variant>.md)
 macro: venv
-	$(PY) -m flenbit macro --variant 8t_1w1r --rows 16 --cols 16
+	$(PY) -m flenbit macro --variant 8t_1w1r --rows 16 --cols 16 --reuse \
+	  --what pattern timing retention extracted
+	$(PY) -m flenbit macro --variant 8t_2rw --rows 4 --cols 4 --reuse --what pattern
 
 # macro layout sign-off: kit DRC (full deck, --antenna), LVS, planted decoder short; kpex 2.5D
 # RC of the 4x4 (the flat 16x16 extraction does not finish: see reports/macro_8t_1w1r.md)
