@@ -27,8 +27,9 @@ OpenROAD and OpenSTA are taken from the image (`/usr/local/bin`). The kit is tak
 the list of figures not yet met (below) from the spec check that run made, and fails if the
 tests changed a tracked file. No test is skipped: a missing tool is a failure that names the
 tool and how it is installed. Measured from a fresh clone,
-`taskset -c 0,1 bash .ci/run` (2 cores, machine shared with other jobs): 251 tests in 25.9 min
-(pytest 24.8 min; the slowest: post-extraction spec check 279 s, spec check at five corners
+`taskset -c 0,1 bash .ci/run` (2 cores, machine shared with other jobs): 251 tests passed in
+25.9 min and, on the final commit of session 3 with a Monte Carlo run on the other 6 cores,
+in 28.3 min (pytest 24.8 / 27.2 min; the slowest: post-extraction spec check 279 s, spec check at five corners
 197 s, bitcell DRC/LVS and planted layout faults 132 s, macro 4x4 transistor-level tests
 127 s). Before issue 14 the same measurement gave 38.3 min (136 tests) in this session and
 76.6 min with a failure when the issue was filed (8 workers on 2 CPUs).
