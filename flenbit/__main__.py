@@ -133,17 +133,13 @@ def main(argv=None) -> int:
     cl.add_argument("--period", type=float, default=2.5, help="clock period, ns")
     if argv is None:
         argv = sys.argv[1:]
-    if argv and argv[0] == "macro-layout":
-        from .macro.layout.signoff import main as signoff_main
+    # sub-commands with their own argument parsers: the rest of the line is theirs
+    passthrough = {"macro-layout": ("macro.layout.signoff", "main"), "macro": ("macro.report", "main")}
+    if argv and argv[0] in passthrough:
+        import importlib
+        mod, fn = passthrough[argv[0]]
         try:
-            return signoff_main(list(argv[1:]))
-        except (ValueError, NotImplementedError, SimError) as e:
-            print(f"flenbit: error: {e}", file=sys.stderr)
-            return 2
-    if argv and argv[0] == "macro":
-        from .macro.report import main as macro_main
-        try:
-            return macro_main(list(argv[1:]))
+            return getattr(importlib.import_module(f".{mod}", __package__), fn)(list(argv[1:]))
         except (ValueError, NotImplementedError, SimError) as e:
             print(f"flenbit: error: {e}", file=sys.stderr)
             return 2
