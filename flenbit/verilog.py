@@ -106,22 +106,29 @@ def testbench(cell: Cell, cycles: list[Cycle], rows: int = ROWS, cols: int = COL
                       "    $finish;", "  end", "endmodule"]) + "\n"
 
 
-def run_icarus(cell: Cell, cycles: list[Cycle], workdir: Path) -> dict:
-    """Compile and run the behavioural array with the pattern; {'reads', 'errors', 'bits'}."""
+def icarus(workdir: Path, sources: dict[str, str], timeout: float = 120) -> str:
+    """Write `sources` (file name -> text; the first is the top testbench) into `workdir`,
+    compile them with Icarus (-g2012) and run; returns what the simulation printed."""
     if shutil.which("iverilog") is None:
         raise RuntimeError("iverilog not found on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "array.v").write_text(array_verilog(cell))
-    (workdir / "tb.v").write_text(testbench(cell, cycles))
-    p = subprocess.run(["iverilog", "-g2012", "-o", "sim", "tb.v", "array.v"], cwd=workdir,
+    for name, text in sources.items():
+        (workdir / name).write_text(text)
+    p = subprocess.run(["iverilog", "-g2012", "-o", "sim", *sources], cwd=workdir,
                        capture_output=True, text=True)
     if p.returncode:
         raise RuntimeError(f"iverilog failed: {p.stderr}")
-    p = subprocess.run(["vvp", "-n", "sim"], cwd=workdir, capture_output=True, text=True, timeout=120)
-    out = p.stdout
+    p = subprocess.run(["vvp", "-n", "sim"], cwd=workdir, capture_output=True, text=True,
+                       timeout=timeout)
+    return p.stdout + ("\n" + p.stderr if p.stderr else "")
+
+
+def run_icarus(cell: Cell, cycles: list[Cycle], workdir: Path) -> dict:
+    """Compile and run the behavioural array with the pattern; {'reads', 'errors', 'bits'}."""
+    out = icarus(workdir, {"tb.v": testbench(cell, cycles), "array.v": array_verilog(cell)})
     last = [ln for ln in out.splitlines() if ln.startswith("PATTERN")]
     if not last:
-        raise RuntimeError(f"Icarus printed no PATTERN line: {out[-500:]} {p.stderr[-500:]}")
+        raise RuntimeError(f"Icarus printed no PATTERN line: {out[-500:]}")
     kv = dict(x.split("=") for x in last[0].split()[1:])
     bits = []
     for ln in out.splitlines():

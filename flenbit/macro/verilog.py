@@ -14,9 +14,9 @@ Semantics (per port, on the rising edge of CLK):
 """
 from __future__ import annotations
 
-import shutil
-import subprocess
 from pathlib import Path
+
+from ..verilog import icarus
 
 
 def macro_verilog(m) -> str:
@@ -115,21 +115,12 @@ def testbench(m, cycles) -> str:
 
 def run_icarus(m, cycles, workdir: Path) -> dict:
     """{(k, port tag): tuple of bits per column, None for X} after each cycle's rising edge."""
-    if shutil.which("iverilog") is None:
-        raise RuntimeError("iverilog not found on PATH")
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "macro.v").write_text(macro_verilog(m))
-    (workdir / "tb.v").write_text(testbench(m, cycles))
-    p = subprocess.run(["iverilog", "-g2012", "-o", "sim", "tb.v", "macro.v"], cwd=workdir,
-                       capture_output=True, text=True)
-    if p.returncode:
-        raise RuntimeError(f"iverilog failed: {p.stderr}")
-    p = subprocess.run(["vvp", "-n", "sim"], cwd=workdir, capture_output=True, text=True,
-                       timeout=300)
-    if "DONE" not in p.stdout:
-        raise RuntimeError(f"Icarus run did not finish: {p.stdout[-500:]} {p.stderr[-500:]}")
+    text = icarus(workdir, {"tb.v": testbench(m, cycles), "macro.v": macro_verilog(m)},
+                  timeout=300)
+    if "DONE" not in text:
+        raise RuntimeError(f"Icarus run did not finish: {text[-500:]}")
     out = {}
-    for ln in p.stdout.splitlines():
+    for ln in text.splitlines():
         if ln.startswith("Q "):
             _, k, tag, b = ln.split()
             out[(int(k), tag)] = tuple(int(ch) if ch in "01" else None for ch in reversed(b))
