@@ -75,11 +75,15 @@ def bench_jobs(cell: Cell, corner: str, plan: Plan) -> dict:
         return short_mc(cell, corner, plan.mc_samples, plan.mc_seed, plan.temp, n)
 
     def area():
-        from .layout.bitcell import cell_area, layout_cell
-        gds = layout_cell(cell, ROOT / "build" / "layout" / cell.name)
-        a, w, h = cell_area(gds, cell.name)
-        return {"area": a * 1e-12, "cell_width": w * 1e-6, "cell_height": h * 1e-6,
-                "cell_width_um": w, "cell_height_um": h}
+        # compact cell: prBoundary W x H plus its share of the tap row (one per
+        # rows_per_strap rows, the latch-up bound); the unit is drawn too (a size that
+        # cannot be drawn fails here, not later in sign-off)
+        from .layout.compact import cell_area, layout_cell
+        layout_cell(cell, ROOT / "build" / "layout" / cell.name)
+        a = cell_area(cell)
+        return {"area": a["amortised"] * 1e-12, "cell_pitch_area": a["area"] * 1e-12,
+                "cell_width": a["width"] * 1e-6, "cell_height": a["height"] * 1e-6,
+                "cell_width_um": a["width"], "cell_height_um": a["height"]}
 
     jobs = {"hold": hold, "hold06": hold06, "read": read, "ncurve": nc, "write_trip": wtrip,
             "read_swing": swing, "leakage": leak, "drv": drv}

@@ -1,7 +1,8 @@
-"""Compact bitcell style (issue 15): area targets, geometry invariants, and a CI subset of the
-kit sign-off (defaults of the three variants, one mixed sizing, the planted faults on 8t_1w1r).
-The full proof (2x2 and 8x8 arrays of every variant, 14 sizings, faults on every variant, the
-latch-up tap-row spacing) is `python -m flenbit.layout.compact_signoff`."""
+"""Compact bitcell style (issue 15), geometry only (no kit runs): area targets, grid and
+interface invariants, growth with the sizes, the PNG. The kit sign-off of the (default)
+compact cells is tests/test_layout.py (units, 2x2 tiles, CI sizings, planted faults) and
+tests/test_handover.py (8x8 arrays); the full proof (all 15 sizings, 8x8 of every variant,
+latch-up tap-row spacing) is `make compact` (python -m flenbit.layout.compact_signoff)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -9,19 +10,15 @@ from pathlib import Path
 import pytest
 
 import klayout.db  # noqa: F401  (an ImportError is a failure, not a skip)
-from conftest import require_pdk
 
 from flenbit.cell import make_cell
 from flenbit.layout import compact as C
-from flenbit.layout import compact_signoff as S
 from flenbit.layout import rules as R
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "test_compact"
 VARIANTS = ["8t_1w1r", "10t_1w2r", "8t_2rw"]
 # issue 15 targets at default sizes (um2), tap row amortised
 TARGET = {"8t_1w1r": 6.0, "8t_2rw": 6.5, "10t_1w2r": 8.0}
-CI_SIZINGS = ["w1_mix"]        # odd widths, long L, asymmetric, wide read device
 
 
 # ---------------------------------------------------------------- geometry (no kit runs)
@@ -30,14 +27,6 @@ def test_area_meets_target(variant):
     a = C.cell_area(make_cell(variant))
     assert a["amortised"] <= TARGET[variant], a
     assert a["area"] <= a["amortised"]
-
-
-@pytest.mark.parametrize("variant", VARIANTS)
-def test_area_against_default_style(variant):
-    from flenbit.layout.bitcell import layout_geometry as old_geometry
-    g = old_geometry(make_cell(variant))
-    a = C.cell_area(make_cell(variant))
-    assert a["amortised"] < 0.65 * g["width"] * g["height"], (a, g["width"], g["height"])
 
 
 @pytest.mark.parametrize("variant", VARIANTS)
@@ -76,39 +65,3 @@ def test_png_renders(tmp_path):
     img = mpimg.imread(str(p))
     assert img.shape[0] > 200 and img.shape[1] > 400
     assert img[..., :3].std() > 0.05            # not blank
-
-
-# ---------------------------------------------------------------- kit sign-off (CI subset)
-@pytest.fixture(scope="session")
-def kit():
-    require_pdk()
-    jobs = {}
-    for v in VARIANTS:
-        jobs.update(S.unit_jobs(make_cell(v), OUT / v, (v, "unit")))
-    for s in S.SIZINGS:
-        if s.name in CI_SIZINGS:
-            jobs.update(S.unit_jobs(s.cell(), OUT / s.name, (s.name, "unit")))
-    jobs.update(S.fault_jobs(make_cell("8t_1w1r"), OUT / "faults", ("8t_1w1r", "faults")))
-    return S.run_jobs(jobs)
-
-
-@pytest.mark.parametrize("tag", VARIANTS + CI_SIZINGS)
-def test_unit_drc_clean(kit, tag):
-    r = kit[((tag, "unit"), "drc")]
-    assert r["errors"] == 0, f"{tag}: DRC {r['rules']}"
-
-
-@pytest.mark.parametrize("tag", VARIANTS + CI_SIZINGS)
-def test_unit_lvs_match(kit, tag):
-    r = kit[((tag, "unit"), "lvs")]
-    assert r["match"], f"{tag}: LVS {r['details']}"
-
-
-@pytest.mark.parametrize("fault", sorted(S.FAULTS))
-def test_fault_caught(kit, fault):
-    r = kit[(("8t_1w1r", "faults"), "fault", fault)]
-    if S.FAULTS[fault] == "drc":
-        assert r["errors"] > 0 and "Gat.b" in r["rules"], r["rules"]
-    else:
-        assert r["lvsdb"] is not None, "LVS did not run"
-        assert not r["match"], f"LVS did not catch {fault}"

@@ -1,5 +1,5 @@
-"""Hand-over views (issue 7): LEF abstracts read by OpenROAD and the 8x8 array layout DRC/LVS
-clean. The 8x8 array stays as a test structure; its Liberty (a block whose pins exist in no
+"""Hand-over views (issue 7): LEF abstracts read by OpenROAD and the 8x8 array layout (compact
+cell, tap rows below row 0 and above row 7) DRC/LVS clean. The 8x8 array stays as a test structure; its Liberty (a block whose pins exist in no
 layout) is retired by issue 12: the register-file macro's Liberty is tested in
 tests/test_views_macro.py."""
 from __future__ import annotations
@@ -82,7 +82,8 @@ def array_signoff():
     ly.read(str(gds))
     top = ly.cell(array_name(cell))
     wl = cell.access[0].wl
-    for s_ in top.shapes(ly.find_layer(10, 25)).each():
+    from flenbit.layout import rules as R
+    for s_ in top.shapes(ly.find_layer(*R.L["Metal3.text"])).each():     # wordlines: Metal3
         if s_.text_string in (f"{wl}_0", f"{wl}_1"):
             s_.text_string = f"{wl}_1" if s_.text_string == f"{wl}_0" else f"{wl}_0"
     bad = out / "fault_swapped_wl" / gds.name

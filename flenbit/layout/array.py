@@ -1,20 +1,21 @@
-"""8x8 array layout of a bitcell (hierarchical GDS) and its CDL for LVS.
+"""Array layout of a bitcell (hierarchical GDS) and its CDL for LVS, in the compact style.
 
-Cells are placed mirrored about their shared edges (as `tile_2x2`): rows alternate M0, so
-neighbouring rows share the VSS rail / substrate-tap strip or the VDD rail / n-well; columns
-alternate M90, so the full-width Metal2 wordlines join by abutment. The VDD rails (one per
-pair of rows) are extended to the left and joined by a Metal1 strap outside the cells, the
-VSS rails likewise on the right: the straps carry the VDD / VSS pins. Every wordline gets a
-Metal2 pin at the left edge (name `<WL>_<row>`), every bitline a Metal3 pin over row 0
-(`<BL>_<col>`). The array origin is the lower left of its prBoundary (the VDD strap).
+The layout is `compact.draw_array`: cells placed mirrored about their shared edges (rows
+alternate M0, columns M90, `_trans`), a tap row (`<cell>_strap`: substrate / n-well taps,
+Metal3 VSS and VDD rails joining the cells' vertical Metal2 VDD / VSS lines) below row 0,
+above the top row and every `compact.ROWS_PER_STRAP` rows. Pins: every wordline a Metal3
+pin at the left cell of its row (`<WL>_<row>`), every bitline a Metal2 pin over row 0
+(`<BL>_<col>`), VDD / VSS on the first tap row's Metal3 rails. The array origin is the lower
+left of its prBoundary.
 
 `layout_array` writes the hierarchical GDS (DRC, LVS, LEF). `layout_array_flat` writes a
 flattened copy for whole-array parasitic extraction (flenbit.pex.extract_array): KLayout-PEX
 on the hierarchical GDS returns the cell as a device-only subcircuit and puts every
-parasitic at the top level on the cell's *internal* net names (so the Q-QB coupling of all 64
-cells lands on one net pair); flat, each cell's nets are distinct. The bitcell's own labels
-are dropped in the flat copy (64 texts "WBL" on eight different nets); the array's pins name
-the nets, and kpex's LVS pairs the rest with the CDL's `<row>_<col>.<net>`.
+parasitic at the top level on the cell's *internal* net names (so the Q-QB coupling of all
+cells lands on one net pair); flat, each cell's nets are distinct. The texts of the
+`<cell>_bit` and `<cell>_strap` cells are dropped in the flat copy (64 texts "WBL" on eight
+different nets); the array's pins name the nets, and kpex's LVS pairs the rest with the
+CDL's `<row>_<col>.<net>`.
 """
 from __future__ import annotations
 
@@ -23,11 +24,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules as R
-from .bitcell import RAIL_H, VDD_RAIL_H, draw_cell, M3_W
 
 ROWS = COLS = 8
-STRAP_GAP = 0.6         # cell edge -> strap (Metal1 space is 0.18)
-STRAP_W = 0.4
 
 
 def array_name(cell, rows=ROWS, cols=COLS):
@@ -82,80 +80,29 @@ def _trans(r, c, w, h):
 
 
 def draw_array(cell, ly, rows=ROWS, cols=COLS):
-    """Draw the bitcell and the array into `ly`; returns (top cell, geometry dict)."""
-    cc = ly.create_cell(cell.name)
-    g = draw_cell(cell, ly, cc)
-    W, H = g["width"], g["height"]
-    w, h = int(round(W / ly.dbu)), int(round(H / ly.dbu))
-    top = ly.create_cell(array_name(cell, rows, cols))
-    for r in range(rows):
-        for c in range(cols):
-            top.insert(kdb.CellInstArray(cc.cell_index(), _trans(r, c, w, h)))
-    li = {k: ly.layer(*v) for k, v in R.L.items()}
-
-    def box(layer, x1, y1, x2, y2):
-        top.shapes(li[layer]).insert(kdb.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def text(layer, s, x, y):
-        top.shapes(li[layer]).insert(kdb.DText(s, kdb.DTrans(kdb.DVector(x, y))))
-
-    AW, AH = cols * W, rows * H
-    # VDD rails sit at y = H, 3H, ... (shared by rows 2k, 2k+1); VSS rails at y = 0, 2H, ...
-    xl = -STRAP_GAP - STRAP_W
-    vdd_y = [(2 * k + 1) * H for k in range(rows // 2 + rows % 2) if (2 * k + 1) * H <= AH + 1e-9]
-    for y in vdd_y:
-        top_h = VDD_RAIL_H if y < AH - 1e-9 else 0.0
-        box("Metal1", xl, y - VDD_RAIL_H, 0, y + top_h)
-    box("Metal1", xl, vdd_y[0] - VDD_RAIL_H, xl + STRAP_W, vdd_y[-1] + (VDD_RAIL_H if vdd_y[-1] < AH - 1e-9 else 0))
-    box("Metal1.pin", xl, vdd_y[0] - VDD_RAIL_H, xl + STRAP_W,
-        vdd_y[-1] + (VDD_RAIL_H if vdd_y[-1] < AH - 1e-9 else 0))
-    text("Metal1.text", "VDD", xl + STRAP_W / 2, (vdd_y[0] + vdd_y[-1]) / 2)
-    xr = AW + STRAP_GAP + STRAP_W
-    vss_y = [2 * k * H for k in range(rows // 2 + 1) if 2 * k * H <= AH + 1e-9]
-    for y in vss_y:
-        lo = y - RAIL_H if y > 1e-9 else y
-        hi = y + RAIL_H if y < AH - 1e-9 else y
-        box("Metal1", AW, lo, xr, hi)
-    y1 = vss_y[0]
-    y2 = vss_y[-1] + (RAIL_H if vss_y[-1] < AH - 1e-9 else 0)
-    box("Metal1", xr - STRAP_W, y1, xr, y2)
-    box("Metal1.pin", xr - STRAP_W, y1, xr, y2)
-    text("Metal1.text", "VSS", xr - STRAP_W / 2, (y1 + y2) / 2)
-    # wordline pins (left cell of each row) and bitline pins (row 0)
-    for wl in g["wls"]:
-        yc = g["bands"]["WL:" + wl].y
-        for r in range(rows):
-            y = (r + 1) * H - yc if r % 2 else r * H + yc
-            box("Metal2.pin", 0, y - R.Mn_a / 2, W, y + R.Mn_a / 2)
-            text("Metal2.text", f"{wl}_{r}", W / 2, y)
-    for bl, xt in g["tracks"].items():
-        for c in range(cols):
-            x = (c + 1) * W - xt if c % 2 else c * W + xt
-            box("Metal3.pin", x - M3_W / 2, 0, x + M3_W / 2, H)
-            text("Metal3.text", f"{bl}_{c}", x, H / 2)
-    box("prBoundary", xl, 0, xr, AH)
-    # origin at the lower left of the boundary (LEF / placement origin)
-    top.transform(kdb.DTrans(kdb.DVector(-xl, 0)))
-    g = dict(g, x0=-xl)
-    return top, g
+    """Draw the bitcell, its tap row and the array into `ly` (compact.draw_array); returns
+    (top cell, geometry dict)."""
+    from .compact import draw_array as compact_array
+    return compact_array(cell, ly, rows, cols, name=array_name(cell, rows, cols))
 
 
 def layout_array(cell, out_dir=Path("build/array"), rows=ROWS, cols=COLS,
                  flat: bool = False) -> tuple[Path, Path]:
     """Write out_dir/<array>.gds and out_dir/<array>.cdl; returns (gds, cdl). flat: the
-    flat copy without the bitcell's labels (see module doc) as out_dir/<array>_flat.gds;
-    the top cell keeps the array's name."""
+    flat copy without the bit and strap cells' texts (see module doc) as
+    out_dir/<array>_flat.gds; the top cell keeps the array's name."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
     ly.dbu = R.DBU
     top, _ = draw_array(cell, ly, rows, cols)
     if flat:
-        cc = ly.cell(cell.name)
-        for li in ly.layer_indexes():
-            sh = cc.shapes(li)
-            for t in list(sh.each(kdb.Shapes.STexts)):
-                sh.erase(t)
+        for sub in (f"{cell.name}_bit", f"{cell.name}_strap"):
+            cc = ly.cell(sub)
+            for li in ly.layer_indexes():
+                sh = cc.shapes(li)
+                for t in list(sh.each(kdb.Shapes.STexts)):
+                    sh.erase(t)
         top.flatten(-1, True)
     name = array_name(cell, rows, cols)
     gds = out_dir / f"{name}{'_flat' if flat else ''}.gds"

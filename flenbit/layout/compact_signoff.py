@@ -19,6 +19,7 @@ from ..cpu import workers
 from ..netlist import cdl_subckt
 from ..verify import run_drc, run_lvs
 from . import compact as C
+from . import faults as F
 from . import rules as R
 from .array import array_cdl, array_name
 
@@ -132,106 +133,21 @@ def array_jobs(cell, d: Path, tag, rows, cols, hier=True):
             (tag, "lvs"): (run_lvs, gds, cdl, name, d / "lvs")}
 
 
-# ---------------------------------------------------------------- planted faults
-def _load(gds, top):
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return ly, ly.cell(top)
-
-
-def _write(ly, out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
-
-
-def _unit_y0(cell):
-    g = C.layout_geometry(cell)
-    return g, C.strap_geometry(g)["height"]
-
-
-def fault_short_storage_to_bitline(cell, gds, out):
-    """Metal1 from the left core's storage contact (Q) up to its bitline contact (LVS)."""
-    g, y0 = _unit_y0(cell)
-    hl = g["halves"][0]
-    x, ym = hl.core.xc, hl.core.segs[2].y
-    ly, top = _load(gds, cell.name)
-    top.shapes(ly.layer(*R.L["Metal1"])).insert(
-        kdb.DBox(x - R.M1_a / 2, y0 + ym, x + R.M1_a / 2, y0 + g["height"]))
-    return _write(ly, out)
-
-
-def fault_open_storage_metal(cell, gds, out):
-    """The Q Metal1 cut in the N-P gap (core storage contact split from PU1 / the Q head)."""
-    g, y0 = _unit_y0(cell)
-    hl = g["halves"][0]
-    ym = hl.core.segs[2].y
-    ly, top = _load(gds, cell.name)
-    li = ly.layer(*R.L["Metal1"])
-    reg = kdb.Region(top.shapes(li))
-    cut = kdb.DBox(hl.core.xr + R.M1_b, y0 + ym - C.CNT_PAD_L, hl.pu.xl - R.M1_b,
-                   y0 + ym + C.CNT_PAD_L)
-    reg -= kdb.Region(cut.to_itype(ly.dbu))
-    top.shapes(li).clear()
-    top.shapes(li).insert(reg)
-    return _write(ly, out)
-
-
-def fault_missized_device(cell, out_dir, device="PD1", dw=0.1):
-    """The unit drawn with `device` dw wider than the cell (and its CDL) says (LVS)."""
-    bad = cell.with_size(device, w=round(cell.device(device).w + dw, 6))
-    return C.layout_cell(bad, out_dir)
-
-
-def fault_swapped_bitline_labels(cell, gds, out):
-    """The first two ports' bitline labels exchanged (only the pin-name check sees it)."""
-    ly, top = _load(gds, cell.name)
-    a, b = cell.access[0].bl, cell.access[1].bl
-    for s in top.shapes(ly.layer(*R.L["Metal2.text"])).each():
-        if s.text_string in (a, b):
-            s.text_string = b if s.text_string == a else a
-    return _write(ly, out)
-
-
-def fault_poly_space_violation(cell, gds, out, short_by=2 * R.GRID):
-    """The left half's level-A head stretched up towards the right half's head on the
-    centre axis, leaving Gat.b - short_by between them (DRC Gat.b)."""
-    g, y0 = _unit_y0(cell)
-    hl, hr = g["halves"]
-    x = hl.c
-    y_own = hl.y_head + C.HEAD / 2
-    y_other = g["height"] - hr.y_head - C.HEAD / 2
-    ly, top = _load(gds, cell.name)
-    top.shapes(ly.layer(*R.L["GatPoly"])).insert(
-        kdb.DBox(x - C.HEAD / 2, y0 + y_own - R.GRID, x + C.HEAD / 2,
-                 y0 + y_other - (R.Gat_b - short_by)))
-    return _write(ly, out)
-
-
-FAULTS = {
-    "short_storage_to_bitline": "lvs",
-    "open_storage_metal": "lvs",
-    "missized_device": "lvs",
-    "swapped_bitline_labels": "lvs",
-    "poly_space_violation": "drc",
-}
-
-
 def fault_jobs(cell, d: Path, tag):
+    """LVS / DRC runs of the planted faults (flenbit.layout.faults) on the unit of `cell`."""
     gds = C.layout_cell(cell, d)
     cdl = _cdl(cell, d)
     fd = d / "faults"
     jobs = {}
-    for name, fn in (("short_storage_to_bitline", fault_short_storage_to_bitline),
-                     ("open_storage_metal", fault_open_storage_metal),
-                     ("swapped_bitline_labels", fault_swapped_bitline_labels)):
+    for name, fn in (("short_storage_to_bitline", F.short_storage_to_bitline),
+                     ("open_storage_metal", F.open_storage_metal),
+                     ("swapped_bitline_labels", F.swapped_bitline_labels)):
         bad = fn(cell, gds, fd / name / f"{cell.name}.gds")
         jobs[(tag, "fault", name)] = (run_lvs, bad, cdl, cell.name, fd / name / "lvs")
-    bad = fault_missized_device(cell, fd / "missized_device")
+    bad = F.missized_device(cell, fd / "missized_device")
     jobs[(tag, "fault", "missized_device")] = (run_lvs, bad, cdl, cell.name,
                                                 fd / "missized_device" / "lvs")
-    bad = fault_poly_space_violation(cell, gds, fd / "poly_space_violation" / f"{cell.name}.gds")
+    bad = F.poly_space_violation(cell, gds, fd / "poly_space_violation" / f"{cell.name}.gds")
     jobs[(tag, "fault", "poly_space_violation")] = (run_drc, bad, cell.name,
                                                      fd / "poly_space_violation" / "drc")
     return jobs
@@ -289,7 +205,7 @@ def verdicts(res):
             lines.append(f"{k}: {'PASS' if r['errors'] == 0 else 'FAIL'} {r['rules']} "
                          f"({r['seconds']:.0f} s)")
         elif "fault" in k:
-            want = FAULTS[k[-1]]
+            want = F.FAULTS[k[-1]]
             ok = (r["errors"] > 0 and "Gat.b" in r["rules"]) if want == "drc" else \
                 (r["lvsdb"] is not None and not r["match"])
             lines.append(f"{k}: {'CAUGHT' if ok else 'MISSED'}")

@@ -1,4 +1,4 @@
-"""LEF 5.8 abstracts of the bitcell (CLASS CORE), the 8x8 array (CLASS BLOCK) and the register-
+"""LEF 5.8 abstracts of the compact bitcell (CLASS CORE; its tap row is part of the array), the 8x8 array (CLASS BLOCK) and the register-
 file macro (CLASS BLOCK, flenbit.views.macro_views), all from one writer (`abstract_lef`).
 
 Read from the drawn layout (klayout.db, in memory; no GDS file needed): SIZE from the
@@ -151,7 +151,7 @@ def _header():
 
 
 def cell_lef(cell) -> str:
-    from ..layout.bitcell import draw_cell
+    from ..layout.compact import draw_cell
     ly = kdb.Layout()
     ly.dbu = R.DBU
     top = ly.create_cell(cell.name)
