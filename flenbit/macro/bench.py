@@ -258,31 +258,38 @@ def _run(deck: str, tag: str, timeout: float = 7200):
                       ".options method=gear\n" + deck[first:], tag + "_gear", timeout=timeout)
 
 
-def extracted_instance(m, netlist) -> tuple[str, str]:
-    """(subckt name, instance card) of an extracted macro netlist (kpex, flenbit.macro.layout.
-    pex.extract_macro), connected by the port order of its own .subckt line; its ports must be
-    exactly the macro's pins (names compared case-insensitively)."""
-    from ..array import read_subckt
-    name, ports = read_subckt(netlist)
-    pin = {p.upper(): ("0" if p == "VSS" else p) for p in m.pins}
-    got = [p.upper() for p in ports]
-    if sorted(got) != sorted(pin):
-        raise ValueError(f"{netlist}: ports {sorted(set(got) ^ set(pin))} differ from the "
-                         f"macro's pins")
-    return name, f"XRF {' '.join(pin[p] for p in got)} {name}"
+PEX_TIMEOUT = 6 * 3600  # s: one transient of the extracted 16x16 (tens of thousands of R/C)
+
+
+def bench_netlist(m, netlist=None) -> tuple[Path, bool]:
+    """(netlist to include, extracted?). None: the schematic netlist of `m` (write_netlist).
+    A path: an extracted netlist (flenbit.macro.layout.pex.extract_macro), wrapped by
+    pex.bench_netlist into `.subckt <top>` with the schematic pin order, so it is instanced
+    exactly like the schematic one and its labelled top-level nets (rbl_0, rsae, rwl_3, ...)
+    are nodes of XRF that the benches can probe."""
+    if netlist is None:
+        return write_netlist(m), False
+    from .layout.pex import bench_netlist as wrap
+    netlist = Path(netlist).resolve()
+    out = netlist.with_name(netlist.stem + f"_wrap_{m.top}.spice")
+    if not (out.is_file() and out.stat().st_mtime >= netlist.stat().st_mtime):
+        with _WRAP_LOCK:
+            tmp = out.with_name(f".{out.name}.{os.getpid()}.{threading.get_ident()}")
+            wrap(netlist, m, tmp)
+            os.replace(tmp, out)
+    return out, True
+
+
+_WRAP_LOCK = threading.Lock()
 
 
 def head(m, netlist: Path, c: Cond, vdd_src: str | None = None, extracted: bool = False) -> str:
     """Macro instance and supply. The run starts from all nodes at 0 (`uic`: no operating
     point, also for an extracted netlist) and ramps VDD: the power-on of the macro, with CLK
-    low (no wordline may rise). `extracted`: `netlist` is a post-layout netlist, instanced by
-    its own port order and factored with KLU (as flenbit/array.py does)."""
-    if extracted:
-        _, inst = extracted_instance(m, netlist)
-        opts = ".options klu\n"
-    else:
-        inst = f"XRF {' '.join('0' if p == 'VSS' else p for p in m.pins)} {m.top}"
-        opts = ""
+    low (no wordline may rise). `extracted`: `netlist` is the wrapped post-layout netlist
+    (bench_netlist), factored with KLU (as flenbit/array.py does)."""
+    inst = f"XRF {' '.join('0' if p == 'VSS' else p for p in m.pins)} {m.top}"
+    opts = ".options klu\n" if extracted else ""
     return (f"* Flenbit macro bench {m.top} ({c.tag}{', extracted' if extracted else ''})\n"
             + ng.model_lines(c.corner) + f".temp {c.temp:g}\n" + opts
             + f'.include "{Path(netlist).resolve()}"\n'
@@ -313,12 +320,12 @@ def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_v
     instead of the schematic one. Returns {'cycles', 'bits_compared', 'mismatches': [(k,
     port, col, expected, got)], 'seconds', 'source': 'extracted' or 'schematic'}."""
     cycles = cycles or patterns(m)
-    extracted = netlist is not None
-    netlist = Path(netlist) if extracted else write_netlist(m)
+    netlist, extracted = bench_netlist(m, netlist)
     t0 = time.time()
     rtag = (f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
             + ("_pex" if extracted else ""))
-    out, rd = _run(pattern_deck(m, cycles, c, tm, netlist, extracted), rtag)
+    out, rd = _run(pattern_deck(m, cycles, c, tm, netlist, extracted), rtag,
+                   PEX_TIMEOUT if extracted else 7200)
     secs = time.time() - t0
     names = [f"q{k}_{p.tag}_{col}".lower() for k in range(len(cycles)) for p in m.ports
              if p.reads for col in range(m.cols)]
@@ -381,7 +388,7 @@ def timing_cycles(m, rows=None, energy=True):
     return cyc, pat, order
 
 
-def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path):
+def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path, extracted=False):
     n, R, h = len(cycles), len(order), c.vdd / 2
     lines = input_sources(m, cycles, tm, c.vdd)
     ctl = [".control", f"tran {tm.period / 200:.4g} {tm.rise(n):.5g} uic"]
@@ -416,8 +423,8 @@ def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path):
                     meas(f"qv{k}_{p.tag.lower()}_{col}",
                          f"FIND v({A.q_pin(m, p, col)}) AT={tm.sample(k):.6g}")
     ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
-    return (head(m, netlist, c, power_on(c, tm)) + "\n".join(lines) + "\n" + "\n".join(ctl)
-            + "\n"), names
+    return (head(m, netlist, c, power_on(c, tm), extracted) + "\n".join(lines) + "\n"
+            + "\n".join(ctl) + "\n"), names
 
 
 def _figs(out):
@@ -432,7 +439,7 @@ def _figs(out):
 
 
 def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
-                tag="timing", energy=True) -> dict:
+                tag="timing", energy=True, netlist=None) -> dict:
     """Access time, replica tracking and energy from one short run.
 
     Checks (each read of the R rows, per read port):
@@ -444,11 +451,12 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     (J, from the charge drawn from VDD) of an idle, a write-only and a read-only cycle
     (`energy=False`: the read cycles only, no energy figures - the CI's tracking check)."""
     cycles, pat, order = timing_cycles(m, rows, energy)
-    netlist = write_netlist(m)
-    deck, names = timing_deck(m, cycles, pat, order, c, tm, netlist)
-    rtag = f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
+    netlist, extracted = bench_netlist(m, netlist)
+    deck, names = timing_deck(m, cycles, pat, order, c, tm, netlist, extracted)
+    rtag = (f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
+            + ("_pex" if extracted else ""))
     t0 = time.time()
-    out, rd = _run(deck, rtag)
+    out, rd = _run(deck, rtag, PEX_TIMEOUT if extracted else 7200)
     secs = time.time() - t0
     f = _figs(out)
     ng.cleanup(rd)
@@ -490,7 +498,7 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     return {"t_access": max(acc) if acc else float("nan"), "n_access": len(acc),
             "max_lag_vs_replica": max(worst_lag) if worst_lag else float("nan"),
             "e_idle": e[R + 1], "e_write": e[R + 2], "e_read": e[R + 3], "fails": fails,
-            "seconds": secs}
+            "seconds": secs, "source": "extracted" if extracted else "schematic"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -506,7 +514,7 @@ V_RET = 0.40
 
 def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
               ramp: float = 1e-6, tm: Timing = Timing(), tag="retention",
-              busy_inputs: bool = True) -> dict:
+              busy_inputs: bool = True, netlist=None) -> dict:
     """Write a checkerboard, stop CLK (low), settle 200 ns at VDD, ramp VDD to v_ret in
     `ramp`, hold `hold`, ramp back, wait 200 ns, read every row. Returns the read errors (vs
     the Verilog model), the highest wordline voltage seen from the clock stop to the first read
@@ -544,7 +552,7 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     tb, tc, td = ta + ramp, ta + ramp + hold, ta + 2 * ramp + hold
     vdd = (f"PWL(0 0 {tm.ramp:.4g} {c.vdd:g} {ta:.6g} {c.vdd:g} {tb:.6g} {v_ret:g} "
            f"{tc:.6g} {v_ret:g} {td:.6g} {c.vdd:g})")
-    netlist = write_netlist(m)
+    netlist, extracted = bench_netlist(m, netlist)
     n = len(cycles)
     extra = []
     if busy_inputs:
@@ -574,10 +582,11 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
             for col in range(m.cols):
                 meas(f"q{k}_{p.tag.lower()}_{col}", f"FIND v({A.q_pin(m, p, col)}) AT={tm.sample(k):.6g}")
     ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
-    deck = head(m, netlist, c, vdd) + "\n".join(lines) + "\n" + "\n".join(ctl) + "\n"
-    rtag = f"{m.top}_{tag}_{c.tag}"
+    deck = (head(m, netlist, c, vdd, extracted) + "\n".join(lines) + "\n" + "\n".join(ctl)
+            + "\n")
+    rtag = f"{m.top}_{tag}_{c.tag}" + ("_pex" if extracted else "")
     t0 = time.time()
-    out, rd = _run(deck, rtag)
+    out, rd = _run(deck, rtag, PEX_TIMEOUT if extracted else 7200)
     secs = time.time() - t0
     f = ng.figures(out, names, rtag)
     ng.cleanup(rd)
@@ -592,4 +601,5 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
                     errors.append((k, p.tag, col, exp, got))
     return {"v_ret": v_ret, "errors": errors, "reads": (n - kg - 1) * len(rps) * m.cols,
             "wl_max": max(f[f"wlmax{i}"] for i in range(len(wls))),
-            "i_leak_vdd": -f["ileak_vdd"], "i_leak_ret": -f["ileak_ret"], "seconds": secs}
+            "i_leak_vdd": -f["ileak_vdd"], "i_leak_ret": -f["ileak_ret"], "seconds": secs,
+            "source": "extracted" if extracted else "schematic"}

@@ -49,33 +49,74 @@ def jobs(variant, rows, cols, what):
         for k, c in RET.items():
             js[f"retention_{k}"] = (B.retention, m, c)
     if "extracted" in what:
+        net = lambda: extracted_netlist(variant, rows, cols)      # noqa: E731 (made once, locked)
         for k, c in CORNERS.items():
-            js[f"pex_pattern_{k}"] = (lambda c=c: B.run_pattern(
-                m, c, None, tm, tag="pex", netlist=extracted_netlist(variant, rows, cols)),)
+            js[f"pex_pattern_{k}"] = (lambda c=c: B.run_pattern(m, c, None, tm, tag="pex",
+                                                                 netlist=net()),)
+            js[f"pex_timing_{k}"] = (lambda c=c: B.read_timing(m, c, tm, tag="timing",
+                                                               netlist=net()),)
+        for T in PERIODS:
+            js[f"pex_cycle_{T * 1e9:.1f}"] = (lambda T=T: B.read_timing(
+                m, CORNERS["ss"], B.Timing(period=T), rows=(0, rows - 1),
+                tag=f"cycle{T * 1e9:.1f}", netlist=net()),)
+        for k, c in RET.items():
+            js[f"pex_retention_{k}"] = (lambda c=c: B.retention(m, c, netlist=net()),)
     return m, js
 
 
 _PEX_LOCK = __import__("threading").Lock()
 
 
-def extracted_netlist(variant, rows, cols) -> Path:
-    """The KLayout-PEX netlist of the signed-off macro layout: taken from a signoff.json in
-    build/macro/ (the layout helper's `flenbit.macro.layout.signoff`) with DRC 0 and LVS match,
-    else made by that sign-off (layout, DRC, LVS, kpex: tens of minutes at 4x4 on a shared
-    machine). Raises RuntimeError when the layout does not sign off: no figure then."""
+# KLayout-PEX options of the product extraction (see reports/macro_8t_1w1r.md, "Extraction"):
+# 2.5D RC, sidewall halo PEX_HALO um instead of the tech's 8 um, TICER reduction of the nodes
+# with a time constant <= PEX_TAU (done by kpex, the full netlist is kept beside it)
+PEX_HALO = 2.0
+PEX_REDUCE = "ticer"
+PEX_TAU = "1p"
+
+
+def extracted_netlist(variant, rows, cols, log=print) -> Path:
+    """The KLayout-PEX netlist of the signed-off macro layout (layout helper's signoff.json in
+    build/macro/ with DRC 0 and LVS match, made by `signoff(..., pex=False)` when absent),
+    extracted here by flenbit.macro.layout.pex.extract_macro (flat, probe labels, 2.5D RC,
+    PEX_HALO, PEX_REDUCE) into build/macro/pex_<variant>_<R>x<C>/, cached by the sha256 of
+    the GDS, the CDL and the options. Raises RuntimeError when the layout does not sign off:
+    no figure then."""
+    import hashlib
+    from .layout.pex import extract_macro
     with _PEX_LOCK:
+        so = None
         for f in sorted((ROOT / "build" / "macro").glob(f"*{variant}_{rows}x{cols}/signoff.json")):
-            so = json.loads(f.read_text())
-            net = so.get("pex", {}).get("netlist")
-            if so.get("ok") and net and (ROOT / net).is_file():
-                return ROOT / net
-        from .layout.signoff import signoff
-        so = signoff(variant, rows, cols, ROOT / "build" / "macro" / f"{variant}_{rows}x{cols}",
-                     fault=False)
-        if not so["ok"]:
-            raise RuntimeError(f"{variant} {rows}x{cols} layout not signed off: DRC "
-                               f"{so['drc']['errors']} errors, LVS match {so['lvs']['match']}")
-        return Path(so["pex"]["netlist"])
+            s = json.loads(f.read_text())
+            if s.get("ok") and (ROOT / s["layout"]["gds"]).is_file():
+                so = s
+                break
+        if so is None:
+            from .layout.signoff import signoff
+            so = signoff(variant, rows, cols,
+                         ROOT / "build" / "macro" / f"{variant}_{rows}x{cols}", pex=False,
+                         fault=False)
+            if not so["ok"]:
+                raise RuntimeError(f"{variant} {rows}x{cols} layout not signed off: DRC "
+                                   f"{so['drc']['errors']} errors, LVS match {so['lvs']['match']}")
+        gds, cdl, top = ROOT / so["layout"]["gds"], ROOT / so["layout"]["cdl"], so["top"]
+        opts = {"halo": PEX_HALO, "reduce": PEX_REDUCE, "tau": PEX_TAU}
+        h = hashlib.sha256(gds.read_bytes() + cdl.read_bytes()
+                           + json.dumps(opts, sort_keys=True).encode()).hexdigest()
+        out = pex_dir(variant, rows, cols)
+        net, stamp = out / f"{top}_pex.spice", out / "stamp"
+        if net.is_file() and stamp.is_file() and stamp.read_text() == h:
+            return net
+        log(f"{top}: kpex 2.5D RC of {gds} ({opts}) ...")
+        net, info = extract_macro(gds, cdl, top, out, halo=PEX_HALO, threads=cpu.workers(cap=3),
+                                  reduce=PEX_REDUCE, tau=PEX_TAU)
+        stamp.write_text(h)
+        log(f"{top}: extracted {info}")
+        return net
+
+
+def pex_dir(variant, rows, cols) -> Path:
+    return ROOT / "build" / "macro" / f"pex_{variant}_{rows}x{cols}"
 
 
 def job_dir(variant, rows, cols) -> Path:
@@ -142,8 +183,12 @@ def figures(variant, out, source="schematic") -> dict:
     (report.run / build/macro/jobs): clk_q_access and min_cycle at ss, energy_read/_write at
     tt, area_per_bit (layout prBoundary, at tt), retention_errors per corner (tt also counts the
     -40 C and 125 C runs; a corner missing any of its runs has no figure). A figure that was not
-    measured is absent and its reason is in `_errors` (the unmet list names it)."""
+    measured is absent and its reason is in `_errors` (the unmet list names it).
+    source 'extracted': from the jobs on the extracted netlist (`pex_*`), else the schematic's."""
     res = {c: {"_source": source, "_size": "%dx%d" % PRODUCT, "_errors": {}} for c in CORNERS}
+    pre = "pex_" if source == "extracted" else ""
+    out = {k[len(pre):]: v for k, v in out.items() if k.startswith(pre)
+           and (pre or not k.startswith("pex_"))}
 
     def ok(k):
         r = out.get(k)
@@ -151,8 +196,8 @@ def figures(variant, out, source="schematic") -> dict:
 
     def why(c, fig, k):
         r = out.get(k)
-        res[c]["_errors"][fig] = (f"{k}: {r['error'][:150]}" if r and "error" in r
-                                  else f"{k}: not run")
+        res[c]["_errors"][fig] = (f"{pre}{k}: {r['error'][:150]}" if r and "error" in r
+                                  else f"{pre}{k}: not run")
     t = out.get("timing_ss")
     if ok("timing_ss") and not t["fails"]:
         res["ss"]["clk_q_access"] = t["t_access"]
@@ -168,7 +213,7 @@ def figures(variant, out, source="schematic") -> dict:
         if all(P in good for P in cyc if P >= T):
             res["ss"]["min_cycle"] = T
     if "min_cycle" not in res["ss"]:
-        why("ss", "min_cycle", "cycle_*")
+        why("ss", "min_cycle", pre + "cycle_*")
     t = out.get("timing_tt")
     if ok("timing_tt") and not t["fails"]:
         res["tt"]["energy_read"] = t["e_read"]
@@ -187,7 +232,7 @@ def figures(variant, out, source="schematic") -> dict:
             res[c]["retention_errors"] = sum(len(out[k]["errors"]) + (out[k]["wl_max"] >= 0.1)
                                              for k in keys)
         else:
-            missing = [k for k in keys if not ok(k)]
+            missing = [pre + k for k in keys if not ok(k)]
             res[c]["_errors"]["retention_errors"] = ", ".join(missing) + ": not run or failed"
     for c in CORNERS:
         if not res[c]["_errors"]:
@@ -195,10 +240,14 @@ def figures(variant, out, source="schematic") -> dict:
     return res
 
 
-def write_figures(variant, out, source="schematic", path=FIGURES) -> dict:
+def write_figures(variant, out, source=None, path=FIGURES) -> dict:
     """Merge this variant's product figures into reports/figures_macro.json
     ({variant: {corner: {figure: value, '_source': 'schematic' | 'extracted'}}}). flenbit.unmet
-    counts a macro row only from '_source': 'extracted'."""
+    counts a macro row only from '_source': 'extracted'. source None: 'extracted' as soon as
+    any timing/cycle/retention job ran on the extracted netlist, else 'schematic'."""
+    if source is None:
+        source = ("extracted" if any(k.startswith(("pex_timing_", "pex_cycle_", "pex_retention_"))
+                                     for k in out) else "schematic")
     allf = json.loads(path.read_text()) if path.is_file() else {}
     allf[variant] = figures(variant, out, source)
     path.write_text(json.dumps(allf, indent=1, sort_keys=True) + "\n")
@@ -269,34 +318,43 @@ def section(m, out):
                      f"{len(r['mismatches'])} | {r['seconds']:.0f} |")
     if not has("pattern_", "pex_pattern_"):
         del L[T:]
+    for src, pre in (("schematic", ""), ("extracted (kpex 2.5D RC)", "pex_")):
+        L, ok = _timing_rows(m, out, pre, src, L, ok)
+    return L, ok
+
+
+def _timing_rows(m, out, pre, src, L, ok):
+    """Read timing, minimum cycle and retention tables of one netlist (job prefix `pre`)."""
+    has = lambda *p: any(k.startswith(tuple(pre + x for x in p)) for k in out)   # noqa: E731
     T = len(L)
-    L += ["", "### Read timing, replica tracking, energy", "",
+    L += ["", f"### Read timing, replica tracking, energy ({src} netlist)", "",
           "| corner | CLK->Q max ns | worst row lag vs replica ps | tracking/functional fails | "
-          "E idle pJ | E write pJ | E read pJ |", "|---|---|---|---|---|---|---|"]
+          "E idle pJ | E write pJ | E read pJ | time s |", "|---|---|---|---|---|---|---|---|"]
     for k, c in CORNERS.items():
-        r = out.get(f"timing_{k}")
+        r = out.get(f"{pre}timing_{k}")
         if r is None:
             continue
         if "error" in r:
             ok = False
-            L.append(f"| {c.tag} | FAIL: {r['error'][:80]} | | | | | |")
+            L.append(f"| {c.tag} | FAIL: {r['error'][:80]} | | | | | | |")
             continue
         ok &= not r["fails"]
         L.append(f"| {c.tag} | {_ns(r['t_access'])} | {r['max_lag_vs_replica'] * 1e12:.0f} | "
                  f"{len(r['fails'])} | {r['e_idle'] * 1e12:.2f} | {r['e_write'] * 1e12:.2f} | "
-                 f"{r['e_read'] * 1e12:.2f} |")
+                 f"{r['e_read'] * 1e12:.2f} | {r.get('seconds', 0):.0f} |")
     if not has("timing_"):
         del L[T:]
-    cyc = {k: v for k, v in out.items() if k.startswith("cycle_")}
+    n = len(pre) + 6
+    cyc = {k: v for k, v in out.items() if k.startswith(pre + "cycle_")}
     if cyc:
-        good = [float(k[6:]) for k, v in cyc.items()
+        good = [float(k[n:]) for k, v in cyc.items()
                 if "fails" in v and not v["fails"] and v.get("n_access", 0) > 0]
-        late = [k[6:] for k, v in cyc.items() if "fails" in v and not v["fails"]
+        late = [k[n:] for k, v in cyc.items() if "fails" in v and not v["fails"]
                 and not v.get("n_access", 0)]
-        bad = [k[6:] for k, v in cyc.items() if "error" in v or v.get("fails")]
-        L += ["", f"Minimum cycle at ss 1.08 V 125 C (read-timing bench on rows 0 and "
-              f"{m.rows - 1}, functional compare and tracking check; periods tried: "
-              f"{', '.join(sorted((k[6:] for k in cyc), reverse=True))} ns): "
+        bad = [k[n:] for k, v in cyc.items() if "error" in v or v.get("fails")]
+        L += ["", f"Minimum cycle at ss 1.08 V 125 C, {src} netlist (read-timing bench on rows "
+              f"0 and {m.rows - 1}, functional compare and tracking check; periods tried: "
+              f"{', '.join(sorted((k[n:] for k in cyc), reverse=True))} ns): "
               + (f"**{min(good):.1f} ns** is the shortest that passed" if good else
                  "**none passed**")
               + (f"; at {', '.join(late)} ns the reads were right at the end of the cycle but Q "
@@ -304,20 +362,21 @@ def section(m, out):
               + (f"; {', '.join(bad)} ns failed (wrong read or SAE never fired)" if bad else "")
               + "."]
     T = len(L)
-    L += ["", "### Retention (V_ret = %.2f V)" % B.V_RET, "",
-          "| condition | reads | errors | max wordline V | I at VDD nA | I at V_ret nA |",
-          "|---|---|---|---|---|---|"]
+    L += ["", "### Retention (V_ret = %.2f V, %s netlist)" % (B.V_RET, src), "",
+          "| condition | reads | errors | max wordline V | I at VDD nA | I at V_ret nA | time s |",
+          "|---|---|---|---|---|---|---|"]
     for k, c in RET.items():
-        r = out.get(f"retention_{k}")
+        r = out.get(f"{pre}retention_{k}")
         if r is None:
             continue
         if "error" in r:
             ok = False
-            L.append(f"| {c.tag} | FAIL: {r['error'][:80]} | | | | |")
+            L.append(f"| {c.tag} | FAIL: {r['error'][:80]} | | | | | |")
             continue
         ok &= not r["errors"] and r["wl_max"] < 0.1
         L.append(f"| {c.tag} | {r['reads']} | {len(r['errors'])} | {r['wl_max']:.3f} | "
-                 f"{r['i_leak_vdd'] * 1e9:.2f} | {r['i_leak_ret'] * 1e9:.2f} |")
+                 f"{r['i_leak_vdd'] * 1e9:.2f} | {r['i_leak_ret'] * 1e9:.2f} | "
+                 f"{r.get('seconds', 0):.0f} |")
     if not has("retention_"):
         del L[T:]
     return L, ok
