@@ -1,6 +1,7 @@
 """Parasitic R and C extraction of the bitcell layouts (KLayout-PEX, 2.5D, RC mode).
 
-extract(cell) draws the layout (layout.bitcell.layout_cell), writes the CDL reference,
+extract(cell) draws the layout (layout.compact.layout_cell: the compact bitcell on its tap
+row, flat), writes the CDL reference,
 runs `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` into build/pex/<variant>/ and
 rewrites kpex's netlist into a normalised one, <name>_pex.spice, that
 netlist.flat_instance can flatten into any bench (Cell.extracted points at it):
@@ -9,15 +10,18 @@ netlist.flat_instance can flatten into any bench (Cell.extracted points at it):
   (the .lvsdb cross-reference): the storage nodes come out as Q and QB by connectivity,
   not by a label; an LVS mismatch is an error (no guessing);
 * kpex splits a net into subnodes ("$9.$3.Metal1", "VSS.P0.nSD"); a subnode is written
-  `<NET>__<suffix>` (e.g. Q__3_Metal1). The bare net name (Q) is kpex's device-side node:
-  the n+ diffusion shared by the pull-down drain and the access source (PU drain and the
-  gates hang off it through the contact/poly resistors). That bare node is the one the
-  benches force or probe as <prefix>_q;
+  `<NET>__<suffix>` (e.g. Q__3_Metal1). The bare net name (Q) is the device-side node: the
+  n+ diffusion of the first NMOS (schematic order) with drain or source on the net, i.e. the
+  pull-down drain shared with the access source (PU drain and the gates hang off it through
+  the contact/poly resistors). kpex's own bare node depends on the layout (a gate poly in the
+  compact cell), so it is renamed `<NET>__kpex_bare` and the diffusion node takes the bare
+  name (_bare_on_diffusion). That bare node is the one the benches force or probe as
+  <prefix>_q;
 * devices (X cards of sg13_lv_nmos / sg13_lv_pmos, as kpex writes them, with as/ad/ps/pd
   from the layout) are named after the schematic device they were matched to.
 
 extract_array(cell) does the same for the whole 8x8 array layout (layout.array, flattened and
-without the bitcell's own labels: kpex on the hierarchical GDS keeps the cell as a device-only
+without the bit / strap cells' own labels: kpex on the hierarchical GDS keeps the cell as a device-only
 subcircuit and hangs the parasitics of all 64 cells on its internal net names at the top).
 kpex's LVS flattens the CDL's X<row>_<col> instances, so its cross-reference names every
 cell's nets `<row>_<col>.<NET>`; normalise_array writes them `C<row>_<col>_<NET>` (array_net),
@@ -43,6 +47,8 @@ from .netlist import cdl_subckt
 ROOT = Path(__file__).resolve().parent.parent
 PEX_DIR = ROOT / "build" / "pex"
 SEP = "__"            # net / subnode separator in the normalised netlist
+R_SHORT = 1.0         # ohm: smaller extracted resistors are shorted (_reduce)
+KPEX_THREADS = 1      # per kpex run (its default is 32); runs go in parallel in extract_all
 
 
 def _kpex() -> str:
@@ -65,7 +71,8 @@ def _env() -> dict:
 def _stamp(cell: Cell) -> str:
     h = hashlib.sha256(cdl_subckt(cell).encode())
     here = Path(__file__).resolve().parent
-    for f in (here / "pex.py", here / "layout" / "bitcell.py", here / "layout" / "rules.py"):
+    for f in (here / "pex.py", here / "layout" / "compact.py", here / "layout" / "compact_rules.py",
+              here / "layout" / "rules.py"):
         h.update(f.read_bytes())
     return h.hexdigest()
 
@@ -148,16 +155,110 @@ def _rewrite(raw: Path, nets: dict, devs: dict, check_device, what: str):
     return ports, xs, rcs, n_r, n_c
 
 
+def _bare_on_diffusion(xs, rcs, wanted):
+    """Make the bare name of each net the n+ diffusion its pull-down / access devices share.
+
+    kpex gives the bare name (Q) to one node of the net and writes the others as subnodes;
+    which one depends on the layout (a gate poly in one cell, the drain diffusion in another).
+    The benches force / probe the bare node, so it must mean the same everywhere: here, the
+    diffusion node of the first NMOS (schematic order) whose drain or source is on the net.
+    wanted: [(net, [index into xs of an NMOS with D or S on net, ...])] in preference order. That subnode becomes the bare name and kpex's bare node `<NET>__kpex_bare`, in every
+    card. Returns (xs, rcs)."""
+    swap = {}
+    for net, cands in wanted:
+        # drain and source of a symmetric device may come out swapped: look at both
+        nodes = [xs[i][1].split()[k] for i in cands for k in (1, 3)]
+        nodes = [n for n in nodes if n.split(SEP)[0] == net]
+        if not nodes:
+            raise RuntimeError(f"net {net}: no NMOS diffusion node in the extracted netlist")
+        if nodes[0] == net:
+            continue
+        swap[net], swap[nodes[0]] = net + SEP + "kpex_bare", net
+
+    def sub(line, first):
+        t = line.split()
+        return " ".join(t[:first] + [swap.get(x, x) for x in t[first:]])
+    if not swap:
+        return xs, rcs
+    xs = [(k, sub(ln, 1)) for k, ln in xs]
+    rcs = [sub(ln, 1) for ln in rcs]
+    return xs, rcs
+
+
+def _diffusion_wants(devices, net_of):
+    """[(net, [index])] for _bare_on_diffusion: `devices` = [(xs index, Device,
+    naming)] with naming(schematic net) -> normalised net name."""
+    want = {}
+    for i, dv, naming in devices:
+        if dv.kind != "n":
+            continue
+        for n in dict.fromkeys((dv.d, dv.s)):
+            if net_of(n):
+                want.setdefault(naming(n), []).append(i)
+    return list(want.items())
+
+
 def _missing_nets(nets, xs) -> list:
     """Nets of `nets` that sit on no device terminal of the X cards."""
     on = {n for ln in xs for n in ln.split()[1:5]}
     return [n for n in nets if n not in on]
 
 
+def _reduce(xs, rcs):
+    """Standard netlist reduction (as an extractor's rthresh): resistors below R_SHORT ohm are
+    shorted (their two nodes become one: the bare net name if it is one of them, else the
+    first subnode by name), capacitors then between one node are dropped and parallel
+    capacitors summed. A 1-ohm resistor on a few fF is a 1e-15 s time constant; the node
+    count (and so the simulation time) drops by ~40 % on the compact cell.
+    Returns (xs, rcs, n_r, n_c, n_shorted)."""
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+
+    def rank(n):
+        return (SEP in n, n)
+
+    shorted = 0
+    for ln in rcs:
+        t = ln.split()
+        if t[0][0] == "R" and _value(t[3]) < R_SHORT:
+            a, b = find(t[1]), find(t[2])
+            if a != b:
+                lo, hi = sorted((a, b), key=rank)
+                parent[hi] = lo
+            shorted += 1
+    if not shorted:
+        return xs, rcs, sum(ln[0] == "R" for ln in rcs), sum(ln[0] == "C" for ln in rcs), 0
+    xs2 = []
+    for ln in xs:
+        t = ln.split()
+        xs2.append(" ".join([t[0]] + [find(n) for n in t[1:5]] + t[5:]))
+    rs, caps, order = [], {}, []
+    for ln in rcs:
+        t = ln.split()
+        a, b = find(t[1]), find(t[2])
+        if t[0][0] == "R":
+            if _value(t[3]) >= R_SHORT:
+                rs.append(" ".join([t[0], a, b, t[3]]))
+        elif a != b:
+            k = tuple(sorted((a, b)))
+            if k not in caps:
+                caps[k] = [t[0], 0.0]
+                order.append(k)
+            caps[k][1] += _value(t[3])
+    cs = [f"{caps[k][0]} {k[0]} {k[1]} {caps[k][1]:.6g}" for k in order]
+    return xs2, rs + cs, len(rs), len(cs), shorted
+
+
 def _write(out: Path, name: str, title: str, ports, xs, rcs, n_r, n_c) -> Path:
+    xs, rcs, n_r, n_c, n_sh = _reduce(xs, rcs)
     out.write_text(f"* {name}: KLayout-PEX 2.5D RC extraction, {title}\n"
                    f"* nets renamed from kpex's LVS cross-reference; <NET>{SEP}<x> are subnodes of NET\n"
-                   f"* {n_r} resistors, {n_c} capacitors\n"
+                   f"* {n_r} resistors, {n_c} capacitors ({n_sh} resistors below {R_SHORT:g} ohm "
+                   f"shorted, parallel capacitors summed)\n"
                    f".subckt {name} {' '.join(ports)}\n" + "\n".join(xs + rcs) + f"\n.ends {name}\n")
     return out
 
@@ -174,11 +275,15 @@ def normalise(raw: Path, lvsdb: Path, cell: Cell, out: Path) -> Path:
         return sch
 
     ports, xs, rcs, n_r, n_c = _rewrite(raw, nets, devs, check, cell.name)
+    order = {d.name: i for i, d in enumerate(cell.devices)}
+    inner = set(cell.internal_nets)
+    devices = sorted(((i, cell.device(sch), str) for i, (sch, _) in enumerate(xs)),
+                     key=lambda t: order[t[1].name])
+    xs, rcs = _bare_on_diffusion(xs, rcs, _diffusion_wants(devices, lambda n: n in inner))
     if sorted(ports) != sorted(cell.ports):
         raise RuntimeError(f"{raw}: .subckt ports {ports} differ from the cell's {list(cell.ports)}")
     # devices in the schematic's order: the mismatch Monte Carlo draws its agauss values
     # instance by instance, so the same seed gives each device the same draw pre and post layout
-    order = {d.name: i for i, d in enumerate(cell.devices)}
     xs = [ln for _, ln in sorted(xs, key=lambda x: order[x[0]])]
     missing = _missing_nets(cell.internal_nets, xs)
     if missing:
@@ -194,7 +299,7 @@ def _run_kpex(gds: Path, cdl: Path, top: str, out_dir: Path) -> tuple[Path, Path
         shutil.rmtree(kdir)
     cmd = [_kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
            "--schematic", str(cdl.resolve()), "--cell", top, "--2.5D", "--mode", "RC",
-           "--out-dir", str(kdir.resolve())]
+           "--out-dir", str(kdir.resolve()), "--threads", str(KPEX_THREADS)]
     t0 = time.time()
     p = subprocess.run(cmd, env=_env(), capture_output=True, text=True, cwd=out_dir)
     dt = time.time() - t0
@@ -210,7 +315,7 @@ def _run_kpex(gds: Path, cdl: Path, top: str, out_dir: Path) -> tuple[Path, Path
 
 def extract(cell: Cell, out_dir=None, force: bool = False, log=None) -> Path:
     """Layout + kpex (2.5D, RC) of `cell`; returns the normalised extracted netlist."""
-    from .layout.bitcell import layout_cell
+    from .layout.compact import layout_cell
     out_dir = Path(out_dir) if out_dir else PEX_DIR / cell.name
     out_dir.mkdir(parents=True, exist_ok=True)
     result = out_dir / f"{cell.name}_pex.spice"
@@ -278,6 +383,15 @@ def normalise_array(raw: Path, lvsdb: Path, cell: Cell, out: Path, rows: int, co
         return f"C{r}_{c}_{dv.name}"
 
     ports, xs, rcs, n_r, n_c = _rewrite(raw, nets, devs, check, name)
+    order = {d.name: i for i, d in enumerate(cell.devices)}
+    inner = set(cell.internal_nets)
+    devices = []
+    for i, (sch, _) in enumerate(xs):
+        m = inst.fullmatch(sch)
+        r, c, dv = int(m[1]), int(m[2]), cell.device(m[3])
+        devices.append((i, dv, (lambda n, r=r, c=c: array_net(cell, r, c, n)), (r, c, order[dv.name])))
+    devices = [d[:3] for d in sorted(devices, key=lambda d: d[3])]
+    xs, rcs = _bare_on_diffusion(xs, rcs, _diffusion_wants(devices, lambda n: n in inner))
     if sorted(ports) != sorted(pin_names(cell, rows, cols)):
         raise RuntimeError(f"{raw}: .subckt ports {ports} differ from the array's pins")
     order = {d.name: i for i, d in enumerate(cell.devices)}
@@ -372,7 +486,7 @@ def net_caps(spice: Path, base=lambda n: n.split(SEP)[0]) -> dict:
 def magic_extract(cell: Cell, out_dir=None) -> dict:
     """Magic `extract all` + ext2spice (C) and extresist (R+C) of the same GDS.
     Returns {'c': path, 'rc': path, 'seconds': s, 'log': path}; raises on failure."""
-    from .layout.bitcell import layout_cell
+    from .layout.compact import layout_cell
     out_dir = Path(out_dir) if out_dir else PEX_DIR / f"magic_{cell.variant}"
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = layout_cell(cell, out_dir)

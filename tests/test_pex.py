@@ -43,6 +43,12 @@ def test_extraction_has_r_and_c(extracted, variant):
     cards = [ln.split()[0][0] for ln in text.splitlines() if ln and ln[0] in "XRC"]
     assert cards.count("X") == len(cell.devices)
     assert cards.count("R") > 10 and cards.count("C") > 50
+    # the reduction (pex._reduce): no resistor below R_SHORT is left, each node pair has one C
+    from flenbit.pex import R_SHORT, _value
+    rs = [ln.split() for ln in text.splitlines() if ln[:1] == "R"]
+    assert all(_value(t[3]) >= R_SHORT for t in rs)
+    pairs = [tuple(sorted(ln.split()[1:3])) for ln in text.splitlines() if ln[:1] == "C"]
+    assert len(pairs) == len(set(pairs)) and all(a != b for a, b in pairs)
     sub = next(ln for ln in text.splitlines() if ln.lower().startswith(".subckt"))
     assert sorted(sub.split()[2:]) == sorted(cell.ports)
     # the renaming contract: storage nodes are <prefix>_q / <prefix>_qb, ports follow the netmap,
