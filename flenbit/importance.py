@@ -200,6 +200,7 @@ class PFail:
     n_is: int           # samples of the IS stage
     n_fail: int         # failing samples in the IS stage
     mpfp: list          # [beta per lobe] (|z*|)
+    samples: dict | None = field(default=None, repr=False)   # IS stage: Z, Y, fail, logw
 
     @property
     def rel_ci(self) -> float:
@@ -270,6 +271,85 @@ def find_mpfp(G: Counter, dim: int, thr: float, rng, n_explore: int = 60, spread
     return out
 
 
+def _fails(G, Z, thr) -> np.ndarray:
+    return np.any(G(np.atleast_2d(Z)) <= thr, axis=1)
+
+
+def _ray_shrink(G, x, thr, iters: int = 6):
+    """Failing point x moved towards the origin along its ray, to the boundary (bisection)."""
+    lo, hi = 0.0, 1.0
+    for _ in range(iters):
+        mid = 0.5 * (lo + hi)
+        if _fails(G, mid * x, thr)[0]:
+            hi = mid
+        else:
+            lo = mid
+    return hi * x
+
+
+def shrink_failure(G, x, thr, rounds: int = 2):
+    """A failing point made smaller while it keeps failing: along its ray to the boundary, then
+    per round every coordinate set to 0 one at a time (one batch of `dim` simulations); the
+    coordinates that are not needed for the failure are zeroed together (largest first, the
+    set halved until the point still fails), and the ray bisection again. What is left is a
+    failure point of a mode with the few variables that cause it (e.g. an access device's
+    threshold, whose subthreshold leakage acts exponentially and so escapes a linear fit)."""
+    x = _ray_shrink(G, np.asarray(x, float), thr)
+    for _ in range(rounds):
+        nz = np.where(x != 0)[0]
+        if len(nz) <= 1:
+            break
+        A = np.repeat(x[None], len(nz), axis=0)
+        A[np.arange(len(nz)), nz] = 0.0
+        still = nz[_fails(G, A, thr)]
+        cand = list(still[np.argsort(-np.abs(x[still]))])
+        moved = False
+        while cand:
+            y = x.copy()
+            y[cand] = 0.0
+            if _fails(G, y, thr)[0]:
+                x, moved = y, True
+                break
+            cand = cand[:len(cand) // 2]
+        if not moved:
+            break
+        x = _ray_shrink(G, x, thr)
+    return x
+
+
+def find_modes(G: Counter, dim: int, thr: float, rng, known, n_wide: int = 100,
+               spread: float = 3.0, n_starts: int = 8, max_extra: float = 1.5,
+               cos_max: float = 0.9) -> list[np.ndarray]:
+    """Failure modes the gradient search misses: `n_wide` samples of N(0, spread^2 I); their
+    failing ones are shrunk along their rays, the `n_starts` smallest (directions unlike the
+    known shifts and each other) shrunk further by `shrink_failure`; a result is a new mode
+    when it lies within `max_extra` sigma of the nearest known failure point and its direction
+    is unlike every known one (cosine < `cos_max`)."""
+    Z = rng.standard_normal((n_wide, dim)) * spread
+    f = _fails(G, Z, thr)
+    known = [np.asarray(k, float) for k in known]
+    U = [k / np.linalg.norm(k) for k in known]
+    b_min = min(np.linalg.norm(k) for k in known) if known else np.inf
+
+    def new_dir(x, dirs):
+        u = x / np.linalg.norm(x)
+        return all(u @ v < cos_max for v in dirs)
+    starts = sorted((_ray_shrink(G, z, thr, iters=4) for z in Z[f]), key=np.linalg.norm)
+    picked = []
+    for x in starts:
+        if len(picked) >= n_starts:
+            break
+        if new_dir(x, U + [p / np.linalg.norm(p) for p in picked]):
+            picked.append(x)
+    out = []
+    for x in picked:
+        y = shrink_failure(G, x, thr)
+        if np.linalg.norm(y) <= b_min + max_extra and \
+                new_dir(y, U + [o / np.linalg.norm(o) for o in out]):
+            out.append(y)
+    return out
+
+
 def _fit_grad(Z, y, thr):
     ok = y > thr
     if ok.sum() < Z.shape[1] // 2 + 3:
@@ -303,9 +383,18 @@ def _boundary(G, j, thr, u, t_max: float = 12.0, tol: float = 0.02):
 
 def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int = 200,
               target_rel: float = 0.2, defensive: float = 0.1, n_min: int = 400,
-              fail_fn=None, weights: bool = True, adapt: int = 1, pilot: int = 300) -> PFail:
+              fail_fn=None, weights: bool = True, adapt: int = 2, pilot: int = 300,
+              recycle: bool = True) -> PFail:
     """P(any column of G <= thr) by importance sampling from the mixture
     (1 - defensive) * mean_k N(shift_k, I) + defensive * N(0, I).
+
+    Adaptation (`adapt` pilot stages of `pilot` samples, cross-entropy): each shift moves to
+    the likelihood-weighted mean of the failing samples it generated, along its own direction
+    only and only inwards.
+    `recycle`: the pilots' samples are kept in the estimate, every sample weighted against the
+    mixture of all stages' proposals in proportion to their sample counts (deterministic-mixture
+    multiple importance sampling, the balance heuristic).
+
     Batches until the 95 % half-width is within `target_rel` of the estimate (at least `n_min`
     IS samples) or the simulations reach `n_max` (search included). `weights=False` drops the
     likelihood ratio: a planted fault for the tests, never for use."""
@@ -316,66 +405,91 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
     if defensive <= 0:
         comps, wts = comps[:len(shifts)], np.full(len(shifts), 1.0 / len(shifts))
     n_before = G.n
+    stages = []          # [comps array, weights, samples drawn]
+    Zs, Ys, fails = [], [], []
 
-    def logq_parts(Z):
-        return np.stack([np.log(w) - 0.5 * np.sum((Z - m) ** 2, axis=1) for w, m in zip(wts, comps)])
+    def logq_parts(Z, cs, ws):
+        return np.stack([np.log(w) - 0.5 * np.sum((Z - m) ** 2, axis=1) for w, m in zip(ws, cs)])
 
-    # cross-entropy adaptation: each lobe's shift moves to the likelihood-weighted mean of the
-    # failing samples it generated (the optimal mean shift for this family); pilots are not
-    # part of the estimate, their simulations are counted
-    for _ in range(adapt):
-        nb = pilot
-        if n_max - G.n < pilot + n_min:      # not enough budget left for a pilot: sample as is
-            break
+    def draw(nb):
         idx = rng.choice(len(comps), size=nb, p=wts)
         Z = rng.standard_normal((nb, dim)) + np.array(comps)[idx]
         Y = G(Z)
         f = fail_fn(Y) if fail_fn else np.any(Y <= thr, axis=1)
-        parts = logq_parts(Z)
+        if stages and stages[-1][0] is comps_arr[0]:
+            stages[-1][2] += nb
+        else:
+            stages.append([comps_arr[0], wts.copy(), nb])
+        return Z, Y, f
+
+    def logw_all(Z):
+        N = sum(st[2] for st in stages)
+        parts = [np.log(st[2] / N) + logsumexp(logq_parts(Z, st[0], st[1]), axis=0) for st in stages]
+        return -0.5 * np.sum(Z ** 2, axis=1) - logsumexp(np.stack(parts), axis=0)
+
+    comps_arr = [np.array(comps)]
+    for _ in range(adapt):
+        if n_max - G.n < pilot + n_min:      # not enough budget left for a pilot: sample as is
+            break
+        Z, Y, f = draw(pilot)
+        if recycle:
+            Zs.append(Z)
+            Ys.append(Y)
+            fails.append(f)
+        else:
+            stages.clear()
+        parts = logq_parts(Z, comps, wts)
         lw = -0.5 * np.sum(Z ** 2, axis=1) - logsumexp(parts, axis=0)
         resp = np.exp(parts - logsumexp(parts, axis=0))
+        new = list(comps)
         for k in range(len(shifts)):
-            wk = np.where(f, np.exp(lw - lw[f].max()) if f.any() else 0.0, 0.0) * resp[k]
-            if (f & (resp[k] > 0.5)).sum() >= 10 and wk.sum() > 0:
+            own = resp[k] > 0.5
+            if int((f & own).sum()) < 10:
+                continue
+            b0 = float(np.linalg.norm(comps[k]))
+            u = comps[k] / b0
+            wk = np.where(f, np.exp(lw - lw[f].max()), 0.0) * resp[k]
+            if wk.sum() > 0:
                 m = (wk[:, None] * Z).sum(0) / wk.sum()
                 # along the lobe's direction only, and only inwards: a perpendicular part of
                 # a pilot mean is mostly noise (it costs exp(|perp|^2) in weight variance), and
                 # for a half-space the mean lies at beta + 1/beta, beyond the optimum
-                u = shifts[k] / np.linalg.norm(shifts[k])
-                comps[k] = min(float(m @ u), float(np.linalg.norm(shifts[k]))) * u
+                new[k] = min(float(m @ u), b0) * u
+        comps = new
+        comps_arr = [np.array(comps)]
     shifts = comps[:len(shifts)]
-    fails, logws = [], []
     while True:
         nb = min(batch, n_max - G.n)
         if nb <= 0:
             break
-        idx = rng.choice(len(comps), size=nb, p=wts)
-        Z = rng.standard_normal((nb, dim)) + np.array(comps)[idx]
-        Y = G(Z)
-        f = fail_fn(Y) if fail_fn else np.any(Y <= thr, axis=1)
-        # log phi(z) - log q(z); q a mixture of unit Gaussians
-        lq = logsumexp(logq_parts(Z), axis=0)
-        lp = -0.5 * np.sum(Z ** 2, axis=1)
+        Z, Y, f = draw(nb)
+        Zs.append(Z)
+        Ys.append(Y)
         fails.append(f)
-        logws.append(lp - lq if weights else np.zeros(nb))
-        fa, lw = np.concatenate(fails), np.concatenate(logws)
+        Za, fa = np.concatenate(Zs), np.concatenate(fails)
+        lw = logw_all(Za) if weights else np.zeros(len(fa))
         p, lo, hi = weighted_estimate(fa, lw)
         if len(fa) >= n_min and p > 0 and (hi - lo) / 2 <= target_rel * p:
             break
-    if not fails:
+    if not fails or sum(len(x) for x in Zs) == 0:
         raise ValueError(f"importance sampling: the search spent the whole budget n_max={n_max}")
-    fa, lw = np.concatenate(fails), np.concatenate(logws)
+    Za, fa = np.concatenate(Zs), np.concatenate(fails)
+    lw = logw_all(Za) if weights else np.zeros(len(fa))
     p, lo, hi = weighted_estimate(fa, lw)
     return PFail(p, lo, hi, G.n, G.n - n_before, int(fa.sum()),
-                 [float(np.linalg.norm(s)) for s in shifts])
+                 [float(np.linalg.norm(s)) for s in shifts],
+                 {"Z": Za, "Y": np.concatenate(Ys), "fail": fa, "logw": lw,
+                  "shifts": [np.array(s) for s in shifts]})
 
 
 def pfail(G, dim: int, thr: float, seed: int = 1, n_max: int = 5000, target_rel: float = 0.2,
-          n_explore: int = 60, n_refine: int = 150, iters: int = 2, **kw) -> PFail:
+          n_explore: int = 60, n_refine: int = 150, iters: int = 2, n_wide: int = 200, **kw) -> PFail:
     """MPFP search plus importance sampling; G(Z) -> (n, k) outputs, fail when any <= thr."""
     rng = np.random.default_rng(seed)
     Gc = G if isinstance(G, Counter) else Counter(G)
     shifts = find_mpfp(Gc, dim, thr, rng, n_explore=n_explore, iters=iters, n_refine=n_refine)
+    if n_wide:
+        shifts = shifts + find_modes(Gc, dim, thr, rng, shifts, n_wide=n_wide)
     return is_sample(Gc, shifts, thr, rng, n_max=n_max, target_rel=target_rel, **kw)
 
 
