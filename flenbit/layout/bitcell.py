@@ -1,4 +1,11 @@
-"""Raw-layer layout of the Flenbit bitcells with klayout.db (IHP SG13G2, logic rules).
+"""OLD (banded) bitcell layout style, kept ONLY for the register-file macro (flenbit/macro/layout
+imports draw_cell, layout_geometry, RAIL_H, VDD_RAIL_H, TAP_H, TAP_CNT_Y, save_png from here)
+until the macro moves to the compact cell (docs/compact_switchover.md, step 6). Nothing else
+may use it: the default cell layout is flenbit/layout/compact.py (issue 15; array, faults,
+area bench, extraction, LEFs and tests all use the compact cell). Delete this module when the
+macro no longer imports it.
+
+Raw-layer layout of the Flenbit bitcells with klayout.db (IHP SG13G2, logic rules).
 
 Floor plan (x right, y up), one plan for all variants:
 
