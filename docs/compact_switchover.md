@@ -19,3 +19,27 @@ bitlines on Metal2, VDD/VSS as vertical Metal2 lines (`g["rails"]`) joined in ta
    `compact_signoff.fault_*`; `tile_2x2(cell, out_dir)` and `cell_area(cell)` signatures.
 8. Remove the old style (`bitcell.py`), then re-check every spec row after extraction at
    tt/ff/ss (`make check-pex`) and update the pre/post table.
+
+## Status (helper H4, 2026-12-16)
+
+Done: steps 1-5 and 7, and step 8 for everything at cell and array level.
+
+1. `layout/array.py` is a thin wrapper: `draw_array` = `compact.draw_array` (tap row below
+   row 0 and above the top row), `layout_array(flat=True)` strips the texts of `<cell>_bit`
+   and `<cell>_strap`; `_trans`, `array_name`, `pin_names`, `array_cdl` unchanged.
+2. `layout/faults.py` is the one fault module (the former `compact_signoff.fault_*`, same
+   FAULTS keys); `compact_signoff.fault_jobs` uses it.
+3. `check.py` area bench: `area` = `compact.cell_area(cell)["amortised"]` (tap row shared by
+   `rows_per_strap` rows), plus `cell_pitch_area`, `cell_width(_um)`, `cell_height(_um)`.
+4. `pex.py`: `compact.layout_cell` (the cell on its tap row); `compact.py` and
+   `compact_rules.py` in the stamp. Two changes the compact cell needed: the bare net name is
+   forced onto the NMOS diffusion node (kpex named the PD2 gate poly `Q`), and resistors
+   below 1 ohm are shorted (the compact unit had 41 of them; same figures, 1.6x faster
+   read-swing bench).
+5. `views/lef.py`: `compact.draw_cell` / `array.draw_array`; committed cell and array LEFs
+   regenerated (macro LEF section untouched).
+7. Tests: `test_layout.py` is the kit sign-off of the compact cell (units, 2x2 tiles, 3 CI
+   sizings, 5 faults on every variant); `test_compact.py` keeps the geometry-only checks;
+   `test_handover.py` swaps Metal3 wordline labels for its array fault.
+8. `bitcell.py` is NOT removed: the macro (step 6, another helper) still imports it. Its
+   docstring says so; nothing outside `flenbit/macro` imports it. Remove it with step 6.
