@@ -30,6 +30,11 @@ RET = {"tt": Cond("tt", 1.2, 27), "ff": Cond("ff", 1.32, 27), "ss": Cond("ss", 1
        "tt_-40C": Cond("tt", 1.2, -40), "tt_125C": Cond("tt", 1.2, 125)}
 PERIODS = (4.0e-9, 3.5e-9, 3.0e-9, 2.5e-9, 2.0e-9)
 PERIOD = 4e-9
+# extracted netlist: CLK->Q is measured only on reads whose Q settles while CLK is high, so
+# the access bench runs with a period long enough for the slower post-layout macro (the
+# access time is a delay from the edge, not a function of the period; energy is per cycle)
+PEX_TIMING_PERIOD = {"tt": 4e-9, "ff": 4e-9, "ss": 8e-9}
+PEX_PERIODS = (8.0e-9, 7.0e-9, 6.0e-9, 5.0e-9, 4.0e-9)
 
 
 def jobs(variant, rows, cols, what):
@@ -53,9 +58,9 @@ def jobs(variant, rows, cols, what):
         for k, c in CORNERS.items():
             js[f"pex_pattern_{k}"] = (lambda c=c: B.run_pattern(m, c, None, tm, tag="pex",
                                                                  netlist=net()),)
-            js[f"pex_timing_{k}"] = (lambda c=c: B.read_timing(m, c, tm, tag="timing",
-                                                               netlist=net()),)
-        for T in PERIODS:
+            js[f"pex_timing_{k}"] = (lambda c=c, k=k: B.read_timing(
+                m, c, B.Timing(period=PEX_TIMING_PERIOD[k]), tag="timing", netlist=net()),)
+        for T in PEX_PERIODS:
             js[f"pex_cycle_{T * 1e9:.1f}"] = (lambda T=T: B.read_timing(
                 m, CORNERS["ss"], B.Timing(period=T), rows=(0, rows - 1),
                 tag=f"cycle{T * 1e9:.1f}", netlist=net()),)

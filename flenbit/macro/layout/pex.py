@@ -97,7 +97,8 @@ HALO_UM = None         # kpex's own sidewall halo (8 um for sg13g2) unless given
 THREADS = 3
 
 
-def kpex_cmd(gds, cdl, top, kdir, halo=None, threads=THREADS, reduce=None, tau=None) -> list:
+def kpex_cmd(gds, cdl, top, kdir, halo=None, threads=THREADS, reduce=None, tau=None,
+             scale=True) -> list:
     """kpex 2.5D RC command line (the options are recorded in info.json)."""
     from ... import pex as P
     cmd = [P._kpex(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()),
@@ -105,7 +106,7 @@ def kpex_cmd(gds, cdl, top, kdir, halo=None, threads=THREADS, reduce=None, tau=N
            "--threads", str(threads), "--report-caps", "False",
            "--out-dir", str(Path(kdir).resolve())]
     if halo is not None:
-        cmd += ["--halo", f"{halo:g}"]
+        cmd += ["--halo", f"{halo:g}", "--scale", str(bool(scale))]
     if reduce:
         cmd += ["--reduce", reduce]
         if tau:
@@ -124,10 +125,11 @@ def _count_cards(path) -> dict:
 
 
 def extract_macro(gds, cdl, top, out_dir, halo=HALO_UM, threads=THREADS, labels=True,
-                  lvsdb=None, reduce=None, tau=None) -> tuple[Path, dict]:
+                  lvsdb=None, reduce=None, tau=None, scale=True) -> tuple[Path, dict]:
     """Flatten, label the top-level nets (probe_points from the kit LVS; `lvsdb` reused if
     given, else run here), run kpex 2.5D RC against `cdl`; returns (netlist, info).
-    `halo` (um): kpex --halo, None = the tech's 8 um; `reduce`: kpex --reduce
+    `halo` (um): kpex --halo, None = the tech's 8 um (`scale`: kpex --scale, the fringe
+    fraction beyond the halo put inside it, else dropped); `reduce`: kpex --reduce
     ('floating' | 'ticer', with `tau`), the reduced netlist is then the result (the full one
     stays in out_dir/kpex). info: element counts, options, seconds, peak memory (kB)."""
     import resource
@@ -152,7 +154,7 @@ def extract_macro(gds, cdl, top, out_dir, halo=HALO_UM, threads=THREADS, labels=
     kdir = out_dir / "kpex"
     if kdir.exists():
         shutil.rmtree(kdir)
-    cmd = kpex_cmd(flat, c, top, kdir, halo, threads, reduce, tau)
+    cmd = kpex_cmd(flat, c, top, kdir, halo, threads, reduce, tau, scale)
     t0 = time.time()
     with open(out_dir / "kpex_run.log", "w") as log:
         p = subprocess.run(["/usr/bin/time", "-v"] + cmd, env=P._env(), stdout=log,
@@ -174,6 +176,7 @@ def extract_macro(gds, cdl, top, out_dir, halo=HALO_UM, threads=THREADS, labels=
     info = {"top": top, "seconds": round(dt, 1), **_count_cards(net),
             "full": _count_cards(raw) if reduce else None,
             "options": {"halo_um": halo if halo is not None else 8.0, "threads": threads,
+                        "scale_fringe_to_halo": bool(scale),
                         "reduce": reduce, "tau": tau, "mode": "RC", "engine": "2.5D"},
             "labels": len(pts), "peak_rss_kb": peak,
             "cmd": " ".join(cmd), "wall": round(time.time() - t0, 1)}
