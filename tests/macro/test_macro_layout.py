@@ -16,7 +16,9 @@ from flenbit.layout import rules as R
 from flenbit.macro import assembly as A
 from flenbit.macro import leaf as L
 from flenbit.macro.layout.leaf import bitcell_pitch, layout_leaf
-from flenbit.macro.layout.macro import layout_macro, short_decoder_outputs, write_gds
+from flenbit.macro.layout.macro import (layout_macro, open_power_stripe, short_decoder_outputs,
+                                        write_gds)
+from flenbit.macro.layout.signoff import power_pins_connected
 from flenbit.verify import run_drc, run_lvs
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -131,3 +133,49 @@ def test_macro_4x4_drc_lvs_decoder_short_and_deterministic():
     ly.read(str(gds))
     assert ly.cell("sg13g2_dllrq_1") is not None
     assert ly.cell(top).dbbox().width() > 0
+    _check_power_stripes(gds, info)
+
+
+def _check_power_stripes(gds, info):
+    """Metal5 VDD/VSS stripes (pins with labels) across the whole macro, joined to the straps;
+    the planted open of the top VDD stripe is seen."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bb = ly.cell(info["top"]).dbbox()
+    nets = [n for n, _ in info["pwr_stripes"]]
+    assert sorted(nets) == ["VDD", "VDD", "VSS", "VSS"]
+    pins = kdb.Region(ly.cell(info["top"]).shapes(ly.layer(67, 2)))
+    labels = {t.text.string for t in ly.cell(info["top"]).shapes(ly.layer(67, 25)).each()}
+    assert labels == {"VDD", "VSS"}
+    for _, b in info["pwr_stripes"]:
+        assert abs(b[0] - bb.left) < 1e-6 and abs(b[2] - bb.right) < 1e-6     # boundary to boundary
+        assert pins.interacting(kdb.Region(kdb.DBox(*b).to_itype(ly.dbu))).count() == 1
+    assert power_pins_connected(gds, info) == {"VDD": True, "VSS": True}
+    bad = open_power_stripe(gds, info, Path(gds).parent / "open_pwr" / Path(gds).name)
+    assert power_pins_connected(bad, info)["VDD"] is False
+
+
+def test_macro_2rw_4x4_drc_lvs_decoder_short():
+    """The 2RW macro (ports A and B, each ADDR/EN/WE/D/Q): kit DRC 0, LVS match, the planted
+    short of port A's wordlines 0/1 caught, power stripes joined."""
+    out = OUT / "m4_2rw"
+    gds, cdl, info = layout_macro("8t_2rw", 4, 4, out)
+    top = info["top"]
+    assert info["first_port"] == "A"
+    bad = short_decoder_outputs(gds, info, out / "fault" / f"{top}.gds")
+    with ThreadPoolExecutor(WORKERS) as ex:
+        fd = ex.submit(run_drc, gds, top, out / "drc", max(1, cores() - 1))
+        fl = ex.submit(run_lvs, gds, cdl, top, out / "lvs")
+        ff = ex.submit(run_lvs, bad, cdl, top, out / "fault" / "lvs")
+        d, v, vf = fd.result(), fl.result(), ff.result()
+    assert d["errors"] == 0, d["rules"]
+    assert v["match"], v["details"][:10]
+    assert not vf["match"]
+    assert any("AWL_0" in s.upper() or "AWL_1" in s.upper() for s in vf["details"]), vf["details"]
+    # both ports' pins are on the layout (Metal3 labels)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    labels = {t.text.string for t in ly.cell(top).shapes(ly.layer(*R.L["Metal3.text"])).each()}
+    assert labels == set(info["macro"].pins) - {"VDD", "VSS"}, sorted(labels)
+    assert {"AADDR0", "BADDR0", "AWE", "BWE", "AEN", "BEN", "DA_0", "DB_0", "QA_0", "QB_0"} <= labels
+    _check_power_stripes(gds, info)

@@ -80,7 +80,8 @@ class MacroLayout:
         self.ly.dbu = R.DBU
         self.top = self.ly.create_cell(m.top)
         self.li = {k: self.ly.layer(*v) for k, v in R.L.items()}
-        for k, v in (("Metal4", (50, 0)), ("Via3", (49, 0)), ("Metal5", (67, 0)), ("Via4", (66, 0))):
+        for k, v in (("Metal4", (50, 0)), ("Via3", (49, 0)), ("Metal5", (67, 0)), ("Via4", (66, 0)),
+                     ("Metal5.pin", (67, 2)), ("Metal5.text", (67, 25))):
             self.li[k] = self.ly.layer(*v)
         self.placed = {}
         self.leafgeo = {}          # (leaf name) -> LeafLayout
@@ -95,6 +96,8 @@ class MacroLayout:
         self.wl_jogs = {}          # (port, row) -> (jog x, wordline y, array-side x)
         self.corridors = []        # (net, Metal3 box) kept free of other nets
         self.soft = set()          # known shapes that never block their own net (pin stubs)
+        self.pwr_stripes = []      # (net, DBox) of the Metal5 power stripes (PDN pins)
+        self.pwr_stacks = {}       # name -> (x, y) of the via stacks onto the stripes
 
     # ------------------------------------------------------------ drawing helpers
     def box(self, layer, x1, y1, x2, y2, net=None):
@@ -514,14 +517,15 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
 
     # ---------------------------------------------------------------- standard cells
     std = [i for i in m.insts if i.cell in A.STDCELLS]
-    row_w = max(AW + (right_edge - left_edge) * 0.0, 40.0)
+    # rows as wide as the macro above them (array, its row drivers and the replica columns)
+    std_right = max(right_edge, x_rep - BLOCK_GAP)
     x0 = left_edge
     rows_std = []
     cur, curw = [], 0.0
     for i in std:
         cc = ML.stdcell(i.cell)
         w = kdb.Region(cc.shapes(ML.ly.find_layer(189, 4))).bbox().width() * R.DBU
-        if curw + w + (std_gap if cur else 0.0) > (right_edge - left_edge) and cur:
+        if curw + w + (std_gap if cur else 0.0) > (std_right - left_edge) and cur:
             rows_std.append(cur)
             cur, curw = [], 0.0
         if cur:
@@ -562,7 +566,8 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         yrow = ybase
     # the channel under the standard cells carries the pins' jogs: wider with more pins
     n_sig = sum(1 for p in m.pins if p not in ("VDD", "VSS"))
-    y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK)
+    # under the channel: the bottom power stripes (Metal5, over the pins' Metal3 corridors)
+    y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK) - PWR_ZONE
     log(f"standard cells placed: {len(std)} in {len(rows_std)} rows ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- macro pins (Metal3, bottom edge)
@@ -584,7 +589,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         ML.text("Metal3.text", pn, x, ypin + PIN_LEN / 2)
         ML.term(pn, [Terminal(x, round(ypin + PIN_LEN - WIRE_END, 3), 3)])
         # a Metal3 corridor from the stub up to the standard cells is kept for the pin's net
-        ML.corridors.append((pn, (x - HW, ypin + PIN_LEN, x + HW, y_bottom + BLOCK_GAP)))
+        ML.corridors.append((pn, (x - HW, ypin + PIN_LEN, x + HW, y_bottom + PWR_ZONE + BLOCK_GAP)))
     # VDD / VSS pins on the straps
     ML.box("Metal1.pin", ML.vdd_strap[0] - strap / 2, ML.vdd_strap[1] - VDD_RAIL_H,
            ML.vdd_strap[0] + strap / 2, ML.vdd_strap[2] + VDD_RAIL_H)
@@ -605,14 +610,22 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     ML.term("VDD", [Terminal(ML.vdd_strap[0], y, 3) for y in _along(ML.trunk_y["VDD"], vdd_rows[0])][:40])
     ML.term("VSS", [Terminal(ML.vss_strap[0], y, 3) for y in _along(ML.trunk_y["VSS"], R.snap_up(H / 2))][:40])
 
-    # ---------------------------------------------------------------- route
+    # ---------------------------------------------------------------- power stripes (PDN pins)
     bb = ML.top.dbbox()
     x_lo, x_hi = round(bb.left - 1.0, 3), round(bb.right + 1.0, 3)
-    y_lo, y_hi = round(ypin - 0.5, 3), round(bb.top + 1.0, 3)
+    stripes = _power_stripes(ML, x_lo, x_hi, y_bottom, bb.top, vdd_rows[-1] + VDD_RAIL_H, AH,
+                             strap)
+
+    # ---------------------------------------------------------------- route
+    y_lo, y_hi = round(ypin - 0.5, 3), round(ML.top.dbbox().top, 3)
     xs = grid_lines(ML.lines_x, x_lo, x_hi)
     ys = grid_lines(ML.lines_y, y_lo, y_hi)
     router = Router(xs, ys)
     _obstacles(ML, router)
+    for b in stripes:
+        # wide Metal5 (> Mn_e_w): Mn_e space to it, not Mn_b
+        g = R.snap_up(MN_E - R.Mn_b)
+        router.add_metal(5, (b.left - g, b.bottom - g, b.right + g, b.top + g), None)
     log(f"router grid {len(xs)} x {len(ys)}, obstacles loaded ({time.time() - ML.t0:.1f} s)")
     nets = []
     for net, groups in ML.terms.items():
@@ -624,13 +637,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         return (max(xs_) - min(xs_)) + (max(ys_) - min(ys_))
     power = [n for n in nets if n.name in ("VDD", "VSS")]
     sig = sorted([n for n in nets if n.name not in ("VDD", "VSS")], key=span_of)
-    for n in nets:
-        for k, g in enumerate(n.terms):
-            free = [t for t in g if router.node_free(t.layer, router.xi[t.x], router.yi[t.y], n.name)
-                    and router.stack_free(t, n.name)]
-            pick = free[0] if free else g[0]
-            router.reserve(pick, n.name)
-            n.terms[k] = [pick] + [t for t in g if t is not pick]
+    _reserve_terminals(router, nets)
     order = sig + power
     for n in order:
         # terminal groups ordered by distance from the first (a rough tree order)
@@ -651,7 +658,8 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         failed = _route_all(router, order, log)
     failed = list(failed.values())
     log(f"routed {len(nets)} nets, {len(failed)} failed ({time.time() - ML.t0:.1f} s)")
-    log(f"close vias merged: {router.merge_close_vias()}, notch fills: {router.fill_notches()}")
+    log(f"close vias merged: {router.merge_close_vias()}, notch fills: {router.fill_notches()}, "
+        f"necks patched: {router.fix_necks()}")
     for layer, (x1, y1, x2, y2), net in router.shapes:
         ML.top.shapes(ML.li[layer]).insert(kdb.DBox(x1, y1, x2, y2))
 
@@ -673,6 +681,130 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     gds = out_dir / f"{m.top}.gds"
     write_gds(ML.ly, gds)
     return gds, ML, failed
+
+
+RESERVE_LOOK = 1.5      # um: groups of other nets this close are checked when a pad is reserved
+
+
+def _reserve_terminals(router, nets):
+    """Reserve one pad per terminal group, in net order: the first alternative a wire can
+    leave (`Router.escapes`). A pad that would leave a not yet reserved group of another net
+    nearby without such an alternative (two pins of a standard cell side by side) is taken back
+    and the group's next alternative tried; with none that fits, the first free one is kept."""
+    todo = [(n, k) for n in nets for k in range(len(n.terms))]
+    B = RESERVE_LOOK
+    buckets = {}
+    for idx, (n, k) in enumerate(todo):
+        t = n.terms[k][0]
+        buckets.setdefault((int(math.floor(t.x / B)), int(math.floor(t.y / B))), []).append(idx)
+    done = set()
+    for idx, (n, k) in enumerate(todo):
+        g = n.terms[k]
+        free = [t for t in g if router.escapes(t, n.name)] or \
+            [t for t in g if router.usable(t, n.name)]
+        pick = None
+        for t in free:
+            undo = []
+            router.reserve(t, n.name, undo)
+            bx, by = int(math.floor(t.x / B)), int(math.floor(t.y / B))
+            ok = True
+            for dx in (-1, 0, 1):
+                for dy in (-1, 0, 1):
+                    for o in buckets.get((bx + dx, by + dy), ()):
+                        on, ok_ = todo[o]
+                        if o in done or o == idx or on.name == n.name:
+                            continue
+                        og = on.terms[ok_]
+                        if abs(og[0].x - t.x) > RESERVE_LOOK or abs(og[0].y - t.y) > RESERVE_LOOK:
+                            continue
+                        if not any(router.escapes(u, on.name) for u in og):
+                            ok = False
+                            break
+                    if not ok:
+                        break
+                if not ok:
+                    break
+            if ok:
+                pick = t
+                break
+            router.unreserve(undo)
+        if pick is None:
+            pick = free[0] if free else g[0]
+            router.reserve(pick, n.name)
+        done.add(idx)
+        n.terms[k] = [pick] + [t for t in g if t is not pick]
+
+
+def _via_stack(ML, x, y, lo, hi, net):
+    """VIA_N x VIA_N cuts of Via(lo)..Via(hi-1) at (x, y), a PWR_PAD square on every metal from
+    Metal(lo) to Metal(hi) (the ends included, so every enclosure is met whatever lands there)."""
+    metals = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+    h = PWR_PAD / 2
+    for k in range(lo, hi + 1):
+        ML.box(metals[k], x - h, y - h, x + h, y + h, net if 2 <= k <= 4 else None)
+    for v in range(lo, hi):
+        a = R.V1_a if v == 1 else R.Vn_a
+        sp = R.V1_b if v == 1 else R.Vn_b
+        span = VIA_N * a + (VIA_N - 1) * sp
+        for i in range(VIA_N):
+            for j in range(VIA_N):
+                cx = x - span / 2 + a / 2 + i * (a + sp)
+                cy = y - span / 2 + a / 2 + j * (a + sp)
+                ML.box(f"Via{v}", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
+
+
+def _power_stripes(ML, x_lo, x_hi, y_bottom, y_top, vdd_strap_top, vss_strap_top, strap):
+    """Metal5 power stripes across the whole macro width for a power grid to land on (TopVia1
+    from TopMetal1, or Via4 from Metal4): at the top, VSS then VDD above the array; at the
+    bottom, VSS then VDD under the standard cells, above the signal pins' stubs. Each stripe
+    is a Metal5.pin with its label and reaches the boundary at both sides. Joined by
+    construction: the top VDD stripe by the VDD strap (Metal1, left) carried up to it and a
+    Via1-Via4 stack; the top VSS stripe likewise from the VSS strap (right); the bottom VDD
+    stripe from the VDD trunk (Metal3) carried down to it, Via3-Via4 stack; the bottom VSS
+    stripe by a Metal5 drop from a Via3-Via4 stack on the VSS trunk's lowest point.
+    Returns the stripe boxes (router obstacles)."""
+    x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
+    out = []
+
+    def stripe(net, y1):
+        b = ML.box("Metal5", x_lo, y1, x_hi, y1 + PWR_W)
+        ML.box("Metal5.pin", x_lo, y1, x_hi, y1 + PWR_W)
+        for x in (x_lo + PWR_W, x_hi - PWR_W):
+            ML.text("Metal5.text", net, x, y1 + PWR_W / 2)
+        out.append(b)
+        ML.pwr_stripes.append((net, b))
+        return y1 + PWR_W / 2
+
+    # top: VSS stripe first (the VDD strap passes under it on Metal1 only)
+    y = R.snap_up(y_top + BLOCK_GAP)
+    yc_vss = stripe("VSS", y)
+    yc_vdd = stripe("VDD", y + PWR_W + MN_E)
+    ML.box("Metal1", x_vdd - strap / 2, vdd_strap_top - EPS, x_vdd + strap / 2, yc_vdd)
+    _via_stack(ML, x_vdd, yc_vdd, 1, 5, "VDD")
+    ML.pwr_stacks["VDD_top"] = (x_vdd, yc_vdd)
+    ML.box("Metal1", x_vss - strap / 2, vss_strap_top - EPS, x_vss + strap / 2, yc_vss)
+    _via_stack(ML, x_vss, yc_vss, 1, 5, "VSS")
+    # bottom: VDD lowest (the VSS drop on Metal5 ends on the VSS stripe above it)
+    yb_vdd = stripe("VDD", R.snap_up(y_bottom + MN_E))
+    yb_vss = stripe("VSS", R.snap_up(y_bottom + MN_E) + PWR_W + MN_E)
+    yt = ML.trunk_y["VDD"]
+    ML.box("Metal3", x_vdd - HW, yb_vdd, x_vdd + HW, yt, "VDD")
+    _via_stack(ML, x_vdd, yb_vdd, 3, 5, "VDD")
+    yt = ML.trunk_y["VSS"] - WIRE_END - PWR_PAD / 2
+    ML.box("Metal3", x_vss - HW, yt, x_vss + HW, ML.trunk_y["VSS"], "VSS")
+    _via_stack(ML, x_vss, yt, 3, 5, "VSS")
+    b = ML.box("Metal5", x_vss - PWR_PAD / 2, yb_vss, x_vss + PWR_PAD / 2, yt)
+    out.append(b)
+    return out
+
+
+PWR_W = 2.0                 # Metal5 power stripe width (um): room for a TopVia1 array on it
+MN_E = R._r("Mn_e")         # Metal(n) space to a wide (> Mn_e_w) metal (kit M5.e)
+assert PWR_W > R._r("Mn_e_w")
+VIA_N = 2                   # cuts per side of a power via stack
+PWR_PAD = R.snap_up(VIA_N * R.V1_a + (VIA_N - 1) * max(R.V1_b, R.Vn_b)
+                    + 2 * max(R.V1_c1, R.Vn_c1, R.Mn_c1))
+PWR_ZONE = R.snap_up(2 * PWR_W + 3 * MN_E)     # height of the bottom stripes' band
 
 
 def _route_all(router, order, log):
@@ -879,6 +1011,28 @@ def short_decoder_outputs(gds, info, out) -> Path:
     return out
 
 
+def open_power_stripe(gds, info, out) -> Path:
+    """Planted fault on a written macro GDS: the Via4 cuts joining the top VDD stripe to its
+    stack removed (the stripe, a VDD pin, floats). The kit LVS does not see it (a net without
+    devices is purged); `signoff.power_pins_connected` must."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(info["top"])
+    x, y = info["pwr_stacks"]["VDD_top"]
+    h = PWR_PAD / 2
+    li = ly.layer(66, 0)
+    area = kdb.DBox(x - h, y - h, x + h, y + h).to_itype(ly.dbu)
+    gone = [sh for sh in top.shapes(li).each_overlapping(area)]
+    if not gone:
+        raise ValueError("open_power_stripe: no Via4 at the top VDD stack")
+    for sh in gone:
+        top.shapes(li).erase(sh)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(ly, out)
+    return out
+
+
 def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"), faults=(),
                  layout_faults=(), log=print):
     """Build, place, route and write the macro GDS and its CDL; returns (gds, cdl, info).
@@ -901,4 +1055,8 @@ def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"),
     return gds, cdl, {"top": m.top, "macro": m, "seconds": time.time() - t0,
                       "wl_jogs": {f"{k[0]}{k[1]}": v for k, v in ML.wl_jogs.items()},
                       "first_port": m.ports[0].tag,
+                      "pwr_stacks": dict(ML.pwr_stacks),
+                      "straps": {"VDD": ML.vdd_strap, "VSS": ML.vss_strap},
+                      "pwr_stripes": [(n, (b.left, b.bottom, b.right, b.top))
+                                      for n, b in ML.pwr_stripes],
                       "width": ML.top.dbbox().width(), "height": ML.top.dbbox().height()}

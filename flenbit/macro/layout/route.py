@@ -129,7 +129,11 @@ class Router:
 
     def rip(self, net):
         """Remove everything the routing of `net` drew (its terminal reservations stay)."""
-        for table, key, entry in self.rec.pop(net, ()):
+        self._undo(self.rec.pop(net, ()))
+        self.shapes = [sh for sh in self.shapes if sh[2] != net]
+
+    def _undo(self, entries):
+        for table, key, entry in entries:
             lst = table.get(key)
             if lst is not None:
                 lst.remove(entry)
@@ -139,7 +143,6 @@ class Router:
                         self.own.pop(key, None)
                     else:
                         self.own[key] = o
-        self.shapes = [sh for sh in self.shapes if sh[2] != net]
 
     def routed_near(self, x, y, radius):
         """Nets with routed shapes within `radius` of (x, y), sorted by name."""
@@ -212,8 +215,40 @@ class Router:
                 same = all(abs(a - b) < EPS for a, b in zip(vb, box))
                 self._occ_add(("v", vlayer, i, j), (net, same))
 
-    def reserve(self, t: Terminal, net):
-        """Keep a terminal's pad for its net (other nets route around it)."""
+    def reserve(self, t: Terminal, net, undo=None):
+        """Keep a terminal's pad for its net (other nets route around it). With a list `undo`,
+        the entries are recorded there and `unreserve(undo)` takes the reservation back."""
+        self._rec = undo
+        try:
+            self._reserve(t, net)
+        finally:
+            self._rec = None
+
+    def unreserve(self, undo):
+        self._undo(undo)
+
+    def usable(self, t: Terminal, net):
+        """The terminal's node (and stack pad) is free for `net`."""
+        return self.node_free(t.layer, self.xi[t.x], self.yi[t.y], net) and self.stack_free(t, net)
+
+    def escapes(self, t: Terminal, net, limit=None):
+        """The terminal is usable by `net` and a wire can leave it: at least `limit` places are
+        reachable from it (a pad between two close pins may have a free node but no way out)."""
+        if not self.usable(t, net):
+            return False
+        limit = limit or ESCAPE_NODES
+        st = (t.layer, self.xi[t.x], self.yi[t.y], t.down is not None)
+        seen, todo = {st}, [st]
+        while todo:
+            for nst, _ in self._neighbors(todo.pop(), net):
+                if nst not in seen:
+                    seen.add(nst)
+                    if len(seen) >= limit:
+                        return True
+                    todo.append(nst)
+        return False
+
+    def _reserve(self, t: Terminal, net):
         if HORIZONTAL[t.layer]:
             box = (t.x - WIRE_END, t.y - HW, t.x + WIRE_END, t.y + HW)
         else:
@@ -271,19 +306,29 @@ class Router:
     def _neighbors(self, st, net):
         layer, i, j, fresh = st
         if HORIZONTAL[layer]:
-            steps = ((i - 1, j, i - 1), (i + 1, j, i))
-            for ni, nj, ei in steps:
-                if 0 <= ni < len(self.xs) and self.node_free(layer, ni, nj, net) and \
-                        self._free(("e", layer, ei, j), net):
-                    d = abs(self.xs[ni] - self.xs[i])
-                    yield (layer, ni, nj, fresh and d < PITCH - EPS), d
+            vals, k0, key = self.xs, i, (lambda k: (layer, k, j))
+            edge = lambda k: ("e", layer, k, j)
         else:
-            steps = ((i, j - 1, j - 1), (i, j + 1, j))
-            for ni, nj, ej in steps:
-                if 0 <= nj < len(self.ys) and self.node_free(layer, ni, nj, net) and \
-                        self._free(("e", layer, i, ej), net):
-                    d = abs(self.ys[nj] - self.ys[j])
-                    yield (layer, ni, nj, fresh and d < PITCH - EPS), d
+            vals, k0, key = self.ys, j, (lambda k: (layer, i, k))
+            edge = lambda k: ("e", layer, i, k)
+        for dk in (-1, 1):
+            k = k0 + dk
+            if 0 <= k < len(vals) and self.node_free(*key(k), net) and \
+                    self._free(edge(min(k, k0)), net):
+                d = abs(vals[k] - vals[k0])
+                yield key(k) + (fresh and d < PITCH - EPS,), d
+                if fresh and d < PITCH - EPS:
+                    # after a via: a run of short steps (a dense part of the grid) that reaches
+                    # PITCH in one go also clears the one-step rule
+                    while True:
+                        k += dk
+                        if not (0 <= k < len(vals) and self.node_free(*key(k), net)
+                                and self._free(edge(min(k, k - dk)), net)):
+                            break
+                        d = abs(vals[k] - vals[k0])
+                        if d >= PITCH - EPS:
+                            yield key(k) + (False,), d
+                            break
         if fresh:
             return
         for nl in (layer - 1, layer + 1):
@@ -525,16 +570,56 @@ class Router:
                     if y1 > y2:
                         y1, y2 = y2, y1
                     f = (x1, y1, x2, y2)
-                    # a bridge thinner than the wire would itself be a slot: widen to Mn.a
-                    if f[2] - f[0] < R.Mn_a:
-                        c = snap((f[0] + f[2]) / 2)
-                        f = (c - HW, f[1], c + HW, f[3])
-                    if f[3] - f[1] < R.Mn_a:
-                        c = snap((f[1] + f[3]) / 2)
-                        f = (f[0], c - HW, f[2], c + HW)
+                    # a bridge across a gap between two facing pieces fills the gap exactly (one
+                    # widened into the gap direction, or offset from both pieces, leaves a neck
+                    # at its corners);
+                    # the facing part if it is at least a wire wide, else the narrower piece
+                    if a[2] > b[0] + EPS and b[2] > a[0] + EPS:         # x overlap: gap in y
+                        if f[2] - f[0] < R.Mn_a - EPS:
+                            n = a if a[2] - a[0] <= b[2] - b[0] else b
+                            f = (n[0], f[1], n[2], f[3])
+                    elif a[3] > b[1] + EPS and b[3] > a[1] + EPS:       # gap in x
+                        if f[3] - f[1] < R.Mn_a - EPS:
+                            n = a if a[3] - a[1] <= b[3] - b[1] else b
+                            f = (f[0], n[1], f[2], n[3])
+                    else:
+                        # corner to corner: a bridge thinner than the wire would be a slot
+                        if f[2] - f[0] < R.Mn_a:
+                            c = snap((f[0] + f[2]) / 2)
+                            f = (c - HW, f[1], c + HW, f[3])
+                        if f[3] - f[1] < R.Mn_a:
+                            c = snap((f[1] + f[3]) / 2)
+                            f = (f[0], c - HW, f[2], c + HW)
                     fills.append((lname, f, net))
         self.shapes += fills
         return len(fills)
+
+    def fix_necks(self):
+        """Same-net pieces joined with an offset (a Z joint: two wires overlapping by less
+        than Mn.a) leave a neck narrower than Mn.a across their inner corners: cover the
+        joint with the bounding box of the net's metal around it, where that box is clear of
+        other nets. Returns the number of patches."""
+        import klayout.db as kdb
+        from collections import defaultdict
+        by = defaultdict(list)
+        for lname, box, net in self.shapes:
+            if lname.startswith("Metal"):
+                by[(lname, net)].append(box)
+        d = int(round(R.Mn_a / R.DBU))
+        patches = []
+        for (lname, net), boxes in sorted(by.items(), key=lambda kv: (kv[0][0], str(kv[0][1]))):
+            reg = kdb.Region()
+            for b in boxes:
+                reg.insert(kdb.DBox(*b).to_itype(R.DBU))
+            reg.merge()
+            for ep in reg.width_check(d).each():
+                win = kdb.Region(ep.bbox().enlarged(d, d))
+                bb = (reg & win).bbox().to_dtype(R.DBU)
+                box = (snap(bb.left), snap(bb.bottom), snap(bb.right), snap(bb.top))
+                if self.box_free(int(lname[5:]), box, net):
+                    patches.append((lname, box, net))
+        self.shapes += patches
+        return len(patches)
 
     def _min_area(self, layer, box, net):
         """Lengthen a wire shorter than Mn.d / Mn.a along its direction where it stays clear."""
@@ -577,6 +662,7 @@ MIN_LEN = R.snap_up(R.Mn_d / R.Mn_a)
 ENCLOSE_LIMIT = 4000    # places flooded to prove a terminal is walled in
 MAX_EXPAND = 150000     # states popped by one search before it gives up (rip-up follows)
 BUCKET = 4.0
+ESCAPE_NODES = 24       # places reachable from a terminal for it to count as escapable
 
 
 STACK_PAD = R.snap_up(R.Mn_d / R.Mn_a) / 2

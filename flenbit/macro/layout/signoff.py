@@ -1,6 +1,6 @@
 """Sign-off of the whole macro layout in one call (issue 11): layout + route, kit DRC (full deck,
 --antenna, density/fill of a finished tile set aside), kit LVS against the generator's CDL, the
-planted decoder-output short (LVS must fail), KLayout-PEX 2.5D RC of the flat macro, a PNG.
+planted decoder-output short and a planted open power stripe (LVS must fail), KLayout-PEX 2.5D RC of the flat macro, a PNG.
 
     from flenbit.macro.layout.signoff import signoff
     res = signoff("8t_1w1r", 16, 16, "build/macro/8t_1w1r_16x16", png="reports/macro_8t_1w1r.png")
@@ -18,7 +18,7 @@ from pathlib import Path
 
 from ...cpu import cores
 from ...verify import run_drc, run_lvs
-from .macro import layout_macro, short_decoder_outputs
+from .macro import layout_macro, open_power_stripe, short_decoder_outputs
 from .pex import extract_macro
 
 MAX_KIT_JOBS = 3          # shared machine: DRC, LVS, kpex at most at once
@@ -29,9 +29,10 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
             log=print) -> dict:
     """Returns {'variant', 'rows', 'cols', 'top', 'layout': {seconds, width, height, area_um2,
     area_per_bit_um2, gds, cdl}, 'drc': {errors, rules, seconds}, 'lvs': {match, seconds,
-    details}, 'fault_lvs': {caught, seconds} (fault=True), 'pex': {devices, resistors,
+    details}, 'power': {VDD, VSS: every stripe joined to its strap}, 'fault_lvs': {caught,
+    seconds} and 'fault_pwr': {caught} (top VDD stripe opened) (fault=True), 'pex': {devices, resistors,
     capacitors, seconds, netlist} (pex=True), 'png', 'ok', 'seconds'}.
-    'ok' is DRC 0 and LVS match (and the planted short caught, and kpex ran, when asked)."""
+    'ok' is DRC 0, LVS match, power stripes joined (and both planted faults caught, and kpex ran, when asked)."""
     t0 = time.time()
     out_dir = Path(out_dir or f"build/macro/{variant}_{rows}x{cols}")
     gds, cdl, info = layout_macro(variant, rows, cols, out_dir / "layout", log=log)
@@ -41,6 +42,7 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
            "layout": {"seconds": round(info["seconds"], 1), "width": round(w, 3),
                       "height": round(h, 3), "area_um2": round(w * h, 1),
                       "area_per_bit_um2": round(w * h / (rows * cols), 2),
+                      "pwr_stripes": info["pwr_stripes"],
                       "gds": str(gds), "cdl": str(cdl)}}
     log(f"{top}: layout {w:.2f} x {h:.2f} um ({res['layout']['area_per_bit_um2']} um2/bit) "
         f"in {info['seconds']:.1f} s")
@@ -48,12 +50,17 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
     drc_threads = max(1, cores() - (n_jobs - 1))
     with ThreadPoolExecutor(n_jobs) as ex:
         jobs = {"drc": ex.submit(run_drc, gds, top, out_dir / "drc", drc_threads),
+                "power": ex.submit(power_pins_connected, gds, info),
                 "lvs": ex.submit(run_lvs, gds, cdl, top, out_dir / "lvs")}
         if pex:
             jobs["pex"] = ex.submit(extract_macro, gds, cdl, top, out_dir / "pex")
         if fault:
             bad = short_decoder_outputs(gds, info, out_dir / "fault" / f"{top}.gds")
             jobs["fault"] = ex.submit(run_lvs, bad, cdl, top, out_dir / "fault" / "lvs")
+            opn = open_power_stripe(gds, info, out_dir / "fault_pwr" / f"{top}.gds")
+            jobs["fault_pwr"] = ex.submit(power_pins_connected, opn, info)
+        res["power"] = jobs["power"].result()
+        log(f"{top}: power stripes joined to the straps: {res['power']}")
         d = jobs["drc"].result()
         res["drc"] = {"errors": d["errors"], "rules": d["rules"], "seconds": round(d["seconds"], 1)}
         log(f"{top}: DRC {d['errors']} errors {d['rules']} ({d['seconds']:.0f} s)")
@@ -65,6 +72,9 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
             f = jobs["fault"].result()
             res["fault_lvs"] = {"caught": not f["match"], "seconds": round(f["seconds"], 1)}
             log(f"{top}: planted decoder-output short {'caught' if not f['match'] else 'NOT caught'}")
+            f = jobs["fault_pwr"].result()
+            res["fault_pwr"] = {"caught": not f["VDD"]}
+            log(f"{top}: planted open VDD stripe {'caught' if not f['VDD'] else 'NOT caught'}")
         if pex:
             try:
                 net, pi = jobs["pex"].result()
@@ -79,10 +89,44 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
         res["png"] = str(save_png(gds, png, width_px=PNG_WIDTH))
     res["ok"] = (res["drc"]["errors"] == 0 and res["lvs"]["match"]
                  and res.get("fault_lvs", {}).get("caught", True)
+                 and res.get("fault_pwr", {}).get("caught", True) and all(res["power"].values())
                  and (not pex or res["pex"]["devices"] > 0))
     res["seconds"] = round(time.time() - t0, 1)
     (out_dir / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     return res
+
+
+def power_pins_connected(gds, info) -> dict:
+    """{net: every Metal5 power stripe of `net` is on one metal net (Metal1-Metal5 and vias)
+    with the net's Metal1 strap}. The kit LVS cannot tell: a stripe that floats has no device
+    and is purged from the extracted netlist, and its label joins nothing."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(info["top"])
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    names = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+    gds_ln = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+              "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+              "Metal5": (67, 0)}
+    lay = {n: l2n.make_layer(ly.layer(*gds_ln[n]), n) for n in names}
+    for n in names:
+        l2n.connect(lay[n])
+    for a, b in zip(names, names[1:]):
+        l2n.connect(lay[a], lay[b])
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        n = l2n.probe_net(lay[layer], kdb.DPoint(x, y))
+        return None if n is None else (n.circuit().name, n.cluster_id)
+
+    out = {}
+    for net, (xs, y1, y2) in info["straps"].items():
+        ref = net_at("Metal1", xs, (y1 + y2) / 2)
+        st = [b for n, b in info["pwr_stripes"] if n == net]
+        out[net] = bool(st) and ref is not None and all(
+            net_at("Metal5", (b[0] + b[2]) / 2, (b[1] + b[3]) / 2) == ref for b in st)
+    return out
 
 
 def main(argv=None):
