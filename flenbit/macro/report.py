@@ -73,11 +73,13 @@ _PEX_LOCK = __import__("threading").Lock()
 
 
 # KLayout-PEX options of the product extraction (see reports/macro_8t_1w1r.md, "Extraction"):
-# 2.5D RC, sidewall halo PEX_HALO um instead of the tech's 8 um, TICER reduction of the nodes
-# with a time constant <= PEX_TAU (done by kpex, the full netlist is kept beside it)
+# 2.5D RC, sidewall halo PEX_HALO um instead of the tech's 8 um (fringe scaled into the halo:
+# on the 4x4, +5 % delay and +4 % energy against the 8 um halo, so the figures err high); no
+# reduction (PEX_REDUCE 'ticer' at 1 ps changed the 4x4 delays by < 1 ps but multiplied the C
+# cards, and the 16x16 ran slower in ngspice with it)
 PEX_HALO = 2.0
-PEX_REDUCE = "ticer"
-PEX_TAU = "1p"
+PEX_REDUCE = None
+PEX_TAU = None
 
 
 def extracted_netlist(variant, rows, cols, log=print) -> Path:
@@ -201,6 +203,13 @@ def figures(variant, out, source="schematic") -> dict:
 
     def why(c, fig, k):
         r = out.get(k)
+        if r and r.get("fails"):          # measured, but a check of the same run failed
+            f0 = r["fails"][0]
+            res[c]["_errors"][fig] = (
+                f"{pre}{k}: {len(r['fails'])} tracking/functional fails (first: row {f0[1]} col "
+                f"{f0[2]}: {f0[3]}); CLK->Q there {r['t_access'] * 1e9:.2f} ns, E read "
+                f"{r['e_read'] * 1e12:.2f} pJ, E write {r['e_write'] * 1e12:.2f} pJ: no figure")
+            return
         res[c]["_errors"][fig] = (f"{pre}{k}: {r['error'][:150]}" if r and "error" in r
                                   else f"{pre}{k}: not run")
     t = out.get("timing_ss")

@@ -82,3 +82,12 @@ def test_write_figures_picks_the_source(tmp_path):
     assert R.write_figures("8t_1w1r", {"timing_ss": _timing(1e-9),
                                        "pex_timing_ss": _timing(1.1e-9)}, path=p)["ss"][
         "_source"] == "extracted"
+
+
+def test_a_failing_check_gives_no_figure_but_says_why():
+    bad = dict(_timing(3.1e-9), fails=[("R", 15, 1, "bitline at 1643 ps after CLK, replica "
+                                        "1454 ps, SAE 2522 ps")])
+    f = R.figures("8t_1w1r", {"pex_timing_ss": bad}, "extracted")
+    assert "clk_q_access" not in f["ss"]
+    assert "row 15" in f["ss"]["_errors"]["clk_q_access"]
+    assert "3.10 ns" in f["ss"]["_errors"]["clk_q_access"]
