@@ -448,7 +448,9 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
       replica bitline (default: 10 % of the replica's CLK -> bitline time), and before
       SAE rises. The replica is the timing reference only if no row is slower than it.
     Figures: t_access (max CLK -> Q at VDD/2 over every read and column), energy per cycle
-    (J, from the charge drawn from VDD) of an idle, a write-only and a read-only cycle
+    (J, from the charge drawn from VDD) of an idle, a write-only and a read-only cycle;
+    t_replica / t_sae / t_q_any: the latest replica-bitline, SAE and Q crossing after the edge
+    over the reads (t_q_any also counts a Q that settles after CLK fell)
     (`energy=False`: the read cycles only, no energy figures - the CI's tracking check)."""
     cycles, pat, order = timing_cycles(m, rows, energy)
     netlist, extracted = bench_netlist(m, netlist)
@@ -462,6 +464,7 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     ng.cleanup(rd)
     beh = run_icarus(m, cycles, BUILD / "icarus" / rtag)
     fails, acc, worst_lag = [], [], []
+    rep, sae, q_any = [], [], []          # worst delays from the edge, whatever the period
     R = len(order)
     for p in m.ports:
         if p.kind != "r":
@@ -488,6 +491,10 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
                 tq = f.get(f"q_{t}{k}_{col}")
                 if k > 1 and tq is not None and tq < tr + tm.period / 2:
                     acc.append(tq - tr)
+                if k > 1 and tq is not None:
+                    q_any.append(tq - tr)
+            rep.append(trep - tr)
+            sae.append(tsae - tr)
             for col in range(m.cols):
                 exp = beh[(k, p.tag)][col]
                 got = int(f.get(f"qv{k}_{t}_{col}", -1) > c.vdd / 2)
@@ -498,6 +505,8 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     return {"t_access": max(acc) if acc else float("nan"), "n_access": len(acc),
             "max_lag_vs_replica": max(worst_lag) if worst_lag else float("nan"),
             "e_idle": e[R + 1], "e_write": e[R + 2], "e_read": e[R + 3], "fails": fails,
+            "t_replica": max(rep, default=float("nan")), "t_sae": max(sae, default=float("nan")),
+            "t_q_any": max(q_any, default=float("nan")),
             "seconds": secs, "source": "extracted" if extracted else "schematic"}
 
 
