@@ -442,8 +442,12 @@ class Router:
         while remaining:
             # nearest remaining group first
             best = None
+            joined = None
             for g in remaining:
                 us = self._usable(g, net.name)
+                if not us and self._joined(g, net.name):
+                    joined = g
+                    break
                 if not us:
                     raise RouteError(f"net {net.name}: no free access to terminal {g[0]}",
                                      net.name, [(g[0].x, g[0].y)])
@@ -458,6 +462,9 @@ class Router:
                 if best is None or cost < best[0]:
                     best = (cost, g, path, {(t.layer, self.xi[t.x], self.yi[t.y]): t for t in us})
                 break       # first group in order (groups are pre-sorted by the caller)
+            if joined is not None:
+                remaining.remove(joined)
+                continue
             _, g, path, tmap = best
             remaining.remove(g)
             end = tmap[path[-1][:3]]
@@ -468,6 +475,22 @@ class Router:
             for st in path:
                 tree[(st[0], st[1], st[2], False)] = None
         return drawn
+
+    def _joined(self, group, net):
+        """A group whose pads are all taken by the net's own wiring is already connected when
+        a fixed shape of the net under a terminal (a pin stub) touches that wiring."""
+        mine = {}
+        for table, key, item in self.rec.get(net, ()):
+            if table is self.geo:
+                mine.setdefault(key[0], []).append(item[0])
+        for t in group:
+            nb = self._node_box(t.layer, self.xi[t.x], self.yi[t.y])
+            for (sb, n, virt) in self._near(t.layer, nb):
+                if n != net or virt or not _touch(sb, nb) or sb in mine.get(t.layer, ()):
+                    continue
+                if any(_touch(rb, sb) for rb in mine.get(t.layer, ())):
+                    return True
+        return False
 
     def _usable(self, group, net):
         out = []

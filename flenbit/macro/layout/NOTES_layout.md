@@ -10,12 +10,31 @@
   net, pins on Metal2 (`Metal2.pin/text`), VDD/VSS Metal1 rails with tap strips.
 - `route.py`: grid maze router on Metal2-Metal5 (H/V/H/V), non-uniform grid through every
   terminal, exact spacing bookkeeping per node/edge, weighted A* in a window then the whole
-  grid (capped at MAX_EXPAND states), close-via merge and notch fill. Every shape a net's
-  routing adds is recorded, so a net can be ripped up (`Router.rip`).
+  grid (capped at MAX_EXPAND states), close-via merge, notch fill and neck patch. Every shape
+  a net's routing adds is recorded, so a net can be ripped up (`Router.rip`).
+  Changes for 8t_2rw (they also made 10t 16x16 route in ~1 min instead of 13):
+  - after a via the wire must run PITCH on the new layer; through a dense part of the grid
+    (grid lines 5-50 nm apart around a standard cell's pins) no single step is that long, so
+    a pin between two close pins could never be left: `_neighbors` now also offers the jump to
+    the first node >= PITCH away along the run (all nodes and edges between checked free).
+    State stays (layer, i, j, fresh: bool): an exact "wire owed" float made the search 10x
+    slower.
+  - terminal pads are reserved with a look-ahead (`macro._reserve_terminals`): a pad is taken
+    back if it leaves a nearby unreserved group of another net without an alternative a wire
+    can leave (`Router.escapes`: >= ESCAPE_NODES places reachable).
+  - `Router._joined`: a group whose pad the net's own wiring has walled in counts as connected
+    when that wiring touches the fixed shape under the terminal (a replica tie stub).
+  - notch bridges fill the gap exactly (no widening into the gap direction, which left a
+    diagonal neck < M2.a at the bridge's corners); `fix_necks` covers a Z joint of two same-net
+    wires overlapping by < Mn.a with their bounding box where that is clear of other nets.
 - `macro.py`: `layout_macro(variant, rows, cols, out_dir, faults=(), layout_faults=())` ->
   (gds, cdl, info) from `assembly.build`; `short_decoder_outputs(gds, info, out)` (planted
-  fault: wordlines of rows 0/1 of the first port bridged -> LVS fails); `write_gds` (no time
-  stamps).
+  fault: wordlines of rows 0/1 of the first port bridged -> LVS fails);
+  `open_power_stripe(gds, info, out)` (planted fault: the Via4 cuts under the top VDD stripe
+  removed -> `signoff.power_pins_connected` fails; the kit LVS cannot see a floating stripe, it
+  purges nets without devices); `write_gds` (no time stamps). All three variants, 8t_2rw
+  included (ports A and B, each ADDR/EN/WE/D/Q; A's row drivers left, B's right).
+  `info` now also has `pwr_stripes` [(net, (x1, y1, x2, y2))], `pwr_stacks`, `straps`.
   Routing (`_route_all`): nets in order (signals by span, then power); a net that fails rips
   up its own wiring and every routed net within RIP_RADIUS x (its failures) of the terminal it
   could not reach and of the groups it had connected, is routed again first, the ripped nets
@@ -26,8 +45,10 @@
   kpex netlist wrapped in `.subckt <top>` with the schematic pin order (kpex's port order
   differs); `run_pattern_extracted(m, pex, **kw)`: `bench.run_pattern` on it.
 - `signoff.py`: `signoff(variant, rows, cols, out_dir, pex=True, fault=True, png=None)` ->
-  dict (layout time/size/area per bit, DRC errors/rules, LVS match, planted short caught,
-  kpex counts/time, ok) and `<out_dir>/signoff.json`; CLI
+  dict (layout time/size/area per bit, power stripes joined, DRC errors/rules, LVS match,
+  planted short caught, planted open stripe caught, kpex counts/time, ok) and
+  `<out_dir>/signoff.json`; `power_pins_connected(gds, info)` (KLayout metal-only netlist,
+  Metal1..Metal5 + Via1..Via4: every Metal5 stripe of a net on one net with its Metal1 strap); CLI
   `python -m flenbit.macro.layout.signoff --variant V --rows R --cols C [--png P] [--no-pex]`.
 
 ## Floor plan
@@ -36,6 +57,35 @@ the array (wordlines by construction: Metal2 jog in the gap); a second port on a
 further out and its wordlines are routed (Metal3/4 over the inner drivers) to Metal2 stubs at
 the array edge (gap widened by OUTER_WL_ROOM). Replica columns right of the VSS strap; column
 periphery levels under the array; predecoders, kit standard-cell rows below; macro pins last.
+Standard-cell rows are now as wide as the macro above them (array, row drivers and replica
+columns: `std_right`), not only the array + row drivers: 4x4 2RW 14 -> 6 rows.
+Power stripes (below): two Metal5 stripes above the array (VSS, then VDD at the top edge) and
+two under the standard cells / channel (VSS, then VDD just above the signal-pin stubs).
+
+## Power pins for a PDN (issue 12) - NEW
+- Four Metal5 stripes, PWR_W = 2.0 um high, across the whole macro width (prBoundary left to
+  right edge: the stripes set the macro's x extent), each a `Metal5.pin` box (67/2) with
+  `Metal5.text` (67/25) labels "VDD"/"VSS" at both ends:
+  top: VSS at y = (array/replica top) + BLOCK_GAP, VDD Mn_e (0.24) above it, its top = the
+  macro's top edge; bottom: VDD PWR_ZONE band above the pin stubs (VDD lower, VSS Mn_e above).
+  Positions: `info["pwr_stripes"]` or read from the GDS (Metal5.pin shapes + labels).
+- Joined by construction: top VDD <- VDD Metal1 strap carried up + Via1-Via4 2x2 stack; top
+  VSS <- VSS strap likewise; bottom VDD <- VDD Metal3 trunk carried down + Via3/Via4 stack;
+  bottom VSS <- Via3/Via4 stack on the VSS trunk's foot + a Metal5 drop (PWR_PAD wide).
+  Checked by `power_pins_connected` (+ planted open).
+- A PDN connects them from above: TopMetal1 (vertical in the kit tech LEF) stripes over the
+  macro cross the horizontal Metal5 stripes -> `add_pdn_connect -layers {Metal5 TopMetal1}`
+  (TopVia1). The routing inside the macro uses Metal2-Metal5, so a PDN must not put its own
+  Metal4/Metal5 over the macro; the kit SRAMs expose Metal4 vertical stripes instead
+  (RM_IHPSG13_*.lef: `PIN VDD! USE POWER; LAYER Metal4; RECT ...`), ours are Metal5
+  horizontal because our router's Metal4 is horizontal and Metal5 vertical.
+- The Metal1.pin VDD/VSS straps stay (same names), so today's client hook-up still works.
+- For the LEF writer (flenbit/views/lef.py, lead): `macro_lef` must read the labels on
+  Metal5 too: `read_pins(ly, top, layers=("Metal1", "Metal2", "Metal3", "Metal5"))` (the layer
+  map already has Metal5.pin/.text); emit VDD as `USE POWER`, VSS as `USE GROUND`, each with
+  two `PORT LAYER Metal5 ; RECT x1 y1 x2 y2 ;` (the stripe boxes, in the LEF frame) plus the
+  Metal1 strap port; and OBS must cover Metal4 and Metal5 as well (the router uses both;
+  Metal5 OBS less the stripe pins), else a flow will route over the macro on Metal4/5.
 
 ## Pins (for the views helper) - CHANGED positions, same names and layers
 - Signal pins: Metal3 stubs (Metal3 + Metal3.pin + Metal3.text) on the bottom edge, as before.
@@ -52,7 +102,7 @@ periphery levels under the array; predecoders, kit standard-cell rows below; mac
 | 8t_1w1r 16x16 | 16 s | 0 (44 s) | match (9 s) | caught | not finished: flat 2.5D stopped after 42 min at 11 GB | 92.6 x 127.7 | 46.2 |
 | 10t_1w2r 4x4 | 35-41 s | 0 (45 s) | match (7 s) | caught | - | 60.4 x 115.0 | 434 |
 | 10t_1w2r 16x16 | 766 s (one global re-route pass; loaded machine) | 0 (48 s) | match (7 s) | not run | - | 118.1 x 160.0 | 73.8 |
-| 8t_2rw | waits for the circuit side (assembly raises) | | | | | | |
+| 8t_2rw | see the new table below | | | | | | |
 
 - The extracted 4x4 (kpex netlist wrapped by `bench_netlist`) runs in `bench.run_pattern`:
   checkerboard + inverse, 10 cycles, 36 reads compared with Icarus, 0 mismatches, 2487 s.
@@ -63,10 +113,27 @@ periphery levels under the array; predecoders, kit standard-cell rows below; mac
   (per-block) extraction - not done.
 - 10t 16x16 routing is fragile: with standard-cell gaps 0.96 um one net (a VDD-tied kit-cell
   pin walled in by its neighbours' pads) stays unrouted; the gap-0 placement routes.
-- tests/macro/test_macro_layout.py: 3 tests, 76-90 s on 2 cores (taskset), up to 165 s
-  when the machine is loaded.
+- tests/macro/test_macro_layout.py: now 4 tests (+ 8t_2rw 4x4: DRC, LVS, decoder short, pin
+  labels = macro pins, power stripes + planted open); 166-190 s on 2 cores (taskset -c 4,5)
+  on the loaded machine (2RW test 85-95 s, 1W1R test 49-57 s, leaves 32-37 s).
 - Area is over the 30 um2/bit row: the column periphery (5 levels, wdrv and sense need 2
   bitcell widths) and 5 standard-cell rows dominate the height.
+
+## Status after the 2RW / power-stripe changes (2026-12-16, 2 cores via taskset, machine loaded)
+`python -m flenbit.macro.layout.signoff --variant V --rows R --cols C --no-pex [--png P]`
+(layout, kit DRC full deck + --antenna with 1 thread, LVS, decoder short, open VDD stripe).
+Every earlier row above is superseded (layouts changed: stripes, wider standard-cell rows).
+
+| macro | layout+route | size (um) | um2/bit | DRC | LVS | decoder short | open stripe | power joined |
+|---|---|---|---|---|---|---|---|---|
+| 8t_1w1r 4x4 | 10.4 s | 41.68 x 87.32 | 227.47 | 0 (41.1 s) | match (8.8 s) | caught | caught | True |
+| 8t_1w1r 16x16 | 31.1 s | 94.525 x 130.78 | 48.29 | 0 (65.6 s) | match (12.1 s) | caught | caught | True |
+| 10t_1w2r 4x4 | 23.8 s | 62.32 x 114.23 | 444.93 | 0 (49.6 s) | match (9.4 s) | caught | caught | True |
+| 10t_1w2r 16x16 | 57.0 s | 120.06 x 163.02 | 76.45 | 0 (79.3 s) | match (14.3 s) | caught | caught | True |
+| 8t_2rw 4x4 | 46.4 s | 56.08 x 122.76 | 430.27 | 0 (53.1 s) | match (11.8 s) | caught | caught | True |
+| 8t_2rw 16x16 | 74.3 s | 126.78 x 167.605 | 83.0 | 0 (67.8 s) | match (9.5 s) | caught | caught | True |
+
+kpex was not re-run (--no-pex): the 4x4 extraction takes ~20 min, 16x16 flat did not finish.
 
 ## Requests to the lead
 - CLI/Makefile: `python -m flenbit macro-layout --variant V --rows R --cols C` ->
