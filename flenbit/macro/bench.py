@@ -519,6 +519,7 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
 # retention regulator of +-10 % and for the DRV rise with temperature (+20 mV from 27 C to
 # 125 C at tt) that the sf column does not include.
 V_RET = 0.40
+POWER_ON_POINTS = 60       # corners of the power-on ramp of an extracted retention run
 
 
 def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
@@ -559,9 +560,18 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     tm = Timing(tm.period, tm.edge, tm.t0, tm.ramp, gap_at=kg, gap=gap)
     ta = tm.rise(kg - 1) + tm.period + settle          # ramp down starts
     tb, tc, td = ta + ramp, ta + ramp + hold, ta + 2 * ramp + hold
-    vdd = (f"PWL(0 0 {tm.ramp:.4g} {c.vdd:g} {ta:.6g} {c.vdd:g} {tb:.6g} {v_ret:g} "
-           f"{tc:.6g} {v_ret:g} {td:.6g} {c.vdd:g})")
     netlist, extracted = bench_netlist(m, netlist)
+    on = f"0 0 {tm.ramp:.4g} {c.vdd:g}"
+    if extracted:
+        # the same power-on ramp written as POWER_ON_POINTS corners up to 3 ramp times: each
+        # corner is a breakpoint, so the step stays short while the extracted RC network
+        # charges (with the 1.25 ns step limit of this long run, the 16x16 stopped on
+        # "timestep too small" at 0.46 ns, also with Gear); the waveform is unchanged
+        n = POWER_ON_POINTS
+        on = " ".join(f"{k * 3 * tm.ramp / n:.5g} {min(c.vdd, c.vdd * k * 3 / n):.5g}"
+                      for k in range(n + 1))
+    vdd = (f"PWL({on} {ta:.6g} {c.vdd:g} {tb:.6g} {v_ret:g} "
+           f"{tc:.6g} {v_ret:g} {td:.6g} {c.vdd:g})")
     n = len(cycles)
     extra = []
     if busy_inputs:
