@@ -1,6 +1,8 @@
-"""Hand-over views of the register-file macro (issue 12): the committed LEF, Liberty per corner
-and Verilog model are one pin set, current (input hashes), read by OpenSTA (a path through the
-macro) and by OpenROAD (the macro placed from its LEF). Each check has a planted fault."""
+"""Hand-over views of the register-file macros (issue 12): for every committed macro
+(flenbit.views.macro_views.MACROS) the LEF, Liberty per corner and Verilog model are one pin
+set, current (input hashes), read by OpenSTA (a path through the macro) and by OpenROAD (the
+macro placed from its LEF). Each check has a planted fault. None of them characterises: the
+Liberty figures are read from the committed files, their currency is the input hash."""
 from __future__ import annotations
 
 import re
@@ -15,7 +17,10 @@ from flenbit.macro import assembly as A
 from flenbit.views import macro_char as MC
 from flenbit.views import macro_views as V
 
-VARIANT, ROWS, COLS = "8t_1w1r", 4, 4
+MACROS = V.MACROS
+IDS = [f"{v}_{r}x{c}" for v, r, c, _ in MACROS]
+# the GDS label check builds the layout: only for macros whose layout builds in CI time
+GDS_CHECKED = [k for k in MACROS if k[1] * k[2] <= 16]
 CORNERS = tuple(MC.CORNERS)
 KIT_SC = V.KIT / "libs.ref/sg13g2_stdcell"
 SC_LIB = {"ss": KIT_SC / "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -23,9 +28,34 @@ SC_LIB = {"ss": KIT_SC / "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
           "ff": KIT_SC / "lib/sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
 
+@pytest.fixture(scope="module", params=MACROS, ids=IDS)
+def m(request):
+    return A.build(*request.param[:3])
+
+
 @pytest.fixture(scope="module")
-def m():
-    return A.build(VARIANT, ROWS, COLS)
+def m0():
+    """The first committed macro: the planted-fault checks."""
+    return A.build(*MACROS[0][:3])
+
+
+def out_bus(m):
+    """The first output bus (Q, Q0, QA) and the first data-input bus (D, DA)."""
+    b = V.buses(m)
+    return (next(k for k, (d, _) in b.items() if d == "output"),
+            next(k for k, (d, _) in b.items() if d == "input" and not k.endswith("ADDR")))
+
+
+def test_committed_set_is_macros():
+    """Every Liberty under cells/*/macro/ belongs to MACROS (none left behind by a removed
+    entry), and each MACROS entry's recorded source is its own."""
+    have = {p.name for p in V.CELLS.glob("*/macro/*.lib")}
+    want = {f"{V.top_name(v, r, c)}_{k}.lib" for v, r, c, _ in MACROS for k in CORNERS}
+    assert have == want
+    for v, r, c, src in MACROS:
+        for k in CORNERS:
+            text = (V.view_dir(v) / f"{V.top_name(v, r, c)}_{k}.lib").read_text()
+            assert V.recorded_source(text) == src
 
 
 def _files(m):
@@ -100,6 +130,15 @@ def pin_problems(lef, libs: dict, ver, labels=None, pm=None):
     return bad
 
 
+def n_pins(m):
+    """Pin count from the port list: CLK, VDD, VSS; per port ADDR, EN (+WE for read/write)
+    and a data bus per direction."""
+    n = 3
+    for p in m.ports:
+        n += m.abits + 1 + (p.kind == "rw") + m.cols * (p.writes + p.reads)
+    return n
+
+
 def test_pin_sets_are_one(m):
     """LEF pins, Liberty pins (every corner), Verilog ports and the pin map of the GDS labels:
     one set, same directions and bus widths. Planted faults: a Liberty pin renamed, a LEF
@@ -111,21 +150,29 @@ def test_pin_sets_are_one(m):
     pm = V.pin_map(m)
     labels = {k: "Metal3" for k in m.pins}           # the pins the layout must label
     assert pin_problems(lef, libs, ver, labels, pm) == []
-    assert len(lef_pins(lef)) == len(m.pins) == 3 + 2 * m.abits + 2 * m.cols + 2
-    assert {lb: pm[lb][0] for lb in m.pins}["WADDR1"] == "WADDR[1]"
+    assert len(lef_pins(lef)) == len(m.pins) == n_pins(m)
+    p0 = m.ports[0]
+    assert pm[p0.pin("ADDR", 1)][0] == f"{p0.tag}ADDR[1]"
+    q, d = out_bus(m)
     # planted faults
-    bad_lib = dict(libs, ss=lib_pins(f["ss"].read_text().replace("pin (Q[3])", "pin (QQ[3])")))
+    bad_lib = dict(libs, ss=lib_pins(f["ss"].read_text().replace(f"pin ({q}[3])", f"pin (X{q}[3])")))
     assert any("Liberty ss" in b for b in pin_problems(lef, bad_lib, ver))
-    flipped = lef.replace("PIN REN\n    DIRECTION INPUT", "PIN REN\n    DIRECTION OUTPUT")
-    assert any("REN" in b for b in pin_problems(flipped, libs, ver))
-    narrow = f["v"].read_text().replace(f"[{m.cols - 1}:0] D", f"[{m.cols - 2}:0] D")
+    en = p0.pin("EN")
+    flipped = lef.replace(f"PIN {en}\n    DIRECTION INPUT", f"PIN {en}\n    DIRECTION OUTPUT")
+    assert any(en in b for b in pin_problems(flipped, libs, ver))
+    narrow = re.sub(rf"\[{m.cols - 1}:0\] {d}\b", f"[{m.cols - 2}:0] {d}", f["v"].read_text())
+    assert narrow != f["v"].read_text()
     assert any("Verilog" in b for b in pin_problems(lef, libs, verilog_ports(narrow)))
     assert any("GDS labels" in b for b in pin_problems(lef, libs, ver, dict(list(labels.items())[1:]), pm))
 
 
-def test_gds_labels_are_the_lef_pins(m):
+@pytest.mark.parametrize("key", GDS_CHECKED, ids=[f"{v}_{r}x{c}" for v, r, c, _ in GDS_CHECKED])
+def test_gds_labels_are_the_lef_pins(key):
     """The macro GDS the LEF was read from (built into build/views/ when missing) carries one
-    top-level label per LEF pin, on the LEF pin's layer."""
+    top-level label per LEF pin, on the LEF pin's layer. (macro_lef refuses a GDS whose labels
+    are not the pin map, and the LEF's input hash covers the layout code: the larger macros
+    are covered by test_views_are_current.)"""
+    m = A.build(*key[:3])
     f = _files(m)
     gds = V.gds_of_lef(m)
     labels = V.gds_labels(gds, m.top)
@@ -137,7 +184,7 @@ def test_gds_labels_are_the_lef_pins(m):
         assert f"LAYER {layer} ;" in body, (lab, layer)
     # planted fault: a label dropped from the GDS
     fewer = dict(labels)
-    fewer.pop("Q0")
+    fewer.pop(MC.output_bits(m)[0])
     assert any("GDS labels" in b for b in pin_problems(lef, {}, {}, fewer, pm))
 
 
@@ -146,15 +193,18 @@ def test_views_are_current(m):
     """The input hashes recorded in the committed LEF and Liberty files are the ones the code
     would use now (a fast form of regenerating them); the Verilog is macro_verilog().
     Planted: a recorded hash altered is reported; the hash changes with any input."""
-    assert V.stale(VARIANT, ROWS, COLS) == []
+    assert V.stale(m.variant, m.rows, m.cols) == []
     f = _files(m)
     text = f["tt"].read_text()
+    src = V.recorded_source(text)
     h = V.recorded_hash(text)
-    assert h == V.inputs_hash(m, "lib")
+    assert h == V.inputs_hash(m, "lib", src)
     tampered = text.replace(h, h[:-1] + ("0" if h[-1] != "0" else "1"))
-    assert V.recorded_hash(tampered) != V.inputs_hash(m, "lib")
-    assert V.inputs_hash(A.build(VARIANT, ROWS, 8), "lib") != h            # another macro
+    assert V.recorded_hash(tampered) != V.inputs_hash(m, "lib", src)
+    assert V.inputs_hash(A.build(m.variant, 4, 8), "lib", src) != h         # another macro
     assert V.inputs_hash(m, "lef") != h                                     # another view
+    other = "schematic" if src == "extracted" else "extracted"
+    assert V.inputs_hash(m, "lib", other) != h                              # another netlist
 
 
 # ------------------------------------------------------------------ Liberty content
@@ -230,7 +280,8 @@ def test_liberty_content(m, corner):
     assert lib_problems(_files(m)[corner].read_text(), m) == []
 
 
-def test_liberty_checks_catch_planted_faults(m):
+def test_liberty_checks_catch_planted_faults(m0):
+    m = m0
     text = _files(m)["tt"].read_text()
     no_arc = text.replace("timing_type : rising_edge;", "timing_type : falling_edge;", 1)
     assert any("rising_edge" in b for b in lib_problems(no_arc, m))
@@ -249,7 +300,7 @@ def test_liberty_corners_ordered(m):
     txt = {c: f[c].read_text() for c in CORNERS}
 
     def mid(t):
-        q = dict(_blocks(t, "pin"))["Q[0]"]
+        q = dict(_blocks(t, "pin"))[out_bus(m)[0] + "[0]"]
         return _table(_blocks(q, "cell_rise")[0][1])[1][1]
     d = {c: mid(t) for c, t in txt.items()}
     per = {c: float(re.search(r"min_period : ([0-9.]+)", t).group(1)) for c, t in txt.items()}
@@ -263,47 +314,50 @@ def test_liberty_corners_ordered(m):
 
 
 # ------------------------------------------------------------------ tools read the views
-def _wrapper(m):
-    """Flops -> macro inputs; macro Q -> flops: every macro arc is on a timed path."""
-    ab, C = m.abits, m.cols
-    return f"""module top (input clk, input [{ab - 1}:0] wa, input [{ab - 1}:0] ra, input we, input re,
-  input [{C - 1}:0] d, output [{C - 1}:0] qo);
-  wire [{C - 1}:0] q;
-  reg_bank #(.W({C})) rq (.clk(clk), .d(q), .q(qo));
-  {m.top} u_rf (.CLK(clk), .WADDR(wa), .WEN(we), .D(d), .RADDR(ra), .REN(re), .Q(q));
-endmodule
-module reg_bank #(parameter W = 1) (input clk, input [W-1:0] d, output [W-1:0] q);
-endmodule
-"""
-
-
 def _gate_wrapper(m):
-    C = m.cols
-    flops = "\n".join(f"  sg13g2_dfrbpq_1 f{i} (.CLK(clk), .D(q[{i}]), .RESET_B(one), .Q(qo[{i}]));"
-                      for i in range(C))
-    return f"""module top (clk, wa, ra, we, re, d, qo, one);
-  input clk; input [{m.abits - 1}:0] wa; input [{m.abits - 1}:0] ra; input we; input re;
-  input [{C - 1}:0] d; output [{C - 1}:0] qo; input one;
-  wire [{C - 1}:0] q;
-  {m.top} u_rf (.CLK(clk), .WADDR(wa), .WEN(we), .D(d), .RADDR(ra), .REN(re), .Q(q));
-{flops}
-endmodule
-"""
+    """Top-level inputs -> every macro input; every bit of the first output bus -> a kit flop,
+    so the macro's read arcs and input constraints are on timed paths."""
+    pm = V.pin_map(m)
+    q, _ = out_bus(m)
+    groups = {}
+    for lab in m.pins:
+        name, d, bus, bit = pm[lab]
+        if lab in ("VDD", "VSS"):
+            continue
+        groups.setdefault(bus or name, (d, V.buses(m).get(bus, (d, 1))[1] if bus else None))
+    ports, decl, conns = ["clk", "one"], ["  input clk; input one;"], []
+    for g, (d, w) in groups.items():
+        net = "clk" if g == "CLK" else f"w_{g.lower()}"
+        rng = f"[{w - 1}:0] " if w else ""
+        if g != "CLK":
+            if d == "input":
+                ports.append(net)
+                decl.append(f"  input {rng}{net};")
+            else:
+                decl.append(f"  wire {rng}{net};")
+        conns.append(f".{g}({net})")
+    ports.append("qo")
+    decl.append(f"  output [{m.cols - 1}:0] qo;")
+    flops = "\n".join(f"  sg13g2_dfrbpq_1 f{i} (.CLK(clk), .D(w_{q.lower()}[{i}]), .RESET_B(one), "
+                      f".Q(qo[{i}]));" for i in range(m.cols))
+    return (f"module top ({', '.join(ports)});\n" + "\n".join(decl)
+            + f"\n  {m.top} u_rf ({', '.join(conns)});\n{flops}\nendmodule\n")
 
 
 def sta_paths(lib: Path, corner, tmp: Path, m):
     (tmp / "top.v").write_text(_gate_wrapper(m))
+    _, d = out_bus(m)
     tcl = f"""read_liberty {SC_LIB[corner]}
 read_liberty {lib}
 read_verilog {tmp / 'top.v'}
 link_design top
 create_clock -name clk -period 10 [get_ports clk]
 set_input_transition 0.1 [get_ports clk]
-set_input_delay 1 -clock clk [get_ports {{wa* ra* we re d*}}]
+set_input_delay 1 -clock clk [get_ports w_*]
 puts "CHECK_READ"
 report_checks -from [get_pins u_rf/CLK] -to [get_pins f2/D] -digits 4
 puts "CHECK_SETUP"
-report_checks -to [get_pins {{u_rf/D[1]}}] -digits 4
+report_checks -to [get_pins {{u_rf/{d}[1]}}] -digits 4
 """
     (tmp / "s.tcl").write_text(tcl)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp / "s.tcl")],
@@ -311,8 +365,8 @@ report_checks -to [get_pins {{u_rf/D[1]}}] -digits 4
     return p.returncode, p.stdout + p.stderr
 
 
-def read_arc_delay(log):
-    mm = re.search(r"^\s+([0-9.]+)\s+[0-9.]+ [\^v] u_rf/Q\[2\]", log.split("CHECK_READ", 1)[1], re.M)
+def read_arc_delay(log, q="Q"):
+    mm = re.search(rf"^\s+([0-9.]+)\s+[0-9.]+ [\^v] u_rf/{q}\[2\]", log.split("CHECK_READ", 1)[1], re.M)
     return float(mm.group(1)) if mm else None
 
 
@@ -322,27 +376,30 @@ def test_opensta_path_through_macro(m, corner, tmp_path):
     delay is the Liberty's, between its table's extremes) and D[1] against the macro setup."""
     require("sta")
     lib = _files(m)[corner]
+    q, d = out_bus(m)
     rc, log = sta_paths(lib, corner, tmp_path, m)
     assert rc == 0 and not re.search(r"\b(Error|ERROR)\b", log), log
     assert "No paths found" not in log, log
-    dly = read_arc_delay(log)
-    q = dict(_blocks(lib.read_text(), "pin"))["Q[2]"]
-    tabs = [v for k in ("cell_rise", "cell_fall") for r in _table(_blocks(q, k)[0][1]) for v in r]
+    dly = read_arc_delay(log, q)
+    qb = dict(_blocks(lib.read_text(), "pin"))[f"{q}[2]"]
+    tabs = [v for k in ("cell_rise", "cell_fall") for r in _table(_blocks(qb, k)[0][1]) for v in r]
     assert dly is not None and min(tabs) * 0.9 <= dly <= max(tabs) * 1.1, (dly, tabs, log)
     setup = log.split("CHECK_SETUP", 1)[1]
-    assert "library setup time" in setup and "u_rf/D[1]" in setup and "slack" in setup, setup
+    assert "library setup time" in setup and f"u_rf/{d}[1]" in setup and "slack" in setup, setup
 
 
-def test_opensta_catches_a_missing_arc(m, tmp_path):
+def test_opensta_catches_a_missing_arc(m0, tmp_path):
     """Planted: the Liberty without the Q[2] arc gives no CLK -> Q[2] path."""
     require("sta")
+    m = m0
+    q, _ = out_bus(m)
     text = _files(m)["tt"].read_text()
-    q = dict(_blocks(text, "pin"))["Q[2]"]
-    cut = text.replace(q, re.sub(r"timing \(\) \{.*\}", "", q, flags=re.S))
+    qb = dict(_blocks(text, "pin"))[f"{q}[2]"]
+    cut = text.replace(qb, re.sub(r"timing \(\) \{.*\}", "", qb, flags=re.S))
     bad = tmp_path / "bad.lib"
     bad.write_text(cut)
     rc, log = sta_paths(bad, "tt", tmp_path, m)
-    assert read_arc_delay(log) is None, log
+    assert read_arc_delay(log, q) is None, log
 
 
 def openroad_place(lef: Path, lib: Path, tmp: Path, m):
@@ -387,10 +444,20 @@ def test_openroad_places_the_macro(m, tmp_path):
     x1, y1, x2, y2, n = (int(x) for x in mm.groups())
     assert (x1, y1) == (20000, 40000) and (x2 - x1, y2 - y1) == (round(w * 1000), round(h * 1000)), log
     assert n == len(m.pins), log
-    assert "u_rf/Q[2]" in log and "slack" in log, log
+    q, _ = out_bus(m)
+    assert f"u_rf/{q}[2]" in log and "slack" in log, log
     bad_lef = tmp_path / "bad.lef"
     t = f["lef"].read_text()
-    bad_lef.write_text(re.sub(r"  PIN Q\[3\]\n.*?  END Q\[3\]\n", "", t, flags=re.S))
+    bad_lef.write_text(re.sub(rf"  PIN {q}\[3\]\n.*?  END {q}\[3\]\n", "", t, flags=re.S))
     rc, log = openroad_place(bad_lef, f["ss"], tmp_path, m)
     mm = re.search(r"MACRO_AT \d+ \d+ \d+ \d+ (\d+)", log)
     assert rc != 0 or not mm or int(mm.group(1)) != len(m.pins), log
+
+
+def test_check_all_and_sources():
+    """`python -m flenbit.views.macro_views --check --all` passes on the committed views (the
+    command the lead re-runs after a merge lists nothing); an unknown netlist source is refused
+    before any work."""
+    assert V.main(["--check", "--all"]) == 0
+    with pytest.raises(ValueError, match="source"):
+        MC.netlist(A.build(*MACROS[0][:3]), "layout")
