@@ -701,6 +701,11 @@ def _cell_count(v):
     return out
 
 
+def _lib_source(r):
+    lib = V.view_dir(r["variant"]) / f"{r['macro']}_ss.lib"
+    return V.recorded_source(lib.read_text()) if lib.is_file() else "?"
+
+
 def write_report(r, sta_log, out):
     W, H = r["die"][2], r["die"][3]
     thru = sta_log.split("THRU_MACRO", 1)[1].split("HOLD_BEGIN", 1)[0] if "THRU_MACRO" in sta_log else ""
@@ -727,12 +732,12 @@ def write_report(r, sta_log, out):
          f"| macro views stale? | {r['stale_views'] or 'no (input hashes match)'} |", "",
          "![routed block](client.png)", "",
          f"## Macro Liberty figures (`cells/{r.get('variant', '8t_1w1r')}/macro/`, from ngspice on the "
-         "schematic macro netlist)", "", V.summary(r.get("variant", "8t_1w1r"), r.get("rows", 4), r.get("cols", 4)),
+         f"{_lib_source(r)} macro netlist)", "", V.summary(r.get("variant", "8t_1w1r"), r.get("rows", 4), r.get("cols", 4)),
          "## Clock checks of the macro pins (min period, pulse widths; ss)", "", "```",
          (sta_log.split("PERIOD_CHECK", 1)[1].strip()[:3000] if "PERIOD_CHECK" in sta_log else "n/a"), "```", "",
          "## Power hook-ups (workaround)", "",
-         "The macro's VDD/VSS pins are Metal1 straps inside the macro (flenbit/views/NOTES_views.md, "
-         "request 1); the flow draws a Metal1 bar from the VDD ring into the VDD strap at the macro's "
+         "The flow reaches the macro's VDD/VSS Metal1 straps (the macro's LEF also has Metal5 "
+         "VDD/VSS stripes now, for a PDN from TopMetal1; the client does not use them yet): it draws a Metal1 bar from the VDD ring into the VDD strap at the macro's "
          "left edge and one from the VSS ring onto the top end of the VSS strap, with via stacks onto "
          "the ring (routing obstructions in OpenROAD). Stacked-via landings that OpenROAD's router "
          "left below the metal minimum area are lengthened in the merge (`fix_min_area`); DRC and "
