@@ -402,7 +402,9 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         # the next replica column clears this one's foot leaves (placed under it from xc0)
         foot_w = max([ML.leaf(i.cell)[1].width for i in rcol
                       if i.cell in m.leaves and i.name != drv.name] + [0.0])
-        x_rep = max(xr_end, xc0 + foot_w) + BLOCK_GAP
+        # the next replica column sits right after this one (its foot leaves go under this
+        # column's, see below)
+        x_rep = (xr_end if REP_FEET_STACKED else max(xr_end, xc0 + foot_w)) + BLOCK_GAP
     log(f"replica placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- column periphery
@@ -440,11 +442,12 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
             y = ybot - LEVEL_GAP
     # replica foot leaves (column kind, 1 wide) under each replica column
     rep_levels = []
+    y_feet = -LEVEL_GAP          # top of the next port's foot leaves (stacked)
     for p in m.ports:
         if p.tag not in rep_info:
             continue
         xc0 = rep_info[p.tag][0]
-        yy = -LEVEL_GAP
+        yy = y_feet if REP_FEET_STACKED else -LEVEL_GAP
         for i in [i for i in m.by_group("replica_col") if i.port == p.tag]:
             lf = m.leaves.get(i.cell)
             if lf is None or i.name == ML.rep_drv.get(p.tag):
@@ -463,7 +466,8 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
                 _row_pins(ML, pl, i)
                 _gate_power(ML, pl, g)
                 yy -= g.height + LEVEL_GAP
-        ML.rep_bottom = yy
+        ML.rep_bottom = min(yy, getattr(ML, "rep_bottom", yy))
+        y_feet = yy
     # power trunks (Metal3): VDD under the left strap, VSS under the right strap, down to the
     # bottom; every level's rails reach a Metal2 strap in the gap that runs to its trunk
     x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
@@ -518,7 +522,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     # ---------------------------------------------------------------- standard cells
     std = [i for i in m.insts if i.cell in A.STDCELLS]
     # rows as wide as the macro above them (array, its row drivers and the replica columns)
-    std_right = max(right_edge, x_rep - BLOCK_GAP)
+    std_right = max(right_edge, x_rep - BLOCK_GAP, ML.top.dbbox().right)
     x0 = left_edge
     rows_std = []
     cur, curw = [], 0.0
@@ -849,6 +853,7 @@ def _route_all(router, order, log):
     return failed
 
 
+REP_FEET_STACKED = True    # replica columns side by side, their foot leaves one port under another
 GLOBAL_PASSES = 2          # whole re-routes with the failed nets first, when rip-up is not enough
 RIP_RADIUS = 1.5           # um around an unreachable terminal, times the net's failure count
 RIP_MAX_FAILS = 8

@@ -57,8 +57,11 @@ the array (wordlines by construction: Metal2 jog in the gap); a second port on a
 further out and its wordlines are routed (Metal3/4 over the inner drivers) to Metal2 stubs at
 the array edge (gap widened by OUTER_WL_ROOM). Replica columns right of the VSS strap; column
 periphery levels under the array; predecoders, kit standard-cell rows below; macro pins last.
-Standard-cell rows are now as wide as the macro above them (array, row drivers and replica
-columns: `std_right`), not only the array + row drivers: 4x4 2RW 14 -> 6 rows.
+Standard-cell rows are now as wide as the macro above them (array, row drivers, replica
+columns and their foot leaves: `std_right`), not only the array + row drivers: 4x4 2RW 14 -> 6
+rows. Replica columns of two read ports now sit side by side (`REP_FEET_STACKED`): the second
+port's foot leaves (predecoder, row driver, wordline load, precharge, detector) go under the
+first port's instead of beside them (10t 16x16 76.5 -> 69.4 um2/bit, 2RW 83.0 -> 72.6).
 Power stripes (below): two Metal5 stripes above the array (VSS, then VDD at the top edge) and
 two under the standard cells / channel (VSS, then VDD just above the signal-pin stubs).
 
@@ -126,12 +129,16 @@ Every earlier row above is superseded (layouts changed: stripes, wider standard-
 
 | macro | layout+route | size (um) | um2/bit | DRC | LVS | decoder short | open stripe | power joined |
 |---|---|---|---|---|---|---|---|---|
-| 8t_1w1r 4x4 | 10.4 s | 41.68 x 87.32 | 227.47 | 0 (41.1 s) | match (8.8 s) | caught | caught | True |
-| 8t_1w1r 16x16 | 31.1 s | 94.525 x 130.78 | 48.29 | 0 (65.6 s) | match (12.1 s) | caught | caught | True |
-| 10t_1w2r 4x4 | 23.8 s | 62.32 x 114.23 | 444.93 | 0 (49.6 s) | match (9.4 s) | caught | caught | True |
-| 10t_1w2r 16x16 | 57.0 s | 120.06 x 163.02 | 76.45 | 0 (79.3 s) | match (14.3 s) | caught | caught | True |
-| 8t_2rw 4x4 | 46.4 s | 56.08 x 122.76 | 430.27 | 0 (53.1 s) | match (11.8 s) | caught | caught | True |
-| 8t_2rw 16x16 | 74.3 s | 126.78 x 167.605 | 83.0 | 0 (67.8 s) | match (9.5 s) | caught | caught | True |
+| 8t_1w1r 4x4 | 27.3 s | 41.38 x 87.32 | 225.83 | 0 (95.6 s) | match (21.0 s) | caught | caught | True |
+| 8t_1w1r 16x16 | 49.5 s | 93.48 x 130.78 | 47.76 | 0 (104.7 s) | match (19.4 s) | caught | caught | True |
+| 10t_1w2r 4x4 | 124.0 s | 62.32 x 114.23 | 444.93 | 0 (89.6 s) | match (14.9 s) | caught | caught | True |
+| 10t_1w2r 16x16 | 100.0 s | 109.0 x 163.02 | 69.41 | 0 (110.2 s) | match (22.3 s) | caught | caught | True |
+| 8t_2rw 4x4 | 99.3 s | 55.455 x 122.76 | 425.48 | 0 (101.7 s) | match (17.5 s) | caught | caught | True |
+| 8t_2rw 16x16 | 226.7 s | 108.56 x 171.18 | 72.59 | 0 (101.2 s) | match (18.9 s) | caught | caught | True |
+
+Times: layout and DRC ran while two kpex extractions shared the same 2 cores (load 12-14 on
+8 cores); with only one kpex beside them (previous commit, replica feet side by side) 2RW 16x16 took
+74 s layout and 68 s DRC.
 
 kpex was not re-run (--no-pex): the 4x4 extraction takes ~20 min, 16x16 flat did not finish.
 
