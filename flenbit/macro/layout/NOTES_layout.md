@@ -140,7 +140,11 @@ Times: layout and DRC ran while two kpex extractions shared the same 2 cores (lo
 8 cores); with only one kpex beside them (previous commit, replica feet side by side) 2RW 16x16 took
 74 s layout and 68 s DRC.
 
-kpex was not re-run (--no-pex): the 4x4 extraction takes ~20 min, 16x16 flat did not finish.
+kpex (signoff without --no-pex, default options, 3 threads on the same 2 cores): 8t_2rw 4x4
+(layout of commit ccf0abc, 56.08 x 122.76 um; the later commits changed only the replica-foot
+placement and walled-in-group handling, not the 4x4 2RW's devices) 1156 devices, 10778 R,
+61209 C in 2405 s, all else of that run as in the table (DRC 0, LVS match, both faults caught).
+Not re-run for the other variants (4x4 ~20-40 min each; 16x16 flat did not finish before).
 
 ## Requests to the lead
 - CLI/Makefile: `python -m flenbit macro-layout --variant V --rows R --cols C` ->
