@@ -212,8 +212,15 @@ class PFail:
         return float(-norm.ppf(self.p)) if self.p > 0 else float("inf")
 
     def as_dict(self) -> dict:
-        return {"p": self.p, "lo": self.lo, "hi": self.hi, "n_sims": self.n_sims, "n_is": self.n_is,
-                "n_fail": self.n_fail, "rel_ci": self.rel_ci, "sigma": self.sigma, "mpfp": self.mpfp}
+        d = {"p": self.p, "lo": self.lo, "hi": self.hi, "n_sims": self.n_sims, "n_is": self.n_is,
+             "n_fail": self.n_fail, "rel_ci": self.rel_ci, "sigma": self.sigma, "mpfp": self.mpfp}
+        if self.samples is not None and self.p > 0:
+            # how concentrated the estimate is: share carried by the 5 largest weights, and the
+            # effective number of failing samples (sum w)^2 / sum w^2
+            w = np.where(self.samples["fail"], np.exp(self.samples["logw"]), 0.0)
+            d["top5_share"] = float(np.sort(w)[-5:].sum() / w.sum())
+            d["ess_fail"] = float(w.sum() ** 2 / np.sum(w ** 2))
+        return d
 
 
 def weighted_estimate(fail, logw) -> tuple[float, float, float]:

@@ -258,7 +258,7 @@ def validate(variant: str, bits, yield_, corners=None, temps=None) -> None:
 
 def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, temps=TEMPS,
          data: dict | None = None, json_path: Path = BUILD / "retention_pvt.json",
-         n: int = 100, seed: int = 1, workers=None, log=print) -> dict:
+         n: int = 100, seed: int = 1, workers=None, log=print, macro_data: dict | None = None) -> dict:
     """The planner: required sigma, worst-case V_ret over the PVT grid (corner and temperature
     that set it), leakage per bit at V_ret and at 1.2 V per condition and the saving.
     Uses the PVT data of `make retention` when it holds every condition asked, else runs them."""
@@ -287,10 +287,6 @@ def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, 
     else:
         w = max(per, key=lambda p: p["vret"])
         vret, wc, wt = w["vret"], w["corner"], w["temp"]
-    for p, r in zip(per, rows):
-        p["leak_vret"] = _leak_at(r, vret) if vret else None
-        p["leak_1v2"] = (r.get("leak") or {}).get("1.2")
-        p["saving"] = (1 - p["leak_vret"] / p["leak_1v2"]) if p["leak_vret"] and p["leak_1v2"] else None
     # importance-sampling correction: the largest (IS-derived - model) DRV_5sigma of this variant
     # in the stored IS points of `make retention`, added to V_ret (never subtracted)
     corr = None
@@ -301,10 +297,48 @@ def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, 
         if pts:
             corr = max(0.0, max(x["drv5_is"] - x["drv5_model"] for x in pts))
     vret_is = (math.ceil(round((vret + corr) / STEP, 6)) * STEP) if (vret and corr is not None) else None
+    for p, r in zip(per, rows):
+        p["leak_vret"] = _leak_at(r, vret_is or vret) if vret else None
+        p["leak_1v2"] = (r.get("leak") or {}).get("1.2")
+        p["saving"] = (1 - p["leak_vret"] / p["leak_1v2"]) if p["leak_vret"] and p["leak_1v2"] else None
+    macro = macro_plan(variant, vret_is or vret, corners, temps, macro_data, Path(json_path).parent)
     return {"vret_is": vret_is, "is_correction": corr,
             "variant": variant, "bits": bits, "yield": yield_, "p_bit": float(-np.expm1(np.log(yield_) / bits)),
-            "sigma": k, "vret": vret, "corner": wc, "temp": wt, "rows": per,
-            "macro": "the macro's figures do not exist yet (issue 11): cell array only"}
+            "sigma": k, "vret": vret, "corner": wc, "temp": wt, "rows": per, "macro": macro}
+
+
+REGULATOR = 0.10      # retention supply tolerance assumed for the macro's V_ret (+-10 %)
+
+
+def macro_vret(v_cells: float) -> float:
+    """The macro's retention supply: the cells' V_ret (worst DRV over PVT at the required
+    sigma, IS-corrected) divided by (1 - REGULATOR), so a supply 10 % low still holds it,
+    rounded up to 10 mV."""
+    return math.ceil(round(v_cells / (1 - REGULATOR) / 0.01, 6)) * 0.01
+
+
+def macro_plan(variant, v_cells, corners, temps, macro_data=None, build=BUILD) -> dict | None:
+    """Macro (16x16, schematic netlist, periphery included) leakage per bit at the macro's
+    V_ret and at 1.2 V for every condition, from `make retention`'s macro sweeps."""
+    if macro_data is None:
+        mj = Path(build) / "retention_macro.json"
+        macro_data = json.loads(mj.read_text()) if mj.is_file() else {}
+    keys = [k for k in (f"{variant}/{c}/{float(t):g}" for c in corners for t in temps)
+            if k in (macro_data or {}) and "error" not in macro_data[k]]
+    if not v_cells or not keys:
+        return None
+    from .macro.bench import V_RET
+    vm = macro_vret(v_cells)
+    rows = []
+    for k in keys:
+        r = macro_data[k]
+        lo, hi = macro_leak_at(r, vm), macro_leak_at(r, 1.2)
+        held = all(h for v, h in zip(r["vdd"], r["held"]) if v >= vm - 0.05)
+        rows.append({"corner": r["corner"], "temp": r["temp"], "bits": r["bits"],
+                     "leak_vret": lo / r["bits"], "leak_1v2": hi / r["bits"], "saving": 1 - lo / hi,
+                     "i_vret": lo, "i_1v2": hi, "i_bench_vret": macro_leak_at(r, V_RET), "held": held})
+    return {"vret": vm, "v_cells": v_cells, "bench_vret": V_RET, "rows": rows,
+            "size": f"{macro_data[keys[0]]['rows']}x{macro_data[keys[0]]['cols']}"}
 
 
 def plan_text(p: dict) -> str:
@@ -315,18 +349,39 @@ def plan_text(p: dict) -> str:
              (f"- with the importance-sampling correction of `make retention` (+{p['is_correction'] * 1e3:.0f} mV, "
               f"the largest IS-derived minus model DRV_5sigma of this variant): V_ret {_mv(p['vret_is'])} mV"
               if p.get("vret_is") else "- no importance-sampling correction stored (run `make retention`)"),
-             f"- {p['macro']}", "",
-             "| corner | T (C) | V_ret here mV | leak/bit @V_ret pA | leak/bit @1.2 V pA | saving |",
+             "", "Cell array (bitcell leakage per bit):", "",
+             "| corner | T (C) | V_ret here mV | leak/bit @V_ret (IS-corrected if stored) pA | leak/bit @1.2 V pA | saving |",
              "|---|---|---|---|---|---|"]
     for r in p["rows"]:
         f = lambda x: "-" if x is None else f"{x * 1e12:.2f}"      # noqa: E731
         lines.append(f"| {r['corner']} | {r['temp']:g} | {_mv(r['vret'])} | {f(r['leak_vret'])} | "
                      f"{f(r['leak_1v2'])} | {'-' if r['saving'] is None else f'{r['saving'] * 100:.1f} %'} |")
+    lines += [""] + macro_text(p.get("macro"))
     return "\n".join(lines) + "\n"
 
 
-def plot_leakage(data: dict, p: dict, path: Path) -> None:
-    """Leakage per bit against VDD, one line per corner at the worst temperature, DRV points marked."""
+def macro_text(m: dict | None) -> list[str]:
+    if not m:
+        return ["Macro (periphery included): no macro leakage sweeps stored for this variant and grid "
+                "(`make retention` writes build/retention_macro.json)."]
+    L = [f"Macro {m['size']} (schematic netlist of `flenbit.macro.assembly`, periphery and kit standard "
+         f"cells included; leakage is device-dominated, so the schematic netlist is the right one): "
+         f"V_ret(macro) = {_mv(m['v_cells'])} mV / (1 - {REGULATOR:g}) -> {_mv(m['vret'])} mV; the macro's "
+         f"retention bench holds at {_mv(m['bench_vret'])} mV "
+         f"({'covers it' if m['bench_vret'] >= m['vret'] - 1e-9 else 'BELOW it'}).", "",
+         "| corner | T (C) | leak/bit @V_ret pA | leak/bit @1.2 V pA | saving | macro I @V_ret nA | "
+         f"macro I @1.2 V nA | macro I @{_mv(m['bench_vret'])} mV nA | pattern held |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for r in m["rows"]:
+        L.append(f"| {r['corner']} | {r['temp']:g} | {r['leak_vret'] * 1e12:.1f} | {r['leak_1v2'] * 1e12:.1f} | "
+                 f"{r['saving'] * 100:.1f} % | {r['i_vret'] * 1e9:.2f} | {r['i_1v2'] * 1e9:.2f} | "
+                 f"{r['i_bench_vret'] * 1e9:.2f} | {'yes' if r['held'] else 'NO'} |")
+    return L
+
+
+def plot_leakage(data: dict, p: dict, path: Path, macro: dict | None = None) -> None:
+    """Leakage per bit against VDD, one line per corner at the worst temperature, DRV points
+    marked; with `macro`, the macro's leakage per bit (periphery included) dashed."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -343,12 +398,15 @@ def plot_leakage(data: dict, p: dict, path: Path) -> None:
             v = r.get(f"drv{kk}")
             if v:
                 ax.semilogy([v], [_leak_at(r, v) * 1e12], mk, color=col, ms=5)
+        mr = (macro or {}).get(key)
+        if mr:
+            ax.semilogy(mr["vdd"], [i / mr["bits"] * 1e12 for i in mr["i"]], "--", color=col, lw=0.9)
     if p["vret"]:
         ax.axvline(p["vret"], color="k", lw=0.7, ls="--")
     ax.set_xlabel("VDD (V)")
     ax.set_ylabel("leakage per bit (pA)")
-    ax.set_title(f"{p['variant']}: leakage vs VDD (markers DRV_4/5/6 sigma; dashed V_ret "
-                 f"{p['sigma']:.2f} sigma)", fontsize=8)
+    ax.set_title(f"{p['variant']}: leakage per bit vs VDD, cell (solid) and macro (dashed); "
+                 f"markers DRV_4/5/6 sigma; line V_ret {p['sigma']:.2f} sigma", fontsize=7)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
@@ -369,8 +427,9 @@ def run_plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNE
     Path(f"{stem}.md").write_text(text)
     js = BUILD / "retention_pvt.json"
     data = json.loads(js.read_text()) if js.is_file() else {}
+    mj = BUILD / "retention_macro.json"
     if all(f"{variant}/{c}/{float(t):g}" in data for c in corners for t in temps):
-        plot_leakage(data, p, Path(f"{stem}_leak.png"))
+        plot_leakage(data, p, Path(f"{stem}_leak.png"), json.loads(mj.read_text()) if mj.is_file() else None)
     (out_dir / f"plan_{variant}_{bits}.json").write_text(json.dumps(p, indent=1, default=float))
     return text + f"\nwritten: {stem}.md, {stem}_leak.png\n"
 
@@ -436,7 +495,8 @@ def is_vs_plain(variant: str = "8t_1w1r", corner: str = "tt", vdd: float = 0.6, 
     return out
 
 
-def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print) -> list[dict]:
+def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print,
+              only=None) -> list[dict]:
     """P(hold SNM <= 0) at the model's DRV_5sigma for every corner at 27 C and for the worst
     corner (highest DRV_5sigma at 27 C) at -40 and 125 C; P(hold SNM < model 5-sigma SNM) at
     0.6 V tt. Each with the IS-derived DRV_5sigma: the model's DRV_5sigma moved by
@@ -451,7 +511,7 @@ def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print
         pts = [(c, 27.0) for c in CORNERS if c in rows27] + [(wc, -40.0), (wc, 125.0)]
         for corner, temp in pts:
             r = data.get(f"{v}/{corner}/{temp:g}")
-            if not r or r["drv5"] is None:
+            if not r or r["drv5"] is None or (only is not None and f"{v}/{corner}/{temp:g}" not in only):
                 continue
             c = b.Cond(corner, r["drv5"], temp)
             t0 = time.time()
@@ -460,11 +520,13 @@ def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print
             d5 = (r["drv5"] + (5 - p.sigma) * slope) if slope and math.isfinite(p.sigma) else None
             out.append({"variant": v, "corner": corner, "temp": temp, "vdd": r["drv5"],
                         "what": "P(hold SNM <= 0) at model DRV_5sigma", "model_p": float(norm_cdf(-5)),
-                        "is": p.as_dict(), "drv5_model": r["drv5"], "drv5_is": d5,
+                        "is": p.as_dict(), "estimator": "v2", "drv5_model": r["drv5"], "drv5_is": d5,
                         "seconds": time.time() - t0})
             log(f"{v} {corner} {temp:g} C @ {r['drv5'] * 1e3:.0f} mV: P_IS {p.p:.3g} "
                 f"[{p.lo:.3g}, {p.hi:.3g}] ({p.sigma:.2f} sigma) in {p.n_sims} sims")
         # 0.6 V tt: threshold at the per-lobe model's 5-sigma SNM from 200 explicit samples
+        if only is not None and f"{v}/0.6" not in only:
+            continue
         sp = MismatchSpace(cell)
         c6 = b.Cond("tt", 0.6, 27.0)
         Z = np.random.default_rng(seed).standard_normal((200, sp.dim))
@@ -475,7 +537,7 @@ def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print
         out.append({"variant": v, "corner": "tt", "temp": 27.0, "vdd": 0.6,
                     "what": f"P(hold SNM <= model 5-sigma SNM {thr * 1e3:.1f} mV)",
                     "model_p": float(norm_cdf(-5)), "thr": thr, "iid_thr": m.quantile_sigma_iid(5),
-                    "is": p.as_dict(), "drv5_model": None, "drv5_is": None})
+                    "is": p.as_dict(), "estimator": "v2", "drv5_model": None, "drv5_is": None})
         log(f"{v} tt 0.6 V thr {thr * 1e3:.1f} mV: P_IS {p.p:.3g} ({p.sigma:.2f} sigma) in {p.n_sims} sims")
     return out
 
@@ -485,9 +547,35 @@ def norm_cdf(x):
     return norm.cdf(x)
 
 
-def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=print) -> list[dict]:
+def is_tail(pf, ks=(4, 5), model=None) -> dict:
+    """From one importance-sampling run (samples kept in `pf.samples`): for each k, P(min output
+    <= the model's k-sigma value) with its 95 % interval (the same weighted samples, another
+    threshold), and the IS-derived k-sigma value: x with P_IS(min output <= x) = Phi(-k)."""
+    from scipy.stats import norm
+    from .importance import weighted_estimate
+    S = pf.samples
+    m = S["Y"].min(axis=1)
+    w = np.exp(S["logw"])
+    o = np.argsort(m)
+    cdf = np.cumsum(w[o]) / len(m)
+    out = {}
+    for k in ks:
+        target = float(norm.cdf(-k))
+        i = int(np.searchsorted(cdf, target))
+        x_is = float(m[o][i]) if i < len(m) else None
+        row = {"x_is": x_is}
+        if model and k in model:
+            p, lo, hi = weighted_estimate(m <= model[k], S["logw"])
+            row.update({"x_model": model[k], "p": p, "lo": lo, "hi": hi})
+        out[str(k)] = row
+    return out
+
+
+def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=print,
+              is_corners=CORNERS) -> list[dict]:
     """2RW read SNM (both wordlines high, 1.2 V, 27 C) at 4 and 5 sigma per corner: per-lobe
-    model from n explicit samples; IS P(read SNM <= model 5-sigma value) at tt."""
+    model from n explicit samples; IS P(read SNM <= model 5-sigma value) at `is_corners`, and
+    from the same IS samples P(<= model 4-sigma value) and the IS-derived 4/5-sigma values."""
     from .importance import snm_pfail
     cell = make_cell("8t_2rw")
     sp = MismatchSpace(cell)
@@ -501,9 +589,10 @@ def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=p
         row = {"corner": corner, "n": n, "mu_h": m.high.mu, "mu_l": m.low.mu, "sd_h": m.high.sigma,
                "sd_l": m.low.sigma, "q4": m.quantile_sigma(4), "q5": m.quantile_sigma(5),
                "q5_iid": m.quantile_sigma_iid(5)}
-        if corner == "tt":
+        if corner in is_corners:
             p = snm_pfail(cell, c, row["q5"], wl_on=wl, seed=seed, workers=workers)
             row["is"] = p.as_dict()
+            row["tail"] = is_tail(p, (4, 5), {4: row["q4"], 5: row["q5"]})
         out.append(row)
         log(f"2RW read SNM {corner}: 4-sigma {row['q4'] * 1e3:.1f} mV, 5-sigma {row['q5'] * 1e3:.1f} mV")
     return out
@@ -523,7 +612,7 @@ def min_quantile(Y, k: float) -> float:
     return float(brentq(f, lo, hi, xtol=1e-9))
 
 
-def write_tail(variants=None, corners=CORNERS, n: int = 200, seed: int = 51, is_corners=("tt",),
+def write_tail(variants=None, corners=CORNERS, n: int = 200, seed: int = 51, is_corners=("tt", "ff", "ss"),
                workers=None, log=print) -> list[dict]:
     """Write-trip margin (VDD - V_trip, worst port and polarity) at 4 and 5 sigma per corner,
     1.2 V, 27 C: per-mode Gaussian model from n explicit samples; IS P(margin <= model 5-sigma
@@ -543,6 +632,7 @@ def write_tail(variants=None, corners=CORNERS, n: int = 200, seed: int = 51, is_
             if corner in is_corners:
                 r = pfail(Counter(G), sp.dim, row["q5"], seed=seed)
                 row["is"] = r.as_dict()
+                row["tail"] = is_tail(r, (4, 5), {4: row["q4"], 5: row["q5"]})
             out.append(row)
             log(f"write margin {v} {corner}: 4-sigma {row['q4'] * 1e3:.0f} mV, 5-sigma {row['q5'] * 1e3:.0f} mV"
                 + (f", IS P(<= 5-sigma) {row['is']['p']:.3g}" if "is" in row else ""))
@@ -557,8 +647,8 @@ def _p(x):
 
 def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = None,
                  points: list | None = None, read: list | None = None, write: list | None = None,
-                 path: Path = REPORTS / "retention.md", plots: bool = True,
-                 plot_dir: Path = REPORTS) -> str:
+                 macro: dict | None = None, path: Path = REPORTS / "retention.md", plots: bool = True,
+                 plot_dir: Path = REPORTS, **_ignored) -> str:
     variants = sorted({r["variant"] for r in data.values()})
     corners = [c for c in CORNERS if any(r["corner"] == c for r in data.values())]
     temps = sorted({r["temp"] for r in data.values()})
@@ -615,23 +705,44 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
             L.append(f"| {x['k']:g} | {x['thr'] * 1e3:.2f} | {_p(x['model_p'])} | {_p(pl['p'])} "
                      f"[{_p(pl['lo'])}, {_p(pl['hi'])}] | {pl['n']} | {_p(i['p'])} [{_p(i['lo'])}, "
                      f"{_p(i['hi'])}] | {i['n_sims']} |")
-        L.append("\nSynthetic proofs (tests/test_importance.py): linear limit at 5 sigma in 32 "
-                 "variables, union of two unequal lobes, a curved limit, interval coverage over 40 "
-                 "runs, plain MC at 3 sigma, and two planted faults (weights dropped, a lobe missed).")
+        L.append("\nSynthetic proofs (tests/test_importance.py, pure numpy): linear limit at 5 sigma in 32 "
+                 "variables, union of two unequal lobes, a curved limit, a hidden nonlinear mode "
+                 "(a lobe failing through exp(-z2), gradient ~0.05 at the origin, like an access "
+                 "device's subthreshold leakage), interval coverage over 40 runs, plain MC at 3 sigma, "
+                 "and three planted faults (weights dropped, a lobe missed, mode search off: the "
+                 "hidden mode's half of P missed with a confident interval).")
     if points:
         L += ["", "## Importance sampling at the model's 5-sigma points", "",
-              "P_fail with its 95 % interval and every simulation spent (MPFP search included); "
+              "Estimator (`flenbit/importance.py`): per lobe, a most probable failure point (MPFP) "
+              "from a linear fit at the origin, bisection along it and two refinements on the "
+              "labelled failure set; then a mode search: 200 samples of N(0, 9 I), the failing ones "
+              "shrunk to the boundary along their rays and the 8 smallest (directions unlike the "
+              "known) shrunk further coordinate by coordinate - a failure point of a mode the "
+              "gradient misses is added to the mixture when it is within 1.5 sigma of the nearest "
+              "MPFP (on the 2RW cell at 0.14 V: an access device's threshold at -3.2..-3.9 sigma "
+              "with a pull-down/pull-up skew, |z*| 5.2..5.7, found for AX1A, AX2A and AX2B); two "
+              "cross-entropy pilot stages of 300 samples (each shift moved inwards along itself); "
+              "then batches of 200 from the mixture of unit Gaussians on the shifts plus a 10 % "
+              "N(0, I) share. Every sample, pilots included, is weighted against the mixture of all "
+              "stages' proposals (balance heuristic). Stop at +-20 % (95 %) or 5000 simulations.", "",
+              "P_fail with its 95 % interval and every simulation spent (MPFP and mode search included); "
               "sigma_IS = -Phi^-1(P). The model's point should give P = Phi(-5) = 2.87e-07. "
               "IS-derived DRV_5sigma = model DRV_5sigma + (5 - sigma_IS) x (DRV_6 - DRV_4)/2.", "",
               "| variant | corner | T (C) | VDD mV | event | P_IS [95 %] | +-rel | sigma_IS | sims | "
-              "DRV_5sigma model mV | DRV_5sigma IS mV |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "DRV_5sigma model mV | DRV_5sigma IS mV | est. |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for x in points:
             i = x["is"]
             L.append(f"| {x['variant']} | {x['corner']} | {x['temp']:g} | {x['vdd'] * 1e3:.0f} | {x['what']} | "
                      f"{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] | {i['rel_ci'] * 100:.0f} % | "
                      f"{i['sigma']:.2f} | {i['n_sims']} | "
                      f"{'-' if x['drv5_model'] is None else f'{x['drv5_model'] * 1e3:.0f}'} | "
-                     f"{'-' if x['drv5_is'] is None else f'{x['drv5_is'] * 1e3:.0f}'} |")
+                     f"{'-' if x['drv5_is'] is None else f'{x['drv5_is'] * 1e3:.0f}'} | "
+                     f"{x.get('estimator', 'v1')} |")
+        if any(x.get("estimator", "v1") == "v1" for x in points):
+            L += ["", "est.: v2 = the estimator above; v1 = the earlier one (no mode search, one CE "
+                  "pilot not kept in the estimate), kept where it met +-20 % - the v2 rows are the "
+                  "points v1 left at 5000 simulations outside +-20 %. `make retention` re-runs every "
+                  "point with v2."]
         drv_pts = [x for x in points if x["drv5_is"] is not None]
         if drv_pts:
             sig = [x["is"]["sigma"] for x in drv_pts]
@@ -642,33 +753,50 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                   "The model extrapolates each lobe's Gaussian to SNM = 0, but a cell turns monostable "
                   "while a lobe still has a few mV, and the collapse boundary is not normal to the lobe's "
                   "gradient: where the model's 100-cell fit came out optimistic, IS finds more failures. "
-                  f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points; the "
-                  "others stopped at 5000 with the interval shown."]
+                  f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points"
+                  + ("." if len(met) == len(points) else "; the others stopped at 5000 with the interval shown.")]
+    def tail_cells(x):
+        t = x.get("tail")
+        if not t:
+            i = x.get("is")
+            return "- | - | - | -" if not i else f"- | {_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] (v1) | - | -"
+        c4, c5 = t["4"], t["5"]
+        f = lambda c: f"{_p(c['p'])} [{_p(c['lo'])}, {_p(c['hi'])}]"          # noqa: E731
+        g = lambda c: "-" if c["x_is"] is None else f"{c['x_is'] * 1e3:.0f}"  # noqa: E731
+        return f"{f(c4)} | {f(c5)} | {g(c4)} | {g(c5)}"
     if read:
         L += ["", "## 2RW read SNM at the tail (both wordlines high, 1.2 V, 27 C)", "",
-              "| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma mV | 5-sigma mV | "
-              "5-sigma iid mV | IS P(SNM <= 5-sigma value) |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "Model: per-lobe Gaussians from n explicit samples. IS: one run per corner at the model's "
+              "5-sigma value (its P should be Phi(-5) = 2.87e-07); from the same weighted samples "
+              "P(<= model 4-sigma value) (should be Phi(-4) = 3.17e-05) and the IS-derived 4- and "
+              "5-sigma read SNM (P_IS(SNM <= x) = Phi(-k)).", "",
+              "| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma model mV | 5-sigma model mV | "
+              "IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | 5-sigma IS mV | IS sims |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for x in read:
             i = x.get("is")
             L.append(f"| {x['corner']} | {x['n']} | {x['mu_h'] * 1e3:.1f} | {x['mu_l'] * 1e3:.1f} | "
                      f"{x['sd_h'] * 1e3:.2f} | {x['sd_l'] * 1e3:.2f} | {x['q4'] * 1e3:.1f} | "
-                     f"{x['q5'] * 1e3:.1f} | {x['q5_iid'] * 1e3:.1f} | "
-                     f"{'-' if not i else f'{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] in {i['n_sims']} sims'} |")
+                     f"{x['q5'] * 1e3:.1f} | {tail_cells(x)} | {'-' if not i else i['n_sims']} |")
     if write:
         L += ["", "## Write-trip margin at the tail (VDD - V_trip, worst port and polarity, 1.2 V, 27 C)", "",
-              "Per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j).", "",
-              "| variant | corner | n | mean of worst margin mV | largest mode sigma mV | 4-sigma mV | 5-sigma mV | "
-              "IS P(margin <= 5-sigma value) |", "|---|---|---|---|---|---|---|---|"]
+              "Model: per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j). "
+              "IS as for the read SNM (event: any mode's margin <= the value).", "",
+              "| variant | corner | n | mean of worst margin mV | largest mode sigma mV | 4-sigma model mV | "
+              "5-sigma model mV | IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | "
+              "5-sigma IS mV | IS sims |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for x in write:
             i = x.get("is")
             L.append(f"| {x['variant']} | {x['corner']} | {x['n']} | {x['mu_min'] * 1e3:.0f} | "
                      f"{x['sd_max'] * 1e3:.1f} | {x['q4'] * 1e3:.0f} | {x['q5'] * 1e3:.0f} | "
-                     f"{'-' if not i else f'{_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] in {i['n_sims']} sims'} |")
+                     f"{tail_cells(x)} | {'-' if not i else i['n_sims']} |")
     L += ["", "## Planner answers (`python -m flenbit retention --variant V --bits N --yield Y`)", ""]
+    plans = []
     for v in variants:
         for bits in (256, 65536):
             try:
-                p = plan(v, bits, 0.999, corners, temps, data=data)
+                p = plan(v, bits, 0.999, corners, temps, data=data, macro_data=macro)
+                plans.append(p)
             except (ValueError, KeyError):
                 continue
             sav = [r["saving"] for r in p["rows"] if r["saving"] is not None]
@@ -679,8 +807,28 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                      f"saving {min(sav) * 100:.1f}..{max(sav) * 100:.1f} % over the grid." if sav else
                      f"- {v}, {bits} bits: V_ret {_mv(p['vret'])} mV")
             if plots and bits == 256:
-                plot_leakage(data, p, Path(plot_dir) / f"retention_leak_{v}.png")
-    L += ["", "Macro (periphery included): not yet, the macro's figures do not exist (issue 11).", ""]
+                plot_leakage(data, p, Path(plot_dir) / f"retention_leak_{v}.png", macro)
+    L += ["", "## Macro leakage (periphery included)", ""]
+    if macro:
+        s_m = sorted({(r["variant"], r["rows"], r["cols"]) for r in macro.values()})
+        secs = sum(r["seconds"] for r in macro.values())
+        L += [f"{', '.join(f'{v} {a}x{b2}' for v, a, b2 in s_m)}: the schematic netlist of "
+              "`flenbit.macro.assembly.build` (bitcells, replica, periphery leaves, kit standard "
+              "cells), instanced by the macro bench's own `head`; CLK and every input at 0 V (clock "
+              "stopped, inputs low), outputs open; a checkerboard stored by `.ic`, the supply stepped "
+              f"down {'/'.join(f'{v:g}' for v in MACRO_VDDS)} V, {MACRO_STEP[0] * 1e6:g} us per step, "
+              f"the supply current averaged over the last {MACRO_STEP[2] * 1e6:g} us of each "
+              "(a DC operating point of 256 bistable cells lands on their metastable point: gmin "
+              "stepping drops .nodeset). Leakage is set by the devices, so the schematic netlist "
+              f"is the right one for it (no layout parasitic adds a DC path). {len(macro)} sweeps, "
+              f"{secs:.0f} s of ngspice in all.", ""]
+        for p in plans:
+            if p["bits"] != 256:
+                continue
+            L += [f"### {p['variant']} (V_ret of the cells for 256 bits at 99.9 %: "
+                  f"{_mv(p['vret_is'] or p['vret'])} mV)", ""] + macro_text(p.get("macro")) + [""]
+    else:
+        L.append("Not run (`make retention` runs it).")
     text = "\n".join(L) + "\n"
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
@@ -707,7 +855,8 @@ def main(argv=None) -> int:
               "vs_plain": lambda: is_vs_plain(workers=a.jobs),
               "points": lambda: is_points(data, workers=a.jobs),
               "read": lambda: read_tail(workers=a.jobs),
-              "write": lambda: write_tail(workers=a.jobs)}
+              "write": lambda: write_tail(workers=a.jobs),
+              "macro": lambda: macro_pvt(workers=a.jobs, out_json=BUILD / "retention_macro.json")}
     for name, fn in stages.items():
         if a.skip_is or name in extra:
             continue
@@ -719,3 +868,118 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+# ------------------------------------------------------------- macro leakage
+
+MACRO_VDDS = (1.2, 0.8, 0.6, 0.4, 0.3, 0.25, 0.2)
+MACRO_STEP = (3e-6, 100e-9, 1e-6)     # plateau, ramp between plateaus, averaging window (s)
+
+
+def macro_leak_deck(m, c: b.Cond, netlist, vdds=MACRO_VDDS, step=MACRO_STEP,
+                    uic: bool = True) -> str:
+    """Leakage of the macro (schematic netlist of flenbit.macro.assembly, instanced by the
+    macro bench's own `head`) in the retention state: CLK and every input pin at 0 V (clock
+    stopped, inputs low), outputs open. A DC operating point of 256 bistable cells lands on the
+    metastable point (gmin stepping drops the nodesets), so this is a transient from a stored
+    checkerboard (`.ic`, `uic`) with the supply stepped down a staircase: a plateau at each VDD
+    of `vdds`, the supply current averaged over the last part of each plateau (as the macro's
+    retention bench averages its hold), and the storage nodes of two neighbouring cells
+    recorded at the end of each plateau (held = they still differ)."""
+    from .macro import assembly as A
+    from .macro import bench as MB
+    plat, ramp, win = step
+    outs = {A.q_pin(m, p, col) for p in m.ports if p.reads for col in range(m.cols)}
+    ins = [p for p in m.pins if p not in outs and p not in ("VDD", "VSS")]
+    lines = [f"VIN_{p} {p} 0 0" for p in ins]
+    pwl, t, ends = [f"0 {vdds[0]:g}"], 0.0, []
+    for k, v in enumerate(vdds):
+        if k:
+            t += ramp
+            pwl.append(f"{t:.6g} {v:g}")
+        t += plat
+        pwl.append(f"{t:.6g} {v:g}")
+        ends.append(t)
+    # uic: start from the .ic values, every other node at 0 (fast); else from an operating
+    # point with the .ic nodes held (slower; an instant start stops the ff corner on
+    # 'timestep too small' at a standard cell's internal node)
+    ctl = [".control", f"tran {ramp / 10:.4g} {t + ramp:.6g} 0 {ramp:.4g}" + (" uic" if uic else "")]
+    names = []
+    for k, te in enumerate(ends):
+        ctl.append(f"meas tran i{k} AVG i(VDD) FROM={te - win:.6g} TO={te:.6g}")
+        names.append(f"i{k}")
+        for nd in ("xc0_0.q", "xc0_0.qb", "xc0_1.q", "xc0_1.qb"):
+            nm = f"{nd.replace('.', '_')}_{k}"
+            ctl.append(f"meas tran {nm} FIND v(xrf.{nd}) AT={te:.6g}")
+            names.append(nm)
+    ctl += [f"echo FIG {nm} = $&{nm}" for nm in names] + [".endc", ".end"]
+    return (MB.head(m, netlist, c, vdd_src="PWL(" + " ".join(pwl) + ")") + "\n".join(lines) + "\n"
+            + _checker_ic(m, vdds[0]) + "\n" + "\n".join(ctl) + "\n"), names
+
+
+def _checker_ic(m, vdd: float) -> str:
+    a = []
+    for r in range(m.rows):
+        for col in range(m.cols):
+            q = (r + col) % 2
+            a.append(f"v(xrf.xc{r}_{col}.q)={q * vdd:g} v(xrf.xc{r}_{col}.qb)={(1 - q) * vdd:g}")
+    return ".ic " + " ".join(a)
+
+
+def macro_leakage(variant: str, corner: str, temp: float, rows: int = 16, cols: int = 16,
+                  vdds=MACRO_VDDS, step=MACRO_STEP) -> dict:
+    """Macro supply current at each VDD of `vdds` (one ngspice transient staircase):
+    {'vdd': [...], 'i': [...], 'held': [...] (the stored pattern still there), 'bits', 'seconds'}."""
+    from .macro import assembly as A
+    from .macro import bench as MB
+    t0 = time.time()
+    m = A.build(variant, rows, cols)
+    c = b.Cond(corner, 1.2, temp)
+    netlist = MB.write_netlist(m)
+    tag = f"{m.top}_dcleak_{corner}_{temp:g}C"
+    deck, names = macro_leak_deck(m, c, netlist, vdds, step)
+    try:
+        out, rd = ng.run(deck, tag, timeout=7200)
+    except ng.SimError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        deck, names = macro_leak_deck(m, c, netlist, vdds, step, uic=False)
+        out, rd = ng.run(deck, tag + "_op", timeout=7200)
+    f = ng.figures(out, names, tag)
+    ng.cleanup(rd)
+    held = []
+    for k, v in enumerate(vdds):
+        s0 = f[f"xc0_0_q_{k}"] - f[f"xc0_0_qb_{k}"]
+        s1 = f[f"xc0_1_q_{k}"] - f[f"xc0_1_qb_{k}"]
+        held.append(bool(s0 < -v / 2 and s1 > v / 2))      # checkerboard: (0,0) 0, (0,1) 1
+    return {"variant": variant, "corner": corner, "temp": temp, "rows": rows, "cols": cols,
+            "bits": rows * cols, "vdd": list(vdds), "i": [-f[f"i{k}"] for k in range(len(vdds))],
+            "held": held, "seconds": time.time() - t0}
+
+
+def macro_leak_at(r: dict, v: float) -> float:
+    """Macro supply current at `v` (log-linear interpolation of the sweep)."""
+    x, y = np.array(r["vdd"]), np.array(r["i"])
+    o = np.argsort(x)
+    return float(np.exp(np.interp(v, x[o], np.log(np.maximum(y[o], 1e-18)))))
+
+
+MACRO_TEMPS = (-40.0, 27.0, 125.0)     # the macro grid: every corner at the coldest, room and hottest
+
+
+def macro_pvt(variants=("8t_1w1r", "10t_1w2r", "8t_2rw"), corners=CORNERS, temps=MACRO_TEMPS,
+              workers=None, log=print, out_json: Path | None = None) -> dict:
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    jobs = [(v, c, float(t)) for v in variants for c in corners for t in temps]
+    def one(j):
+        try:
+            return macro_leakage(*j)
+        except ng.SimError as e:          # reported as a failed sweep, the others kept
+            return {"variant": j[0], "corner": j[1], "temp": j[2], "error": str(e)[:300]}
+    res = pool(one, jobs, cpu_workers(workers), log=log,
+               what="macro leakage sweeps", label=lambda j: f"{j[0]} {j[1]} {j[2]:g} C")
+    data = {f"{r['variant']}/{r['corner']}/{r['temp']:g}": r for r in res}
+    if out_json:
+        Path(out_json).write_text(json.dumps(data, indent=1))
+    return data

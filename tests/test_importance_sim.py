@@ -90,8 +90,9 @@ def test_importance_sampling_against_plain_mc_on_the_cell():
     thr = TailModel.from_samples(Y[:, 0], Y[:, 1]).quantile_sigma(2.0)
     f = int((Y.min(axis=1) <= thr).sum())
     lo, hi = beta.ppf(0.025, f, n - f + 1), beta.ppf(0.975, f + 1, n - f)
+    # short form: no mode search (n_wide=0; the synthetic tests prove it), one CE pilot
     r = pfail(Counter(G), sp.dim, thr, seed=6, n_max=800, target_rel=0.25, n_explore=40,
-              n_refine=60, iters=1)
+              n_refine=60, iters=1, n_wide=0, adapt=1)
     assert f >= 8                                  # plain MC can measure here
     assert r.lo <= hi and lo <= r.hi, ((f / n, lo, hi), r)
     # at a similar count (search included) IS gives a narrower interval than plain MC

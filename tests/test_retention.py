@@ -75,3 +75,19 @@ def test_planner_rejects_bad_arguments_before_simulating(bits, yld, corners, msg
     with pytest.raises(ValueError, match="variant='nope'"):
         rt.validate("nope", 256, 0.999)
     assert not any(Path(tmp_path).iterdir())
+
+
+def test_macro_leakage_4x4():
+    # the macro's supply current in the retention state (clock stopped, inputs low), 4x4
+    # schematic netlist at tt 27 C: positive, falling with VDD, pattern held, and above what
+    # the 16 bitcells alone leak (the periphery adds), ~7 s
+    r = rt.macro_leakage(V, "tt", 27.0, rows=4, cols=4)
+    i = r["i"]
+    assert r["vdd"][0] == 1.2 and all(r["held"]) and min(i) > 0
+    assert all(a > b for a, b in zip(i, i[1:])), i
+    from flenbit import benches as b
+    from flenbit.cell import make_cell
+    cell = b.leakage(make_cell(V), b.Cond("tt", 1.2, 27.0))["leak"]
+    assert i[0] > 16 * cell
+    m = rt.macro_plan(V, 0.2, ("tt",), (27.0,), {f"{V}/tt/27": r})
+    assert m["vret"] == pytest.approx(0.23) and 0 < m["rows"][0]["saving"] < 1

@@ -409,11 +409,35 @@ Reads and writes are pipelined: in one cycle the read port reads address a while
 port writes the address read one cycle before, so every read runs beside a write to another
 row (simultaneous use of the two ports).
 
-Extracted netlist: the layout helper's 4x4 (DRC 0, LVS match), KLayout-PEX 2.5D RC of the
-flat macro (731 devices, 6195 R, 35064 C; kpex took 1164 s on the shared machine), instanced
-by the port order of its own .subckt line, `.options klu`, run from 0 V with the supply ramp
-(`uic`, no operating point). No 16x16 extraction was available in this session, so the spec
-rows stay `schematic` in reports/figures_macro.json (flenbit unmet lists them).
+Extracted netlists (the `extracted` rows): KLayout-PEX 2.5D RC of the signed-off layout (DRC
+0, LVS match), flattened, with a text label on every top-level net the kit LVS pairs with a
+schematic net (probe_points in flenbit/macro/layout/pex.py: a contact or Via1 of the net), so
+the flat extraction names RBL_<c>, RWL_<r>, RSAE, RDONE, ... and the timing and retention
+benches probe the same nodes as on the schematic; the netlist is wrapped in `.subckt <top>`
+with the schematic pin order and run with `.options klu`, from 0 V with the supply ramp.
+The 16x16 extraction (flenbit.macro.report.extracted_netlist): sidewall halo 2 um with the
+fringe scaled into it, no reduction, 3 threads: 3659 devices, 28507 R, 182083 C, 2271 s, peak
+RSS 5.3 GB (the tech's 8 um halo grew past 11 GB and 42 min and was stopped). What the halo
+costs in accuracy is measured on the 4x4 in reports/macro_extraction.md: against the 8 um
+halo, the 2 um halo (scaled) puts +6..+27 % (median +15 %) more C on the labelled nets and
+makes the replica bitline, SAE and CLK->Q +5 % later and read/write energy +4 % higher, so the
+extracted figures here err on the slow/high side; without the scaling the error is -5 % and
+the C up to -41 %. TICER reduction (kpex --reduce ticer, 1 ps) left the 4x4 delays within
+1 ps, but at 16x16 it turned 28507 R / 182083 C into 15054 R / 311583 C and ran slower in
+ngspice, so the full netlist is used.
+
+On the extracted 16x16 the macro is about 2x slower than on the schematic (junction and wire
+capacitance that the schematic netlist lacks): the access bench runs at an 8 ns period at ss
+(CLK->Q counts only when Q settles while CLK is high), the minimum-cycle sweep at 8..4 ns. The
+replica tracking check fails at ss for the row farthest from the replica (row 15: its read
+bitline crosses VDD/2 ~190 ps after the replica bitline, limit +10 %), so the bench gives no
+access figure (the reason with the measured value is in reports/figures_macro.json `_errors`,
+listed by `flenbit unmet`): the replica cell sits at row 0 next to the column periphery and
+does not see the far rows' bitline RC.
+
+The retention bench on an extracted netlist writes the power-on ramp with 60 corners (the 16x16
+stopped on "timestep too small" at 0.46 ns with the long run's 1.25 ns step limit, also with
+Gear); the waveform is the same.
 
 ### Planted faults and what catches each (CI: tests/macro/test_04_macro.py)
 

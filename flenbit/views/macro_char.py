@@ -238,7 +238,7 @@ def extracted_netlist(m, log=print) -> tuple[Path, dict]:
 
 
 def _run(deck, tag, names):
-    out, rd = ng.run(deck, tag, timeout=7200)
+    out, rd = B._run(deck, tag, timeout=7200)    # retried with Gear on "timestep too small"
     f = B._figs(out)
     ng.cleanup(rd)
     return f

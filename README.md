@@ -119,17 +119,27 @@ an asymmetric cell. Sigma from memory size: p_bit = 1 - Y^(1/N), k = -Phi^-1(p_b
 99.9 % -> 4.47, 64 kbit -> 5.54, 1 Mbit -> 6.01). Explicit mismatch: 4 standard normals per device
 (delvto, factuo, W, L) scaled by the kit's own `sg13g2_moslv_mismatch.lib` sigmas, set with `alter`
 on the nominal `mos_<corner>` (proven against the values `mos_tt_mismatch` draws and against the
-kit's Monte Carlo lobes). Importance sampling: failure point per lobe, mixture of shifted Gaussians,
-likelihood-ratio weights, P_fail with a 95 % interval and the count of simulations. It finds the
-Gaussian model optimistic at DRV_5sigma (the cell turns monostable with a few mV left in a lobe):
-IS-derived DRV_5sigma is up to 9 mV above the model's; the planner prints both.
+kit's Monte Carlo lobes). Importance sampling: failure point per lobe (gradient search and
+refinement on the labelled failure set), then a mode search for failure modes a gradient misses
+(wide samples shrunk to the boundary ray by ray and coordinate by coordinate: on the 2RW cell at
+0.14 V an access device's threshold at -3 to -4 sigma, whose subthreshold leakage acts
+exponentially), two cross-entropy pilots, a mixture of shifted Gaussians with every sample
+(pilots included) weighted against all stages' proposals; P_fail with a 95 % interval and the
+count of simulations. It finds the Gaussian model optimistic at DRV_5sigma (the cell turns
+monostable with a few mV left in a lobe); the planner prints the model's V_ret and the
+IS-corrected one. The read SNM and write-trip tails are checked the same way per corner.
+Macro leakage (`retention.macro_leakage`): the 16x16 schematic netlist of `flenbit.macro.assembly`
+with the clock stopped and inputs low, supply stepped down from 1.2 V; the planner reports it per
+bit at the macro's V_ret (cells' V_ret / 0.9, a +-10 % regulator) and at 1.2 V.
 
     make retention     # every variant x tt/ff/ss/sf/fs x -40/0/27/85/125 C: DRV nominal/4/5/6 sigma to
                        # 5 mV, IS checks, read/write tails: reports/retention.md + retention_*.png
     python -m flenbit retention --variant 8t_1w1r --bits 65536 --yield 0.999
                        # required sigma, worst-case V_ret over PVT (corner, temperature), model and
-                       # IS-corrected; leakage per bit at V_ret and 1.2 V and the saving; uses
-                       # build/retention_pvt.json, simulates what is missing; writes build/retention/
+                       # IS-corrected; cell and macro (periphery included) leakage per bit at
+                       # V_ret and 1.2 V and the saving; uses build/retention_pvt.json and
+                       # build/retention_macro.json, simulates missing cell conditions; writes
+                       # build/retention/
 
 CI runs short forms: 8t_1w1r at tt/fs x -40/125 C, explicit draws against the kit on 600 cells,
 IS against plain MC at 2 sigma, synthetic IS proofs with planted faults.

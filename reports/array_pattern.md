@@ -6,36 +6,36 @@ Whole-array extraction (`kpex --2.5D --mode RC` of the flat array, `flenbit.pex.
 
 | variant | devices | resistors | capacitors | kpex wall time s |
 |---|---|---|---|---|
-| 8t_1w1r | 512 | 3658 | 18526 | 207 |
-| 10t_1w2r | 640 | 4426 | 23022 | 275 |
-| 8t_2rw | 512 | 4426 | 20911 | 265 |
+| 8t_1w1r | 512 | 2090 | 11413 | 476 |
+| 10t_1w2r | 640 | 2778 | 16000 | 615 |
+| 8t_2rw | 512 | 2498 | 12906 | 513 |
 
 | variant | corner | netlist | cycles | reads (rows) | bits read | mismatches | agrees with Verilog | time s |
 |---|---|---|---|---|---|---|---|---|
-| 8t_1w1r | tt | schematic | 112 | 56 | 448 | 0 | yes | 62 |
-| 8t_1w1r | tt | extracted cells | 112 | 56 | 448 | 0 | yes | 100 |
-| 8t_1w1r | tt | extracted array (whole layout) | 112 | 56 | 448 | 0 | yes | 232 |
-| 8t_1w1r | ff | schematic | 112 | 56 | 448 | 0 | yes | 60 |
-| 8t_1w1r | ff | extracted cells | 112 | 56 | 448 | 0 | yes | 99 |
-| 8t_1w1r | ff | extracted array (whole layout) | 112 | 56 | 448 | 0 | yes | 235 |
-| 8t_1w1r | ss | schematic | 112 | 56 | 448 | 0 | yes | 61 |
-| 8t_1w1r | ss | extracted cells | 112 | 56 | 448 | 0 | yes | 100 |
-| 8t_1w1r | ss | extracted array (whole layout) | 112 | 56 | 448 | 0 | yes | 230 |
-| 10t_1w2r | tt | schematic | 136 | 80 | 640 | 0 | yes | 85 |
-| 10t_1w2r | tt | extracted cells | 136 | 80 | 640 | 0 | yes | 152 |
-| 10t_1w2r | tt | extracted array (whole layout) | 136 | 80 | 640 | 0 | yes | 437 |
-| 10t_1w2r | ff | schematic | 136 | 80 | 640 | 0 | yes | 82 |
-| 10t_1w2r | ff | extracted cells | 136 | 80 | 640 | 0 | yes | 150 |
-| 10t_1w2r | ff | extracted array (whole layout) | 136 | 80 | 640 | 0 | yes | 436 |
-| 10t_1w2r | ss | schematic | 136 | 80 | 640 | 0 | yes | 83 |
-| 10t_1w2r | ss | extracted cells | 136 | 80 | 640 | 0 | yes | 163 |
-| 10t_1w2r | ss | extracted array (whole layout) | 136 | 80 | 640 | 0 | yes | 460 |
-| 8t_2rw | tt | schematic | 224 | 128 | 1024 | 0 | yes | 120 |
-| 8t_2rw | tt | extracted cells | 224 | 128 | 1024 | 0 | yes | 220 |
-| 8t_2rw | tt | extracted array (whole layout) | 224 | 128 | 1024 | 0 | yes | 744 |
-| 8t_2rw | ff | schematic | 224 | 128 | 1024 | 0 | yes | 127 |
-| 8t_2rw | ff | extracted cells | 224 | 128 | 1024 | 0 | yes | 225 |
-| 8t_2rw | ff | extracted array (whole layout) | 224 | 128 | 1024 | 0 | yes | 770 |
-| 8t_2rw | ss | schematic | 224 | 128 | 1024 | 0 | yes | 126 |
-| 8t_2rw | ss | extracted cells | 224 | 128 | 1024 | 0 | yes | 225 |
-| 8t_2rw | ss | extracted array (whole layout) | 224 | 128 | 1024 | 0 | yes | 799 |
+| 8t_1w1r | tt | schematic | 112 | 56 | 448 | 0 | yes | 137 |
+| 8t_1w1r | tt | extracted cells | 112 | 56 | 448 | 0 | yes | 222 |
+| 8t_1w1r | tt | extracted array (whole layout) | 112 | 56 | 448 | 0 | yes | 512 |
+| 8t_1w1r | ff | schematic | 112 | 56 | 448 | 0 | yes | 142 |
+| 8t_1w1r | ff | extracted cells | 112 | 56 | 448 | 0 | yes | 266 |
+| 8t_1w1r | ff | extracted array (whole layout) | 112 | 56 | 448 | 0 | yes | 455 |
+| 8t_1w1r | ss | schematic | 112 | 56 | 448 | 0 | yes | 135 |
+| 8t_1w1r | ss | extracted cells | 112 | 56 | 448 | 0 | yes | 225 |
+| 8t_1w1r | ss | extracted array (whole layout) | 112 | 56 | 448 | 0 | yes | 537 |
+| 10t_1w2r | tt | schematic | 136 | 80 | 640 | 0 | yes | 250 |
+| 10t_1w2r | tt | extracted cells | 136 | 80 | 640 | 0 | yes | 398 |
+| 10t_1w2r | tt | extracted array (whole layout) | 136 | 80 | 640 | 0 | yes | 1179 |
+| 10t_1w2r | ff | schematic | 136 | 80 | 640 | 0 | yes | 235 |
+| 10t_1w2r | ff | extracted cells | 136 | 80 | 640 | 0 | yes | 431 |
+| 10t_1w2r | ff | extracted array (whole layout) | 136 | 80 | 640 | 0 | yes | 1022 |
+| 10t_1w2r | ss | schematic | 136 | 80 | 640 | 0 | yes | 279 |
+| 10t_1w2r | ss | extracted cells | 136 | 80 | 640 | 0 | yes | 259 |
+| 10t_1w2r | ss | extracted array (whole layout) | 136 | 80 | 640 | 0 | yes | 711 |
+| 8t_2rw | tt | schematic | 224 | 128 | 1024 | 0 | yes | 203 |
+| 8t_2rw | tt | extracted cells | 224 | 128 | 1024 | 0 | yes | 292 |
+| 8t_2rw | tt | extracted array (whole layout) | 224 | 128 | 1024 | 0 | yes | 655 |
+| 8t_2rw | ff | schematic | 224 | 128 | 1024 | 0 | yes | 190 |
+| 8t_2rw | ff | extracted cells | 224 | 128 | 1024 | 0 | yes | 293 |
+| 8t_2rw | ff | extracted array (whole layout) | 224 | 128 | 1024 | 0 | yes | 536 |
+| 8t_2rw | ss | schematic | 224 | 128 | 1024 | 0 | yes | 157 |
+| 8t_2rw | ss | extracted cells | 224 | 128 | 1024 | 0 | yes | 241 |
+| 8t_2rw | ss | extracted array (whole layout) | 224 | 128 | 1024 | 0 | yes | 430 |

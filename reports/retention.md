@@ -109,75 +109,81 @@ Same cell, same explicit draws, 0.6 V tt 27 C; thresholds at the model's k-sigma
 
 | k | threshold mV | model P | plain MC P [95 %] | plain sims | IS P [95 %] | IS sims |
 |---|---|---|---|---|---|---|
-| 3 | 231.99 | 0.00135 | 0.0014 [0.00093, 0.00202] | 20000 | 0.00156 [0.00125, 0.00186] | 1614 |
-| 3.5 | 228.12 | 0.000233 | 0.0003 [0.00011, 0.000653] | 20000 | 0.000262 [0.00021, 0.000314] | 2614 |
+| 3 | 231.99 | 0.00135 | 0.0014 [0.00093, 0.00202] | 20000 | 0.00149 [0.00121, 0.00177] | 2612 |
+| 3.5 | 228.12 | 0.000233 | 0.0003 [0.00011, 0.000653] | 20000 | 0.000264 [0.000212, 0.000316] | 2936 |
 
-Synthetic proofs (tests/test_importance.py): linear limit at 5 sigma in 32 variables, union of two unequal lobes, a curved limit, interval coverage over 40 runs, plain MC at 3 sigma, and two planted faults (weights dropped, a lobe missed).
+Synthetic proofs (tests/test_importance.py, pure numpy): linear limit at 5 sigma in 32 variables, union of two unequal lobes, a curved limit, a hidden nonlinear mode (a lobe failing through exp(-z2), gradient ~0.05 at the origin, like an access device's subthreshold leakage), interval coverage over 40 runs, plain MC at 3 sigma, and three planted faults (weights dropped, a lobe missed, mode search off: the hidden mode's half of P missed with a confident interval).
 
 ## Importance sampling at the model's 5-sigma points
 
-P_fail with its 95 % interval and every simulation spent (MPFP search included); sigma_IS = -Phi^-1(P). The model's point should give P = Phi(-5) = 2.87e-07. IS-derived DRV_5sigma = model DRV_5sigma + (5 - sigma_IS) x (DRV_6 - DRV_4)/2.
+Estimator (`flenbit/importance.py`): per lobe, a most probable failure point (MPFP) from a linear fit at the origin, bisection along it and two refinements on the labelled failure set; then a mode search: 200 samples of N(0, 9 I), the failing ones shrunk to the boundary along their rays and the 8 smallest (directions unlike the known) shrunk further coordinate by coordinate - a failure point of a mode the gradient misses is added to the mixture when it is within 1.5 sigma of the nearest MPFP (on the 2RW cell at 0.14 V: an access device's threshold at -3.2..-3.9 sigma with a pull-down/pull-up skew, |z*| 5.2..5.7, found for AX1A, AX2A and AX2B); two cross-entropy pilot stages of 300 samples (each shift moved inwards along itself); then batches of 200 from the mixture of unit Gaussians on the shifts plus a 10 % N(0, I) share. Every sample, pilots included, is weighted against the mixture of all stages' proposals (balance heuristic). Stop at +-20 % (95 %) or 5000 simulations.
 
-| variant | corner | T (C) | VDD mV | event | P_IS [95 %] | +-rel | sigma_IS | sims | DRV_5sigma model mV | DRV_5sigma IS mV |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 8t_1w1r | tt | 27 | 145 | P(hold SNM <= 0) at model DRV_5sigma | 5.89e-06 [4.73e-06, 7.05e-06] | 20 % | 4.38 | 2220 | 145 | 154 |
-| 8t_1w1r | ff | 27 | 150 | P(hold SNM <= 0) at model DRV_5sigma | 5.51e-06 [4.48e-06, 6.55e-06] | 19 % | 4.40 | 2420 | 150 | 159 |
-| 8t_1w1r | ss | 27 | 150 | P(hold SNM <= 0) at model DRV_5sigma | 3.05e-06 [2.45e-06, 3.65e-06] | 20 % | 4.52 | 2820 | 150 | 157 |
-| 8t_1w1r | sf | 27 | 215 | P(hold SNM <= 0) at model DRV_5sigma | 8.06e-07 [6.59e-07, 9.53e-07] | 18 % | 4.80 | 1820 | 215 | 219 |
-| 8t_1w1r | fs | 27 | 200 | P(hold SNM <= 0) at model DRV_5sigma | 2.11e-06 [1.7e-06, 2.53e-06] | 20 % | 4.60 | 3620 | 200 | 208 |
-| 8t_1w1r | sf | -40 | 220 | P(hold SNM <= 0) at model DRV_5sigma | 1.03e-06 [8.55e-07, 1.21e-06] | 17 % | 4.75 | 1820 | 220 | 225 |
-| 8t_1w1r | sf | 125 | 210 | P(hold SNM <= 0) at model DRV_5sigma | 1.55e-06 [1.24e-06, 1.85e-06] | 20 % | 4.66 | 1820 | 210 | 217 |
-| 8t_1w1r | tt | 27 | 600 | P(hold SNM <= model 5-sigma SNM 214.9 mV) | 1.66e-07 [1.33e-07, 1.99e-07] | 20 % | 5.10 | 4620 | - | - |
-| 10t_1w2r | tt | 27 | 160 | P(hold SNM <= 0) at model DRV_5sigma | 8.93e-08 [5.9e-08, 1.2e-07] | 34 % | 5.22 | 5000 | 160 | 157 |
-| 10t_1w2r | ff | 27 | 165 | P(hold SNM <= 0) at model DRV_5sigma | 5.81e-08 [4.7e-08, 6.92e-08] | 19 % | 5.30 | 4424 | 165 | 160 |
-| 10t_1w2r | ss | 27 | 160 | P(hold SNM <= 0) at model DRV_5sigma | 1.48e-07 [1.19e-07, 1.77e-07] | 20 % | 5.13 | 4020 | 160 | 158 |
-| 10t_1w2r | sf | 27 | 220 | P(hold SNM <= 0) at model DRV_5sigma | 2.29e-07 [1.86e-07, 2.73e-07] | 19 % | 5.04 | 1820 | 220 | 219 |
-| 10t_1w2r | fs | 27 | 210 | P(hold SNM <= 0) at model DRV_5sigma | 1.26e-07 [1.01e-07, 1.51e-07] | 20 % | 5.16 | 2421 | 210 | 207 |
-| 10t_1w2r | sf | -40 | 230 | P(hold SNM <= 0) at model DRV_5sigma | 8.53e-08 [6.94e-08, 1.01e-07] | 19 % | 5.23 | 1820 | 230 | 225 |
-| 10t_1w2r | sf | 125 | 220 | P(hold SNM <= 0) at model DRV_5sigma | 1.35e-07 [1.1e-07, 1.61e-07] | 19 % | 5.14 | 2421 | 220 | 218 |
-| 10t_1w2r | tt | 27 | 600 | P(hold SNM <= model 5-sigma SNM 214.9 mV) | 2.02e-07 [1.4e-07, 2.65e-07] | 31 % | 5.07 | 5000 | - | - |
-| 8t_2rw | tt | 27 | 140 | P(hold SNM <= 0) at model DRV_5sigma | 6.5e-06 [2.92e-06, 1.01e-05] | 55 % | 4.36 | 5000 | 140 | 146 |
-| 8t_2rw | ff | 27 | 140 | P(hold SNM <= 0) at model DRV_5sigma | 5.98e-06 [2.9e-06, 9.06e-06] | 52 % | 4.38 | 5000 | 140 | 146 |
-| 8t_2rw | ss | 27 | 130 | P(hold SNM <= 0) at model DRV_5sigma | 1.03e-06 [8.3e-07, 1.23e-06] | 19 % | 4.75 | 3620 | 130 | 133 |
-| 8t_2rw | sf | 27 | 170 | P(hold SNM <= 0) at model DRV_5sigma | 1.46e-06 [1.17e-06, 1.74e-06] | 20 % | 4.68 | 1820 | 170 | 175 |
-| 8t_2rw | fs | 27 | 205 | P(hold SNM <= 0) at model DRV_5sigma | 6.07e-07 [4.88e-07, 7.27e-07] | 20 % | 4.85 | 3820 | 205 | 207 |
-| 8t_2rw | fs | -40 | 195 | P(hold SNM <= 0) at model DRV_5sigma | 6.14e-07 [5.02e-07, 7.25e-07] | 18 % | 4.85 | 2220 | 195 | 197 |
-| 8t_2rw | fs | 125 | 225 | P(hold SNM <= 0) at model DRV_5sigma | 1.01e-06 [8.16e-07, 1.2e-06] | 19 % | 4.75 | 2220 | 225 | 229 |
-| 8t_2rw | tt | 27 | 600 | P(hold SNM <= model 5-sigma SNM 216.9 mV) | 2.27e-07 [1.69e-07, 2.86e-07] | 26 % | 5.04 | 5000 | - | - |
+P_fail with its 95 % interval and every simulation spent (MPFP and mode search included); sigma_IS = -Phi^-1(P). The model's point should give P = Phi(-5) = 2.87e-07. IS-derived DRV_5sigma = model DRV_5sigma + (5 - sigma_IS) x (DRV_6 - DRV_4)/2.
 
-At the model's DRV_5sigma the measured sigma is 4.36..5.30 (5 expected); IS-derived minus model DRV_5sigma -5..+9 mV. The model extrapolates each lobe's Gaussian to SNM = 0, but a cell turns monostable while a lobe still has a few mV, and the collapse boundary is not normal to the lobe's gradient: where the model's 100-cell fit came out optimistic, IS finds more failures. +-20 % (95 %) within 5000 simulations: 19 of 24 points; the others stopped at 5000 with the interval shown.
+| variant | corner | T (C) | VDD mV | event | P_IS [95 %] | +-rel | sigma_IS | sims | DRV_5sigma model mV | DRV_5sigma IS mV | est. |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8t_1w1r | tt | 27 | 145 | P(hold SNM <= 0) at model DRV_5sigma | 5.89e-06 [4.73e-06, 7.05e-06] | 20 % | 4.38 | 2220 | 145 | 154 | v1 |
+| 8t_1w1r | ff | 27 | 150 | P(hold SNM <= 0) at model DRV_5sigma | 5.51e-06 [4.48e-06, 6.55e-06] | 19 % | 4.40 | 2420 | 150 | 159 | v1 |
+| 8t_1w1r | ss | 27 | 150 | P(hold SNM <= 0) at model DRV_5sigma | 3.05e-06 [2.45e-06, 3.65e-06] | 20 % | 4.52 | 2820 | 150 | 157 | v1 |
+| 8t_1w1r | sf | 27 | 215 | P(hold SNM <= 0) at model DRV_5sigma | 8.06e-07 [6.59e-07, 9.53e-07] | 18 % | 4.80 | 1820 | 215 | 219 | v1 |
+| 8t_1w1r | fs | 27 | 200 | P(hold SNM <= 0) at model DRV_5sigma | 2.11e-06 [1.7e-06, 2.53e-06] | 20 % | 4.60 | 3620 | 200 | 208 | v1 |
+| 8t_1w1r | sf | -40 | 220 | P(hold SNM <= 0) at model DRV_5sigma | 1.03e-06 [8.55e-07, 1.21e-06] | 17 % | 4.75 | 1820 | 220 | 225 | v1 |
+| 8t_1w1r | sf | 125 | 210 | P(hold SNM <= 0) at model DRV_5sigma | 1.55e-06 [1.24e-06, 1.85e-06] | 20 % | 4.66 | 1820 | 210 | 217 | v1 |
+| 8t_1w1r | tt | 27 | 600 | P(hold SNM <= model 5-sigma SNM 214.9 mV) | 1.66e-07 [1.33e-07, 1.99e-07] | 20 % | 5.10 | 4620 | - | - | v1 |
+| 10t_1w2r | tt | 27 | 160 | P(hold SNM <= 0) at model DRV_5sigma | 7.81e-08 [4.55e-08, 1.11e-07] | 42 % | 5.25 | 5000 | 160 | 156 | v2 |
+| 10t_1w2r | ff | 27 | 165 | P(hold SNM <= 0) at model DRV_5sigma | 5.81e-08 [4.7e-08, 6.92e-08] | 19 % | 5.30 | 4424 | 165 | 160 | v1 |
+| 10t_1w2r | ss | 27 | 160 | P(hold SNM <= 0) at model DRV_5sigma | 1.48e-07 [1.19e-07, 1.77e-07] | 20 % | 5.13 | 4020 | 160 | 158 | v1 |
+| 10t_1w2r | sf | 27 | 220 | P(hold SNM <= 0) at model DRV_5sigma | 2.29e-07 [1.86e-07, 2.73e-07] | 19 % | 5.04 | 1820 | 220 | 219 | v1 |
+| 10t_1w2r | fs | 27 | 210 | P(hold SNM <= 0) at model DRV_5sigma | 1.26e-07 [1.01e-07, 1.51e-07] | 20 % | 5.16 | 2421 | 210 | 207 | v1 |
+| 10t_1w2r | sf | -40 | 230 | P(hold SNM <= 0) at model DRV_5sigma | 8.53e-08 [6.94e-08, 1.01e-07] | 19 % | 5.23 | 1820 | 230 | 225 | v1 |
+| 10t_1w2r | sf | 125 | 220 | P(hold SNM <= 0) at model DRV_5sigma | 1.35e-07 [1.1e-07, 1.61e-07] | 19 % | 5.14 | 2421 | 220 | 218 | v1 |
+| 10t_1w2r | tt | 27 | 600 | P(hold SNM <= model 5-sigma SNM 214.9 mV) | 2.77e-07 [2.14e-07, 3.39e-07] | 23 % | 5.01 | 5000 | - | - | v2 |
+| 8t_2rw | tt | 27 | 140 | P(hold SNM <= 0) at model DRV_5sigma | 3.9e-06 [3.13e-06, 4.67e-06] | 20 % | 4.47 | 4627 | 140 | 145 | v2 |
+| 8t_2rw | ff | 27 | 140 | P(hold SNM <= 0) at model DRV_5sigma | 5.45e-06 [3.57e-06, 7.34e-06] | 35 % | 4.40 | 5000 | 140 | 146 | v2 |
+| 8t_2rw | ss | 27 | 130 | P(hold SNM <= 0) at model DRV_5sigma | 1.03e-06 [8.3e-07, 1.23e-06] | 19 % | 4.75 | 3620 | 130 | 133 | v1 |
+| 8t_2rw | sf | 27 | 170 | P(hold SNM <= 0) at model DRV_5sigma | 1.46e-06 [1.17e-06, 1.74e-06] | 20 % | 4.68 | 1820 | 170 | 175 | v1 |
+| 8t_2rw | fs | 27 | 205 | P(hold SNM <= 0) at model DRV_5sigma | 6.07e-07 [4.88e-07, 7.27e-07] | 20 % | 4.85 | 3820 | 205 | 207 | v1 |
+| 8t_2rw | fs | -40 | 195 | P(hold SNM <= 0) at model DRV_5sigma | 6.14e-07 [5.02e-07, 7.25e-07] | 18 % | 4.85 | 2220 | 195 | 197 | v1 |
+| 8t_2rw | fs | 125 | 225 | P(hold SNM <= 0) at model DRV_5sigma | 1.01e-06 [8.16e-07, 1.2e-06] | 19 % | 4.75 | 2220 | 225 | 229 | v1 |
+| 8t_2rw | tt | 27 | 600 | P(hold SNM <= model 5-sigma SNM 216.9 mV) | 2.51e-07 [2.02e-07, 3e-07] | 19 % | 5.03 | 4430 | - | - | v2 |
+
+est.: v2 = the estimator above; v1 = the earlier one (no mode search, one CE pilot not kept in the estimate), kept where it met +-20 % - the v2 rows are the points v1 left at 5000 simulations outside +-20 %. `make retention` re-runs every point with v2.
+
+At the model's DRV_5sigma the measured sigma is 4.38..5.30 (5 expected); IS-derived minus model DRV_5sigma -5..+9 mV. The model extrapolates each lobe's Gaussian to SNM = 0, but a cell turns monostable while a lobe still has a few mV, and the collapse boundary is not normal to the lobe's gradient: where the model's 100-cell fit came out optimistic, IS finds more failures. +-20 % (95 %) within 5000 simulations: 21 of 24 points; the others stopped at 5000 with the interval shown.
 
 ## 2RW read SNM at the tail (both wordlines high, 1.2 V, 27 C)
 
-| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma mV | 5-sigma mV | 5-sigma iid mV | IS P(SNM <= 5-sigma value) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 200 | 173.1 | 173.3 | 12.10 | 12.34 | 122.3 | 110.4 | 110.6 | 1.32e-06 [1.06e-06, 1.57e-06] in 1620 sims |
-| ff | 200 | 132.5 | 132.6 | 12.10 | 12.44 | 81.4 | 69.5 | 69.7 | - |
-| ss | 200 | 215.3 | 215.5 | 12.13 | 12.31 | 164.6 | 152.7 | 152.8 | - |
-| sf | 200 | 201.9 | 202.2 | 12.19 | 12.40 | 150.9 | 138.9 | 139.0 | - |
-| fs | 200 | 147.1 | 147.3 | 11.96 | 12.28 | 96.8 | 84.9 | 85.1 | - |
+Model: per-lobe Gaussians from n explicit samples. IS: one run per corner at the model's 5-sigma value (its P should be Phi(-5) = 2.87e-07); from the same weighted samples P(<= model 4-sigma value) (should be Phi(-4) = 3.17e-05) and the IS-derived 4- and 5-sigma read SNM (P_IS(SNM <= x) = Phi(-k)).
+
+| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma model mV | 5-sigma model mV | IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | 5-sigma IS mV | IS sims |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 200 | 173.1 | 173.3 | 12.10 | 12.34 | 122.3 | 110.4 | 9.21e-05 [7.47e-05, 0.00011] | 1.2e-06 [9.71e-07, 1.44e-06] | 119 | 107 | 2655 |
+| ff | 200 | 132.5 | 132.6 | 12.10 | 12.44 | 81.4 | 69.5 | 8.9e-05 [7.16e-05, 0.000106] | 1.09e-06 [8.81e-07, 1.3e-06] | 78 | 66 | 3065 |
+| ss | 200 | 215.3 | 215.5 | 12.13 | 12.31 | 164.6 | 152.7 | 8.86e-05 [7.24e-05, 0.000105] | 1.14e-06 [9.31e-07, 1.35e-06] | 162 | 149 | 2895 |
+| sf | 200 | 201.9 | 202.2 | 12.19 | 12.40 | 150.9 | 138.9 | - | - | - | - | - |
+| fs | 200 | 147.1 | 147.3 | 11.96 | 12.28 | 96.8 | 84.9 | - | - | - | - | - |
 
 ## Write-trip margin at the tail (VDD - V_trip, worst port and polarity, 1.2 V, 27 C)
 
-Per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j).
+Model: per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j). IS as for the read SNM (event: any mode's margin <= the value).
 
-| variant | corner | n | mean of worst margin mV | largest mode sigma mV | 4-sigma mV | 5-sigma mV | IS P(margin <= 5-sigma value) |
-|---|---|---|---|---|---|---|---|
-| 8t_1w1r | tt | 200 | 473 | 22.3 | 391 | 370 | 1.96e-07 [1.57e-07, 2.34e-07] in 3826 sims |
-| 8t_1w1r | ff | 200 | 525 | 22.9 | 441 | 419 | - |
-| 8t_1w1r | ss | 200 | 423 | 21.2 | 344 | 324 | - |
-| 8t_1w1r | sf | 200 | 428 | 22.1 | 346 | 325 | - |
-| 8t_1w1r | fs | 200 | 517 | 22.4 | 435 | 414 | - |
-| 10t_1w2r | tt | 200 | 471 | 23.5 | 384 | 361 | 1.99e-08 [1.31e-08, 2.67e-08] in 5000 sims |
-| 10t_1w2r | ff | 200 | 521 | 23.8 | 433 | 410 | - |
-| 10t_1w2r | ss | 200 | 422 | 22.8 | 335 | 313 | - |
-| 10t_1w2r | sf | 200 | 425 | 23.5 | 338 | 315 | - |
-| 10t_1w2r | fs | 200 | 516 | 23.1 | 430 | 407 | - |
-| 8t_2rw | tt | 200 | 476 | 27.0 | 387 | 362 | 3.2e-07 [1.31e-07, 5.1e-07] in 5000 sims |
-| 8t_2rw | ff | 200 | 548 | 25.5 | 456 | 432 | - |
-| 8t_2rw | ss | 200 | 420 | 26.6 | 329 | 304 | - |
-| 8t_2rw | sf | 200 | 435 | 25.3 | 346 | 322 | - |
-| 8t_2rw | fs | 200 | 530 | 26.8 | 438 | 413 | - |
+| variant | corner | n | mean of worst margin mV | largest mode sigma mV | 4-sigma model mV | 5-sigma model mV | IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | 5-sigma IS mV | IS sims |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8t_1w1r | tt | 200 | 473 | 22.3 | 391 | 370 | - | 1.96e-07 [1.57e-07, 2.34e-07] (v1) | - | - | 3826 |
+| 8t_1w1r | ff | 200 | 525 | 22.9 | 441 | 419 | - | - | - | - | - |
+| 8t_1w1r | ss | 200 | 423 | 21.2 | 344 | 324 | - | - | - | - | - |
+| 8t_1w1r | sf | 200 | 428 | 22.1 | 346 | 325 | - | - | - | - | - |
+| 8t_1w1r | fs | 200 | 517 | 22.4 | 435 | 414 | - | - | - | - | - |
+| 10t_1w2r | tt | 200 | 471 | 23.5 | 384 | 361 | - | 1.99e-08 [1.31e-08, 2.67e-08] (v1) | - | - | 5000 |
+| 10t_1w2r | ff | 200 | 521 | 23.8 | 433 | 410 | - | - | - | - | - |
+| 10t_1w2r | ss | 200 | 422 | 22.8 | 335 | 313 | - | - | - | - | - |
+| 10t_1w2r | sf | 200 | 425 | 23.5 | 338 | 315 | - | - | - | - | - |
+| 10t_1w2r | fs | 200 | 516 | 23.1 | 430 | 407 | - | - | - | - | - |
+| 8t_2rw | tt | 200 | 476 | 27.0 | 387 | 362 | - | 3.2e-07 [1.31e-07, 5.1e-07] (v1) | - | - | 5000 |
+| 8t_2rw | ff | 200 | 548 | 25.5 | 456 | 432 | - | - | - | - | - |
+| 8t_2rw | ss | 200 | 420 | 26.6 | 329 | 304 | - | - | - | - | - |
+| 8t_2rw | sf | 200 | 435 | 25.3 | 346 | 322 | - | - | - | - | - |
+| 8t_2rw | fs | 200 | 530 | 26.8 | 438 | 413 | - | - | - | - | - |
 
 ## Planner answers (`python -m flenbit retention --variant V --bits N --yield Y`)
 
@@ -188,5 +194,6 @@ Per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F
 - 8t_2rw, 256 bits, 99.9 %: 4.47 sigma -> V_ret 220 mV (fs 125 C); with the IS correction (+6 mV, largest IS-derived minus model DRV_5sigma of 8t_2rw) 230 mV; cell leakage per bit at V_ret against 1.2 V: saving 36.8..99.7 % over the grid.
 - 8t_2rw, 65536 bits, 99.9 %: 5.54 sigma -> V_ret 235 mV (fs 125 C); with the IS correction (+6 mV, largest IS-derived minus model DRV_5sigma of 8t_2rw) 245 mV; cell leakage per bit at V_ret against 1.2 V: saving 36.2..99.7 % over the grid.
 
-Macro (periphery included): not yet, the macro's figures do not exist (issue 11).
+## Macro leakage (periphery included)
 
+Not run (`make retention` runs it).
