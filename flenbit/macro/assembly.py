@@ -162,6 +162,13 @@ def discharging_q(cell: Cell, p) -> int:
     return dq(cell, p)
 
 
+def replica_row(rows: int) -> int:
+    """The replica column's accessed row: the one farthest from the column periphery (row 0
+    sits next to the sense amplifiers), so the replica bitline sees the longest bitline RC
+    of any row and DONE never fires before the slowest row has developed its swing."""
+    return rows - 1
+
+
 def _groups(abits: int):
     n0 = (abits + 1) // 2
     return n0, abits - n0
@@ -330,10 +337,12 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
                 "column", p.tag, col=c)
         # replica column: rows real cells storing the value that discharges this port's
         # bitline, forced through the write port (its wordline tied on, its bitlines tied to
-        # the value); the cell of row 0 is accessed by the replica wordline, the others' read
-        # wordlines are tied off, so the replica bitline carries the data columns' load.
+        # the value); the cell of the far row (replica_row) is accessed by the replica
+        # wordline, the others' read wordlines are tied off, so the replica bitline carries
+        # the data columns' load and the worst row's bitline RC.
         dq = discharging_q(cell, a)
         wa = cell.access[wport.index]
+        rr = replica_row(rows)
         for r in range(rows):
             nets = {"VDD": "VDD", "VSS": "VSS", wa.wl: "VDD",
                     wa.bl: "VDD" if dq else "VSS", wa.blb: "VSS" if dq else "VDD"}
@@ -341,7 +350,7 @@ def build(variant: str = "8t_1w1r", rows: int = 16, cols: int = 16, cell: Cell |
                 if q.kind == "r":
                     qa = cell.access[q.index]
                     mine = q is p
-                    nets[qa.wl] = f"{t}rwlr" if (mine and r == 0) else "VSS"
+                    nets[qa.wl] = f"{t}rwlr" if (mine and r == rr) else "VSS"
                     nets[qa.bl] = f"{t}rblr" if mine else "VDD"     # other read stacks idle
             add(f"XR{p.tag}_{r}", cell.name, nets, "replica", p.tag, row=r)
         # replica wordline path: a copy of the predecoder stage (address tied to 0) and of
@@ -402,7 +411,8 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
     PCHB = CLK | SAE (both bitlines precharged while CLK is low, released for the high phase).
     Column (our leaves): `fb_rwdrv` (BL/BLB precharge + pull-down write driver), `fb_sense` on
     BL (single-ended; BL discharges when Q = 0, as the 8T's read bitline).
-    Replica column: rows real cells on the replica bitline of P; the cell of row 0 is read by
+    Replica column: rows real cells on the replica bitline of P; the cell of the far row
+    (replica_row) is read by
     the replica wordline and holds Q = 0 through the OTHER port's access pair (its wordline
     = !replica wordline, bitlines tied to 0/1), so it is forced between reads and reads like
     any cell (nothing extra on Q) while the replica wordline is high."""
@@ -448,10 +458,11 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
         add(f"XSA_{p.tag}{c}", lv["sense"].name,
             {"BL": f"{t}bl_{c}", "SAE": f"{t}sae", "Q": q_pin(m, p, c)}, "column", p.tag, col=c)
     # replica column of P
+    rr = replica_row(m.rows)
     for r in range(rows):
         nets = {"VDD": "VDD", "VSS": "VSS",
-                a.wl: f"{t}rwlr" if r == 0 else "VSS", a.bl: f"{t}rblr", a.blb: "VDD",
-                oa.wl: f"{t}rfrc" if r == 0 else "VSS", oa.bl: "VSS", oa.blb: "VDD"}
+                a.wl: f"{t}rwlr" if r == rr else "VSS", a.bl: f"{t}rblr", a.blb: "VDD",
+                oa.wl: f"{t}rfrc" if r == rr else "VSS", oa.bl: "VSS", oa.blb: "VDD"}
         add(f"XR{p.tag}_{r}", cell.name, nets, "replica", p.tag, row=r)
     add(f"XRFRC_{p.tag}", "sg13g2_inv_1", {"A": f"{t}rwlr", "Y": f"{t}rfrc"}, "ctrl", p.tag)
     rp = {f"A{i}": "VSS" for i in range(n0)}

@@ -432,8 +432,10 @@ capacitance that the schematic netlist lacks): the access bench runs at an 8 ns 
 replica tracking check fails at ss for the row farthest from the replica (row 15: its read
 bitline crosses VDD/2 ~190 ps after the replica bitline, limit +10 %), so the bench gives no
 access figure (the reason with the measured value is in reports/figures_macro.json `_errors`,
-listed by `flenbit unmet`): the replica cell sits at row 0 next to the column periphery and
-does not see the far rows' bitline RC.
+listed by `flenbit unmet`): the replica cell sat at row 0 next to the column periphery and
+did not see the far rows' bitline RC. Since then the replica's accessed cell is the far row
+(`assembly.replica_row` = rows - 1, its wordline driver beside that row), so the replica
+bitline carries the longest bitline RC; the extracted 16x16 has not been re-run on it.
 
 The retention bench on an extracted netlist writes the power-on ramp with 60 corners (the 16x16
 stopped on "timestep too small" at 0.46 ns with the long run's 1.25 ns step limit, also with
@@ -491,7 +493,7 @@ DA and DB agree are written, the others X (flenbit/macro/verilog.py says the sam
 Icarus test tests/macro/test_03_assembly.py proves both cases).
 
 Column per port: `fb_rwdrv` (BL/BLB precharge + pull-down write driver) and `fb_sense` on BL
-(single-ended). Replica column per port: row 0 read by the replica wordline, held at Q = 0
+(single-ended). Replica column per port: the far row read by the replica wordline, held at Q = 0
 between reads through the other port's access pair (wordline = !replica wordline).
 
 Pattern (74 cycles at 4x4): checkerboard written through A while B reads, inverse through B

@@ -339,16 +339,19 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         drv = next(i for i in rcol if i.cell in m.leaves and {"A", "B", "WL"} <= set(m.leaves[i.cell].pins))
         cc, g = ML.leaf(drv.cell)
         xd = x_rep
-        tr = _place_trans(xd, 0.0, g.width, H)
+        # the replica wordline driver sits beside the accessed (far) row, mirrored like it
+        rr = A.replica_row(rows)
+        y0, flip = rr * H, rr % 2 == 1
+        tr = _place_trans(xd, y0, g.width, H, my=flip)
         pl = ML.insert(drv.name, drv.cell, cc, tr, g.width, H, _leaf_pins(g))
         xc0 = xd + g.width + ROW_GAP
         for i in reps:
             t = cell_trans(i.row, 0, w_db, h_db)
             ML.top.insert(kdb.CellInstArray(bc.cell_index(), kdb.Trans(int(round(xc0 / R.DBU)), 0) * t))
         a_wl = cell.access[p.index].wl
-        # the replica wordline of row 0 from the driver (jog in the gap)
+        # the replica wordline of the far row from the driver (jog in the gap)
         _, pb, _ = pl.pins["WL"]
-        yt, ywl = pb.center().y, wl_y(a_wl, 0)
+        yt, ywl = pb.center().y, wl_y(a_wl, rr)
         xe = pb.right
         xm = R.snap_up((xe + xc0) / 2 - EPS)
         net = drv.nets["WL"]
@@ -359,8 +362,13 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         ML.rep_drv[p.tag] = drv.name
         xt_ = R.snap_up((xe + xm) / 2 - EPS)
         ML.term(net, [Terminal(xt_, yt, 3, 2), Terminal(xt_, yt, 2)])
-        ML.box("Metal1", xd + g.width, 0.0, xc0, CELL_RAIL_H)
-        ML.box("Metal1", xd + g.width, H, xc0, H - VDD_RAIL_H)
+        # the driver's rails joined to the row's (VSS at the unmirrored bottom edge)
+        if flip:
+            ML.box("Metal1", xd + g.width, y0, xc0, y0 + VDD_RAIL_H)
+            ML.box("Metal1", xd + g.width, y0 + H - CELL_RAIL_H, xc0, y0 + H)
+        else:
+            ML.box("Metal1", xd + g.width, y0, xc0, y0 + CELL_RAIL_H)
+            ML.box("Metal1", xd + g.width, y0 + H, xc0, y0 + H - VDD_RAIL_H)
         for pn, (layer, b, o) in pl.pins.items():
             if pn in ("WL", "VDD", "VSS"):
                 continue
@@ -374,7 +382,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         for i in reps:
             for kw, wl in enumerate(wls):
                 net = i.nets[wl]
-                if (i.row == 0 and wl == a_wl):
+                if (i.row == rr and wl == a_wl):
                     continue
                 y = wl_y(wl, i.row)
                 # stub ends staggered per wordline: their vias do not line up in one column

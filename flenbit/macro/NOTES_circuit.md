@@ -21,7 +21,7 @@ are X. The Verilog model (flenbit/macro/verilog.py) says exactly this.
 | group | what | placement |
 |---|---|---|
 | `array` | bitcell `XC<r>_<c>` | row r, column c; cells abut as in `layout/array.py` |
-| `replica` | bitcell `XR<port>_<r>` of the replica column of read port `<port>` | an extra column beside the array, rows 0..R-1. Its read wordline is NOT the row's: row 0's RWL is net `<t>rwlr`, the other rows' RWL are tied to VSS; its WWL is tied to VDD, WBL/WBLB tied to VSS/VDD. So the replica column must not share the row wordline wires with the array (break the abutment, e.g. a gap or cut wordlines) |
+| `replica` | bitcell `XR<port>_<r>` of the replica column of read port `<port>` | an extra column beside the array, rows 0..R-1. Its read wordline is NOT the row's: the far row's (`assembly.replica_row(rows)` = rows-1) RWL is net `<t>rwlr`, the other rows' RWL are tied to VSS; its WWL is tied to VDD, WBL/WBLB tied to VSS/VDD. So the replica column must not share the row wordline wires with the array (break the abutment, e.g. a gap or cut wordlines) |
 | `row` | `fb_rowdrv` `XRD_<port><r>`: one per row and port | pitch-matched to the cell height, at the row's end; W port and R port drivers may sit on opposite sides |
 | `column` | per column and port: `fb_wdrv` (write port), `fb_rpch` + `fb_sense` (read port) | pitch-matched to the cell width, below/above the column |
 | `replica_col` | `fb_rpch`, `fb_rdet`, `fb_rowdrv` (replica WL driver, B=VDD), `fb_predec<n>_en` copy (address tied to VSS), `fb_wlload_*` (replica WL load) | at the foot/side of the replica column |
@@ -38,7 +38,7 @@ are X. The Verilog model (flenbit/macro/verilog.py) says exactly this.
 - both ports have row drivers (`XRD_A<r>`, `XRD_B<r>`, wordlines `awl_<r>`, `bwl_<r>`), as the
   10T's two read ports (one on each side, or both on one side as you did for the 10T).
 - a replica column per port (`XRA_<r>`, `XRB_<r>`, group `replica`): own port's WL = `<p>rwlr`
-  (row 0) / VSS, BL = `<p>rblr`, BLB = VDD; the OTHER port's WL = `<p>rfrc` (row 0) / VSS,
+  (far row, replica_row) / VSS, BL = `<p>rblr`, BLB = VDD; the OTHER port's WL = `<p>rfrc` (far row) / VSS,
   its BL = VSS, BLB = VDD (forces Q = 0 between reads). `<p>rfrc` comes from kit
   `sg13g2_inv_1` `XRFRC_<P>` (group `ctrl`, input `<p>rwlr`). Replica foot as 8T:
   `XRPRE_<P>`, `XRRD_<P>`, `XRWLL_<P>` (`fb_wlload_wla_<n>` / `fb_wlload_wlb_<n>`: 2 gates
@@ -110,3 +110,8 @@ rest. Row r: A = `p0_<r mod 2^n0>`, B = `p1_<r >> n0>`.
    04 transistor-level macro). test_04's fixture: 142 s (load 4) to 228 s (load 7-15) on 2 cores (was 527 s).
 3. No CI test on the extracted netlist: kpex of the flat 4x4 macro took 1164 s here (the
    pattern on it 550-620 s per corner); it belongs in `make macro` / the sign-off, not CI.
+- Replica at the far row: the replica column's accessed cell is row rows-1
+  (`assembly.replica_row`), farthest from the column periphery, so the replica bitline sees
+  the longest bitline RC (on the extracted 16x16 the row-0 replica fired ~190 ps before row
+  15's bitline at ss). The layout places the replica wordline driver beside that row,
+  mirrored like it.
