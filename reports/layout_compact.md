@@ -3,7 +3,7 @@
 Style: `flenbit/layout/compact.py` (thin cell), rules beyond `rules.py` in
 `flenbit/layout/compact_rules.py` (read from the kit's DRC rule table), sign-off in
 `flenbit/layout/compact_signoff.py`, pictures from `flenbit/layout/compact_png.py`
-(`reports/layout_compact_<variant>.png`). No SRAM marker, no rule exemption: every check
+(`reports/layout_<variant>.png`, the cell on its tap row). No SRAM marker, no rule exemption: every check
 below is the kit's full default deck with `--antenna` (density/fill rules set aside as in
 `flenbit.verify`), and deep LVS judged from the lvsdb with pin labels.
 
@@ -92,9 +92,51 @@ Gat.b).
   faults on 8t_1w1r, geometry / area / grid checks, PNG): 25 tests, 2 min 14 s under
   `taskset -c 0,1`.
 
-## Not done here
+## Default style (closing of issue 15, cell and array level)
 
-* The post-extraction spec re-check at tt/ff/ss with the compact layout (pre/post table):
-  `flenbit.pex.extract` draws with `layout.bitcell.layout_cell`; it becomes the compact unit
-  after the switch below, then `make` re-runs the rows.
-* The macro (flenbit/macro/layout) and the old consumers are not switched (see below).
+The compact cell is THE cell layout: `layout/array.py` (8x8 and CI arrays), `layout/faults.py`
+(the one fault module), the spec's area row (`check.py`), the extraction (`pex.py`, so
+`check --source extracted`, CACE `-s pex|rcx` and `make array`), the committed cell and array
+LEFs (`cells/<variant>/`), the PNGs (`reports/layout_<variant>.png`) and the tests
+(`test_layout.py`, `test_handover.py`, `test_compact.py`, `test_pex.py`, `test_array.py`).
+`layout/bitcell.py` (the old banded style) stays only because the register-file macro still
+imports it (switch-over step 6, another helper); nothing else uses it.
+
+| variant | W x H (um) | area (pitch / tap row amortised) | old style | vs old | DRC unit / 2x2 / 8x8 | LVS unit / 2x2 / 8x8 | post-extraction rows that moved most (vs schematic) | extraction / timings |
+|---|---|---|---|---|---|---|---|---|
+| 8t_1w1r | 4.450 x 1.100 | 4.895 / 5.036 um2 (34 rows per tap row) | 3.13 x 3.80 = 11.894 um2 | 0.42x | 0 / 0 / 0 | match / match / match | read swing +124 / +114 / +132 % (tt/ff/ss: 0.157 / 0.108 / 0.243 ns, limit 1 ns); 5-sigma hold SNM @0.6 V +2.5 %; DC rows <= 0.5 % | kpex unit 8 s, 54 R / 242 C; 8x8 kpex ARR1 |
+| 10t_1w2r | 5.480 x 1.320 | 7.234 / 7.445 um2 (28 rows) | 3.13 x 4.21 = 13.177 um2 | 0.56x | 0 / 0 / 0 | match / match / match | read swing +141 / +130 / +151 % (0.169 / 0.116 / 0.263 ns); DC rows <= 0.6 % | kpex unit 8 s, 64 R / 318 C; 8x8 kpex ARR2 |
+| 8t_2rw | 5.600 x 1.125 | 6.300 / 6.478 um2 (34 rows) | 3.13 x 3.83 = 11.988 um2 | 0.54x | 0 / 0 / 0 | match / match / match | read swing +184 / +161 / +212 % (0.108 / 0.074 / 0.171 ns); read SNM -0.6 / -1.1 / -0.3 %; 5-sigma +2.0 % | kpex unit 9 s, 62 R / 281 C; 8x8 kpex ARR3 |
+
+All spec rows PASS after extraction at tt/ff/ss (`make check-pex`, reports/check_extracted.txt,
+table and notes in reports/pre_post.md). Against the old layout's extraction the rows barely
+move (read swing -4 % to +3 %, DC rows within 1.2 %): the read bitline's load is mostly the
+devices' junction C. The 8t_2rw read-1 droop of +46 mV seen with the old layout is gone.
+"old style" areas are `bitcell.layout_geometry` W x H (pitch, taps inside the cell).
+
+DRC / LVS of the default cells after the switch: `tests/test_layout.py` (units, mirrored 2x2
+tiles, 3 CI sizings w1_mix / w2_asym / rw_odd, 5 planted faults on every variant: 15 / 15
+caught) and `tests/test_handover.py` (8x8 arrays of every variant, DRC 0, LVS match; swapped
+wordline labels caught). The 12 other sizings and the latch-up proof are `make compact`
+(compact.py is unchanged since its last full run, 69 / 69 PASS / CAUGHT).
+
+8x8 arrays of the compact cells at transistor level (reports/array_pattern.md, `make array`):
+checkerboard, inverse and March C- through every port of every variant at tt/ff/ss on three
+netlists (schematic cells, per-cell extracted cells, the KLayout-PEX RC netlist of the whole
+flattened 8x8 layout): 0 mismatches in every run, each read agreeing with the Verilog model.
+The whole-array extraction is smaller than with the old cell (8t_1w1r 512 devices, 2090 R /
+11413 C against 3658 R / 18526 C; 10t_1w2r 2778 / 16000 against 4426 / 23022; 8t_2rw 2498 /
+12906 against 4426 / 20911).
+
+### Timings, 2 cores (`taskset -c 0,1`, machine shared, load 8-14)
+
+| test file | before (old layout) | after (compact default) |
+|---|---|---|
+| TIMINGROWS
+
+Extraction changes needed by the compact cell (`pex.py`): kpex names a gate-poly node of the
+compact cell with the bare net name (`Q` was the PD2 gate); the normaliser now gives the bare
+name to the NMOS diffusion node (the pull-down drain shared with the access device), which is
+what the benches force and probe. Resistors below 1 ohm are shorted and parallel capacitors
+summed (41 of 95 resistors on 8t_1w1r): same figures to 4 digits, the read-swing bench 1.6x
+faster (50.7 s -> 31.7 s), which keeps test_pex and make check-pex below their old times.
