@@ -432,7 +432,10 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
     add(f"XWEB_{p.tag}", "sg13g2_inv_1", {"A": f"{t}we_l", "Y": f"{t}we_lb"}, "ctrl", p.tag)
     add(f"XRDOP_{p.tag}", "sg13g2_and2_2", {"A": f"{t}en_l", "B": f"{t}we_lb", "X": f"{t}rd"},
         "ctrl", p.tag)
-    add(f"XWWL_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}wr", "X": f"{t}wwlen"},
+    # planted 'wen_not_clocked': the write wordline / write-driver enables take the latched
+    # write request on both inputs instead of CLK (retention with busy inputs catches it)
+    ck = f"{t}wr" if "wen_not_clocked" in m.faults else "CLK"
+    add(f"XWWL_{p.tag}", "sg13g2_and2_2", {"A": ck, "B": f"{t}wr", "X": f"{t}wwlen"},
         "ctrl", p.tag)
     add(f"XRACTN_{p.tag}", "sg13g2_nand2_2", {"A": "CLK", "B": f"{t}rd", "Y": f"{t}ract_n"},
         "ctrl", p.tag)
@@ -440,7 +443,7 @@ def _rw_port(m: Macro, p: MPort, add, lv, en: str, n0: int) -> None:
         "ctrl", p.tag)
     add(f"XWLEN_{p.tag}", "sg13g2_or2_2", {"A": f"{t}wwlen", "B": f"{t}rwlen", "X": en},
         "ctrl", p.tag)
-    add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}wr", "X": f"{t}wdrv_i"},
+    add(f"XWE0_{p.tag}", "sg13g2_and2_2", {"A": ck, "B": f"{t}wr", "X": f"{t}wdrv_i"},
         "ctrl", p.tag)
     add(f"XWE1_{p.tag}", "sg13g2_buf_8", {"A": f"{t}wdrv_i", "X": f"{t}wdrv"}, "ctrl", p.tag)
     add(f"XRACT_{p.tag}", "sg13g2_and2_2", {"A": "CLK", "B": f"{t}rd", "X": f"{t}ract"},

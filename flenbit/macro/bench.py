@@ -354,42 +354,60 @@ def run_pattern(m, c: Cond = Cond(), cycles=None, tm: Timing = Timing(), check_v
 # ---------------------------------------------------------------------------------------------
 
 def timing_cycles(m, rows=None, energy=True):
-    """Column checkerboard written row by row while the previous row is read (len(rows) + 1
-    cycles), so every read has discharging and non-discharging columns and every Q toggles
-    from one read to the next; then idle, write-only, read-only, idle cycles for the energy.
-    `rows`: the rows to visit (default all). Returns (cycles, pattern, order)."""
-    if rw_ports(m):
-        raise NotImplementedError(f"{m.top}: read timing of read/write ports is not written yet")
+    """Column checkerboard written row by row while the previous row is read, so every read
+    has discharging and non-discharging columns and every Q toggles from one read to the
+    next; then idle, write-only, read-only, idle cycles for the energy. `rows`: the rows to
+    visit (default all).
+
+    1W1R / 1W2R: the write port writes order[i] while every read port reads order[i-1]
+    (len(rows) + 1 cycles). 2RW: A writes the checkerboard while B reads, then B writes the
+    inverse while A reads (2 (len(rows) + 1) cycles), so each port is timed as a reader
+    beside a write of the other; the energy cycles write and read through port A alone.
+
+    Returns (cycles, reads, e0): reads = [(port tag, cycle k, row, bits stored)], e0 = the
+    index of the first energy cycle (None with energy=False)."""
     R, C = m.rows, m.cols
     order = list(range(R)) if rows is None else list(rows)
-    w = next(p for p in m.ports if p.kind == "w")
-    rps = [p for p in m.ports if p.kind == "r"]
     pat = [[(i + c) % 2 for c in range(C)] for i in range(R)]
-    cyc = []
-    for i in range(len(order) + 1):
-        c = _idle(m)
-        if i < len(order):
-            c[w.tag] = (order[i], 1, pat[order[i]])
-        if i:
-            for p in rps:
-                c[p.tag] = (order[i - 1], 1, None)
-        cyc.append(c)
+    rws = rw_ports(m)
+    if rws:
+        passes = [(rws[0], [rws[1]], pat), (rws[1], [rws[0]], [[1 - b for b in x] for x in pat])]
+    else:
+        passes = [(next(p for p in m.ports if p.kind == "w"), [p for p in m.ports if p.kind == "r"], pat)]
+    cyc, reads = [], []
+    for w, rps, pt in passes:
+        k0 = len(cyc)
+        for i in range(len(order) + 1):
+            c = _idle(m)
+            if i < len(order):
+                c[w.tag] = (order[i], 1, pt[order[i]])
+            if i:
+                for p in rps:
+                    c[p.tag] = (order[i - 1], 1, None)
+                    reads.append((p.tag, k0 + i, order[i - 1], pt[order[i - 1]]))
+            cyc.append(c)
     if not energy:
-        return cyc, pat, order
+        return cyc, reads, None
+    e0 = len(cyc)
+    w, rps, pt = passes[0]
     cyc.append(_idle(m))
     c = _idle(m)
-    c[w.tag] = (order[0], 1, [1 - b for b in pat[order[0]]])
+    c[w.tag] = (order[0], 1, [1 - b for b in pt[order[0]]])
     cyc.append(c)
     c = _idle(m)
-    for p in rps:
+    for p in (rws[:1] if rws else rps):
         c[p.tag] = (order[-1], 1, None)
     cyc.append(c)
     cyc.append(_idle(m))
-    return cyc, pat, order
+    return cyc, reads, e0
 
 
-def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path, extracted=False):
-    n, R, h = len(cycles), len(order), c.vdd / 2
+def _port(m, tag):
+    return next(p for p in m.ports if p.tag == tag)
+
+
+def timing_deck(m, cycles, reads, e0, c: Cond, tm: Timing, netlist: Path, extracted=False):
+    n, h = len(cycles), c.vdd / 2
     lines = input_sources(m, cycles, tm, c.vdd)
     ctl = [".control", f"tran {tm.period / 200:.4g} {tm.rise(n):.5g} uic"]
     names = []
@@ -397,28 +415,25 @@ def timing_deck(m, cycles, pat, order, c: Cond, tm: Timing, netlist: Path, extra
     def meas(nm, expr):
         ctl.append(f"meas tran {nm} {expr}")
         names.append(nm)
-    for p in m.ports:
-        if p.kind != "r":
-            continue
-        t = p.tag.lower()
+    for tag, k, r, bits in reads:
+        p = _port(m, tag)
+        t = tag.lower()
         dq = A.discharging_q(m.cell, m.cell.access[p.index])
-        for k in range(1, R + 1):
-            r, t0 = order[k - 1], tm.rise(k)
-            win = f"TD={t0:.6g}"
-            meas(f"rblr_{t}{k}", f"WHEN v(xrf.{t}rblr)={h:g} FALL=1 {win}")
-            meas(f"done_{t}{k}", f"WHEN v(xrf.{t}done)={h:g} RISE=1 {win}")
-            meas(f"sae_{t}{k}", f"WHEN v(xrf.{t}sae)={h:g} RISE=1 {win}")
-            meas(f"wlr_{t}{k}", f"WHEN v(xrf.{t}rwlr)={h:g} RISE=1 {win}")
-            meas(f"wl_{t}{k}", f"WHEN v(xrf.{t}wl_{r})={h:g} RISE=1 {win}")
-            for col in range(m.cols):
-                if pat[r][col] == dq:
-                    meas(f"bl_{t}{k}_{col}", f"WHEN v(xrf.{t}bl_{col})={h:g} FALL=1 {win}")
-                meas(f"q_{t}{k}_{col}", f"WHEN v({A.q_pin(m, p, col)})={h:g} CROSS=1 {win}")
-    for k in range(n if len(cycles) > R + 1 else 0):
+        win = f"TD={tm.rise(k):.6g}"
+        meas(f"rblr_{t}{k}", f"WHEN v(xrf.{t}rblr)={h:g} FALL=1 {win}")
+        meas(f"done_{t}{k}", f"WHEN v(xrf.{t}done)={h:g} RISE=1 {win}")
+        meas(f"sae_{t}{k}", f"WHEN v(xrf.{t}sae)={h:g} RISE=1 {win}")
+        meas(f"wlr_{t}{k}", f"WHEN v(xrf.{t}rwlr)={h:g} RISE=1 {win}")
+        meas(f"wl_{t}{k}", f"WHEN v(xrf.{t}wl_{r})={h:g} RISE=1 {win}")
+        for col in range(m.cols):
+            if bits[col] == dq:
+                meas(f"bl_{t}{k}_{col}", f"WHEN v(xrf.{t}bl_{col})={h:g} FALL=1 {win}")
+            meas(f"q_{t}{k}_{col}", f"WHEN v({A.q_pin(m, p, col)})={h:g} CROSS=1 {win}")
+    for k in range(n if e0 is not None else 0):
         meas(f"e{k}", f"INTEG i(VDD) FROM={tm.rise(k):.6g} TO={tm.rise(k) + tm.period:.6g}")
     for k in range(n):
         for p in m.ports:
-            if p.kind == "r":
+            if p.reads:
                 for col in range(m.cols):
                     meas(f"qv{k}_{p.tag.lower()}_{col}",
                          f"FIND v({A.q_pin(m, p, col)}) AT={tm.sample(k):.6g}")
@@ -452,9 +467,9 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     t_replica / t_sae / t_q_any: the latest replica-bitline, SAE and Q crossing after the edge
     over the reads (t_q_any also counts a Q that settles after CLK fell)
     (`energy=False`: the read cycles only, no energy figures - the CI's tracking check)."""
-    cycles, pat, order = timing_cycles(m, rows, energy)
+    cycles, reads, e0 = timing_cycles(m, rows, energy)
     netlist, extracted = bench_netlist(m, netlist)
-    deck, names = timing_deck(m, cycles, pat, order, c, tm, netlist, extracted)
+    deck, names = timing_deck(m, cycles, reads, e0, c, tm, netlist, extracted)
     rtag = (f"{m.top}_{tag}_{c.tag}" + ("_" + "_".join(m.faults) if m.faults else "")
             + ("_pex" if extracted else ""))
     t0 = time.time()
@@ -465,46 +480,47 @@ def read_timing(m, c: Cond = Cond(), tm: Timing = Timing(), tol=None, rows=None,
     beh = run_icarus(m, cycles, BUILD / "icarus" / rtag)
     fails, acc, worst_lag = [], [], []
     rep, sae, q_any = [], [], []          # worst delays from the edge, whatever the period
-    R = len(order)
-    for p in m.ports:
-        if p.kind != "r":
-            continue
-        t = p.tag.lower()
+    first = set()                          # a port's first read: its Q starts from power-on
+    for tag, k, r, bits in reads:
+        p = _port(m, tag)
+        t = tag.lower()
         dq = A.discharging_q(m.cell, m.cell.access[p.index])
-        for k in range(1, R + 1):
-            r, tr = order[k - 1], tm.rise(k)
-            trep = f.get(f"rblr_{t}{k}")
-            tsae = f.get(f"sae_{t}{k}")
-            if trep is None or tsae is None:
-                fails.append((p.tag, r, None, "replica bitline or SAE never switched"))
-                continue
-            lim = trep + (tol if tol is not None else 0.10 * (trep - tr))
-            for col in range(m.cols):
-                if pat[r][col] == dq:
-                    tb = f.get(f"bl_{t}{k}_{col}")
-                    if tb is None or tb > lim or tb > tsae:
-                        fails.append((p.tag, r, col, f"bitline at {tb and (tb - tr) * 1e12:.0f} ps "
-                                      f"after CLK, replica {(trep - tr) * 1e12:.0f} ps, "
-                                      f"SAE {(tsae - tr) * 1e12:.0f} ps" if tb else "bitline never fell"))
-                    elif tb is not None:
-                        worst_lag.append(tb - trep)
-                tq = f.get(f"q_{t}{k}_{col}")
-                if k > 1 and tq is not None and tq < tr + tm.period / 2:
-                    acc.append(tq - tr)
-                if k > 1 and tq is not None:
-                    q_any.append(tq - tr)
-            rep.append(trep - tr)
-            sae.append(tsae - tr)
-            for col in range(m.cols):
-                exp = beh[(k, p.tag)][col]
-                got = int(f.get(f"qv{k}_{t}_{col}", -1) > c.vdd / 2)
-                if exp is not None and got != exp:
-                    fails.append((p.tag, r, col, f"read {got}, Verilog {exp}"))
+        tr = tm.rise(k)
+        timed = tag in first
+        first.add(tag)
+        trep = f.get(f"rblr_{t}{k}")
+        tsae = f.get(f"sae_{t}{k}")
+        if trep is None or tsae is None:
+            fails.append((p.tag, r, None, "replica bitline or SAE never switched"))
+            continue
+        lim = trep + (tol if tol is not None else 0.10 * (trep - tr))
+        for col in range(m.cols):
+            if bits[col] == dq:
+                tb = f.get(f"bl_{t}{k}_{col}")
+                if tb is None or tb > lim or tb > tsae:
+                    fails.append((p.tag, r, col, f"bitline at {tb and (tb - tr) * 1e12:.0f} ps "
+                                  f"after CLK, replica {(trep - tr) * 1e12:.0f} ps, "
+                                  f"SAE {(tsae - tr) * 1e12:.0f} ps" if tb else "bitline never fell"))
+                elif tb is not None:
+                    worst_lag.append(tb - trep)
+            tq = f.get(f"q_{t}{k}_{col}")
+            if timed and tq is not None and tq < tr + tm.period / 2:
+                acc.append(tq - tr)
+            if timed and tq is not None:
+                q_any.append(tq - tr)
+        rep.append(trep - tr)
+        sae.append(tsae - tr)
+        for col in range(m.cols):
+            exp = beh[(k, p.tag)][col]
+            got = int(f.get(f"qv{k}_{t}_{col}", -1) > c.vdd / 2)
+            if exp is not None and got != exp:
+                fails.append((p.tag, r, col, f"read {got}, Verilog {exp}"))
     n = len(cycles)
-    e = [-f.get(f"e{k}", float("nan")) * c.vdd for k in range(n)] + [float("nan")] * 4
+    e = [-f.get(f"e{k}", float("nan")) * c.vdd for k in range(n)]
+    ei = (lambda i: e[e0 + i]) if e0 is not None else (lambda i: float("nan"))
     return {"t_access": max(acc) if acc else float("nan"), "n_access": len(acc),
             "max_lag_vs_replica": max(worst_lag) if worst_lag else float("nan"),
-            "e_idle": e[R + 1], "e_write": e[R + 2], "e_read": e[R + 3], "fails": fails,
+            "e_idle": ei(0), "e_write": ei(1), "e_read": ei(2), "fails": fails,
             "t_replica": max(rep, default=float("nan")), "t_sae": max(sae, default=float("nan")),
             "t_q_any": max(q_any, default=float("nan")),
             "seconds": secs, "source": "extracted" if extracted else "schematic"}
@@ -536,11 +552,10 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     through the ramps and the hold they are low (no input above the lowered supply, so the
     supply current is the macro's own). With CLK low no wordline may rise and no bit change;
     the Verilog model sees no edge in the gap, so it expects the checkerboard back."""
-    if rw_ports(m):
-        raise NotImplementedError(f"{m.top}: retention of read/write ports is not written yet")
     R = m.rows
-    w = next(p for p in m.ports if p.kind == "w")
-    rps = [p for p in m.ports if p.kind == "r"]
+    w = next(p for p in m.ports if p.writes)          # 2RW: the checkerboard through A
+    rps = [p for p in m.ports if p.reads]             # 2RW: read back through A and B
+    wps = [p for p in m.ports if p.writes]
     pat = checkerboard(m)
     cycles = []
     for r in range(R):
@@ -561,23 +576,22 @@ def retention(m, c: Cond = Cond(), v_ret: float = V_RET, hold: float = 10e-6,
     ta = tm.rise(kg - 1) + tm.period + settle          # ramp down starts
     tb, tc, td = ta + ramp, ta + ramp + hold, ta + 2 * ramp + hold
     netlist, extracted = bench_netlist(m, netlist)
-    on = f"0 0 {tm.ramp:.4g} {c.vdd:g}"
-    if extracted:
-        # the same power-on ramp written as POWER_ON_POINTS corners up to 3 ramp times: each
-        # corner is a breakpoint, so the step stays short while the extracted RC network
-        # charges (with the 1.25 ns step limit of this long run, the 16x16 stopped on
-        # "timestep too small" at 0.46 ns, also with Gear); the waveform is unchanged
-        n = POWER_ON_POINTS
-        on = " ".join(f"{k * 3 * tm.ramp / n:.5g} {min(c.vdd, c.vdd * k * 3 / n):.5g}"
-                      for k in range(n + 1))
+    # the power-on ramp written as POWER_ON_POINTS corners up to 3 ramp times: each corner is
+    # a breakpoint, so the step stays short while the macro powers up from 0 V (with the
+    # 1.25 ns step limit of this long run, the extracted 16x16 and the 2RW 4x4 schematic
+    # stopped on "timestep too small" at 0.46 ns, also with Gear); the waveform is unchanged
+    n = POWER_ON_POINTS
+    on = " ".join(f"{k * 3 * tm.ramp / n:.5g} {min(c.vdd, c.vdd * k * 3 / n):.5g}"
+                  for k in range(n + 1))
     vdd = (f"PWL({on} {ta:.6g} {c.vdd:g} {tb:.6g} {v_ret:g} "
            f"{tc:.6g} {v_ret:g} {td:.6g} {c.vdd:g})")
     n = len(cycles)
     extra = []
     if busy_inputs:
-        def busy(row):
+        def busy(row):                  # every write port tries to write the inverse
             cy = {p.tag: (row % R, 1, None) for p in rps}
-            cy[w.tag] = (row % R, 1, [1 - b for b in pat[row % R]])
+            for p in wps:
+                cy[p.tag] = (row % R, 1, [1 - b for b in pat[row % R]])
             return cy
         t_stop = tm.rise(kg - 1) + tm.period
         extra = [(t_stop, busy(1)), (ta - 100e-9, _idle(m)), (td + 20e-9, busy(2)),

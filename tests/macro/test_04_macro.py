@@ -8,7 +8,9 @@ compared with the behavioural Verilog run in Icarus. Each check is proven by a p
   read wordlines carry the gate load of 16 cells (`wl_load_cols=16`: the product's wordline);
 - the write port's enables not gated by CLK -> the retention check fails (inputs left busy
   while CLK is stopped write the row they address).
-The 2RW macro (8t_2rw) runs its two-port cycles at tt (the full March is `make macro`'s).
+The 2RW macro (8t_2rw) runs its two-port cycles at tt (the full March is `make macro`'s), its
+read timing with replica tracking at ss through both ports (each read beside a write of the
+other port), and retention with its own planted fault (write enables of both ports ungated).
 The faults run only the part of the pattern that is needed to show them (the checkerboard)."""
 from concurrent.futures import ThreadPoolExecutor
 
@@ -29,13 +31,13 @@ def _pattern(cond, faults=(), elements=B.ELEMENTS, variant="8t_1w1r"):
     return B.run_pattern(m, cond, cycles=B.patterns(m, elements), tm=TM, tag="ci")
 
 
-def _tracking(faults):
-    m = A.build("8t_1w1r", 4, 4, faults=faults, wl_load_cols=16)
-    return B.read_timing(m, SS, tm=TM, rows=(0, 1), energy=False, tag="ci")
+def _tracking(faults, variant="8t_1w1r", rows=(0, 1), load=16):
+    m = A.build(variant, 4, 4, faults=faults, wl_load_cols=load)
+    return B.read_timing(m, SS, tm=TM, rows=rows, energy=False, tag="ci")
 
 
-def _retention(faults):
-    return B.retention(A.build("8t_1w1r", 4, 4, faults=faults), TT, hold=0.2e-6, ramp=0.2e-6,
+def _retention(faults, variant="8t_1w1r"):
+    return B.retention(A.build(variant, 4, 4, faults=faults), TT, hold=0.2e-6, ramp=0.2e-6,
                        tm=TM, tag="ci")
 
 
@@ -45,6 +47,9 @@ JOBS = {                                          # longest first
     "ss": (_pattern, SS),
     "2rw_tt": (_pattern, TT, (), ("checkerboard", "inverse", "dual"), "8t_2rw"),
     "retention": (_retention, ()),
+    "2rw_retention": (_retention, (), "8t_2rw"),
+    "2rw_retention_wen_not_clocked": (_retention, ("wen_not_clocked",), "8t_2rw"),
+    "2rw_tracking": (_tracking, (), "8t_2rw", (0, 3), None),
     "retention_wen_not_clocked": (_retention, ("wen_not_clocked",)),
     "tracking": (_tracking, ()),
     "tracking_weak": (_tracking, ("weak_wl_driver",)),
@@ -109,3 +114,26 @@ def test_planted_unclocked_write_enable_fails_retention(runs):
     assert r["wl_max"] > 0.5            # a write wordline rose while CLK was stopped
     rows_hit = {k for k, *_ in r["errors"]}
     assert len(r["errors"]) >= 4 and len(rows_hit) >= 2, r["errors"]
+
+
+def test_2rw_read_timing_and_tracking(runs):
+    # A writes while B reads rows 0 and 3 (3 = the replica's far row), then B writes while A
+    # reads: every discharging bitline no later than the port's replica, every Q right
+    r = runs["2rw_tracking"]
+    assert r["fails"] == [], r["fails"][:3]
+    assert r["n_access"] >= 8 and 0 < r["t_access"] < 2.0e-9
+
+
+def test_2rw_retention(runs):
+    r = runs["2rw_retention"]
+    assert r["reads"] == 32 and r["errors"] == []     # 4 rows x 4 columns x ports A and B
+    assert r["wl_max"] < 0.1
+    assert 0 < r["i_leak_ret"] < r["i_leak_vdd"]
+
+
+def test_2rw_planted_unclocked_write_enable_fails_retention(runs):
+    # a write wordline rises while CLK is stopped: the wordline check of test_2rw_retention
+    # fails. (The data may survive here: with CLK low the 2RW's bitline precharge is on and
+    # fights the write driver, unlike the 1W1R's separate write port.)
+    r = runs["2rw_retention_wen_not_clocked"]
+    assert r["wl_max"] > 0.5, r
