@@ -40,6 +40,7 @@ from .cell import Cell
 from .netlist import flat_instance
 
 PARAMS = ("delvto", "factuo", "w", "l")
+ESTIMATOR = "v3"        # the estimator's version, stored with every result (see is_sample)
 CHUNK = 40
 
 
@@ -220,6 +221,18 @@ class PFail:
             w = np.where(self.samples["fail"], np.exp(self.samples["logw"]), 0.0)
             d["top5_share"] = float(np.sort(w)[-5:].sum() / w.sum())
             d["ess_fail"] = float(w.sum() ** 2 / np.sum(w ** 2))
+        if self.samples is not None and "mix" in self.samples:
+            d["mix"] = [float(x) for x in self.samples["mix"]]      # final proposal weights
+        if self.samples is not None and self.p > 0 and "comps" in self.samples:
+            # where the 5 largest failing weights lie: |z| and the nearest final component
+            # (index len(shifts) = the defensive N(0, I))
+            S = self.samples
+            w = np.where(S["fail"], S["logw"], -np.inf)
+            top = np.argsort(w)[-5:][::-1]
+            top = top[np.isfinite(w[top])]
+            C = np.asarray(S["comps"])
+            d["top_z"] = [float(np.linalg.norm(S["Z"][i])) for i in top]
+            d["top_comp"] = [int(np.argmin(np.sum((C - S["Z"][i]) ** 2, axis=1))) for i in top]
         return d
 
 
@@ -294,6 +307,20 @@ def _ray_shrink(G, x, thr, iters: int = 6):
     return hi * x
 
 
+def _ray_shrink_many(G, X, thr, iters: int = 6):
+    """`_ray_shrink` of every row of X at once: one batch of simulations per bisection step
+    (the same points and the same count as one ray after the other)."""
+    X = np.atleast_2d(np.asarray(X, float))
+    lo, hi = np.zeros(len(X)), np.ones(len(X))
+    for _ in range(iters):
+        if not len(X):
+            break
+        mid = 0.5 * (lo + hi)
+        f = _fails(G, mid[:, None] * X, thr)
+        hi, lo = np.where(f, mid, hi), np.where(f, lo, mid)
+    return hi[:, None] * X
+
+
 def shrink_failure(G, x, thr, rounds: int = 2):
     """A failing point made smaller while it keeps failing: along its ray to the boundary, then
     per round every coordinate set to 0 one at a time (one batch of `dim` simulations); the
@@ -341,7 +368,7 @@ def find_modes(G: Counter, dim: int, thr: float, rng, known, n_wide: int = 100,
     def new_dir(x, dirs):
         u = x / np.linalg.norm(x)
         return all(u @ v < cos_max for v in dirs)
-    starts = sorted((_ray_shrink(G, z, thr, iters=4) for z in Z[f]), key=np.linalg.norm)
+    starts = sorted(_ray_shrink_many(G, Z[f], thr, iters=4), key=np.linalg.norm)
     picked = []
     for x in starts:
         if len(picked) >= n_starts:
@@ -391,47 +418,63 @@ def _boundary(G, j, thr, u, t_max: float = 12.0, tol: float = 0.02):
 def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int = 200,
               target_rel: float = 0.2, defensive: float = 0.1, n_min: int = 400,
               fail_fn=None, weights: bool = True, adapt: int = 2, pilot: int = 300,
-              recycle: bool = True) -> PFail:
+              recycle: bool = True, adapt_weights: bool = True, min_share: float = 0.25,
+              record_mix: bool = True, adapt_scale: bool = False, max_var: float = 3.0) -> PFail:
     """P(any column of G <= thr) by importance sampling from the mixture
     (1 - defensive) * mean_k N(shift_k, I) + defensive * N(0, I).
 
     Adaptation (`adapt` pilot stages of `pilot` samples, cross-entropy): each shift moves to
     the likelihood-weighted mean of the failing samples it generated, along its own direction
     only and only inwards.
+    `adapt_weights`: each pilot also sets the mixture weights of the shifts to their shares of
+    the pilot's failure mass (likelihood-weighted failing samples by responsibility), each at
+    least `min_share` of an equal share (cross-entropy update of a Gaussian mixture's weights):
+    a lobe or mode that fails rarely no longer takes an equal part of the samples.
+    `adapt_scale`: each pilot also sets every shift's per-variable spread to the spread of its
+    likelihood-weighted failing samples where that is significantly above 1 (3 standard errors
+    for the pilot's effective sample count; at most `max_var`), else 1: a failure set curved
+    towards the origin (a cell's collapse) is wider than a unit Gaussian in the variables that
+    bend it, and a unit proposal there leaves a few heavy weights.
     `recycle`: the pilots' samples are kept in the estimate, every sample weighted against the
     mixture of all stages' proposals in proportion to their sample counts (deterministic-mixture
     multiple importance sampling, the balance heuristic).
 
     Batches until the 95 % half-width is within `target_rel` of the estimate (at least `n_min`
     IS samples) or the simulations reach `n_max` (search included). `weights=False` drops the
-    likelihood ratio: a planted fault for the tests, never for use."""
+    likelihood ratio, `record_mix=False` weights every sample against the first mixture weights
+    whatever it was drawn from: planted faults for the tests, never for use."""
     shifts = [np.asarray(s, float) for s in shifts]
     dim = len(shifts[0])
     comps = [s.copy() for s in shifts] + [np.zeros(dim)]
     wts = np.array([(1 - defensive) / len(shifts)] * len(shifts) + [defensive])
     if defensive <= 0:
         comps, wts = comps[:len(shifts)], np.full(len(shifts), 1.0 / len(shifts))
+    scales = [np.ones(dim) for _ in comps]          # per-variable standard deviations
+    wts0 = wts.copy()
     n_before = G.n
     stages = []          # [comps array, weights, samples drawn]
     Zs, Ys, fails = [], [], []
 
-    def logq_parts(Z, cs, ws):
-        return np.stack([np.log(w) - 0.5 * np.sum((Z - m) ** 2, axis=1) for w, m in zip(ws, cs)])
+    def logq_parts(Z, cs, ws, ss):
+        return np.stack([np.log(w) - np.sum(np.log(sd)) - 0.5 * np.sum(((Z - m) / sd) ** 2, axis=1)
+                         for w, m, sd in zip(ws, cs, ss)])
 
     def draw(nb):
         idx = rng.choice(len(comps), size=nb, p=wts)
-        Z = rng.standard_normal((nb, dim)) + np.array(comps)[idx]
+        Z = rng.standard_normal((nb, dim)) * np.array(scales)[idx] + np.array(comps)[idx]
         Y = G(Z)
         f = fail_fn(Y) if fail_fn else np.any(Y <= thr, axis=1)
         if stages and stages[-1][0] is comps_arr[0]:
             stages[-1][2] += nb
         else:
-            stages.append([comps_arr[0], wts.copy(), nb])
+            stages.append([comps_arr[0], wts.copy() if record_mix else wts0, nb,
+                           [x.copy() for x in scales] if record_mix else [np.ones(dim)] * len(comps)])
         return Z, Y, f
 
     def logw_all(Z):
         N = sum(st[2] for st in stages)
-        parts = [np.log(st[2] / N) + logsumexp(logq_parts(Z, st[0], st[1]), axis=0) for st in stages]
+        parts = [np.log(st[2] / N) + logsumexp(logq_parts(Z, st[0], st[1], st[3]), axis=0)
+                 for st in stages]
         return -0.5 * np.sum(Z ** 2, axis=1) - logsumexp(np.stack(parts), axis=0)
 
     comps_arr = [np.array(comps)]
@@ -445,7 +488,7 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
             fails.append(f)
         else:
             stages.clear()
-        parts = logq_parts(Z, comps, wts)
+        parts = logq_parts(Z, comps, wts, scales)
         lw = -0.5 * np.sum(Z ** 2, axis=1) - logsumexp(parts, axis=0)
         resp = np.exp(parts - logsumexp(parts, axis=0))
         new = list(comps)
@@ -462,7 +505,21 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
                 # a pilot mean is mostly noise (it costs exp(|perp|^2) in weight variance), and
                 # for a half-space the mean lies at beta + 1/beta, beyond the optimum
                 new[k] = min(float(m @ u), b0) * u
+                n_eff = wk.sum() ** 2 / np.sum(wk ** 2)
+                if adapt_scale and n_eff >= 20:
+                    var = (wk[:, None] * (Z - m) ** 2).sum(0) / wk.sum()
+                    sig = var > 1 + 3 * math.sqrt(2 / n_eff)
+                    scales[k] = np.sqrt(np.where(sig, np.minimum(var, max_var), 1.0))
         comps = new
+        if adapt_weights and len(shifts) > 1 and f.any():
+            # each shift's share of the failure mass in this pilot (likelihood-weighted failing
+            # samples by responsibility), floored at `min_share` of an equal share
+            mass = np.array([float(np.sum(np.where(f, np.exp(lw - lw[f].max()), 0.0) * resp[k]))
+                             for k in range(len(shifts))])
+            share = mass / mass.sum() if mass.sum() > 0 else np.full(len(shifts), 1 / len(shifts))
+            share = np.maximum(share, min_share / len(shifts))
+            wts = wts.copy()
+            wts[:len(shifts)] = (1 - wts[len(shifts):].sum()) * share / share.sum()
         comps_arr = [np.array(comps)]
     shifts = comps[:len(shifts)]
     while True:
@@ -486,7 +543,8 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
     return PFail(p, lo, hi, G.n, G.n - n_before, int(fa.sum()),
                  [float(np.linalg.norm(s)) for s in shifts],
                  {"Z": Za, "Y": np.concatenate(Ys), "fail": fa, "logw": lw,
-                  "shifts": [np.array(s) for s in shifts]})
+                  "shifts": [np.array(s) for s in shifts], "mix": wts.copy(),
+                  "comps": np.array(comps), "scales": np.array(scales)})
 
 
 def pfail(G, dim: int, thr: float, seed: int = 1, n_max: int = 5000, target_rel: float = 0.2,

@@ -187,27 +187,46 @@ def worst(data: dict, variant: str, key: str) -> tuple:
     return r[key], r["corner"], r["temp"]
 
 
-def plot_variant(data: dict, variant: str, path: Path) -> None:
+def plot_variant(data: dict, variant: str, path: Path, points: list | None = None) -> None:
+    """DRV_5sigma against temperature, one colour per corner: line DRV_5sigma, band DRV_4..DRV_6
+    sigma, dotted nominal DRV; stars: the IS-derived DRV_5sigma where `points` has one."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 4))
+    fig, ax = plt.subplots(figsize=(8, 4.8))
+    mv = lambda x: np.nan if x is None else x * 1e3          # noqa: E731
     for corner in CORNERS:
         rows = sorted((r for r in data.values() if r["variant"] == variant and r["corner"] == corner),
                       key=lambda r: r["temp"])
         if not rows:
             continue
         t = [r["temp"] for r in rows]
-        ax.plot(t, [np.nan if r["drv5"] is None else r["drv5"] * 1e3 for r in rows], "o-",
-                label=f"{corner} DRV_5sigma")
-        ax.plot(t, [r["drv"] * 1e3 for r in rows], ":", color=ax.lines[-1].get_color(), lw=0.8)
+        ln, = ax.plot(t, [mv(r["drv5"]) for r in rows], "o-", lw=1.8, label=f"{corner}")
+        col = ln.get_color()
+        ax.fill_between(t, [mv(r["drv4"]) for r in rows], [mv(r["drv6"]) for r in rows], color=col,
+                        alpha=0.12, lw=0)
+        ax.plot(t, [mv(r["drv"]) for r in rows], ":", color=col, lw=1.2)
+        for x in points or ():
+            if x["variant"] == variant and x["corner"] == corner and x.get("drv5_is") is not None:
+                ax.plot([x["temp"]], [x["drv5_is"] * 1e3], "*", color=col, ms=13, mec="k", mew=0.6)
+    from matplotlib.lines import Line2D
+    from matplotlib.patches import Patch
+    extra = [Line2D([], [], color="0.3", marker="o", label="DRV_5sigma (model)"),
+             Patch(color="0.3", alpha=0.2, label="DRV_4..DRV_6 sigma"),
+             Line2D([], [], color="0.3", ls=":", label="nominal DRV")]
+    if any(x["variant"] == variant and x.get("drv5_is") is not None for x in points or ()):
+        extra.append(Line2D([], [], color="0.3", marker="*", ls="", ms=11, mec="k",
+                            label="DRV_5sigma from IS"))
+    h, _ = ax.get_legend_handles_labels()
+    ax.legend(handles=h + extra, fontsize=9, loc="upper left", bbox_to_anchor=(1.01, 1.0),
+              title="corner", title_fontsize=9)
     ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("DRV_5sigma (mV)  (dotted: nominal DRV)")
-    ax.set_title(f"{variant}: retention voltage at 5 sigma")
-    ax.legend(fontsize=7)
+    ax.set_ylabel("retention voltage (mV)")
+    ax.set_xticks(sorted({r["temp"] for r in data.values()}))
+    ax.set_title(f"{variant}: data-retention voltage over corner and temperature")
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(path, dpi=80)
+    fig.savefig(path, dpi=110)
     plt.close(fig)
 
 
@@ -324,7 +343,7 @@ def macro_plan(variant, v_cells, corners, temps, macro_data=None, build=BUILD) -
         mj = Path(build) / "retention_macro.json"
         macro_data = json.loads(mj.read_text()) if mj.is_file() else {}
     keys = [k for k in (f"{variant}/{c}/{float(t):g}" for c in corners for t in temps)
-            if k in (macro_data or {}) and "error" not in macro_data[k]]
+            if k in (macro_data or {}) and "i" in macro_data[k]]
     if not v_cells or not keys:
         return None
     from .macro.bench import V_RET
@@ -360,6 +379,41 @@ def plan_text(p: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+MACRO_GRID_NOTE = ("The macro grid is every corner at -40/27/125 C (not 0 and 85 C: each 16x16 "
+                   "sweep is one long transient, 0.5-6 min, and the leakage between those "
+                   "temperatures follows from its ends).")
+
+
+def macro_grid_text(macro: dict | None) -> list[str]:
+    """Which macro sweeps ran, and which did not with the reason (deadline, simulator error)."""
+    if not macro:
+        return []
+    L = [MACRO_GRID_NOTE]
+    for v in sorted({r["variant"] for r in macro.values()}):
+        rows = [r for r in macro.values() if r["variant"] == v]
+        ok = sorted((r for r in rows if "i" in r), key=lambda r: (r["temp"], CORNERS.index(r["corner"])))
+        by_t = {}
+        for r in ok:
+            by_t.setdefault(r["temp"], []).append(r["corner"])
+        L.append(f"- {v}: run at " + ("; ".join(f"{t:g} C {'/'.join(c)}" for t, c in by_t.items()) or "none"))
+        for r in rows:
+            if "i" not in r:
+                L.append(f"  - {r['corner']} {r['temp']:g} C NOT RUN: {r.get('skipped') or r.get('error')}")
+    return L
+
+
+def macro_line(m: dict | None) -> str:
+    """The macro's leakage per bit in one clause of a planner answer ('' without macro data)."""
+    if not m or not m["rows"]:
+        return ""
+    lo = [r["leak_vret"] * 1e12 for r in m["rows"]]
+    hi = [r["leak_1v2"] * 1e12 for r in m["rows"]]
+    sv = [r["saving"] * 100 for r in m["rows"]]
+    return (f"; macro {m['size']} with periphery at its V_ret {_mv(m['vret'])} mV: {_p(min(lo))}..{_p(max(lo))} pA/bit "
+            f"against {_p(min(hi))}..{_p(max(hi))} pA/bit at 1.2 V (saving {min(sv):.0f}..{max(sv):.0f} %, "
+            f"{len(m['rows'])} sweeps, pattern held in {sum(r['held'] for r in m['rows'])})")
+
+
 def macro_text(m: dict | None) -> list[str]:
     if not m:
         return ["Macro (periphery included): no macro leakage sweeps stored for this variant and grid "
@@ -380,36 +434,59 @@ def macro_text(m: dict | None) -> list[str]:
 
 
 def plot_leakage(data: dict, p: dict, path: Path, macro: dict | None = None) -> None:
-    """Leakage per bit against VDD, one line per corner at the worst temperature, DRV points
-    marked; with `macro`, the macro's leakage per bit (periphery included) dashed."""
+    """Leakage per bit against VDD at the temperature that sets V_ret, one colour per corner:
+    the bitcell (solid) and, with `macro`, the 16x16 macro per bit with its periphery (dashed);
+    DRV_4/5/6 sigma marked on the cell's line; vertical lines at the cells' V_ret and the
+    macro's (cells' / 0.9)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 4))
+    from matplotlib.lines import Line2D
+    fig, ax = plt.subplots(figsize=(8, 4.8))
+    any_macro = False
     for c in CORNERS:
         key = f"{p['variant']}/{c}/{p['temp']:g}"
         r = data.get(key)
         if not r or not r.get("leak"):
             continue
         pts = sorted((float(k), x) for k, x in r["leak"].items() if x)
-        ax.semilogy([x for x, _ in pts], [y * 1e12 for _, y in pts], "-", label=f"{c} {p['temp']:g} C")
-        col = ax.lines[-1].get_color()
+        ln, = ax.semilogy([x for x, _ in pts], [y * 1e12 for _, y in pts], "-", lw=1.6, label=c)
+        col = ln.get_color()
         for kk, mk in ((4, "^"), (5, "o"), (6, "s")):
             v = r.get(f"drv{kk}")
             if v:
-                ax.semilogy([v], [_leak_at(r, v) * 1e12], mk, color=col, ms=5)
+                ax.semilogy([v], [_leak_at(r, v) * 1e12], mk, color=col, ms=6, mec="k", mew=0.5)
         mr = (macro or {}).get(key)
-        if mr:
-            ax.semilogy(mr["vdd"], [i / mr["bits"] * 1e12 for i in mr["i"]], "--", color=col, lw=0.9)
-    if p["vret"]:
-        ax.axvline(p["vret"], color="k", lw=0.7, ls="--")
-    ax.set_xlabel("VDD (V)")
+        if mr and "i" in mr:
+            any_macro = True
+            ax.semilogy(mr["vdd"], [i / mr["bits"] * 1e12 for i in mr["i"]], "--", color=col, lw=1.4)
+    v_line = p.get("vret_is") or p["vret"]
+    if v_line:
+        ax.axvline(v_line, color="k", lw=0.9, ls="-.")
+        ax.text(v_line, 1.02, f" V_ret cells {v_line * 1e3:.0f} mV", transform=ax.get_xaxis_transform(),
+                fontsize=8, ha="left")
+    m = p.get("macro")
+    if m and any_macro:
+        ax.axvline(m["vret"], color="0.4", lw=0.9, ls=":")
+        ax.text(m["vret"], 1.07, f" V_ret macro {m['vret'] * 1e3:.0f} mV",
+                transform=ax.get_xaxis_transform(), fontsize=8, ha="left", color="0.3")
+    h, _ = ax.get_legend_handles_labels()
+    extra = [Line2D([], [], color="0.3", label="bitcell"),
+             Line2D([], [], color="0.3", marker="^", ls="", mec="k", label="DRV_4sigma"),
+             Line2D([], [], color="0.3", marker="o", ls="", mec="k", label="DRV_5sigma"),
+             Line2D([], [], color="0.3", marker="s", ls="", mec="k", label="DRV_6sigma")]
+    if any_macro:
+        extra.insert(1, Line2D([], [], color="0.3", ls="--", label="16x16 macro per bit\n(periphery incl.)"))
+    ax.legend(handles=h + extra, fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0),
+              title=f"corner, {p['temp']:g} C", title_fontsize=8)
+    ax.set_xlabel("supply VDD (V)")
     ax.set_ylabel("leakage per bit (pA)")
-    ax.set_title(f"{p['variant']}: leakage per bit vs VDD, cell (solid) and macro (dashed); "
-                 f"markers DRV_4/5/6 sigma; line V_ret {p['sigma']:.2f} sigma", fontsize=7)
-    ax.legend(fontsize=7)
+    ax.set_title(f"{p['variant']}: leakage per bit vs VDD at {p['temp']:g} C (the temperature setting V_ret)\n"
+                 f"V_ret for {p['bits']} bits at {p['yield'] * 100:g} % yield = {p['sigma']:.2f} sigma",
+                 fontsize=10, pad=22)
+    ax.grid(alpha=0.3, which="both")
     fig.tight_layout()
-    fig.savefig(path, dpi=80)
+    fig.savefig(path, dpi=110)
     plt.close(fig)
 
 
@@ -500,12 +577,13 @@ def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print
     """P(hold SNM <= 0) at the model's DRV_5sigma for every corner at 27 C and for the worst
     corner (highest DRV_5sigma at 27 C) at -40 and 125 C; P(hold SNM < model 5-sigma SNM) at
     0.6 V tt. Each with the IS-derived DRV_5sigma: the model's DRV_5sigma moved by
-    (5 - sigma_IS) x dDRV/dsigma (the model's (DRV_6 - DRV_4) / 2)."""
-    from .importance import snm_pfail
-    from .mc import mc_butterfly  # noqa: F401 (kept for the 0.6 V model fit below)
-    out = []
+    (5 - sigma_IS) x dDRV/dsigma (the model's (DRV_6 - DRV_4) / 2). The points run side by side
+    on the worker pool, one worker each (the MPFP and mode searches are serial chains of single
+    simulations; the figures do not depend on the number of workers)."""
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    jobs = []
     for v in variants or list(VARIANTS):
-        cell = make_cell(v)
         rows27 = {r["corner"]: r for r in data.values() if r["variant"] == v and r["temp"] == 27.0}
         wc = max(rows27, key=lambda c: rows27[c]["drv5"] or 9)
         pts = [(c, 27.0) for c in CORNERS if c in rows27] + [(wc, -40.0), (wc, 125.0)]
@@ -513,33 +591,53 @@ def is_points(data: dict, variants=None, seed: int = 31, workers=None, log=print
             r = data.get(f"{v}/{corner}/{temp:g}")
             if not r or r["drv5"] is None or (only is not None and f"{v}/{corner}/{temp:g}" not in only):
                 continue
-            c = b.Cond(corner, r["drv5"], temp)
-            t0 = time.time()
-            p = snm_pfail(cell, c, 0.0, seed=seed, workers=workers)
-            slope = ((r["drv6"] - r["drv4"]) / 2) if r["drv6"] and r["drv4"] else None
-            d5 = (r["drv5"] + (5 - p.sigma) * slope) if slope and math.isfinite(p.sigma) else None
-            out.append({"variant": v, "corner": corner, "temp": temp, "vdd": r["drv5"],
-                        "what": "P(hold SNM <= 0) at model DRV_5sigma", "model_p": float(norm_cdf(-5)),
-                        "is": p.as_dict(), "estimator": "v2", "drv5_model": r["drv5"], "drv5_is": d5,
-                        "seconds": time.time() - t0})
-            log(f"{v} {corner} {temp:g} C @ {r['drv5'] * 1e3:.0f} mV: P_IS {p.p:.3g} "
+            jobs.append((v, r))
+        if only is None or f"{v}/0.6" in only:
+            jobs.append((v, None))
+    nw = cpu_workers(workers)
+    inner = max(1, nw // max(1, len(jobs)))
+    return pool(lambda j: _is_point(j[0], j[1], seed, inner, log), jobs, nw, log=log,
+                what="IS points", label=lambda j: f"{j[0]} " + (
+                    "tt 0.6 V" if j[1] is None else f"{j[1]['corner']} {j[1]['temp']:g} C"))
+
+
+def _is_point(v: str, r: dict | None, seed: int, workers: int, log=print) -> dict:
+    """One IS point: r a PVT condition (P(hold SNM <= 0) at its DRV_5sigma), or None for the
+    0.6 V tt point (threshold at the per-lobe model's 5-sigma SNM from 200 explicit samples)."""
+    from .importance import ESTIMATOR, snm_pfail
+    cell = make_cell(v)
+    t0 = time.time()
+    if r is not None:
+        c = b.Cond(r["corner"], r["drv5"], r["temp"])
+        p = snm_pfail(cell, c, 0.0, seed=seed, workers=workers)
+        slope = ((r["drv6"] - r["drv4"]) / 2) if r["drv6"] and r["drv4"] else None
+        d5 = (r["drv5"] + (5 - p.sigma) * slope) if slope and math.isfinite(p.sigma) else None
+        if log:
+            log(f"{v} {r['corner']} {r['temp']:g} C @ {r['drv5'] * 1e3:.0f} mV: P_IS {p.p:.3g} "
                 f"[{p.lo:.3g}, {p.hi:.3g}] ({p.sigma:.2f} sigma) in {p.n_sims} sims")
-        # 0.6 V tt: threshold at the per-lobe model's 5-sigma SNM from 200 explicit samples
-        if only is not None and f"{v}/0.6" not in only:
-            continue
-        sp = MismatchSpace(cell)
-        c6 = b.Cond("tt", 0.6, 27.0)
-        Z = np.random.default_rng(seed).standard_normal((200, sp.dim))
-        Y = lobes(cell, c6, Z, [0.6], workers=workers)[0.6]
-        m = TailModel.from_samples(Y[:, 0], Y[:, 1])
-        thr = m.quantile_sigma(5)
-        p = snm_pfail(cell, c6, thr, seed=seed, workers=workers)
-        out.append({"variant": v, "corner": "tt", "temp": 27.0, "vdd": 0.6,
-                    "what": f"P(hold SNM <= model 5-sigma SNM {thr * 1e3:.1f} mV)",
-                    "model_p": float(norm_cdf(-5)), "thr": thr, "iid_thr": m.quantile_sigma_iid(5),
-                    "is": p.as_dict(), "estimator": "v2", "drv5_model": None, "drv5_is": None})
+        return {"variant": v, "corner": r["corner"], "temp": r["temp"], "vdd": r["drv5"],
+                "what": "P(hold SNM <= 0) at model DRV_5sigma", "model_p": float(norm_cdf(-5)),
+                "is": p.as_dict(), "estimator": ESTIMATOR, "drv5_model": r["drv5"], "drv5_is": d5,
+                "seconds": time.time() - t0}
+    sp = MismatchSpace(cell)
+    c6 = b.Cond("tt", 0.6, 27.0)
+    Z = np.random.default_rng(seed).standard_normal((200, sp.dim))
+    Y = lobes(cell, c6, Z, [0.6], workers=workers)[0.6]
+    m = TailModel.from_samples(Y[:, 0], Y[:, 1])
+    thr = m.quantile_sigma(5)
+    p = snm_pfail(cell, c6, thr, seed=seed, workers=workers)
+    if log:
         log(f"{v} tt 0.6 V thr {thr * 1e3:.1f} mV: P_IS {p.p:.3g} ({p.sigma:.2f} sigma) in {p.n_sims} sims")
-    return out
+    return {"variant": v, "corner": "tt", "temp": 27.0, "vdd": 0.6,
+            "what": f"P(hold SNM <= model 5-sigma SNM {thr * 1e3:.1f} mV)",
+            "model_p": float(norm_cdf(-5)), "thr": thr, "iid_thr": m.quantile_sigma_iid(5),
+            "is": p.as_dict(), "estimator": ESTIMATOR, "drv5_model": None, "drv5_is": None,
+            "seconds": time.time() - t0}
+
+
+def ESTIMATOR_NOW() -> str:
+    from .importance import ESTIMATOR
+    return ESTIMATOR
 
 
 def norm_cdf(x):
@@ -575,27 +673,39 @@ def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=p
               is_corners=CORNERS) -> list[dict]:
     """2RW read SNM (both wordlines high, 1.2 V, 27 C) at 4 and 5 sigma per corner: per-lobe
     model from n explicit samples; IS P(read SNM <= model 5-sigma value) at `is_corners`, and
-    from the same IS samples P(<= model 4-sigma value) and the IS-derived 4/5-sigma values."""
-    from .importance import snm_pfail
+    from the same IS samples P(<= model 4-sigma value) and the IS-derived 4/5-sigma values.
+    Corners side by side on the worker pool."""
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    nw = cpu_workers(workers)
+    inner = max(1, nw // max(1, len(corners)))
+    return pool(lambda c: _read_corner(c, n, seed, c in is_corners, inner, log), list(corners), nw,
+                log=log, what="read-SNM tails", label=lambda c: f"2RW read {c}")
+
+
+def _read_corner(corner, n, seed, with_is, workers, log=print) -> dict:
+    from .importance import ESTIMATOR, snm_pfail
     cell = make_cell("8t_2rw")
     sp = MismatchSpace(cell)
     wl = b.read_wordlines(cell, True)
-    out = []
-    for corner in corners:
-        c = b.Cond(corner, 1.2, 27.0)
-        Z = np.random.default_rng(seed).standard_normal((n, sp.dim))
-        Y = lobes(cell, c, Z, [1.2], wl_on=wl, workers=workers)[1.2]
-        m = TailModel.from_samples(Y[:, 0], Y[:, 1])
-        row = {"corner": corner, "n": n, "mu_h": m.high.mu, "mu_l": m.low.mu, "sd_h": m.high.sigma,
-               "sd_l": m.low.sigma, "q4": m.quantile_sigma(4), "q5": m.quantile_sigma(5),
-               "q5_iid": m.quantile_sigma_iid(5)}
-        if corner in is_corners:
-            p = snm_pfail(cell, c, row["q5"], wl_on=wl, seed=seed, workers=workers)
-            row["is"] = p.as_dict()
-            row["tail"] = is_tail(p, (4, 5), {4: row["q4"], 5: row["q5"]})
-        out.append(row)
-        log(f"2RW read SNM {corner}: 4-sigma {row['q4'] * 1e3:.1f} mV, 5-sigma {row['q5'] * 1e3:.1f} mV")
-    return out
+    t0 = time.time()
+    c = b.Cond(corner, 1.2, 27.0)
+    Z = np.random.default_rng(seed).standard_normal((n, sp.dim))
+    Y = lobes(cell, c, Z, [1.2], wl_on=wl, workers=workers)[1.2]
+    m = TailModel.from_samples(Y[:, 0], Y[:, 1])
+    row = {"corner": corner, "n": n, "mu_h": m.high.mu, "mu_l": m.low.mu, "sd_h": m.high.sigma,
+           "sd_l": m.low.sigma, "q4": m.quantile_sigma(4), "q5": m.quantile_sigma(5),
+           "q5_iid": m.quantile_sigma_iid(5)}
+    if with_is:
+        p = snm_pfail(cell, c, row["q5"], wl_on=wl, seed=seed, workers=workers)
+        row["is"] = p.as_dict()
+        row["tail"] = is_tail(p, (4, 5), {4: row["q4"], 5: row["q5"]})
+        row["estimator"] = ESTIMATOR
+    row["seconds"] = time.time() - t0
+    if log:
+        log(f"2RW read SNM {corner}: 4-sigma {row['q4'] * 1e3:.1f} mV, 5-sigma {row['q5'] * 1e3:.1f} mV"
+            + (f", IS P(<= 5-sigma) {row['is']['p']:.3g} in {row['is']['n_sims']} sims" if with_is else ""))
+    return row
 
 
 def min_quantile(Y, k: float) -> float:
@@ -616,27 +726,40 @@ def write_tail(variants=None, corners=CORNERS, n: int = 200, seed: int = 51, is_
                workers=None, log=print) -> list[dict]:
     """Write-trip margin (VDD - V_trip, worst port and polarity) at 4 and 5 sigma per corner,
     1.2 V, 27 C: per-mode Gaussian model from n explicit samples; IS P(margin <= model 5-sigma
-    value) at `is_corners`."""
-    from .importance import Counter, margin_function, pfail
-    out = []
-    for v in variants or list(VARIANTS):
-        cell = make_cell(v)
-        sp = MismatchSpace(cell)
-        for corner in corners:
-            c = b.Cond(corner, 1.2, 27.0)
-            G = margin_function(cell, c, workers=workers)
-            Y = G(np.random.default_rng(seed).standard_normal((n, sp.dim)))
-            row = {"variant": v, "corner": corner, "n": n, "mu_min": float(Y.min(1).mean()),
-                   "worst_mode_mu": float(Y.mean(0).min()), "sd_max": float(Y.std(0, ddof=1).max()),
-                   "q4": min_quantile(Y, 4), "q5": min_quantile(Y, 5)}
-            if corner in is_corners:
-                r = pfail(Counter(G), sp.dim, row["q5"], seed=seed)
-                row["is"] = r.as_dict()
-                row["tail"] = is_tail(r, (4, 5), {4: row["q4"], 5: row["q5"]})
-            out.append(row)
-            log(f"write margin {v} {corner}: 4-sigma {row['q4'] * 1e3:.0f} mV, 5-sigma {row['q5'] * 1e3:.0f} mV"
-                + (f", IS P(<= 5-sigma) {row['is']['p']:.3g}" if "is" in row else ""))
-    return out
+    value) at `is_corners`. (variant, corner) side by side on the worker pool."""
+    from .cpu import pool
+    from .cpu import workers as cpu_workers
+    jobs = [(v, c) for v in (variants or list(VARIANTS)) for c in corners]
+    order = sorted(range(len(jobs)), key=lambda i: jobs[i][1] not in is_corners)   # long jobs first
+    nw = cpu_workers(workers)
+    inner = max(1, nw // max(1, len(jobs)))
+    res = pool(lambda j: _write_corner(j[0], j[1], n, seed, j[1] in is_corners, inner, log), [jobs[i] for i in order], nw,
+               log=log, what="write-margin tails", label=lambda j: f"write {j[0]} {j[1]}")
+    back = dict(zip(order, res))
+    return [back[i] for i in range(len(jobs))]
+
+
+def _write_corner(v, corner, n, seed, with_is, workers, log=print) -> dict:
+    from .importance import ESTIMATOR, Counter, margin_function, pfail
+    cell = make_cell(v)
+    sp = MismatchSpace(cell)
+    t0 = time.time()
+    c = b.Cond(corner, 1.2, 27.0)
+    G = margin_function(cell, c, workers=workers)
+    Y = G(np.random.default_rng(seed).standard_normal((n, sp.dim)))
+    row = {"variant": v, "corner": corner, "n": n, "mu_min": float(Y.min(1).mean()),
+           "worst_mode_mu": float(Y.mean(0).min()), "sd_max": float(Y.std(0, ddof=1).max()),
+           "q4": min_quantile(Y, 4), "q5": min_quantile(Y, 5)}
+    if with_is:
+        r = pfail(Counter(G), sp.dim, row["q5"], seed=seed)
+        row["is"] = r.as_dict()
+        row["tail"] = is_tail(r, (4, 5), {4: row["q4"], 5: row["q5"]})
+        row["estimator"] = ESTIMATOR
+    row["seconds"] = time.time() - t0
+    if log:
+        log(f"write margin {v} {corner}: 4-sigma {row['q4'] * 1e3:.0f} mV, 5-sigma {row['q5'] * 1e3:.0f} mV"
+            + (f", IS P(<= 5-sigma) {row['is']['p']:.3g} in {row['is']['n_sims']} sims" if "is" in row else ""))
+    return row
 
 
 # ------------------------------------------------------------------ report
@@ -648,7 +771,7 @@ def _p(x):
 def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = None,
                  points: list | None = None, read: list | None = None, write: list | None = None,
                  macro: dict | None = None, path: Path = REPORTS / "retention.md", plots: bool = True,
-                 plot_dir: Path = REPORTS, **_ignored) -> str:
+                 plot_dir: Path = REPORTS, times: dict | None = None, **_ignored) -> str:
     variants = sorted({r["variant"] for r in data.values()})
     corners = [c for c in CORNERS if any(r["corner"] == c for r in data.values())]
     temps = sorted({r["temp"] for r in data.values()})
@@ -675,7 +798,7 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                  f"{_mv(worst(data, v, 'drv6')[0])} mV at {worst(data, v, 'drv6')[1]} "
                  f"{worst(data, v, 'drv6')[2]:g} C. Plot: `reports/retention_{v}.png`.")
         if plots:
-            plot_variant(data, v, Path(plot_dir) / f"retention_{v}.png")
+            plot_variant(data, v, Path(plot_dir) / f"retention_{v}.png", points)
     if proof:
         lb = proof["lobes"]
         L += ["", "## Explicit mismatch draws against the kit's", "",
@@ -713,23 +836,28 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                  "hidden mode's half of P missed with a confident interval).")
     if points:
         L += ["", "## Importance sampling at the model's 5-sigma points", "",
-              "Estimator (`flenbit/importance.py`): per lobe, a most probable failure point (MPFP) "
-              "from a linear fit at the origin, bisection along it and two refinements on the "
-              "labelled failure set; then a mode search: 200 samples of N(0, 9 I), the failing ones "
-              "shrunk to the boundary along their rays and the 8 smallest (directions unlike the "
-              "known) shrunk further coordinate by coordinate - a failure point of a mode the "
-              "gradient misses is added to the mixture when it is within 1.5 sigma of the nearest "
-              "MPFP (on the 2RW cell at 0.14 V: an access device's threshold at -3.2..-3.9 sigma "
-              "with a pull-down/pull-up skew, |z*| 5.2..5.7, found for AX1A, AX2A and AX2B); two "
-              "cross-entropy pilot stages of 300 samples (each shift moved inwards along itself); "
-              "then batches of 200 from the mixture of unit Gaussians on the shifts plus a 10 % "
-              "N(0, I) share. Every sample, pilots included, is weighted against the mixture of all "
-              "stages' proposals (balance heuristic). Stop at +-20 % (95 %) or 5000 simulations.", "",
+              "Estimator (`flenbit/importance.py`, version in column est.): per lobe, a most probable "
+              "failure point (MPFP) from a linear fit at the origin, bisection along it and two "
+              "refinements on the labelled failure set; then a mode search: 200 samples of N(0, 9 I), "
+              "the failing ones shrunk to the boundary along their rays and the 8 smallest (directions "
+              "unlike the known) shrunk further coordinate by coordinate - a failure point of a mode the "
+              "gradient misses (e.g. an access device's threshold, whose subthreshold leakage acts "
+              "exponentially) is added to the mixture when it is within 1.5 sigma of the nearest MPFP; "
+              "two cross-entropy pilot stages of 300 samples, each moving every shift inwards along "
+              "itself and (v3) setting the shifts' mixture weights to their shares of the pilot's "
+              "failure mass (at least a quarter of an equal share); then batches of 200 from the "
+              "mixture of unit Gaussians on the shifts plus a 10 % N(0, I) share. Every sample, pilots "
+              "included, is weighted against the mixture of all stages' proposals (balance heuristic). "
+              "Stop at +-20 % (95 %) or 5000 simulations.", "",
               "P_fail with its 95 % interval and every simulation spent (MPFP and mode search included); "
               "sigma_IS = -Phi^-1(P). The model's point should give P = Phi(-5) = 2.87e-07. "
-              "IS-derived DRV_5sigma = model DRV_5sigma + (5 - sigma_IS) x (DRV_6 - DRV_4)/2.", "",
+              "IS-derived DRV_5sigma = model DRV_5sigma + (5 - sigma_IS) x (DRV_6 - DRV_4)/2. "
+              "shifts: proposal components (lobes + modes found by the mode search), their |z| after "
+              "the pilots; top5: share of the estimate carried by the 5 largest weights; ESS: effective "
+              "number of failing samples (sum w)^2 / sum w^2.", "",
               "| variant | corner | T (C) | VDD mV | event | P_IS [95 %] | +-rel | sigma_IS | sims | "
-              "DRV_5sigma model mV | DRV_5sigma IS mV | est. |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "DRV_5sigma model mV | DRV_5sigma IS mV | shifts |z| | top5 | ESS | est. |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for x in points:
             i = x["is"]
             L.append(f"| {x['variant']} | {x['corner']} | {x['temp']:g} | {x['vdd'] * 1e3:.0f} | {x['what']} | "
@@ -737,33 +865,50 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                      f"{i['sigma']:.2f} | {i['n_sims']} | "
                      f"{'-' if x['drv5_model'] is None else f'{x['drv5_model'] * 1e3:.0f}'} | "
                      f"{'-' if x['drv5_is'] is None else f'{x['drv5_is'] * 1e3:.0f}'} | "
+                     f"{' '.join(f'{m:.1f}' for m in i.get('mpfp', []))} | "
+                     f"{'-' if 'top5_share' not in i else f'{i['top5_share']:.2f}'} | "
+                     f"{'-' if 'ess_fail' not in i else f'{i['ess_fail']:.0f}'} | "
                      f"{x.get('estimator', 'v1')} |")
-        if any(x.get("estimator", "v1") == "v1" for x in points):
-            L += ["", "est.: v2 = the estimator above; v1 = the earlier one (no mode search, one CE "
-                  "pilot not kept in the estimate), kept where it met +-20 % - the v2 rows are the "
-                  "points v1 left at 5000 simulations outside +-20 %. `make retention` re-runs every "
-                  "point with v2."]
+        if any(x.get("estimator", "v1") != ESTIMATOR_NOW() for x in points):
+            L += ["", f"est.: {ESTIMATOR_NOW()} = the estimator above; v2 = without the mixture-weight "
+                  "update; v1 = without mode search, one CE pilot not kept in the estimate. Rows of an "
+                  "older estimator are stored results not re-run."]
         drv_pts = [x for x in points if x["drv5_is"] is not None]
+        met = [x for x in points if x["is"]["rel_ci"] <= 0.2 + 5e-3 and x["is"]["n_sims"] <= 5000]
         if drv_pts:
             sig = [x["is"]["sigma"] for x in drv_pts]
             dd = [(x["drv5_is"] - x["drv5_model"]) * 1e3 for x in drv_pts]
-            met = [x for x in points if x["is"]["rel_ci"] <= 0.2 + 5e-3 and x["is"]["n_sims"] <= 5000]
+            opt = [x for x in drv_pts if x["is"]["hi"] < norm_cdf(-5)]
+            pes = [x for x in drv_pts if x["is"]["lo"] > norm_cdf(-5)]
             L += ["", f"At the model's DRV_5sigma the measured sigma is {min(sig):.2f}..{max(sig):.2f} "
                   f"(5 expected); IS-derived minus model DRV_5sigma {min(dd):+.0f}..{max(dd):+.0f} mV. "
-                  "The model extrapolates each lobe's Gaussian to SNM = 0, but a cell turns monostable "
-                  "while a lobe still has a few mV, and the collapse boundary is not normal to the lobe's "
-                  "gradient: where the model's 100-cell fit came out optimistic, IS finds more failures. "
-                  f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points"
-                  + ("." if len(met) == len(points) else "; the others stopped at 5000 with the interval shown.")]
+                  f"The interval lies above Phi(-5) (model optimistic: more failures than it predicts) at "
+                  f"{len(pes)} of {len(drv_pts)} points "
+                  f"({', '.join(sorted({x['variant'] for x in pes})) or '-'}), below it (model pessimistic) "
+                  f"at {len(opt)} ({', '.join(sorted({x['variant'] for x in opt})) or '-'}). The model "
+                  "extrapolates each lobe's Gaussian to SNM = 0 from 100 cells, while a cell turns "
+                  "monostable with a few mV left in a lobe and the collapse boundary is not normal to the "
+                  "lobe's gradient, so it can miss either way."]
+        miss = [x for x in points if x not in met]
+        L += ["", f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points"
+              + ("." if not miss else "; not met: " + "; ".join(
+                  f"{x['variant']} {x['corner']} {x['temp']:g} C {x['vdd'] * 1e3:.0f} mV +-{x['is']['rel_ci'] * 100:.0f} % "
+                  f"in {x['is']['n_sims']} (top5 {x['is'].get('top5_share', float('nan')):.2f})" for x in miss)
+                 + ". Their intervals are the measured ones, shown as they are.")]
     def tail_cells(x):
         t = x.get("tail")
         if not t:
             i = x.get("is")
             return "- | - | - | -" if not i else f"- | {_p(i['p'])} [{_p(i['lo'])}, {_p(i['hi'])}] (v1) | - | -"
+        est = x.get("estimator", "v2")
+        est = "" if est == ESTIMATOR_NOW() else f" ({est})"
         c4, c5 = t["4"], t["5"]
         f = lambda c: f"{_p(c['p'])} [{_p(c['lo'])}, {_p(c['hi'])}]"          # noqa: E731
         g = lambda c: "-" if c["x_is"] is None else f"{c['x_is'] * 1e3:.0f}"  # noqa: E731
-        return f"{f(c4)} | {f(c5)} | {g(c4)} | {g(c5)}"
+        return f"{f(c4)} | {f(c5)}{est} | {g(c4)} | {g(c5)}"
+
+    def sims(i):
+        return "-" if not i else f"{i['n_sims']} (+-{i['rel_ci'] * 100:.0f} %)"
     if read:
         L += ["", "## 2RW read SNM at the tail (both wordlines high, 1.2 V, 27 C)", "",
               "Model: per-lobe Gaussians from n explicit samples. IS: one run per corner at the model's "
@@ -771,25 +916,25 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
               "P(<= model 4-sigma value) (should be Phi(-4) = 3.17e-05) and the IS-derived 4- and "
               "5-sigma read SNM (P_IS(SNM <= x) = Phi(-k)).", "",
               "| corner | n | mu_H mV | mu_L mV | sigma_H mV | sigma_L mV | 4-sigma model mV | 5-sigma model mV | "
-              "IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | 5-sigma IS mV | IS sims |",
+              "IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | 5-sigma IS mV | IS sims (+-rel) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for x in read:
             i = x.get("is")
             L.append(f"| {x['corner']} | {x['n']} | {x['mu_h'] * 1e3:.1f} | {x['mu_l'] * 1e3:.1f} | "
                      f"{x['sd_h'] * 1e3:.2f} | {x['sd_l'] * 1e3:.2f} | {x['q4'] * 1e3:.1f} | "
-                     f"{x['q5'] * 1e3:.1f} | {tail_cells(x)} | {'-' if not i else i['n_sims']} |")
+                     f"{x['q5'] * 1e3:.1f} | {tail_cells(x)} | {sims(i)} |")
     if write:
         L += ["", "## Write-trip margin at the tail (VDD - V_trip, worst port and polarity, 1.2 V, 27 C)", "",
               "Model: per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j). "
               "IS as for the read SNM (event: any mode's margin <= the value).", "",
               "| variant | corner | n | mean of worst margin mV | largest mode sigma mV | 4-sigma model mV | "
               "5-sigma model mV | IS P(<= 4-sigma model) | IS P(<= 5-sigma model) | 4-sigma IS mV | "
-              "5-sigma IS mV | IS sims |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "5-sigma IS mV | IS sims (+-rel) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for x in write:
             i = x.get("is")
             L.append(f"| {x['variant']} | {x['corner']} | {x['n']} | {x['mu_min'] * 1e3:.0f} | "
                      f"{x['sd_max'] * 1e3:.1f} | {x['q4'] * 1e3:.0f} | {x['q5'] * 1e3:.0f} | "
-                     f"{tail_cells(x)} | {'-' if not i else i['n_sims']} |")
+                     f"{tail_cells(x)} | {sims(i)} |")
     L += ["", "## Planner answers (`python -m flenbit retention --variant V --bits N --yield Y`)", ""]
     plans = []
     for v in variants:
@@ -804,14 +949,15 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                    f"model DRV_5sigma of {v}) {_mv(p['vret_is'])} mV") if p.get("vret_is") else ""
             L.append(f"- {v}, {bits} bits, 99.9 %: {p['sigma']:.2f} sigma -> V_ret {_mv(p['vret'])} mV "
                      f"({p['corner']} {p['temp']:g} C){isv}; cell leakage per bit at V_ret against 1.2 V: "
-                     f"saving {min(sav) * 100:.1f}..{max(sav) * 100:.1f} % over the grid." if sav else
-                     f"- {v}, {bits} bits: V_ret {_mv(p['vret'])} mV")
+                     f"saving {min(sav) * 100:.1f}..{max(sav) * 100:.1f} % over the grid" + macro_line(p.get("macro"))
+                     + "." if sav else f"- {v}, {bits} bits: V_ret {_mv(p['vret'])} mV")
             if plots and bits == 256:
                 plot_leakage(data, p, Path(plot_dir) / f"retention_leak_{v}.png", macro)
     L += ["", "## Macro leakage (periphery included)", ""]
-    if macro:
-        s_m = sorted({(r["variant"], r["rows"], r["cols"]) for r in macro.values()})
-        secs = sum(r["seconds"] for r in macro.values())
+    done = {k: r for k, r in (macro or {}).items() if "i" in r}
+    if done:
+        s_m = sorted({(r["variant"], r["rows"], r["cols"]) for r in done.values()})
+        secs = sum(r["seconds"] for r in done.values())
         L += [f"{', '.join(f'{v} {a}x{b2}' for v, a, b2 in s_m)}: the schematic netlist of "
               "`flenbit.macro.assembly.build` (bitcells, replica, periphery leaves, kit standard "
               "cells), instanced by the macro bench's own `head`; CLK and every input at 0 V (clock "
@@ -820,19 +966,51 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
               f"the supply current averaged over the last {MACRO_STEP[2] * 1e6:g} us of each "
               "(a DC operating point of 256 bistable cells lands on their metastable point: gmin "
               "stepping drops .nodeset). Leakage is set by the devices, so the schematic netlist "
-              f"is the right one for it (no layout parasitic adds a DC path). {len(macro)} sweeps, "
-              f"{secs:.0f} s of ngspice in all.", ""]
+              f"is the right one for it (no layout parasitic adds a DC path). {len(done)} sweeps, "
+              f"{secs:.0f} s of ngspice in all.", ""] + macro_grid_text(macro) + [""]
         for p in plans:
             if p["bits"] != 256:
                 continue
             L += [f"### {p['variant']} (V_ret of the cells for 256 bits at 99.9 %: "
                   f"{_mv(p['vret_is'] or p['vret'])} mV)", ""] + macro_text(p.get("macro")) + [""]
     else:
-        L.append("Not run (`make retention` runs it).")
+        L += ["Not run (`make retention` runs it)."] + macro_grid_text(macro)
+    L += ["", "## Run times", ""] + run_times(data, times)
     text = "\n".join(L) + "\n"
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
     return text
+
+
+STAGES = ("proof", "vs_plain", "points", "read", "write", "macro")
+
+
+def run_times(data: dict, times: dict | None) -> list[str]:
+    """Wall time of each stage of `make retention` as stored by `main` (with the workers and
+    CPUs it ran on), and the PVT stage's simulation time per condition."""
+    per = [r["seconds"] for r in data.values() if "seconds" in r]
+    L = [f"- PVT conditions: {len(data)}, {sum(per) / 60:.0f} min of single-worker time "
+         f"({min(per):.0f}..{max(per):.0f} s per condition)" if per else "- PVT: no times stored"]
+    pj = BUILD / "retention_pvt_time.json"
+    if pj.is_file():
+        t = json.loads(pj.read_text())
+        L[-1] += f"; wall {t['seconds'] / 60:.0f} min on {t['cpus']} CPUs ({t['jobs']} workers)"
+    for name, t in (times or {}).items():
+        if "cpus" in t:
+            L.append(f"- stage {name}: wall {t['seconds'] / 60:.1f} min on {t['cpus']} CPUs ({t['jobs']} workers)")
+        else:
+            L.append(f"- {name} ({', '.join(t.get('keys', []))}): wall {t['seconds'] / 60:.1f} min")
+    return L
+
+
+def _deadline(hhmm: str | None) -> float | None:
+    """Epoch seconds of today's HH:MM UTC (None: no deadline)."""
+    if not hhmm:
+        return None
+    import datetime as dt
+    h, m = (int(x) for x in hhmm.split(":"))
+    now = dt.datetime.now(dt.timezone.utc)
+    return now.replace(hour=h, minute=m, second=0, microsecond=0).timestamp()
 
 
 def main(argv=None) -> int:
@@ -843,12 +1021,30 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--reuse", action="store_true", help="reuse build/retention_pvt.json")
     ap.add_argument("--skip-is", action="store_true")
+    ap.add_argument("--stages", nargs="+", default=None, choices=STAGES,
+                    help="run these stages (in this order; default all); the report uses every "
+                         "stage stored in build/retention_is.json")
+    ap.add_argument("--redo", nargs="+", default=(), choices=STAGES,
+                    help="re-run these stages even when --reuse finds them stored")
+    ap.add_argument("--deadline", default=None, metavar="HH:MM",
+                    help="UTC time after which the macro stage starts no further sweep (named in "
+                         "the report as not run)")
+    ap.add_argument("--points", nargs="+", default=(), metavar="KEY",
+                    help="re-run these IS points (variant/corner/temp, or variant/0.6) and replace "
+                         "them in the stored points stage")
     a = ap.parse_args(argv)
     js = BUILD / "retention_pvt.json"
+    from .cpu import cores as cpu_cores
+    if "macro" in (a.stages or STAGES):
+        # load the macro modules now: a run of hours should not pick up a half-edited file later
+        from .macro import assembly, bench  # noqa: F401
     if a.reuse and js.is_file():
         data = json.loads(js.read_text())
     else:
+        t0 = time.time()
         data = pvt(n=a.n, workers=a.jobs, out_json=js)
+        (BUILD / "retention_pvt_time.json").write_text(json.dumps(
+            {"seconds": time.time() - t0, "jobs": a.jobs, "cpus": cpu_cores()}))
     ej = BUILD / "retention_is.json"
     extra = json.loads(ej.read_text()) if (a.reuse and ej.is_file()) else {}
     stages = {"proof": lambda: kit_proof(workers=a.jobs),
@@ -856,18 +1052,28 @@ def main(argv=None) -> int:
               "points": lambda: is_points(data, workers=a.jobs),
               "read": lambda: read_tail(workers=a.jobs),
               "write": lambda: write_tail(workers=a.jobs),
-              "macro": lambda: macro_pvt(workers=a.jobs, out_json=BUILD / "retention_macro.json")}
-    for name, fn in stages.items():
-        if a.skip_is or name in extra:
+              "macro": lambda: macro_pvt(workers=a.jobs, out_json=BUILD / "retention_macro.json",
+                                         deadline=_deadline(a.deadline))}
+    for name in a.stages or STAGES:
+        fn = stages[name]
+        if a.skip_is or (name in extra and name not in a.redo):
             continue
+        t0 = time.time()
         extra[name] = fn()
+        extra.setdefault("times", {})[name] = {"seconds": time.time() - t0, "jobs": a.jobs,
+                                               "cpus": cpu_cores()}
         ej.write_text(json.dumps(extra, indent=1, default=float))   # after every stage
+    if a.points:
+        t0 = time.time()
+        new = is_points(data, workers=a.jobs, only=set(a.points))
+        key = lambda x: (x["variant"], x["corner"], x["temp"], x["vdd"] == 0.6)     # noqa: E731
+        got = {key(x): x for x in new}
+        extra["points"] = [got.pop(key(x), x) for x in extra.get("points", [])] + list(got.values())
+        extra.setdefault("times", {})["points_redo"] = {"seconds": time.time() - t0, "keys": list(a.points)}
+        ej.write_text(json.dumps(extra, indent=1, default=float))
     print(write_report(data, **extra))
     return 0
 
-
-if __name__ == "__main__":
-    raise SystemExit(main())
 
 
 # ------------------------------------------------------------- macro leakage
@@ -937,12 +1143,16 @@ def macro_leakage(variant: str, corner: str, temp: float, rows: int = 16, cols: 
     c = b.Cond(corner, 1.2, temp)
     netlist = MB.write_netlist(m)
     tag = f"{m.top}_dcleak_{corner}_{temp:g}C"
-    deck, names = macro_leak_deck(m, c, netlist, vdds, step)
+    # the ff corner stops an instant (uic) start on 'timestep too small' (seen at every ff sweep
+    # tried): it starts from the operating point at once, the others fall back to it
+    start = "op" if corner == "ff" else "uic"
+    deck, names = macro_leak_deck(m, c, netlist, vdds, step, uic=start == "uic")
     try:
-        out, rd = ng.run(deck, tag, timeout=7200)
+        out, rd = ng.run(deck, tag + ("_op" if start == "op" else ""), timeout=7200)
     except ng.SimError as e:
-        if "timestep too small" not in str(e).lower():
+        if start == "op" or "timestep too small" not in str(e).lower():
             raise
+        start = "op"
         deck, names = macro_leak_deck(m, c, netlist, vdds, step, uic=False)
         out, rd = ng.run(deck, tag + "_op", timeout=7200)
     f = ng.figures(out, names, tag)
@@ -954,7 +1164,7 @@ def macro_leakage(variant: str, corner: str, temp: float, rows: int = 16, cols: 
         held.append(bool(s0 < -v / 2 and s1 > v / 2))      # checkerboard: (0,0) 0, (0,1) 1
     return {"variant": variant, "corner": corner, "temp": temp, "rows": rows, "cols": cols,
             "bits": rows * cols, "vdd": list(vdds), "i": [-f[f"i{k}"] for k in range(len(vdds))],
-            "held": held, "seconds": time.time() - t0}
+            "held": held, "start": start, "seconds": time.time() - t0}
 
 
 def macro_leak_at(r: dict, v: float) -> float:
@@ -968,18 +1178,38 @@ MACRO_TEMPS = (-40.0, 27.0, 125.0)     # the macro grid: every corner at the col
 
 
 def macro_pvt(variants=("8t_1w1r", "10t_1w2r", "8t_2rw"), corners=CORNERS, temps=MACRO_TEMPS,
-              workers=None, log=print, out_json: Path | None = None) -> dict:
+              workers=None, log=print, out_json: Path | None = None, deadline: float | None = None) -> dict:
+    """Macro leakage sweeps over variants x corners x temps on the pool, 27 C first (then the
+    hot, then the cold end; the slow ff sweeps first within each), one file per finished sweep
+    in build/retention_macro/ (a stopped run resumes). With `deadline` (epoch seconds), a sweep
+    not started by then is returned as {'skipped': reason} and the report names it."""
     from .cpu import pool
     from .cpu import workers as cpu_workers
     jobs = [(v, c, float(t)) for v in variants for c in corners for t in temps]
+    jobs.sort(key=lambda j: (j[2] != 27.0, -j[2], j[1] != "ff"))
+    cache = BUILD / "retention_macro"     # one file per finished sweep: a stopped run resumes
+    cache.mkdir(parents=True, exist_ok=True)
+
     def one(j):
+        f = cache / f"{j[0]}_{j[1]}_{j[2]:g}.json"
+        if f.is_file():
+            return json.loads(f.read_text())
+        if deadline and time.time() > deadline:
+            return {"variant": j[0], "corner": j[1], "temp": j[2],
+                    "skipped": f"not started by the run's deadline {time.strftime('%H:%M', time.gmtime(deadline))} UTC"}
         try:
-            return macro_leakage(*j)
+            r = macro_leakage(*j)
         except ng.SimError as e:          # reported as a failed sweep, the others kept
             return {"variant": j[0], "corner": j[1], "temp": j[2], "error": str(e)[:300]}
+        f.write_text(json.dumps(r))
+        return r
     res = pool(one, jobs, cpu_workers(workers), log=log,
                what="macro leakage sweeps", label=lambda j: f"{j[0]} {j[1]} {j[2]:g} C")
     data = {f"{r['variant']}/{r['corner']}/{r['temp']:g}": r for r in res}
     if out_json:
         Path(out_json).write_text(json.dumps(data, indent=1))
     return data
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -135,3 +135,31 @@ def test_planted_fault_mode_search_off():
     G, truth = hidden_mode()
     r = pfail(G, DIM, 0.0, seed=1, n_wide=0)
     assert not covers(r, truth) and r.p < 0.6 * truth, (r, truth)
+
+
+def three_unequal_lobes():
+    """Three lobes far apart in probability (4.3, 5.3, 5.6 sigma): the first carries ~95 % of P."""
+    G = linear([4.3, 5.3, 5.6], [unit(0), unit(5), -unit(7)])
+    return G, 1 - (1 - norm.cdf(-4.3)) * (1 - norm.cdf(-5.3)) * (1 - norm.cdf(-5.6))
+
+
+def test_mixture_weights_follow_the_failure_mass():
+    # the pilots move the samples to the lobe that fails most: fewer simulations for +-20 %
+    # than with equal shares (measured over 40 seeds: 2650 against 3570 on average), same truth
+    G, truth = three_unequal_lobes()
+    # (seed 2 is one of the 2 in 40 seeds whose 95 % interval misses: coverage 38/40 measured)
+    for seed in (1, 3):
+        r = pfail(G, DIM, 0.0, seed=seed)
+        eq = pfail(G, DIM, 0.0, seed=seed, adapt_weights=False)
+        assert covers(r, truth) and r.rel_ci <= 0.2, (r, truth)
+        assert r.n_sims < 0.85 * eq.n_sims, (r.n_sims, eq.n_sims)
+        mix = r.as_dict()["mix"]
+        assert mix[0] > 2 * max(mix[1], mix[2]), mix         # the 4.3-sigma lobe's share
+
+
+def test_planted_fault_stale_mixture_weights():
+    # samples drawn from the adapted mixture but weighted against the first (equal) weights:
+    # the dominant lobe's samples are over-weighted, the estimate misses the truth
+    G, truth = three_unequal_lobes()
+    r = pfail(G, DIM, 0.0, seed=1, record_mix=False)
+    assert not covers(r, truth) and r.p > 1.5 * truth, (r, truth)

@@ -123,17 +123,27 @@ kit's Monte Carlo lobes). Importance sampling: failure point per lobe (gradient 
 refinement on the labelled failure set), then a mode search for failure modes a gradient misses
 (wide samples shrunk to the boundary ray by ray and coordinate by coordinate: on the 2RW cell at
 0.14 V an access device's threshold at -3 to -4 sigma, whose subthreshold leakage acts
-exponentially), two cross-entropy pilots, a mixture of shifted Gaussians with every sample
-(pilots included) weighted against all stages' proposals; P_fail with a 95 % interval and the
-count of simulations. It finds the Gaussian model optimistic at DRV_5sigma (the cell turns
-monostable with a few mV left in a lobe); the planner prints the model's V_ret and the
-IS-corrected one. The read SNM and write-trip tails are checked the same way per corner.
+exponentially), two cross-entropy pilots (each moves the shifts inwards and sets their mixture
+weights to their shares of the failure mass, at least a quarter of an equal share), a mixture of
+shifted Gaussians with every sample (pilots included) weighted against all stages' proposals;
+P_fail with a 95 % interval, the count of simulations and weight diagnostics (share of the 5
+largest weights, effective number of failing samples); stop at +-20 % or 5000 simulations.
+At DRV_5sigma the Gaussian model can miss either way (the cell turns monostable with a few mV
+left in a lobe); the planner prints the model's V_ret and the IS-corrected one (the largest
+IS-derived minus model DRV_5sigma of the variant added, never subtracted). The read SNM (2RW,
+both wordlines; IS at every corner) and write-trip tails (IS at tt/ff/ss) are checked the same way. IS points and tails run side by side on the pool,
+one worker each (the searches are serial chains of single simulations).
 Macro leakage (`retention.macro_leakage`): the 16x16 schematic netlist of `flenbit.macro.assembly`
 with the clock stopped and inputs low, supply stepped down from 1.2 V; the planner reports it per
-bit at the macro's V_ret (cells' V_ret / 0.9, a +-10 % regulator) and at 1.2 V.
+bit at the macro's V_ret (cells' V_ret / 0.9, a +-10 % regulator) and at 1.2 V. `--deadline HH:MM`
+stops starting macro sweeps at that UTC time; the report names every sweep not run and why.
 
     make retention     # every variant x tt/ff/ss/sf/fs x -40/0/27/85/125 C: DRV nominal/4/5/6 sigma to
-                       # 5 mV, IS checks, read/write tails: reports/retention.md + retention_*.png
+                       # 5 mV, IS checks, read/write tails, macro leakage (every corner at -40/27/125 C):
+                       # reports/retention.md + retention_*.png, retention_leak_*.png
+    python -m flenbit.retention --jobs 3 --reuse [--stages points read ...] [--redo S] [--points KEY]
+                       # resumable: build/retention_pvt.json, stages stored in build/retention_is.json
+                       # after each; --points 8t_2rw/ff/27 re-runs single IS points
     python -m flenbit retention --variant 8t_1w1r --bits 65536 --yield 0.999
                        # required sigma, worst-case V_ret over PVT (corner, temperature), model and
                        # IS-corrected; cell and macro (periphery included) leakage per bit at
