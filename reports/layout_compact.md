@@ -128,11 +128,17 @@ The whole-array extraction is smaller than with the old cell (8t_1w1r 512 device
 11413 C against 3658 R / 18526 C; 10t_1w2r 2778 / 16000 against 4426 / 23022; 8t_2rw 2498 /
 12906 against 4426 / 20911).
 
-### Timings, 2 cores (`taskset -c 0,1`, machine shared, load 8-14)
+### Timings, 2 cores (`taskset -c 0,1 bash .ci/run` from a fresh clone, machine shared, load 10-12)
 
-| test file | before (old layout) | after (compact default) |
-|---|---|---|
-| TIMINGROWS
+| test (pytest --durations) | seconds |
+|---|---|
+| tests/test_layout.py module set-up: every compact unit, 2x2 tile, 3 sizings and 15 planted faults through kit DRC + LVS | 235 |
+| tests/test_handover.py set-up: 8x8 arrays of every variant, DRC + LVS | 108 |
+| tests/test_pex.py::test_extracted_check_tt_ff_ss (spec rows on the extracted compact cells) | 204 |
+| tests/test_array.py::test_whole_array_extracted_pattern_and_fault (kpex of the 4x4 array + pattern) | 121 |
+
+The old-style per-file figures were not kept; the whole CI (251 tests) took 33.3 min in this
+run against 25.9-28.3 min measured before the switch on a less loaded machine.
 
 Extraction changes needed by the compact cell (`pex.py`): kpex names a gate-poly node of the
 compact cell with the bare net name (`Q` was the PD2 gate); the normaliser now gives the bare
