@@ -15,7 +15,7 @@ from flenbit.cpu import cores, workers
 from flenbit.layout import rules as R
 from flenbit.macro import assembly as A
 from flenbit.macro import leaf as L
-from flenbit.macro.layout.leaf import bitcell_pitch, layout_leaf
+from flenbit.macro.layout.leaf import SLOT_ROWS, bitcell_pitch, layout_leaf
 from flenbit.macro.layout.macro import (layout_macro, open_power_stripe, short_decoder_outputs,
                                         write_gds)
 from flenbit.macro.layout.signoff import power_pins_connected
@@ -39,9 +39,10 @@ def _net(k, pin):
 
 
 def test_leaves_drc_lvs_and_pitch():
-    """Every leaf drawn alone (pitch from the bitcell, pins as declared), then all leaves side
-    by side under one top cell with a label per pin: one DRC run and one hierarchical LVS run
-    that compares every leaf circuit down to its devices."""
+    """Every leaf drawn alone (pitch from the compact bitcell: column leaves one cell width,
+    row/gate leaves SLOT_ROWS cell rows; pins as declared), then all leaves side by side under
+    one top cell with a label per pin: one DRC run and one hierarchical LVS run that compares
+    every leaf circuit down to its devices."""
     out = OUT / "leaves"
     W, H = bitcell_pitch("8t_1w1r")
     leaves = _leaves()
@@ -53,10 +54,9 @@ def test_leaves_drc_lvs_and_pitch():
     for k, lf in enumerate(leaves):
         gds, g = layout_leaf(lf, out_dir=out)
         if lf.kind == "column":
-            n = g.width / W
-            assert abs(n - round(n)) < 1e-6 and round(n) >= 1, (lf.name, g.width, W)
+            assert abs(g.width - W) < 1e-6, (lf.name, g.width, W)
         else:
-            assert abs(g.height - H) < 1e-6, (lf.name, g.height, H)
+            assert abs(g.height - SLOT_ROWS * H) < 1e-6, (lf.name, g.height, H)
         assert set(g.pins) == set(lf.pins), (lf.name, sorted(g.pins))
         src = kdb.Layout()
         src.read(str(gds))
@@ -85,14 +85,29 @@ def test_leaves_drc_lvs_and_pitch():
 
 
 def test_leaf_repitched_with_the_cell():
-    """A taller bitcell (wider access devices) gives taller row leaves."""
+    """A taller compact cell (longer access devices) gives taller row leaves, a wider one
+    (wider read devices) wider column leaves; a row leaf keeps its wordline on the track asked
+    for and the feed-through tracks free, or raises ValueError."""
+    from flenbit.layout.compact import layout_geometry
+    import pytest
     base = make_cell("8t_1w1r")
-    big = base.with_size("RA", w=round(base.device("RA").w + 0.4, 3))
-    from flenbit.layout.bitcell import layout_geometry
-    h0, h1 = layout_geometry(base)["height"], layout_geometry(big)["height"]
-    assert h1 > h0
-    _, g = layout_leaf(L.rowdrv(), pitch=h1, out_dir=OUT / "repitch")
-    assert abs(g.height - h1) < 1e-6
+    tall = base.with_size("AX1", l=0.5).with_size("AX2", l=0.5)
+    wide = base.with_size("RA", w=0.8).with_size("RD", w=0.8)
+    g0, g1, g2 = layout_geometry(base), layout_geometry(tall), layout_geometry(wide)
+    assert g1["height"] > g0["height"] and g2["width"] > g0["width"]
+    p1 = round(SLOT_ROWS * g1["height"], 6)
+    _, g = layout_leaf(L.rowdrv(), pitch=p1, out_dir=OUT / "repitch")
+    assert abs(g.height - p1) < 1e-6
+    _, g = layout_leaf(L.wdrv(), pitch=g2["width"], out_dir=OUT / "repitch")
+    assert abs(g.width - g2["width"]) < 1e-6
+    p0 = round(SLOT_ROWS * g0["height"], 6)
+    _, g = layout_leaf(L.rowdrv(), pitch=p0, out_dir=OUT / "repitch", pin_y={"WL": 1.855},
+                       pin_edge={"WL": "right"}, reserve=(0.345, 2.545, 4.055))
+    assert g.tracks["WL"] == 1.855
+    assert all(abs(y - r) >= 0.41 - 1e-9 for n, y in g.tracks.items() if n != "WL"
+               for r in (0.345, 2.545, 4.055))
+    with pytest.raises(ValueError):      # a wordline track too close to the rail
+        layout_leaf(L.rowdrv(), pitch=p0, out_dir=OUT / "repitch", pin_y={"WL": 0.345})
 
 
 _AGAIN = ("import sys; from flenbit.macro.layout.macro import layout_macro; "

@@ -8,8 +8,9 @@ Leaf frame (x along the cell, y across it; the cell height is the *pitch*):
             N row   NMOS fingers, bottom-aligned
     y = 0   VSS rail (Metal1) over a p+ tap strip, shared with a mirrored neighbour
 
-The rails and tap strips are those of the bitcell (same heights), so a leaf of pitch H placed
-beside a bitcell row carries the same rails. x is a column grid: diffusion columns and gate
+The rails and tap strips are the leaf's own (contacted p+ / n+ strips under Metal1 rails, shared
+with a mirrored neighbour leaf); the compact bitcell has no horizontal rails, the macro joins the
+leaf rails to the array's supply. x is a column grid: diffusion columns and gate
 columns alternate at SLOT (one vertical Metal1 width plus the Metal1 space), so any two
 neighbouring columns may both carry a vertical Metal1 line. Routing: Metal1 runs only
 vertically inside its column (from a contact to a Metal2 track or to a rail), Metal2 only
@@ -24,9 +25,15 @@ else (a series node) is left uncontacted. Track assignment is a backtracking sea
 Metal1 column spacing and the Metal2 track spacing as constraints; a leaf that cannot be routed
 in its pitch raises ValueError instead of producing a bad layout.
 
-The pitch comes from the bitcell layout (`flenbit.layout.bitcell.layout_geometry`): a 'row'
-leaf (and a 'gate') is as high as the bitcell, a 'column' leaf as high as the bitcell is wide
-and is drawn rotated (orient 'R90') so that its rails run along the column.
+The pitch comes from the compact bitcell (`flenbit.layout.compact.layout_geometry`). A 'row'
+leaf (and a 'gate') spans SLOT_ROWS cell rows (one compact row, ~1.1 um, holds no transistor
+row pair): k drivers of k consecutive rows stand side by side in one slot k rows high, each
+with its wordline track at its own row's wordline y (`pin_y`) and the other k-1 wordline y's
+kept free as feed-through tracks (`reserve`) that the macro draws across it. A 'column' leaf
+is as high as the bitcell is wide (`column_pitch`, a multiple of the width) and is drawn
+rotated (orient 'R90') so that its rails run along the column edges; its bitline pins are
+tracks at fixed positions running through the whole leaf (`pin_y`, `pin_edge` 'both'), the
+bitlines of lower leaves pass through as reserved tracks.
 """
 from __future__ import annotations
 
@@ -38,9 +45,11 @@ import klayout.db as kdb
 
 from ...cell import W_MIN
 from ...layout import rules as R
-from ...layout.bitcell import RAIL_H, TAP_CNT_Y, TAP_H
 
 # ---------------------------------------------------------------- derived sizes (um)
+TAP_CNT_Y = R.Cnt_b / 2                    # tap contact from the rail edge (half Cnt.b to its image)
+TAP_H = TAP_CNT_Y + R.Cnt_a + R.Cnt_c      # tap strip Activ height (shared with the mirror)
+RAIL_H = TAP_CNT_Y + R.Cnt_a + R.M1_c1     # Metal1 rail height over the tap contacts
 CW = R.Cnt_a + 2 * R.Cnt_c                 # Activ width (x) of a contact column
 HC = R.Cnt_a / 2                           # half contact
 WM1 = R.V1_a + 2 * R.V1_c                  # vertical Metal1 line width (holds a Via1)
@@ -60,6 +69,8 @@ MID_KEEP_P = max(R.NW_c, R.pSD_c, R.pSD_i)  # y_b -> PMOS Activ
 PC_KEEP = R.Cnt_e + HC                      # poly contact centre -> Activ
 END = R.snap_up(CW / 2 + R.Act_b / 2)      # cell x-edge -> first column centre
 TRACK_LO = R.snap_up(RAIL_H + R.M1_b + VIA_PAD)   # lowest Metal2 track with a via
+FEED_LO = R.snap_up(R.Mn_a / 2 + R.Mn_b / 2)      # lowest feed-through track (no via): Mn.b
+                                                  # to its image in the mirrored neighbour
 SUPPLY = ("VSS", "VDD")
 DP_MAX = 11
 EPS = 1e-9
@@ -115,38 +126,68 @@ class LeafLayout:
     orient: str = "R0"
     frame_width: float = 0.0                        # leaf-frame extent along x
     pitch: float = 0.0
+    reserve: tuple = ()                             # leaf-frame y of feed-through tracks
 
 
 # ---------------------------------------------------------------- pitch
-def bitcell_pitch(variant="8t_1w1r"):
-    """(width, height) of the bitcell's prBoundary as the bitcell generator draws it."""
+def cell_geometry(variant="8t_1w1r", cell=None):
+    """compact.layout_geometry of the bitcell (of `variant`, or `cell` when given)."""
     from ...cell import make_cell
-    from ...layout.bitcell import layout_geometry
-    g = layout_geometry(make_cell(variant))
+    from ...layout.compact import layout_geometry
+    return layout_geometry(cell if cell is not None else make_cell(variant))
+
+
+def bitcell_pitch(variant="8t_1w1r", cell=None):
+    """(width, height) of the compact bitcell's prBoundary."""
+    g = cell_geometry(variant, cell)
     return g["width"], g["height"]
 
 
+SLOT_ROWS = 4     # cell rows a row/gate leaf spans (a slot; rows are powers of two >= 4)
+
+
 def leaf_pitch(leaf, variant="8t_1w1r"):
-    """Row/gate leaves: the bitcell height. Column leaves: the smallest multiple of the bitcell
-    width (1..MAX_COLUMN_WIDTHS) the leaf routes in."""
+    """Row/gate leaves: SLOT_ROWS cell heights. Column leaves: the smallest multiple of the
+    bitcell width (1..MAX_COLUMN_WIDTHS) the leaf routes in."""
     w, h = bitcell_pitch(variant)
-    return column_pitch(leaf, w) if leaf.kind == "column" else h
+    if leaf.kind == "column":
+        return column_pitch(leaf, w)
+    return round(SLOT_ROWS * h, 6)
 
 
 MAX_COLUMN_WIDTHS = 4
 
 
-def column_pitch(leaf, w):
-    """Smallest k * w (k = 1..MAX_COLUMN_WIDTHS) in which column leaf `leaf` can be drawn."""
+def column_pitch(leaf, w, **kw):
+    """Smallest k * w (k = 1..MAX_COLUMN_WIDTHS) in which column leaf `leaf` can be drawn
+    (kw: pin_y / pin_edge / reserve as draw_leaf takes them, for k = 1)."""
     for k in range(1, MAX_COLUMN_WIDTHS + 1):
         try:
             ly = kdb.Layout()
             ly.dbu = R.DBU
-            draw_leaf(leaf, ly, ly.create_cell("t"), k * w, "R90")
+            draw_leaf(leaf, ly, ly.create_cell("t"), k * w, "R90", **(kw if k == 1 else {}))
             return k * w
         except ValueError:
             continue
     raise ValueError(f"leaf {leaf.name} does not fit {MAX_COLUMN_WIDTHS} bitcell widths")
+
+
+def track_grid(lo, hi, fixed, pitch=TRACK_PITCH):
+    """Track positions in [lo, hi] at >= pitch from each other and from every `fixed` y:
+    the gaps between fixed tracks filled at the pitch (centred)."""
+    fx = sorted(fixed)
+    pts = [(lo, False)] + [(f, True) for f in fx] + [(hi, False)]
+    out = []
+    for (a, fa), (b, fb) in zip(pts, pts[1:]):
+        a2 = a + pitch if fa else a
+        b2 = b - pitch if fb else b
+        a2, b2 = max(a2, lo), min(b2, hi)
+        if b2 < a2 - EPS:
+            continue
+        n = int((b2 - a2 + EPS) // pitch) + 1
+        off = R.snap_up((b2 - a2 - (n - 1) * pitch) / 2 - EPS) if n > 0 else 0.0
+        out += [round(a2 + off + i * pitch, 6) for i in range(n)]
+    return sorted(set(out))
 
 
 # ---------------------------------------------------------------- placement
@@ -301,7 +342,7 @@ def _contacts(lo, hi):
 class _Router:
     """Metal2 track per net, Metal1 per column; constraints checked on exact geometry."""
 
-    def __init__(self, Hc, ncols, anchors, xs, pins, pin_y, pin_edge, width):
+    def __init__(self, Hc, ncols, anchors, xs, pins, pin_y, pin_edge, width, reserve=()):
         self.Hc, self.anchors, self.xs, self.width = Hc, anchors, xs, width
         self.rails = [("VSS", 0.0, RAIL_H), ("VDD", Hc - RAIL_H, Hc)]
         nets = {}
@@ -312,14 +353,19 @@ class _Router:
         self.need = [n for n in nets if n not in SUPPLY and (len(nets[n]) > 1 or n in pins)]
         lo = TRACK_LO
         hi = Hc - TRACK_LO
-        k = int((hi - lo + EPS) // TRACK_PITCH)
-        off = R.snap_up((hi - lo - k * TRACK_PITCH) / 2 - EPS) if k >= 0 else 0
-        grid = [round(lo + off + i * TRACK_PITCH, 6) for i in range(k + 1)]
         self.fixed = {n: y for n, y in (pin_y or {}).items() if n in self.need}
         for n, y in self.fixed.items():
             if not (lo - EPS <= y <= hi + EPS):
                 raise ValueError(f"pin {n}: requested track y={y} outside [{lo}, {hi}]")
-        self.grid = [y for y in grid if all(abs(y - f) >= TRACK_PITCH - EPS for f in self.fixed.values())]
+        # feed-through tracks: full width, no net of this leaf, no via
+        self.reserve = sorted(round(y, 6) for y in reserve)
+        for y in self.reserve:
+            if not (FEED_LO - EPS <= y <= Hc - FEED_LO + EPS):
+                raise ValueError(f"feed-through track y={y} outside [{FEED_LO}, {Hc - FEED_LO}]")
+            for n, f in self.fixed.items():
+                if abs(f - y) < TRACK_PITCH - EPS:
+                    raise ValueError(f"pin {n}: track y={f} within the pitch of feed-through {y}")
+        self.grid = track_grid(lo, hi, list(self.fixed.values()) + self.reserve)
         self.pin_edge = pin_edge or {}
         self.iv = {n: self._interval(n) for n in self.need}
 
@@ -374,6 +420,10 @@ class _Router:
                                                  -(self.iv[n][1] - self.iv[n][0])))
         assign = {}
         by_track = {}
+        for k, y in enumerate(self.reserve):
+            ft = f"__feed{k}"
+            self.iv[ft] = (-1e9, 1e9)
+            by_track.setdefault(y, []).append(ft)
 
         def pref(n):
             ys = [(lo + hi) / 2 for c in self.cols[n] for m, lo, hi in self.anchors[c] if m == n]
@@ -414,6 +464,8 @@ class _Router:
         if not rec(0):
             raise ValueError(f"cannot route nets {order} on {len(self.grid)} Metal2 tracks "
                              f"in pitch {self.Hc}")
+        for k in range(len(self.reserve)):
+            del self.iv[f"__feed{k}"]
         return assign
 
 
@@ -440,11 +492,14 @@ class _Draw:
             self.cell.shapes(li).insert(reg)
 
 
-def draw_leaf(leaf, ly, cell, pitch, orient="R0", pin_y=None, pin_edge=None) -> LeafLayout:
+def draw_leaf(leaf, ly, cell, pitch, orient="R0", pin_y=None, pin_edge=None,
+              reserve=()) -> LeafLayout:
     """Draw `leaf` into `cell` of layout `ly` at cell height `pitch` (leaf frame), then orient.
 
     pin_y: net -> leaf-frame y of its Metal2 track (e.g. a wordline's y in the bitcell);
-    pin_edge: net -> 'left'/'right'/'both': run that net's track to the cell edge(s)."""
+    pin_edge: net -> 'left'/'right'/'both': run that net's track to the cell edge(s);
+    reserve: leaf-frame y's of feed-through Metal2 tracks kept free across the whole leaf
+    (another leaf's wordline or bitline passes there; the caller draws it)."""
     Hc = pitch
     yN = R.snap_up(TAP_H + ROW_KEEP)
     yP = round(Hc - yN, 6)
@@ -494,7 +549,8 @@ def draw_leaf(leaf, ly, cell, pitch, orient="R0", pin_y=None, pin_edge=None) -> 
             f = s.col.n or s.col.p
             anchors[i].append((f.g, y_pc - CNT_M1_HALF, y_pc + CNT_M1_HALF))
 
-    router = _Router(Hc, len(slots), anchors, xs, set(leaf.pins) - set(SUPPLY), pin_y, pin_edge, width)
+    router = _Router(Hc, len(slots), anchors, xs, set(leaf.pins) - set(SUPPLY), pin_y, pin_edge,
+                     width, reserve)
     assign = router.solve()
 
     d = _Draw(ly, cell)
@@ -590,7 +646,7 @@ def draw_leaf(leaf, ly, cell, pitch, orient="R0", pin_y=None, pin_edge=None) -> 
         cell.transform(t)
     out = LeafLayout(leaf.name, round((t * kdb.DBox(0, 0, width, Hc)).width(), 6),
                      round((t * kdb.DBox(0, 0, width, Hc)).height(), 6), orient=orient,
-                     frame_width=width, pitch=Hc, tracks=dict(assign))
+                     frame_width=width, pitch=Hc, tracks=dict(assign), reserve=tuple(reserve))
     layer_of = {n: ("Metal1" if n in SUPPLY else "Metal2") for n in pins}
     for net, (x1, y1, x2, y2) in pins.items():
         b = t * kdb.DBox(x1, y1, x2, y2)
@@ -614,11 +670,11 @@ def _grow(net, lo, hi, others, Hc):
 
 
 def layout_leaf(leaf, pitch=None, orient=None, out_dir=Path("build/macro/leaf"),
-                variant="8t_1w1r", pin_y=None, pin_edge=None):
+                variant="8t_1w1r", pin_y=None, pin_edge=None, reserve=()):
     """Draw `leaf` alone into out_dir/<name>.gds; returns (gds path, LeafLayout).
 
-    pitch: cell height in the leaf frame; default from the bitcell of `variant` (height for
-    'row' and 'gate' leaves, width for 'column' leaves). orient: default 'R90' for 'column'
+    pitch: cell height in the leaf frame; default from the compact bitcell of `variant`
+    (SLOT_ROWS cell heights for 'row' and 'gate' leaves, width for 'column' leaves). orient: default 'R90' for 'column'
     leaves (rails along the column), 'R0' otherwise."""
     if pitch is None:
         pitch = leaf_pitch(leaf, variant)
@@ -629,7 +685,7 @@ def layout_leaf(leaf, pitch=None, orient=None, out_dir=Path("build/macro/leaf"),
     ly = kdb.Layout()
     ly.dbu = R.DBU
     cell = ly.create_cell(leaf.name)
-    g = draw_leaf(leaf, ly, cell, pitch, orient, pin_y=pin_y, pin_edge=pin_edge)
+    g = draw_leaf(leaf, ly, cell, pitch, orient, pin_y=pin_y, pin_edge=pin_edge, reserve=reserve)
     path = out_dir / f"{leaf.name}.gds"
     ly.write(str(path))
     return path, g

@@ -1,20 +1,38 @@
 """Layout of the whole register-file macro from its structured description
-(flenbit.macro.assembly.build): placement by construction, inter-block nets by the maze router.
+(flenbit.macro.assembly.build) on the compact bitcell (flenbit.layout.compact): placement by
+construction, inter-block nets by the maze router.
 
-Floor plan (x right, y up; the bitcell array's lower left at the origin):
+Floor plan (x right, y up; the array's lower tap row at y = 0, its left edge at x = 0):
 
-    [W row drivers] gap [ bitcell array R x C ] gap [R row drivers] gap [replica driver | replica column]
-                        [ column periphery levels (per port, per column leaf; 1 or 2 bitcell
-                          widths per leaf, 2-wide leaves staggered on two levels)          ]
+    [VDD strap][row-leaf groups of the left ports] [tap row / bitcell array R x C / tap row]
+        [right ports' row-leaf groups][VSS strap] [replica driver | replica column] ...
+                        [ column periphery: one level per (port, leaf kind), one leaf per
+                          column, one cell width each, levels abutting            ]
+                        [ VDD bus (Metal2), VSS bus (Metal1)                      ]
     [ predecoders ]     [ kit standard-cell rows: input latches, clock and read/write control ]
-    macro pins (Metal3) along the bottom edge; VDD strap at the left, VSS strap at the right
+    macro pins (Metal3) along the bottom edge; Metal5 VDD/VSS stripes at the top and bottom
 
-Made by construction: the array (mirrored tiling, rails and wordlines by abutment), the row
-drivers beside it (their rails bridged to the array's, the wordline output jogged on Metal2 to
-the wordline in the gap), the column periphery levels (rails along the column edges, joined per
-level by Metal2 straps in the gaps between levels), the standard-cell rows, the power straps and
-the macro pin stubs. Everything else (bitlines to the column leaves, predecoded lines, control,
-data, power between the blocks) is routed by `route.Router` on Metal2-Metal5.
+Row leaves. A compact row (~1.1 um) holds no transistor row pair, so a row leaf spans a slot of
+SLOT_ROWS cell rows and drives one of its two middle rows: the slot edges sit between the two
+closest wordlines of the port (mirrored rows), which keeps every driven wordline TRACK_LO from
+the leaf rails. Two slot grids staggered by two rows (groups 0 and 1, GROUP_GAP apart) and two
+drivers side by side per slot drive every row. Each driver's wordline is its own Metal2 track at
+its row's wordline y; the other wordlines of the port (and of the ports further out on that
+side) cross it on reserved feed-through tracks; beside the array a Via2 takes each wordline up
+to the cell's Metal3 wordline (`g["wl_y"]`). Supply: a group's rails run to Metal1 spines on
+both sides (VSS / VDD, the outermost to the macro's VDD strap on the left and VSS strap on the
+right), the array's lower tap-row Metal3 rails to the array-side spines (left VSS, right VDD),
+every spine down to the periphery buses.
+
+Columns. Bitlines leave the array's lower tap row on Metal2 (`g["tracks"]`); the router joins
+them to the column leaves' pins. Column leaves are one cell width (`compact.layout_geometry`
+width), mirrored like the cell columns, so their rails meet on the column edges: VDD on even,
+VSS on odd edges, continuous through the abutting levels down to the VDD (Metal2) and VSS
+(Metal1) buses, which run to the Metal3 trunks under the straps.
+
+Replica columns (one per read port) right of the VSS strap: its driver is a row leaf beside the
+accessed (far) row, the cells' tied wordlines and bitlines get a Via2 onto the cell's own Metal2
+supply line or the tap row's Metal3 rail of their net; its foot leaves sit under it.
 """
 from __future__ import annotations
 
@@ -25,9 +43,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ...layout import compact as CP
 from ...layout import rules as R
 from ...layout.array import _trans as cell_trans
-from ...layout.bitcell import RAIL_H as CELL_RAIL_H, VDD_RAIL_H, draw_cell
 from .. import assembly as A
 from . import leaf as LL
 from .route import Net, Router, RouteError, Terminal, grid_lines, WIRE_END, HW, PITCH
@@ -40,17 +58,26 @@ NW_b = R.NW_b
 # gaps (um) derived from rules: two NWells, each NW_e beyond its cell edge, NW_b apart
 ROW_GAP = R.snap_up(2 * R.NW_e + NW_b)
 BLOCK_GAP = R.snap_up(4 * (R.Mn_a + R.Mn_b))          # routing room between blocks
-LEVEL_GAP = R.snap_up(2 * R.NW_e + NW_b + 2 * (R.Mn_a + R.Mn_b))
-STRAP_W = R.Mn_a
-TIE_STAGGER = 2 * PITCH      # replica wordline tie stubs: end offset per wordline
 STD_SITE = 0.48              # kit standard-cell site width (um)
 STD_GAPS = (0.0, 2 * STD_SITE)   # gaps between standard cells tried in turn (placement retry)
 PINS_PER_CHANNEL_TRACK = 8  # one more routing track under the standard cells per 8 pins
-# extra gap on a side with two ports' row drivers: the inner port's wordline jogs and the outer
-# port's wordline stubs with their Via2 side by side
-OUTER_WL_ROOM = R.snap_up(2 * (R.Mn_a + R.Mn_b) + 2 * WIRE_END)
 PIN_LEN = R.snap_up(R.Mn_d / R.Mn_a) + 0.28
 EPS = 1e-6
+SLOT_ROWS = LL.SLOT_ROWS    # cell rows per row-leaf slot; its drivers sit in its middle two rows
+if SLOT_ROWS != 4:          # two staggered grids x two middle rows cover every row only so
+    raise ValueError(f"leaf.SLOT_ROWS={SLOT_ROWS}: the row-driver floor plan needs 4")
+SPINE_W = R.snap_up(2 * LL.RAIL_H)          # Metal1 supply spine beside a row-leaf group
+# gap between two row-leaf groups: the leaves' NWells (NW_e beyond their edges) NW_b apart, and
+# two spines (the outer group's VSS, the inner group's VDD) between the rail ends
+GROUP_GAP = R.snap_up(max(2 * R.NW_e + R.NW_b, 3 * R.M1_b + 2 * SPINE_W))
+TOP_GAP = R.snap_up(R.NW_b + R.NW_e + R.Vn_a + 2 * R.Vn_c1)   # array foot -> first level
+BL_STUB = R.snap_up(TOP_GAP / 2 + R.Vn_a / 2 + R.Vn_c1)      # bitline Metal2 below the array
+BUS_W = R.snap_up(2 * LL.RAIL_H)            # periphery VSS bus height (Metal1)
+# periphery VDD bus height (Metal2): below the wide-metal width Mn.e.w, so the router's Mn.b
+# space to it holds (a wide Metal2 would need Mn.e)
+BUS_W2 = round(math.ceil(R._r("Mn_e_w") / (2 * R.GRID) - 1) * 2 * R.GRID, 6)
+BUS_GAP = R.snap_up(max(R.M1_b, R.Mn_b) + R.V1_a / 2 + R.V1_c1)
+STRAP_W = R.snap_up(2 * LL.RAIL_H)          # VDD / VSS Metal1 straps (macro power pins)
 
 
 @dataclass
@@ -98,6 +125,7 @@ class MacroLayout:
         self.soft = set()          # known shapes that never block their own net (pin stubs)
         self.pwr_stripes = []      # (net, DBox) of the Metal5 power stripes (PDN pins)
         self.pwr_stacks = {}       # name -> (x, y) of the via stacks onto the stripes
+        self.variants = {}         # leafv key -> (cell, LeafLayout)
 
     # ------------------------------------------------------------ drawing helpers
     def box(self, layer, x1, y1, x2, y2, net=None):
@@ -121,23 +149,43 @@ class MacroLayout:
         c = self.m.cell
         if c.name not in self.leafcell:
             cc = self.ly.create_cell(c.name)
-            self.cellgeo = draw_cell(c, self.ly, cc)
+            self.cellgeo = CP.draw_cell(c, self.ly, cc)
+            sc = self.ly.create_cell(c.name + "_strap")
+            self.strapgeo = CP.draw_strap(self.cellgeo, self.ly, sc)
             self.leafcell[c.name] = cc
-        return self.leafcell[c.name]
-
-    def leaf(self, name, kind_pitch=None, pin_edge=None):
-        if name not in self.leafcell:
-            lf = self.m.leaves[name]
-            cc = self.ly.create_cell(name)
-            pitch = kind_pitch or self.pitch_of(lf)
-            g = LL.draw_leaf(lf, self.ly, cc, pitch, "R90" if lf.kind == "column" else "R0",
-                             pin_edge=pin_edge)
-            self.leafcell[name] = cc
-            self.leafgeo[name] = g
-        return self.leafcell[name], self.leafgeo[name]
+            self.leafcell[c.name + "_strap"] = sc
+        return self.leafcell[c.name], self.leafcell[c.name + "_strap"]
 
     def pitch_of(self, lf):
-        return LL.column_pitch(lf, self.W) if lf.kind == "column" else self.H
+        if lf.kind == "column":
+            p = LL.column_pitch(lf, self.W)
+            if p > self.W + EPS:
+                raise ValueError(f"column leaf {lf.name} needs {p / self.W:.0f} cell widths; "
+                                 f"the compact periphery takes one (cell width {self.W})")
+            return p
+        return self.P
+
+    def leafv(self, name, orient="R0", pin_y=None, pin_edge=None, reserve=()):
+        """A leaf drawn with its own tracks (pin_y, reserve): one GDS cell per distinct set,
+        named <leaf>_t<n> (a leaf with tracks of its own never keeps the plain name, so the LVS
+        alignment flattens all its copies and the schematic's leaf alike and compares their
+        devices at the top; a plain leaf keeps its name and is compared as a cell)."""
+        lf = self.m.leaves[name]
+        pitch = self.pitch_of(lf)
+        key = (name, orient, tuple(sorted((pin_y or {}).items())),
+               tuple(sorted((pin_edge or {}).items())), tuple(sorted(round(y, 6) for y in reserve)))
+        if key not in self.variants:
+            n = sum(1 for k in self.variants if k[0] == name)
+            cname = f"{name}_t{n}" if (pin_y or reserve) else name
+            cc = self.ly.create_cell(cname)
+            g = LL.draw_leaf(lf, self.ly, cc, pitch, orient, pin_y=pin_y, pin_edge=pin_edge,
+                             reserve=reserve)
+            self.variants[key] = (cc, g)
+        return self.variants[key]
+
+    def leaf(self, name, kind_pitch=None, pin_edge=None):
+        return self.leafv(name, "R90" if self.m.leaves[name].kind == "column" else "R0",
+                          pin_edge=pin_edge)
 
     def stdcell(self, name):
         if name not in self.leafcell:
@@ -159,6 +207,14 @@ class MacroLayout:
             p.pins[pn] = (layer, tb, "h" if tb.width() >= tb.height() else "v")
         self.placed[inst] = p
         return p
+
+
+def _v1(ML, x, y):
+    ML.box("Via1", x - R.V1_a / 2, y - R.V1_a / 2, x + R.V1_a / 2, y + R.V1_a / 2)
+
+
+def _v2(ML, x, y):
+    ML.box("Via2", x - R.Vn_a / 2, y - R.Vn_a / 2, x + R.Vn_a / 2, y + R.Vn_a / 2)
 
 
 def _leaf_pins(g: LL.LeafLayout):
@@ -194,327 +250,437 @@ def _std_pins(ly, cc):
 LAYOUT_FAULTS = ("short_decoder_outputs",)
 
 
+def _slot_base(wly, rows):
+    """Row index b0 (0 or 1) of the slot boundaries of a port: the row edge between the two
+    closest wordlines of the port (mirrored rows put them 2 x (edge distance) apart), so each
+    driver's own wordline track keeps TRACK_LO from the leaf rails."""
+    d_even = abs(wly(0) - wly(-1))
+    d_odd = abs(wly(1) - wly(0))
+    return 0 if d_even <= d_odd else 1
+
+
+def _row_block(ML, m, p, wls_through, x_inner, side, Y0, wl_y, log):
+    """Place the row drivers of port p in two staggered groups of SLOT_ROWS-row slots (each
+    slot: the drivers of its two middle rows side by side), from x_inner outwards on `side`.
+    Returns dict(x_out (outer edge), groups [(x1, x2, rails)], wl (row -> (net, y, x_pin_edge)))."""
+    H, P = ML.H, ML.P
+    insts = sorted([i for i in m.by_group("row") if i.port == p.tag], key=lambda i: i.row)
+    a_wl = m.cell.access[p.index].wl
+    b0 = _slot_base(lambda r: wl_y(a_wl, r), m.rows)
+    sgn = -1 if side == "L" else 1
+    out = {"groups": [], "wl": {}}
+    x = x_inner
+    place = {}
+    for i in insts:
+        r = i.row
+        s = 0 if (r - b0) % SLOT_ROWS in (1, 2) else 1
+        sb = r - ((r - b0 - 2 * s) % SLOT_ROWS)
+        j = r - sb            # 1 or 2
+        place[r] = (s, sb, j)
+    # a slot with one driver (at the ends of the array) puts it in the inner column, so no two
+    # leaves of a group touch only at a corner
+    n_in = {}
+    for r, (s, sb, j) in place.items():
+        n_in[(s, sb)] = n_in.get((s, sb), 0) + 1
+    place = {r: (s, sb, j if n_in[(s, sb)] == 2 else 1, j) for r, (s, sb, j) in place.items()}
+    w = None
+    for s in (0, 1):
+        mine = {r: v for r, v in place.items() if v[0] == s}
+        if not mine:
+            continue
+        sbs = sorted({v[1] for v in mine.values()})
+        q0 = sbs[0]
+        # leaf cells
+        cells = {}
+        for r, (_, sb, j, _j) in mine.items():
+            yb = Y0 + sb * H
+            mir = ((sb - q0) // SLOT_ROWS) % 2 == 1
+            def lf_y(y):
+                yl = y - yb
+                return round(P - yl if mir else yl, 6)
+            own = lf_y(wl_y(a_wl, r))
+            res = []
+            for wl in wls_through:
+                for rr in range(sb - 1, sb + SLOT_ROWS + 1):
+                    yy = lf_y(wl_y(wl, rr))
+                    if 0 < yy < P and abs(yy - own) > EPS:
+                        res.append(yy)
+            inst = next(ii for ii in insts if ii.row == r)
+            cc, g = ML.leafv(inst.cell, "R0", pin_y={"WL": own}, pin_edge={"WL": "right"},
+                             reserve=sorted(set(res)))
+            cells[r] = (inst, cc, g, yb, mir, j)
+        gw = max(v[2].width for v in cells.values())
+        w = gw if w is None else max(w, gw)
+        # two columns: j=1 inner, j=2 outer
+        xcol = {1: x if side == "R" else x - gw, 2: x + gw if side == "R" else x - 2 * gw}
+        for r, (inst, cc, g, yb, mir, j) in sorted(cells.items()):
+            x0 = xcol[j]
+            tr = _place_trans(x0, yb, g.width, P, mx=(side == "R"), my=mir)
+            pl = ML.insert(inst.name, inst.cell, cc, tr, g.width, P, _leaf_pins(g))
+            _, pb, _ = pl.pins["WL"]
+            out["wl"][r] = (inst.nets["WL"], pb.center().y, pb.right if side == "L" else pb.left)
+            ML.done_by_construction.add((inst.name, "WL"))
+            for pn, (layer, b, o) in pl.pins.items():
+                if pn in ("WL", "VDD", "VSS"):
+                    continue
+                net = inst.nets[pn]
+                ML.known.append((layer, b, net))
+                yc = b.center().y
+                xs_ = _along(b.left, b.right)
+                ML.term(net, [Terminal(x_, yc, 3, 2) for x_ in xs_] + [Terminal(x_, yc, 2) for x_ in xs_])
+        # rails of the group: slot edges, VSS at even ones (slot q0 unmirrored)
+        n_sl = (sbs[-1] - q0) // SLOT_ROWS + 1
+        rails = []
+        for e in range(n_sl + 1):
+            y = Y0 + (q0 + e * SLOT_ROWS) * H
+            rails.append(("VSS" if e % 2 == 0 else "VDD", y, e == 0, e == n_sl))
+        x1, x2 = (x, x + 2 * gw) if side == "R" else (x - 2 * gw, x)
+        out["groups"].append((x1, x2, rails))
+        x = x2 + GROUP_GAP if side == "R" else x1 - GROUP_GAP
+    out["x_out"] = x - GROUP_GAP if side == "R" else x + GROUP_GAP
+    return out
+
+
+def _rail_box(ML, x1, x2, y, first, last):
+    """A group rail (slot edge y) from x1 to x2 (the whole group width and on to a spine)."""
+    h = LL.RAIL_H
+    lo = y if first else y - h
+    hi = y if last else y + h
+    if first:
+        hi = y + h
+    if last:
+        lo = y - h
+    ML.box("Metal1", min(x1, x2), lo, max(x1, x2), hi)
+    return lo, hi
+
+
 def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap=0.0):
     ML = MacroLayout(m)
     cell = m.cell
-    bc = ML.bitcell()
-    cg = ML.cellgeo
-    W, H = cg["width"], cg["height"]
-    ML.W, ML.H = W, H
+    bc, sc = ML.bitcell()
+    cg, sg = ML.cellgeo, ML.strapgeo
+    W, H, HT = cg["width"], cg["height"], sg["height"]
+    P = round(SLOT_ROWS * H, 6)
+    ML.W, ML.H, ML.P = W, H, P
     rows, cols = m.rows, m.cols
-    w_db, h_db = int(round(W / R.DBU)), int(round(H / R.DBU))
+    rps = CP.rows_per_strap(cg, HT)
+    if rows > rps:
+        raise ValueError(f"rows={rows}: more than one tap-row span ({rps} rows) is not laid out")
+    w_db, h_db, ht_db = (int(round(v / R.DBU)) for v in (W, H, HT))
+    Y0 = HT                              # row 0's lower edge (tap row below it from y = 0)
+    AT = Y0 + rows * H                   # top of the last row (top tap row above it)
+    AH = AT + HT
+    AW = cols * W
 
     def wl_y(wl, r):
-        yc = cg["bands"]["WL:" + wl].y
-        return (r + 1) * H - yc if r % 2 else r * H + yc
+        yc = cg["wl_y"][wl]
+        return Y0 + r * H + (H - yc if r % 2 else yc)
 
     def bl_x(bl, c, x0=0.0):
         xt = cg["tracks"][bl]
         return x0 + ((c + 1) * W - xt if c % 2 else c * W + xt)
 
+    # Metal2 of the cell beyond its x edges (wordline head bars): the wordline's Via2 keeps clear
+    m2_out = max([0.0] + [max(-r.x1, r.x2 - W) for r in cg["rects"] if r.layer == "Metal2"])
+    VIA_OFF = R.snap_up(m2_out + R.Mn_b + R.Vn_a / 2 + R.Vn_c1)
+
     # ---------------------------------------------------------------- array
+    for c in range(cols):
+        for y in (0, int(round(AT / R.DBU))):
+            t = kdb.Trans(kdb.Trans.M90, (c + 1) * w_db, y) if c % 2 else kdb.Trans(0, False, c * w_db, y)
+            ML.top.insert(kdb.CellInstArray(sc.cell_index(), t))
     for i in m.by_group("array"):
-        t = cell_trans(i.row, i.col, w_db, h_db)
+        t = kdb.Trans(kdb.Vector(0, ht_db)) * cell_trans(i.row, i.col, w_db, h_db)
         ML.top.insert(kdb.CellInstArray(bc.cell_index(), t))
-    AW, AH = cols * W, rows * H
-    nets_of = {i.name: i.nets for i in m.insts}
-    # bitline terminals at the foot of each column (row 0)
     a_insts = {(i.row, i.col): i for i in m.by_group("array")}
-    bl_names = [b for p in cell.access for b in (p.bl, p.blb) if b]
+    bl_names = list(cg["tracks"])
     for c in range(cols):
         nets = a_insts[(0, c)].nets
         for bl in bl_names:
             x = bl_x(bl, c)
-            ML.known.append(("Metal3", kdb.DBox(x - HW, 0, x + HW, AH), nets[bl]))
-            ML.term(nets[bl], [Terminal(x, 0.5 * H - 0.2, 3), Terminal(x, 0.25 * H, 3)])
+            b = ML.box("Metal2", x - HW, -BL_STUB, x + HW, 0.0, nets[bl])
+            ML.term(nets[bl], [Terminal(x, R.snap_up(-BL_STUB + R.Vn_a / 2 + R.Vn_c1), 3, 2)])
+    log(f"array placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- row drivers
-    # ports alternate sides (W left, R0 right, R1 left, ...); the first port of a side sits next
-    # to the array (its wordlines joined by construction), a second one further out (its
-    # wordlines routed over the inner drivers by the router to a Metal2 stub at the array edge)
+    # the array-side gap: leaf NWell to the cells' Activ (ROW_GAP) and the spine between the
+    # leaves' rail ends and the cells' Metal1
+    m1_out = max([0.0] + [max(-r.x1, r.x2 - W) for r in cg["rects"] if r.layer == "Metal1"])
+    ARRAY_GAP = R.snap_up(max(ROW_GAP, m1_out + 2 * R.M1_b + SPINE_W, VIA_OFF + R.Vn_a / 2
+                              + R.Vn_c1))
     port_side = {}
     for k, p in enumerate(m.ports):
         port_side[p.tag] = "L" if k % 2 == 0 else "R"
-    n_side = {s_: sum(1 for p in m.ports if port_side[p.tag] == s_
-                      and any(i.port == p.tag for i in m.by_group("row"))) for s_ in "LR"}
-    gap = {s_: ROW_GAP + (OUTER_WL_ROOM if n_side[s_] > 1 else 0.0) for s_ in "LR"}
-    side_count = {"L": 0, "R": 0}
-    side_edge = {"L": -gap["L"], "R": AW + gap["R"]}
-    row_x = {}
-    for p in m.ports:
-        s = port_side[p.tag]
-        insts = [i for i in m.by_group("row") if i.port == p.tag]
-        if not insts:
+    row_ports = [p for p in m.ports if any(i.port == p.tag for i in m.by_group("row"))]
+    blocks = {}
+    wl_ends = {}          # (port, row) -> (net, y, x of the leaf pin's array-side end)
+    groups_all = {"L": [], "R": []}
+    for s_ in "LR":
+        sgn = -1 if s_ == "L" else 1
+        x_in = -ARRAY_GAP if s_ == "L" else AW + ARRAY_GAP
+        ps = [p for p in row_ports if port_side[p.tag] == s_]
+        for k, p in enumerate(ps):
+            # wordlines crossing this block: its own and those of the ports further out
+            through = [m.cell.access[q.index].wl for q in ps[k:]]
+            blk = _row_block(ML, m, p, through, x_in, s_, Y0, wl_y, log)
+            blocks[p.tag] = blk
+            groups_all[s_] += blk["groups"]
+            wl_ends.update({(p.tag, r): v for r, v in blk["wl"].items()})
+            x_in = blk["x_out"] + sgn * GROUP_GAP
+    # wordlines: Metal2 from the leaf pin's array-side end to a Via2 beside the array, Metal3
+    # onto the cell's wordline
+    for (tag, r), (net, y, xe) in sorted(wl_ends.items()):
+        s_ = port_side[tag]
+        pad = R.Vn_a / 2 + R.Vn_c1
+        if s_ == "L":
+            xv = -VIA_OFF
+            ML.box("Metal2", xe - EPS, y - HW, xv + pad, y + HW, net)
+            ML.box("Metal3", xv - pad, y - HW, 0.0, y + HW, net)
+        else:
+            xv = AW + VIA_OFF
+            ML.box("Metal2", xv - pad, y - HW, xe + EPS, y + HW, net)
+            ML.box("Metal3", AW, y - HW, xv + pad, y + HW, net)
+        _v2(ML, xv, y)
+        # the planted decoder short's bar: in the gap, one space off the via's pad
+        xf = xv + (1 if s_ == "R" else -1) * (pad + R.Mn_b + HW)
+        ML.wl_jogs[(tag, r)] = (R.snap_up(xf) if s_ == "R" else -R.snap_up(-xf), y, xv)
+    # supply of the row-leaf groups. Per side, groups from the array outwards: a group's
+    # inner rails (left: VSS, right: VDD) run to the spine on its inner side (the array-side
+    # spine for the first group), its outer rails to the spine on its outer side or, for the
+    # outermost group, to the macro's VDD (left) / VSS (right) strap.
+    spine_list = []      # (net, x, [(y_lo, y_hi) of the rails it joins])
+    strap_x = {}
+    for s_ in "LR":
+        grs = sorted(groups_all[s_], key=lambda gr: abs((gr[0] + gr[1]) / 2 - AW / 2))
+        if not grs:
             continue
-        # all row leaves of a port share the widest leaf's width slot
-        geos = [ML.leaf(i.cell, pin_edge={"WL": "right"})[1] for i in insts]
-        wl_w = max(g.width for g in geos)
-        k = side_count[s]
-        side_count[s] += 1
-        if k > 1:
-            raise NotImplementedError("more than two ports' row drivers on one side")
-        x0 = side_edge[s] - wl_w if s == "L" else side_edge[s]
-        side_edge[s] = x0 - ROW_GAP if s == "L" else x0 + wl_w + ROW_GAP
-        row_x[p.tag] = (x0, x0 + wl_w)
-        a_wl = cell.access[p.index].wl
-        xa = 0.0 if s == "L" else AW
-        for i in insts:
-            cc, g = ML.leaf(i.cell)
-            r = i.row
-            mx = s == "R"
-            x = x0
-            tr = _place_trans(x, r * H, g.width, H, mx=mx, my=r % 2 == 1)
-            pl = ML.insert(i.name, i.cell, cc, tr, g.width, H, _leaf_pins(g))
-            _, pb, _ = pl.pins["WL"]
-            ywl = wl_y(a_wl, r)
-            yt = pb.center().y
-            xe = pb.right if s == "L" else pb.left
-            net = i.nets["WL"]
-            if k == 0:
-                # wordline: the leaf's WL track runs to its array-side edge; jog in the gap
-                xm = R.snap_up(xe + (1 if s == "L" else -1) * R.Mn_b + HW) if n_side[s] > 1 \
-                    else R.snap_up((xe + xa) / 2 - EPS)
-                ML.box("Metal2", xe, yt - HW, xm + HW if s == "L" else xm - HW, yt + HW, net)
-                ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
-                ML.box("Metal2", xm - HW if s == "L" else xm + HW, ywl - HW, xa, ywl + HW, net)
-                ML.wl_jogs[(p.tag, r)] = (xm, ywl, xa)
+        sgn = -1 if s_ == "L" else 1
+        inner_net, outer_net = ("VSS", "VDD") if s_ == "L" else ("VDD", "VSS")
+        off = R.M1_b + SPINE_W / 2
+        for gi, (x1, x2, rails) in enumerate(grs):
+            xin_e, xout_e = (x2, x1) if s_ == "L" else (x1, x2)
+            xs_in = xin_e - sgn * off
+            ys = [_rail_box(ML, xout_e, xs_in, y, f, l) for net, y, f, l in rails if net == inner_net]
+            spine_list.append((inner_net, xs_in, ys))
+            last = gi + 1 == len(grs)
+            xs_out = xout_e + sgn * (BLOCK_GAP / 2 if last else off)
+            ys = [_rail_box(ML, xin_e, xs_out, y, f, l) for net, y, f, l in rails if net == outer_net]
+            if last:
+                strap_x[outer_net] = (xs_out, ys)
             else:
-                # outer port: a Metal2 stub from the array edge; the router joins the leaf's WL
-                # pin to the stub's end (over the inner drivers, Metal3/Metal4)
-                xt = R.snap_up(xa - (1 if s == "L" else -1) * (WIRE_END + R.Mn_b + HW))
-                xs_ = xt - WIRE_END if s == "L" else xt + WIRE_END
-                ML.box("Metal2", xs_, ywl - HW, xa, ywl + HW, net)
-                ML.term(net, [Terminal(xt, ywl, 3, 2)])
-                ML.term(net, [Terminal(x_, yt, 3, 2) for x_ in _along(pb.left, pb.right)])
-                ML.known.append(("Metal2", pb, net))
-            ML.done_by_construction.add((i.name, "WL"))
-            # rails across the gap (cell rails: VSS RAIL_H at the row's VSS edge, VDD VDD_RAIL_H)
-            gx1, gx2 = (x + g.width, 0.0) if s == "L" else (AW, x)
-            vss_y = r * H if r % 2 == 0 else (r + 1) * H
-            vdd_y = (r + 1) * H if r % 2 == 0 else r * H
-            sg = 1 if r % 2 == 0 else -1
-            ML.box("Metal1", gx1, vss_y, gx2, vss_y + sg * CELL_RAIL_H)
-            ML.box("Metal1", gx1, vdd_y, gx2, vdd_y - sg * VDD_RAIL_H)
-            for pn, (layer, b, o) in pl.pins.items():
-                if pn in ("WL", "VDD", "VSS"):
-                    continue
-                ML.known.append((layer, b, i.nets[pn]))
-                yc = b.center().y
-                if k == 0:
-                    ML.term(i.nets[pn], [Terminal(b.center().x, yc, 3, 2), Terminal(b.center().x, yc, 2)])
-                else:
-                    # outer port: its pins share the leaf with the routed wordline's vias, so
-                    # they get several access points along the track
-                    xs_ = _along(b.left, b.right)
-                    ML.term(i.nets[pn], [Terminal(x_, yc, 3, 2) for x_ in xs_]
-                            + [Terminal(x_, yc, 2) for x_ in xs_])
-    # power straps of the array + row drivers: VDD on the left, VSS on the right
-    xl = min([v[0] for v in row_x.values()] + [0.0]) - BLOCK_GAP / 2
-    xr = max([v[1] for v in row_x.values()] + [AW]) + BLOCK_GAP / 2
-    left_edge = min([v[0] for v in row_x.values()] + [0.0])
-    right_edge = max([v[1] for v in row_x.values()] + [AW])
-    strap = R.snap_up(2 * CELL_RAIL_H)
-    vdd_rows = [(2 * k + 1) * H for k in range(rows // 2)]
-    vss_rows = [2 * k * H for k in range(rows // 2 + 1)]
-    for y in vdd_rows:
-        ML.box("Metal1", xl, y - VDD_RAIL_H, left_edge, y + VDD_RAIL_H)
-    ML.box("Metal1", xl - strap, vdd_rows[0] - VDD_RAIL_H, xl, vdd_rows[-1] + VDD_RAIL_H)
-    for y in vss_rows:
-        lo = y - CELL_RAIL_H if y > 0 else y
-        hi = y + CELL_RAIL_H if y < AH - EPS else y
-        ML.box("Metal1", right_edge, lo, xr, hi)
-    ML.box("Metal1", xr, 0.0, xr + strap, AH)
-    ML.vdd_strap = (xl - strap / 2, vdd_rows[0], vdd_rows[-1])
-    ML.vss_strap = (xr + strap / 2, 0.0, AH)
+                spine_list.append((outer_net, xs_out, ys))
+    for net, x, ys in spine_list:
+        ML.box("Metal1", x - SPINE_W / 2, min(a for a, _ in ys), x + SPINE_W / 2, max(b for _, b in ys))
     log(f"array + row drivers placed ({time.time() - ML.t0:.1f} s)")
+    ML._spines = spine_list
+
+    # ---------------------------------------------------------------- power straps (macro pins)
+    # VDD strap (Metal1) left of the outermost left group, VSS strap right of the outermost
+    # right group; the array's tap-row Metal3 rails join the array-side spines
+    x_vdd, ys_vdd = strap_x["VDD"]
+    x_vss, ys_vss = strap_x["VSS"]
+    sr = sg["rail_y"]
+    arr_sp = {}
+    for net, x, ys in spine_list:
+        if net == "VSS" and x < 0 and (net not in arr_sp or x > arr_sp[net][0]):
+            arr_sp[net] = (x, ys)
+        if net == "VDD" and x > AW and (net not in arr_sp or x < arr_sp[net][0]):
+            arr_sp[net] = (x, ys)
+    for net in ("VSS", "VDD"):
+        xs_, ys = arr_sp[net]
+        y = sr[net]
+        x1, x2 = (xs_, 0.0) if net == "VSS" else (AW, xs_)
+        ML.box("Metal3", x1 - (WIRE_END if net == "VSS" else 0.0), y - HW,
+               x2 + (WIRE_END if net == "VDD" else 0.0), y + HW, net)
+        _stack12(ML, xs_, y, net)
+        lo = min(a for a, _ in ys)
+        if y - SPINE_W / 2 < lo:
+            ML.box("Metal1", xs_ - SPINE_W / 2, y - SPINE_W / 2, xs_ + SPINE_W / 2, lo)
+        ys.append((y - SPINE_W / 2, y + SPINE_W / 2))
+    # the straps run the height of the array and its row drivers (a pin for a hook-up)
+    blk_lo = min([y for _, _, rl in groups_all["L"] + groups_all["R"] for _, y, _, _ in rl] + [0.0])
+    blk_hi = max([y for _, _, rl in groups_all["L"] + groups_all["R"] for _, y, _, _ in rl] + [AH])
+    ys_vdd.append((blk_lo, blk_hi))
+    ys_vss.append((blk_lo, blk_hi))
+    ML.vdd_strap = (x_vdd, min(a for a, _ in ys_vdd), max(b for _, b in ys_vdd))
+    ML.vss_strap = (x_vss, min(a for a, _ in ys_vss), max(b for _, b in ys_vss))
+    left_edge = x_vdd - STRAP_W / 2 - BLOCK_GAP / 2
+    right_edge = x_vss + STRAP_W / 2
 
     # ---------------------------------------------------------------- replica column(s)
-    x_rep = xr + strap + BLOCK_GAP
-    rep_info = {}
+    x_rep = x_vss + STRAP_W / 2 + BLOCK_GAP
+    rep_info = []
+    rep_stack_y = {}
+    vss_strap_lo = ML.vss_strap[1]
     for p in m.ports:
         reps = sorted([i for i in m.by_group("replica") if i.port == p.tag], key=lambda i: i.row)
         if not reps:
             continue
+        a_wl = cell.access[p.index].wl
+        acc = next(i.row for i in reps if i.nets[a_wl] not in ("VDD", "VSS"))
         rcol = [i for i in m.by_group("replica_col") if i.port == p.tag]
         drv = next(i for i in rcol if i.cell in m.leaves and {"A", "B", "WL"} <= set(m.leaves[i.cell].pins))
-        cc, g = ML.leaf(drv.cell)
-        xd = x_rep
-        # the replica wordline driver sits beside the accessed (far) row, mirrored like it
-        rr = A.replica_row(rows)
-        y0, flip = rr * H, rr % 2 == 1
-        tr = _place_trans(xd, y0, g.width, H, my=flip)
-        pl = ML.insert(drv.name, drv.cell, cc, tr, g.width, H, _leaf_pins(g))
-        xc0 = xd + g.width + ROW_GAP
-        for i in reps:
-            t = cell_trans(i.row, 0, w_db, h_db)
-            ML.top.insert(kdb.CellInstArray(bc.cell_index(), kdb.Trans(int(round(xc0 / R.DBU)), 0) * t))
-        a_wl = cell.access[p.index].wl
-        # the replica wordline of the far row from the driver (jog in the gap)
-        _, pb, _ = pl.pins["WL"]
-        yt, ywl = pb.center().y, wl_y(a_wl, rr)
-        xe = pb.right
-        xm = R.snap_up((xe + xc0) / 2 - EPS)
-        net = drv.nets["WL"]
-        ML.box("Metal2", xe, yt - HW, xm + HW, yt + HW, net)
-        ML.box("Metal2", xm - HW, min(yt, ywl) - HW, xm + HW, max(yt, ywl) + HW, net)
-        ML.box("Metal2", xm - HW, ywl - HW, xc0, ywl + HW, net)
-        ML.done_by_construction.add((drv.name, "WL"))
+        b0 = _slot_base(lambda r: wl_y(a_wl, r), rows)
+        s = 0 if (acc - b0) % SLOT_ROWS in (1, 2) else 1
+        sb = acc - ((acc - b0 - 2 * s) % SLOT_ROWS)
+        yb = Y0 + sb * H
+        cc, g = ML.leafv(drv.cell, "R0", pin_y={"WL": round(wl_y(a_wl, acc) - yb, 6)},
+                         pin_edge={"WL": "right"})
+        pl = ML.insert(drv.name, drv.cell, cc, _place_trans(x_rep, yb, g.width, P), g.width, P,
+                       _leaf_pins(g))
         ML.rep_drv[p.tag] = drv.name
-        xt_ = R.snap_up((xe + xm) / 2 - EPS)
-        ML.term(net, [Terminal(xt_, yt, 3, 2), Terminal(xt_, yt, 2)])
-        # the driver's rails joined to the row's (VSS at the unmirrored bottom edge)
-        if flip:
-            ML.box("Metal1", xd + g.width, y0, xc0, y0 + VDD_RAIL_H)
-            ML.box("Metal1", xd + g.width, y0 + H - CELL_RAIL_H, xc0, y0 + H)
-        else:
-            ML.box("Metal1", xd + g.width, y0, xc0, y0 + CELL_RAIL_H)
-            ML.box("Metal1", xd + g.width, y0 + H, xc0, y0 + H - VDD_RAIL_H)
-        for pn, (layer, b, o) in pl.pins.items():
-            if pn in ("WL", "VDD", "VSS"):
-                continue
-            ML.known.append((layer, b, drv.nets[pn]))
-            ML.term(drv.nets[pn], [Terminal(b.center().x, b.center().y, 3, 2),
-                                   Terminal(b.center().x, b.center().y, 2)])
-        # replica cells: wordlines out to the right edge (ties), bitlines at the foot
-        xe2 = xc0 + W
-        ext = BLOCK_GAP
-        wls = sorted({a.wl for a in cell.access})
+        ML.done_by_construction.add((drv.name, "WL"))
+        _row_pins(ML, kdb_pins_except(pl, ("WL",)), drv)
+        _gate_power(ML, pl, g)
+        xc0 = R.snap_up(x_rep + g.width + ARRAY_GAP)
+        for y in (0, int(round(AT / R.DBU))):
+            ML.top.insert(kdb.CellInstArray(sc.cell_index(), kdb.Trans(int(round(xc0 / R.DBU)), y)))
         for i in reps:
-            for kw, wl in enumerate(wls):
-                net = i.nets[wl]
-                if (i.row == rr and wl == a_wl):
+            t = kdb.Trans(int(round(xc0 / R.DBU)), ht_db) * cell_trans(i.row, 0, w_db, h_db)
+            ML.top.insert(kdb.CellInstArray(bc.cell_index(), t))
+        # the replica wordline from the driver
+        _, pb, _ = pl.pins["WL"]
+        net, y = drv.nets["WL"], pb.center().y
+        xv = xc0 - VIA_OFF
+        pad = R.Vn_a / 2 + R.Vn_c1
+        ML.box("Metal2", pb.right - EPS, y - HW, xv + pad, y + HW, net)
+        ML.box("Metal3", xv - pad, y - HW, xc0, y + HW, net)
+        _v2(ML, xv, y)
+        ML.known.append(("Metal2", pb, net))
+        ML.term(net, [Terminal(x_, y, 3, 2) for x_ in _along(pb.left, pb.right)])
+        # wordlines tied to VDD / VSS: a Via2 onto the cell's own Metal2 supply line; others
+        # (the forcing wordline of 2RW) a Metal3 stub to the right for the router
+        x_end = xc0 + W + BLOCK_GAP
+        for i in reps:
+            for wl in cg["wl_y"]:
+                n_ = i.nets[wl]
+                if i.row == acc and wl == a_wl:
                     continue
                 y = wl_y(wl, i.row)
-                # stub ends staggered per wordline: their vias do not line up in one column
-                xend = xe2 + ext + kw * TIE_STAGGER
-                ML.box("Metal2", xe2, y - HW, xend, y + HW, net)
-                ML.known.append(("Metal2", kdb.DBox(xc0, y - HW, xe2, y + HW), net))
-                ML.term(net, [Terminal(xend - WIRE_END, y, 2), Terminal(xend - WIRE_END, y, 3, 2)])
-        # rails of the replica column: out to the right, each a terminal
-        xr_end = xe2 + 2 * ext + (len(wls) - 1) * TIE_STAGGER
-        for y in vdd_rows:
-            ML.box("Metal1", xe2, y - VDD_RAIL_H, xr_end, y + VDD_RAIL_H)
-            ML.term("VDD", [Terminal(xr_end - 0.3, y, 2, 1)])
-        for y in vss_rows:
-            lo = y - CELL_RAIL_H if y > 0 else y
-            hi = y + CELL_RAIL_H if y < AH - EPS else y
-            ML.box("Metal1", xe2, lo, xr_end, hi)
-            yy = y if 0 < y < AH - EPS else (y + CELL_RAIL_H / 2 if y == 0 else y - CELL_RAIL_H / 2)
-            ML.term("VSS", [Terminal(xr_end - 0.3, round(yy, 3), 2, 1)])
+                if n_ in ("VDD", "VSS"):
+                    _v2(ML, xc0 + _tie_x(cg, wl, n_, i.row % 2 == 1), y)
+                else:
+                    xe = xc0 + W + BLOCK_GAP / 2
+                    ML.box("Metal3", xc0 + W, y - HW, xe, y + HW, n_)
+                    ML.term(n_, [Terminal(xe - WIRE_END, y, 3)])
+        # bitlines: tied ones by a Via2 onto the bottom tap row's Metal3 rail of their net;
+        # the replica bitline down to the foot leaves (router)
+        rbl = None
         for bl in bl_names:
-            net = reps[0].nets[bl]
+            n_ = reps[0].nets[bl]
             x = bl_x(bl, 0, xc0)
-            ML.known.append(("Metal3", kdb.DBox(x - HW, 0, x + HW, AH), net))
-            ML.term(net, [Terminal(x, 0.5 * H - 0.2, 3), Terminal(x, 0.25 * H, 3)])
-        rep_info[p.tag] = (xc0, xr_end)
-        # the next replica column clears this one's foot leaves (placed under it from xc0)
-        foot_w = max([ML.leaf(i.cell)[1].width for i in rcol
-                      if i.cell in m.leaves and i.name != drv.name] + [0.0])
-        # the next replica column sits right after this one (its foot leaves go under this
-        # column's, see below)
-        x_rep = (xr_end if REP_FEET_STACKED else max(xr_end, xc0 + foot_w)) + BLOCK_GAP
+            if n_ in ("VDD", "VSS"):
+                _v2(ML, x, sr[n_])
+            else:
+                rbl = n_
+                ML.box("Metal2", x - HW, -BL_STUB, x + HW, 0.0, n_)
+                ML.term(n_, [Terminal(x, R.snap_up(-BL_STUB + R.Vn_a / 2 + R.Vn_c1), 3, 2)])
+        # supply: the bottom tap row's VSS rail left onto the VSS strap, VDD right to the router
+        y = sr["VSS"]
+        ML.box("Metal3", x_vss - WIRE_END, y - HW, xc0, y + HW, "VSS")
+        if "VSS" not in rep_stack_y:
+            _stack12(ML, x_vss, y, "VSS")
+            rep_stack_y["VSS"] = y
+        vss_strap_lo = min(vss_strap_lo, y - SPINE_W / 2)
+        rep_info.append((p.tag, xc0, x_rep, rcol, drv))
+        x_rep = x_end + BLOCK_GAP
+    if rep_info:
+        # the replica columns' bottom tap-row VDD rails joined into one line (their rails merge)
+        # that ends right of the last column in a router terminal
+        y = sr["VDD"]
+        x_e = rep_info[-1][1] + W + BLOCK_GAP
+        ML.box("Metal3", rep_info[0][1], y - HW, x_e, y + HW, "VDD")
+        ML.term("VDD", [Terminal(x_e - WIRE_END, y, 3)])
+    if vss_strap_lo < ML.vss_strap[1]:
+        ML.box("Metal1", x_vss - STRAP_W / 2, vss_strap_lo, x_vss + STRAP_W / 2, ML.vss_strap[1])
+        ML.vss_strap = (x_vss, vss_strap_lo, ML.vss_strap[2])
     log(f"replica placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- column periphery
-    y = -LEVEL_GAP
-    levels = []       # (y_top, y_bot, insts with x placement)
-    col_groups = []
+    # one level per (port, leaf kind), leaves of one cell width abutting (rails continuous
+    # along the column edges: VDD at even, VSS at odd column edges)
+    y = -TOP_GAP
     for p in m.ports:
         insts = [i for i in m.by_group("column") if i.port == p.tag]
-        kinds = list(dict.fromkeys(i.cell for i in insts))
-        for kc in kinds:
-            col_groups.append((p.tag, kc, [i for i in insts if i.cell == kc]))
-    # replica-column foot leaves join their own 1-column "levels" under the replica column
-    straps = []
-    for tag, kc, insts in col_groups:
-        cc, g = ML.leaf(kc)
-        k = int(round(g.width / W))
-        for phase in range(k):
-            sel = [i for i in insts if i.col % k == phase]
-            if not sel:
-                continue
-            ytop = y
-            ybot = y - g.height
-            rails = {}
-            for i in sel:
-                pos = i.col // k
-                x = pos * k * W
-                mx = pos % 2 == 1
-                tr = _place_trans(x, ybot, g.width, g.height, mx=mx)
+        for kc in dict.fromkeys(i.cell for i in insts):
+            cc, g = ML.leaf(kc)
+            for i in [i for i in insts if i.cell == kc]:
+                x = i.col * W
+                tr = _place_trans(x, y - g.height, g.width, g.height, mx=i.col % 2 == 1)
                 pl = ML.insert(i.name, kc, cc, tr, g.width, g.height, _leaf_pins(g))
                 _col_pins(ML, pl, i)
-                # rails: leaf frame VSS at y=0 -> R90: right edge; VDD left
-                for net, xe in (("VDD", x + (g.width if mx else 0.0)), ("VSS", x + (0.0 if mx else g.width))):
-                    rails.setdefault(round(xe, 4), net)
-            levels.append((ytop, ybot, rails))
-            y = ybot - LEVEL_GAP
-    # replica foot leaves (column kind, 1 wide) under each replica column
-    rep_levels = []
-    y_feet = -LEVEL_GAP          # top of the next port's foot leaves (stacked)
-    for p in m.ports:
-        if p.tag not in rep_info:
-            continue
-        xc0 = rep_info[p.tag][0]
-        yy = y_feet if REP_FEET_STACKED else -LEVEL_GAP
-        for i in [i for i in m.by_group("replica_col") if i.port == p.tag]:
+            y -= g.height
+    y_lv = y
+    # replica foot: column leaves under each replica column (abutting), rails to the router;
+    # then the gate/row leaves stacked under the first replica driver
+    y_feet = -TOP_GAP
+    for tag, xc0, xr0, rcol, drv in rep_info:
+        yy = -TOP_GAP
+        for i in rcol:
             lf = m.leaves.get(i.cell)
-            if lf is None or i.name == ML.rep_drv.get(p.tag):
+            if lf is None or lf.kind != "column":
                 continue
             cc, g = ML.leaf(i.cell)
-            if lf.kind == "column":
-                tr = _place_trans(xc0, yy - g.height, g.width, g.height)
-                pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
-                _col_pins(ML, pl, i)
-                rails = {round(xc0, 4): "VDD", round(xc0 + g.width, 4): "VSS"}
-                rep_levels.append((yy, yy - g.height, rails))
-                yy -= g.height + LEVEL_GAP
-            else:
-                tr = _place_trans(xc0, yy - g.height, g.width, g.height)
-                pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
-                _row_pins(ML, pl, i)
-                _gate_power(ML, pl, g)
-                yy -= g.height + LEVEL_GAP
-        ML.rep_bottom = min(yy, getattr(ML, "rep_bottom", yy))
-        y_feet = yy
-    # power trunks (Metal3): VDD under the left strap, VSS under the right strap, down to the
-    # bottom; every level's rails reach a Metal2 strap in the gap that runs to its trunk
-    x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
-    _stack12(ML, x_vdd, vdd_rows[0], "VDD", v2=True)
-    _stack12(ML, x_vss, R.snap_up(H / 2), "VSS", v2=True)
-    for ytop, ybot, rails in rep_levels:
-        for xe, net in rails.items():
-            if net == "VDD":
-                y1, y2 = ytop, ytop + LEVEL_GAP / 2 - R.M1_b / 2
-            else:
-                y1, y2 = ybot - LEVEL_GAP / 2 + R.M1_b / 2, ybot
-            ML.box("Metal1", xe - LL.RAIL_H, y1, xe + LL.RAIL_H, y2)
-            ML.term(net, [Terminal(xe, R.snap_up((y1 + y2) / 2 - EPS), 2, 1)])
-    for ytop, ybot, rails in levels:
-        for net in ("VDD", "VSS"):
-            xe_list = sorted(x for x, n in rails.items() if n == net)
-            if not xe_list:
+            tr = _place_trans(xc0, yy - g.height, g.width, g.height)
+            pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
+            _col_pins(ML, pl, i)
+            yy -= g.height
+        if yy < -TOP_GAP:
+            for net, xe in (("VDD", xc0 + LL.RAIL_H / 2), ("VSS", xc0 + W - LL.RAIL_H / 2)):
+                y2 = yy - R.snap_up(BUS_GAP + PITCH)
+                ML.box("Metal1", xe - LL.RAIL_H / 2, y2, xe + LL.RAIL_H / 2, yy + EPS)
+                ML.term(net, [Terminal(xe, R.snap_up(y2 + R.V1_a / 2 + R.V1_c1), 2, 1)])
+            yy = yy - R.snap_up(BUS_GAP + PITCH)
+        y_feet = min(y_feet, yy)
+    yy = y_feet - ROW_GAP
+    x_feet = rep_info[0][2] if rep_info else 0.0
+    for tag, xc0, xr0, rcol, drv in rep_info:
+        for i in rcol:
+            lf = m.leaves.get(i.cell)
+            if lf is None or lf.kind == "column" or i.name == drv.name:
                 continue
-            if net == "VDD":
-                y1, y2 = ytop, ytop + LEVEL_GAP / 2 - R.M1_b / 2
-            else:
-                y1, y2 = ybot - LEVEL_GAP / 2 + R.M1_b / 2, ybot
-            ys = R.snap_up((y1 + y2) / 2 - EPS)
-            xt = x_vdd if net == "VDD" else x_vss
-            for xe in xe_list:
-                ML.box("Metal1", xe - LL.RAIL_H, y1, xe + LL.RAIL_H, y2)
-                ML.box("Via1", xe - R.V1_a / 2, ys - R.V1_a / 2, xe + R.V1_a / 2, ys + R.V1_a / 2)
-            if min(xe_list) < xt < max(xe_list) and not (x_vdd < min(xe_list) and x_vss > max(xe_list)):
-                pass
-            xa = min(xe_list + [xt]) - WIRE_END
-            xb = max(xe_list + [xt]) + WIRE_END
-            ML.box("Metal2", xa, ys - HW, xb, ys + HW, net)
-            ML.box("Via2", xt - R.Vn_a / 2, ys - R.Vn_a / 2, xt + R.Vn_a / 2, ys + R.Vn_a / 2)
-            ML.trunk_y[net] = min(ML.trunk_y.get(net, ys), ys)
-    y_periph = min([l[1] for l in levels] + [0.0]) - LEVEL_GAP
+            cc, g = ML.leaf(i.cell)
+            tr = _place_trans(x_feet, yy - g.height, g.width, g.height)
+            pl = ML.insert(i.name, i.cell, cc, tr, g.width, g.height, _leaf_pins(g))
+            _row_pins(ML, pl, i)
+            _gate_power(ML, pl, g)
+            yy -= g.height + ROW_GAP
+    ML.rep_bottom = yy
+    # periphery buses under the levels: VDD (Metal2) joins the even column edges' rails and
+    # the VDD spines; VSS (Metal1) below it the odd edges' rails and the VSS spines
+    y_vb = y_lv - BUS_GAP - BUS_W2 / 2
+    y_sb = y_vb - BUS_W2 / 2 - BUS_GAP - BUS_W / 2
+    xv_r = max([x for n, x, _ in spine_list if n == "VDD"] + [AW])
+    xs_l = min([x for n, x, _ in spine_list if n == "VSS"] + [0.0])
+    ML.box("Metal2", x_vdd - WIRE_END, y_vb - BUS_W2 / 2, xv_r + WIRE_END, y_vb + BUS_W2 / 2, "VDD")
+    # router access to the VDD bus at its right end (replica feet and drivers)
+    ML.term("VDD", [Terminal(x_, y_vb, 3, 2) for x_ in _along(xv_r - 3.0, xv_r)])
+    ML.box("Metal1", xs_l - SPINE_W / 2, y_sb - BUS_W / 2, x_vss + WIRE_END, y_sb + BUS_W / 2)
+    for b in range(cols + 1):
+        xb = b * W
+        x1 = xb - (LL.RAIL_H if b > 0 else 0.0)
+        x2 = xb + (LL.RAIL_H if b < cols else 0.0)
+        if b % 2 == 0:
+            ML.box("Metal1", x1, y_vb - BUS_W2 / 2, x2, y_lv + EPS)
+            _v1(ML, (x1 + x2) / 2, y_vb)
+        else:
+            ML.box("Metal1", x1, y_sb - BUS_W / 2, x2, y_lv + EPS)
+    for net, x, ys in spine_list:
+        top = min(a for a, _ in ys)
+        if net == "VDD":
+            ML.box("Metal1", x - SPINE_W / 2, y_vb - BUS_W2 / 2, x + SPINE_W / 2, top + EPS)
+            _v1(ML, x, y_vb)
+        else:
+            ML.box("Metal1", x - SPINE_W / 2, y_sb - BUS_W / 2, x + SPINE_W / 2, top + EPS)
+    _v2(ML, x_vdd, y_vb)
+    _stack12(ML, x_vss, y_sb, "VSS")
+    ML.trunk_y["VDD"] = y_vb
+    ML.trunk_y["VSS"] = y_sb
+    y_periph = y_sb - BUS_W / 2 - BLOCK_GAP
     log(f"column periphery placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- predecoders ('gate' leaves)
-    y_pre = min(y_periph, getattr(ML, "rep_bottom", y_periph))
+    y_pre = min(y_periph, ML.rep_bottom)
     x_pre = left_edge
     for i in m.by_group("predec"):
         cc, g = ML.leaf(i.cell)
@@ -523,13 +689,12 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         _row_pins(ML, pl, i)
         x_pre += g.width
     if m.by_group("predec"):
-        _rail_to_trunks(ML, left_edge, x_pre, y_pre - H, y_pre - H + LL.RAIL_H / 2 * 2 - LL.RAIL_H / 2,
+        _rail_to_trunks(ML, left_edge, x_pre, None, y_pre - P + LL.RAIL_H / 2,
                         y_pre - LL.RAIL_H / 2, LL.RAIL_H)
-    y_std_top = y_pre - H - BLOCK_GAP
+    y_std_top = y_pre - P - BLOCK_GAP
 
     # ---------------------------------------------------------------- standard cells
     std = [i for i in m.insts if i.cell in A.STDCELLS]
-    # rows as wide as the macro above them (array, its row drivers and the replica columns)
     std_right = max(right_edge, x_rep - BLOCK_GAP, ML.top.dbbox().right)
     x0 = left_edge
     rows_std = []
@@ -553,7 +718,6 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         x = x0
         for n_in_row, (i, cc, w) in enumerate(rowc):
             if n_in_row and std_gap:
-                # a gap between two cells (routing room): rails and NWell bridged across it
                 xg = x + std_gap
                 for yc in (ybase, ybase + STD_ROW_H):
                     ML.box("Metal1", x, yc - STD_RAIL_H / 2, xg, yc + STD_RAIL_H / 2)
@@ -568,28 +732,22 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
             for pn, reg in pins.items():
                 if pn in ("VDD", "VSS"):
                     continue
-                net = i.nets[pn]
-                regt = reg.transformed(tr.to_itype(R.DBU))
-                _std_term(ML, net, regt)
+                _std_term(ML, i.nets[pn], reg.transformed(tr.to_itype(R.DBU)))
             x += w
-        # rails of this row: VSS at ybase (k even) / top (k odd)
         yv, yd = (ybase, ybase + STD_ROW_H) if not my else (ybase + STD_ROW_H, ybase)
         _rail_to_trunks(ML, x0, x, None, yv, yd, STD_RAIL_H)
         yrow = ybase
-    # the channel under the standard cells carries the pins' jogs: wider with more pins
     n_sig = sum(1 for p in m.pins if p not in ("VDD", "VSS"))
-    # under the channel: the bottom power stripes (Metal5, over the pins' Metal3 corridors)
     y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK) - PWR_ZONE
     log(f"standard cells placed: {len(std)} in {len(rows_std)} rows ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- macro pins (Metal3, bottom edge)
-    # pins ordered by the mean x of what they connect to (straight routes, few crossings)
     def _sink_x(pn):
         xs_ = [t.x for g in ML.terms.get(pn, []) for t in g[:1]]
         return (sum(xs_) / len(xs_) if xs_ else 0.0, m.pins.index(pn))
     sig_pins = sorted([p for p in m.pins if p not in ("VDD", "VSS")], key=_sink_x)
-    x_all1 = left_edge          # right of the VDD trunk (a pin under it has no way up)
-    x_all2 = max(x_rep, xr + strap) + BLOCK_GAP
+    x_all1 = left_edge
+    x_all2 = max(x_rep, right_edge) + BLOCK_GAP
     span = x_all2 - x_all1
     pitch = max(0.82, R.snap_up(span / (len(sig_pins) + 1)))
     ypin = y_bottom - PIN_LEN
@@ -600,33 +758,32 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         ML.box("Metal3.pin", x - HW, ypin, x + HW, ypin + PIN_LEN)
         ML.text("Metal3.text", pn, x, ypin + PIN_LEN / 2)
         ML.term(pn, [Terminal(x, round(ypin + PIN_LEN - WIRE_END, 3), 3)])
-        # a Metal3 corridor from the stub up to the standard cells is kept for the pin's net
         ML.corridors.append((pn, (x - HW, ypin + PIN_LEN, x + HW, y_bottom + PWR_ZONE + BLOCK_GAP)))
-    # VDD / VSS pins on the straps
-    ML.box("Metal1.pin", ML.vdd_strap[0] - strap / 2, ML.vdd_strap[1] - VDD_RAIL_H,
-           ML.vdd_strap[0] + strap / 2, ML.vdd_strap[2] + VDD_RAIL_H)
-    ML.text("Metal1.text", "VDD", ML.vdd_strap[0], (ML.vdd_strap[1] + ML.vdd_strap[2]) / 2)
-    ML.box("Metal1.pin", ML.vss_strap[0] - strap / 2, 0.0, ML.vss_strap[0] + strap / 2, AH)
-    ML.text("Metal1.text", "VSS", ML.vss_strap[0], AH / 2)
+    for net, (xs_, y1, y2) in (("VDD", ML.vdd_strap), ("VSS", ML.vss_strap)):
+        ML.box("Metal1.pin", xs_ - STRAP_W / 2, y1, xs_ + STRAP_W / 2, y2)
+        ML.text("Metal1.text", net, xs_, (y1 + y2) / 2)
+        ML.box("Metal1", xs_ - STRAP_W / 2, y1, xs_ + STRAP_W / 2, y2)
 
     placed_groups = {"array", "replica"}
     missing = [i.name for i in m.insts if i.group not in placed_groups and i.cell not in A.STDCELLS
                and i.name not in ML.placed]
     if missing:
         raise NotImplementedError(f"instances without a place in the floor plan: {missing}")
-    # trunks
-    ML.box("Metal3", ML.vdd_strap[0] - HW, ML.trunk_y["VDD"] - WIRE_END, ML.vdd_strap[0] + HW,
-           vdd_rows[0] + WIRE_END, "VDD")
-    ML.box("Metal3", ML.vss_strap[0] - HW, ML.trunk_y["VSS"] - WIRE_END, ML.vss_strap[0] + HW,
-           R.snap_up(H / 2) + WIRE_END, "VSS")
-    ML.term("VDD", [Terminal(ML.vdd_strap[0], y, 3) for y in _along(ML.trunk_y["VDD"], vdd_rows[0])][:40])
-    ML.term("VSS", [Terminal(ML.vss_strap[0], y, 3) for y in _along(ML.trunk_y["VSS"], R.snap_up(H / 2))][:40])
+    # trunks (Metal3) from the lowest standard-cell row up to the straps' lower ends
+    for net, (xs_, y1, y2) in (("VDD", ML.vdd_strap), ("VSS", ML.vss_strap)):
+        yt = R.snap_up(y1 + R.V1_a / 2 + R.V1_c1)
+        if net in rep_stack_y:
+            yt = rep_stack_y[net]          # the replica's tap-row stack is the strap's lowest
+        else:
+            _stack12(ML, xs_, yt, net)
+        ML.box("Metal3", xs_ - HW, ML.trunk_y[net] - WIRE_END, xs_ + HW, yt + WIRE_END, net)
+        ML.term(net, [Terminal(xs_, y_, 3) for y_ in _along(ML.trunk_y[net], yt)][:40])
 
     # ---------------------------------------------------------------- power stripes (PDN pins)
     bb = ML.top.dbbox()
     x_lo, x_hi = round(bb.left - 1.0, 3), round(bb.right + 1.0, 3)
-    stripes = _power_stripes(ML, x_lo, x_hi, y_bottom, bb.top, vdd_rows[-1] + VDD_RAIL_H, AH,
-                             strap)
+    stripes = _power_stripes(ML, x_lo, x_hi, y_bottom, bb.top, ML.vdd_strap[2], ML.vss_strap[2],
+                             STRAP_W)
 
     # ---------------------------------------------------------------- route
     y_lo, y_hi = round(ypin - 0.5, 3), round(ML.top.dbbox().top, 3)
@@ -635,14 +792,11 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     router = Router(xs, ys)
     _obstacles(ML, router)
     for b in stripes:
-        # wide Metal5 (> Mn_e_w): Mn_e space to it, not Mn_b
-        g = R.snap_up(MN_E - R.Mn_b)
-        router.add_metal(5, (b.left - g, b.bottom - g, b.right + g, b.top + g), None)
+        g_ = R.snap_up(MN_E - R.Mn_b)
+        router.add_metal(5, (b.left - g_, b.bottom - g_, b.right + g_, b.top + g_), None)
     log(f"router grid {len(xs)} x {len(ys)}, obstacles loaded ({time.time() - ML.t0:.1f} s)")
-    nets = []
-    for net, groups in ML.terms.items():
-        if len(groups) >= 2:
-            nets.append(Net(net, groups))
+    nets = [Net(net, groups) for net, groups in ML.terms.items() if len(groups) >= 2]
+
     def span_of(n):
         xs_ = [t.x for g in n.terms for t in g]
         ys_ = [t.y for g in n.terms for t in g]
@@ -652,7 +806,6 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     _reserve_terminals(router, nets)
     order = sig + power
     for n in order:
-        # terminal groups ordered by distance from the first (a rough tree order)
         g0 = n.terms[0][0]
         n.terms = [n.terms[0]] + sorted(n.terms[1:], key=lambda g: abs(g[0].x - g0.x) + abs(g[0].y - g0.y))
     for pn, box in ML.corridors:
@@ -661,7 +814,6 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     for k in range(GLOBAL_PASSES):
         if not failed:
             break
-        # everything up again, the nets that failed first
         bad = [n for n in order if n.name in failed]
         log(f"global pass {k + 1}: {len(bad)} nets failed, routing them first")
         for n in order:
@@ -678,14 +830,12 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     # ---------------------------------------------------------------- planted layout faults
     for f in layout_faults:
         if f == "short_decoder_outputs":
-            # rows 0 and 1 of the first port: Metal2 bridge between their wordline jogs
-            x0, y0, xa = ML.wl_jogs[(m.ports[0].tag, 0)]
-            x1, y1, _ = ML.wl_jogs[(m.ports[0].tag, 1)]
-            ML.box("Metal2", x0 - HW, min(y0, y1) - HW, x0 + HW, max(y0, y1) + HW)
+            x0_, y0_, _ = ML.wl_jogs[(m.ports[0].tag, 0)]
+            x1_, y1_, _ = ML.wl_jogs[(m.ports[0].tag, 1)]
+            ML.box("Metal2", x0_ - HW, min(y0_, y1_) - HW, x0_ + HW, max(y0_, y1_) + HW)
         else:
             raise ValueError(f"unknown layout fault {f!r}; choose from {LAYOUT_FAULTS}")
 
-    # ---------------------------------------------------------------- boundary, write
     bb = ML.top.dbbox()
     ML.box("prBoundary", bb.left, bb.bottom, bb.right, bb.top)
     out_dir = Path(out_dir)
@@ -693,6 +843,31 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     gds = out_dir / f"{m.top}.gds"
     write_gds(ML.ly, gds)
     return gds, ML, failed
+
+
+def kdb_pins_except(pl, skip):
+    """A Placed with the pins in `skip` left out (for _row_pins)."""
+    q = Placed(pl.inst, pl.cell, pl.trans, pl.box, {k: v for k, v in pl.pins.items() if k not in skip})
+    return q
+
+
+def _tie_x(cg, wl, net, flipped):
+    """x (cell frame) of a Via2 tying wordline `wl` to the cell's Metal2 `net` line: the first
+    supply line whose crossing keeps Vn.b to every Via2 of the cell."""
+    H = cg["height"]
+    yc = cg["wl_y"][wl]
+    vias = [r for r in cg["rects"] if r.layer == "Via2"]
+    for x in cg["rails"][net]:
+        ok = True
+        for v in vias:
+            dx = max(v.x1 - (x + R.Vn_a / 2), (x - R.Vn_a / 2) - v.x2, 0.0)
+            dy = max(v.y1 - (yc + R.Vn_a / 2), (yc - R.Vn_a / 2) - v.y2, 0.0)
+            if max(dx, dy) < R.Vn_b - EPS:
+                ok = False
+                break
+        if ok:
+            return x
+    raise ValueError(f"{cg.get('name', 'cell')}: no room to tie {wl} to {net} by a Via2")
 
 
 RESERVE_LOOK = 1.5      # um: groups of other nets this close are checked when a pad is reserved
@@ -861,7 +1036,6 @@ def _route_all(router, order, log):
     return failed
 
 
-REP_FEET_STACKED = True    # replica columns side by side, their foot leaves one port under another
 GLOBAL_PASSES = 2          # whole re-routes with the failed nets first, when rip-up is not enough
 RIP_RADIUS = 1.5           # um around an unreachable terminal, times the net's failure count
 RIP_MAX_FAILS = 8

@@ -22,7 +22,7 @@ from .macro import layout_macro, open_power_stripe, short_decoder_outputs
 from .pex import extract_macro
 
 MAX_KIT_JOBS = 3          # shared machine: DRC, LVS, kpex at most at once
-PNG_WIDTH = 1000          # px of the committed report picture
+PNG_WIDTH = 1400          # px of the committed report picture (layout part)
 
 
 def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=True, png=None,
@@ -85,8 +85,7 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
                 res["pex"] = {"error": str(e), "devices": 0}
                 log(f"{top}: kpex FAILED: {e}")
     if png:
-        from ...layout.bitcell import save_png
-        res["png"] = str(save_png(gds, png, width_px=PNG_WIDTH))
+        res["png"] = str(save_png(gds, png, width_px=PNG_WIDTH, blocks=info.get("blocks")))
     res["ok"] = (res["drc"]["errors"] == 0 and res["lvs"]["match"]
                  and res.get("fault_lvs", {}).get("caught", True)
                  and res.get("fault_pwr", {}).get("caught", True) and all(res["power"].values())
@@ -94,6 +93,54 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
     res["seconds"] = round(time.time() - t0, 1)
     (out_dir / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     return res
+
+
+def save_png(gds, png, width_px=PNG_WIDTH, blocks=None):
+    """Render a GDS to PNG (klayout.lay.LayoutView, the kit's layer properties, texts hidden)
+    with axes in um and, when given, the floor-plan blocks [(label, (x1, y1, x2, y2))] outlined
+    and named (matplotlib), so the picture reads without a layout viewer."""
+    import tempfile
+    import klayout.db as kdb
+    import klayout.lay as klay
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from ...layout import rules as R
+    gds, png = Path(gds), Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    lyp = R.PDK_ROOT / R.PDK / "libs.tech/klayout/tech/sg13g2.lyp"
+    view = klay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(gds), True)
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    bb = view.cellview(0).layout().top_cell().dbbox()
+    h_px = max(200, int(width_px * bb.height() / max(bb.width(), 1e-9)))
+    view.zoom_box(bb)
+    with tempfile.TemporaryDirectory() as td:
+        raw = Path(td) / "raw.png"
+        view.save_image_with_options(str(raw), width_px, h_px, 0, 0, 0, bb, False)
+        img = plt.imread(str(raw))
+    dpi = 100
+    fig = plt.figure(figsize=(width_px / dpi + 1.0, h_px / dpi + 0.8), dpi=dpi)
+    ax = fig.add_axes([0.6 / (width_px / dpi + 1.0), 0.5 / (h_px / dpi + 0.8),
+                       width_px / dpi / (width_px / dpi + 1.0), h_px / dpi / (h_px / dpi + 0.8)])
+    ax.imshow(img, extent=(bb.left, bb.right, bb.bottom, bb.top), interpolation="lanczos")
+    for label, (x1, y1, x2, y2) in blocks or ():
+        ax.add_patch(plt.Rectangle((x1, y1), x2 - x1, y2 - y1, fill=False, lw=1.2, ls="--",
+                                   ec="white"))
+        ax.text((x1 + x2) / 2, (y1 + y2) / 2, label, ha="center", va="center", fontsize=9,
+                color="black", bbox=dict(boxstyle="round,pad=0.2", fc="white", ec="none", alpha=0.85))
+    ax.set_xlim(bb.left, bb.right)
+    ax.set_ylim(bb.bottom, bb.top)
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.set_title(f"{gds.stem}: {bb.width():.2f} x {bb.height():.2f} um", fontsize=10)
+    fig.savefig(str(png), dpi=dpi)
+    plt.close(fig)
+    return png
 
 
 def power_pins_connected(gds, info) -> dict:
