@@ -99,8 +99,9 @@ The compact cell is THE cell layout: `layout/array.py` (8x8 and CI arrays), `lay
 `check --source extracted`, CACE `-s pex|rcx` and `make array`), the committed cell and array
 LEFs (`cells/<variant>/`), the PNGs (`reports/layout_<variant>.png`) and the tests
 (`test_layout.py`, `test_handover.py`, `test_compact.py`, `test_pex.py`, `test_array.py`).
-`layout/bitcell.py` (the old banded style) stays only because the register-file macro still
-imports it (switch-over step 6, another helper); nothing else uses it.
+The register-file macro is drawn on the compact cell too (switch-over step 6,
+`flenbit/macro/layout`, figures in `flenbit/macro/layout/NOTES_layout.md`), and the old banded
+style (`layout/bitcell.py`) is removed: nothing draws the old cell any more.
 
 | variant | W x H (um) | area (pitch / tap row amortised) | old style | vs old | DRC unit / 2x2 / 8x8 | LVS unit / 2x2 / 8x8 | post-extraction rows that moved most (vs schematic) | extraction / timings |
 |---|---|---|---|---|---|---|---|---|
@@ -112,7 +113,8 @@ All spec rows PASS after extraction at tt/ff/ss (`make check-pex`, reports/check
 table and notes in reports/pre_post.md). Against the old layout's extraction the rows barely
 move (read swing -4 % to +3 %, DC rows within 1.2 %): the read bitline's load is mostly the
 devices' junction C. The 8t_2rw read-1 droop of +46 mV seen with the old layout is gone.
-"old style" areas are `bitcell.layout_geometry` W x H (pitch, taps inside the cell).
+"old style" areas are the removed banded style's `layout_geometry` W x H (pitch, taps inside
+the cell), as measured before its removal.
 
 DRC / LVS of the default cells after the switch: `tests/test_layout.py` (units, mirrored 2x2
 tiles, 3 CI sizings w1_mix / w2_asym / rw_odd, 5 planted faults on every variant: 15 / 15
