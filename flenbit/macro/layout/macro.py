@@ -66,7 +66,7 @@ EPS = 1e-6
 SLOT_ROWS = LL.SLOT_ROWS    # cell rows per row-leaf slot; its drivers sit in its middle two rows
 if SLOT_ROWS != 4:          # two staggered grids x two middle rows cover every row only so
     raise ValueError(f"leaf.SLOT_ROWS={SLOT_ROWS}: the row-driver floor plan needs 4")
-SPINE_W = R.snap_up(2 * LL.RAIL_H)          # Metal1 supply spine beside a row-leaf group
+SPINE_W = R.snap_up(LL.RAIL_H)              # Metal1 supply spine beside a row-leaf group
 # gap between two row-leaf groups: the leaves' NWells (NW_e beyond their edges) NW_b apart, and
 # two spines (the outer group's VSS, the inner group's VDD) between the rail ends
 GROUP_GAP = R.snap_up(max(2 * R.NW_e + R.NW_b, 3 * R.M1_b + 2 * SPINE_W))
@@ -126,6 +126,7 @@ class MacroLayout:
         self.pwr_stripes = []      # (net, DBox) of the Metal5 power stripes (PDN pins)
         self.pwr_stacks = {}       # name -> (x, y) of the via stacks onto the stripes
         self.variants = {}         # leafv key -> (cell, LeafLayout)
+        self.blocks = []           # (label, (x1, y1, x2, y2)) of the floor plan (pictures)
 
     # ------------------------------------------------------------ drawing helpers
     def box(self, layer, x1, y1, x2, y2, net=None):
@@ -400,6 +401,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
             x = bl_x(bl, c)
             b = ML.box("Metal2", x - HW, -BL_STUB, x + HW, 0.0, nets[bl])
             ML.term(nets[bl], [Terminal(x, R.snap_up(-BL_STUB + R.Vn_a / 2 + R.Vn_c1), 3, 2)])
+    ML.blocks.append((f"array {rows}x{cols}", (0.0, 0.0, AW, AH)))
     log(f"array placed ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- row drivers
@@ -424,6 +426,9 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
             through = [m.cell.access[q.index].wl for q in ps[k:]]
             blk = _row_block(ML, m, p, through, x_in, s_, Y0, wl_y, log)
             blocks[p.tag] = blk
+            ys_ = [y for _, _, rl in blk["groups"] for _, y, _, _ in rl]
+            ML.blocks.append((f"{p.tag} row\ndrivers", (min(g_[0] for g_ in blk["groups"]), min(ys_),
+                                                      max(g_[1] for g_ in blk["groups"]), max(ys_))))
             groups_all[s_] += blk["groups"]
             wl_ends.update({(p.tag, r): v for r, v in blk["wl"].items()})
             x_in = blk["x_out"] + sgn * GROUP_GAP
@@ -583,6 +588,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
             rep_stack_y["VSS"] = y
         vss_strap_lo = min(vss_strap_lo, y - SPINE_W / 2)
         rep_info.append((p.tag, xc0, x_rep, rcol, drv))
+        ML.blocks.append((f"{p.tag}\nrepl.", (xc0, 0.0, xc0 + W, AH)))
         x_rep = x_end + BLOCK_GAP
     if rep_info:
         # the replica columns' bottom tap-row VDD rails joined into one line (their rails merge)
@@ -604,6 +610,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         insts = [i for i in m.by_group("column") if i.port == p.tag]
         for kc in dict.fromkeys(i.cell for i in insts):
             cc, g = ML.leaf(kc)
+            ML.blocks.append((f"{p.tag}: {kc}", (0.0, y - g.height, AW, y)))
             for i in [i for i in insts if i.cell == kc]:
                 x = i.col * W
                 tr = _place_trans(x, y - g.height, g.width, g.height, mx=i.col % 2 == 1)
@@ -646,6 +653,10 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
             _gate_power(ML, pl, g)
             yy -= g.height + ROW_GAP
     ML.rep_bottom = yy
+    if rep_info:
+        ML.blocks.append(("replica\nfeet", (x_feet, yy + ROW_GAP, max(b.box.right for b in ML.placed.values()
+                                                                      if b.inst.startswith(("XRPRE", "XRWLL", "XDET", "XRPC"))),
+                                              -TOP_GAP)))
     # periphery buses under the levels: VDD (Metal2) joins the even column edges' rails and
     # the VDD spines; VSS (Metal1) below it the odd edges' rails and the VSS spines
     y_vb = y_lv - BUS_GAP - BUS_W2 / 2
@@ -689,6 +700,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         _row_pins(ML, pl, i)
         x_pre += g.width
     if m.by_group("predec"):
+        ML.blocks.append(("predecoders", (left_edge, y_pre - P, x_pre, y_pre)))
         _rail_to_trunks(ML, left_edge, x_pre, None, y_pre - P + LL.RAIL_H / 2,
                         y_pre - LL.RAIL_H / 2, LL.RAIL_H)
     y_std_top = y_pre - P - BLOCK_GAP
@@ -737,8 +749,11 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         yv, yd = (ybase, ybase + STD_ROW_H) if not my else (ybase + STD_ROW_H, ybase)
         _rail_to_trunks(ML, x0, x, None, yv, yd, STD_RAIL_H)
         yrow = ybase
+    ML.blocks.append((f"kit standard cells ({len(rows_std)} rows)", (x0, yrow, std_right, y_std_top)))
     n_sig = sum(1 for p in m.pins if p not in ("VDD", "VSS"))
-    y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK) - PWR_ZONE
+    y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK)
+    if not stripes_over_array(rows, H):
+        y_bottom -= PWR_ZONE          # the bottom stripe pair under the routing channel
     log(f"standard cells placed: {len(std)} in {len(rows_std)} rows ({time.time() - ML.t0:.1f} s)")
 
     # ---------------------------------------------------------------- macro pins (Metal3, bottom edge)
@@ -746,7 +761,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         xs_ = [t.x for g in ML.terms.get(pn, []) for t in g[:1]]
         return (sum(xs_) / len(xs_) if xs_ else 0.0, m.pins.index(pn))
     sig_pins = sorted([p for p in m.pins if p not in ("VDD", "VSS")], key=_sink_x)
-    x_all1 = left_edge
+    x_all1 = x_vdd + STRAP_W / 2 + BLOCK_GAP / 2     # right of the VDD trunk (no way up under it)
     x_all2 = max(x_rep, right_edge) + BLOCK_GAP
     span = x_all2 - x_all1
     pitch = max(0.82, R.snap_up(span / (len(sig_pins) + 1)))
@@ -758,7 +773,8 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         ML.box("Metal3.pin", x - HW, ypin, x + HW, ypin + PIN_LEN)
         ML.text("Metal3.text", pn, x, ypin + PIN_LEN / 2)
         ML.term(pn, [Terminal(x, round(ypin + PIN_LEN - WIRE_END, 3), 3)])
-        ML.corridors.append((pn, (x - HW, ypin + PIN_LEN, x + HW, y_bottom + PWR_ZONE + BLOCK_GAP)))
+        ML.corridors.append((pn, (x - HW, ypin + PIN_LEN, x + HW, y_bottom + BLOCK_GAP
+                                   + (0.0 if stripes_over_array(rows, H) else PWR_ZONE))))
     for net, (xs_, y1, y2) in (("VDD", ML.vdd_strap), ("VSS", ML.vss_strap)):
         ML.box("Metal1.pin", xs_ - STRAP_W / 2, y1, xs_ + STRAP_W / 2, y2)
         ML.text("Metal1.text", net, xs_, (y1 + y2) / 2)
@@ -782,8 +798,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     # ---------------------------------------------------------------- power stripes (PDN pins)
     bb = ML.top.dbbox()
     x_lo, x_hi = round(bb.left - 1.0, 3), round(bb.right + 1.0, 3)
-    stripes = _power_stripes(ML, x_lo, x_hi, y_bottom, bb.top, ML.vdd_strap[2], ML.vss_strap[2],
-                             STRAP_W)
+    stripes = _power_stripes(ML, x_lo, x_hi, (Y0, AT), y_bottom)
 
     # ---------------------------------------------------------------- route
     y_lo, y_hi = round(ypin - 0.5, 3), round(ML.top.dbbox().top, 3)
@@ -940,18 +955,20 @@ def _via_stack(ML, x, y, lo, hi, net):
                 ML.box(f"Via{v}", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
 
 
-def _power_stripes(ML, x_lo, x_hi, y_bottom, y_top, vdd_strap_top, vss_strap_top, strap):
+def _power_stripes(ML, x_lo, x_hi, array_band, zone):
     """Metal5 power stripes across the whole macro width for a power grid to land on (TopVia1
-    from TopMetal1, or Via4 from Metal4): at the top, VSS then VDD above the array; at the
-    bottom, VSS then VDD under the standard cells, above the signal pins' stubs. Each stripe
-    is a Metal5.pin with its label and reaches the boundary at both sides. Joined by
-    construction: the top VDD stripe by the VDD strap (Metal1, left) carried up to it and a
-    Via1-Via4 stack; the top VSS stripe likewise from the VSS strap (right); the bottom VDD
-    stripe from the VDD trunk (Metal3) carried down to it, Via3-Via4 stack; the bottom VSS
-    stripe by a Metal5 drop from a Via3-Via4 stack on the VSS trunk's lowest point.
-    Returns the stripe boxes (router obstacles)."""
+    from TopMetal1, or Via4 from Metal4), each a Metal5.pin with its label, reaching the
+    boundary at both sides: a "top" pair (VSS, VDD) and a "bottom" pair (VDD, VSS). Both pairs
+    lie over the array's rows (`array_band` (y_lo, y_hi), one pair per half) when it holds
+    them: the array uses Metal1-Metal3 only and no route crosses it vertically, so the stripes
+    take nothing from the router. A smaller array holds the top pair; the bottom pair then
+    lies in `zone` (y_lo of the PWR_ZONE band under the routing channel, over the pins' Metal3
+    corridors only). Joined by construction: over the array by a Via1-Via4 stack on the VDD
+    strap (left) / VSS strap (right), in the zone by the Metal3 trunks under the straps carried
+    down to the stripe and a Via3-Via4 stack. Returns the stripe boxes (router obstacles)."""
     x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
     out = []
+    pair = 2 * PWR_W + MN_E
 
     def stripe(net, y1):
         b = ML.box("Metal5", x_lo, y1, x_hi, y1 + PWR_W)
@@ -962,36 +979,52 @@ def _power_stripes(ML, x_lo, x_hi, y_bottom, y_top, vdd_strap_top, vss_strap_top
         ML.pwr_stripes.append((net, b))
         return y1 + PWR_W / 2
 
-    # top: VSS stripe first (the VDD strap passes under it on Metal1 only)
-    y = R.snap_up(y_top + BLOCK_GAP)
-    yc_vss = stripe("VSS", y)
-    yc_vdd = stripe("VDD", y + PWR_W + MN_E)
-    ML.box("Metal1", x_vdd - strap / 2, vdd_strap_top - EPS, x_vdd + strap / 2, yc_vdd)
-    _via_stack(ML, x_vdd, yc_vdd, 1, 5, "VDD")
-    ML.pwr_stacks["VDD_top"] = (x_vdd, yc_vdd)
-    ML.box("Metal1", x_vss - strap / 2, vss_strap_top - EPS, x_vss + strap / 2, yc_vss)
-    _via_stack(ML, x_vss, yc_vss, 1, 5, "VSS")
-    # bottom: VDD lowest (the VSS drop on Metal5 ends on the VSS stripe above it)
-    yb_vdd = stripe("VDD", R.snap_up(y_bottom + MN_E))
-    yb_vss = stripe("VSS", R.snap_up(y_bottom + MN_E) + PWR_W + MN_E)
-    yt = ML.trunk_y["VDD"]
-    ML.box("Metal3", x_vdd - HW, yb_vdd, x_vdd + HW, yt, "VDD")
-    _via_stack(ML, x_vdd, yb_vdd, 3, 5, "VDD")
-    yt = ML.trunk_y["VSS"] - WIRE_END - PWR_PAD / 2
-    ML.box("Metal3", x_vss - HW, yt, x_vss + HW, ML.trunk_y["VSS"], "VSS")
-    _via_stack(ML, x_vss, yt, 3, 5, "VSS")
-    b = ML.box("Metal5", x_vss - PWR_PAD / 2, yb_vss, x_vss + PWR_PAD / 2, yt)
-    out.append(b)
+    lo, hi = array_band
+    if hi - lo < pair - EPS:
+        raise ValueError(f"power stripes: array rows {array_band} lower than a stripe pair")
+    two = (hi - lo) / 2 >= pair + MN_E / 2
+    mid = (lo + hi) / 2
+    bands = [("top", (mid, hi) if two else (lo, hi), ("VSS", "VDD"))]
+    if two:
+        bands.append(("bottom", (lo, mid), ("VDD", "VSS")))
+    for tag, (b0, b1), nets in bands:
+        y1 = R.snap_up((b0 + b1) / 2 - pair / 2)
+        for net, y in ((nets[0], y1), (nets[1], y1 + PWR_W + MN_E)):
+            yc = stripe(net, y)
+            x = x_vdd if net == "VDD" else x_vss
+            _via_stack(ML, x, yc, 1, 5, net)
+            ML.pwr_stacks[f"{net}_{tag}"] = (x, yc)
+    if not two:
+        # VDD lowest: its trunk (left of every pin) carried down onto it; VSS above: a
+        # Via3-Via4 stack at the VSS trunk's foot and a Metal5 drop onto the stripe (the
+        # trunk's x may be over a pin corridor)
+        y1 = R.snap_up(zone + MN_E)
+        yc = stripe("VDD", y1)
+        ML.box("Metal3", x_vdd - HW, yc, x_vdd + HW, ML.trunk_y["VDD"], "VDD")
+        _via_stack(ML, x_vdd, yc, 3, 5, "VDD")
+        ML.pwr_stacks["VDD_bottom"] = (x_vdd, yc)
+        y2 = y1 + PWR_W + MN_E
+        stripe("VSS", y2)
+        yt = ML.trunk_y["VSS"] - WIRE_END - PWR_PAD / 2
+        ML.box("Metal3", x_vss - HW, yt, x_vss + HW, ML.trunk_y["VSS"], "VSS")
+        _via_stack(ML, x_vss, yt, 3, 5, "VSS")
+        ML.pwr_stacks["VSS_bottom"] = (x_vss, yt)
+        out.append(ML.box("Metal5", x_vss - PWR_PAD / 2, y2, x_vss + PWR_PAD / 2, yt))
     return out
+
+
+def stripes_over_array(rows, h):
+    """True if both stripe pairs fit over `rows` cell rows of height h (no PWR_ZONE needed)."""
+    return rows * h / 2 >= 2 * PWR_W + MN_E + MN_E / 2
 
 
 PWR_W = 2.0                 # Metal5 power stripe width (um): room for a TopVia1 array on it
 MN_E = R._r("Mn_e")         # Metal(n) space to a wide (> Mn_e_w) metal (kit M5.e)
 assert PWR_W > R._r("Mn_e_w")
+PWR_ZONE = R.snap_up(2 * PWR_W + 3 * MN_E)     # height of the bottom stripes' band (small arrays)
 VIA_N = 2                   # cuts per side of a power via stack
 PWR_PAD = R.snap_up(VIA_N * R.V1_a + (VIA_N - 1) * max(R.V1_b, R.Vn_b)
                     + 2 * max(R.V1_c1, R.Vn_c1, R.Mn_c1))
-PWR_ZONE = R.snap_up(2 * PWR_W + 3 * MN_E)     # height of the bottom stripes' band
 
 
 def _route_all(router, order, log):
@@ -1246,4 +1279,5 @@ def layout_macro(variant="8t_1w1r", rows=4, cols=4, out_dir=Path("build/macro"),
                       "straps": {"VDD": ML.vdd_strap, "VSS": ML.vss_strap},
                       "pwr_stripes": [(n, (b.left, b.bottom, b.right, b.top))
                                       for n, b in ML.pwr_stripes],
+                      "blocks": list(ML.blocks),
                       "width": ML.top.dbbox().width(), "height": ML.top.dbbox().height()}
