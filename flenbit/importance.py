@@ -40,7 +40,7 @@ from .cell import Cell
 from .netlist import flat_instance
 
 PARAMS = ("delvto", "factuo", "w", "l")
-ESTIMATOR = "v3"        # the estimator's version, stored with every result (see is_sample)
+ESTIMATOR = "v4"        # the estimator's version, stored with every result (see is_sample)
 CHUNK = 40
 
 
@@ -258,7 +258,7 @@ class Counter:
 
 
 def find_mpfp(G: Counter, dim: int, thr: float, rng, n_explore: int = 60, spread: float = 1.0,
-              iters: int = 2, n_refine: int = 150) -> list[np.ndarray]:
+              iters: int = 2, n_refine: int = 150, keep: list | None = None) -> list[np.ndarray]:
     """Most probable failure point of each output column of G (fail: column <= thr).
 
     Linear fit of each column on `n_explore` samples of N(0, spread^2 I); per lobe a bisection
@@ -268,7 +268,9 @@ def find_mpfp(G: Counter, dim: int, thr: float, rng, n_explore: int = 60, spread
     boundary's normal from a least-squares fit of the +-1 labels on z (for Gaussian inputs it is
     proportional to the normal of a half-space, Stein's lemma), a bisection along it, and the
     failure point of least norm kept. (A cell's collapse boundary is not normal to the lobe's
-    gradient: on the 8T cell at 0.16 V it sits 14 degrees off and 0.3 sigma nearer.)"""
+    gradient: on the 8T cell at 0.16 V it sits 14 degrees off and 0.3 sigma nearer.)
+    `keep`: a list that receives every refinement batch as (centre, Z, Y), samples of N(centre, I)
+    that the importance sampler can weigh in (they are simulated anyway)."""
     Z0 = rng.standard_normal((n_explore, dim)) * spread
     Y0 = G(Z0)
     k = Y0.shape[1]
@@ -278,7 +280,10 @@ def find_mpfp(G: Counter, dim: int, thr: float, rng, n_explore: int = 60, spread
         best = _boundary(G, j, thr, -grad / np.linalg.norm(grad))
         for _ in range(iters):
             Zr = best + rng.standard_normal((n_refine, dim))
-            fr = G(Zr)[:, j] <= thr
+            Yr = G(Zr)
+            if keep is not None:
+                keep.append((best.copy(), Zr, Yr))
+            fr = Yr[:, j] <= thr
             if fr.all() or not fr.any():
                 break
             X = np.hstack([np.ones((n_refine, 1)), Zr])
@@ -419,7 +424,7 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
               target_rel: float = 0.2, defensive: float = 0.1, n_min: int = 400,
               fail_fn=None, weights: bool = True, adapt: int = 2, pilot: int = 300,
               recycle: bool = True, adapt_weights: bool = True, min_share: float = 0.25,
-              record_mix: bool = True, adapt_scale: bool = False, max_var: float = 3.0) -> PFail:
+              record_mix: bool = True, prior=()) -> PFail:
     """P(any column of G <= thr) by importance sampling from the mixture
     (1 - defensive) * mean_k N(shift_k, I) + defensive * N(0, I).
 
@@ -430,14 +435,11 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
     the pilot's failure mass (likelihood-weighted failing samples by responsibility), each at
     least `min_share` of an equal share (cross-entropy update of a Gaussian mixture's weights):
     a lobe or mode that fails rarely no longer takes an equal part of the samples.
-    `adapt_scale`: each pilot also sets every shift's per-variable spread to the spread of its
-    likelihood-weighted failing samples where that is significantly above 1 (3 standard errors
-    for the pilot's effective sample count; at most `max_var`), else 1: a failure set curved
-    towards the origin (a cell's collapse) is wider than a unit Gaussian in the variables that
-    bend it, and a unit proposal there leaves a few heavy weights.
     `recycle`: the pilots' samples are kept in the estimate, every sample weighted against the
     mixture of all stages' proposals in proportion to their sample counts (deterministic-mixture
-    multiple importance sampling, the balance heuristic).
+    multiple importance sampling, the balance heuristic). `prior`: samples drawn before, as
+    (centre, Z, Y) of N(centre, I) (the MPFP refinement batches), joined to the estimate as
+    stages of their own the same way.
 
     Batches until the 95 % half-width is within `target_rel` of the estimate (at least `n_min`
     IS samples) or the simulations reach `n_max` (search included). `weights=False` drops the
@@ -449,7 +451,7 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
     wts = np.array([(1 - defensive) / len(shifts)] * len(shifts) + [defensive])
     if defensive <= 0:
         comps, wts = comps[:len(shifts)], np.full(len(shifts), 1.0 / len(shifts))
-    scales = [np.ones(dim) for _ in comps]          # per-variable standard deviations
+    scales = [np.ones(dim) for _ in comps]          # per-variable standard deviations (all 1)
     wts0 = wts.copy()
     n_before = G.n
     stages = []          # [comps array, weights, samples drawn]
@@ -477,6 +479,11 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
                  for st in stages]
         return -0.5 * np.sum(Z ** 2, axis=1) - logsumexp(np.stack(parts), axis=0)
 
+    for c0, Z0, Y0 in prior:
+        stages.append([np.array([c0]), np.array([1.0]), len(Z0), [np.ones(dim)]])
+        Zs.append(np.asarray(Z0, float))
+        Ys.append(np.asarray(Y0, float))
+        fails.append(fail_fn(Y0) if fail_fn else np.any(np.asarray(Y0) <= thr, axis=1))
     comps_arr = [np.array(comps)]
     for _ in range(adapt):
         if n_max - G.n < pilot + n_min:      # not enough budget left for a pilot: sample as is
@@ -505,11 +512,6 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
                 # a pilot mean is mostly noise (it costs exp(|perp|^2) in weight variance), and
                 # for a half-space the mean lies at beta + 1/beta, beyond the optimum
                 new[k] = min(float(m @ u), b0) * u
-                n_eff = wk.sum() ** 2 / np.sum(wk ** 2)
-                if adapt_scale and n_eff >= 20:
-                    var = (wk[:, None] * (Z - m) ** 2).sum(0) / wk.sum()
-                    sig = var > 1 + 3 * math.sqrt(2 / n_eff)
-                    scales[k] = np.sqrt(np.where(sig, np.minimum(var, max_var), 1.0))
         comps = new
         if adapt_weights and len(shifts) > 1 and f.any():
             # each shift's share of the failure mass in this pilot (likelihood-weighted failing
@@ -535,7 +537,7 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
         p, lo, hi = weighted_estimate(fa, lw)
         if len(fa) >= n_min and p > 0 and (hi - lo) / 2 <= target_rel * p:
             break
-    if not fails or sum(len(x) for x in Zs) == 0:
+    if G.n == n_before:
         raise ValueError(f"importance sampling: the search spent the whole budget n_max={n_max}")
     Za, fa = np.concatenate(Zs), np.concatenate(fails)
     lw = logw_all(Za) if weights else np.zeros(len(fa))
@@ -548,14 +550,16 @@ def is_sample(G: Counter, shifts, thr: float, rng, n_max: int = 5000, batch: int
 
 
 def pfail(G, dim: int, thr: float, seed: int = 1, n_max: int = 5000, target_rel: float = 0.2,
-          n_explore: int = 60, n_refine: int = 150, iters: int = 2, n_wide: int = 200, **kw) -> PFail:
+          n_explore: int = 60, n_refine: int = 150, iters: int = 2, n_wide: int = 200,
+          reuse_search: bool = True, **kw) -> PFail:
     """MPFP search plus importance sampling; G(Z) -> (n, k) outputs, fail when any <= thr."""
     rng = np.random.default_rng(seed)
     Gc = G if isinstance(G, Counter) else Counter(G)
-    shifts = find_mpfp(Gc, dim, thr, rng, n_explore=n_explore, iters=iters, n_refine=n_refine)
+    keep = [] if reuse_search else None
+    shifts = find_mpfp(Gc, dim, thr, rng, n_explore=n_explore, iters=iters, n_refine=n_refine, keep=keep)
     if n_wide:
         shifts = shifts + find_modes(Gc, dim, thr, rng, shifts, n_wide=n_wide)
-    return is_sample(Gc, shifts, thr, rng, n_max=n_max, target_rel=target_rel, **kw)
+    return is_sample(Gc, shifts, thr, rng, n_max=n_max, target_rel=target_rel, prior=keep or (), **kw)
 
 
 def plain_mc(G, dim: int, thr: float, n: int, seed: int = 1) -> PFail:

@@ -434,57 +434,60 @@ def macro_text(m: dict | None) -> list[str]:
 
 
 def plot_leakage(data: dict, p: dict, path: Path, macro: dict | None = None) -> None:
-    """Leakage per bit against VDD at the temperature that sets V_ret, one colour per corner:
-    the bitcell (solid) and, with `macro`, the 16x16 macro per bit with its periphery (dashed);
-    DRV_4/5/6 sigma marked on the cell's line; vertical lines at the cells' V_ret and the
-    macro's (cells' / 0.9)."""
+    """Leakage per bit against VDD, one colour per corner, in two panels: the temperature that
+    sets V_ret and the hot end (125 C; 27 C when V_ret is set at 125 C). The bitcell solid and,
+    with `macro`, the 16x16 macro per bit with its periphery dashed; DRV_4/5/6 sigma marked on
+    the cell's line; vertical lines at the cells' V_ret and the macro's (cells' / 0.9)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.lines import Line2D
-    fig, ax = plt.subplots(figsize=(8, 4.8))
+    temps = [p["temp"], 125.0 if p["temp"] != 125.0 else 27.0]
+    fig, axes = plt.subplots(1, 2, figsize=(11, 4.8))
     any_macro = False
-    for c in CORNERS:
-        key = f"{p['variant']}/{c}/{p['temp']:g}"
-        r = data.get(key)
-        if not r or not r.get("leak"):
-            continue
-        pts = sorted((float(k), x) for k, x in r["leak"].items() if x)
-        ln, = ax.semilogy([x for x, _ in pts], [y * 1e12 for _, y in pts], "-", lw=1.6, label=c)
-        col = ln.get_color()
-        for kk, mk in ((4, "^"), (5, "o"), (6, "s")):
-            v = r.get(f"drv{kk}")
-            if v:
-                ax.semilogy([v], [_leak_at(r, v) * 1e12], mk, color=col, ms=6, mec="k", mew=0.5)
-        mr = (macro or {}).get(key)
-        if mr and "i" in mr:
-            any_macro = True
-            ax.semilogy(mr["vdd"], [i / mr["bits"] * 1e12 for i in mr["i"]], "--", color=col, lw=1.4)
-    v_line = p.get("vret_is") or p["vret"]
-    if v_line:
-        ax.axvline(v_line, color="k", lw=0.9, ls="-.")
-        ax.text(v_line, 1.02, f" V_ret cells {v_line * 1e3:.0f} mV", transform=ax.get_xaxis_transform(),
-                fontsize=8, ha="left")
-    m = p.get("macro")
-    if m and any_macro:
-        ax.axvline(m["vret"], color="0.4", lw=0.9, ls=":")
-        ax.text(m["vret"], 1.07, f" V_ret macro {m['vret'] * 1e3:.0f} mV",
-                transform=ax.get_xaxis_transform(), fontsize=8, ha="left", color="0.3")
-    h, _ = ax.get_legend_handles_labels()
+    for ax, temp in zip(axes, temps):
+        for c in CORNERS:
+            key = f"{p['variant']}/{c}/{temp:g}"
+            r = data.get(key)
+            if not r or not r.get("leak"):
+                continue
+            pts = sorted((float(k), x) for k, x in r["leak"].items() if x)
+            ln, = ax.semilogy([x for x, _ in pts], [y * 1e12 for _, y in pts], "-", lw=1.6, label=c)
+            col = ln.get_color()
+            for kk, mk in ((4, "^"), (5, "o"), (6, "s")):
+                v = r.get(f"drv{kk}")
+                if v:
+                    ax.semilogy([v], [_leak_at(r, v) * 1e12], mk, color=col, ms=6, mec="k", mew=0.5)
+            mr = (macro or {}).get(key)
+            if mr and "i" in mr:
+                any_macro = True
+                ax.semilogy(mr["vdd"], [i / mr["bits"] * 1e12 for i in mr["i"]], "--", color=col, lw=1.4)
+        v_line = p.get("vret_is") or p["vret"]
+        if v_line:
+            ax.axvline(v_line, color="k", lw=0.9, ls="-.")
+            ax.text(v_line, 1.01, f" V_ret cells {v_line * 1e3:.0f} mV", transform=ax.get_xaxis_transform(),
+                    fontsize=8, ha="left")
+        m = p.get("macro")
+        if m and any_macro:
+            ax.axvline(m["vret"], color="0.4", lw=0.9, ls=":")
+            ax.text(m["vret"], 1.06, f" V_ret macro {m['vret'] * 1e3:.0f} mV",
+                    transform=ax.get_xaxis_transform(), fontsize=8, ha="left", color="0.3")
+        ax.set_xlabel("supply VDD (V)")
+        ax.set_ylabel("leakage per bit (pA)")
+        ax.set_title(f"{temp:g} C" + (" (sets V_ret)" if temp == p["temp"] else ""), fontsize=10, pad=24)
+        ax.grid(alpha=0.3, which="both")
+    h, _ = axes[0].get_legend_handles_labels()
     extra = [Line2D([], [], color="0.3", label="bitcell"),
              Line2D([], [], color="0.3", marker="^", ls="", mec="k", label="DRV_4sigma"),
              Line2D([], [], color="0.3", marker="o", ls="", mec="k", label="DRV_5sigma"),
              Line2D([], [], color="0.3", marker="s", ls="", mec="k", label="DRV_6sigma")]
     if any_macro:
         extra.insert(1, Line2D([], [], color="0.3", ls="--", label="16x16 macro per bit\n(periphery incl.)"))
-    ax.legend(handles=h + extra, fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0),
-              title=f"corner, {p['temp']:g} C", title_fontsize=8)
-    ax.set_xlabel("supply VDD (V)")
-    ax.set_ylabel("leakage per bit (pA)")
-    ax.set_title(f"{p['variant']}: leakage per bit vs VDD at {p['temp']:g} C (the temperature setting V_ret)\n"
-                 f"V_ret for {p['bits']} bits at {p['yield'] * 100:g} % yield = {p['sigma']:.2f} sigma",
-                 fontsize=10, pad=22)
-    ax.grid(alpha=0.3, which="both")
+    axes[1].legend(handles=h + extra, fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0),
+                   title="corner", title_fontsize=8)
+    fig.suptitle(f"{p['variant']}: leakage per bit vs VDD; V_ret for {p['bits']} bits at "
+                 f"{p['yield'] * 100:g} % yield ({p['sigma']:.2f} sigma), set by {p['corner']} {p['temp']:g} C",
+                 fontsize=10)
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
@@ -832,8 +835,11 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                  "variables, union of two unequal lobes, a curved limit, a hidden nonlinear mode "
                  "(a lobe failing through exp(-z2), gradient ~0.05 at the origin, like an access "
                  "device's subthreshold leakage), interval coverage over 40 runs, plain MC at 3 sigma, "
-                 "and three planted faults (weights dropped, a lobe missed, mode search off: the "
-                 "hidden mode's half of P missed with a confident interval).")
+                 "mixture weights following the failure mass (three lobes at 4.3/5.3/5.6 sigma: 0.80..0.86 "
+                 "of the half-width at equal cost), the refinement batches weighed in (a narrower interval "
+                 "at equal cost), and five planted faults (weights dropped, a lobe missed, mode search "
+                 "off: the hidden mode's half of P missed with a confident interval; samples weighted "
+                 "against stale mixture weights; refinement batches attributed to the wrong proposal).")
     if points:
         L += ["", "## Importance sampling at the model's 5-sigma points", "",
               "Estimator (`flenbit/importance.py`, version in column est.): per lobe, a most probable "
@@ -847,7 +853,8 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
               "itself and (v3) setting the shifts' mixture weights to their shares of the pilot's "
               "failure mass (at least a quarter of an equal share); then batches of 200 from the "
               "mixture of unit Gaussians on the shifts plus a 10 % N(0, I) share. Every sample, pilots "
-              "included, is weighted against the mixture of all stages' proposals (balance heuristic). "
+              "and (v4) the MPFP refinement batches (N(z, I) around the point being refined) included, "
+              "is weighted against the mixture of all stages' proposals (balance heuristic). "
               "Stop at +-20 % (95 %) or 5000 simulations.", "",
               "P_fail with its 95 % interval and every simulation spent (MPFP and mode search included); "
               "sigma_IS = -Phi^-1(P). The model's point should give P = Phi(-5) = 2.87e-07. "
@@ -870,9 +877,10 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                      f"{'-' if 'ess_fail' not in i else f'{i['ess_fail']:.0f}'} | "
                      f"{x.get('estimator', 'v1')} |")
         if any(x.get("estimator", "v1") != ESTIMATOR_NOW() for x in points):
-            L += ["", f"est.: {ESTIMATOR_NOW()} = the estimator above; v2 = without the mixture-weight "
-                  "update; v1 = without mode search, one CE pilot not kept in the estimate. Rows of an "
-                  "older estimator are stored results not re-run."]
+            L += ["", f"est.: {ESTIMATOR_NOW()} = the estimator above; v3 = without the refinement "
+                  "batches in the estimate; v2 = also without the mixture-weight update; v1 = without "
+                  "mode search, one CE pilot not kept in the estimate. Rows of an older estimator are "
+                  "stored results not re-run."]
         drv_pts = [x for x in points if x["drv5_is"] is not None]
         met = [x for x in points if x["is"]["rel_ci"] <= 0.2 + 5e-3 and x["is"]["n_sims"] <= 5000]
         if drv_pts:

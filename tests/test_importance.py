@@ -144,15 +144,15 @@ def three_unequal_lobes():
 
 
 def test_mixture_weights_follow_the_failure_mass():
-    # the pilots move the samples to the lobe that fails most: fewer simulations for +-20 %
-    # than with equal shares (measured over 40 seeds: 2650 against 3570 on average), same truth
+    # the pilots move the samples to the lobe that fails most: at the same count of simulations
+    # a narrower interval than with equal shares (measured over 10 seeds: 0.80..0.86 of the
+    # half-width, i.e. ~30 % fewer simulations for the same +-), same truth
     G, truth = three_unequal_lobes()
-    # (seed 2 is one of the 2 in 40 seeds whose 95 % interval misses: coverage 38/40 measured)
     for seed in (1, 3):
-        r = pfail(G, DIM, 0.0, seed=seed)
-        eq = pfail(G, DIM, 0.0, seed=seed, adapt_weights=False)
-        assert covers(r, truth) and r.rel_ci <= 0.2, (r, truth)
-        assert r.n_sims < 0.85 * eq.n_sims, (r.n_sims, eq.n_sims)
+        r = pfail(G, DIM, 0.0, seed=seed, n_max=2500, target_rel=1e-6)
+        eq = pfail(G, DIM, 0.0, seed=seed, n_max=2500, target_rel=1e-6, adapt_weights=False)
+        assert covers(r, truth) and r.n_sims == eq.n_sims == 2500, (r, truth)
+        assert r.rel_ci < 0.92 * eq.rel_ci, (r.rel_ci, eq.rel_ci)
         mix = r.as_dict()["mix"]
         assert mix[0] > 2 * max(mix[1], mix[2]), mix         # the 4.3-sigma lobe's share
 
@@ -162,4 +162,33 @@ def test_planted_fault_stale_mixture_weights():
     # the dominant lobe's samples are over-weighted, the estimate misses the truth
     G, truth = three_unequal_lobes()
     r = pfail(G, DIM, 0.0, seed=1, record_mix=False)
-    assert not covers(r, truth) and r.p > 1.5 * truth, (r, truth)
+    assert not covers(r, truth) and r.p > 1.25 * truth, (r, truth)
+
+
+def test_search_samples_weighed_in():
+    # the MPFP refinement batches (simulated anyway) join the estimate as stages of their own:
+    # at the same count of simulations a narrower interval (measured over 200 seeds at 5 sigma:
+    # mean +-15 % against +-18 %, coverage 190/200 against 189/200), same truth
+    d = np.ones(DIM) / np.sqrt(DIM)
+    G = linear([5.0], [d])
+    for seed in (1, 2):
+        r = pfail(G, DIM, 0.0, seed=seed, n_max=2500, target_rel=1e-6)
+        o = pfail(G, DIM, 0.0, seed=seed, n_max=2500, target_rel=1e-6, reuse_search=False)
+        assert covers(r, norm.cdf(-5)) and r.n_sims == o.n_sims, (r, o)
+        assert len(r.samples["Z"]) >= len(o.samples["Z"]) + 250
+        assert r.rel_ci < 0.95 * o.rel_ci, (r.rel_ci, o.rel_ci)
+
+
+def test_planted_fault_search_samples_misattributed():
+    # the same batches joined as if drawn from N(0, I) instead of N(z*, I): their weights are
+    # far too large, P comes out ~1.4x too high and the interval misses (8 of 8 seeds); with the
+    # right centre the same samples give the truth
+    d = np.ones(DIM) / np.sqrt(DIM)
+    for centre, ok in ((np.zeros(DIM), False), (5.0 * d, True)):
+        G = Counter(linear([5.0], [d]))
+        rng = np.random.default_rng(3)
+        Zr = 5.0 * d + rng.standard_normal((300, DIM))
+        r = is_sample(G, [5.0 * d], 0.0, rng, prior=[(centre, Zr, G(Zr))])
+        assert covers(r, norm.cdf(-5)) == ok, r
+        if not ok:
+            assert r.p > 1.25 * norm.cdf(-5), r

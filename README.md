@@ -125,7 +125,8 @@ refinement on the labelled failure set), then a mode search for failure modes a 
 0.14 V an access device's threshold at -3 to -4 sigma, whose subthreshold leakage acts
 exponentially), two cross-entropy pilots (each moves the shifts inwards and sets their mixture
 weights to their shares of the failure mass, at least a quarter of an equal share), a mixture of
-shifted Gaussians with every sample (pilots included) weighted against all stages' proposals;
+shifted Gaussians with every sample (pilots and the refinement batches of the search included)
+weighted against all stages' proposals;
 P_fail with a 95 % interval, the count of simulations and weight diagnostics (share of the 5
 largest weights, effective number of failing samples); stop at +-20 % or 5000 simulations.
 At DRV_5sigma the Gaussian model can miss either way (the cell turns monostable with a few mV
