@@ -882,7 +882,7 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                   "mode search, one CE pilot not kept in the estimate. Rows of an older estimator are "
                   "stored results not re-run."]
         drv_pts = [x for x in points if x["drv5_is"] is not None]
-        met = [x for x in points if x["is"]["rel_ci"] <= 0.2 + 5e-3 and x["is"]["n_sims"] <= 5000]
+        met = [x for x in points if met_target(x["is"])]
         if drv_pts:
             sig = [x["is"]["sigma"] for x in drv_pts]
             dd = [(x["drv5_is"] - x["drv5_model"]) * 1e3 for x in drv_pts]
@@ -898,6 +898,16 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                   "monostable with a few mV left in a lobe and the collapse boundary is not normal to the "
                   "lobe's gradient, so it can miss either way."]
         miss = [x for x in points if x not in met]
+        prev = [x for x in points if x.get("previous")]
+        if prev:
+            L += ["", "Re-run with " + ", ".join(sorted({x["estimator"] for x in prev})) + " (the points the "
+                  "stored estimator left outside +-20 % at 5000 simulations; the new result replaces it "
+                  "whatever it is): " + "; ".join(
+                      f"{x['variant']} {x['corner']} {x['temp']:g} C {x['vdd'] * 1e3:.0f} mV: "
+                      f"{x['previous']['estimator']} {_p(x['previous']['is']['p'])} [{_p(x['previous']['is']['lo'])}, "
+                      f"{_p(x['previous']['is']['hi'])}] in {x['previous']['is']['n_sims']} "
+                      f"(top5 {x['previous']['is'].get('top5_share', float('nan')):.2f}, ESS "
+                      f"{x['previous']['is'].get('ess_fail', float('nan')):.0f})" for x in prev) + "."]
         L += ["", f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points"
               + ("." if not miss else "; not met: " + "; ".join(
                   f"{x['variant']} {x['corner']} {x['temp']:g} C {x['vdd'] * 1e3:.0f} mV +-{x['is']['rel_ci'] * 100:.0f} % "
@@ -1011,6 +1021,16 @@ def run_times(data: dict, times: dict | None) -> list[str]:
     return L
 
 
+def point_key(x: dict) -> str:
+    """The `--points` key of a stored IS point: variant/corner/temp, or variant/0.6."""
+    return f"{x['variant']}/0.6" if x.get("drv5_model") is None else f"{x['variant']}/{x['corner']}/{x['temp']:g}"
+
+
+def met_target(i: dict) -> bool:
+    """+-20 % (95 %) within 5000 simulations."""
+    return i["rel_ci"] <= 0.2 + 5e-3 and i["n_sims"] <= 5000
+
+
 def _deadline(hhmm: str | None) -> float | None:
     """Epoch seconds of today's HH:MM UTC (None: no deadline)."""
     if not hhmm:
@@ -1034,6 +1054,9 @@ def main(argv=None) -> int:
                          "stage stored in build/retention_is.json")
     ap.add_argument("--redo", nargs="+", default=(), choices=STAGES,
                     help="re-run these stages even when --reuse finds them stored")
+    ap.add_argument("--redo-missed", action="store_true",
+                    help="re-run the stored IS points that missed +-20 %% within 5000 simulations "
+                         "(before the stages; each new result replaces the stored one, kept beside it)")
     ap.add_argument("--deadline", default=None, metavar="HH:MM",
                     help="UTC time after which the macro stage starts no further sweep (named in "
                          "the report as not run)")
@@ -1062,6 +1085,21 @@ def main(argv=None) -> int:
               "write": lambda: write_tail(workers=a.jobs),
               "macro": lambda: macro_pvt(workers=a.jobs, out_json=BUILD / "retention_macro.json",
                                          deadline=_deadline(a.deadline))}
+    keys = list(a.points)
+    if a.redo_missed:
+        keys += [point_key(x) for x in extra.get("points", []) if not met_target(x["is"])]
+    if keys:
+        # re-run single points; the stored result each replaces is kept beside it ('previous')
+        t0 = time.time()
+        new = {point_key(x): x for x in is_points(data, workers=a.jobs, only=set(keys))}
+        pts = []
+        for x in extra.get("points", []):
+            y = new.pop(point_key(x), None)
+            pts.append(x if y is None else {**y, "previous": {"estimator": x.get("estimator", "v1"),
+                                                              "is": x["is"], "drv5_is": x["drv5_is"]}})
+        extra["points"] = pts + list(new.values())
+        extra.setdefault("times", {})["points_redo"] = {"seconds": time.time() - t0, "keys": keys}
+        ej.write_text(json.dumps(extra, indent=1, default=float))
     for name in a.stages or STAGES:
         fn = stages[name]
         if a.skip_is or (name in extra and name not in a.redo):
@@ -1071,14 +1109,6 @@ def main(argv=None) -> int:
         extra.setdefault("times", {})[name] = {"seconds": time.time() - t0, "jobs": a.jobs,
                                                "cpus": cpu_cores()}
         ej.write_text(json.dumps(extra, indent=1, default=float))   # after every stage
-    if a.points:
-        t0 = time.time()
-        new = is_points(data, workers=a.jobs, only=set(a.points))
-        key = lambda x: (x["variant"], x["corner"], x["temp"], x["vdd"] == 0.6)     # noqa: E731
-        got = {key(x): x for x in new}
-        extra["points"] = [got.pop(key(x), x) for x in extra.get("points", [])] + list(got.values())
-        extra.setdefault("times", {})["points_redo"] = {"seconds": time.time() - t0, "keys": list(a.points)}
-        ej.write_text(json.dumps(extra, indent=1, default=float))
     print(write_report(data, **extra))
     return 0
 
