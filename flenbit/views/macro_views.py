@@ -384,6 +384,8 @@ def liberty(m, corner: str, fig: dict, area: float) -> str:
 # `python -m flenbit.views.macro_views --all` regenerates exactly these; the tests check each.
 MACROS = (
     ("8t_1w1r", 4, 4, "schematic"),
+    ("10t_1w2r", 4, 4, "schematic"),
+    ("8t_2rw", 4, 4, "schematic"),
 )
 
 
