@@ -78,6 +78,7 @@ BUS_W = R.snap_up(2 * LL.RAIL_H)            # periphery VSS bus height (Metal1)
 BUS_W2 = round(math.ceil(R._r("Mn_e_w") / (2 * R.GRID) - 1) * 2 * R.GRID, 6)
 BUS_GAP = R.snap_up(max(R.M1_b, R.Mn_b) + R.V1_a / 2 + R.V1_c1)
 STRAP_W = R.snap_up(2 * LL.RAIL_H)          # VDD / VSS Metal1 straps (macro power pins)
+M1_E = R._r("M1_e")         # Metal1 space to a wide (> M1.e.w) Metal1
 
 
 @dataclass
@@ -701,33 +702,56 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
         x_pre += g.width
     if m.by_group("predec"):
         ML.blocks.append(("predecoders", (left_edge, y_pre - P, x_pre, y_pre)))
-        _rail_to_trunks(ML, left_edge, x_pre, None, y_pre - P + LL.RAIL_H / 2,
-                        y_pre - LL.RAIL_H / 2, LL.RAIL_H)
     y_std_top = y_pre - P - BLOCK_GAP
 
     # ---------------------------------------------------------------- standard cells
+    # the first cells fill the predecoder row right of the predecoders (top-aligned: their VDD
+    # rails meet, the cells' VSS rail runs right to the VSS trunk, which must lie right of
+    # them), the rest fill rows as wide as the macro under the predecoder row
     std = [i for i in m.insts if i.cell in A.STDCELLS]
     std_right = max(right_edge, x_rep - BLOCK_GAP, ML.top.dbbox().right)
     x0 = left_edge
-    rows_std = []
+    x_first = x_pre + BLOCK_GAP
+    widths = [(i, ML.stdcell(i.cell)) for i in std]
+    widths = [(i, cc, kdb.Region(cc.shapes(ML.ly.find_layer(189, 4))).bbox().width() * R.DBU)
+              for i, cc in widths]
+    rows_std = []          # (x start, y base, mirrored, [(inst, cell, width)])
+    first, curw = [], 0.0
+    if m.by_group("predec") and x_vss >= x_first:
+        while widths and curw + widths[0][2] + (std_gap if first else 0.0) <= std_right - x_first:
+            curw += widths[0][2] + (std_gap if first else 0.0)
+            first.append(widths.pop(0))
+    if first:
+        rows_std.append((x_first, y_pre - STD_ROW_H, False, first))
+    yrow = y_std_top
     cur, curw = [], 0.0
-    for i in std:
-        cc = ML.stdcell(i.cell)
-        w = kdb.Region(cc.shapes(ML.ly.find_layer(189, 4))).bbox().width() * R.DBU
+    for i, cc, w in widths:
         if curw + w + (std_gap if cur else 0.0) > (std_right - left_edge) and cur:
-            rows_std.append(cur)
+            k = sum(1 for r_ in rows_std if r_[1] < y_pre - STD_ROW_H)
+            rows_std.append((x0, yrow - STD_ROW_H, k % 2 == 1, cur))
+            yrow -= STD_ROW_H
             cur, curw = [], 0.0
         if cur:
             curw += std_gap
         cur.append((i, cc, w))
         curw += w
     if cur:
-        rows_std.append(cur)
-    yrow = y_std_top
-    for k, rowc in enumerate(rows_std):
-        my = k % 2 == 1
-        ybase = yrow - STD_ROW_H
-        x = x0
+        k = sum(1 for r_ in rows_std if r_[1] < y_pre - STD_ROW_H)
+        rows_std.append((x0, yrow - STD_ROW_H, k % 2 == 1, cur))
+        yrow -= STD_ROW_H
+    if not first:
+        yrow = min(yrow, y_std_top)
+    if m.by_group("predec"):
+        # predecoder rails: VDD left to the VDD trunk; VSS right to the VSS trunk, or (first
+        # standard cells beside them) through those cells' rail
+        if first:
+            _rail_to_trunks(ML, left_edge, left_edge, None, y_pre - P + LL.RAIL_H / 2,
+                            y_pre - LL.RAIL_H / 2, LL.RAIL_H, vss=False)
+        else:
+            _rail_to_trunks(ML, left_edge, x_pre, None, y_pre - P + LL.RAIL_H / 2,
+                            y_pre - LL.RAIL_H / 2, LL.RAIL_H)
+    for xs0, ybase, my, rowc in rows_std:
+        x = xs0
         for n_in_row, (i, cc, w) in enumerate(rowc):
             if n_in_row and std_gap:
                 xg = x + std_gap
@@ -746,10 +770,26 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
                     continue
                 _std_term(ML, i.nets[pn], reg.transformed(tr.to_itype(R.DBU)))
             x += w
+        if xs0 == x_first and rowc is first:
+            # VDD: bridged onto the predecoders' rail; VSS: the predecoders' rail and the
+            # cells' joined by a Metal1 block in the gap (M1.e off both neighbours), on to
+            # the VSS trunk along the cells' rail
+            ML.box("Metal1", x_pre - EPS, y_pre - STD_RAIL_H / 2, x_first + EPS, y_pre)
+            h = STD_RAIL_H / 2
+            L = R.snap_up(R.Mn_d / R.Mn_a) / 2
+            ML.box("Metal1", min(x, x_vss) - EPS, ybase - h, max(x, x_vss + L), ybase + h)
+            _stack12(ML, x_vss, ybase, "VSS")
+            g1, g2 = R.snap_up(x_pre + M1_E), -R.snap_up(-(x_first - M1_E))
+            ML.box("Metal1", x_pre - EPS, y_pre - P, g2, y_pre - P + LL.RAIL_H)
+            ML.box("Metal1", g1, ybase - h, x_first + EPS, ybase + h)
+            ML.box("Metal1", g1, y_pre - P, g2, ybase + h)
+            continue
         yv, yd = (ybase, ybase + STD_ROW_H) if not my else (ybase + STD_ROW_H, ybase)
         _rail_to_trunks(ML, x0, x, None, yv, yd, STD_RAIL_H)
-        yrow = ybase
-    ML.blocks.append((f"kit standard cells ({len(rows_std)} rows)", (x0, yrow, std_right, y_std_top)))
+    ML.blocks.append((f"kit standard cells ({len(rows_std) - (1 if first else 0)} rows"
+                      + (" + beside the predecoders)" if first else ")"), (x0, yrow, std_right, y_std_top)))
+    if first:
+        ML.blocks.append(("std cells", (x_first, y_pre - STD_ROW_H, std_right, y_pre)))
     n_sig = sum(1 for p in m.pins if p not in ("VDD", "VSS"))
     y_bottom = yrow - BLOCK_GAP - PITCH * math.ceil(n_sig / PINS_PER_CHANNEL_TRACK)
     if not stripes_over_array(rows, H):
@@ -1122,18 +1162,19 @@ def _stack12(ML, x, y, net, v2=True):
         ML.box("Via2", x - R.Vn_a / 2, y - R.Vn_a / 2, x + R.Vn_a / 2, y + R.Vn_a / 2)
 
 
-def _rail_to_trunks(ML, xa, xb, _unused, y_vss, y_vdd, rail_h):
+def _rail_to_trunks(ML, xa, xb, _unused, y_vss, y_vdd, rail_h, vss=True):
     """Extend a horizontal row's VDD rail (centre y_vdd) left to the VDD trunk and its VSS rail
-    (centre y_vss) right to the VSS trunk; Via1/Via2 onto the trunks."""
+    (centre y_vss) right to the VSS trunk (vss=False: VDD only); Via1/Via2 onto the trunks."""
     x_vdd, x_vss = ML.vdd_strap[0], ML.vss_strap[0]
     h = rail_h / 2
     L = R.snap_up(R.Mn_d / R.Mn_a) / 2
     ML.box("Metal1", x_vdd - L, y_vdd - h, xa + EPS, y_vdd + h)
     _stack12(ML, x_vdd, y_vdd, "VDD")
-    ML.box("Metal1", min(xb, x_vss) - EPS, y_vss - h, max(xb, x_vss + L), y_vss + h)
-    _stack12(ML, x_vss, y_vss, "VSS")
     ML.trunk_y["VDD"] = min(ML.trunk_y.get("VDD", y_vdd), y_vdd)
-    ML.trunk_y["VSS"] = min(ML.trunk_y.get("VSS", y_vss), y_vss)
+    if vss:
+        ML.box("Metal1", min(xb, x_vss) - EPS, y_vss - h, max(xb, x_vss + L), y_vss + h)
+        _stack12(ML, x_vss, y_vss, "VSS")
+        ML.trunk_y["VSS"] = min(ML.trunk_y.get("VSS", y_vss), y_vss)
 
 
 def _gate_power(ML, pl, g):

@@ -271,6 +271,10 @@ class Router:
             return True
         return self.box_free(2, stack_pad(t), net)
 
+    def _clear_of_others(self, layer, box, net):
+        """No shape of another net (or of no net) within the space rule of `box`."""
+        return all(n == net or _gap(sb, box) >= SPACE - EPS for (sb, n, virt) in self._near(layer, box))
+
     def box_free(self, layer, box, net):
         for (sb, n, virt) in self._near(layer, box):
             g = _gap(sb, box)
@@ -592,7 +596,7 @@ class Router:
                         x1, x2 = x2, x1
                     if y1 > y2:
                         y1, y2 = y2, y1
-                    f = (x1, y1, x2, y2)
+                    f = f0 = (x1, y1, x2, y2)
                     # a bridge across a gap between two facing pieces fills the gap exactly (one
                     # widened into the gap direction, or offset from both pieces, leaves a neck
                     # at its corners);
@@ -613,7 +617,12 @@ class Router:
                         if f[3] - f[1] < R.Mn_a:
                             c = snap((f[1] + f[3]) / 2)
                             f = (f[0], c - HW, f[2], c + HW)
-                    fills.append((lname, f, net))
+                    # a bridge widened to a wire must keep the space to other nets; else the
+                    # exact gap (a notch of the net's own metal is better than a short)
+                    for cand in (f, f0):
+                        if self._clear_of_others(layer, cand, net):
+                            fills.append((lname, cand, net))
+                            break
         self.shapes += fills
         return len(fills)
 

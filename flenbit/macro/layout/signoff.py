@@ -42,7 +42,7 @@ def signoff(variant="8t_1w1r", rows=4, cols=4, out_dir=None, pex=True, fault=Tru
            "layout": {"seconds": round(info["seconds"], 1), "width": round(w, 3),
                       "height": round(h, 3), "area_um2": round(w * h, 1),
                       "area_per_bit_um2": round(w * h / (rows * cols), 2),
-                      "pwr_stripes": info["pwr_stripes"],
+                      "pwr_stripes": info["pwr_stripes"], "blocks": info.get("blocks", []),
                       "gds": str(gds), "cdl": str(cdl)}}
     log(f"{top}: layout {w:.2f} x {h:.2f} um ({res['layout']['area_per_bit_um2']} um2/bit) "
         f"in {info['seconds']:.1f} s")
@@ -140,6 +140,8 @@ def save_png(gds, png, width_px=PNG_WIDTH, blocks=None):
     ax.set_title(f"{gds.stem}: {bb.width():.2f} x {bb.height():.2f} um", fontsize=10)
     fig.savefig(str(png), dpi=dpi)
     plt.close(fig)
+    from PIL import Image                # matplotlib's own dependency: a 256-colour PNG
+    Image.open(png).convert("RGB").quantize(colors=256).save(png, optimize=True)
     return png
 
 

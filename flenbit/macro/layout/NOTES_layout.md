@@ -1,13 +1,18 @@
 # Macro layout notes (layout helper -> lead / circuit helper / views helper)
 
 ## What exists
-- `leaf.py`: `layout_leaf(leaf, pitch=None, orient=None, out_dir, variant, pin_y, pin_edge)` and
-  `draw_leaf(...)`: any static-CMOS `Leaf` -> GDS. Pitch from the bitcell
-  (`leaf_pitch(leaf, variant)`: height for 'row'/'gate'; for 'column' leaves the smallest
-  multiple of the bitcell width the leaf routes in, `column_pitch`). NMOS/PMOS fingers with one
-  gate net share a column; column order by exact DP (diffusion sharing); devices wider than the
-  row are folded into fingers (LVS sums them); Metal1 vertical per column, one Metal2 track per
-  net, pins on Metal2 (`Metal2.pin/text`), VDD/VSS Metal1 rails with tap strips.
+- `leaf.py`: `layout_leaf(leaf, pitch=None, orient=None, out_dir, variant, pin_y, pin_edge,
+  reserve)` and `draw_leaf(...)`: any static-CMOS `Leaf` -> GDS. Pitch from the compact
+  bitcell (`compact.layout_geometry` via `cell_geometry` / `bitcell_pitch`; `leaf_pitch`:
+  SLOT_ROWS (4) cell heights for 'row'/'gate' leaves, the cell width for 'column' leaves,
+  `column_pitch`). NMOS/PMOS fingers with one gate net share a column; column order by exact
+  DP (diffusion sharing); devices wider than the row are folded into fingers (LVS sums them);
+  Metal1 vertical per column, one Metal2 track per net, pins on Metal2 (`Metal2.pin/text`),
+  VDD/VSS Metal1 rails over the leaf's own tap strips (TAP_H, RAIL_H from rules, no longer
+  from the old bitcell). New: `pin_y` puts a pin's track at a given y (a driver's wordline at
+  its row's wordline y), `reserve` keeps feed-through tracks free across the whole leaf (the
+  other wordlines of the slot), the free tracks fill the gaps between them (`track_grid`); a
+  track that cannot be kept raises ValueError.
 - `route.py`: grid maze router on Metal2-Metal5 (H/V/H/V), non-uniform grid through every
   terminal, exact spacing bookkeeping per node/edge, weighted A* in a window then the whole
   grid (capped at MAX_EXPAND states), close-via merge, notch fill and neck patch. Every shape
@@ -28,18 +33,21 @@
     diagonal neck < M2.a at the bridge's corners); `fix_necks` covers a Z joint of two same-net
     wires overlapping by < Mn.a with their bounding box where that is clear of other nets.
 - `macro.py`: `layout_macro(variant, rows, cols, out_dir, faults=(), layout_faults=())` ->
-  (gds, cdl, info) from `assembly.build`; `short_decoder_outputs(gds, info, out)` (planted
-  fault: wordlines of rows 0/1 of the first port bridged -> LVS fails);
-  `open_power_stripe(gds, info, out)` (planted fault: the Via4 cuts under the top VDD stripe
-  removed -> `signoff.power_pins_connected` fails; the kit LVS cannot see a floating stripe, it
-  purges nets without devices); `write_gds` (no time stamps). All three variants, 8t_2rw
-  included (ports A and B, each ADDR/EN/WE/D/Q; A's row drivers left, B's right).
-  `info` now also has `pwr_stripes` [(net, (x1, y1, x2, y2))], `pwr_stacks`, `straps`.
+  (gds, cdl, info) from `assembly.build`, on the compact cell (floor plan below);
+  `short_decoder_outputs(gds, info, out)` (planted fault: the wordlines of rows 0/1 of the
+  first port bridged on Metal2 beside the array -> LVS fails); `open_power_stripe(gds, info,
+  out)` (planted fault: the Via4 cuts under the top VDD stripe removed ->
+  `signoff.power_pins_connected` fails; the kit LVS cannot see a floating stripe, it purges
+  nets without devices); `write_gds` (no time stamps). `info`: `pwr_stripes` [(net, (x1, y1,
+  x2, y2))], `pwr_stacks`, `straps`, `wl_jogs`, `blocks` (floor-plan boxes, for pictures).
   Routing (`_route_all`): nets in order (signals by span, then power); a net that fails rips
   up its own wiring and every routed net within RIP_RADIUS x (its failures) of the terminal it
-  could not reach and of the groups it had connected, is routed again first, the ripped nets
-  after it. Deterministic: same input -> byte-identical GDS (tested in another interpreter
-  with another PYTHONHASHSEED).
+  could not reach, is routed again first, the ripped nets after it; then up to GLOBAL_PASSES
+  whole re-routes with the failed nets first. Deterministic: same input -> byte-identical GDS
+  (tested in another interpreter with another PYTHONHASHSEED). Row leaves that carry tracks of
+  their own (`MacroLayout.leafv`) are GDS cells `<leaf>_t<n>`: the LVS alignment flattens them
+  and the schematic's `fb_rowdrv` alike and compares their devices at the top; the compact
+  bitcell is flattened the same way (as in the array tests).
 - `pex.py`: `extract_macro(gds, cdl, top, out_dir)` -> flat copy without cell labels, kpex 2.5D
   RC, netlist `<top>_pex.spice` + info.json (counts, time). `bench_netlist(pex, m, out)`: the
   kpex netlist wrapped in `.subckt <top>` with the schematic pin order (kpex's port order
@@ -48,103 +56,122 @@
   dict (layout time/size/area per bit, power stripes joined, DRC errors/rules, LVS match,
   planted short caught, planted open stripe caught, kpex counts/time, ok) and
   `<out_dir>/signoff.json`; `power_pins_connected(gds, info)` (KLayout metal-only netlist,
-  Metal1..Metal5 + Via1..Via4: every Metal5 stripe of a net on one net with its Metal1 strap); CLI
+  Metal1..Metal5 + Via1..Via4: every Metal5 stripe of a net on one net with its Metal1 strap);
+  `save_png(gds, png, width_px, blocks)` (kit layer colours, texts hidden, axes in um, the
+  floor-plan blocks outlined and named); CLI
   `python -m flenbit.macro.layout.signoff --variant V --rows R --cols C [--png P] [--no-pex]`.
+- `route.py` change: `fill_notches` keeps a bridge only where it clears every other net by
+  Mn.b (a corner bridge widened to a wire had touched a neighbouring net: 2RW 4x4 M3.b).
 
-## Floor plan
-Ports alternate sides: W left, R0 right, R1 left (10t). The first port of a side sits next to
-the array (wordlines by construction: Metal2 jog in the gap); a second port on a side sits
-further out and its wordlines are routed (Metal3/4 over the inner drivers) to Metal2 stubs at
-the array edge (gap widened by OUTER_WL_ROOM). Replica columns right of the VSS strap; column
-periphery levels under the array; predecoders, kit standard-cell rows below; macro pins last.
-Standard-cell rows are now as wide as the macro above them (array, row drivers, replica
-columns and their foot leaves: `std_right`), not only the array + row drivers: 4x4 2RW 14 -> 6
-rows. Replica columns of two read ports now sit side by side (`REP_FEET_STACKED`): the second
-port's foot leaves (predecoder, row driver, wordline load, precharge, detector) go under the
-first port's instead of beside them (10t 16x16 76.5 -> 69.4 um2/bit, 2RW 83.0 -> 72.6).
-Power stripes (below): two Metal5 stripes above the array (VSS, then VDD at the top edge) and
-two under the standard cells / channel (VSS, then VDD just above the signal-pin stubs).
+## Floor plan (compact cell, switch-over step 6)
+Array: the compact cells (`compact.draw_cell`, GDS cell = the cell's name) and a tap row
+(`compact.draw_strap`) below row 0 (from y = 0) and above the last row; rows up to
+`compact.rows_per_strap` (34 / 28) need no other tap row (rows <= 16 here; more raises
+ValueError). Wordlines leave on Metal3 at `g["wl_y"]`, bitlines on Metal2 at `g["tracks"]`.
 
-## Power pins for a PDN (issue 12) - NEW
-- Four Metal5 stripes, PWR_W = 2.0 um high, across the whole macro width (prBoundary left to
-  right edge: the stripes set the macro's x extent), each a `Metal5.pin` box (67/2) with
-  `Metal5.text` (67/25) labels "VDD"/"VSS" at both ends:
-  top: VSS at y = (array/replica top) + BLOCK_GAP, VDD Mn_e (0.24) above it, its top = the
-  macro's top edge; bottom: VDD PWR_ZONE band above the pin stubs (VDD lower, VSS Mn_e above).
-  Positions: `info["pwr_stripes"]` or read from the GDS (Metal5.pin shapes + labels).
-- Joined by construction: top VDD <- VDD Metal1 strap carried up + Via1-Via4 2x2 stack; top
-  VSS <- VSS strap likewise; bottom VDD <- VDD Metal3 trunk carried down + Via3/Via4 stack;
-  bottom VSS <- Via3/Via4 stack on the VSS trunk's foot + a Metal5 drop (PWR_PAD wide).
-  Checked by `power_pins_connected` (+ planted open).
-- A PDN connects them from above: TopMetal1 (vertical in the kit tech LEF) stripes over the
-  macro cross the horizontal Metal5 stripes -> `add_pdn_connect -layers {Metal5 TopMetal1}`
-  (TopVia1). The routing inside the macro uses Metal2-Metal5, so a PDN must not put its own
-  Metal4/Metal5 over the macro; the kit SRAMs expose Metal4 vertical stripes instead
-  (RM_IHPSG13_*.lef: `PIN VDD! USE POWER; LAYER Metal4; RECT ...`), ours are Metal5
-  horizontal because our router's Metal4 is horizontal and Metal5 vertical.
-- The Metal1.pin VDD/VSS straps stay (same names), so today's client hook-up still works.
-- For the LEF writer (flenbit/views/lef.py, lead): `macro_lef` must read the labels on
-  Metal5 too: `read_pins(ly, top, layers=("Metal1", "Metal2", "Metal3", "Metal5"))` (the layer
-  map already has Metal5.pin/.text); emit VDD as `USE POWER`, VSS as `USE GROUND`, each with
-  two `PORT LAYER Metal5 ; RECT x1 y1 x2 y2 ;` (the stripe boxes, in the LEF frame) plus the
-  Metal1 strap port; and OBS must cover Metal4 and Metal5 as well (the router uses both;
-  Metal5 OBS less the stripe pins), else a flow will route over the macro on Metal4/5.
+Row drivers (per port; ports alternate sides: W left, R0 right, R1 left): a compact row
+(1.10-1.32 um) holds no N/P transistor pair, so a row leaf spans SLOT_ROWS = 4 cell rows and
+drives one of its two middle rows. Slot edges sit between the port's two closest wordlines
+(mirrored rows), so a driven wordline is >= TRACK_LO from the leaf rails; two slot grids
+staggered by two rows (groups 0 and 1, GROUP_GAP apart for the NWells and two spines), two
+drivers side by side per slot, cover every row. A driver's wordline is its own Metal2 track at
+its row's wordline y (`pin_y`); the port's other wordlines (and those of the port further out
+on that side, 10T: R1 outside W) cross it on reserved tracks; beside the array a Via2 takes
+each wordline onto the cell's Metal3 wordline (`VIA_OFF` clears the cell's edge heads).
+Block width per port: 4 leaves (2.85 um) + GROUP_GAP + gaps, ~14 um.
+
+Supply: each group's rails (slot edges) run to Metal1 spines on both sides: inner rails (left
+VSS, right VDD) to the spine toward the array, outer ones to the next spine or to the macro's
+VDD strap (left, Metal1.pin, the VDD trunk under it) / VSS strap (right). The array's lower
+tap-row Metal3 rails (VSS left, VDD right) end in a Via1/Via2 stack on the array-side spines.
+Every spine runs down to the periphery buses: VDD bus (Metal2, BUS_W2 < Mn.e.w so the router's
+Mn.b space holds) and VSS bus (Metal1) under the column levels, Via2 / Via1-Via2 onto the
+Metal3 trunks.
+
+Columns: bitline Metal2 stubs below the lower tap row, joined to the column leaves' pins by the
+router (as before). Column leaves are one cell width, mirrored like the cell columns, levels
+(one per port and leaf kind) abutting: their rails meet on the column edges (VDD even, VSS odd)
+and run continuously down to the buses.
+
+Replica column per read port right of the VSS strap: its driver (a row leaf in the port's slot
+grid beside the accessed far row, `assembly.replica_row`), the column of cells with its own
+tap rows; tied wordlines by a Via2 onto the cell's own Metal2 VDD/VSS line (`_tie_x`), tied
+bitlines by a Via2 onto the lower tap row's Metal3 rail of their net; the replica bitline and a
+2RW forcing wordline to the router; VSS rail onto the VSS strap, the replica columns' VDD rails
+joined into one line ending in a router terminal. Foot: column leaves under the column, gate /
+row leaves stacked below.
+
+Below: predecoders (gate leaves, 4 cell rows high) with the first kit standard cells beside them
+(top-aligned, VDD rails bridged, VSS through the cells' rail to the VSS trunk), then standard-cell
+rows as wide as the macro, the routing channel, the macro pins (Metal3, bottom edge).
+
+## Power pins for a PDN (issue 12) - stripes MOVED over the array
+- Four Metal5 stripes, PWR_W = 2.0 um high, across the whole macro width (1 um beyond the
+  bounding box at both sides, so the stripes set the macro's x extent), each a `Metal5.pin`
+  box (67/2) with `Metal5.text` (67/25) labels "VDD"/"VSS" at both ends.
+- Positions (new): both pairs over the array's rows when the rows hold them
+  (`stripes_over_array`: rows x H / 2 >= 2 PWR_W + 1.5 Mn_e, i.e. 16 rows): the "top" pair
+  (VSS, VDD) centred in the upper half, the "bottom" pair (VDD, VSS) in the lower half. The
+  array uses Metal1-Metal3 and no route crosses it vertically, so the stripes cost neither
+  height nor router room (over the column periphery or the standard cells they cost the router
+  its Metal5: 10T 16x16 needed a global re-route). 4x4: the top pair over the rows, the bottom
+  pair in PWR_ZONE under the routing channel as before.
+- Joined by construction: over the array by a Via1-Via4 2x2 stack on the VDD strap (left) /
+  VSS strap (right); in the zone the VDD trunk carried down + Via3/Via4 stack, the VSS by a
+  Via3/Via4 stack at its trunk's foot + a Metal5 drop. Checked by `power_pins_connected`
+  (+ planted open of the top VDD stack). Positions: `info["pwr_stripes"]` or the GDS.
+- A PDN connects them from above: TopMetal1 stripes crossing them (TopVia1); the macro routes
+  on Metal2-Metal5, so a PDN must not put its own Metal4/Metal5 over the macro.
+- The Metal1.pin VDD/VSS straps stay (same names): VDD left of the left row drivers, VSS right
+  of the right row drivers, each the height of the array and its row drivers (>= the client's
+  3 um hook-up bar).
+- For the LEF writer (lead): unchanged rules (Metal5 pins, OBS on Metal4/Metal5 too).
 
 ## Pins (for the views helper) - CHANGED positions, same names and layers
-- Signal pins: Metal3 stubs (Metal3 + Metal3.pin + Metal3.text) on the bottom edge, as before.
-  Their x ORDER changed: pins are now sorted by the mean x of what they connect to (shorter,
-  uncrossed routes), and start at the left edge of the standard cells (not left of the VDD
-  strap). Read positions from the GDS/LEF, never assume an order.
+- Signal pins: Metal3 stubs (Metal3 + Metal3.pin + Metal3.text) on the bottom edge, sorted by
+  the mean x of what they connect to, starting right of the VDD trunk. Read positions from the
+  GDS/LEF, never assume an order.
 - VDD: Metal1.pin strap on the left; VSS: Metal1.pin strap on the right (unchanged).
 - A Metal3 corridor above every pin up to the standard cells is kept for that pin's net.
 
-## Status (2026-12-16, shared 8-core machine under load; kit DRC = full deck + --antenna)
-| macro | layout+route | DRC | LVS | decoder short | kpex | size (um) | um2/bit |
-|---|---|---|---|---|---|---|---|
-| 8t_1w1r 4x4 | 15-35 s | 0 | match | caught | 731 X / 6199 R / 35290 C, 1217 s | 39.0 x 88.1 | 215 |
-| 8t_1w1r 16x16 | 16 s | 0 (44 s) | match (9 s) | caught | not finished: flat 2.5D stopped after 42 min at 11 GB | 92.6 x 127.7 | 46.2 |
-| 10t_1w2r 4x4 | 35-41 s | 0 (45 s) | match (7 s) | caught | - | 60.4 x 115.0 | 434 |
-| 10t_1w2r 16x16 | 766 s (one global re-route pass; loaded machine) | 0 (48 s) | match (7 s) | not run | - | 118.1 x 160.0 | 73.8 |
-| 8t_2rw | see the new table below | | | | | | |
-
-- The extracted 4x4 (kpex netlist wrapped by `bench_netlist`) runs in `bench.run_pattern`:
-  checkerboard + inverse, 10 cycles, 36 reads compared with Icarus, 0 mismatches, 2487 s.
-- kpex's own LVS of the flat copy reports "Netlists don't match" (it does not combine the
-  folded fingers: 731 device cards vs 614 devices after combination in the kit LVS); the
-  extraction still completes with all macro pins as ports.
-- 16x16 kpex: the flat 2.5D run grows past 11 GB and 40 min; needs `--halo` or a hierarchical
-  (per-block) extraction - not done.
-- 10t 16x16 routing is fragile: with standard-cell gaps 0.96 um one net (a VDD-tied kit-cell
-  pin walled in by its neighbours' pads) stays unrouted; the gap-0 placement routes.
-- tests/macro/test_macro_layout.py: now 4 tests (+ 8t_2rw 4x4: DRC, LVS, decoder short, pin
-  labels = macro pins, power stripes + planted open); 166-190 s on 2 cores (taskset -c 4,5)
-  on the loaded machine (2RW test 85-95 s, 1W1R test 49-57 s, leaves 32-37 s).
-- Area is over the 30 um2/bit row: the column periphery (5 levels, wdrv and sense need 2
-  bitcell widths) and 5 standard-cell rows dominate the height.
-
-## Status after the 2RW / power-stripe changes (2026-12-16, 2 cores via taskset, machine loaded)
+## Status: compact cell (switch-over step 6, 2026-12-16)
 `python -m flenbit.macro.layout.signoff --variant V --rows R --cols C --no-pex [--png P]`
-(layout, kit DRC full deck + --antenna with 1 thread, LVS, decoder short, open VDD stripe).
-Every earlier row above is superseded (layouts changed: stripes, wider standard-cell rows).
+(layout + route, kit DRC full deck + --antenna with density/fill of a finished tile set aside
+as `flenbit.verify` does, kit LVS `run_lvs.py` deep against the generator's CDL with pins and
+labels, planted decoder-output short (LVS must fail), planted open top VDD stripe
+(`power_pins_connected` must fail)). Six runs, three at a time on CPUs 5-7 (machine load
+~10): times include that sharing.
 
-| macro | layout+route | size (um) | um2/bit | DRC | LVS | decoder short | open stripe | power joined |
-|---|---|---|---|---|---|---|---|---|
-| 8t_1w1r 4x4 | 27.3 s | 41.38 x 87.32 | 225.83 | 0 (95.6 s) | match (21.0 s) | caught | caught | True |
-| 8t_1w1r 16x16 | 49.5 s | 93.48 x 130.78 | 47.76 | 0 (104.7 s) | match (19.4 s) | caught | caught | True |
-| 10t_1w2r 4x4 | 124.0 s | 62.32 x 114.23 | 444.93 | 0 (89.6 s) | match (14.9 s) | caught | caught | True |
-| 10t_1w2r 16x16 | 100.0 s | 109.0 x 163.02 | 69.41 | 0 (110.2 s) | match (22.3 s) | caught | caught | True |
-| 8t_2rw 4x4 | 99.3 s | 55.455 x 122.76 | 425.48 | 0 (101.7 s) | match (17.5 s) | caught | caught | True |
-| 8t_2rw 16x16 | 226.7 s | 108.56 x 171.18 | 72.59 | 0 (101.2 s) | match (18.9 s) | caught | caught | True |
+| macro | before: old banded cell (um) | um2/bit | after: compact cell (um) | um2/bit | DRC | LVS | decoder short | open stripe | layout / DRC / LVS |
+|---|---|---|---|---|---|---|---|---|---|
+| 8t_1w1r 4x4 | 41.38 x 87.32 | 225.83 | 62.06 x 47.20 | 183.08 | 0 | match | caught | caught | 18 / 85 / 17 s |
+| 8t_1w1r 16x16 | 93.48 x 130.78 | 47.76 | 123.33 x 57.53 | **27.72** | 0 | match | caught | caught | 83 / 108 / 26 s |
+| 10t_1w2r 4x4 | 62.32 x 114.23 | 444.93 | 93.60 x 63.43 | 371.04 | 0 | match | caught | caught | 43 / 81 / 16 s |
+| 10t_1w2r 16x16 | 109.0 x 163.02 | 69.41 | 160.42 x 76.80 | 48.13 | 0 | match | caught | caught | 102 / 110 / 29 s |
+| 8t_2rw 4x4 | 55.455 x 122.76 | 425.48 | 81.08 x 64.47 | 326.70 | 0 | match | caught | caught | 75 / 65 / 13 s |
+| 8t_2rw 16x16 | 108.56 x 171.18 | 72.59 | 149.34 x 75.71 | 44.17 | 0 | match | caught | caught | 139 / 92 / 23 s |
 
-Times: layout and DRC ran while two kpex extractions shared the same 2 cores (load 12-14 on
-8 cores); with only one kpex beside them (previous commit, replica feet side by side) 2RW 16x16 took
-74 s layout and 68 s DRC.
+Metal5 VDD/VSS stripes joined to their straps (`power_pins_connected`) in all six. "before" is
+the last sign-off table of the old style (same command). 8t_1w1r 16x16 is under the 30 um2/bit
+row (prBoundary, periphery included); the 2-port variants are not (their cells are 1.3-1.5x
+larger, their periphery has two port levels and two replica columns). Where the area went
+(8t_1w1r 16x16): array 71.2 x 19.8 um, column periphery 13.2 um high (wdrv, rpch, sense:
+one level each, was two cell widths for wdrv and sense), row drivers 2 x ~15 um wide, the
+Metal5 stripes over the array (they were 11.7 um of height above and below), the first kit
+cells beside the predecoders (one standard-cell row less).
 
-kpex (signoff without --no-pex, default options, 3 threads on the same 2 cores): 8t_2rw 4x4
-(layout of commit ccf0abc, 56.08 x 122.76 um; the later commits changed only the replica-foot
-placement and walled-in-group handling, not the 4x4 2RW's devices) 1156 devices, 10778 R,
-61209 C in 2405 s, all else of that run as in the table (DRC 0, LVS match, both faults caught).
-Not re-run for the other variants (4x4 ~20-40 min each; 16x16 flat did not finish before).
+Pictures: `reports/macro_<variant>.png` (16x16, kit layer colours, texts hidden, axes in um,
+the floor-plan blocks outlined and named).
+
+tests/macro/test_macro_layout.py under `taskset -c 5,6,7` (machine load 7-11), run back to back
+with the previous code (`git archive` of the commit before the switch, same command): 181.2 s
+before / 178.0 s after; an earlier pair 165.6 / 155.5 s. 4 tests: leaves (DRC + LVS of every
+leaf at the compact pitch), leaf re-pitch and track reservation (+ a wordline track too close
+to the rail refused), 8t_1w1r 4x4 (DRC, LVS, decoder short, byte-identical GDS in another
+interpreter, power stripes + planted open), 8t_2rw 4x4 (same, ports A/B).
+
+kpex of the compact-cell macro: not re-run (the extracted macro figures of
+reports/macro_extraction.md and the lead's extracted Liberty runs are on the old layout).
 
 ## Requests to the lead
 - CLI/Makefile: `python -m flenbit macro-layout --variant V --rows R --cols C` ->
