@@ -908,12 +908,11 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
                       f"{x['variant']} {x['corner']} {x['temp']:g} C {x['vdd'] * 1e3:.0f} mV: "
                       f"{x['previous']['estimator']} {_p(x['previous']['is']['p'])} [{_p(x['previous']['is']['lo'])}, "
                       f"{_p(x['previous']['is']['hi'])}] in {x['previous']['is']['n_sims']} "
-                      f"(top5 {x['previous']['is'].get('top5_share', float('nan')):.2f}, ESS "
-                      f"{x['previous']['is'].get('ess_fail', float('nan')):.0f})" for x in prev) + "."]
+                      f"({weight_note(x['previous']['is'])})" for x in prev) + "."]
         L += ["", f"+-20 % (95 %) within 5000 simulations: {len(met)} of {len(points)} points"
               + ("." if not miss else "; not met: " + "; ".join(
                   f"{x['variant']} {x['corner']} {x['temp']:g} C {x['vdd'] * 1e3:.0f} mV +-{x['is']['rel_ci'] * 100:.0f} % "
-                  f"in {x['is']['n_sims']} (top5 {x['is'].get('top5_share', float('nan')):.2f})" for x in miss)
+                  f"in {x['is']['n_sims']} ({weight_note(x['is'])})" for x in miss)
                  + ". Their intervals are the measured ones, shown as they are.")]
     def tail_cells(x):
         t = x.get("tail")
@@ -1058,6 +1057,18 @@ def run_times(data: dict, times: dict | None) -> list[str]:
         else:
             L.append(f"- {name} ({', '.join(t.get('keys', []))}): wall {t['seconds'] / 60:.1f} min")
     return L
+
+
+def weight_note(i: dict) -> str:
+    """Where the estimate's largest weights come from, in words, from the stored diagnostics."""
+    t = f"top5 {i.get('top5_share', float('nan')):.2f}, ESS {i.get('ess_fail', float('nan')):.0f}"
+    if i.get("top_z"):
+        m = i["mpfp"]
+        near = [m[c] if c < len(m) else 0.0 for c in i["top_comp"]]
+        kinds = sorted({"defensive N(0, I)" if c >= len(m) else ("a lobe's MPFP" if c < 2 else "a mode-search shift")
+                        for c in i["top_comp"]})
+        t += f"; the 5 largest weights on samples nearest {' / '.join(kinds)} (|z| {min(near):.1f}..{max(near):.1f})"
+    return t
 
 
 def point_key(x: dict) -> str:
