@@ -9,8 +9,9 @@ Floor plan (x right, y up; the array's lower tap row at y = 0, its left edge at 
                         [ column periphery: one level per (port, leaf kind), one leaf per
                           column, one cell width each, levels abutting            ]
                         [ VDD bus (Metal2), VSS bus (Metal1)                      ]
-    [ predecoders ]     [ kit standard-cell rows: input latches, clock and read/write control ]
-    macro pins (Metal3) along the bottom edge; Metal5 VDD/VSS stripes at the top and bottom
+    [ predecoders | first kit standard cells ]
+    [ kit standard-cell rows: input latches, clock and read/write control ]
+    macro pins (Metal3) along the bottom edge; Metal5 VDD/VSS stripes over the array rows
 
 Row leaves. A compact row (~1.1 um) holds no transistor row pair, so a row leaf spans a slot of
 SLOT_ROWS cell rows and drives one of its two middle rows: the slot edges sit between the two
@@ -78,6 +79,7 @@ BUS_W = R.snap_up(2 * LL.RAIL_H)            # periphery VSS bus height (Metal1)
 BUS_W2 = round(math.ceil(R._r("Mn_e_w") / (2 * R.GRID) - 1) * 2 * R.GRID, 6)
 BUS_GAP = R.snap_up(max(R.M1_b, R.Mn_b) + R.V1_a / 2 + R.V1_c1)
 STRAP_W = R.snap_up(2 * LL.RAIL_H)          # VDD / VSS Metal1 straps (macro power pins)
+BUS_TERM_SPAN = 3.0         # um at the VDD bus end where its router access points (5 at most) lie
 M1_E = R._r("M1_e")         # Metal1 space to a wide (> M1.e.w) Metal1
 
 
@@ -666,7 +668,7 @@ def build_layout(m: A.Macro, out_dir: Path, log=print, layout_faults=(), std_gap
     xs_l = min([x for n, x, _ in spine_list if n == "VSS"] + [0.0])
     ML.box("Metal2", x_vdd - WIRE_END, y_vb - BUS_W2 / 2, xv_r + WIRE_END, y_vb + BUS_W2 / 2, "VDD")
     # router access to the VDD bus at its right end (replica feet and drivers)
-    ML.term("VDD", [Terminal(x_, y_vb, 3, 2) for x_ in _along(xv_r - 3.0, xv_r)])
+    ML.term("VDD", [Terminal(x_, y_vb, 3, 2) for x_ in _along(xv_r - BUS_TERM_SPAN, xv_r)])
     ML.box("Metal1", xs_l - SPINE_W / 2, y_sb - BUS_W / 2, x_vss + WIRE_END, y_sb + BUS_W / 2)
     for b in range(cols + 1):
         xb = b * W

@@ -179,10 +179,27 @@ reports/macro_extraction.md and the lead's extracted Liberty runs are on the old
   png=f"reports/macro_{V}.png" if (R, C) == (16, 16) else None)`; print the dict; exit 1 unless
   `res["ok"]`.
 
+- Views after the switch to the compact cell: every committed macro LEF/Liberty is stale (the
+  layout sources changed: `test_views_are_current` says so until `python -m
+  flenbit.views.macro_views --all`). The 4x4 8t_1w1r LEF changes: SIZE 41.68 x 87.32 -> 62.06 x
+  47.20 um (checked here with `macro_views.macro_lef` on the signed-off GDS, not committed);
+  same 17 pins, same layers (signal pins Metal3 on the bottom edge, x positions changed; VDD /
+  VSS Metal1 straps at the left / right of the row drivers, now the height of the array and its
+  row drivers; the Metal5 stripes now lie over the array rows, both pairs at 16x16, the top pair
+  at 4x4 with the bottom pair under the channel).
+- README: the bitcell section names `layout.bitcell.layout_cell`, which is gone: the cell
+  layout is `flenbit.layout.compact` (`compact.layout_cell(cell)` draws the sign-off unit, the
+  cell on its tap row), the macro tiles the compact cell (`flenbit.macro.layout`), and the
+  macro area at 16x16 is 27.7 (8t_1w1r) / 48.1 (10t_1w2r) / 44.2 (8t_2rw) um2/bit.
+
 ## Requests to the circuit helper
 - `bench.run_pattern(m, ..., netlist=None)`: take the netlist path to include (the extracted
   one from `layout.pex.bench_netlist`) instead of writing the schematic one; until then
   `layout.pex.run_pattern_extracted` swaps `bench.write_netlist` for the call.
-- keep leaf transistor widths <= ~0.6 um per finger for column leaves (or give ng).
+- keep leaf transistor widths <= ~0.6 um per finger for column leaves (or give ng); a column
+  leaf must route in ONE cell width now (4.45-5.60 um): `MacroLayout.pitch_of` raises
+  ValueError naming the leaf otherwise. Row leaves get a 4-row slot (4.4-5.3 um) with 3-7
+  tracks taken by other wordlines: a row leaf with more than A, B, one internal net and WL
+  may not route (ValueError from `leaf.draw_leaf`).
 - new instance groups need a place in `macro.py` (an unknown group raises
   NotImplementedError naming the instances).
