@@ -82,14 +82,23 @@ test: venv
 macro: venv
 	$(PY) -m flenbit macro --variant 8t_1w1r --rows 16 --cols 16 --reuse \
 	  --what pattern timing retention extracted
+	$(PY) -m flenbit macro --variant 10t_1w2r --rows 16 --cols 16 --reuse \
+	  --what pattern timing retention
+	$(PY) -m flenbit macro --variant 8t_2rw --rows 16 --cols 16 --reuse \
+	  --what pattern timing retention
 	$(PY) -m flenbit macro --variant 8t_2rw --rows 4 --cols 4 --reuse --what pattern
 
-# macro layout sign-off: kit DRC (full deck, --antenna), LVS, planted decoder short; kpex 2.5D
-# RC of the 4x4 (the flat 16x16 extraction does not finish: see reports/macro_8t_1w1r.md)
+# macro layout sign-off: kit DRC (full deck, --antenna), LVS, planted decoder short and open
+# power stripe; kpex 2.5D RC of the 4x4 (the 16x16 extraction is `make macro`'s, halo 2 um);
+# 16x16 pictures of every variant
 macro-layout: venv
 	$(PY) -m flenbit macro-layout --variant 8t_1w1r --rows 4 --cols 4
 	$(PY) -m flenbit macro-layout --variant 8t_1w1r --rows 16 --cols 16 --no-pex \
 	  --png reports/macro_8t_1w1r.png
+	$(PY) -m flenbit macro-layout --variant 10t_1w2r --rows 16 --cols 16 --no-pex \
+	  --png reports/macro_10t_1w2r.png
+	$(PY) -m flenbit macro-layout --variant 8t_2rw --rows 16 --cols 16 --no-pex \
+	  --png reports/macro_8t_2rw.png
 
 # retention over PVT, explicit-draw proof, IS vs plain MC and at the 5-sigma points,
 # read/write tails: reports/retention.md + reports/retention_*.png (~2 h on 3 workers)
@@ -117,7 +126,7 @@ views: venv
 	$(PY) -m flenbit views
 
 liberty: venv
-	$(PY) -m flenbit liberty --variant 8t_1w1r --rows 4 --cols 4
+	$(PY) -m flenbit.views.macro_views --all
 
 # a sample logger using the macro, placed and routed, timed at ss, DRC/LVS, gate-level sim
 client: venv

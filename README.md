@@ -193,11 +193,14 @@ area row from the layout's prBoundary.
 
 ## Layout (`flenbit/layout/`, `flenbit/verify.py`)
 
-`layout.bitcell.layout_cell(cell)` draws each variant with klayout.db on raw kit layers; every
-dimension comes from the named rules in `layout/rules.py` (values read from the kit's
-`sg13g2_tech.json`) and the design's W/L, so another size gives another, still clean layout.
-Rails (Metal1) and wordlines (Metal2) are shared by abutment, bitlines run on Metal3; p+ and
-n-well taps in every cell; `tile_2x2` checks a mirrored tile. `verify.run_drc` runs the kit's
+`layout.compact.layout_cell(cell)` draws each variant in a thin-cell style under logic rules
+(no SRAM marker, no exemption) with klayout.db on raw kit layers: devices side by side along
+the wordline, wordlines on Metal3, bitlines on Metal2, cross-coupling in Metal1 inside the
+cell, VDD/VSS as vertical Metal2 lines joined in tap rows shared by mirroring (a tap row at
+least every `rows_per_strap` rows; latch-up spacing proven on a tiled array). Every dimension
+comes from the named rules in `layout/rules.py` and `layout/compact_rules.py` (values read from
+the kit's `sg13g2_tech.json` and DRC deck) and the design's W/L, so another size gives another,
+still clean layout (a size that does not fit grows the cell). `verify.run_drc` runs the kit's
 `run_drc.py` (full default deck, `--antenna`) and counts the result database, setting aside only
 the density/fill rules of a finished tile (listed in the code); `verify.run_lvs` runs
 `run_lvs.py --run_mode=deep` against the generator's CDL and judges the lvsdb (plus a pin-label
@@ -206,11 +209,11 @@ are in `reports/layout_<variant>.png`. Planted layout faults (`layout/faults.py`
 `tests/test_layout.py`): storage node shorted to a bitline, metal open, device mis-sized, labels
 swapped (LVS must fail); poly spacing cut (DRC must fail on Gat.b).
 
-| variant | prBoundary | area | brief |
+| variant | prBoundary | area (pitch / tap row amortised) | brief |
 |---|---|---|---|
-| 8t_1w1r | 3.13 x 3.80 um | 11.89 um2 | <= 12 um2 |
-| 10t_1w2r | 3.13 x 4.21 um | 13.18 um2 | <= 16 um2 |
-| 8t_2rw | 3.13 x 3.83 um | 11.99 um2 | <= 12 um2 |
+| 8t_1w1r | 4.45 x 1.10 um | 4.90 / 5.04 um2 | <= 12 um2 |
+| 10t_1w2r | 5.48 x 1.32 um | 7.23 / 7.45 um2 | <= 16 um2 |
+| 8t_2rw | 5.60 x 1.125 um | 6.30 / 6.48 um2 | <= 12 um2 |
 
 For reference only: the kit's 2-port SRAM cell sits on ~5.4 um2 with SRAM rule exemptions that a
 logic-rule cell does not get.
@@ -219,12 +222,13 @@ logic-rule cell does not get.
 
 - LEF 5.8 per cell and per 8x8 array (`cells/<variant>/*.lef`, `python -m flenbit views`),
   read by OpenROAD without warnings (test).
-- Register-file macro views (issue 12), `cells/<variant>/macro/` (today 8t_1w1r 4x4): LEF 5.8
+- Register-file macro views (issue 12), `cells/<variant>/macro/` (every variant at 4x4, the list
+  `views.macro_views.MACROS`): LEF 5.8
   from the macro GDS (one LEF writer, `views/lef.abstract_lef`, serves cell, array and macro),
   Liberty tt/ff/ss measured by ngspice on the macro netlist (CLK->Q NLDM tables, setup/hold of
   every input, minimum period and CLK widths, pin caps, leakage, energy per read/write/idle;
   the header names the netlist and records a hash of every input), Verilog model. `make
-  liberty` writes them; `python -m flenbit liberty --check` lists stale views and a test fails
+  liberty` writes them all (cached per netlist in build/views/char/); `python -m flenbit liberty --check` lists stale views and a test fails
   on a stale one. A test proves LEF pins, Liberty pins, Verilog ports and GDS labels are one set
   with the same directions and widths. The old 8x8 array Liberty (pins no layout had) is
   retired; the 8x8 array stays as a test structure.
@@ -237,7 +241,8 @@ logic-rule cell does not get.
 ## Register-file macro (`flenbit/macro/`, issue 11)
 
 `python -m flenbit macro --variant V --rows R --cols C` (R, C powers of two, 4..16; `make
-macro`: 8t_1w1r 16x16) proves the macro at transistor level and writes
+macro`: every variant at 16x16, the 8t_1w1r also on its extracted layout) proves the macro at
+transistor level and writes
 `reports/macro_<variant>.md` and `reports/figures_macro.json` (the spec rows of `scope: macro`).
 
 - Circuit (`assembly.build` -> one description of every instance and net; SPICE/CDL and the
@@ -247,13 +252,24 @@ macro`: 8t_1w1r 16x16) proves the macro at transistor level and writes
   sensing into a latch (ours, `macro/leaf.py`); every wordline enable is gated by CLK high, so
   with CLK stopped no wordline can rise (power-on and retention need no reset). Read timing
   per read port from a replica column of real cells on the same bitline load: its detector
-  raises DONE, which ends the wordline pulse and fires the sense latch (no delay chain).
+  raises DONE, which ends the wordline pulse and fires the sense latch (no delay chain). The
+  replica's accessed cell is the far row (`assembly.replica_row` = rows - 1, farthest from
+  the sense amplifiers), so the replica bitline carries the longest bitline RC of any row.
+- Benches (`macro/bench.py`) for every variant: pattern (checkerboard, inverse, March C-;
+  2RW: each port writes while the other reads, then both ports in one cycle), read timing
+  with the replica-tracking check (2RW: A writes while B is timed, then the reverse), energy
+  per cycle from the supply charge, minimum cycle at ss, retention (CLK stopped, VDD ramped
+  to V_ret and back, busy inputs while stopped).
 - Verilog model `macro/verilog.py` (read of the row written in the same cycle gives X, the
   write happens); every transistor-level read is compared with it in Icarus.
-- Layout (`macro/layout/`): our leaf generator (static CMOS in the bitcell's row/column pitch,
-  read from the bitcell layout), a deterministic maze router on Metal2-5, kit standard cells
-  by reference; `make macro-layout` / `python -m flenbit macro-layout`: kit DRC, LVS, planted
-  decoder-output short, kpex of the flat macro, PNG (`reports/macro_8t_1w1r.png`).
+- Layout (`macro/layout/`): the array tiles the compact bitcell (`flenbit.layout.compact`,
+  tap rows shared); our leaf generator (static CMOS pitch-matched to the cell: column leaves
+  one cell width, row drivers two per 4-row slot on staggered grids), a deterministic maze
+  router on Metal2-5, kit standard cells by reference, Metal5 VDD/VSS stripes for a PDN;
+  `make macro-layout` / `python -m flenbit macro-layout`: kit DRC, LVS, planted
+  decoder-output short and open power stripe, kpex of the flat macro, PNGs
+  (`reports/macro_<variant>.png`). Area per bit and sign-off per variant:
+  `flenbit/macro/layout/NOTES_layout.md`.
 - Tests by level (`tests/macro/`): leaf cells, decoder, macro; layout; planted faults
   (precharge removed, sense enable from the clock at ss, weak wordline driver, write enable
   not gated by CLK in retention, shorted decoder outputs).
@@ -267,8 +283,9 @@ not yet met (`flenbit unmet`).
 A thin-cell style under logic rules (no SRAM exemption): 8t_1w1r 4.45 x 1.10 um (4.90 um2,
 5.04 with a tap row every 34 rows), 8t_2rw 6.30 um2 (6.48), 10t_1w2r 7.23 um2 (7.45); DRC 0 and
 LVS match for cells, 2x2 tiles, 8x8 arrays and 15 sizings; latch-up spacing proven on a tiled
-array; planted faults caught (`make compact`, `reports/layout_compact.md`). It is not yet the
-default: the macro periphery and the views still use the original style.
+array; planted faults caught (`make compact`, `reports/layout_compact.md`). It is the only cell
+layout: arrays, extraction, LEFs, the spec's area row and the register-file macro use it (the
+former banded style is removed).
 
 ## Post-layout: R and C extraction (`flenbit/pex.py`)
 
