@@ -1024,7 +1024,7 @@ def _power_stripes(ML, x_lo, x_hi, array_band, zone):
     lo, hi = array_band
     if hi - lo < pair - EPS:
         raise ValueError(f"power stripes: array rows {array_band} lower than a stripe pair")
-    two = (hi - lo) / 2 >= pair + MN_E / 2
+    two = _two_pairs(hi - lo)
     mid = (lo + hi) / 2
     bands = [("top", (mid, hi) if two else (lo, hi), ("VSS", "VDD"))]
     if two:
@@ -1055,9 +1055,15 @@ def _power_stripes(ML, x_lo, x_hi, array_band, zone):
     return out
 
 
+def _two_pairs(span):
+    """Both stripe pairs fit in `span` um, one pair centred in each half: each half is a pair
+    high (2 PWR_W + Mn_e) plus Mn_e between the pairs (and the grid rounding of both)."""
+    return span / 2 >= 2 * PWR_W + 2 * MN_E + 2 * R.GRID
+
+
 def stripes_over_array(rows, h):
     """True if both stripe pairs fit over `rows` cell rows of height h (no PWR_ZONE needed)."""
-    return rows * h / 2 >= 2 * PWR_W + MN_E + MN_E / 2
+    return _two_pairs(rows * h)
 
 
 PWR_W = 2.0                 # Metal5 power stripe width (um): room for a TopVia1 array on it
