@@ -1106,7 +1106,7 @@ def main(argv=None) -> int:
                     help="re-run these stages even when --reuse finds them stored")
     ap.add_argument("--redo-missed", action="store_true",
                     help="re-run the stored IS points that missed +-20 %% within 5000 simulations "
-                         "(before the stages; each new result replaces the stored one, kept beside it)")
+                         "(after the stages; each new result replaces the stored one, kept beside it)")
     ap.add_argument("--deadline", default=None, metavar="HH:MM",
                     help="UTC time after which the macro stage starts no further sweep (named in "
                          "the report as not run)")
@@ -1135,6 +1135,15 @@ def main(argv=None) -> int:
               "write": lambda: write_tail(workers=a.jobs),
               "macro": lambda: macro_pvt(workers=a.jobs, out_json=BUILD / "retention_macro.json",
                                          deadline=_deadline(a.deadline))}
+    for name in a.stages or STAGES:
+        fn = stages[name]
+        if a.skip_is or (name in extra and name not in a.redo):
+            continue
+        t0 = time.time()
+        extra[name] = fn()
+        extra.setdefault("times", {})[name] = {"seconds": time.time() - t0, "jobs": a.jobs,
+                                               "cpus": cpu_cores()}
+        ej.write_text(json.dumps(extra, indent=1, default=float))   # after every stage
     keys = list(a.points)
     if a.redo_missed:
         keys += [point_key(x) for x in extra.get("points", []) if not met_target(x["is"])]
@@ -1150,15 +1159,6 @@ def main(argv=None) -> int:
         extra["points"] = pts + list(new.values())
         extra.setdefault("times", {})["points_redo"] = {"seconds": time.time() - t0, "keys": keys}
         ej.write_text(json.dumps(extra, indent=1, default=float))
-    for name in a.stages or STAGES:
-        fn = stages[name]
-        if a.skip_is or (name in extra and name not in a.redo):
-            continue
-        t0 = time.time()
-        extra[name] = fn()
-        extra.setdefault("times", {})[name] = {"seconds": time.time() - t0, "jobs": a.jobs,
-                                               "cpus": cpu_cores()}
-        ej.write_text(json.dumps(extra, indent=1, default=float))   # after every stage
     print(write_report(data, **extra))
     return 0
 
