@@ -144,7 +144,8 @@ stops starting macro sweeps at that UTC time; the report names every sweep not r
                        # reports/retention.md + retention_*.png, retention_leak_*.png
     python -m flenbit.retention --jobs 3 --reuse [--stages points read ...] [--redo S] [--points KEY]
                        # resumable: build/retention_pvt.json, stages stored in build/retention_is.json
-                       # after each; --points 8t_2rw/ff/27 re-runs single IS points
+                       # after each; --points 8t_2rw/ff/27 re-runs single IS points, --redo-missed
+                       # those outside +-20 % (the old result kept beside the new in the report)
     python -m flenbit retention --variant 8t_1w1r --bits 65536 --yield 0.999
                        # required sigma, worst-case V_ret over PVT (corner, temperature), model and
                        # IS-corrected; cell and macro (periphery included) leakage per bit at
