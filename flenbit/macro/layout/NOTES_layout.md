@@ -170,8 +170,15 @@ leaf at the compact pitch), leaf re-pitch and track reservation (+ a wordline tr
 to the rail refused), 8t_1w1r 4x4 (DRC, LVS, decoder short, byte-identical GDS in another
 interpreter, power stripes + planted open), 8t_2rw 4x4 (same, ports A/B).
 
-kpex of the compact-cell macro: not re-run (the extracted macro figures of
-reports/macro_extraction.md and the lead's extracted Liberty runs are on the old layout).
+Other shapes, same sign-off (after the stripe-pair fix of commit 7883456): 8t_1w1r 8x8 87.73 x
+52.63 um DRC 0 / LVS match / both faults caught (before the fix: M5.b 0.16 um between the two
+pairs); 10t_1w2r 8x8 and 8t_1w1r 4x16, 8t_2rw 16x4: DRC 0, LVS match, both faults caught.
+
+kpex of the compact-cell 8t_1w1r 4x4 (`pex.extract_macro`, 2.5D RC, default halo, 1 thread):
+706 devices, 6173 R, 34197 C, 70 probe labels, 717.5 s, peak 4.25 GB (old layout: 731 / 6199 /
+35290 in 1217 s). The extracted netlist (`pex.bench_netlist`) runs the
+macro pattern bench (`pex.run_pattern_extracted`, tt): 148 bits compared with the Icarus model,
+0 mismatches, 558 s (1 CPU). The 16x16 compact macro was not extracted here.
 
 ## Requests to the lead
 - CLI/Makefile: `python -m flenbit macro-layout --variant V --rows R --cols C` ->
