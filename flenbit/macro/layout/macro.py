@@ -1068,7 +1068,8 @@ def stripes_over_array(rows, h):
 
 PWR_W = 2.0                 # Metal5 power stripe width (um): room for a TopVia1 array on it
 MN_E = R._r("Mn_e")         # Metal(n) space to a wide (> Mn_e_w) metal (kit M5.e)
-assert PWR_W > R._r("Mn_e_w")
+if not PWR_W > R._r("Mn_e_w"):   # the stripes are wide metal: the router keeps Mn_e from them
+    raise ValueError(f"PWR_W={PWR_W} um is not wider than the kit's Mn.e.w {R._r('Mn_e_w')}")
 PWR_ZONE = R.snap_up(2 * PWR_W + 3 * MN_E)     # height of the bottom stripes' band (small arrays)
 VIA_N = 2                   # cuts per side of a power via stack
 PWR_PAD = R.snap_up(VIA_N * R.V1_a + (VIA_N - 1) * max(R.V1_b, R.Vn_b)
