@@ -943,6 +943,7 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
             L.append(f"| {x['corner']} | {x['n']} | {x['mu_h'] * 1e3:.1f} | {x['mu_l'] * 1e3:.1f} | "
                      f"{x['sd_h'] * 1e3:.2f} | {x['sd_l'] * 1e3:.2f} | {x['q4'] * 1e3:.1f} | "
                      f"{x['q5'] * 1e3:.1f} | {x['q5_iid'] * 1e3:.1f} | {tail_cells(x)} | {sims(i)} |")
+        L += tail_verdict(read, "read SNM", lambda x: x["corner"])
     if write:
         L += ["", "## Write-trip margin at the tail (VDD - V_trip, worst port and polarity, 1.2 V, 27 C)", "",
               "Model: per-mode Gaussians (each port and written value its own), F_min = 1 - prod(1 - F_j). "
@@ -955,6 +956,12 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
             L.append(f"| {x['variant']} | {x['corner']} | {x['n']} | {x['mu_min'] * 1e3:.0f} | "
                      f"{x['sd_max'] * 1e3:.1f} | {x['q4'] * 1e3:.0f} | {x['q5'] * 1e3:.0f} | "
                      f"{tail_cells(x)} | {sims(i)} |")
+        L += tail_verdict(write, "write margin", lambda x: f"{x['variant']} {x['corner']}")
+        if any(x.get("is") and x["corner"] not in ("tt", "ff", "ss") for x in write) is False:
+            L += ["", "IS of the write margin at tt/ff/ss only (sf/fs: model only): one write IS run took "
+                  f"{min(x['seconds'] for x in write if x.get('is')) / 60:.0f}..{max(x['seconds'] for x in write if x.get('is')) / 60:.0f} "
+                  "min on one worker here, and the session's time did not cover six more."
+                  if any("seconds" in x and x.get("is") for x in write) else ""]
     L += ["", "## Planner answers (`python -m flenbit retention --variant V --bits N --yield Y`)", ""]
     plans = []
     for v in variants:
@@ -1059,14 +1066,35 @@ def run_times(data: dict, times: dict | None) -> list[str]:
     return L
 
 
-def weight_note(i: dict) -> str:
+def tail_verdict(rows, what, name) -> list[str]:
+    """One generated paragraph: where the IS interval at the model's 5-sigma value lies against
+    Phi(-5), the IS-derived minus model 5-sigma values, and which runs met +-20 %."""
+    r = [x for x in rows if x.get("is")]
+    if not r:
+        return []
+    t5 = float(norm_cdf(-5))
+    opt = [name(x) for x in r if x["is"]["lo"] > t5]
+    pes = [name(x) for x in r if x["is"]["hi"] < t5]
+    d = [(x["tail"]["5"]["x_is"] - x["q5"]) * 1e3 for x in r if x.get("tail") and x["tail"]["5"]["x_is"] is not None]
+    miss = [x for x in r if not met_target(x["is"])]
+    return ["", f"IS against the model ({what}): P(<= model 5-sigma value) above Phi(-5) (model optimistic) "
+            f"at {len(opt)} of {len(r)} ({', '.join(opt) or '-'}), below (model pessimistic) at {len(pes)} "
+            f"({', '.join(pes) or '-'}); IS-derived minus model 5-sigma value "
+            + (f"{min(d):+.1f}..{max(d):+.1f} mV" if d else "-") + f". +-20 % within 5000 simulations: "
+            f"{len(r) - len(miss)} of {len(r)}" + ("." if not miss else "; not met: " + "; ".join(
+                f"{name(x)} +-{x['is']['rel_ci'] * 100:.0f} % in {x['is']['n_sims']} ({weight_note(x['is'], lobes=0)})"
+                for x in miss) + " - the intervals shown are the measured ones.")]
+
+
+def weight_note(i: dict, lobes: int = 2) -> str:
     """Where the estimate's largest weights come from, in words, from the stored diagnostics."""
     t = f"top5 {i.get('top5_share', float('nan')):.2f}, ESS {i.get('ess_fail', float('nan')):.0f}"
     if i.get("top_z"):
         m = i["mpfp"]
         near = [m[c] if c < len(m) else 0.0 for c in i["top_comp"]]
-        kinds = sorted({"defensive N(0, I)" if c >= len(m) else ("a lobe's MPFP" if c < 2 else "a mode-search shift")
-                        for c in i["top_comp"]})
+        kinds = sorted({"defensive N(0, I)" if c >= len(m) else (
+            "a mode-search shift" if c >= lobes > 0 else "a lobe's MPFP" if lobes else f"shift {c}")
+            for c in i["top_comp"]})
         t += f"; the 5 largest weights on samples nearest {' / '.join(kinds)} (|z| {min(near):.1f}..{max(near):.1f})"
     return t
 
