@@ -320,7 +320,7 @@ def plan(variant: str, bits: int = 256, yield_: float = 0.999, corners=CORNERS, 
         p["leak_vret"] = _leak_at(r, vret_is or vret) if vret else None
         p["leak_1v2"] = (r.get("leak") or {}).get("1.2")
         p["saving"] = (1 - p["leak_vret"] / p["leak_1v2"]) if p["leak_vret"] and p["leak_1v2"] else None
-    macro = macro_plan(variant, vret_is or vret, corners, temps, macro_data, Path(json_path).parent)
+    macro = macro_plan(variant, vret_is or vret, corners, temps, macro_data, Path(json_path).parent, data)
     return {"vret_is": vret_is, "is_correction": corr,
             "variant": variant, "bits": bits, "yield": yield_, "p_bit": float(-np.expm1(np.log(yield_) / bits)),
             "sigma": k, "vret": vret, "corner": wc, "temp": wt, "rows": per, "macro": macro}
@@ -336,9 +336,45 @@ def macro_vret(v_cells: float) -> float:
     return math.ceil(round(v_cells / (1 - REGULATOR) / 0.01, 6)) * 0.01
 
 
-def macro_plan(variant, v_cells, corners, temps, macro_data=None, build=BUILD) -> dict | None:
+MACRO_SPREAD = 3.0     # a plateau's macro/cell leakage ratio this far from the sweep's median: not settled
+
+
+def macro_settled(r: dict, cell: dict | None = None) -> list[bool]:
+    """Per plateau of a macro sweep: is its averaged current a settled leakage? It must be
+    positive and, with the bitcell's own leakage per bit at that VDD (`cell`, the PVT stage's
+    leakage grid), at least that much per bit (the macro holds those cells) and within a factor
+    MACRO_SPREAD of the sweep's median macro/cell ratio (the periphery's share of the leakage
+    does not jump by that much between neighbouring supplies). A plateau that fails is a
+    transient residue: after a supply step the node capacitances discharge into the supply,
+    which at a slow corner outweighs pA leakage within the 3 us plateau (negative averages),
+    and an instant start charges internal nodes during the first plateau."""
+    i = np.array(r["i"], float) / r["bits"]
+    ok = i > 0
+    if cell:
+        c = np.array([cell.get(f"{v:g}") or np.nan for v in r["vdd"]], float)
+        ratio = np.where(ok, i / c, np.nan)
+        med = np.nanmedian(ratio) if ok.any() else np.nan
+        with np.errstate(invalid="ignore"):
+            ok &= ~(ratio < 1.0) & ~(np.abs(np.log(ratio / med)) > math.log(MACRO_SPREAD))
+    return [bool(x) for x in ok]
+
+
+def _macro_at(r: dict, v: float, ok: list[bool]) -> float | None:
+    """Macro current at `v` from the settled plateaus bracketing it (None if either is not)."""
+    x = np.array(r["vdd"])
+    o = np.argsort(x)
+    xs = x[o]
+    j = int(np.searchsorted(xs, v))
+    idx = [o[min(j, len(xs) - 1)]] + ([o[j - 1]] if 0 < j < len(xs) and xs[j] != v else [])
+    if not all(ok[k] for k in idx):
+        return None
+    return macro_leak_at(r, v)
+
+
+def macro_plan(variant, v_cells, corners, temps, macro_data=None, build=BUILD, data=None) -> dict | None:
     """Macro (16x16, schematic netlist, periphery included) leakage per bit at the macro's
-    V_ret and at 1.2 V for every condition, from `make retention`'s macro sweeps."""
+    V_ret and at 1.2 V for every condition, from `make retention`'s macro sweeps; a value from
+    a plateau that `macro_settled` rejects is None (and named in the report)."""
     if macro_data is None:
         mj = Path(build) / "retention_macro.json"
         macro_data = json.loads(mj.read_text()) if mj.is_file() else {}
@@ -351,11 +387,15 @@ def macro_plan(variant, v_cells, corners, temps, macro_data=None, build=BUILD) -
     rows = []
     for k in keys:
         r = macro_data[k]
-        lo, hi = macro_leak_at(r, vm), macro_leak_at(r, 1.2)
+        ok = macro_settled(r, ((data or {}).get(k) or {}).get("leak"))
+        lo, hi = _macro_at(r, vm, ok), _macro_at(r, 1.2, ok)
         held = all(h for v, h in zip(r["vdd"], r["held"]) if v >= vm - 0.05)
         rows.append({"corner": r["corner"], "temp": r["temp"], "bits": r["bits"],
-                     "leak_vret": lo / r["bits"], "leak_1v2": hi / r["bits"], "saving": 1 - lo / hi,
-                     "i_vret": lo, "i_1v2": hi, "i_bench_vret": macro_leak_at(r, V_RET), "held": held})
+                     "leak_vret": None if lo is None else lo / r["bits"],
+                     "leak_1v2": None if hi is None else hi / r["bits"],
+                     "saving": None if lo is None or hi is None else 1 - lo / hi,
+                     "i_vret": lo, "i_1v2": hi, "i_bench_vret": _macro_at(r, V_RET, ok), "held": held,
+                     "unsettled": [v for v, g in zip(r["vdd"], ok) if not g]})
     return {"vret": vm, "v_cells": v_cells, "bench_vret": V_RET, "rows": rows,
             "size": f"{macro_data[keys[0]]['rows']}x{macro_data[keys[0]]['cols']}"}
 
@@ -406,30 +446,35 @@ def macro_line(m: dict | None) -> str:
     """The macro's leakage per bit in one clause of a planner answer ('' without macro data)."""
     if not m or not m["rows"]:
         return ""
-    lo = [r["leak_vret"] * 1e12 for r in m["rows"]]
-    hi = [r["leak_1v2"] * 1e12 for r in m["rows"]]
-    sv = [r["saving"] * 100 for r in m["rows"]]
+    lo = [r["leak_vret"] * 1e12 for r in m["rows"] if r["leak_vret"] is not None] or [float("nan")]
+    hi = [r["leak_1v2"] * 1e12 for r in m["rows"] if r["leak_1v2"] is not None] or [float("nan")]
+    sv = [r["saving"] * 100 for r in m["rows"] if r["saving"] is not None] or [float("nan")]
+    bad = sum(r["leak_vret"] is None or r["leak_1v2"] is None for r in m["rows"])
     return (f"; macro {m['size']} with periphery at its V_ret {_mv(m['vret'])} mV: {_p(min(lo))}..{_p(max(lo))} pA/bit "
             f"against {_p(min(hi))}..{_p(max(hi))} pA/bit at 1.2 V (saving {min(sv):.0f}..{max(sv):.0f} %, "
-            f"{len(m['rows'])} sweeps, pattern held in {sum(r['held'] for r in m['rows'])})")
+            f"{len(m['rows'])} sweeps, pattern held in {sum(r['held'] for r in m['rows'])}"
+            + (f"; {bad} with a plateau not settled left out" if bad else "") + ")")
 
 
 def macro_text(m: dict | None) -> list[str]:
     if not m:
         return ["Macro (periphery included): no macro leakage sweeps stored for this variant and grid "
                 "(`make retention` writes build/retention_macro.json)."]
+    f = lambda x, k: "not settled" if x is None else f"{x * k:.{1 if k == 1e12 else 2}f}"      # noqa: E731
     L = [f"Macro {m['size']} (schematic netlist of `flenbit.macro.assembly`, periphery and kit standard "
          f"cells included; leakage is device-dominated, so the schematic netlist is the right one): "
          f"V_ret(macro) = {_mv(m['v_cells'])} mV / (1 - {REGULATOR:g}) -> {_mv(m['vret'])} mV; the macro's "
          f"retention bench holds at {_mv(m['bench_vret'])} mV "
-         f"({'covers it' if m['bench_vret'] >= m['vret'] - 1e-9 else 'BELOW it'}).", "",
+         f"({'covers it' if m['bench_vret'] >= m['vret'] - 1e-9 else 'BELOW it'}). 'not settled': a "
+         "plateau next to that supply failed `macro_settled` (see the method above).", "",
          "| corner | T (C) | leak/bit @V_ret pA | leak/bit @1.2 V pA | saving | macro I @V_ret nA | "
-         f"macro I @1.2 V nA | macro I @{_mv(m['bench_vret'])} mV nA | pattern held |",
-         "|---|---|---|---|---|---|---|---|---|"]
+         f"macro I @1.2 V nA | macro I @{_mv(m['bench_vret'])} mV nA | pattern held | plateaus not settled (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     for r in m["rows"]:
-        L.append(f"| {r['corner']} | {r['temp']:g} | {r['leak_vret'] * 1e12:.1f} | {r['leak_1v2'] * 1e12:.1f} | "
-                 f"{r['saving'] * 100:.1f} % | {r['i_vret'] * 1e9:.2f} | {r['i_1v2'] * 1e9:.2f} | "
-                 f"{r['i_bench_vret'] * 1e9:.2f} | {'yes' if r['held'] else 'NO'} |")
+        L.append(f"| {r['corner']} | {r['temp']:g} | {f(r['leak_vret'], 1e12)} | {f(r['leak_1v2'], 1e12)} | "
+                 f"{'-' if r['saving'] is None else f'{r['saving'] * 100:.1f} %'} | {f(r['i_vret'], 1e9)} | "
+                 f"{f(r['i_1v2'], 1e9)} | {f(r['i_bench_vret'], 1e9)} | {'yes' if r['held'] else 'NO'} | "
+                 f"{' '.join(f'{v:g}' for v in r.get('unsettled', [])) or '-'} |")
     return L
 
 
@@ -461,7 +506,12 @@ def plot_leakage(data: dict, p: dict, path: Path, macro: dict | None = None) -> 
             mr = (macro or {}).get(key)
             if mr and "i" in mr:
                 any_macro = True
-                ax.semilogy(mr["vdd"], [i / mr["bits"] * 1e12 for i in mr["i"]], "--", color=col, lw=1.4)
+                ok = macro_settled(mr, r.get("leak"))
+                pts = sorted((v, i / mr["bits"] * 1e12, g) for v, i, g in zip(mr["vdd"], mr["i"], ok))
+                ax.semilogy([v for v, _, g in pts if g], [y for _, y, g in pts if g], "--", color=col, lw=1.4)
+                bad = [(v, y) for v, y, g in pts if not g and y > 0]
+                if bad:
+                    ax.semilogy([v for v, _ in bad], [y for _, y in bad], "x", color=col, ms=7, mew=1.5)
         v_line = p.get("vret_is") or p["vret"]
         if v_line:
             ax.axvline(v_line, color="k", lw=0.9, ls="-.")
@@ -483,6 +533,8 @@ def plot_leakage(data: dict, p: dict, path: Path, macro: dict | None = None) -> 
              Line2D([], [], color="0.3", marker="s", ls="", mec="k", label="DRV_6sigma")]
     if any_macro:
         extra.insert(1, Line2D([], [], color="0.3", ls="--", label="16x16 macro per bit\n(periphery incl.)"))
+        extra.insert(2, Line2D([], [], color="0.3", marker="x", ls="", mew=1.5,
+                               label="macro plateau not settled\n(left out; <= 0 not drawn)"))
     axes[1].legend(handles=h + extra, fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0),
                    title="corner", title_fontsize=8)
     fig.suptitle(f"{p['variant']}: leakage per bit vs VDD; V_ret for {p['bits']} bits at "
@@ -994,7 +1046,13 @@ def write_report(data: dict, proof: dict | None = None, vs_plain: list | None = 
               "(a DC operating point of 256 bistable cells lands on their metastable point: gmin "
               "stepping drops .nodeset). Leakage is set by the devices, so the schematic netlist "
               f"is the right one for it (no layout parasitic adds a DC path). {len(done)} sweeps, "
-              f"{secs:.0f} s of ngspice in all.", ""] + macro_grid_text(macro) + [""]
+              f"{secs:.0f} s of ngspice in all. Each plateau is checked (`macro_settled`): its current "
+              "per bit must be positive, at least the bitcell's own leakage at that supply (PVT stage) "
+              f"and within {MACRO_SPREAD:g}x of the sweep's median macro/cell ratio; a plateau that "
+              "fails is a transient residue (after each 100 ns supply step the node capacitances "
+              "discharge into the supply, which at a slow corner outweighs pA leakage within the 3 us "
+              "plateau; an instant start charges internal nodes during the first) and its figures are "
+              "left out ('not settled'), never reported as leakage.", ""] + macro_grid_text(macro) + [""]
         for p in plans:
             if p["bits"] != 256:
                 continue
@@ -1028,9 +1086,10 @@ def summary(data, variants, points, read, write, plans) -> list[str]:
         vm = " / ".join(_mv(pl[b]["vret"]) if b in pl else "-" for b in (256, 65536))
         vi = " / ".join(_mv(pl[b]["vret_is"]) if b in pl and pl[b].get("vret_is") else "-" for b in (256, 65536))
         m = (pl.get(256) or {}).get("macro")
-        ml = "-" if not m or not m["rows"] else (
-            f"{_p(min(r['leak_vret'] for r in m['rows']) * 1e12)}..{_p(max(r['leak_vret'] for r in m['rows']) * 1e12)} "
-            f"at {_mv(m['vret'])} mV ({len(m['rows'])} sweeps)")
+        good = [r["leak_vret"] for r in (m or {}).get("rows", []) if r["leak_vret"] is not None]
+        ml = "-" if not good else (
+            f"{_p(min(good) * 1e12)}..{_p(max(good) * 1e12)} at {_mv(m['vret'])} mV ({len(good)} of "
+            f"{len(m['rows'])} sweeps settled)")
         L.append(f"| {v} | " + " | ".join(cell) + f" | {met} of {len(pv)} | {vm} | {vi} | {ml} |")
     if read:
         r = [x for x in read if x.get("tail")]

@@ -91,3 +91,16 @@ def test_macro_leakage_4x4():
     assert i[0] > 16 * cell
     m = rt.macro_plan(V, 0.2, ("tt",), (27.0,), {f"{V}/tt/27": r})
     assert m["vret"] == pytest.approx(0.23) and 0 < m["rows"][0]["saving"] < 1
+    # every plateau settled against the bitcell's own leakage per bit at each supply
+    lk = {f"{v:g}": b.leakage(make_cell(V), b.Cond("tt", v, 27.0))["leak"] for v in r["vdd"]}
+    assert all(rt.macro_settled(r, lk)), (r["i"], lk)
+    # planted faults: a plateau averaged over a discharge (negative), one below what the cells
+    # alone leak, one 30x off the sweep's macro/cell ratio (a charging residue): each caught,
+    # and the planner leaves the figure out instead of reporting it
+    for k, f in ((5, -1.0), (3, 0.5 / (r["i"][3] / 16 / lk["0.4"])), (0, 30.0)):
+        bad = dict(r, i=[x * (f if j == k else 1) for j, x in enumerate(r["i"])])
+        ok = rt.macro_settled(bad, lk)
+        assert not ok[k] and sum(ok) == len(ok) - 1, (k, ok)
+    bad = dict(r, i=[x * (30.0 if j == 0 else 1) for j, x in enumerate(r["i"])])
+    mb = rt.macro_plan(V, 0.2, ("tt",), (27.0,), {f"{V}/tt/27": bad}, data={f"{V}/tt/27": {"leak": lk}})
+    assert mb["rows"][0]["leak_1v2"] is None and mb["rows"][0]["saving"] is None
