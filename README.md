@@ -136,7 +136,9 @@ both wordlines; IS at every corner) and write-trip tails (IS at tt/ff/ss) are ch
 one worker each (the searches are serial chains of single simulations).
 Macro leakage (`retention.macro_leakage`): the 16x16 schematic netlist of `flenbit.macro.assembly`
 with the clock stopped and inputs low, supply stepped down from 1.2 V; the planner reports it per
-bit at the macro's V_ret (cells' V_ret / 0.9, a +-10 % regulator) and at 1.2 V. `--deadline HH:MM`
+bit at the macro's V_ret (cells' V_ret / 0.9, a +-10 % regulator) and at 1.2 V, from plateaus that
+settled (`macro_settled`: positive, at least the bitcells' own leakage, within 3x of the sweep's
+macro/cell ratio; at ss the 3 us plateaus at 0.2-0.25 V do not settle). `--deadline HH:MM`
 stops starting macro sweeps at that UTC time; the report names every sweep not run and why.
 
     make retention     # every variant x tt/ff/ss/sf/fs x -40/0/27/85/125 C: DRV nominal/4/5/6 sigma to
