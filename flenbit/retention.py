@@ -395,7 +395,8 @@ def macro_plan(variant, v_cells, corners, temps, macro_data=None, build=BUILD, d
                      "leak_1v2": None if hi is None else hi / r["bits"],
                      "saving": None if lo is None or hi is None else 1 - lo / hi,
                      "i_vret": lo, "i_1v2": hi, "i_bench_vret": _macro_at(r, V_RET, ok), "held": held,
-                     "unsettled": [v for v, g in zip(r["vdd"], ok) if not g]})
+                     "unsettled": [v for v, g in zip(r["vdd"], ok) if not g],
+                     "lost_at": next((v for v, h in zip(r["vdd"], r["held"]) if not h), None)})
     return {"vret": vm, "v_cells": v_cells, "bench_vret": V_RET, "rows": rows,
             "size": f"{macro_data[keys[0]]['rows']}x{macro_data[keys[0]]['cols']}"}
 
@@ -446,14 +447,28 @@ def macro_line(m: dict | None) -> str:
     """The macro's leakage per bit in one clause of a planner answer ('' without macro data)."""
     if not m or not m["rows"]:
         return ""
-    lo = [r["leak_vret"] * 1e12 for r in m["rows"] if r["leak_vret"] is not None] or [float("nan")]
-    hi = [r["leak_1v2"] * 1e12 for r in m["rows"] if r["leak_1v2"] is not None] or [float("nan")]
-    sv = [r["saving"] * 100 for r in m["rows"] if r["saving"] is not None] or [float("nan")]
-    bad = sum(r["leak_vret"] is None or r["leak_1v2"] is None for r in m["rows"])
+    both = [r for r in m["rows"] if r["saving"] is not None]       # settled at V_ret and at 1.2 V
+    lo = [r["leak_vret"] * 1e12 for r in both] or [float("nan")]
+    hi = [r["leak_1v2"] * 1e12 for r in both] or [float("nan")]
+    sv = [r["saving"] * 100 for r in both] or [float("nan")]
+    bad = len(m["rows"]) - len(both)
     return (f"; macro {m['size']} with periphery at its V_ret {_mv(m['vret'])} mV: {_p(min(lo))}..{_p(max(lo))} pA/bit "
             f"against {_p(min(hi))}..{_p(max(hi))} pA/bit at 1.2 V (saving {min(sv):.0f}..{max(sv):.0f} %, "
             f"{len(m['rows'])} sweeps, pattern held in {sum(r['held'] for r in m['rows'])}"
-            + (f"; {bad} with a plateau not settled left out" if bad else "") + ")")
+            + (f", lost at the bench's start in {sum((r.get('lost_at') or 0) >= 1.2 - 1e-9 for r in m['rows'])}"
+               if any((r.get('lost_at') or 0) >= 1.2 - 1e-9 for r in m['rows']) else "")
+            + (f"; {bad} with a plateau at V_ret or 1.2 V not settled left out of the ranges" if bad else "") + ")")
+
+
+def held_text(r: dict) -> str:
+    """The probe cells' checkerboard: held down to the macro's V_ret, lost at a supply step, or
+    never there (lost at the first plateau, 1.2 V: the bench's instant start, not retention)."""
+    lost = r.get("lost_at")
+    if lost is None:
+        return "yes"
+    if lost >= 1.2 - 1e-9:
+        return "lost at 1.2 V already (start-up of the bench, not retention)"
+    return "yes" if r["held"] else f"NO (lost at {lost:g} V)"
 
 
 def macro_text(m: dict | None) -> list[str]:
@@ -473,7 +488,7 @@ def macro_text(m: dict | None) -> list[str]:
     for r in m["rows"]:
         L.append(f"| {r['corner']} | {r['temp']:g} | {f(r['leak_vret'], 1e12)} | {f(r['leak_1v2'], 1e12)} | "
                  f"{'-' if r['saving'] is None else f'{r['saving'] * 100:.1f} %'} | {f(r['i_vret'], 1e9)} | "
-                 f"{f(r['i_1v2'], 1e9)} | {f(r['i_bench_vret'], 1e9)} | {'yes' if r['held'] else 'NO'} | "
+                 f"{f(r['i_1v2'], 1e9)} | {f(r['i_bench_vret'], 1e9)} | {held_text(r)} | "
                  f"{' '.join(f'{v:g}' for v in r.get('unsettled', [])) or '-'} |")
     return L
 
