@@ -208,7 +208,8 @@ def plot_variant(data: dict, variant: str, path: Path, points: list | None = Non
         ax.plot(t, [mv(r["drv"]) for r in rows], ":", color=col, lw=1.2)
         for x in points or ():
             if x["variant"] == variant and x["corner"] == corner and x.get("drv5_is") is not None:
-                ax.plot([x["temp"]], [x["drv5_is"] * 1e3], "*", color=col, ms=13, mec="k", mew=0.6)
+                dx = 3.0 * (CORNERS.index(corner) - 2)           # side by side where they meet
+                ax.plot([x["temp"] + dx], [x["drv5_is"] * 1e3], "*", color=col, ms=13, mec="k", mew=0.6)
     from matplotlib.lines import Line2D
     from matplotlib.patches import Patch
     extra = [Line2D([], [], color="0.3", marker="o", label="DRV_5sigma (model)"),
@@ -481,7 +482,7 @@ def macro_text(m: dict | None) -> list[str]:
          f"V_ret(macro) = {_mv(m['v_cells'])} mV / (1 - {REGULATOR:g}) -> {_mv(m['vret'])} mV; the macro's "
          f"retention bench holds at {_mv(m['bench_vret'])} mV "
          f"({'covers it' if m['bench_vret'] >= m['vret'] - 1e-9 else 'BELOW it'}). 'not settled': a "
-         "plateau next to that supply failed `macro_settled` (see the method above).", "",
+         "plateau next to that supply failed `retention.macro_settled` (a transient residue, not leakage).", "",
          "| corner | T (C) | leak/bit @V_ret pA | leak/bit @1.2 V pA | saving | macro I @V_ret nA | "
          f"macro I @1.2 V nA | macro I @{_mv(m['bench_vret'])} mV nA | pattern held | plateaus not settled (V) |",
          "|---|---|---|---|---|---|---|---|---|---|"]
