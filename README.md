@@ -121,19 +121,19 @@ an asymmetric cell. Sigma from memory size: p_bit = 1 - Y^(1/N), k = -Phi^-1(p_b
 on the nominal `mos_<corner>` (proven against the values `mos_tt_mismatch` draws and against the
 kit's Monte Carlo lobes). Importance sampling: failure point per lobe (gradient search and
 refinement on the labelled failure set), then a mode search for failure modes a gradient misses
-(wide samples shrunk to the boundary ray by ray and coordinate by coordinate: on the 2RW cell at
-0.14 V an access device's threshold at -3 to -4 sigma, whose subthreshold leakage acts
-exponentially), two cross-entropy pilots (each moves the shifts inwards and sets their mixture
-weights to their shares of the failure mass, at least a quarter of an equal share), a mixture of
-shifted Gaussians with every sample (pilots and the refinement batches of the search included)
-weighted against all stages' proposals;
-P_fail with a 95 % interval, the count of simulations and weight diagnostics (share of the 5
+(wide samples shrunk to the boundary ray by ray and coordinate by coordinate, e.g. an access
+device's threshold, whose subthreshold leakage acts exponentially), two cross-entropy pilots
+(each moves the shifts inwards and sets their mixture weights to their shares of the failure
+mass, at least a quarter of an equal share), a mixture of shifted Gaussians with every sample
+(pilots and the refinement batches of the search included) weighted against all stages'
+proposals; P_fail with a 95 % interval, the count of simulations and weight diagnostics (share of the 5
 largest weights, effective number of failing samples); stop at +-20 % or 5000 simulations.
 At DRV_5sigma the Gaussian model can miss either way (the cell turns monostable with a few mV
 left in a lobe); the planner prints the model's V_ret and the IS-corrected one (the largest
 IS-derived minus model DRV_5sigma of the variant added, never subtracted). The read SNM (2RW,
-both wordlines; IS at every corner) and write-trip tails (IS at tt/ff/ss) are checked the same way. IS points and tails run side by side on the pool,
-one worker each (the searches are serial chains of single simulations).
+both wordlines; IS at every corner) and write-trip tails (IS at tt/ff/ss) are checked the same
+way. IS points and tails run side by side on the pool, one worker each (the searches are serial
+chains of single simulations). A whole run took ~2.7 h on 3 CPUs (reports/retention.md, Run times).
 Macro leakage (`retention.macro_leakage`): the 16x16 schematic netlist of `flenbit.macro.assembly`
 with the clock stopped and inputs low, supply stepped down from 1.2 V; the planner reports it per
 bit at the macro's V_ret (cells' V_ret / 0.9, a +-10 % regulator) and at 1.2 V, from plateaus that
