@@ -101,7 +101,7 @@ macro-layout: venv
 	  --png reports/macro_8t_2rw.png
 
 # retention over PVT, explicit-draw proof, IS vs plain MC and at the 5-sigma points,
-# read/write tails: reports/retention.md + reports/retention_*.png (~2 h on 3 workers)
+# read/write tails, macro leakage: reports/retention.md + reports/retention_*.png (~2.7 h on 3 workers)
 retention: venv
 	$(PY) -m flenbit.retention
 

@@ -74,6 +74,11 @@ KPEX_THREADS = 1
 # tt: 0.2 ns instead gives Q transitions of 99 ps instead of 51 ps, CLK->Q 15 ps shorter and
 # 8 % less leakage, for 25 % less run time: kept small.
 TMAX, TMAX_CAPS = 50e-12, 20e-12
+# NLDM runs: Q transitions of ~50 ps are not resolved with a 50 ps step (the 10t 4x4 at ff gave
+# a fall transition that fell with load: 55.2 / 52.3 / 119.4 ps at 2 / 10 / 40 fF), so the
+# table runs take at most 5 ps; the stage's cache key names it (NLDM_KEY)
+TMAX_NLDM = 5e-12
+NLDM_KEY = f"nldm_tmax{TMAX_NLDM * 1e12:g}ps"
 ENERGY_LOAD = 5e-15                        # Q load of the energy run
 FUNC_ROWS_ALL = 4                         # functional runs visit every row up to this many rows,
                                           # else rows 0, 1, R-2, R-1 (near and far decoder ends)
@@ -409,7 +414,8 @@ def energy_when(m) -> dict:
             "e_idle": cond({})}
 
 
-def func_deck(m, c, netlist, cycles, ck: Clock, change, sample, qload=LOADS[0], extra=None):
+def func_deck(m, c, netlist, cycles, ck: Clock, change, sample, qload=LOADS[0], extra=None,
+              tmax=TMAX):
     """cycles as flenbit.macro.bench; change(pin, k) -> time the pin takes cycle k's value
     (k >= 1); sample(k) -> time Q of cycle k is read."""
     n = len(cycles)
@@ -439,7 +445,7 @@ def func_deck(m, c, netlist, cycles, ck: Clock, change, sample, qload=LOADS[0], 
     names += [ln.split()[2] for ln in (extra or [])]
     tstop = max(sample(n - 1), ck.fall(n - 1)) + 0.05e-9
     step = min(10e-12, ck.period / 200)
-    body = ("\n".join(lines) + "\n.control\n" + f"tran {step:.3g} {tstop:.6g} 0 {min(TMAX, ck.period / 40):.3g} uic\n"
+    body = ("\n".join(lines) + "\n.control\n" + f"tran {min(step, tmax):.3g} {tstop:.6g} 0 {min(tmax, ck.period / 40):.3g} uic\n"
             + "\n".join(ctl) + "\n" + "\n".join(f"echo FIG {x} = $&{x}" for x in names) + "\n.endc\n.end\n")
     return _head(m, c, netlist) + body, names
 
@@ -603,7 +609,8 @@ def nldm_point(m, c, netlist, slew, load):
 
     def sample(k):
         return ck.rise(k) + T_CHAR - 0.02e-9
-    deck, names = func_deck(m, c, netlist, cy, ck, change, sample, qload=load, extra=extra)
+    deck, names = func_deck(m, c, netlist, cy, ck, change, sample, qload=load, extra=extra,
+                            tmax=TMAX_NLDM)
     f = _run(deck, f"{netlist.path.stem}_nldm_{c.tag}_{slew * 1e12:.0f}_{load * 1e15:.0f}", names)
     res = {}
     for q in output_bits(m):
@@ -680,7 +687,7 @@ STAGES = ("caps_leak", "sh", "confirm", "clock2", "nldm_", "energy_")
 def _partial(cache, fig, m, c, netlist, stages, log):
     """The stages of `stages` after setup/hold (a comparison run, no Liberty)."""
     if "nldm_" in stages:
-        fig["nldm"] = _stage(cache, fig, "nldm_", lambda: {
+        fig["nldm"] = _stage(cache, fig, NLDM_KEY, lambda: {
             f"{s:g},{ld:g}": nldm_point(m, c, netlist, s, ld) for s in SLEWS for ld in LOADS})
     if "energy_" in stages:
         fig["energy"] = _stage(cache, fig, "energy_", lambda: energy(m, c, netlist))
@@ -753,7 +760,7 @@ def characterise(m, corner, net: Net | None = None, log=print, stages=None) -> d
                 out[f"{s:g},{ld:g}"] = nldm_point(m, c, netlist, s, ld)
         log(f"  {c.tag} CLK->Q tables: {time.time() - t1:.0f} s")
         return out
-    fig["nldm"] = _stage(cache, fig, "nldm_", nldm)
+    fig["nldm"] = _stage(cache, fig, NLDM_KEY, nldm)
     fig["energy"] = _stage(cache, fig, "energy_", lambda: energy(m, c, netlist))
     fig["seconds"] = round(sum(fig["stage_seconds"].values()), 1)
     cache.write_text(json.dumps(fig, indent=1))
