@@ -400,10 +400,11 @@ NOTES = {
     "8t_1w1r": """
 ## Notes (written by hand; the tables above are generated)
 
-Runs of the same netlist from the previous session, not in the job cache: 16x16 pattern at
-tt 1.2 V 27 C, 134 cycles, 2128 bits, 0 mismatches (2207 s); 4x4 pattern at tt/ss/ff, 38
-cycles, 148 bits each, 0 mismatches; 16x16 read timing at ff 1.32 V -40 C (rows 0 and 15):
-CLK->Q 0.64 ns, 0 fails.
+Layout (flenbit/macro/layout, on the compact bitcell since this session): 16x16 123.33 x 57.53
+um = 27.72 um2/bit, kit DRC 0 (full deck, --antenna), LVS match, planted decoder short and
+open power stripe caught (flenbit/macro/layout/NOTES_layout.md). The schematic runs of earlier
+sessions (row-0 replica, old cell) are not repeated here: the netlist changed (replica at the
+far row).
 
 Reads and writes are pipelined: in one cycle the read port reads address a while the write
 port writes the address read one cycle before, so every read runs beside a write to another
@@ -411,77 +412,50 @@ row (simultaneous use of the two ports).
 
 Extracted netlists (the `extracted` rows): KLayout-PEX 2.5D RC of the signed-off layout (DRC
 0, LVS match), flattened, with a text label on every top-level net the kit LVS pairs with a
-schematic net (probe_points in flenbit/macro/layout/pex.py: a contact or Via1 of the net), so
-the flat extraction names RBL_<c>, RWL_<r>, RSAE, RDONE, ... and the timing and retention
+schematic net (probe_points in flenbit/macro/layout/pex.py), so the timing and retention
 benches probe the same nodes as on the schematic; the netlist is wrapped in `.subckt <top>`
-with the schematic pin order and run with `.options klu`, from 0 V with the supply ramp.
-The 16x16 extraction (flenbit.macro.report.extracted_netlist): sidewall halo 2 um with the
-fringe scaled into it, no reduction, 3 threads: 3659 devices, 28507 R, 182083 C, 2271 s, peak
-RSS 5.3 GB (the tech's 8 um halo grew past 11 GB and 42 min and was stopped). What the halo
-costs in accuracy is measured on the 4x4 in reports/macro_extraction.md: against the 8 um
-halo, the 2 um halo (scaled) puts +6..+27 % (median +15 %) more C on the labelled nets and
-makes the replica bitline, SAE and CLK->Q +5 % later and read/write energy +4 % higher, so the
-extracted figures here err on the slow/high side; without the scaling the error is -5 % and
-the C up to -41 %. TICER reduction (kpex --reduce ticer, 1 ps) left the 4x4 delays within
-1 ps, but at 16x16 it turned 28507 R / 182083 C into 15054 R / 311583 C and ran slower in
-ngspice, so the full netlist is used.
+with the schematic pin order and run with `.options klu`, from 0 V with the supply ramp. The
+16x16 extraction (flenbit.macro.report.extracted_netlist): sidewall halo 2 um with the fringe
+scaled into it, no reduction, 3 threads: 3588 devices, 25080 R, 164035 C in 2013 s on the
+loaded machine (the tech's 8 um halo grew past 11 GB on the old layout and was stopped). What
+the halo costs is measured on the 4x4 in reports/macro_extraction.md: the 2 um halo (scaled)
+puts +6..+27 % more C on the labelled nets than the 8 um halo and makes CLK->Q ~5 % later
+and energy ~4 % higher, so the extracted figures err on the slow/high side. The extracted
+runs use an 8 ns period at ss (CLK->Q counts only when Q settles while CLK is high) and the
+minimum-cycle sweep 8..4 ns.
 
-On the extracted 16x16 the macro is about 2x slower than on the schematic (junction and wire
-capacitance that the schematic netlist lacks): the access bench runs at an 8 ns period at ss
-(CLK->Q counts only when Q settles while CLK is high), the minimum-cycle sweep at 8..4 ns. The
-replica tracking check fails at ss for the row farthest from the replica (row 15: its read
-bitline crosses VDD/2 ~190 ps after the replica bitline, limit +10 %), so the bench gives no
-access figure (the reason with the measured value is in reports/figures_macro.json `_errors`,
-listed by `flenbit unmet`): the replica cell sat at row 0 next to the column periphery and
-did not see the far rows' bitline RC. Since then the replica's accessed cell is the far row
-(`assembly.replica_row` = rows - 1, its wordline driver beside that row), so the replica
-bitline carries the longest bitline RC; the extracted 16x16 has not been re-run on it.
-
-The retention bench on an extracted netlist writes the power-on ramp with 60 corners (the 16x16
-stopped on "timestep too small" at 0.46 ns with the long run's 1.25 ns step limit, also with
-Gear); the waveform is the same.
+The replica's accessed cell is the far row (`assembly.replica_row` = rows - 1, its wordline
+driver beside that row): on the extracted 16x16 of the old layout the row-0 replica fired
+~190 ps before row 15's bitline at ss and the tracking check failed.
 
 ### Planted faults and what catches each (CI: tests/macro/test_04_macro.py)
 
 | fault (assembly.build faults=) | check | result |
 |---|---|---|
 | `no_precharge`: column 1's read precharge removed | 4x4 checkerboard at ss vs Verilog | FAIL as required, mismatches only in column 1 |
-| `sae_from_clock`: DONE/SAE from the clock edge, not the replica | 4x4 checkerboard at ss vs Verilog | FAIL as required (8 of 16 bits) |
-| `weak_wl_driver`: row 1's read WL driver at minimum width | replica tracking at ss on a 4x4 whose read wordlines carry 16 cells' gate load (`wl_load_cols=16`) | FAIL as required: row 1's bitlines 728 ps after CLK vs replica 567 ps (limit +57 ps); row 0 passes. A plain 4x4 hides it (+15 ps); 16x16 also catches it (879 vs 716 ps) |
-| `wen_not_clocked`: write WL / write-driver enables not gated by CLK | retention with busy inputs while CLK is stopped (4x4, tt) | FAIL as required: a write wordline at 1.30 V during the stop, 12 read-back errors; the good macro: 0 errors, wordlines <= 1.6 mV |
-| decoder outputs shorted in the layout | LVS (layout helper's test) | caught |
+| `sae_from_clock`: DONE/SAE from the clock edge, not the replica | 4x4 checkerboard at ss vs Verilog | FAIL as required |
+| `weak_wl_driver`: row 1's read WL driver at minimum width | replica tracking at ss on a 4x4 whose read wordlines carry 16 cells' gate load (`wl_load_cols=16`) | FAIL as required at row 1 only |
+| `wen_not_clocked`: write WL / write-driver enables not gated by CLK | retention with busy inputs while CLK is stopped (4x4, tt) | FAIL as required: a write wordline rises during the stop, read-back errors |
+| decoder outputs shorted in the layout | LVS (tests/macro/test_macro_layout.py) | caught |
 
 Retention bench: with CLK stopped the inputs are don't-care, so the bench leaves every enable
 high, the address on a written row and the data inverted for 100 ns before the ramp down and
 after the ramp up (inputs low through the ramps and the hold, so no input sits above the
-lowered supply). A supply drop below the DRV is not a usable fault at schematic level: the
-cells kept their data even at 0 V for 5 us (storage nodes decay far slower), see git history.
+lowered supply). The power-on ramp is written as 60 breakpoints (the 2RW and the extracted
+16x16 stopped on "timestep too small" with a plain ramp).
 
-V_ret = 0.40 V: the worst DRV_5sigma in reports/drv_5sigma.md is 0.22 V (sf, 27 C); +0.18 V
-covers a +-10 % retention regulator and the DRV rise with temperature the sf column lacks.
-
-Findings on `sae_from_clock`: a clock-derived delay tuned to the replica at tt does not fail
-at ss (the logic slows more than the bitline from tt to ss, x1.55 vs x1.33, and the wordline
-closes 5 gate delays after DONE); taken straight from the clock edge it fails at every corner.
-
-Area per bit in reports/figures_macro.json is the layout helper's signed-off 16x16
-prBoundary (46.2 um2/bit, DRC 0, LVS match): above the issue's 30 um2 limit whatever the
-netlist source. The 16x16 retention at ff 27 C once stopped on "timestep too small" in the
-power-on ramp (while another bench of the same macro was rewriting the shared netlist file;
-now written atomically); the benches retry such a run once with Gear integration (the 16x16 retention at tt 125 C passed on that retry).
-
-CI form (tests/macro/, 4x4, taskset on 2 shared cores): 142 s at load 4 and 228 s at load 7-15 (161 s before the 2RW job;
-was 527 s): tt and ss full pattern, the four faults on the checkerboard / the
-load fixture / retention (0.2 us hold), 2RW two-port cycles at tt.
+V_ret = 0.40 V: the worst DRV_5sigma over every corner and -40..125 C in reports/retention.md
+is 0.23 V (10t_1w2r, sf -40 C; 8t_1w1r 0.22 V); the planner's macro supply for 64 kbit at
+99.9 % is 0.28 V (cells' IS-corrected 0.245 V / 0.9 for a +-10 % regulator); 0.40 V leaves
+0.12 V above that.
 """,
     "10t_1w2r": """
 ## Notes
 
-Previous session (not in the job cache): 4x4 at tt 1.2 V 27 C, 4 ns: 66 cycles (checkerboard
-and inverse read through both read ports, March C- once per read port), 520 bits compared
-with Icarus, 0 mismatches (446 s). Two read ports, each with its own replica column; RBL1
-discharges on a stored 1, so its sense leaf `fb_sense_inv` has one more output inverter. No
-other corner, size or fault run.
+Two read ports, each with its own replica column (far row); RBL1 discharges on a stored 1, so
+its sense leaf `fb_sense_inv` has one more output inverter. Layout on the compact cell: 16x16
+160.42 x 76.80 um = 48.13 um2/bit (over the 30 um2/bit row: two replica columns and two read
+columns of periphery), DRC 0, LVS match. Figures on the schematic netlist only.
 """,
     "8t_2rw": """
 ## Notes
@@ -496,11 +470,17 @@ Column per port: `fb_rwdrv` (BL/BLB precharge + pull-down write driver) and `fb_
 (single-ended). Replica column per port: the far row read by the replica wordline, held at Q = 0
 between reads through the other port's access pair (wordline = !replica wordline).
 
-Pattern (74 cycles at 4x4): checkerboard written through A while B reads, inverse through B
-while A reads, March C- twice with the roles swapped (every read beside a write of the other
-port), then both ports writing two rows in one cycle, both reading one row, both writing the
-same row with the same data. Not run: 16x16, read timing, retention (the benches raise
-NotImplementedError for read/write ports), planted faults of the 2RW.
+Read timing: A writes the checkerboard while B is timed on every row, then B writes the
+inverse while A is timed; energy cycles through A alone. Retention writes through A and reads
+back through A and B; while CLK is stopped the busy inputs try a write through both ports.
+Layout on the compact cell: 16x16 149.34 x 75.71 um = 44.17 um2/bit, DRC 0, LVS match.
+
+Open finding (schematic, 16x16): the retention run at tt 1.2 V -40 C reads back 96 wrong bits
+(odd rows 7..15, odd columns: a stored 0 read as 1, through both ports) although the
+wordlines stay below 3 mV through the stop; the read-timing bench at the same condition
+(rows 6, 7, 8, 15, both ports, after the same writes) reads every bit right, and retention at
+tt/ss 27 C reads 512 of 512. The retention run at ff 27 C stops on "timestep too small" at
+12.5 us (after the ramp back up), also with Gear. Neither is understood yet.
 """,
 }
 
