@@ -455,7 +455,9 @@ is 0.23 V (10t_1w2r, sf -40 C; 8t_1w1r 0.22 V); the planner's macro supply for 6
 Two read ports, each with its own replica column (far row); RBL1 discharges on a stored 1, so
 its sense leaf `fb_sense_inv` has one more output inverter. Layout on the compact cell: 16x16
 160.42 x 76.80 um = 48.13 um2/bit (over the 30 um2/bit row: two replica columns and two read
-columns of periphery), DRC 0, LVS match. Figures on the schematic netlist only.
+columns of periphery), DRC 0, LVS match. Figures on the schematic netlist only. The
+timing bench reads through both read ports in every read cycle, so "E read" is the energy of
+two reads (R0 and R1) in one cycle.
 """,
     "8t_2rw": """
 ## Notes
