@@ -27,12 +27,12 @@ OpenROAD and OpenSTA are taken from the image (`/usr/local/bin`). The kit is tak
 the list of figures not yet met (below) from the spec check that run made, and fails if the
 tests changed a tracked file. No test is skipped: a missing tool is a failure that names the
 tool and how it is installed. Measured from a fresh clone,
-`taskset -c 0,1 bash .ci/run` (2 cores, machine shared with other jobs): 251 tests passed in
-25.9 min and, on the final commit of session 3 with a Monte Carlo run on the other 6 cores,
-in 28.3 min (pytest 24.8 / 27.2 min; the slowest: post-extraction spec check 279 s, spec check at five corners
-197 s, bitcell DRC/LVS and planted layout faults 132 s, macro 4x4 transistor-level tests
-127 s). Before issue 14 the same measurement gave 38.3 min (136 tests) in this session and
-76.6 min with a failure when the issue was filed (8 workers on 2 CPUs).
+`taskset -c 0,1 bash .ci/run` (2 cores, the other 6 busy with macro simulations, load 9-12):
+281 tests passed, pytest 28.3 min, about 31 min in all with the venv set-up (session 5; the
+slowest: spec check at five corners 216 s, 4x4 macro transistor-level tests 209 s,
+post-extraction spec check 189 s, compact-cell DRC/LVS and planted faults 138 s). Earlier:
+251 tests in 25.9-28.3 min (session 3); 136 tests in 38.3 min before issue 14, and 76.6 min
+with a failure when that issue was filed (8 workers on 2 CPUs).
 
 ## Figures not yet met, and releases
 
