@@ -428,6 +428,17 @@ The replica's accessed cell is the far row (`assembly.replica_row` = rows - 1, i
 driver beside that row): on the extracted 16x16 of the old layout the row-0 replica fired
 ~190 ps before row 15's bitline at ss and the tracking check failed.
 
+Extracted 16x16 of the compact-cell layout (this session, GDS of commit adebc5c): every read
+is right (0 mismatches with Icarus in the timing and cycle runs), but every discharging data
+bitline of every row crosses VDD/2 ~250 ps (ss) / ~160 ps (tt) after the replica bitline, so
+the tracking check fails on all 128 and no access, cycle or energy figure counts (the CLK->Q
+2.81 ns at ss and E write 2.48 pJ at tt are over their rows anyway). "failed" in the cycle
+sentence above means this tracking check, not a wrong read. The lag does not depend on the
+row, so it is not the bitline: the data wordlines are long Metal3 lines across the array,
+driven from a 4-row driver slot through a Via2, while the replica wordline is short and
+carries only the gate load of `fb_wlload`; the replica needs the row wordline's wire RC too.
+Retention on the extracted netlist was not run in the session.
+
 ### Planted faults and what catches each (CI: tests/macro/test_04_macro.py)
 
 | fault (assembly.build faults=) | check | result |

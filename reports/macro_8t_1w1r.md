@@ -15,12 +15,24 @@ Devices: 2176 in bitcells (array + replica), 748 in our periphery leaves, 38 kit
 | ff_1.32V_-40C | 0.64 | -2 | 0 | 1.13 | 2.08 | 1.67 | 479 |
 | ss_1.08V_125C | 1.50 | 1 | 0 | 0.71 | 1.31 | 1.04 | 499 |
 
+Minimum cycle at ss 1.08 V 125 C, schematic netlist (read-timing bench on rows 0 and 15, functional compare and tracking check; periods tried: 4.0, 3.5, 3.0, 2.5, 2.0 ns): **3.0 ns** is the shortest that passed; at 2.5 ns the reads were right at the end of the cycle but Q settled after CLK fell (not counted); 2.0 ns failed (wrong read or SAE never fired).
+
 ### Retention (V_ret = 0.40 V, schematic netlist)
 
 | condition | reads | errors | max wordline V | I at VDD nA | I at V_ret nA | time s |
 |---|---|---|---|---|---|---|
 | tt_1.2V_27C | 256 | 0 | 0.001 | 36.30 | 7.71 | 958 |
+| ff_1.32V_27C | 256 | 0 | 0.001 | 245.60 | 78.11 | 784 |
 | tt_1.2V_-40C | 256 | 0 | 0.003 | 12.15 | 0.29 | 985 |
+
+### Read timing, replica tracking, energy (extracted (kpex 2.5D RC) netlist)
+
+| corner | CLK->Q max ns | worst row lag vs replica ps | tracking/functional fails | E idle pJ | E write pJ | E read pJ | time s |
+|---|---|---|---|---|---|---|---|
+| tt_1.2V_27C | 1.80 | nan | 128 | 1.23 | 2.48 | 1.98 | 6535 |
+| ss_1.08V_125C | 2.81 | nan | 128 | 0.99 | 1.99 | 1.60 | 6297 |
+
+Minimum cycle at ss 1.08 V 125 C, extracted (kpex 2.5D RC) netlist (read-timing bench on rows 0 and 15, functional compare and tracking check; periods tried: 8.0, 7.0, 6.0 ns): **none passed**; 6.0, 7.0, 8.0 ns failed (wrong read or SAE never fired).
 
 ## Notes (written by hand; the tables above are generated)
 
@@ -52,6 +64,17 @@ The replica's accessed cell is the far row (`assembly.replica_row` = rows - 1, i
 driver beside that row): on the extracted 16x16 of the old layout the row-0 replica fired
 ~190 ps before row 15's bitline at ss and the tracking check failed.
 
+Extracted 16x16 of the compact-cell layout (this session, GDS of commit adebc5c): every read
+is right (0 mismatches with Icarus in the timing and cycle runs), but every discharging data
+bitline of every row crosses VDD/2 ~250 ps (ss) / ~160 ps (tt) after the replica bitline, so
+the tracking check fails on all 128 and no access, cycle or energy figure counts (the CLK->Q
+2.81 ns at ss and E write 2.48 pJ at tt are over their rows anyway). "failed" in the cycle
+sentence above means this tracking check, not a wrong read. The lag does not depend on the
+row, so it is not the bitline: the data wordlines are long Metal3 lines across the array,
+driven from a 4-row driver slot through a Via2, while the replica wordline is short and
+carries only the gate load of `fb_wlload`; the replica needs the row wordline's wire RC too.
+Retention on the extracted netlist was not run in the session.
+
 ### Planted faults and what catches each (CI: tests/macro/test_04_macro.py)
 
 | fault (assembly.build faults=) | check | result |
@@ -73,4 +96,4 @@ is 0.23 V (10t_1w2r, sf -40 C; 8t_1w1r 0.22 V); the planner's macro supply for 6
 99.9 % is 0.28 V (cells' IS-corrected 0.245 V / 0.9 for a +-10 % regulator); 0.40 V leaves
 0.12 V above that.
 
-Written from cached jobs (`--report`): no failing row.
+Written from cached jobs (`--report`): FAIL rows above.
