@@ -227,7 +227,7 @@ def figures(variant, out, source="schematic") -> dict:
         if all(P in good for P in cyc if P >= T):
             res["ss"]["min_cycle"] = T
     if "min_cycle" not in res["ss"]:
-        why("ss", "min_cycle", pre + "cycle_*")
+        why("ss", "min_cycle", "cycle_*")
     t = out.get("timing_tt")
     if ok("timing_tt") and not t["fails"]:
         res["tt"]["energy_read"] = t["e_read"]
