@@ -755,7 +755,7 @@ def read_tail(corners=CORNERS, n: int = 200, seed: int = 41, workers=None, log=p
 
 
 def _read_corner(corner, n, seed, with_is, workers, log=print) -> dict:
-    from .importance import ESTIMATOR, snm_pfail
+    from .importance import snm_pfail
     cell = make_cell("8t_2rw")
     sp = MismatchSpace(cell)
     wl = b.read_wordlines(cell, True)
@@ -768,15 +768,20 @@ def _read_corner(corner, n, seed, with_is, workers, log=print) -> dict:
            "sd_l": m.low.sigma, "q4": m.quantile_sigma(4), "q5": m.quantile_sigma(5),
            "q5_iid": m.quantile_sigma_iid(5)}
     if with_is:
-        p = snm_pfail(cell, c, row["q5"], wl_on=wl, seed=seed, workers=workers)
-        row["is"] = p.as_dict()
-        row["tail"] = is_tail(p, (4, 5), {4: row["q4"], 5: row["q5"]})
-        row["estimator"] = ESTIMATOR
+        _add_is(row, snm_pfail(cell, c, row["q5"], wl_on=wl, seed=seed, workers=workers))
     row["seconds"] = time.time() - t0
     if log:
         log(f"2RW read SNM {corner}: 4-sigma {row['q4'] * 1e3:.1f} mV, 5-sigma {row['q5'] * 1e3:.1f} mV"
             + (f", IS P(<= 5-sigma) {row['is']['p']:.3g} in {row['is']['n_sims']} sims" if with_is else ""))
     return row
+
+
+def _add_is(row: dict, pf) -> None:
+    """A tail row's importance-sampling result at its model 5-sigma value: P with interval,
+    P at the model's 4-sigma value and the IS-derived 4/5-sigma values (is_tail)."""
+    row["is"] = pf.as_dict()
+    row["tail"] = is_tail(pf, (4, 5), {4: row["q4"], 5: row["q5"]})
+    row["estimator"] = ESTIMATOR_NOW()
 
 
 def min_quantile(Y, k: float) -> float:
@@ -811,7 +816,7 @@ def write_tail(variants=None, corners=CORNERS, n: int = 200, seed: int = 51, is_
 
 
 def _write_corner(v, corner, n, seed, with_is, workers, log=print) -> dict:
-    from .importance import ESTIMATOR, Counter, margin_function, pfail
+    from .importance import Counter, margin_function, pfail
     cell = make_cell(v)
     sp = MismatchSpace(cell)
     t0 = time.time()
@@ -822,10 +827,7 @@ def _write_corner(v, corner, n, seed, with_is, workers, log=print) -> dict:
            "worst_mode_mu": float(Y.mean(0).min()), "sd_max": float(Y.std(0, ddof=1).max()),
            "q4": min_quantile(Y, 4), "q5": min_quantile(Y, 5)}
     if with_is:
-        r = pfail(Counter(G), sp.dim, row["q5"], seed=seed)
-        row["is"] = r.as_dict()
-        row["tail"] = is_tail(r, (4, 5), {4: row["q4"], 5: row["q5"]})
-        row["estimator"] = ESTIMATOR
+        _add_is(row, pfail(Counter(G), sp.dim, row["q5"], seed=seed))
     row["seconds"] = time.time() - t0
     if log:
         log(f"write margin {v} {corner}: 4-sigma {row['q4'] * 1e3:.0f} mV, 5-sigma {row['q5'] * 1e3:.0f} mV"

@@ -324,14 +324,7 @@ def _row_block(ML, m, p, wls_through, x_inner, side, Y0, wl_y, log):
             _, pb, _ = pl.pins["WL"]
             out["wl"][r] = (inst.nets["WL"], pb.center().y, pb.right if side == "L" else pb.left)
             ML.done_by_construction.add((inst.name, "WL"))
-            for pn, (layer, b, o) in pl.pins.items():
-                if pn in ("WL", "VDD", "VSS"):
-                    continue
-                net = inst.nets[pn]
-                ML.known.append((layer, b, net))
-                yc = b.center().y
-                xs_ = _along(b.left, b.right)
-                ML.term(net, [Terminal(x_, yc, 3, 2) for x_ in xs_] + [Terminal(x_, yc, 2) for x_ in xs_])
+            _row_pins(ML, pl, inst, skip=("WL", "VDD", "VSS"))
         # rails of the group: slot edges, VSS at even ones (slot q0 unmirrored)
         n_sl = (sbs[-1] - q0) // SLOT_ROWS + 1
         rails = []
@@ -1137,9 +1130,10 @@ def _col_pins(ML, pl, i):
             ML.term(net, [Terminal(xc, b.center().y, 3, 2), Terminal(xc, b.center().y, 2)])
 
 
-def _row_pins(ML, pl, i):
+def _row_pins(ML, pl, i, skip=("VDD", "VSS")):
+    """Terminals of a row leaf's pins (all but `skip`) along the pin, on Metal2 and Metal3."""
     for pn, (layer, b, o) in pl.pins.items():
-        if pn in ("VDD", "VSS"):
+        if pn in skip:
             continue
         net = i.nets[pn]
         ML.known.append((layer, b, net))
